@@ -1,0 +1,70 @@
+# FILAR-TWIN
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+BENCH ?= ring
+CORNER ?= tt
+
+.PHONY: all netlist sim check venv bench swaps acquisition clean
+
+all: netlist
+
+# Python environment
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# Leaf netlists from the schematics
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Main job: the closed loop at the typical corner
+sim: netlist venv
+	$(PY) -m filar.loop --corner tt --plot doc/lock_transient.png
+
+# One block bench at one corner
+bench: netlist venv
+	$(PY) -m filar.bench bench/$(BENCH).spice --corner $(CORNER)
+
+# Behavioural loop with the blocks moved to transistors one at a time
+swaps: netlist venv
+	for blocks in none pfd pfd,div pfd,div,cp pfd,div,cp,lpf pfd,div,cp,lpf,drv,dcd; do \
+	  $(PY) -m filar.swap $$blocks --corner $(CORNER) || exit 1; \
+	done
+
+# Divider behind the fastest ring, and a release of vc_hold with nearly a cycle of error
+acquisition: netlist venv
+	$(PY) -m filar.bench bench/acquisition.spice --corner $(CORNER)
+	$(PY) -m filar.loop --corner $(CORNER) --from-hold --lead 19e-9
+
+# Every test
+check: netlist venv
+	$(PY) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below is a failing case that they worked through by hand, with the fix taken into the
+plan and the test or run that covers it. "Not yet built" means that the covering test belongs to a
+part that is still on the pending list (signoff/pending), where the same item is listed.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The binary band search keeps the last band that is still too fast, so lock lands up to 14.6 %
+       from the band's centre, and at slow and divide-by-11 vctrl must pass the window's edge, where the
+       gain and the bandwidth collapse.
+     - fatal
+     - After the search, bands b and b+1 are counted over 64 reference cycles and the nearer is kept;
+       vc_hold sits at the voltage that splits the band's span; each band spans at least ±10 % with a
+       nearly linear slope.
+     - The loop bench replays this search on the ring's measured frequencies at the hold voltage
+       before it presets vctrl. Kvco over the lock region (ring bench) and the model's bandwidth rows:
+       not yet built.
+   * - R2
+     - The trim search truncates, so the duty cycle can sit a whole step low, and the step shrinks
+       about 2.4 times from slow to fast.
+     - serious
+     - Detector threshold half a step above 50 %; legs sized for a 0.3 to 0.8 % step at every corner;
+       X buffer bias taken from the ring's replica bias.
+     - The detector's reference is set at 50.4 % of vddo in the dcd schematic. Duty bench with the
+       largest step and the range left: not yet built.
+   * - R3
+     - A static XOR passes Y's two edges through different stages, a 1.6 to 2.4 % even/odd duty split
+       that neither the detector nor the trim can see.
+     - serious
+     - True and complement buffer outputs; a doubler whose four transitions pass through matched
+       paths, within 3 ps at every corner.
+     - Doubler bench (bench/doubler.spice) of the four path delays at tt, slow and fast. Duty row on
+       even and odd cycles: not yet built.
+   * - R4
+     - The detector compares D·vddo with vdd/2, so the trim settles at vdd/(2·vddo), 45.2 % in the
+       worst case of the two supplies.
+     - serious
+     - The reference divider is on vddo and the driver's ground.
+     - dcd schematic. Duty bench cases with vddo 5 % above and below vdd: not yet built.
+   * - R5
+     - A closed trim search in a transient costs 4.6 to 7 CPU hours for 24 samples.
+     - serious
+     - The duty bench steps the trim in one transient and replays the search on the figures; the
+       closed search is a make target at tt.
+     - Not yet built.
+   * - R6
+     - A 2.5 us loop run costs about 23 minutes a corner, and the loop bench also ran the whole model
+       bench first.
+     - serious
+     - 1.5 us run; the loop bench runs only the model's fit.
+     - Loop bench CPU time is recorded in the README (tt). Slow and fast: not yet recorded.
+   * - R7
+     - Phase margin falls to 48° at the top of the bandwidth window once 1 ns of edge delay and a
+       50 MHz pole in the replica bias are counted.
+     - serious
+     - C1 15 pF, C2 0.20 pF; replica bias faster than 100 MHz at slow; Icp from an rppd reference;
+       the model fits edge delay and the vctrl-to-frequency response.
+     - lpf and cp schematics carry these values. Model rows: not yet built.
+   * - R8
+     - A search ending on an end code sets band_fail unmeasured, and a ring out of range leaves LOCK
+       waiting for ever.
+     - serious
+     - LOCK gives up after 8 windows with lock_fail; band_fail only then at an end band; trim_fail only
+       when an extra strobe repeats the decision; the sequence always reaches RUN.
+     - Not yet built (logic bench).
+   * - R9
+     - One 50 ns RC leaves 5 to 7 mV of ripple at a strobe that always samples the same point.
+     - minor
+     - Two 25 ns sections; detector budget 0.5 % with offset sigma under 1 mV.
+     - dcd bench (bench/dcd.spice) prints the ripple at the strobe and the threshold.
+   * - R10
+     - An X tap duty error of 0.7 % gives a 25 to 31 ps step between adjacent periods.
+     - minor
+     - X buffer within 50 ± 0.45 %.
+     - Doubler bench prints the X buffer duty. Stretch row period_step: not yet built.
+   * - R11
+     - The filter resistor's noise at 125 C adds 2.0 ps that the jitter budget left out.
+     - minor
+     - Budget 2.7 ps; the noise model carries the resistor and the pump.
+     - Not yet built (model).
+   * - R12
+     - A one-slope model of the curved f(vctrl) differs from the loop by 11 % of a 2 ns step.
+     - minor
+     - The time-domain model uses the measured curve; the step is 1 ns.
+     - The loop bench uses a 1 ns step. Model agreement row: not yet built.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - SECOND_REVIEW_S1
+   * - S2
+     - SECOND_REVIEW_S2
+   * - S3
+     - SECOND_REVIEW_S3
+   * - S4
+     - SECOND_REVIEW_S4

@@ -1,0 +1,1 @@
+"""FILAR-TWIN model, measurement and bench commands"""

@@ -1,0 +1,48 @@
+"""Corner headers for plain ngspice runs"""
+
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "filar_twin.limits.toml"
+
+MOS_SECTION = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+DIODE_SECTION = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+
+def corners():
+    """Return the corner table of the locked limits, keyed by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}; known: {', '.join(table)}")
+    return table[name]
+
+
+def header(name, kit_root):
+    """Return the model, temperature and parameter lines of one corner."""
+    spec = corner(name)
+    models = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = spec["process"]
+    res = spec.get("res", "typ")
+    cap = spec.get("cap", "typ")
+    hbt = spec.get("hbt", "typ")
+    lines = [
+        f"* corner {name}",
+        f".lib {models}/cornerMOSlv.lib {MOS_SECTION[process]}",
+        f".lib {models}/cornerMOShv.lib {MOS_SECTION[process]}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib {DIODE_SECTION[process]}",
+        f".temp {spec['temp']}",
+        f".param vdd={spec['vdd']}",
+    ]
+    for key, value in spec.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,318 @@
+"""Closed-loop bench of the transistor PLL"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from filar import edges, ngspice
+
+REF_HZ = 50e6
+REF_PERIOD = 1 / REF_HZ
+STOP = 1.5e-6
+JUDGED_CYCLES = 20
+PHASE_STEP = 1e-9
+SEARCH_WINDOW = 32
+FINAL_WINDOW = 64
+TRIM_NOMINAL = 8
+
+# Filter nets preset at the lock voltage
+VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
+POWER_RAMP = 1e-9
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def code_sources(vdd, band, trim, nsel, vc_hold):
+    """Return the bench lines that drive the code pins through kit buffers."""
+    pins = {}
+    for index, bit in enumerate(bits(band, 3)):
+        pins[f"band{index}"] = bit
+    for index, bit in enumerate(bits(trim, 4)):
+        pins[f"trim{index}"] = bit
+    for index, bit in enumerate(bits(nsel, 2)):
+        pins[f"nsel{index}"] = bit
+    pins["vc_hold"] = vc_hold
+    pins["comp_clk"] = 0
+
+    lines = ["* codes through kit buffers"]
+    for pin, bit in pins.items():
+        level = vdd if bit else 0
+        lines.append(f"v{pin} src_{pin} 0 {level}")
+        lines.append(f"xbuf_{pin} {pin} src_{pin} vbench 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def supplies(vdd, ramp=True):
+    """Return the supplies, the IP's own pins apart from the bench cells.
+
+    The IP's supplies ramp up from zero, because the divider's dynamic nodes have no operating
+    point that ngspice can find with the supply up; the ring starts by itself on the ramp.
+    """
+    level = f"pwl(0 0 {POWER_RAMP:.3e} {vdd})" if ramp else f"{vdd}"
+    return "\n".join([
+        "* supplies: the IP's own pins apart from the bench cells",
+        f"vdd vdd 0 {level}",
+        f"vddo vddo 0 {level}",
+        f"vbench vbench 0 {vdd}",
+    ])
+
+
+def ring_deck(vdd, band, vctrl, nsel, stop):
+    """Ring with its buffers, doubler, divider and driver, vctrl from the bench."""
+    return f"""* ring frequency at one band and control voltage
+.include header.spice
+.include cells.spice
+.include load.spice
+.options method=trap
+{supplies(vdd)}
+{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)}
+vctrl vctrl 0 {vctrl}
+xvco vctrl band0 band1 band2 trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
+xdiv clk1x nsel0 nsel1 fb_clk vdd 0 div
+xdrv clk2x clk_out vddo 0 drv
+xload clk_out 0 bump_line_load
+xwclk2x clk2x 0 cparasitic C=12f
+xwclk1x clk1x 0 cparasitic C=6f
+.tran 20p {stop} 0 20p
+.meas tran t_first when v(clk1x)={vdd / 2} rise=6
+.meas tran t_last when v(clk1x)={vdd / 2} rise=16
+.end
+"""
+
+
+def ring_frequency(run_dir, vdd, band, vctrl, nsel):
+    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, 70e-9), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
+    values = ngspice.measures(log)
+    for name in ("t_first", "t_last"):
+        if name not in values:
+            raise ngspice.SimulationError(f"ring at band {band}, vctrl {vctrl:.3f} V: no {name} measured")
+    return 10 / (values["t_last"] - values["t_first"])
+
+
+def hold_voltage(run_dir, vdd):
+    """Return vctrl as the pump's hold divider sets it."""
+    deck = f"""* hold voltage of the pump
+.include header.spice
+.include cells.spice
+{supplies(vdd, ramp=False)}
+vhold src_hold 0 {vdd}
+xbuf_hold vc_hold src_hold vbench 0 sg13g2_buf_1
+vup up 0 0
+vdn dn 0 0
+xcp up dn vc_hold vctrl vdd 0 cp
+xlpf vctrl 0 lpf
+.op
+.control
+run
+print v(vctrl)
+.endc
+.end
+"""
+    log = ngspice.run(deck, run_dir, name="hold")
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 2 and fields[0].lower() == "v(vctrl)":
+            return float(fields[1])
+    raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
+
+
+def choose_band(frequency_at_hold, ndiv):
+    """Replay the band search on the ring's frequencies at the hold voltage.
+
+    The binary search keeps a bit while the ring is too fast, then the last band still too
+    fast and the next slower band are counted over the long window, and the nearer is kept.
+    """
+    def count(band, window):
+        return frequency_at_hold[band] / ndiv * window * REF_PERIOD
+
+    band = 0
+    for bit in (4, 2, 1):
+        if count(band | bit, SEARCH_WINDOW) > SEARCH_WINDOW:
+            band |= bit
+    if count(band, SEARCH_WINDOW) <= SEARCH_WINDOW:
+        return band
+    if band == 7:
+        return band
+    errors = [abs(count(candidate, FINAL_WINDOW) - FINAL_WINDOW) for candidate in (band, band + 1)]
+    return band if errors[0] <= errors[1] else band + 1
+
+
+def lock_voltage(run_dir, vdd, band, nsel, target):
+    """Find vctrl at which the ring runs at the target, by a secant search on the curve."""
+    low, high = 0.3, vdd - 0.4
+    points = [(v, ring_frequency(run_dir, vdd, band, v, nsel)) for v in (low, high)]
+    print(f"  band {band}: {points[0][1] / 1e6:.1f} MHz at {low:.2f} V, "
+          f"{points[1][1] / 1e6:.1f} MHz at {high:.2f} V", flush=True)
+    if not points[1][1] <= target <= points[0][1]:
+        raise ngspice.SimulationError(
+            f"band {band} does not reach {target / 1e6:.1f} MHz inside the control window")
+    for _ in range(3):
+        (v1, f1), (v2, f2) = points[-2], points[-1]
+        guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+        guess = min(max(guess, low), high)
+        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel)))
+        if abs(points[-1][1] - target) < 0.002 * target:
+            break
+    return points[-1][0]
+
+
+def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop):
+    presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
+    step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
+    high = REF_PERIOD / 2 - 50e-12
+    return f"""* FILAR-TWIN closed loop
+.include header.spice
+.include cells.spice
+.include load.spice
+.options method=trap
+{supplies(vdd)}
+* reference through a kit buffer
+vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})
+xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
+{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)}
+xdut ref_in band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk comp_out fb_clk
++ clk_out vdd vddo 0 filar_twin
+* loads: bump and line, the logic's counter and comparator input
+xload clk_out 0 bump_line_load
+xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
+xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
+.ic {' '.join(presets)}
+.save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+.endc
+.end
+"""
+
+
+def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
+    """Time of the first divider edge with no reference, from a short run of the same deck."""
+    ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + 60e-9), run_dir, name="start")
+    wave = edges.read_wrdata(run_dir / "loop.dat")
+    rising = edges.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rising")
+    usable = rising[rising > lead + 1e-9]
+    if usable.size == 0:
+        raise ngspice.SimulationError("start run: the divider gave no edge to start the reference from")
+    return float(usable[0])
+
+
+def judge(run_dir, vdd, plot=None):
+    wave = edges.read_wrdata(run_dir / "loop.dat")
+    time = wave["time"]
+    ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
+    feedback = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
+    error = edges.phase_errors(ref, feedback)
+    if len(error) < JUDGED_CYCLES + 5:
+        raise ngspice.SimulationError(f"only {len(error)} reference cycles were compared")
+    print(f"loop: first reference edge {error[0] * 1e12:.0f} ps ahead of the divider", flush=True)
+    lock_error = edges.lock_error(ref, feedback, JUDGED_CYCLES)
+
+    window = time >= STOP - JUDGED_CYCLES * REF_PERIOD
+    power = -(np.trapezoid(wave["i(vdd)"][window], time[window]) * vdd
+              + np.trapezoid(wave["i(vddo)"][window], time[window]) * vdd)
+    power /= time[window][-1] - time[window][0]
+
+    if plot:
+        plot_lock(plot, time, wave["v(xdut.vctrl)"], ref, error)
+    return lock_error, power
+
+
+def plot_lock(path, time, vctrl, ref, error):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    top.plot(time * 1e6, vctrl, linewidth=0.8)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(ref[: len(error)] * 1e6, np.asarray(error) * 1e12, marker=".", linewidth=0.8)
+    bottom.axhline(0, color="grey", linewidth=0.5)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (us)")
+    top.set_title("Transistor loop at tt, schematic: lock from a 1 ns phase step")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="plain run at this corner, outside signoff")
+    parser.add_argument("--plot", type=Path, help="write the lock transient plot here")
+    parser.add_argument("--lead", type=float, default=PHASE_STEP,
+                        help="reference lead over the first divider edge, in seconds")
+    parser.add_argument("--from-hold", action="store_true",
+                        help="preset vctrl at the hold voltage, as at the release of vc_hold")
+    args = parser.parse_args(argv)
+
+    if args.corner:
+        corner = ngspice.corners.corner(args.corner)
+        suffix = "-hold" if args.from_hold else ""
+        run_dir = ngspice.ROOT / "build" / "run" / f"loop-{args.corner}{suffix}"
+        ngspice.prepare(run_dir, corner=args.corner, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
+        vdd = corner["vdd"]
+        ndiv = int(corner["params"]["ndiv"])
+    else:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"):
+            if not os.environ.get(name):
+                print(f"error: ${name} is not set; run through signoff or give --corner", file=sys.stderr)
+                return 2
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(os.environ[name]).is_file():
+                print(f"error: ${name} names a missing file: {os.environ[name]}", file=sys.stderr)
+                return 2
+        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "loop"
+        ngspice.prepare(run_dir, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                        extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        ndiv = int(float(os.environ["SIGNOFF_NDIV"]))
+
+    nsel = ndiv - 9
+    target = ndiv * REF_HZ
+    try:
+        # Replay the band search at the hold voltage
+        hold = hold_voltage(run_dir, vdd)
+        print(f"loop: hold voltage {hold:.3f} V, target {target / 1e6:.0f} MHz (divide by {ndiv})", flush=True)
+        at_hold = [ring_frequency(run_dir, vdd, band, hold, nsel) for band in range(8)]
+        print("loop: ring at the hold voltage, bands 0 to 7: "
+              + ", ".join(f"{f / 1e6:.1f}" for f in at_hold) + " MHz", flush=True)
+        band = choose_band(at_hold, ndiv)
+
+        # Preset vctrl at the lock voltage of that band, or at the hold voltage
+        if args.from_hold:
+            vctrl = hold
+            print(f"loop: band {band}, vctrl preset at the hold voltage", flush=True)
+        else:
+            vctrl = lock_voltage(run_dir, vdd, band, nsel, target)
+            print(f"loop: band {band}, lock voltage {vctrl:.3f} V", flush=True)
+
+        # Start the reference ahead of the divider
+        first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead)
+        ref_delay = first - args.lead
+        print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns", flush=True)
+
+        ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
+        lock_error, power = judge(run_dir, vdd, plot=args.plot)
+    except (ngspice.SimulationError, edges.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"loop: ngspice CPU time {cpu:.0f} s on one thread", flush=True)
+    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

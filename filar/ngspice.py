@@ -1,0 +1,168 @@
+"""Run folders and batch runs of ngspice"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from filar import corners
+
+ROOT = corners.ROOT
+NETLIST_DIR = ROOT / "build" / "netlist"
+HAND_SPICE = ROOT / "spice"
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    if not (Path(root) / KIT).is_dir():
+        raise SimulationError(f"kit {KIT} not found under {root}")
+    return Path(root)
+
+
+def stdcell_library():
+    return kit_root() / KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
+def spiceinit_text():
+    """Return the kit's OSDI set-up with one solver thread."""
+    osdi = kit_root() / KIT / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1"]
+    for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        lines.append(f"osdi '{osdi / (model + '.osdi')}'")
+    return "\n".join(lines) + "\n"
+
+
+def subckt_names(text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def instance_models(text):
+    """Return the last field of every X line, a superset of the subcircuits used."""
+    names = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            plain = [field for field in fields[1:] if "=" not in field]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def kit_cells(text):
+    """Return the kit standard cells that text uses but does not define."""
+    library = stdcell_library().read_text()
+    blocks = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends.*?$", library, re.I | re.M | re.S):
+        blocks[match.group(1).lower()] = match.group(0)
+
+    defined = subckt_names(text)
+    wanted = sorted(name for name in instance_models(text) if name in blocks and name not in defined)
+    out = []
+
+    # Pull in cells that the kit cells themselves use
+    while wanted:
+        name = wanted.pop()
+        if name in defined:
+            continue
+        defined.add(name)
+        out.append(blocks[name])
+        wanted.extend(sorted(n for n in instance_models(blocks[name]) if n in blocks and n not in defined))
+    return "\n".join(out) + ("\n" if out else "")
+
+
+def project_cells():
+    """Return the netlists of every leaf schematic and the hand-written levels above them."""
+    if not NETLIST_DIR.is_dir():
+        raise SimulationError(f"{NETLIST_DIR} is missing; run make netlist")
+    parts = []
+    for path in sorted(NETLIST_DIR.glob("*.spice")):
+        parts.append(path.read_text())
+    for name in ("vco.spice", "filar_twin.spice"):
+        path = HAND_SPICE / name
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def prepare(run_dir, corner=None, header=None, netlist=None, extra=()):
+    """Fill a run folder with .spiceinit, header.spice and cells.spice.
+
+    A signoff run passes its own header and netlist files; a plain run names a corner
+    and takes every netlist that make netlist wrote.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(spiceinit_text())
+
+    if header is not None:
+        header_text = Path(header).read_text()
+    elif corner is not None:
+        header_text = corners.header(corner, kit_root())
+    else:
+        raise SimulationError("prepare needs a corner or a header")
+    (run_dir / "header.spice").write_text(header_text)
+
+    cells = Path(netlist).read_text() if netlist is not None else project_cells()
+    for path in extra:
+        text = Path(path).read_text()
+        if not subckt_names(text) & subckt_names(cells):
+            cells += "\n" + text
+    (run_dir / "cells.spice").write_text(cells)
+    shutil.copy(ROOT / "bench" / "load.spice", run_dir / "load.spice")
+    return run_dir
+
+
+def run(deck_text, run_dir, name="deck", timeout=3600):
+    """Run one deck in batch mode and return its log; raise on any ngspice error."""
+    run_dir = Path(run_dir)
+    deck = run_dir / f"{name}.spice"
+    deck.write_text(deck_text)
+
+    # Add the kit cells that the deck or the cells use
+    cells_file = run_dir / "cells.spice"
+    cells = cells_file.read_text()
+    missing = kit_cells(cells + "\n" + deck_text)
+    if missing:
+        cells_file.write_text(cells + "\n" + missing)
+    log = run_dir / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
+    # A singular matrix that gmin stepping resolves is only a warning
+    for pattern in (r"^\s*Error\b", r"error on line", r"could not find", r"timestep too small",
+                    r"simulation\(s\) aborted"):
+        match = re.search(pattern, text, re.I | re.M)
+        if match:
+            line = text[max(0, match.start() - 200): match.end() + 200].strip()
+            raise SimulationError(f"{deck}: ngspice reported an error: {line}")
+    return text
+
+
+def measures(log_text):
+    """Return every 'name = value' measure line of a log; a failed measure raises."""
+    values = {}
+    for line in log_text.splitlines():
+        failed = re.match(r"^\s*(\w+)\s*=?\s*failed", line, re.I)
+        if failed or re.search(r"measure\s+\w+\s+failed|^\s*\.meas.*\bfailed", line, re.I):
+            raise SimulationError(f"measure failed: {line.strip()}")
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*(targ=.*|from=.*|at=.*)?$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values

@@ -1,0 +1,50 @@
+"""ngspice runner: log parsing, kit and corners"""
+
+import pytest
+
+from filar import corners, ngspice
+
+
+def test_measures_reads_values_and_skips_statistics():
+    log = "\n".join([
+        "per                 =  2.160629e-10 targ=  4.521114e-10 trig=  2.360485e-10",
+        "ivdd                =  -1.5e-03 from=  1.0e-06 to=  1.5e-06",
+        "Total analysis time (seconds) = 0.0697555",
+        "Stack = 0 bytes.",
+    ])
+    assert ngspice.measures(log) == {"per": pytest.approx(2.160629e-10), "ivdd": pytest.approx(-1.5e-3)}
+
+
+def test_failed_measure_raises():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures("t_last              =  failed\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures(" .meas tran t_last when v(clk1x)=0.6 rise=16 failed!\n")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    print("a PDK_ROOT that holds only the made-up kit nokit")
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.kit_root()
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        corners.corner("nokit_corner")
+
+
+def test_corner_header_takes_the_slow_corner_apart_from_tt(tmp_path):
+    slow = corners.header("slow", tmp_path)
+    tt = corners.header("tt", tmp_path)
+    assert "mos_ss" in slow and "res_wcs" in slow and ".temp 125" in slow and "vdd=1.14" in slow
+    assert "mos_tt" in tt and ".temp 27" in tt and "ndiv=11" in tt
+    assert "ndiv=9" in corners.header("fast", tmp_path)
+
+
+def test_kit_cells_pulls_in_only_what_is_used():
+    text = "x1 a b vdd vss sg13g2_inv_1\n.subckt own a b\nx2 a b vdd vss sg13g2_buf_1\n.ends\n"
+    cells = ngspice.kit_cells(text)
+    assert ".subckt sg13g2_inv_1 " in cells and ".subckt sg13g2_buf_1 " in cells
+    assert "sg13g2_dfrbp_1" not in cells

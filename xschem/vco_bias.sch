@@ -1,0 +1,186 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 100 0 0 {name=p1 lab=vctrl}
+C {opin.sym} -200 140 0 0 {name=p2 lab=vbn}
+C {opin.sym} -200 180 0 0 {name=p3 lab=vbp}
+C {opin.sym} -200 220 0 0 {name=p4 lab=vbn_buffer}
+C {iopin.sym} -200 260 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 300 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=1.0u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l1 lab=gate_n}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=gate_n}
+C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vss}
+T {constant-gm diode: long for matching to M2} 160 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M2 l=1.0u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 70 0 0 {name=l5 lab=gate_p}
+C {lab_pin.sym} 500 100 0 0 {name=l6 lab=gate_n}
+C {lab_pin.sym} 540 130 0 0 {name=l7 lab=source_r}
+C {lab_pin.sym} 540 100 0 0 {name=l8 lab=vss}
+T {constant-gm: four times M1, so gm of M1 is 1/R1} 580 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 100 0 0 {name=R1 w=0.5e-6 l=19.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 70 0 0 {name=l9 lab=source_r}
+C {lab_pin.sym} 940 130 0 0 {name=l10 lab=vss}
+T {constant-gm resistor: 10 kOhm sets about 10 uA} 1000 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=M3 l=1.0u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 130 0 0 {name=l11 lab=gate_n}
+C {lab_pin.sym} 1340 100 0 0 {name=l12 lab=gate_p}
+C {lab_pin.sym} 1380 70 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 1380 100 0 0 {name=l14 lab=vdd}
+T {constant-gm mirror: long for output resistance} 1420 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 280 0 0 {name=M4 l=1.0u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 310 0 0 {name=l15 lab=gate_p}
+C {lab_pin.sym} 80 280 0 0 {name=l16 lab=gate_p}
+C {lab_pin.sym} 120 250 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 120 280 0 0 {name=l18 lab=vdd}
+T {constant-gm mirror diode} 160 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 280 0 0 {name=M5 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 310 0 0 {name=l19 lab=start}
+C {lab_pin.sym} 500 280 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 540 250 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 540 280 0 0 {name=l22 lab=vdd}
+T {start-up pull-up: about 1 uA, weaker than M6 at any corner} 580 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 280 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 250 0 0 {name=l23 lab=start}
+C {lab_pin.sym} 920 280 0 0 {name=l24 lab=gate_n}
+C {lab_pin.sym} 960 310 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 960 280 0 0 {name=l26 lab=vss}
+T {start-up sense: pulls start low once the core carries current} 1000 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 280 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 250 0 0 {name=l27 lab=gate_p}
+C {lab_pin.sym} 1340 280 0 0 {name=l28 lab=start}
+C {lab_pin.sym} 1380 310 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1380 280 0 0 {name=l30 lab=vss}
+T {start-up kick: pulls gate_p low while the core is at zero current} 1420 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M8 l=1.0u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 490 0 0 {name=l31 lab=vbn}
+C {lab_pin.sym} 80 460 0 0 {name=l32 lab=gate_p}
+C {lab_pin.sym} 120 430 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 120 460 0 0 {name=l34 lab=vdd}
+T {fixed part of the tail reference, 2.5 times the core current} 160 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M9 l=0.26u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 430 0 0 {name=l35 lab=vbn}
+C {lab_pin.sym} 500 460 0 0 {name=l36 lab=vbn}
+C {lab_pin.sym} 540 490 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 540 460 0 0 {name=l38 lab=vss}
+T {tail reference diode: a third of the ring tail} 580 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 460 0 0 {name=R2 w=0.5e-6 l=86.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 430 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 940 490 0 0 {name=l40 lab=source_v}
+T {control degeneration: 45 kOhm sets the slope} 1000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 460 0 0 {name=M10 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 490 0 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 1340 460 0 0 {name=l42 lab=vctrl}
+C {lab_pin.sym} 1380 430 0 0 {name=l43 lab=source_v}
+C {lab_pin.sym} 1380 460 0 0 {name=l44 lab=source_v}
+T {control V-to-I: wide, so its Vsg moves little; body on source} 1420 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 640 0 0 {name=M11 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 610 0 0 {name=l45 lab=replica_tail}
+C {lab_pin.sym} 80 640 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 120 670 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 120 640 0 0 {name=l48 lab=vss}
+T {replica tail: half a ring tail} 160 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 610 0 0 {name=l49 lab=replica}
+C {lab_pin.sym} 500 640 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 540 670 0 0 {name=l51 lab=replica_tail}
+C {lab_pin.sym} 540 640 0 0 {name=l52 lab=vss}
+T {replica pair device, fully on as in the ring} 580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 640 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 670 0 0 {name=l53 lab=replica}
+C {lab_pin.sym} 920 640 0 0 {name=l54 lab=replica}
+C {lab_pin.sym} 960 610 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 960 640 0 0 {name=l56 lab=vdd}
+T {replica load diode: half of a ring load} 1000 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 640 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 670 0 0 {name=l57 lab=replica}
+C {lab_pin.sym} 1340 640 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 1380 610 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 1380 640 0 0 {name=l60 lab=vdd}
+T {replica load bias device} 1420 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 820 0 0 {name=R3 w=0.5e-6 l=48.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 790 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 100 850 0 0 {name=l62 lab=swing}
+T {swing reference: low level at 0.58 vdd} 160 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 820 0 0 {name=R4 w=0.5e-6 l=67.31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 790 0 0 {name=l63 lab=swing}
+C {lab_pin.sym} 520 850 0 0 {name=l64 lab=vss}
+T {swing reference bottom} 580 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 820 0 0 {name=M15 l=0.26u w=1.333u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 790 0 0 {name=l65 lab=amp_tail}
+C {lab_pin.sym} 920 820 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 960 850 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 960 820 0 0 {name=l68 lab=vss}
+T {amplifier tail: a sixth of a ring tail} 1000 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 820 0 0 {name=M16 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 790 0 0 {name=l69 lab=amp_mirror}
+C {lab_pin.sym} 1340 820 0 0 {name=l70 lab=replica}
+C {lab_pin.sym} 1380 850 0 0 {name=l71 lab=amp_tail}
+C {lab_pin.sym} 1380 820 0 0 {name=l72 lab=vss}
+T {amplifier input at the replica low level} 1420 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=M17 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 970 0 0 {name=l73 lab=vbp}
+C {lab_pin.sym} 80 1000 0 0 {name=l74 lab=swing}
+C {lab_pin.sym} 120 1030 0 0 {name=l75 lab=amp_tail}
+C {lab_pin.sym} 120 1000 0 0 {name=l76 lab=vss}
+T {amplifier input at the swing reference} 160 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M18 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l77 lab=amp_mirror}
+C {lab_pin.sym} 500 1000 0 0 {name=l78 lab=amp_mirror}
+C {lab_pin.sym} 540 970 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 540 1000 0 0 {name=l80 lab=vdd}
+T {amplifier mirror diode} 580 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1000 0 0 {name=M19 l=0.26u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1030 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 920 1000 0 0 {name=l82 lab=amp_mirror}
+C {lab_pin.sym} 960 970 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 960 1000 0 0 {name=l84 lab=vdd}
+T {amplifier output: drives vbp of the ring and the replica} 1000 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1000 0 0 {name=M20 l=0.26u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 970 0 0 {name=l85 lab=copy}
+C {lab_pin.sym} 1340 1000 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 1380 1030 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1380 1000 0 0 {name=l88 lab=vss}
+T {buffer bias copy: same as M9, so the buffers see vbn without loading it} 1420 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1180 0 0 {name=M21 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1210 0 0 {name=l89 lab=copy}
+C {lab_pin.sym} 80 1180 0 0 {name=l90 lab=copy}
+C {lab_pin.sym} 120 1150 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 120 1180 0 0 {name=l92 lab=vdd}
+T {buffer bias mirror diode} 160 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M22 l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1210 0 0 {name=l93 lab=vbn_buffer}
+C {lab_pin.sym} 500 1180 0 0 {name=l94 lab=copy}
+C {lab_pin.sym} 540 1150 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 540 1180 0 0 {name=l96 lab=vdd}
+T {buffer bias mirror output: three times M21, to charge the buffer tail gates in 20 ns} 580 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1180 0 0 {name=M23 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1150 0 0 {name=l97 lab=vbn_buffer}
+C {lab_pin.sym} 920 1180 0 0 {name=l98 lab=vbn_buffer}
+C {lab_pin.sym} 960 1210 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 960 1180 0 0 {name=l100 lab=vss}
+T {buffer bias diode: three times M9 at three times the current, so vbn_buffer sits at vbn} 1000 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1180 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1360 1150 0 0 {name=l101 lab=vbn}
+C {lab_pin.sym} 1360 1210 0 0 {name=l102 lab=vss}
+T {wire load: vbn to four cells} 1420 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1360 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 100 1330 0 0 {name=l103 lab=vbn_buffer}
+C {lab_pin.sym} 100 1390 0 0 {name=l104 lab=vss}
+T {wire load: vbn_buffer to four buffers} 160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1360 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1330 0 0 {name=l105 lab=vbp}
+C {lab_pin.sym} 520 1390 0 0 {name=l106 lab=vss}
+T {wire load: vbp to four cells} 580 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 1360 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 940 1330 0 0 {name=l107 lab=vctrl}
+C {lab_pin.sym} 940 1390 0 0 {name=l108 lab=vss}
+T {wire load: vctrl from the filter} 1000 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1360 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1360 1330 0 0 {name=l109 lab=swing}
+C {lab_pin.sym} 1360 1390 0 0 {name=l110 lab=vss}
+T {wire load: reference node} 1420 1340 0 0 0.2 0.2 {}

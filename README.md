@@ -1,0 +1,49 @@
+# FILAR-TWIN
+
+FILAR-TWIN is the transmit-side forwarded-clock PLL of a low-power die-to-die link, built from the 1.2 V devices of IHP SG13G2. A 50 MHz reference is multiplied by 9, 10 or 11 in a four-stage differential ring of symmetric-load cells, and the ring's quadrature taps X and Y are combined by a half adder: their exclusive-OR is the 0.9 to 1.1 GHz forwarded clock, and their AND clocks the divider at the ring rate, so both taps carry the same load. Each tap passes through a duty-cycle-balanced differential-to-single-ended buffer first. A duty-cycle detector at the output and a four-bit trim in the X buffer set the output duty cycle after lock.
+
+```
+ref_in -> pfd -> cp -> lpf --vctrl--> vco: ring (4 cells, replica bias, band bank)
+                 ^                         X tap -> buffer (trim legs) -+-> XOR -> drv -> clk_out -> 0.5 pF
+                 |                         Y tap -> buffer (code 8)   -+-> AND -> div (9, 10, 11)
+                 +--------------------------- fb_clk --------------------------------+
+clk_out -> dcd (RC averages, StrongARM comparator) -> comp_out -> logic -> trim
+```
+
+## Results
+
+Every figure comes from the schematic (transistors of the kit with estimated wire loads), not from an extracted layout, and names the run that made it. The limits are the specification's. Rows not yet met or not yet built are listed in signoff/pending with their reasons.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock error at tt, last 20 reference cycles | LOCK_TT | 100 ps | RUN_LOOP_TT |
+| Power at tt, 1.1 GHz into the load (vdd and vddo) | POWER_TT | 16 mW (stretch 10) | RUN_LOOP_TT |
+| Loop bench CPU time at tt, one core | CPU_TT | 30 min | RUN_LOOP_TT |
+
+Block figures at each corner are in the datasheet (doc/datasheet.md).
+
+## Use
+
+You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45 and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps and power_mw, and writes doc/lock_transient.png:
+
+    make sim
+
+Run every test: the netlists, pytest, `signoff run` on each configuration in signoff/, and the pending list:
+
+    make check
+
+Block benches run one at a time, for example `make bench BENCH=ring CORNER=slow`.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file |
+| spice/ | vco.spice and filar_twin.spice, the levels above the leaves |
+| bench/ | ngspice decks, the bump-and-line load, the behavioural stand-ins |
+| filar/ | Python: ngspice runs, edge measurement, the loop bench, tuning curves |
+| signoff/ | configuration, the locked limits, the pending list |
+| tests/ | pytest cases and their inputs |
+| doc/ | datasheet, design review, design notes, plots |
