@@ -24,9 +24,10 @@ vxn sxn 0 pulse({shi} {slo} 0 {tedge} {tedge} {per/2-tedge} {per})
 vyp syp 0 pulse({slo} {shi} {per/4} {tedge} {tedge} {per/2-tedge} {per})
 vyn syn 0 pulse({shi} {slo} {per/4} {tedge} {tedge} {per/2-tedge} {per})
 
-* tail bias from a resistor-fed diode
-xbias vdd vbn vss rppd w=0.5u l=62u b=0 m=1
-xdiode vbn vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+* Take the tail bias from the ring's own bias cell near its hold voltage, because
+* the trim step follows the buffer current and that current follows the ring.
+vctrl vctrl 0 0.53
+xbias vctrl vbn_ring vbp_ring vbn vdd vss vco_bias
 vss vss 0 0
 
 * ring node: output resistance and node capacitance

@@ -111,10 +111,35 @@ Findings of the second review
      - Fix
      - Covered by
    * - S1
-     - SECOND_REVIEW_S1
+     - At slow and divide-by-11, a release of vc_hold with nearly a full reference cycle of error lets
+       the pump pull vctrl to ground, where the ring runs faster than the 650 MHz that the plan asked of
+       the divider. A divider that drops pulses makes fb_clk look slow, and the loop latches with vctrl
+       at ground.
+     - serious
+     - The divider counts correctly to 1.4 GHz at slow (2.0 GHz at tt), above the ring's fastest, which
+       is 865 MHz at slow in band 0 with vctrl at ground (794 MHz at tt, 770 MHz at fast).
+     - bench/acquisition.spice (divider behind the ring and the AND gate at vctrl = 0, band 0, ratios
+       9 to 11) counts right at tt and fast; at slow the buffers do not yet pass the ring's fastest, so
+       the case stays on the pending list. The release run (make acquisition) is not yet recorded.
    * - S2
-     - SECOND_REVIEW_S2
+     - A ring stuck 1 % slow gives 63 or 64 edges in every 64-cycle window, so the loss-of-lock test
+       (a window off by 2) never fires while the loop slips a cycle every 2 us.
+     - serious
+     - The lock detector keeps the running difference of the fb_clk and reference counts from the
+       start of lock qualification through RUN, and clears locked when it leaves ±1.
+     - Not yet built (logic); the rule is in the datasheet's sequence section.
    * - S3
-     - SECOND_REVIEW_S3
+     - A band chosen cold leaves little of the control window for drift to hot and across the supply
+       range, and no bench looked at a fixed band over temperature.
+     - serious
+     - Not fixed. On the schematic the ring at a fixed band and vctrl runs 40 % faster at 125 C than
+       at -40 C (tt process), because the constant-gm bias raises its current with temperature; one
+       band spans about ±14 %.
+     - Ring bench at tt with .temp -40, 27 and 125 (doc/notes/vco-ring.md). Still open and listed.
    * - S4
-     - SECOND_REVIEW_S4
+     - When the right trim code is 15, every decision reads 0 and the extra strobe at code 15 repeats
+       it, so trim_fail is set on a good part.
+     - minor
+     - The legs reach the ±3 % range by code 14 at every corner; a result of 15 means out of range;
+       the logic bench tests final codes 0, 14 and 15.
+     - Leg sizing in the buffer; logic bench not yet built.

@@ -80,19 +80,19 @@ xload clk_out 0 bump_line_load
 xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
 .tran 20p {stop} 0 20p
-.meas tran t_first when v(clk1x)={vdd / 2} rise=6
-.meas tran t_last when v(clk1x)={vdd / 2} rise=16
+.meas tran t_first when v(clk1x)={vdd / 2} rise=5
+.meas tran t_last when v(clk1x)={vdd / 2} rise=13
 .end
 """
 
 
 def ring_frequency(run_dir, vdd, band, vctrl, nsel):
-    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, 70e-9), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
+    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, 90e-9), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
     values = ngspice.measures(log)
     for name in ("t_first", "t_last"):
         if name not in values:
             raise ngspice.SimulationError(f"ring at band {band}, vctrl {vctrl:.3f} V: no {name} measured")
-    return 10 / (values["t_last"] - values["t_first"])
+    return 8 / (values["t_last"] - values["t_first"])
 
 
 def hold_voltage(run_dir, vdd):
@@ -206,7 +206,7 @@ def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
     return float(usable[0])
 
 
-def judge(run_dir, vdd, plot=None):
+def judge(run_dir, vdd, plot=None, corner=""):
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]
     ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
@@ -223,11 +223,11 @@ def judge(run_dir, vdd, plot=None):
     power /= time[window][-1] - time[window][0]
 
     if plot:
-        plot_lock(plot, time, wave["v(xdut.vctrl)"], ref, error)
+        plot_lock(plot, time, wave["v(xdut.vctrl)"], ref, error, corner)
     return lock_error, power
 
 
-def plot_lock(path, time, vctrl, ref, error):
+def plot_lock(path, time, vctrl, ref, error, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -239,7 +239,7 @@ def plot_lock(path, time, vctrl, ref, error):
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Transistor loop at tt, schematic: lock from a 1 ns phase step")
+    top.set_title(f"Transistor loop at {corner}, schematic: lock from the reference's lead")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -302,7 +302,7 @@ def main(argv=None):
         print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns", flush=True)
 
         ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
-        lock_error, power = judge(run_dir, vdd, plot=args.plot)
+        lock_error, power = judge(run_dir, vdd, plot=args.plot, corner=args.corner or os.environ.get("SIGNOFF_CORNER", ""))
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

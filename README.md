@@ -16,9 +16,13 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error at tt, last 20 reference cycles | LOCK_TT | 100 ps | RUN_LOOP_TT |
-| Power at tt, 1.1 GHz into the load (vdd and vddo) | POWER_TT | 16 mW (stretch 10) | RUN_LOOP_TT |
-| Loop bench CPU time at tt, one core | CPU_TT | 30 min | RUN_LOOP_TT |
+| Lock error at tt, last 20 reference cycles | 19.2 ps | 100 ps | loop tt |
+| Power at tt, 1.1 GHz into the load (vdd and vddo) | 3.10 mW | 16 mW (stretch 10) | loop tt |
+| Loop bench CPU time at tt, ngspice on one core | 703 s | 30 min | loop tt |
+| Ring range at tt, slow, fast (schematic target 400 to 610 MHz) | 273.6 to 691.4, 327.4 to 786.0, 267.1 to 670.1 MHz | 430 to 570 MHz | ring tt, slow, fast |
+| Least band overlap at tt, slow, fast | 76.1, 57.4, 90.9 MHz | 20 MHz | ring tt, slow, fast |
+
+Run "loop tt" is `make sim`, the loop bench of signoff/filar_twin.toml at tt (`python -m filar.loop --corner tt`), made on 2026-12-21 on the schematics of the commit that added these figures; doc/loop.md gives its steps and lock_transient.png its transient. Runs "ring CORNER" are `python -m filar.tuning --corner CORNER` (bench/ring.spice) on the same day; the ring rows of the specification are still judged only once the configuration has a ring bench, so they stay on the pending list.
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 

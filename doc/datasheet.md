@@ -29,7 +29,87 @@ LOOP_TABLE
 
 ## Blocks
 
-BLOCK_TABLES
+### pfd and cp
+
+The PFD is two kit reset flip-flops with D tied high and an AND with one inverter in the reset path. The pump steers two cascoded mirrors, biased from a reference that copies vdd/4 across rppd so that Icp·R holds over the resistor corner, between vctrl and a dump node that a follower holds at vctrl. Runs: `bench pfd_cp tt` after the start-up change; slow and fast from the same deck before it.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Reset pulse (ps) | 426 | 609 | 305 |
+| Icp up / dn at 0.55 V (uA) | 19.1 / 18.9 | 16.8 / 16.4 | 23.7 / 23.4 |
+| Up/down mismatch over the window (%) | -2.9 to 0.6 | -4.2 to 1.7 | -3.0 to 0.2 |
+| Net charge a cycle in phase, 0.3 V / 0.55 V / top (fC) | 0.64 / 0.33 / 0.16 | 0.36 / -0.35 / -0.61 | 0.93 / 0.73 / 0.59 |
+| Hold voltage (V) | 0.531 | 0.507 | 0.558 |
+| Pump static current (uA) | 82 | 69 | 101 |
+
+The reset pulse is longer than the 150 to 250 ps of the plan's budget at every corner, because the kit flip-flop's own reset path takes about 330 ps at tt (pfd-reset-pulse.md). There is no dead zone. The net charge in phase is above the 0.3 fC aim except at tt's upper window, and it sets a static phase offset of up to 40 ps (cp-net-charge.md).
+
+### lpf
+
+R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 um (15.0 pF) and C2 one cap_cmim of 10 × 9.9 um (0.15 pF), which with the ring's vctrl load and wiring makes the planned 0.20 pF.
+
+### vco
+
+Runs: `python -m filar.tuning --corner CORNER` (bench/ring.spice), which loads clk1x with the divider at 11 and clk2x with the driver into the bump-and-line load. The tuning curves are in tuning_curves.png.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 273.6 | 327.4 | 267.1 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 691.4 | 786.0 | 670.1 |
+| Least overlap of adjacent bands (MHz) | 76.1 | 57.4 | 90.9 |
+| Band 0 at vctrl = 0 (MHz) | 794.2 | 865.2 | 770.0 |
+| Kvco at the band nearest 550 MHz (MHz/V) | 335 | 289 | 324 |
+| Kvco in the lock region, over its centre value | 0.94 to 1.04 | 0.86 to 1.04 | 1.00 to 1.05 |
+| vco power, band 4 at 0.5 V (mW) | 1.25 | 1.17 | 1.51 |
+
+The schematic range reaches the 400 to 610 MHz that the plan asks of the schematic at every corner. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice).
+
+### Buffers and doubler
+
+Runs: `bench doubler CORNER`, with ring-like taps at 550 MHz. At tt the four transitions into clk2x agree within 0.9 ps and the even and odd output cycles read 49.97 and 49.96 %. At slow the buffer is too slow for the ring and at fast the transitions differ by 26 ps; this block is being reworked (doubler-slow-corner.md, doubler-edge-balance.md).
+
+### div
+
+Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz.
+
+### drv
+
+Runs: `bench drv CORNER`, into the bump-and-line load at 1.1 GHz.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Rise / fall, 10 to 90 % (ps) | 62.7 / 60.7 | 86.4 / 86.6 | 45.6 / 46.0 |
+| Rise less fall, vddo at vdd, +5 %, -5 % (ps) | 2.0 / 2.2 / 1.6 | -0.2 / 0.2 / -0.8 | -0.4 / -0.1 / -0.7 |
+| vddo power with the load (mW) | 1.50 | 1.33 | 1.68 |
+
+The chain draws about 0.7 mW beside the load's 0.8 mW, over the plan's 0.3 mW, because the output stage must meet 100 ps edges at slow (drv-chain-power.md).
+
+### dcd
+
+Runs: `bench dcd CORNER`, with clk_out at 1.1 GHz and a single strobe after the filters settle.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Reference (% of vddo) | 50.400 | 50.400 | 50.400 |
+| Threshold in duty (%) | 50.448 | 50.458 | 50.434 |
+| Ripple at the strobe (mV) | 0.040 | 0.033 | 0.069 |
+
+The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe deck outside CI). Strobes 20 ns apart disturb each other near the threshold, so the trim search strobes once every 16 reference cycles (dcd-strobe-memory.md).
+
+
+## Start-up sequence
+
+The sequencer logic is not built yet. It will run the states below from reset, clocked by ref_in, and the analog blocks above are sized for them.
+
+| State | Action |
+|---|---|
+| BIAS | vc_hold set, band 4, trim 8, for 32 reference cycles |
+| BAND | binary search from the top bit over 32-cycle counts of fb_clk, keeping a bit while the ring is too fast; then bands b and b+1 are counted over 64 cycles and the nearer is kept |
+| LOCK | vc_hold released; locked after 4 successive 64-cycle windows within ±1; lock_fail after 8 windows without that |
+| TRIM | 4-bit search on comp_out, one strobe every 16 reference cycles |
+| RUN | loss-of-lock watch |
+
+Two rules come from the review of the plan. The lock detector keeps the running difference between the fb_clk count and the reference count from the start of lock qualification through RUN, and clears locked (setting lost_lock) when it leaves ±1, so that a slow slip of under one count a window is still caught. The trim legs reach the required ±3 % of duty by code 14 at every corner, and a search that ends at code 15 reports trim out of range (trim_fail), so that the extra strobe is never taken as the only evidence.
 
 ## Open items
 

@@ -19,7 +19,7 @@ Most of the tail current comes from a constant-gm core on rppd (M1 to M4, R1 of 
 
 A replica half cell (M11 to M14) and an amplifier (M15 to M19) set vbp so that the replica's low level equals a reference at 0.58 vdd, which puts the ring's low level about 0.5 V below vdd. The start-up devices M5 to M7 pull the core out of its zero-current state and turn off once the core carries current.
 
-The buffers draw their bias from vbn_buffer, a copy of vbn from its own diode. Their long tail devices hold several picofarads, which on vbn itself would put a pole near 10 MHz in the control path.
+The buffers draw their bias from vbn_buffer, a copy of vbn from its own diode, so that their tail gates stay off the control path. The first buffers had long tail devices of several picofarads, which on vbn itself put a pole near 10 MHz there (vco-buffer-bias-load.md); the present tails are 10 um by 0.26 um a half and load vbn_buffer far less.
 
 ## Band bank
 
