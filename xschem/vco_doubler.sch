@@ -168,78 +168,78 @@ C {lab_pin.sym} 3780 200 0 0 {name=l102 lab=sb}
 C {lab_pin.sym} 3820 230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 3820 200 0 0 {name=l104 lab=vss}
 T {dummy first inverter pull-down} 3840 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l106 lab=nd}
 C {lab_pin.sym} -20 600 0 0 {name=l107 lab=x}
 C {lab_pin.sym} 20 600 0 0 {name=l108 lab=vdd}
 T {AND NAND pull-up} 40 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP2C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MP2C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 320 630 0 0 {name=l110 lab=nd}
 C {lab_pin.sym} 280 600 0 0 {name=l111 lab=y}
 C {lab_pin.sym} 320 600 0 0 {name=l112 lab=vdd}
 T {AND NAND pull-up} 340 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN1C l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN1C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l113 lab=nd}
 C {lab_pin.sym} 580 600 0 0 {name=l114 lab=x}
 C {lab_pin.sym} 620 630 0 0 {name=l115 lab=stc}
 C {lab_pin.sym} 620 600 0 0 {name=l116 lab=vss}
-T {AND NAND stack, output side: wide enough for the 290 ps pulse at slow} 640 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MN2C l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {AND NAND stack, x on top: the tap load of the first buffers} 640 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MN2C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l117 lab=stc}
 C {lab_pin.sym} 880 600 0 0 {name=l118 lab=y}
 C {lab_pin.sym} 920 630 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l120 lab=vss}
-T {AND NAND stack, rail side} 940 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MP3C l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {AND NAND stack, y at the rail} 940 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MP3C l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 1220 630 0 0 {name=l122 lab=clk1x}
+C {lab_pin.sym} 1220 630 0 0 {name=l122 lab=and1}
 C {lab_pin.sym} 1180 600 0 0 {name=l123 lab=nd}
 C {lab_pin.sym} 1220 600 0 0 {name=l124 lab=vdd}
-T {AND output inverter: full swing into the divider for a 25 % pulse at 865 MHz, slow} 1240 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MN3C l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l125 lab=clk1x}
+T {AND first inverter: small, so nd and the taps stay lightly loaded} 1240 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MN3C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l125 lab=and1}
 C {lab_pin.sym} 1480 600 0 0 {name=l126 lab=nd}
 C {lab_pin.sym} 1520 630 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1520 600 0 0 {name=l128 lab=vss}
-T {AND output inverter pull-down} 1540 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP1D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {AND first inverter pull-down} 1540 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP1D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 20 1130 0 0 {name=l130 lab=ndd}
 C {lab_pin.sym} -20 1100 0 0 {name=l131 lab=xb}
 C {lab_pin.sym} 20 1100 0 0 {name=l132 lab=vdd}
 T {dummy NAND pull-up} 40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MP2D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MP2D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 320 1130 0 0 {name=l134 lab=ndd}
 C {lab_pin.sym} 280 1100 0 0 {name=l135 lab=yb}
 C {lab_pin.sym} 320 1100 0 0 {name=l136 lab=vdd}
 T {dummy NAND pull-up} 340 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MN1D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MN1D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 0 {name=l137 lab=ndd}
 C {lab_pin.sym} 580 1100 0 0 {name=l138 lab=xb}
 C {lab_pin.sym} 620 1130 0 0 {name=l139 lab=std}
 C {lab_pin.sym} 620 1100 0 0 {name=l140 lab=vss}
-T {dummy NAND stack, output side} 640 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MN2D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy NAND stack, xb on top} 640 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MN2D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 0 {name=l141 lab=std}
 C {lab_pin.sym} 880 1100 0 0 {name=l142 lab=yb}
 C {lab_pin.sym} 920 1130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 920 1100 0 0 {name=l144 lab=vss}
-T {dummy NAND stack, rail side} 940 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MP3D l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy NAND stack, yb at the rail} 940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MP3D l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 1220 1130 0 0 {name=l146 lab=dummy}
 C {lab_pin.sym} 1180 1100 0 0 {name=l147 lab=ndd}
 C {lab_pin.sym} 1220 1100 0 0 {name=l148 lab=vdd}
-T {dummy output inverter} 1240 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MN3D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy first inverter, as the AND} 1240 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MN3D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l149 lab=dummy}
 C {lab_pin.sym} 1480 1100 0 0 {name=l150 lab=ndd}
 C {lab_pin.sym} 1520 1130 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l152 lab=vss}
-T {dummy output inverter pull-down} 1540 1050 0 0 0.2 0.2 {}
+T {dummy first inverter pull-down} 1540 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l153 lab=x}
 C {lab_pin.sym} 0 1830 0 0 {name=l154 lab=vss}
@@ -275,3 +275,60 @@ T {stands in for the clk2x driver gate} 2140 1750 0 0 0.2 0.2 {}
 T {Gate A (s = x xor y) has the X inputs next to its output, gate B (sb = x xnor y) the Y inputs.} 0 -640 0 0 0.25 0.25 {}
 T {X edges reach s through a pull-up and sb through a pull-down, Y edges the other way round, so s and sb see mirror-image transitions for X and Y.} 0 -600 0 0 0.25 0.25 {}
 T {Each input drives two PMOS and two NMOS in the XOR gates and one of each in a NAND, so x, xb, y and yb carry equal loads.} 0 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MN4C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 0 {name=lMN4Cd lab=nd}
+C {lab_pin.sym} 580 2000 0 0 {name=lMN4Cg lab=y}
+C {lab_pin.sym} 620 2030 0 0 {name=lMN4Cs lab=stc2}
+C {lab_pin.sym} 620 2000 0 0 {name=lMN4Cb lab=vss}
+T {AND NAND mirror stack, y on top, so x and y load alike} 640 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MN5C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1970 0 0 {name=lMN5Cd lab=stc2}
+C {lab_pin.sym} 880 2000 0 0 {name=lMN5Cg lab=x}
+C {lab_pin.sym} 920 2030 0 0 {name=lMN5Cs lab=vss}
+C {lab_pin.sym} 920 2000 0 0 {name=lMN5Cb lab=vss}
+T {AND NAND mirror stack, x at the rail} 940 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2300 0 0 {name=MN4D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 0 {name=lMN4Dd lab=ndd}
+C {lab_pin.sym} 580 2300 0 0 {name=lMN4Dg lab=yb}
+C {lab_pin.sym} 620 2330 0 0 {name=lMN4Ds lab=std2}
+C {lab_pin.sym} 620 2300 0 0 {name=lMN4Db lab=vss}
+T {dummy NAND mirror stack, yb on top} 640 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2300 0 0 {name=MN5D l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 0 {name=lMN5Dd lab=std2}
+C {lab_pin.sym} 880 2300 0 0 {name=lMN5Dg lab=xb}
+C {lab_pin.sym} 920 2330 0 0 {name=lMN5Ds lab=vss}
+C {lab_pin.sym} 920 2300 0 0 {name=lMN5Db lab=vss}
+T {dummy NAND mirror stack, xb at the rail} 940 2250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MP6C l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=lMP6Cs lab=vdd}
+C {lab_pin.sym} 1220 2630 0 0 {name=lMP6Cd lab=and2}
+C {lab_pin.sym} 1180 2600 0 0 {name=lMP6Cg lab=and1}
+C {lab_pin.sym} 1220 2600 0 0 {name=lMP6Cb lab=vdd}
+T {AND taper, second stage} 1240 2550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2600 0 0 {name=MN6C l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2570 0 0 {name=lMN6Cd lab=and2}
+C {lab_pin.sym} 1480 2600 0 0 {name=lMN6Cg lab=and1}
+C {lab_pin.sym} 1520 2630 0 0 {name=lMN6Cs lab=vss}
+C {lab_pin.sym} 1520 2600 0 0 {name=lMN6Cb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2900 0 0 {name=MP7C l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2870 0 0 {name=lMP7Cs lab=vdd}
+C {lab_pin.sym} 1220 2930 0 0 {name=lMP7Cd lab=clk1x}
+C {lab_pin.sym} 1180 2900 0 0 {name=lMP7Cg lab=and2}
+C {lab_pin.sym} 1220 2900 0 0 {name=lMP7Cb lab=vdd}
+T {AND taper, output: full swing into the divider for a 25 % pulse at 865 MHz, slow} 1240 2850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2900 0 0 {name=MN7C l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2870 0 0 {name=lMN7Cd lab=clk1x}
+C {lab_pin.sym} 1480 2900 0 0 {name=lMN7Cg lab=and2}
+C {lab_pin.sym} 1520 2930 0 0 {name=lMN7Cs lab=vss}
+C {lab_pin.sym} 1520 2900 0 0 {name=lMN7Cb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3200 0 0 {name=MP6D l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3170 0 0 {name=lMP6Ds lab=vdd}
+C {lab_pin.sym} 1220 3230 0 0 {name=lMP6Dd lab=dummy2}
+C {lab_pin.sym} 1180 3200 0 0 {name=lMP6Dg lab=dummy}
+C {lab_pin.sym} 1220 3200 0 0 {name=lMP6Db lab=vdd}
+T {dummy taper, loads the dummy inverter as the AND loads its own} 1240 3150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=MN6D l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 0 {name=lMN6Dd lab=dummy2}
+C {lab_pin.sym} 1480 3200 0 0 {name=lMN6Dg lab=dummy}
+C {lab_pin.sym} 1520 3230 0 0 {name=lMN6Ds lab=vss}
+C {lab_pin.sym} 1520 3200 0 0 {name=lMN6Db lab=vss}
