@@ -51,10 +51,12 @@ swaps: netlist venv
 	  $(PY) -m filar.swap $$blocks --corner $(CORNER) || exit 1; \
 	done
 
-# Divider behind the fastest ring, and a release of vc_hold with nearly a cycle of error
+# Divider behind the fastest ring, and a release of vc_hold with a long up pulse
+# At slow and divide-by-11, band 3 only just reaches 550 MHz at the window's low end.
+RELEASE_BAND ?= 3
 acquisition: netlist venv
 	$(PY) -m filar.bench bench/acquisition.spice --corner $(CORNER)
-	$(PY) -m filar.loop --corner $(CORNER) --from-hold --lead 19e-9
+	$(PY) -m filar.loop --corner $(CORNER) --release --band $(RELEASE_BAND) --plot build/run/release-$(CORNER).png
 
 # Every test
 check: netlist venv

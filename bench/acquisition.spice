@@ -39,7 +39,6 @@ xwfb fb 0 cparasitic C=8f
 .tran 12p 120n 0 12p
 
 .control
-let ratios = vector(3)
 let codes0 = vector(3)
 let codes1 = vector(3)
 let codes0[0] = 0
@@ -56,12 +55,17 @@ while index < 3
   alterparam nsel1v = $&code1
   reset
   run
-  meas tran ring_first when v(clk1x)=0.6 rise=15
-  meas tran ring_last when v(clk1x)=0.6 rise=45
   meas tran fb_first when v(fb)=0.6 rise=3
   meas tran fb_last when v(fb)=0.6 rise=6
-  let ring_period = (ring_last - ring_first) / 30
   let fb_period = (fb_last - fb_first) / 3
+
+  * Time the ring over the same three divider periods, since it still settles
+  let ring_from = fb_first - 2e-10
+  let cycles = 3 * (9 + index)
+  let last_edge = cycles + 1
+  meas tran ring_first when v(clk1x)=0.6 rise=1 td=$&ring_from
+  meas tran ring_last when v(clk1x)=0.6 rise=$&last_edge td=$&ring_from
+  let ring_period = (ring_last - ring_first) / cycles
   let ratio = fb_period / ring_period
   let ring_mhz = 1e-6 / ring_period
   print ring_mhz ratio

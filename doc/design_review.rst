@@ -118,9 +118,9 @@ Findings of the second review
      - serious
      - The divider counts correctly to 1.4 GHz at slow (2.0 GHz at tt), above the ring's fastest, which
        is 865 MHz at slow in band 0 with vctrl at ground (794 MHz at tt, 770 MHz at fast).
-     - bench/acquisition.spice (divider behind the ring and the AND gate at vctrl = 0, band 0, ratios
-       9 to 11) counts right at tt and fast; at slow the buffers do not yet pass the ring's fastest, so
-       the case stays on the pending list. The release run (make acquisition) is not yet recorded.
+     - bench/acquisition.spice (divider behind the ring, buffers and AND at vctrl = 0, band 0, ratios
+       9 to 11) counts exactly at tt, slow and fast, after the AND was widened and tapered. The release
+       of vc_hold at slow in the band that only just reaches 550 MHz is make acquisition CORNER=slow.
    * - S2
      - A ring stuck 1 % slow gives 63 or 64 edges in every 64-cycle window, so the loss-of-lock test
        (a window off by 2) never fires while the loop slips a cycle every 2 us.

@@ -19,9 +19,17 @@ SEARCH_WINDOW = 32
 FINAL_WINDOW = 64
 TRIM_NOMINAL = 8
 
+# Ring timing after power-up
+# The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
+# fast before that, so it is timed over 16 periods from 40 ns on.
+RING_SETTLE = 40e-9
+RING_PERIODS = 16
+RING_STOP = 110e-9
+
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
 POWER_RAMP = 1e-9
+RELEASE_SEARCH = 400e-9
 
 
 def bits(value, width):
@@ -80,19 +88,19 @@ xload clk_out 0 bump_line_load
 xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
 .tran 20p {stop} 0 20p
-.meas tran t_first when v(clk1x)={vdd / 2} rise=5
-.meas tran t_last when v(clk1x)={vdd / 2} rise=13
+.meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={RING_SETTLE:.3e}
+.meas tran t_last when v(clk1x)={vdd / 2} rise={RING_PERIODS + 1} td={RING_SETTLE:.3e}
 .end
 """
 
 
 def ring_frequency(run_dir, vdd, band, vctrl, nsel):
-    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, 90e-9), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
+    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, RING_STOP), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
     values = ngspice.measures(log)
     for name in ("t_first", "t_last"):
         if name not in values:
             raise ngspice.SimulationError(f"ring at band {band}, vctrl {vctrl:.3f} V: no {name} measured")
-    return 8 / (values["t_last"] - values["t_first"])
+    return RING_PERIODS / (values["t_last"] - values["t_first"])
 
 
 def hold_voltage(run_dir, vdd):
@@ -162,7 +170,7 @@ def lock_voltage(run_dir, vdd, band, nsel, target):
     return points[-1][0]
 
 
-def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop):
+def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
     presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
     step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
     high = REF_PERIOD / 2 - 50e-12
@@ -175,7 +183,7 @@ def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop):
 * reference through a kit buffer
 vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})
 xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
-{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)}
+{hold_release(code_sources(vdd, band, TRIM_NOMINAL, nsel, 0), vdd, release)}
 xdut ref_in band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk comp_out fb_clk
 + clk_out vdd vddo 0 filar_twin
 * loads: bump and line, the logic's counter and comparator input
@@ -193,6 +201,30 @@ wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i
 .endc
 .end
 """
+
+
+def hold_release(lines, vdd, release):
+    """Drive vc_hold high until the release time, when one is given."""
+    if release is None:
+        return lines
+    source = f"vvc_hold src_vc_hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)"
+    return lines.replace("vvc_hold src_vc_hold 0 0", source)
+
+
+def longest_up_pulse(run_dir, vdd, after):
+    """Return the reference edge after which up stays high longest, from a run under hold."""
+    wave = edges.read_wrdata(run_dir / "loop.dat")
+    time = wave["time"]
+    rises = edges.crossings(time, wave["v(xdut.up)"], vdd / 2, "rising")
+    falls = edges.crossings(time, wave["v(xdut.up)"], vdd / 2, "falling")
+    best, width = None, 0.0
+    for start in rises[rises > after]:
+        later = falls[falls > start]
+        if later.size and later[0] - start > width:
+            best, width = start, later[0] - start
+    if best is None:
+        raise ngspice.SimulationError("hold run: up never rose after the settling time")
+    return best, width
 
 
 def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
@@ -217,7 +249,7 @@ def judge(run_dir, vdd, plot=None, corner=""):
     print(f"loop: first reference edge {error[0] * 1e12:.0f} ps ahead of the divider", flush=True)
     lock_error = edges.lock_error(ref, feedback, JUDGED_CYCLES)
 
-    window = time >= STOP - JUDGED_CYCLES * REF_PERIOD
+    window = time >= time[-1] - JUDGED_CYCLES * REF_PERIOD
     power = -(np.trapezoid(wave["i(vdd)"][window], time[window]) * vdd
               + np.trapezoid(wave["i(vddo)"][window], time[window]) * vdd)
     power /= time[window][-1] - time[window][0]
@@ -253,11 +285,15 @@ def main(argv=None):
                         help="reference lead over the first divider edge, in seconds")
     parser.add_argument("--from-hold", action="store_true",
                         help="preset vctrl at the hold voltage, as at the release of vc_hold")
+    parser.add_argument("--band", type=int, choices=range(8), help="use this band, not the search's")
+    parser.add_argument("--release", action="store_true",
+                        help="hold vctrl while the reference runs, then release vc_hold just after the "
+                             "reference edge that starts the longest up pulse")
     args = parser.parse_args(argv)
 
     if args.corner:
         corner = ngspice.corners.corner(args.corner)
-        suffix = "-hold" if args.from_hold else ""
+        suffix = "-release" if args.release else "-hold" if args.from_hold else ""
         run_dir = ngspice.ROOT / "build" / "run" / f"loop-{args.corner}{suffix}"
         ngspice.prepare(run_dir, corner=args.corner, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = corner["vdd"]
@@ -286,23 +322,37 @@ def main(argv=None):
         at_hold = [ring_frequency(run_dir, vdd, band, hold, nsel) for band in range(8)]
         print("loop: ring at the hold voltage, bands 0 to 7: "
               + ", ".join(f"{f / 1e6:.1f}" for f in at_hold) + " MHz", flush=True)
-        band = choose_band(at_hold, ndiv)
+        band = choose_band(at_hold, ndiv) if args.band is None else args.band
 
         # Preset vctrl at the lock voltage of that band, or at the hold voltage
-        if args.from_hold:
+        if args.from_hold or args.release:
             vctrl = hold
             print(f"loop: band {band}, vctrl preset at the hold voltage", flush=True)
         else:
             vctrl = lock_voltage(run_dir, vdd, band, nsel, target)
             print(f"loop: band {band}, lock voltage {vctrl:.3f} V", flush=True)
 
-        # Start the reference ahead of the divider
-        first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead)
-        ref_delay = first - args.lead
-        print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns", flush=True)
-
-        ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
-        lock_error, power = judge(run_dir, vdd, plot=args.plot, corner=args.corner or os.environ.get("SIGNOFF_CORNER", ""))
+        if args.release:
+            # Let the PFD walk under hold, then release just after the longest up pulse starts
+            hold_run = RELEASE_SEARCH + RING_SETTLE
+            ngspice.run(loop_deck(vdd, band, nsel, vctrl, RING_SETTLE, hold_run, release=2 * hold_run),
+                        run_dir, name="hold_run")
+            start, width = longest_up_pulse(run_dir, vdd, RING_SETTLE + RELEASE_SEARCH / 2)
+            release = start + 200e-12
+            stop = release + STOP
+            print(f"loop: up pulse of {width * 1e9:.2f} ns from {start * 1e9:.2f} ns, vc_hold released "
+                  f"at {release * 1e9:.2f} ns", flush=True)
+            ngspice.run(loop_deck(vdd, band, nsel, vctrl, RING_SETTLE, stop, release=release), run_dir,
+                        name="loop")
+        else:
+            # Start the reference ahead of the divider
+            first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead)
+            ref_delay = first - args.lead
+            print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
+                  flush=True)
+            ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
+        lock_error, power = judge(run_dir, vdd, plot=args.plot,
+                                  corner=args.corner or os.environ.get("SIGNOFF_CORNER", ""))
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

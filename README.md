@@ -16,13 +16,14 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error at tt, last 20 reference cycles | 19.2 ps | 100 ps | loop tt |
-| Power at tt, 1.1 GHz into the load (vdd and vddo) | 3.10 mW | 16 mW (stretch 10) | loop tt |
-| Loop bench CPU time at tt, ngspice on one core | 703 s | 30 min | loop tt |
-| Ring range at tt, slow, fast (schematic target 400 to 610 MHz) | 273.6 to 691.4, 327.4 to 786.0, 267.1 to 670.1 MHz | 430 to 570 MHz | ring tt, slow, fast |
-| Least band overlap at tt, slow, fast | 76.1, 57.4, 90.9 MHz | 20 MHz | ring tt, slow, fast |
+| Lock error at tt, last 20 reference cycles | 15.9 ps | 100 ps | loop tt |
+| Lock error at slow (divide by 11), fast (divide by 9) | 41.5 ps, 35.7 ps | 100 ps | loop slow, loop fast |
+| Power at tt, 1.1 GHz into the load (vdd and vddo) | 3.75 mW | 16 mW (stretch 10) | loop tt |
+| Loop bench CPU time at tt, ngspice on one core | 996 s | 30 min | loop tt |
+| Ring range at tt, slow, fast | 268.2 to 682.0, 320.1 to 781.3, 263.0 to 661.5 MHz | 430 to 570 MHz | ring tt, slow, fast |
+| Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
 
-Run "loop tt" is `make sim`, the loop bench of signoff/filar_twin.toml at tt (`python -m filar.loop --corner tt`), made on 2026-12-21 on the schematics of the commit that added these figures; doc/loop.md gives its steps and lock_transient.png its transient. Runs "ring CORNER" are `python -m filar.tuning --corner CORNER` (bench/ring.spice) on the same day; the ring rows of the specification are still judged only once the configuration has a ring bench, so they stay on the pending list.
+Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop --corner CORNER`; `make sim` at tt), and run "ring CORNER" is its ring bench (`python -m filar.ring --corner CORNER`), each made on 2026-12-21 on the schematics of the commit that added these figures, with seven runs sharing the machine's cores (so the CPU time is an upper figure). doc/loop.md gives the loop bench's steps, and lock_transient.png is the run at tt. The ring's range exceeds the schematic target of 400 to 610 MHz at every corner, which leaves room for the slowdown that layout will bring.
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 

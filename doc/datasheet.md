@@ -25,7 +25,14 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-LOOP_TABLE
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.5 us (loop.md). Runs: `loop CORNER`.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
+| Band chosen, lock voltage (V) | 1, 0.453 | 2, 0.517 | 2, 0.594 |
+| Largest phase error, last 20 reference cycles (ps) | 15.9 | 41.5 | 35.7 |
+| Power of vdd and vddo (mW) | 3.75 | 3.39 | 3.77 |
 
 ## Blocks
 
@@ -50,27 +57,36 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-Runs: `python -m filar.tuning --corner CORNER` (bench/ring.spice), which loads clk1x with the divider at 11 and clk2x with the driver into the bump-and-line load. The tuning curves are in tuning_curves.png.
+The ring's range comes from the ring bench of the configuration (`ring CORNER`, every band at both ends of the control window, with the buffers, doubler, divider and driver as loads). The fastest the ring can run, band 0 with vctrl at ground, comes from `bench acquisition CORNER`. Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), run with the first buffers; tuning_curves.png is that run.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 273.6 | 327.4 | 267.1 |
-| Highest frequency, band 0 at 0.3 V (MHz) | 691.4 | 786.0 | 670.1 |
-| Least overlap of adjacent bands (MHz) | 76.1 | 57.4 | 90.9 |
-| Band 0 at vctrl = 0 (MHz) | 794.2 | 865.2 | 770.0 |
-| Kvco at the band nearest 550 MHz (MHz/V) | 335 | 289 | 324 |
-| Kvco in the lock region, over its centre value | 0.94 to 1.04 | 0.86 to 1.04 | 1.00 to 1.05 |
-| vco power, band 4 at 0.5 V (mW) | 1.25 | 1.17 | 1.51 |
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 268.2 | 320.1 | 263.0 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 682.0 | 781.3 | 661.5 |
+| Least overlap of adjacent bands (MHz) | 73.7 | 56.1 | 88.5 |
+| Band 0 at vctrl = 0 (MHz) | 784.8 | 861.9 | 759.4 |
+| Kvco at the band nearest 550 MHz (MHz/V), first buffers | 335 | 289 | 324 |
+| Kvco in the lock region over its centre value, first buffers | 0.94 to 1.04 | 0.86 to 1.04 | 1.00 to 1.05 |
+| vco power, band 4 at 0.5 V (mW), first buffers | 1.25 | 1.17 | 1.51 |
 
-The schematic range reaches the 400 to 610 MHz that the plan asks of the schematic at every corner. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md).
 
 ### Buffers and doubler
 
-Runs: `bench doubler CORNER`, with ring-like taps at 550 MHz. At tt the four transitions into clk2x agree within 0.9 ps and the even and odd output cycles read 49.97 and 49.96 %. At slow the buffer is too slow for the ring and at fast the transitions differ by 26 ps; this block is being reworked (doubler-slow-corner.md, doubler-edge-balance.md).
+Each buffer is two mirror-image differential-to-single-ended halves on a fixed tail from the ring's bias, giving true and complement outputs. The trim legs are binary capacitor steps on the X buffer's mirror node; a higher code removes capacitance and moves both X edges earlier. The doubler's XOR and XNOR halves take X and Y edges through mirror-image devices. Runs: `bench doubler CORNER`, ring-like taps at 550 MHz with the ring's own bias.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Spread of the four transitions into clk2x (ps) | 0.51 | 3.21 | 1.49 |
+| clk2x duty, even / odd cycles (%) | 49.94 / 49.94 | 50.35 / 50.35 | 50.16 / 50.16 |
+| Trim step, code 8 to 9 (% of duty) | 0.73 | 0.62 | 0.71 |
+| Trim range up to code 15 (% of duty) | 5.11 | 4.35 | 4.96 |
+
+The trim steps lie between 0.59 and 0.73 % at every code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding, and at fast and 450 MHz code 14 reaches about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 3.2 ps, 0.2 ps over the plan's 3 ps. The buffers draw about 190 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
 
 ### div
 
-Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz.
+Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz. Behind the ring's fastest, with the real buffers and AND (`bench acquisition CORNER`), it counts exactly 9, 10 and 11 at every corner.
 
 ### drv
 
