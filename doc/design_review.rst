@@ -117,10 +117,12 @@ Findings of the second review
        at ground.
      - serious
      - The divider counts correctly to 1.4 GHz at slow (2.0 GHz at tt), above the ring's fastest, which
-       is 865 MHz at slow in band 0 with vctrl at ground (794 MHz at tt, 770 MHz at fast).
+       is 862 MHz at slow in band 0 with vctrl at ground (785 MHz at tt, 759 MHz at fast).
      - bench/acquisition.spice (divider behind the ring, buffers and AND at vctrl = 0, band 0, ratios
-       9 to 11) counts exactly at tt, slow and fast, after the AND was widened and tapered. The release
-       of vc_hold at slow in the band that only just reaches 550 MHz is make acquisition CORNER=slow.
+       9 to 11) counts exactly at tt, slow and fast, after the AND was widened and tapered.
+       make acquisition CORNER=slow releases vc_hold after a 21 ns up pulse in the band that only just
+       reaches 550 MHz: vctrl falls to 0.07 V, the divider keeps counting and the loop pulls back
+       (doc/loop.md).
    * - S2
      - A ring stuck 1 % slow gives 63 or 64 edges in every 64-cycle window, so the loss-of-lock test
        (a window off by 2) never fires while the loop slips a cycle every 2 us.

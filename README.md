@@ -19,11 +19,11 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Lock error at tt, last 20 reference cycles | 15.9 ps | 100 ps | loop tt |
 | Lock error at slow (divide by 11), fast (divide by 9) | 41.5 ps, 35.7 ps | 100 ps | loop slow, loop fast |
 | Power at tt, 1.1 GHz into the load (vdd and vddo) | 3.75 mW | 16 mW (stretch 10) | loop tt |
-| Loop bench CPU time at tt, ngspice on one core | 996 s | 30 min | loop tt |
+| Loop bench CPU time at tt, ngspice on one core | 974 s | 30 min | CI |
 | Ring range at tt, slow, fast | 268.2 to 682.0, 320.1 to 781.3, 263.0 to 661.5 MHz | 430 to 570 MHz | ring tt, slow, fast |
 | Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
 
-Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop --corner CORNER`; `make sim` at tt), and run "ring CORNER" is its ring bench (`python -m filar.ring --corner CORNER`), each made on 2026-12-21 on the schematics of the commit that added these figures, with seven runs sharing the machine's cores (so the CPU time is an upper figure). doc/loop.md gives the loop bench's steps, and lock_transient.png is the run at tt. The ring's range exceeds the schematic target of 400 to 610 MHz at every corner, which leaves room for the slowdown that layout will bring.
+Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop --corner CORNER`; `make sim` at tt), and run "ring CORNER" is its ring bench (`python -m filar.ring --corner CORNER`), each made on 2026-12-21 on the schematics of commit b220a56. Run "CI" is `bash .ci/run` on a fresh clone of that commit, whose `signoff run` gave the same figures at every corner, SIGNOFF OPEN with these rows met, in 1010 s with its six bench runs sharing the machine's cores. doc/loop.md gives the loop bench's steps, and lock_transient.png is the run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
@@ -39,7 +39,7 @@ Run every test: the netlists, pytest, `signoff run` on each configuration in sig
 
     make check
 
-Block benches run one at a time, for example `make bench BENCH=ring CORNER=slow`.
+Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
 
 ## Folders
 

@@ -57,7 +57,7 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-The ring's range comes from the ring bench of the configuration (`ring CORNER`, every band at both ends of the control window, with the buffers, doubler, divider and driver as loads). The fastest the ring can run, band 0 with vctrl at ground, comes from `bench acquisition CORNER`. Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), run with the first buffers; tuning_curves.png is that run.
+The ring's range comes from the ring bench of the configuration (`ring CORNER`, every band at both ends of the control window, with the buffers, doubler, divider and driver as loads). The fastest the ring can run, band 0 with vctrl at ground, comes from `bench acquisition CORNER`. Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice, six control voltages a band), whose runs on the final schematics made tuning_curves.png. It reads the same range within 2 %.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -65,11 +65,11 @@ The ring's range comes from the ring bench of the configuration (`ring CORNER`, 
 | Highest frequency, band 0 at 0.3 V (MHz) | 682.0 | 781.3 | 661.5 |
 | Least overlap of adjacent bands (MHz) | 73.7 | 56.1 | 88.5 |
 | Band 0 at vctrl = 0 (MHz) | 784.8 | 861.9 | 759.4 |
-| Kvco at the band nearest 550 MHz (MHz/V), first buffers | 335 | 289 | 324 |
-| Kvco in the lock region over its centre value, first buffers | 0.94 to 1.04 | 0.86 to 1.04 | 1.00 to 1.05 |
-| vco power, band 4 at 0.5 V (mW), first buffers | 1.25 | 1.17 | 1.51 |
+| Kvco at the band nearest 550 MHz (MHz/V) | 325 (band 1) | 284 (band 2) | 346 (band 0) |
+| Kvco in the lock region over its centre value | 0.94 to 1.05 | 0.86 to 1.04 | 1.00 to 1.05 |
+| vco power, band 4 at 0.5 V (mW) | 1.80 | 1.76 | 2.12 |
 
-The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md).
 
 ### Buffers and doubler
 
@@ -126,6 +126,10 @@ The sequencer logic is not built yet. It will run the states below from reset, c
 | RUN | loss-of-lock watch |
 
 Two rules come from the review of the plan. The lock detector keeps the running difference between the fb_clk count and the reference count from the start of lock qualification through RUN, and clears locked (setting lost_lock) when it leaves ±1, so that a slow slip of under one count a window is still caught. The trim legs reach the required ±3 % of duty by code 14 at every corner, and a search that ends at code 15 reports trim out of range (trim_fail), so that the extra strobe is never taken as the only evidence.
+
+## Plots
+
+Both plots are generated and committed with their generators. lock_transient.png is written by `make sim` (filar/loop.py at tt). tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs.
 
 ## Open items
 

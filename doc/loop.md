@@ -18,7 +18,7 @@ Runs `python -m filar.loop --corner CORNER` on the final schematics (the README 
 
 Each loop is in lock after about 0.4 us and then holds a static offset, which is the pump's net charge in phase over Icp (doc/notes/cp-net-charge.md). The start is not a clean 1 ns step. While the pump's bias comes up on the supply ramp it lifts vctrl for a few nanoseconds, and the ring's own bias settles over the first 25 ns, so at tt the error first grows to about 2.3 ns before the loop pulls it in (lock_transient.png). The phase-step comparison with the model will need a cleaner start.
 
-The release of vc_hold at slow, in the band that only just reaches 550 MHz at the low end of the window, is `make acquisition CORNER=slow`: RELEASE_RESULT
+The release of vc_hold at slow, in the band that only just reaches 550 MHz at the low end of the window, is `make acquisition CORNER=slow`. It holds vctrl at 0.507 V in band 3, which runs at 499 MHz there, 9 % slow, while the reference runs, so the PFD walks into its up state, and it releases vc_hold just after the reference edge that starts a 21 ns up pulse (at 360.7 ns). The pump then pulls vctrl down to 0.07 V, the ring runs at about 605 MHz, and the divider keeps counting: fb_clk's period comes back from 18.2 ns to 19.99 ns and vctrl settles towards 0.32 V, near the window's low end, where this band locks. The loop does not latch. Its phase error is still falling 1.5 us after the release, from 573 ps to 291 ps over the last 20 reference cycles, because C1 has to lose about 2.8 pC on the way (run `python -m filar.loop --corner slow --release --band 3`, 2026-12-21, 1085 s of ngspice CPU).
 
 ## Moving the loop to transistors
 

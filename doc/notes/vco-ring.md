@@ -27,6 +27,8 @@ Each bit switches a cap_cmim from the ring node to ground through an NMOS. The u
 
 ## Results
 
+The figures in this section were made with the first tap buffers; the datasheet holds those of the final schematics.
+
 The figures below are from schematics with estimated wire loads, on the ring bench (bench/ring.spice, run by `python -m filar.tuning --corner CORNER`). The bench loads clk1x with the divider at 11 and clk2x with the output driver into the bump-and-line load, and it drives the codes through kit buffers and vctrl through 1 kOhm and 0.2 pF.
 
 | Figure | tt | slow | fast |
