@@ -26,6 +26,10 @@ RING_SETTLE = 40e-9
 RING_PERIODS = 16
 RING_STOP = 110e-9
 
+# Control window
+WINDOW_LOW = 0.3
+WINDOW_HEADROOM = 0.4
+
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
 POWER_RAMP = 1e-9
@@ -36,8 +40,15 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def code_sources(vdd, band, trim, nsel, vc_hold):
-    """Return the bench lines that drive the code pins through kit buffers."""
+def control_window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_HEADROOM
+
+
+def code_sources(vdd, band, trim, nsel, vc_hold, release=None):
+    """Return the bench lines that drive the code pins through kit buffers.
+
+    With a release time, vc_hold is driven high until then whatever its code.
+    """
     pins = {}
     for index, bit in enumerate(bits(band, 3)):
         pins[f"band{index}"] = bit
@@ -51,6 +62,8 @@ def code_sources(vdd, band, trim, nsel, vc_hold):
     lines = ["* codes through kit buffers"]
     for pin, bit in pins.items():
         level = vdd if bit else 0
+        if pin == "vc_hold" and release is not None:
+            level = f"pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)"
         lines.append(f"v{pin} src_{pin} 0 {level}")
         lines.append(f"xbuf_{pin} {pin} src_{pin} vbench 0 sg13g2_buf_1")
     return "\n".join(lines)
@@ -153,7 +166,7 @@ def choose_band(frequency_at_hold, ndiv):
 
 def lock_voltage(run_dir, vdd, band, nsel, target):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve."""
-    low, high = 0.3, vdd - 0.4
+    low, high = control_window(vdd)
     points = [(v, ring_frequency(run_dir, vdd, band, v, nsel)) for v in (low, high)]
     print(f"  band {band}: {points[0][1] / 1e6:.1f} MHz at {low:.2f} V, "
           f"{points[1][1] / 1e6:.1f} MHz at {high:.2f} V", flush=True)
@@ -183,7 +196,7 @@ def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
 * reference through a kit buffer
 vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})
 xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
-{hold_release(code_sources(vdd, band, TRIM_NOMINAL, nsel, 0), vdd, release)}
+{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)}
 xdut ref_in band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk comp_out fb_clk
 + clk_out vdd vddo 0 filar_twin
 * loads: bump and line, the logic's counter and comparator input
@@ -201,14 +214,6 @@ wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i
 .endc
 .end
 """
-
-
-def hold_release(lines, vdd, release):
-    """Drive vc_hold high until the release time, when one is given."""
-    if release is None:
-        return lines
-    source = f"vvc_hold src_vc_hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)"
-    return lines.replace("vvc_hold src_vc_hold 0 0", source)
 
 
 def longest_up_pulse(run_dir, vdd, after):
@@ -299,19 +304,17 @@ def main(argv=None):
         vdd = corner["vdd"]
         ndiv = int(corner["params"]["ndiv"])
     else:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"):
-            if not os.environ.get(name):
-                print(f"error: ${name} is not set; run through signoff or give --corner", file=sys.stderr)
-                return 2
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(os.environ[name]).is_file():
-                print(f"error: ${name} names a missing file: {os.environ[name]}", file=sys.stderr)
-                return 2
-        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "loop"
-        ngspice.prepare(run_dir, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        try:
+            settings = ngspice.signoff_environment(
+                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
+        except ngspice.SimulationError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        run_dir = Path(settings["SIGNOFF_DIR"]) / "loop"
+        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
                         extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        ndiv = int(float(os.environ["SIGNOFF_NDIV"]))
+        vdd = float(settings["SIGNOFF_VDD"])
+        ndiv = int(float(settings["SIGNOFF_NDIV"]))
 
     nsel = ndiv - 9
     target = ndiv * REF_HZ

@@ -78,6 +78,17 @@ def kit_cells(text):
     return "\n".join(out) + ("\n" if out else "")
 
 
+def signoff_environment(names):
+    """Return the settings of a signoff run; raise when one is unset or names a missing file."""
+    for name in names:
+        if not os.environ.get(name):
+            raise SimulationError(f"${name} is not set; run through signoff or give --corner")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name in names and not Path(os.environ[name]).is_file():
+            raise SimulationError(f"${name} names a missing file: {os.environ[name]}")
+    return {name: os.environ[name] for name in names}
+
+
 def project_cells():
     """Return the netlists of every leaf schematic and the hand-written levels above them."""
     if not NETLIST_DIR.is_dir():

@@ -1,7 +1,6 @@
 """Ring range bench: every band at both ends of the control window"""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -9,13 +8,7 @@ from pathlib import Path
 from filar import edges, loop, ngspice
 
 BANDS = range(8)
-WINDOW_LOW = 0.3
-WINDOW_HEADROOM = 0.4
 LOAD_RATIO = 11
-
-
-def window(vdd):
-    return WINDOW_LOW, vdd - WINDOW_HEADROOM
 
 
 def range_figures(fastest, slowest):
@@ -41,16 +34,17 @@ def main(argv=None):
         run_dir = ngspice.ROOT / "build" / "run" / f"ring-range-{args.corner}"
         ngspice.prepare(run_dir, corner=args.corner)
     else:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-            if not os.environ.get(name) or (name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-                                            and not Path(os.environ[name]).is_file()):
-                print(f"error: ${name} is not set or names a missing file", file=sys.stderr)
-                return 2
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"]) / "ring"
-        ngspice.prepare(run_dir, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
+        try:
+            settings = ngspice.signoff_environment(
+                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+        except ngspice.SimulationError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        vdd = float(settings["SIGNOFF_VDD"])
+        run_dir = Path(settings["SIGNOFF_DIR"]) / "ring"
+        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
 
-    low, high = window(vdd)
+    low, high = loop.control_window(vdd)
     nsel = LOAD_RATIO - 9
     fastest, slowest = [], []
     try:
