@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import time
 from pathlib import Path
 
 from filar import ngspice
@@ -13,15 +12,13 @@ def main(argv=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", type=Path, help="run folder (default build/run/DECK-CORNER)")
-    parser.add_argument("--timeout", type=int, default=3600)
     args = parser.parse_args(argv)
 
     run_dir = args.run or ngspice.ROOT / "build" / "run" / f"{args.deck.stem}-{args.corner}"
     print(f"bench {args.deck} at {args.corner} in {run_dir}", flush=True)
     ngspice.prepare(run_dir, corner=args.corner)
-    start = time.process_time()
     try:
-        log = ngspice.run(args.deck.read_text(), run_dir, name=args.deck.stem, timeout=args.timeout)
+        log = ngspice.run(args.deck.read_text(), run_dir, name=args.deck.stem)
         values = ngspice.measures(log)
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -131,8 +131,13 @@ def prepare(run_dir, corner=None, header=None, netlist=None, extra=()):
     return run_dir
 
 
-def run(deck_text, run_dir, name="deck", timeout=3600):
-    """Run one deck in batch mode and return its log; raise on any ngspice error."""
+def run(deck_text, run_dir, name="deck"):
+    """Run one deck in batch mode and return its log; raise on any ngspice error.
+
+    A run has no clock-time limit: a machine's speed must not decide a result. Each deck
+    bounds its own work by its stop time and largest step, and ngspice ends a transient
+    whose step collapses with "timestep too small", which raises here.
+    """
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.spice"
     deck.write_text(deck_text)
@@ -145,13 +150,9 @@ def run(deck_text, run_dir, name="deck", timeout=3600):
         cells_file.write_text(cells + "\n" + missing)
     log = run_dir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from error
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=run_dir, env=env, capture_output=True, text=True,
+    )
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:

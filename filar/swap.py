@@ -68,7 +68,7 @@ def align_reference(deck, run_dir, vdd):
         raise ngspice.SimulationError("the behavioural deck has no reference source line to move")
     start = REFERENCE_START.sub(lambda match: match.group(1) + "1" + match.group(3), deck)
     start = re.sub(r"^\.tran (\S+) 1\.5u 0 (\S+)$", r".tran \1 60n 0 \2", start, flags=re.M)
-    ngspice.run(start, run_dir, name="start", timeout=3600)
+    ngspice.run(start, run_dir, name="start")
     waves = edges.read_wrdata(run_dir / "behavioural_loop.txt")
     rising = edges.crossings(waves["time"], waves["v(fb)"], vdd / 2)
     usable = rising[rising > PHASE_STEP + 2e-9]
@@ -94,7 +94,7 @@ def run(blocks, corner, run_dir):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck = align_reference(swapped_deck(blocks, vdd), run_dir, vdd)
-    ngspice.run(deck, run_dir, name="behavioural_loop", timeout=7200)
+    ngspice.run(deck, run_dir, name="behavioural_loop")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     waves = edges.read_wrdata(run_dir / "behavioural_loop.txt")

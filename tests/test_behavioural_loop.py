@@ -29,8 +29,7 @@ def test_behavioural_loop_locks(tmp_path):
     # Run the loop
     print(f"running the behavioural loop in {run_dir}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ngspice.run((BENCH / "behavioural_loop.spice").read_text(), run_dir, name="behavioural_loop",
-                timeout=600)
+    ngspice.run((BENCH / "behavioural_loop.spice").read_text(), run_dir, name="behavioural_loop")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"ngspice CPU time {cpu:.1f} s", flush=True)
 
