@@ -26,6 +26,11 @@ RING_SETTLE = 40e-9
 RING_PERIODS = 16
 RING_STOP = 110e-9
 
+# Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
+# Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
+# read 22.3 ps of lock error, where 0.453 V with the ring 0.14 % fast had read 15.9 ps.
+LOCK_TOLERANCE = 5e-4
+
 # Control window
 WINDOW_LOW = 0.3
 WINDOW_HEADROOM = 0.4
@@ -45,9 +50,12 @@ def control_window(vdd):
 
 
 def code_sources(vdd, band, trim, nsel, vc_hold, release=None):
-    """Return the bench lines that drive the code pins through kit buffers.
+    """Return the bench lines that drive the code pins through kit buffers, and each pin's net.
 
-    With a release time, vc_hold is driven high until then whatever its code.
+    The static codes share two kit buffers, one tied high and one tied low: a static pin draws
+    no current, so sharing moves no level, and the deck carries nine buffers fewer to evaluate
+    at every step. With a release time, vc_hold has a buffer of its own and is driven high until
+    then whatever its code.
     """
     pins = {}
     for index, bit in enumerate(bits(band, 3)):
@@ -59,14 +67,28 @@ def code_sources(vdd, band, trim, nsel, vc_hold, release=None):
     pins["vc_hold"] = vc_hold
     pins["comp_clk"] = 0
 
-    lines = ["* codes through kit buffers"]
+    lines = [
+        "* codes through kit buffers, the static ones through one tied high and one tied low",
+        f"vcode_high src_code_high 0 {vdd}",
+        "xbuf_code_high code_high src_code_high vbench 0 sg13g2_buf_1",
+        "vcode_low src_code_low 0 0",
+        "xbuf_code_low code_low src_code_low vbench 0 sg13g2_buf_1",
+    ]
+    nets = {}
     for pin, bit in pins.items():
-        level = vdd if bit else 0
         if pin == "vc_hold" and release is not None:
             level = f"pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)"
-        lines.append(f"v{pin} src_{pin} 0 {level}")
-        lines.append(f"xbuf_{pin} {pin} src_{pin} vbench 0 sg13g2_buf_1")
-    return "\n".join(lines)
+            lines.append(f"v{pin} src_{pin} 0 {level}")
+            lines.append(f"xbuf_{pin} {pin} src_{pin} vbench 0 sg13g2_buf_1")
+            nets[pin] = pin
+        else:
+            nets[pin] = "code_high" if bit else "code_low"
+    return "\n".join(lines), nets
+
+
+def pins(nets, names):
+    """Return the nets that drive the named code pins, in order."""
+    return " ".join(nets[name] for name in names.split())
 
 
 def supplies(vdd, ramp=True):
@@ -86,16 +108,17 @@ def supplies(vdd, ramp=True):
 
 def ring_deck(vdd, band, vctrl, nsel, stop):
     """Ring with its buffers, doubler, divider and driver, vctrl from the bench."""
+    codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)
     return f"""* ring frequency at one band and control voltage
 .include header.spice
 .include cells.spice
 .include load.spice
 .options method=trap
 {supplies(vdd)}
-{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)}
+{codes}
 vctrl vctrl 0 {vctrl}
-xvco vctrl band0 band1 band2 trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
-xdiv clk1x nsel0 nsel1 fb_clk vdd 0 div
+xvco vctrl {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3")} clk2x clk1x vdd 0 vco
+xdiv clk1x {pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
 xdrv clk2x clk_out vddo 0 drv
 xload clk_out 0 bump_line_load
 xwclk2x clk2x 0 cparasitic C=12f
@@ -107,8 +130,18 @@ xwclk1x clk1x 0 cparasitic C=6f
 """
 
 
-def ring_frequency(run_dir, vdd, band, vctrl, nsel):
-    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, RING_STOP), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
+def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
+    """Time the ring over RING_PERIODS periods after its bias settles.
+
+    slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
+    slower than that would give its last timed edge. Such a run times the ring within a few parts
+    in 100,000 of a full run (550.79 against 550.77 MHz at tt in band 1 at 0.453 V, where the
+    shorter run took 38 s of CPU time and the full one about 45 s); ngspice's steps depend a little on the stop time.
+    """
+    stop = RING_STOP
+    if slowest is not None:
+        stop = min(stop, RING_SETTLE + (RING_PERIODS + 1) / (0.9 * slowest))
+    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
     values = ngspice.measures(log)
     for name in ("t_first", "t_last"):
         if name not in values:
@@ -144,13 +177,14 @@ print v(vctrl)
 
 
 def choose_band(frequency_at_hold, ndiv):
-    """Replay the band search on the ring's frequencies at the hold voltage.
+    """Replay the band search on the ring's frequency at the hold voltage, a function of band.
 
     The binary search keeps a bit while the ring is too fast, then the last band still too
     fast and the next slower band are counted over the long window, and the nearer is kept.
+    It asks for the bands that the search visits, at most five of the eight.
     """
     def count(band, window):
-        return frequency_at_hold[band] / ndiv * window * REF_PERIOD
+        return frequency_at_hold(band) / ndiv * window * REF_PERIOD
 
     band = 0
     for bit in (4, 2, 1):
@@ -164,21 +198,34 @@ def choose_band(frequency_at_hold, ndiv):
     return band if errors[0] <= errors[1] else band + 1
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target):
-    """Find vctrl at which the ring runs at the target, by a secant search on the curve."""
+def lock_voltage(run_dir, vdd, band, nsel, target, known):
+    """Find vctrl at which the ring runs at the target, by a secant search on the curve.
+
+    known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
+    ring slows as vctrl rises, so the window's end on the target's side brackets the target with
+    it, which also shows that the band reaches the target inside the window. Secant steps inside
+    that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
+    slower end.
+    """
     low, high = control_window(vdd)
-    points = [(v, ring_frequency(run_dir, vdd, band, v, nsel)) for v in (low, high)]
-    print(f"  band {band}: {points[0][1] / 1e6:.1f} MHz at {low:.2f} V, "
-          f"{points[1][1] / 1e6:.1f} MHz at {high:.2f} V", flush=True)
-    if not points[1][1] <= target <= points[0][1]:
+    start, at_start = known
+    if abs(at_start - target) < LOCK_TOLERANCE * target:
+        return start
+    end = low if at_start < target else high
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel)
+    print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
+          f"{end:.2f} V", flush=True)
+    if not min(at_start, at_end) <= target <= max(at_start, at_end):
         raise ngspice.SimulationError(
             f"band {band} does not reach {target / 1e6:.1f} MHz inside the control window")
+    slowest = min(at_start, at_end)
+    points = [(start, at_start), (end, at_end)]
     for _ in range(3):
         (v1, f1), (v2, f2) = points[-2], points[-1]
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
-        guess = min(max(guess, low), high)
-        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel)))
-        if abs(points[-1][1] - target) < 0.002 * target:
+        guess = min(max(guess, min(start, end)), max(start, end))
+        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        if abs(points[-1][1] - target) < LOCK_TOLERANCE * target:
             break
     return points[-1][0]
 
@@ -187,6 +234,7 @@ def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
     presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
     step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
     high = REF_PERIOD / 2 - 50e-12
+    codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)
     return f"""* FILAR-TWIN closed loop
 .include header.spice
 .include cells.spice
@@ -196,9 +244,9 @@ def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
 * reference through a kit buffer
 vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})
 xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
-{code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)}
-xdut ref_in band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk comp_out fb_clk
-+ clk_out vdd vddo 0 filar_twin
+{codes}
+xdut ref_in {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk")}
++ comp_out fb_clk clk_out vdd vddo 0 filar_twin
 * loads: bump and line, the logic's counter and comparator input
 xload clk_out 0 bump_line_load
 xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
@@ -322,17 +370,28 @@ def main(argv=None):
         # Replay the band search at the hold voltage
         hold = hold_voltage(run_dir, vdd)
         print(f"loop: hold voltage {hold:.3f} V, target {target / 1e6:.0f} MHz (divide by {ndiv})", flush=True)
-        at_hold = [ring_frequency(run_dir, vdd, band, hold, nsel) for band in range(8)]
-        print("loop: ring at the hold voltage, bands 0 to 7: "
-              + ", ".join(f"{f / 1e6:.1f}" for f in at_hold) + " MHz", flush=True)
-        band = choose_band(at_hold, ndiv) if args.band is None else args.band
+        at_hold = {}
+
+        def frequency_at_hold(band):
+            if band not in at_hold:
+                at_hold[band] = ring_frequency(run_dir, vdd, band, hold, nsel)
+            return at_hold[band]
+
+        if args.band is None:
+            band = choose_band(frequency_at_hold, ndiv)
+            print("loop: ring at the hold voltage in the bands that the search visits: "
+                  + ", ".join(f"band {b} {at_hold[b] / 1e6:.1f}" for b in sorted(at_hold)) + " MHz",
+                  flush=True)
+        else:
+            band = args.band
+            print(f"loop: band {band} as given, no band search", flush=True)
 
         # Preset vctrl at the lock voltage of that band, or at the hold voltage
         if args.from_hold or args.release:
             vctrl = hold
             print(f"loop: band {band}, vctrl preset at the hold voltage", flush=True)
         else:
-            vctrl = lock_voltage(run_dir, vdd, band, nsel, target)
+            vctrl = lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)))
             print(f"loop: band {band}, lock voltage {vctrl:.3f} V", flush=True)
 
         if args.release:

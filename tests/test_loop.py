@@ -9,8 +9,16 @@ VDD = 1.2
 TARGET_MHZ = 550.0
 
 
-def ring(frequencies_mhz):
-    return [value * 1e6 for value in frequencies_mhz]
+class ring:
+    """The ring's frequency at the hold voltage by band, noting the bands asked for."""
+
+    def __init__(self, frequencies_mhz):
+        self.frequencies = [value * 1e6 for value in frequencies_mhz]
+        self.asked = set()
+
+    def __call__(self, band):
+        self.asked.add(band)
+        return self.frequencies[band]
 
 
 def test_band_search_keeps_the_nearer_of_the_last_fast_band_and_the_next():
@@ -23,6 +31,18 @@ def test_band_search_keeps_the_nearer_of_the_last_fast_band_and_the_next():
     assert loop.choose_band(at_hold, 11) == 2
 
 
+def test_band_search_asks_only_for_the_bands_it_visits():
+    # Bits 4 and 2 are dropped, bit 1 kept; then band 1 and band 2 are counted
+    at_hold = ring([640, 587, 510, 470, 425, 390, 360, 330])
+    loop.choose_band(at_hold, 11)
+    assert at_hold.asked == {1, 2, 4}
+
+    # Every band too slow: the three bits and band 0
+    at_hold = ring([500, 480, 460, 440, 420, 400, 380, 360])
+    loop.choose_band(at_hold, 11)
+    assert at_hold.asked == {0, 1, 2, 4}
+
+
 def test_band_search_at_the_ends():
     print("every band too fast, then every band too slow")
     assert loop.choose_band(ring([900, 860, 820, 780, 740, 700, 660, 620]), 11) == 7
@@ -33,6 +53,44 @@ def test_band_search_follows_the_ratio():
     at_hold = ring([587, 519, 466, 422, 388, 357, 331, 308])
     assert loop.choose_band(at_hold, 11) == 1
     assert loop.choose_band(at_hold, 9) == 2
+
+
+class curve:
+    """A falling tuning curve, f = f0 - k (vctrl - v0), noting each run's control voltage and bound."""
+
+    def __init__(self, f0_mhz, slope_mhz_per_v, v0=0.5):
+        self.f0, self.slope, self.v0 = f0_mhz * 1e6, slope_mhz_per_v * 1e6, v0
+        self.runs = []
+
+    def __call__(self, run_dir, vdd, band, vctrl, nsel, slowest=None):
+        self.runs.append((vctrl, slowest))
+        return self.f0 - self.slope * (vctrl - self.v0)
+
+
+def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
+    # 540 MHz at 0.5 V falling 340 MHz/V: 550 MHz lies at 0.4706 V, on the low side
+    ring_curve = curve(540, 340)
+    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
+    vctrl = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    assert vctrl == pytest.approx(0.5 - 10 / 340, abs=1e-4)
+    assert ring_curve.runs[1][0] == 0.3
+    # The secant runs end early, bounded by the bracket's slower end
+    assert all(slowest == pytest.approx(540e6) for _, slowest in ring_curve.runs[2:])
+
+    # 560 MHz at 0.5 V: 550 MHz lies at 0.5294 V, on the high side
+    ring_curve = curve(560, 340)
+    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
+    vctrl = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    assert vctrl == pytest.approx(0.5 + 10 / 340, abs=1e-4)
+    assert ring_curve.runs[1][0] == pytest.approx(VDD - 0.4)
+
+
+def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
+    # 500 MHz at 0.5 V falling 100 MHz/V reaches only 520 MHz at the window's low end, 0.3 V
+    ring_curve = curve(500, 100)
+    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
+    with pytest.raises(ngspice.SimulationError, match="does not reach"):
+        loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 500e6))
 
 
 def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, step=20e-12):

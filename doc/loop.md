@@ -1,6 +1,6 @@
 # Closed loop
 
-The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) runs the whole FILAR-TWIN deck on transistors at one corner. It first finds the pump's hold voltage from an operating point, measures the ring, with its buffers, doubler, divider and driver, at that voltage in every band, and replays the band search on those frequencies: the binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. In the chosen band it finds the lock voltage by a secant search on the ring's curve and presets vctrl and the filter capacitor there. A 60 ns run without the reference gives the first divider edge, and the main run starts the reference 1 ns ahead of it. The IP's supplies ramp from zero over 1 ns, because the TSPC divider has no operating point that ngspice can find with the supply already up (loop-operating-point.md). The main run lasts 1.5 us, with trap and 50 time steps an output cycle. The bench prints lock_error_ps, the largest phase error between ref_in and fb_clk over the last 20 reference cycles, and power_mw, the mean power of vdd and vddo over the same window.
+The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) runs the whole FILAR-TWIN deck on transistors at one corner. It first finds the pump's hold voltage from an operating point, and replays the band search at that voltage: the binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is measured only in the bands that the search visits, three to five of the eight. In the chosen band it brackets the target between the band's frequency at the hold voltage and the control window's end on the target's side, finds the lock voltage by secant steps inside that bracket until the ring runs within 0.05 % of the target, and presets vctrl and the filter capacitor there. The static codes reach the IP through two kit buffers, one tied high and one tied low; the reference has its own. A 60 ns run without the reference gives the first divider edge, and the main run starts the reference 1 ns ahead of it. The IP's supplies ramp from zero over 1 ns, because the TSPC divider has no operating point that ngspice can find with the supply already up (loop-operating-point.md). The main run lasts 1.5 us, with trap and 50 time steps an output cycle. The bench prints lock_error_ps, the largest phase error between ref_in and fb_clk over the last 20 reference cycles, and power_mw, the mean power of vdd and vddo over the same window.
 
 ## Results
 
