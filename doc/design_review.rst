@@ -61,8 +61,10 @@ Findings on the plan
      - A 2.5 us loop run costs about 23 minutes a corner, and the loop bench also ran the whole model
        bench first.
      - serious
-     - 1.5 us run; the loop bench runs only the model's fit.
-     - Loop bench CPU time is recorded in the README (tt). Slow and fast: not yet recorded.
+     - 1.5 us run; the loop bench runs only the model's fit, and measures only the bands that its
+       search visits (doc/notes/loop-bench-cost.md).
+     - Loop bench CPU time at every corner, printed by the bench and recorded in the README: 1619,
+       1389 and 1557 s at tt, slow and fast in CI (doc/attempts.md).
    * - R7
      - Phase margin falls to 48° at the top of the bandwidth window once 1 ns of edge delay and a
        50 MHz pole in the replica bias are counted.

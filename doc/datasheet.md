@@ -25,13 +25,13 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.5 us (loop.md). Runs: `loop CORNER`.
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.5 us (loop.md). Runs: `loop CORNER`, in CI on commit 7bf5c66 (2026-12-22).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
-| Band chosen, lock voltage (V) | 1, 0.453 | 2, 0.517 | 2, 0.594 |
-| Largest phase error, last 20 reference cycles (ps) | 15.9 | 41.5 | 35.7 |
+| Band chosen, lock voltage (V) | 1, 0.455 | 2, 0.518 | 2, 0.594 |
+| Largest phase error, last 20 reference cycles (ps) | 18.1 | 33.8 | 34.6 |
 | Power of vdd and vddo (mW) | 3.75 | 3.39 | 3.77 |
 
 ## Blocks
@@ -129,7 +129,7 @@ Two rules come from the review of the plan. The lock detector keeps the running 
 
 ## Plots
 
-Both plots are generated and committed with their generators. lock_transient.png is written by `make sim` (filar/loop.py at tt). tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs.
+Both plots are generated and committed with their generators. lock_transient.png is written by `make sim` (filar/loop.py at tt); the committed copy was drawn by the same code (filar.loop.judge) from the data of the loop bench at tt in CI on commit 7bf5c66. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs.
 
 ## Open items
 

@@ -4,17 +4,18 @@ The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim`
 
 ## Results
 
-Runs `python -m filar.loop --corner CORNER` on the final schematics (the README names them):
+The loop bench as `signoff run` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 (2026-12-22):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Divide ratio | 11 | 11 | 9 |
 | Hold voltage (V) | 0.532 | 0.507 | 0.558 |
+| Bands measured by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | 2, 3, 4 |
 | Band chosen | 1 | 2 | 2 |
-| Lock voltage (V) | 0.453 | 0.517 | 0.594 |
-| lock_error_ps | 15.9 | 41.5 | 35.7 |
+| Lock voltage (V) | 0.455 | 0.518 | 0.594 |
+| lock_error_ps | 18.1 | 33.8 | 34.6 |
 | power_mw | 3.75 | 3.39 | 3.77 |
-| ngspice CPU time, one thread, seven runs sharing the machine (s) | 996 | 919 | 1030 |
+| ngspice CPU time, one thread, six bench runs sharing the machine (s) | 1619 | 1389 | 1557 |
 
 Each loop is in lock after about 0.4 us and then holds a static offset, which is the pump's net charge in phase over Icp (doc/notes/cp-net-charge.md). The start is not a clean 1 ns step. While the pump's bias comes up on the supply ramp it lifts vctrl for a few nanoseconds, and the ring's own bias settles over the first 25 ns, so at tt the error first grows to about 2.3 ns before the loop pulls it in (lock_transient.png). The phase-step comparison with the model will need a cleaner start.
 

@@ -4,4 +4,4 @@ The behavioural lock case (tests/test_behavioural_loop.py) ran ngspice under a 6
 
 Cause: a limit in seconds makes a result depend on the speed and load of the machine, and the margin here was under a factor of 2.
 
-Fix: filar.ngspice.run no longer has a clock-time limit, and no bench or test passes one. Each deck bounds its own work by its stop time and largest step, and ngspice ends a transient whose step collapses with "timestep too small", which the runner reports as an error. The two command benches in signoff/filar_twin.toml keep the time-out that signoff applies to every run, set to 120 minutes each so that it catches a hang and not a slower machine: the loop bench takes 919 to 1030 s of CPU here at the three corners (doc/loop.md), and the ring bench makes 16 ring runs, one of which took 50 s at tt (band 4 at 0.55 V, run on 2026-12-22).
+Fix: filar.ngspice.run no longer has a clock-time limit, and no bench or test passes one. Each deck bounds its own work by its stop time and largest step, and ngspice ends a transient whose step collapses with "timestep too small", which the runner reports as an error. The two command benches in signoff/filar_twin.toml keep the time-out that signoff applies to every run, set to 120 minutes each so that it catches a hang and not a slower machine: the loop bench took 919 to 1030 s of CPU at the three corners in CI on 2026-12-21 and about twice that on 2026-12-22 (loop-bench-cost.md), and the ring bench makes 16 ring runs, one of which took 50 s at tt (band 4 at 0.55 V, run on 2026-12-22).

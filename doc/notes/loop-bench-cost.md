@@ -1,0 +1,15 @@
+# Cost of the loop bench
+
+The loop bench must finish a corner within 30 minutes of CPU time on one core (review finding R6; the specification's closed-loop paragraph asks for two shorter runs in its place otherwise). On 2026-12-22 it missed that: 2059 s at tt alone on one core (`python -m filar.loop --corner tt`, commit e4f1554), and 1837, 1970 and 2021 s at slow, tt and fast in CI (`bash .ci/run` on a fresh clone of e4f1554, six bench runs sharing the machine). The same decks had taken 919 to 1030 s in CI on 2026-12-21; this machine ran them about twice as slowly on 2026-12-22, and the behavioural lock case, which has no transistor cells in its loop, took 418 to 432 s against 342 s.
+
+Where the time goes, read with ngspice's `rusage all` from a 100 ns copy of the tt loop deck: 664 devices evaluated through OSDI (641 PSP MOSFETs and 23 rppd resistors), 2458 equations, 4.3 Newton iterations per time point, and 90 % of the time in loading the devices. The main run took an estimated 1420 s of the 2059 s (the total less 13 ring runs of about 45 s and the 60 ns start run), which is about 1.4 ms per device per simulated ns, near the 1.3 ms per transistor of the plan's estimate; the plan assumed 425 transistors. The deck's OSDI devices by block: vco 247 (60 of them in the two idle buffer copies that load ring stages 2 and 4), divider 135, pump 80, PFD 76, dcd 28, drv 8, filter 4 (its resistor), and the bench's kit cells 86 (twelve buffers, the counter flip-flop and the comparator's buffer). Before its 1.5 us run the bench also made 13 ring runs of 110 ns, about 585 s, where the plan allowed 2 minutes for the block fit.
+
+Cause: more transistors than the plan's estimate in the 1.5 us run, and a ring search that measured every band and both window ends.
+
+Changes (commit 7bf5c66), none in the IP:
+1. The band search is replayed on the bands that it visits, three to five of the eight (four at tt), not on all eight.
+2. The lock voltage search brackets the target between the chosen band's frequency at the hold voltage, already measured, and the window's end on the target's side: one run where two window ends took two. Its secant runs stop where a ring 10 % slower than the bracket's slower end would give its last timed edge (82 ns at tt, not 110 ns). Such a run timed the ring at 550.79 MHz where the full run gave 550.77 MHz.
+3. The static codes share two kit buffers, one tied high and one tied low, not one buffer each: nine buffers (36 transistors) fewer in every deck. The 100 ns copy of the loop deck ran in 74.0 s against 81.3 s.
+4. The lock voltage is found to 0.05 % of the target, not 0.2 %. With changes 1 to 3 alone the bench at tt stopped its search at 0.458 V, with the ring 0.14 % slow, and read 22.25 ps of lock error where 15.92 ps had been read from 0.453 V, 0.14 % fast; a tighter preset keeps the figure from depending on which side the search stops.
+
+With changes 1 to 3 the bench took 1566 s at tt alone on one core (2026-12-22, lock error 22.25 ps, power 3.754 mW). With all four, CI on a fresh clone of commit 7bf5c66 (2026-12-22) printed 1619, 1389 and 1557 s at tt, slow and fast, with six bench runs sharing the machine, and lock errors of 18.1, 33.8 and 34.6 ps; the ring bench gave the same ranges and overlaps as before, in 688 to 807 s where it had taken 799 to 917 s. At tt the search measured four bands and the lock voltage three runs. The main 1.5 us run, an estimated 1250 s at tt, is now most of the cost, and the margin at tt is 10 %. A larger cut has to come from that run: fewer devices in it (the two idle buffer copies are whole buffers; copies of their input stages alone might load the ring alike, which has not been tried), or the specification's two-run fallback.
