@@ -136,7 +136,8 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
     slower than that would give its last timed edge. Such a run times the ring within a few parts
     in 100,000 of a full run (550.79 against 550.77 MHz at tt in band 1 at 0.453 V, where the
-    shorter run took 38 s of CPU time and the full one about 45 s); ngspice's steps depend a little on the stop time.
+    shorter run took 38 s of CPU time and the full one about 45 s); ngspice's steps depend a
+    little on the stop time.
     """
     stop = RING_STOP
     if slowest is not None:

@@ -153,16 +153,5 @@ def test_judge_fails_on_a_missing_or_garbled_file(tmp_path):
         loop.judge(tmp_path, VDD)
 
 
-def test_signoff_run_without_its_files_fails(monkeypatch, tmp_path, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"):
-        monkeypatch.delenv(name, raising=False)
-    assert loop.main([]) != 0
-    assert "SIGNOFF_HEADER" in capsys.readouterr().err
-
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_NDIV", "11")
-    assert loop.main([]) != 0
-    assert "missing file" in capsys.readouterr().err
+def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
+    fails_without_signoff_inputs(loop.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})

@@ -31,15 +31,5 @@ def test_too_few_bands_fail():
         ring.range_figures([700, 600], [600])
 
 
-def test_signoff_run_without_its_files_fails(monkeypatch, tmp_path, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert ring.main([]) != 0
-    assert "SIGNOFF_HEADER" in capsys.readouterr().err
-
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing_cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert ring.main([]) != 0
-    assert "missing file" in capsys.readouterr().err
+def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
+    fails_without_signoff_inputs(ring.main, {"SIGNOFF_VDD": "1.2"})
