@@ -1,0 +1,247 @@
+"""Phase-domain model of the loop"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize
+
+from filar import edges
+
+REF_HZ = 50e6
+TRIM_CODES = 16
+
+
+@dataclass
+class LoopFit:
+    """Every parameter of the loop at one corner, each measured by a block bench.
+
+    curves[band] holds the ring's frequency (Hz) against vctrl (V), vctrl rising; the ring slows
+    as vctrl rises. up discharges vctrl, so a reference that leads speeds the ring up.
+    """
+
+    icp_up: float
+    icp_dn: float
+    resistor: float
+    c1: float
+    c2: float
+    curves: dict
+    hold_voltage: float
+    window: tuple
+    edge_delay: float = 0.0
+    reset_pulse: float = 0.0
+    vco_pole_hz: float = math.inf
+    duty_by_code: list = field(default_factory=list)
+    duty_threshold: float = 50.0
+    ref_hz: float = REF_HZ
+
+    @property
+    def icp(self):
+        return (self.icp_up + self.icp_dn) / 2
+
+    @property
+    def ref_period(self):
+        return 1 / self.ref_hz
+
+    def frequency(self, band, vctrl):
+        """Ring frequency, extended past the measured points along the end slopes."""
+        volts, hertz = self.curves[band]
+        if vctrl < volts[0]:
+            slope = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+            return hertz[0] + slope * (vctrl - volts[0])
+        if vctrl > volts[-1]:
+            slope = (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+            return max(hertz[-1] + slope * (vctrl - volts[-1]), 0.0)
+        return float(np.interp(vctrl, volts, hertz))
+
+    def kvco(self, band, vctrl, span=0.05):
+        """Magnitude of the ring's gain at vctrl (Hz/V), over a span of the curve."""
+        low, high = vctrl - span / 2, vctrl + span / 2
+        return abs(self.frequency(band, high) - self.frequency(band, low)) / span
+
+    def lock_voltage(self, band, target):
+        """vctrl at which band runs at target; None when the window does not reach it."""
+        low, high = self.window
+        gap = lambda vctrl: self.frequency(band, vctrl) - target
+        if gap(low) * gap(high) > 0:
+            return None
+        return optimize.brentq(gap, low, high, xtol=1e-6)
+
+
+# Frequency domain
+
+def filter_impedance(s, fit):
+    """Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))"""
+    r, c1, c2 = fit.resistor, fit.c1, fit.c2
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(f_hz, fit, kvco, ndiv):
+    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + td)) / (1 + s/wp)
+
+    Kvco in Hz/V, so Icp/(2π) · 2π Kvco needs no 2π. The exponential is the PFD's sampling
+    delay with the edge delay of the reference and feedback paths; wp is the pole from vctrl
+    to the ring's frequency.
+    """
+    s = 2j * math.pi * np.asarray(f_hz, dtype=float)
+    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay))
+    pole = 1 / (1 + s / (2 * math.pi * fit.vco_pole_hz))
+    return fit.icp * filter_impedance(s, fit) * (kvco / ndiv) / s * delay * pole
+
+
+def bandwidth_and_margin(fit, kvco, ndiv):
+    """Return the unity-gain frequency of L (Hz) and the phase margin there (degrees)."""
+    magnitude = lambda log_f: math.log(abs(open_loop(10 ** log_f, fit, kvco, ndiv)))
+    log_f = optimize.brentq(magnitude, 3.0, math.log10(fit.ref_hz / 2), xtol=1e-9)
+    crossing = 10 ** log_f
+    margin = 180 + math.degrees(np.angle(open_loop(crossing, fit, kvco, ndiv)))
+    return crossing, margin
+
+
+def noise_transfers(f_hz, fit, kvco, ndiv):
+    """Return the transfers to the output phase of the ring (per divided-by-N unit).
+
+    reference: input phase to ring phase, N L / (1 + L)
+    pump: pump current (A) to ring phase (rad), (2π N / Icp) L / (1 + L)
+    ring: ring's own phase to ring phase, 1 / (1 + L)
+    """
+    loop_gain = open_loop(f_hz, fit, kvco, ndiv)
+    closed = loop_gain / (1 + loop_gain)
+    return {
+        "reference": ndiv * closed,
+        "pump": 2 * math.pi * ndiv / fit.icp * closed,
+        "ring": 1 / (1 + loop_gain),
+    }
+
+
+# Time domain
+
+class TimeDomainLoop:
+    """The loop stepped one reference period at a time.
+
+    Inside a period the filter and the ring are integrated in substeps. The tristate PFD sets
+    up at the reference edge and dn at the feedback edge, and clears both reset_pulse after the
+    later of the two. With vc_hold asserted the pump is open and both filter nodes sit at the
+    hold voltage. Phase error is the feedback edge less the reference edge, positive when the
+    feedback is late.
+    """
+
+    SUBSTEPS = 400
+
+    def __init__(self, fit, band=0, ndiv=10, vctrl=None, vc1=None, phase_error=0.0):
+        self.fit = fit
+        self.band = band
+        self.ndiv = ndiv
+        self.vctrl = fit.hold_voltage if vctrl is None else vctrl
+        self.vc1 = self.vctrl if vc1 is None else vc1
+        self.vring = self.vctrl
+        self.time = 0.0
+        self.up = self.dn = False
+        self.reset_at = None
+
+        # Count ring cycles since the last divider edge, so that the first feedback edge
+        # reaches the PFD phase_error after the first reference edge, at the period's end
+        period = 1 / fit.frequency(band, self.vctrl)
+        self.cycles = ndiv - (fit.ref_period + phase_error - fit.edge_delay) / period
+        self.reference_edges = []
+        self.feedback_edges = []
+
+    def frequency(self):
+        return self.fit.frequency(self.band, self.vring)
+
+    def advance(self, band=None, ndiv=None, vc_hold=False):
+        """Run one reference period; return the feedback edges inside it, from its start."""
+        if band is not None:
+            self.band = band
+        if ndiv is not None:
+            self.ndiv = ndiv
+        fit = self.fit
+        start = self.time
+        step = fit.ref_period / self.SUBSTEPS
+        reference_edge = start + fit.ref_period
+        pole = 2 * math.pi * fit.vco_pole_hz
+        feedback = []
+
+        for index in range(self.SUBSTEPS):
+            begin = start + index * step
+            end = begin + step
+
+            # Ring phase and divider
+            before = self.cycles
+            self.cycles += self.frequency() * step
+            if self.cycles >= self.ndiv:
+                at = begin + step * (self.ndiv - before) / (self.cycles - before) + fit.edge_delay
+                self.cycles -= self.ndiv
+                feedback.append(at - start)
+                self.feedback_edges.append(at)
+                if not vc_hold:
+                    self._set("dn", at)
+
+            # Reference edge at the end of the period
+            if index == self.SUBSTEPS - 1 and not vc_hold:
+                self._set("up", reference_edge)
+                self.reference_edges.append(reference_edge)
+
+            # Pump charge over the substep
+            if vc_hold:
+                self.vctrl = self.vc1 = fit.hold_voltage
+                self.up = self.dn = False
+                self.reset_at = None
+            else:
+                self._pump(begin, end)
+
+            # Pole from vctrl to the ring
+            if math.isinf(pole):
+                self.vring = self.vctrl
+            else:
+                self.vring += (self.vctrl - self.vring) * (1 - math.exp(-pole * step))
+
+        self.time = start + fit.ref_period
+        return feedback
+
+    def _set(self, which, at):
+        setattr(self, which, True)
+        setattr(self, f"{which}_since", at)
+        if self.up and self.dn and self.reset_at is None:
+            self.reset_at = at + self.fit.reset_pulse
+
+    def _pump(self, begin, end):
+        """Integrate the filter over [begin, end] with the pump's state, clearing it on reset."""
+        fit = self.fit
+        up_time = dn_time = 0.0
+        if self.up:
+            up_time = max(end - max(begin, self.up_since), 0.0)
+        if self.dn:
+            dn_time = max(end - max(begin, self.dn_since), 0.0)
+        if self.reset_at is not None and self.reset_at <= end:
+            cut = end - self.reset_at
+            up_time = max(up_time - cut, 0.0)
+            dn_time = max(dn_time - cut, 0.0)
+            self.up = self.dn = False
+            self.reset_at = None
+        charge = fit.icp_dn * dn_time - fit.icp_up * up_time
+
+        # Charge lands on C2, then C2 and C1 share it through R
+        step = end - begin
+        self.vctrl += charge / fit.c2
+        tau = fit.resistor * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
+        mean = (fit.c1 * self.vc1 + fit.c2 * self.vctrl) / (fit.c1 + fit.c2)
+        decay = math.exp(-step / tau)
+        self.vctrl = mean + (self.vctrl - mean) * decay
+        self.vc1 = mean - (mean - self.vc1) * decay
+
+    def phase_errors(self):
+        """Feedback edge less reference edge, each reference edge against its nearest feedback edge."""
+        # Leave out a last reference edge whose feedback edge is still to come
+        references = [edge for edge in self.reference_edges
+                      if self.feedback_edges and edge <= self.feedback_edges[-1] + self.fit.ref_period / 2]
+        return edges.phase_errors(references, self.feedback_edges)
+
+    def run(self, periods, band=None, ndiv=None):
+        for _ in range(periods):
+            self.advance(band, ndiv)
+        return self.phase_errors()
+
+    def comp_out(self, trim):
+        """Comparator decision at trim: 1 when the output duty is above the detector's threshold."""
+        return int(self.fit.duty_by_code[trim] > self.fit.duty_threshold)

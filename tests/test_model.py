@@ -1,0 +1,96 @@
+"""Phase-domain model: open loop, margins and the time-domain loop"""
+
+import math
+
+import numpy as np
+import pytest
+
+from filar import model
+
+
+def plan_fit(**changes):
+    """The plan's loop: Icp 20 uA, R 31 kOhm, C1 15 pF, C2 0.2 pF, 330 MHz/V at 550 MHz."""
+    volts = np.linspace(0.0, 1.2, 13)
+    values = dict(icp_up=20e-6, icp_dn=20e-6, resistor=31e3, c1=15e-12, c2=0.2e-12,
+                  curves={0: (volts, 550e6 - 330e6 * (volts - 0.5))}, hold_voltage=0.5,
+                  window=(0.3, 0.8))
+    values.update(changes)
+    return model.LoopFit(**values)
+
+
+def test_filter_has_its_zero_and_pole():
+    fit = plan_fit()
+    zero = 1 / (2 * math.pi * fit.resistor * fit.c1)
+    assert zero == pytest.approx(0.342e6, rel=0.01)
+    # Far below the zero the filter is the total capacitance, far above the pole it is C2
+    low = model.filter_impedance(2j * math.pi * 1e3, fit)
+    high = model.filter_impedance(2j * math.pi * 1e9, fit)
+    assert abs(low) * 2 * math.pi * 1e3 * (fit.c1 + fit.c2) == pytest.approx(1, rel=0.01)
+    assert abs(high) * 2 * math.pi * 1e9 * fit.c2 == pytest.approx(1, rel=0.02)
+
+
+def test_bandwidth_and_margin_of_the_plan():
+    print("plan loop: about 3 MHz and 66 degrees; 55 degrees at 4.2 MHz with 1 ns and a 50 MHz pole")
+    bandwidth, margin = model.bandwidth_and_margin(plan_fit(), 330e6, 11)
+    assert bandwidth == pytest.approx(2.92e6, rel=0.03)
+    assert margin == pytest.approx(66.4, abs=1.0)
+
+    slowed = plan_fit(edge_delay=1e-9, vco_pole_hz=50e6)
+    bandwidth, margin = model.bandwidth_and_margin(slowed, 330e6 * 1.4, 11)
+    assert bandwidth == pytest.approx(4.04e6, rel=0.03)
+    assert margin == pytest.approx(55.7, abs=1.0)
+
+
+def test_bandwidth_follows_the_gain_over_the_ratio():
+    low, _ = model.bandwidth_and_margin(plan_fit(), 330e6, 11)
+    high, _ = model.bandwidth_and_margin(plan_fit(), 330e6, 9)
+    assert 1.1 < high / low < 1.35
+
+
+def test_curve_extends_along_its_end_slopes():
+    fit = plan_fit()
+    assert fit.frequency(0, 0.5) == pytest.approx(550e6)
+    assert fit.frequency(0, 1.4) == pytest.approx(550e6 - 330e6 * 0.9)
+    assert fit.kvco(0, 0.5) == pytest.approx(330e6)
+    assert fit.lock_voltage(0, 517e6) == pytest.approx(0.6, abs=1e-4)
+    assert fit.lock_voltage(0, 700e6) is None
+
+
+def test_late_feedback_is_pulled_in():
+    print("a feedback edge 1 ns late settles to under 20 ps within 75 reference cycles")
+    loop = model.TimeDomainLoop(plan_fit(), band=0, ndiv=11, vctrl=0.5, phase_error=1e-9)
+    errors = loop.run(75)
+    assert errors[0] == pytest.approx(1e-9, rel=0.05)
+    assert errors[5] < 0.1e-9
+    assert np.max(np.abs(errors[-20:])) < 20e-12
+
+
+def test_early_feedback_is_pulled_in_from_the_other_side():
+    loop = model.TimeDomainLoop(plan_fit(), band=0, ndiv=11, vctrl=0.5, phase_error=-1e-9)
+    errors = loop.run(75)
+    assert errors[0] == pytest.approx(-1e-9, rel=0.05)
+    assert errors[5] > -0.1e-9
+    assert np.max(np.abs(errors[-20:])) < 20e-12
+
+
+def test_weaker_pump_settles_more_slowly():
+    strong = model.TimeDomainLoop(plan_fit(), band=0, ndiv=11, vctrl=0.5, phase_error=1e-9).run(12)
+    weak = model.TimeDomainLoop(plan_fit(icp_up=10e-6, icp_dn=10e-6), band=0, ndiv=11, vctrl=0.5,
+                                phase_error=1e-9).run(12)
+    assert weak[3] > 2 * strong[3] > 0
+
+
+def test_hold_keeps_vctrl_and_opens_the_pump():
+    loop = model.TimeDomainLoop(plan_fit(), band=0, ndiv=11, vctrl=0.7, phase_error=3e-9)
+    for _ in range(5):
+        edges_in_period = loop.advance(vc_hold=True)
+    assert loop.vctrl == pytest.approx(0.5)
+    assert len(edges_in_period) == 1
+    # The ring at 0.5 V runs 50 MHz after division by 11
+    assert loop.feedback_edges[-1] - loop.feedback_edges[-2] == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_comparator_reads_the_duty_against_the_threshold():
+    fit = plan_fit(duty_by_code=[48.0 + 0.3 * code for code in range(16)], duty_threshold=50.4)
+    loop = model.TimeDomainLoop(fit)
+    assert [loop.comp_out(code) for code in (7, 8, 9)] == [0, 0, 1]
