@@ -1,7 +1,8 @@
 """Phase-domain model of the loop"""
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 
 import numpy as np
 from scipy import optimize
@@ -66,6 +67,26 @@ class LoopFit:
         if gap(low) * gap(high) > 0:
             return None
         return optimize.brentq(gap, low, high, xtol=1e-6)
+
+
+def save_fit(fit, path):
+    """Write a fit as JSON, one curve a band."""
+    values = asdict(fit)
+    values["curves"] = {str(band): [list(map(float, volts)), list(map(float, hertz))]
+                        for band, (volts, hertz) in fit.curves.items()}
+    values["window"] = list(fit.window)
+    with open(path, "w") as handle:
+        json.dump(values, handle, indent=1)
+
+
+def load_fit(path):
+    """Read a fit written by save_fit or typed in the same form; raise on a missing field."""
+    with open(path) as handle:
+        values = json.load(handle)
+    values["curves"] = {int(band): (np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float))
+                        for band, (volts, hertz) in values["curves"].items()}
+    values["window"] = tuple(values["window"])
+    return LoopFit(**values)
 
 
 # Frequency domain

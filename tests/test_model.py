@@ -94,3 +94,20 @@ def test_comparator_reads_the_duty_against_the_threshold():
     fit = plan_fit(duty_by_code=[48.0 + 0.3 * code for code in range(16)], duty_threshold=50.4)
     loop = model.TimeDomainLoop(fit)
     assert [loop.comp_out(code) for code in (7, 8, 9)] == [0, 0, 1]
+
+
+def test_fit_survives_a_round_trip(tmp_path):
+    fit = plan_fit(duty_by_code=[50.0] * 16, edge_delay=0.4e-9)
+    model.save_fit(fit, tmp_path / "fit.json")
+    again = model.load_fit(tmp_path / "fit.json")
+    assert again.frequency(0, 0.62) == pytest.approx(fit.frequency(0, 0.62))
+    assert again.edge_delay == fit.edge_delay and again.window == fit.window
+
+
+def test_fit_with_a_missing_field_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    model.save_fit(plan_fit(), path)
+    text = path.read_text().replace('"resistor"', '"resistance"')
+    path.write_text(text)
+    with pytest.raises(TypeError):
+        model.load_fit(path)
