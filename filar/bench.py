@@ -11,12 +11,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--at", action="append", default=[], metavar="FIELD=VALUE",
+                        help="replace a field of the corner, e.g. temp=-40 or res=bcs")
     parser.add_argument("--run", type=Path, help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
 
-    run_dir = args.run or ngspice.ROOT / "build" / "run" / f"{args.deck.stem}-{args.corner}"
-    print(f"bench {args.deck} at {args.corner} in {run_dir}", flush=True)
-    ngspice.prepare(run_dir, corner=args.corner)
+    overrides = {}
+    for item in args.at:
+        key, _, value = item.partition("=")
+        if not value:
+            parser.error(f"--at needs FIELD=VALUE, not {item!r}")
+        overrides[key] = float(value) if key in ("vdd", "temp") else value
+    label = args.corner + "".join(f"-{key}{value:g}" if isinstance(value, float) else f"-{key}{value}"
+                                  for key, value in overrides.items())
+    run_dir = args.run or ngspice.ROOT / "build" / "run" / f"{args.deck.stem}-{label}"
+    print(f"bench {args.deck} at {label} in {run_dir}", flush=True)
+    try:
+        ngspice.prepare(run_dir, corner=args.corner, overrides=overrides)
+    except KeyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     try:
         log = ngspice.run(args.deck.read_text(), run_dir, name=args.deck.stem)
         values = ngspice.measures(log)

@@ -24,16 +24,27 @@ def corner(name):
     return table[name]
 
 
-def header(name, kit_root):
-    """Return the model, temperature and parameter lines of one corner."""
-    spec = corner(name)
+def header(name, kit_root, overrides=None):
+    """Return the model, temperature and parameter lines of one corner.
+
+    overrides replaces fields of the corner (process, vdd, temp, res, cap, hbt), for the runs at
+    the crossings of the specification's ranges.
+    """
+    spec = dict(corner(name))
+    for key, value in (overrides or {}).items():
+        if key not in ("process", "vdd", "temp", "res", "cap", "hbt"):
+            raise KeyError(f"a corner has no field {key!r}")
+        spec[key] = value
+    if spec["process"] not in MOS_SECTION:
+        raise KeyError(f"unknown process {spec['process']!r}")
     models = Path(kit_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = spec["process"]
     res = spec.get("res", "typ")
     cap = spec.get("cap", "typ")
     hbt = spec.get("hbt", "typ")
+    label = name + "".join(f" {key}={value}" for key, value in (overrides or {}).items())
     lines = [
-        f"* corner {name}",
+        f"* corner {label}",
         f".lib {models}/cornerMOSlv.lib {MOS_SECTION[process]}",
         f".lib {models}/cornerMOShv.lib {MOS_SECTION[process]}",
         f".lib {models}/cornerRES.lib res_{res}",

@@ -103,7 +103,7 @@ def project_cells():
     return "\n".join(parts)
 
 
-def prepare(run_dir, corner=None, header=None, netlist=None, extra=()):
+def prepare(run_dir, corner=None, header=None, netlist=None, extra=(), overrides=None):
     """Fill a run folder with .spiceinit, header.spice and cells.spice.
 
     A signoff run passes its own header and netlist files; a plain run names a corner
@@ -116,7 +116,7 @@ def prepare(run_dir, corner=None, header=None, netlist=None, extra=()):
     if header is not None:
         header_text = Path(header).read_text()
     elif corner is not None:
-        header_text = corners.header(corner, kit_root())
+        header_text = corners.header(corner, kit_root(), overrides)
     else:
         raise SimulationError("prepare needs a corner or a header")
     (run_dir / "header.spice").write_text(header_text)

@@ -48,3 +48,18 @@ def test_kit_cells_pulls_in_only_what_is_used():
     cells = ngspice.kit_cells(text)
     assert ".subckt sg13g2_inv_1 " in cells and ".subckt sg13g2_buf_1 " in cells
     assert "sg13g2_dfrbp_1" not in cells
+
+
+def test_crossing_replaces_only_the_named_fields(tmp_path):
+    print("ff with slow passives at low supply and 125 C")
+    text = corners.header("fast", tmp_path, {"vdd": 1.14, "temp": 125, "res": "wcs", "cap": "wcs"})
+    assert "mos_ff" in text and "res_wcs" in text and "cap_wcs" in text and "hbt_bcs" in text
+    assert ".temp 125" in text and "vdd=1.14" in text and ".temp -40" not in text
+    assert "ndiv=9" in text
+
+
+def test_crossing_with_an_unknown_field_or_process_fails(tmp_path):
+    with pytest.raises(KeyError):
+        corners.header("slow", tmp_path, {"voltage": 1.0})
+    with pytest.raises(KeyError):
+        corners.header("slow", tmp_path, {"process": "nokit"})
