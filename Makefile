@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim check venv bench swaps acquisition clean
+.PHONY: all netlist sim check venv bench swaps acquisition synth logic clean
 
 all: netlist
 
@@ -57,6 +57,27 @@ RELEASE_BAND ?= 3
 acquisition: netlist venv
 	$(PY) -m filar.bench bench/acquisition.spice --corner $(CORNER)
 	$(PY) -m filar.loop --corner $(CORNER) --release --band $(RELEASE_BAND) --plot build/run/release-$(CORNER).png
+
+# Sequencer logic mapped onto the kit's standard cells
+# abc can hang under a long TMPDIR, so the target sets its own.
+RTL := $(wildcard rtl/*.sv)
+LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SYNTH := read_slang $(RTL) --top filar_logic;
+SYNTH += synth -top filar_logic -flatten;
+SYNTH += dfflibmap -liberty $(LIBERTY);
+SYNTH += abc -liberty $(LIBERTY);
+SYNTH += hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
+SYNTH += opt_clean;
+SYNTH += tee -q -o build/synth/stat.txt stat -liberty $(LIBERTY);
+SYNTH += write_verilog -noattr build/synth/filar_logic.v
+synth: $(RTL)
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH)'
+	@awk '$$NF == "cells" && count == "" { count = $$1 } END { if (count == "") exit 1; print "cells = " count }' build/synth/stat.txt
+
+# Logic bench and reset test around the model
+logic: venv
+	$(PY) -m filar.logic
 
 # Every test
 check: netlist venv
