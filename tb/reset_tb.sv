@@ -94,7 +94,7 @@ module reset_tb;
         count = 0;
         for (int i = 0; i < 21; i++) count += unknown[i];
         $display("reset test: %0d checks of 21 output bits", checks);
-        $display("unknown_outputs = %0d", count);
+        $display("reset test: %0d unknown output bits", count);
         $finish;
     end
 
