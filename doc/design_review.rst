@@ -27,8 +27,9 @@ Findings on the plan
        vc_hold sits at the voltage that splits the band's span; each band spans at least ±10 % with a
        nearly linear slope.
      - The loop bench replays this search on the ring's measured frequencies at the hold voltage
-       before it presets vctrl. Kvco over the lock region (ring bench) and the model's bandwidth rows:
-       not yet built.
+       before it presets vctrl. The logic bench's case band_edge puts band 3 at the hold voltage 1 %
+       slow of the target and band 2 about 9 % fast, and checks that band 3 is kept. Kvco over the
+       lock region (ring bench) and the model's bandwidth rows: not yet built.
    * - R2
      - The trim search truncates, so the duty cycle can sit a whole step low, and the step shrinks
        about 2.4 times from slow to fast.
@@ -78,7 +79,9 @@ Findings on the plan
      - serious
      - LOCK gives up after 8 windows with lock_fail; band_fail only then at an end band; trim_fail only
        when an extra strobe repeats the decision; the sequence always reaches RUN.
-     - Not yet built (logic bench).
+     - Logic bench cases ring_too_slow and ring_too_fast (lock_fail and band_fail at bands 0 and 7,
+       RUN 793 reference cycles after reset), trim_final_code_15 and trim_cannot_converge (comparator
+       below and above threshold at every code), nsel_write_in_run and reset_in_every_state.
    * - R9
      - One 50 ns RC leaves 5 to 7 mV of ripple at a strobe that always samples the same point.
      - minor
@@ -131,7 +134,9 @@ Findings of the second review
      - serious
      - The lock detector keeps the running difference of the fb_clk and reference counts from the
        start of lock qualification through RUN, and clears locked when it leaves ±1.
-     - Not yet built (logic); the rule is in the datasheet's sequence section.
+     - Logic bench case slow_slip_sets_lost_lock: the ring stuck 1 % fast in RUN sets lost_lock
+       within 400 reference cycles. The same case fails on a copy whose running difference is
+       cleared every 64 cycles.
    * - S3
      - A band chosen cold leaves little of the control window for drift to hot and across the supply
        range, and no bench looked at a fixed band over temperature.
@@ -146,4 +151,5 @@ Findings of the second review
      - minor
      - The legs reach the ±3 % range by code 14 at every corner; a result of 15 means out of range;
        the logic bench tests final codes 0, 14 and 15.
-     - Leg sizing in the buffer; logic bench not yet built.
+     - Leg sizing in the buffer; logic bench cases trim_final_code_0, trim_final_code_14 and
+       trim_final_code_15.

@@ -40,6 +40,21 @@ def case_results(path):
     return cases
 
 
+def case_notes(log):
+    """Lock times and slip counts that each case logged, by case name."""
+    notes = {}
+    case = None
+    for line in log.splitlines():
+        started = re.search(r"running test_logic\.(\w+)", line)
+        if started:
+            case = started.group(1)
+            continue
+        found = re.search(r"(RUN after [0-9.]+ (us|cycles)|lost_lock after \d+ cycles of the slip)", line)
+        if found and case:
+            notes.setdefault(case, []).append(found.group(1))
+    return notes
+
+
 def declared_cases(path=CASES):
     """Names of the cocotb tests declared in the bench's module."""
     return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", path.read_text(), re.MULTILINE)
@@ -71,13 +86,16 @@ def run_bench(work_dir):
     declared = declared_cases()
     run_cocotb(TEST_MODULE, work_dir)
     cases = case_results(work_dir / f"{TEST_MODULE}.xml")
+    log = work_dir / f"{TEST_MODULE}.log"
+    notes = case_notes(log.read_text(errors="replace")) if log.is_file() else {}
     names = [name for name, _ in cases]
     if sorted(names) != sorted(declared):
         missing = sorted(set(declared) - set(names))
         raise SimulationError(f"the bench ran {len(names)} of {len(declared)} cases; missing {missing}")
     failed = []
     for name, message in cases:
-        print(f"case {name}: {'pass' if message is None else 'FAIL'}")
+        detail = "; ".join(notes.get(name, []))
+        print(f"case {name}: {'pass' if message is None else 'FAIL'}" + (f" ({detail})" if detail else ""))
         if message is not None:
             print(f"    {message.splitlines()[0] if message.strip() else 'failed'}")
             failed.append(name)

@@ -78,3 +78,15 @@ def test_main_fails_when_the_reset_test_is_missing(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(logic, "RESET_BENCH", tmp_path / "missing_tb.sv")
     assert logic.main(["--work", str(tmp_path)]) != 0
     assert "reset test" in capsys.readouterr().err
+
+
+def test_case_notes_follow_their_case():
+    print("two cases, one lock time each, and a slip count in the second")
+    log = ("0.00ns INFO running test_logic.lock_tt_ratio_9 (1/2)\n"
+           "13630.00ns INFO RUN after 13.54 us: cycle 680: RUN\n"
+           "14910.00ns INFO running test_logic.slow_slip_sets_lost_lock (2/2)\n"
+           "28480.00ns INFO RUN after 13.48 us: cycle 677: RUN\n"
+           "31000.00ns INFO lost_lock after 102 cycles of the slip\n")
+    assert logic.case_notes(log) == {
+        "lock_tt_ratio_9": ["RUN after 13.54 us"],
+        "slow_slip_sets_lost_lock": ["RUN after 13.48 us", "lost_lock after 102 cycles of the slip"]}

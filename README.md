@@ -22,14 +22,17 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Loop bench CPU time at tt, slow, fast, ngspice on one thread | 1619, 1389, 1557 s | 30 min a corner | loop tt, slow, fast |
 | Ring range at tt, slow, fast | 268.2 to 682.0, 320.1 to 781.3, 263.0 to 661.5 MHz | 430 to 570 MHz | ring tt, slow, fast |
 | Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
+| Logic bench around the model: failed cases, unknown outputs after reset | 0 of 18, 0 of 21 bits | 0, 0 | logic |
 
 Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop`; `make sim` runs it at tt outside signoff), and run "ring CORNER" is its ring bench (`python -m filar.ring`), each as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 with an empty HOME, on 2026-12-22. That run passed pytest (71 cases) and ended SIGNOFF OPEN with these rows met and everything else on signoff/pending; its six bench runs shared the machine's cores, and the whole of .ci/run took 36 minutes. The CPU times are those that the loop bench printed in that run. The bench of 2026-12-21 had taken 919 to 1030 s in CI that day and 2059 s at tt alone on 2026-12-22, when the machine ran the same decks about twice as slowly; doc/notes/loop-bench-cost.md gives the cause and the changes that brought it back under 30 minutes. doc/loop.md gives the loop bench's steps, and lock_transient.png is drawn from the data of that run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.
+
+Run "logic" is the logic bench of signoff/filar_twin.toml (`python -m filar.logic`, `make logic`), which runs the sequencer RTL in Icarus under cocotb around the time-domain model; it comes from the model with fits typed from the datasheet, not from transistors. The datasheet's "Start-up sequence" section gives its cases, run and commit.
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
 ## Use
 
-You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45 and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45, Icarus Verilog 13 and `signoff`, the project's sign-off command, and Yosys with read_slang for `make synth`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps and power_mw, and writes doc/lock_transient.png:
 
@@ -38,6 +41,11 @@ Run the closed loop at the typical corner. It builds the netlists and a Python e
 Run every test: the netlists, pytest, `signoff run` on each configuration in signoff/, and the pending list:
 
     make check
+
+Run the logic bench (the reset test and the cocotb cases around the model), or map the logic onto the kit's standard cells and print the cell count:
+
+    make logic
+    make synth
 
 Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
 
@@ -48,7 +56,9 @@ Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`.
 | xschem/ | leaf schematics, one block a file |
 | spice/ | vco.spice and filar_twin.spice, the levels above the leaves |
 | bench/ | ngspice decks, the bump-and-line load, the behavioural stand-ins |
-| filar/ | Python: ngspice runs, edge measurement, the loop bench, tuning curves |
+| filar/ | Python: ngspice runs, edge measurement, the loop bench, tuning curves, the model, the logic bench |
+| rtl/ | the sequencer logic in SystemVerilog |
+| tb/ | the reset test and the cocotb bench of the logic |
 | signoff/ | configuration, the locked limits, the pending list |
-| tests/ | pytest cases and their inputs |
+| tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, design review, design notes, plots |

@@ -115,17 +115,74 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 ## Start-up sequence
 
-The sequencer logic is not built yet. It will run the states below from reset, clocked by ref_in, and the analog blocks above are sized for them.
+The sequencer logic (rtl/, top module filar_logic) runs the loop from reset to lock and then watches it. It is synthesisable SystemVerilog for sg13g2_stdcell, clocked by ref_in. Every flip-flop has an asynchronous reset, and the release of rst_n reaches each clock domain through two flip-flops. fb_clk drives an 8-bit Gray counter in its own domain, which the reference domain samples through two flip-flops, so a count over any window is exact to ±1. comp_out passes through two flip-flops as well.
 
-| State | Action |
-|---|---|
-| BIAS | vc_hold set, band 4, trim 8, for 32 reference cycles |
-| BAND | binary search from the top bit over 32-cycle counts of fb_clk, keeping a bit while the ring is too fast; then bands b and b+1 are counted over 64 cycles and the nearer is kept |
-| LOCK | vc_hold released; locked after 4 successive 64-cycle windows within ±1; lock_fail after 8 windows without that |
-| TRIM | 4-bit search on comp_out, one strobe every 16 reference cycles |
-| RUN | loss-of-lock watch |
+### Ports
 
-Two rules come from the review of the plan. The lock detector keeps the running difference between the fb_clk count and the reference count from the start of lock qualification through RUN, and clears locked (setting lost_lock) when it leaves ±1, so that a slow slip of under one count a window is still caught. The trim legs reach the required ±3 % of duty by code 14 at every corner, and a search that ends at code 15 reports trim out of range (trim_fail), so that the extra strobe is never taken as the only evidence.
+| Port | Direction | Function |
+|---|---|---|
+| ref_in | in | 50 MHz reference; clocks everything except the fb_clk counter |
+| rst_n | in | asynchronous reset, active low; its release takes two ref_in edges |
+| fb_clk | in | divider output, counted on its rising edges |
+| comp_out | in | detector decision |
+| address[1:0], write_data[7:0], write_enable | in | register bus, written at the rising edge of ref_in |
+| read_data[7:0] | out | register at address, combinational from flip-flops |
+| band[2:0] | out | band code |
+| trim[3:0] | out | trim code |
+| nsel[1:0] | out | divide ratio |
+| vc_hold | out | holds vctrl and opens the pump |
+| comp_clk | out | comparator strobe, one reference cycle high |
+
+### Registers
+
+| Address | Register | Bits | Reset | Function |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 auto_relock, 3:2 nsel, 4 band override, 5 trim override | 0x05 (enabled, divide by 10) | start and modes |
+| 1 | BAND | 2:0 | 4 | write: the band forced by the override; read: the band driven |
+| 2 | TRIM | 3:0 | 8 | write: the trim forced by the override; read: the trim driven |
+| 3 | STATUS | 0 locked, 1 lost_lock, 2 lock_fail, 3 band_fail, 4 trim_fail, 7:5 state | 0 | result of the sequence; writing 1 to bit 1 clears lost_lock |
+
+The state field reads 0 to 4 for BIAS, BAND, LOCK, TRIM and RUN. nsel code 3 is reserved (the divider divides by 10 there). A write to CTRL that changes nsel, or one that clears enable, restarts the sequence from BIAS, and while enable is 0 the sequence waits in BIAS. Since the reset value of CTRL is enabled at divide-by-10, the sequence starts by itself after reset. You should write CTRL at least two reference cycles after releasing rst_n, because a write earlier than that is lost in the reset synchroniser.
+
+### Sequence
+
+| State | Action | Reference cycles |
+|---|---|---|
+| BIAS | vc_hold set, band 4, trim 8 | 32 |
+| BAND | 3-bit search from the top bit, counting fb_clk over 32 cycles after 4 cycles of settling at each step; the bit is kept while the count exceeds 32 (the ring is too fast). The last band still too fast (b, or 6 when b is 7) and the next slower band are then counted over 64 cycles each, and the band whose count is nearer 64 is kept, the faster one on a tie | 244 |
+| LOCK | vc_hold released; back-to-back windows of 64 cycles. A window qualifies when its count is 63 to 65 and the running difference of the fb_clk and reference counts since the first window of the current attempt is within ±1. Locked after 4 successive qualifying windows, lock_fail after 8 windows without that | 256 to 512 |
+| TRIM | 4-bit search from code 8: 16 cycles of settling, a comp_clk strobe, and the synchronised comp_out read two cycles later; the bit is kept when comp_out is 0. A search that ends at 0 takes one more strobe at code 0 | 76, or 95 |
+| RUN | loss-of-lock watch | |
+
+A failed window restarts qualification, and the running difference starts again from zero at the next window. Once locked, the difference is never cleared. It runs on through TRIM and RUN, and in RUN it is checked at every reference cycle. When it leaves ±1, locked is cleared and lost_lock is set, and lost_lock stays set until it is written. A ring that is 1 % off its target therefore sets lost_lock within 100 to 300 reference cycles, while each of its 64-cycle windows still reads 64 or 65. With auto_relock set, the sequence restarts at BAND with vc_hold set, keeping the trim until TRIM searches again.
+
+No state waits without a limit, and the sequence always reaches RUN with its flags set. When LOCK ends without lock, lock_fail is set, band_fail is set as well if the band is 0 or 7, TRIM is skipped and the trim stays at 8. A trim search that ends at code 15 sets trim_fail, because the legs reach the required range by code 14, and one that ends at code 0 sets trim_fail when the extra strobe still reads 1. With the band override set, BAND is skipped and the forced band is driven from BIAS on. With the trim override set, TRIM is skipped and the forced trim is driven.
+
+### Synthesis
+
+`make synth` maps the logic onto sg13g2_stdcell with Yosys (read_slang, abc, the typical 1.2 V, 25 C Liberty) and prints the cell count. It gives 725 cells, 116 of them flip-flops (sg13g2_dfrbpq_1), and 11673 um² of cell area (2026-12-22, RTL of commit 7d36987). The netlist and the statistics are written to build/synth/.
+
+### Logic bench
+
+The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `python -m filar.logic`) runs a reset test and then every case of tb/test_logic.py in Icarus under cocotb. The reset test drives the RTL from time zero with every flip-flop unknown, asserts rst_n before any clock edge and again between edges while the sequence runs, and checks all 21 output bits at 510 points. The cases close the logic's loops around the time-domain model of filar/model.py: at each reference edge the bench reads band, trim, nsel, vc_hold and comp_clk, runs the model for one reference period, drives fb_clk's rising edges at the times that the model gives, and drives comp_out a nanosecond after each strobe with the model's decision at the strobed code. The model's filter has no supply rails, so the bench clamps vctrl between ground and vdd (logic-model-rails.md). The fits are typed from this datasheet's block figures at tt, slow and fast (tests/cases/fits/), and the cases that need a different ring or trim table scale or shift them.
+
+| Case | Condition | Result |
+|---|---|---|
+| lock_tt_ratio_9, _10, _11 | tt fit at each ratio | locked in bands 2, 1 and 0, trim 8, RUN after 13.54, 13.48 and 12.26 us |
+| lock_slow_ratio_11, lock_fast_ratio_9 | each corner's own ratio | locked in band 2, trim 8, RUN after 12.26 us |
+| band_edge | band 3 at the hold voltage 1 % slow of 500 MHz, band 2 about 9 % fast | band 3 kept, locked |
+| trim_final_code_0, _14, _15 | threshold between codes 0 and 1, 14 and 15, above 15 | codes 0, 14 and 15, trim_fail only at 15 |
+| trim_cannot_converge | comparator reads 1 at every code | code 0, trim_fail after the extra strobe |
+| slow_slip_sets_lost_lock | ring stuck 1 % fast in RUN | lost_lock after 102 cycles, state stays RUN |
+| ring_too_slow, ring_too_fast | every band 40 % slow at divide-by-11; 2.5 times fast at divide-by-9 | lock_fail and band_fail at bands 0 and 7, RUN 793 cycles after reset |
+| nsel_write_in_run, enable_clear_in_run | divide-by-11 written in RUN; enable cleared for 100 cycles, then set | restart from BIAS, locked again |
+| auto_relock | ring stuck 1 % fast in RUN with auto_relock | BAND again, locked again, lost_lock held until it is written |
+| reset_in_every_state | rst_n asserted in each of the five states | every output at its reset value, locked after the last |
+| overrides | band 1 and trim 5 forced | both searches skipped, locked, registers read back |
+
+Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit b8080e3), taking 31 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
+
+Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 14 of the 18 cases fail on it.
 
 ## Plots
 
