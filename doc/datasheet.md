@@ -156,7 +156,7 @@ The state field reads 0 to 4 for BIAS, BAND, LOCK, TRIM and RUN. nsel code 3 is 
 
 A failed window restarts qualification, and the running difference starts again from zero at the next window. Once locked, the difference is never cleared. It runs on through TRIM and RUN, and in RUN it is checked at every reference cycle. When it leaves ±1, locked is cleared and lost_lock is set, and lost_lock stays set until it is written. A ring that is 1 % off its target therefore sets lost_lock within 100 to 300 reference cycles, while each of its 64-cycle windows still reads 64 or 65. With auto_relock set, the sequence restarts at BAND with vc_hold set, keeping the trim until TRIM searches again.
 
-No state waits without a limit, and the sequence always reaches RUN with its flags set. When LOCK ends without lock, lock_fail is set, band_fail is set as well if the band is 0 or 7, TRIM is skipped and the trim stays at 8. A trim search that ends at code 15 sets trim_fail, because the legs reach the required range by code 14, and one that ends at code 0 sets trim_fail when the extra strobe still reads 1. With the band override set, BAND is skipped and the forced band is driven from BIAS on. With the trim override set, TRIM is skipped and the forced trim is driven.
+No state waits without a limit, and the sequence always reaches RUN with its flags set. When LOCK ends without lock, lock_fail is set, band_fail is set as well if the band is 0 or 7, TRIM is skipped and the trim stays at 8. The sequence then stays in RUN, even with auto_relock set, until nsel is written, enable is cleared or rst_n is asserted. A trim search that ends at code 15 sets trim_fail, because the legs reach the required range by code 14, and one that ends at code 0 sets trim_fail when the extra strobe still reads 1. With the band override set, BAND is skipped and the forced band is driven from BIAS on. With the trim override set, TRIM is skipped and the forced trim is driven.
 
 ### Synthesis
 
