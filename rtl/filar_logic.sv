@@ -49,7 +49,7 @@ module filar_logic (
         .rst_n_sync(rst_n_ref)
     );
 
-    // Feedback count, carried over in Gray code
+    // Count fb_clk in Gray code in its own domain
     filar_gray_counter #(.WIDTH(8)) fb_counter (
         .fb_clk(fb_clk),
         .rst_n (rst_n),
@@ -74,7 +74,7 @@ module filar_logic (
         .out  (comp_sync)
     );
 
-    // Register writes
+    // Write the registers
     always_ff @(posedge ref_in or negedge rst_n_ref) begin
         if (!rst_n_ref) begin
             enable          <= 1'b1;
@@ -107,7 +107,7 @@ module filar_logic (
         end
     end
 
-    // Register reads
+    // Read the registers
     always_comb begin
         case (address)
             CTRL:    read_data = {2'b00, trim_override, band_override, nsel, auto_relock, enable};

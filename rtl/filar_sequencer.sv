@@ -74,20 +74,20 @@ module filar_sequencer (
     assign count_sum  = {1'b0, window_count} + {1'b0, delta};
     assign count_next = count_sum[8] ? 8'hff : count_sum[7:0];
 
-    // Running difference of the fb_clk and reference counts, held within ±31
+    // Track the running difference of the fb_clk and reference counts within ±31
     assign diff_sum  = $signed({{4{run_diff[5]}}, run_diff}) + $signed({2'b00, delta}) - 10'sd1;
     assign diff_next = (diff_sum > 10'sd31) ? 6'sd31 : (diff_sum < -10'sd31) ? -6'sd31 : diff_sum[5:0];
     assign diff_ok   = (diff_next >= -6'sd1) && (diff_next <= 6'sd1);
     assign window_ok = (count_next >= 8'd63) && (count_next <= 8'd65) && diff_ok;
 
-    // Band search bit and the pair's distances from 64
+    // Pick the band search bit and measure the pair's distances from 64
     assign band_window     = (step < 3'd3) ? SEARCH_WINDOW : PAIR_WINDOW;
     assign band_bit        = 3'd4 >> step;
     assign band_kept       = (count_next > 8'd32) ? band_code : (band_code & ~band_bit);
     assign first_distance  = (first_count >= 8'd64) ? first_count - 8'd64 : 8'd64 - first_count;
     assign second_distance = (count_next >= 8'd64) ? count_next - 8'd64 : 8'd64 - count_next;
 
-    // Trim search bit; the bit stays while the duty reads below threshold
+    // Keep a trim bit while the duty reads below threshold
     assign trim_bit  = 4'd8 >> step;
     assign trim_kept = comp_sync ? (trim_code & ~trim_bit) : trim_code;
 
@@ -232,7 +232,7 @@ module filar_sequencer (
                                 state <= RUN;
                             end
                         end else begin
-                            // Extra strobe at code 0
+                            // Take the extra strobe's decision at code 0
                             trim_fail <= comp_sync;
                             state     <= RUN;
                         end

@@ -142,7 +142,7 @@ class Loop:
         self.status = status
         self.history.append(status)
 
-        # Feedback edges, high for a quarter of the divided ring's period
+        # Schedule the feedback edges, each high for a quarter of the divided ring's period
         edges = self._feedback(start_ps, status)
         width = round(0.25 * PERIOD_PS * NDIV_BY_NSEL[status.nsel] / max(
             self.model.frequency() * self.fit.ref_period, 1.0))
@@ -153,12 +153,12 @@ class Loop:
             self._schedule(max(edge, start_ps + 1) + min(width, 5000), "fb_clk", 0)
             self.last_feedback_ps = edge
 
-        # Comparator decision at the strobed code
+        # Answer a strobe with the model's decision at the strobed code
         if status.comp_clk:
             self._schedule(start_ps + COMPARATOR_DELAY_PS, "comp_out",
                            self.model.comp_out(status.trim))
 
-        # Bus writes from the falling edge, one a cycle
+        # Drive the falling edge and at most one bus write a cycle
         self._schedule(start_ps + PERIOD_PS // 2, "ref_in", 0)
         if self.writes:
             self._schedule(start_ps + PERIOD_PS // 2 + 1, "write", self.writes.pop(0))

@@ -61,7 +61,7 @@ module reset_tb;
         end
     endtask
 
-    // Reference at 50 MHz, feedback near 52 MHz, unrelated in phase
+    // Run the reference at 50 MHz and the feedback near 52 MHz, unrelated in phase
     initial begin
         #3;
         forever #10 ref_in = ~ref_in;
