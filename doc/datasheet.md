@@ -160,7 +160,7 @@ No state waits without a limit, and the sequence always reaches RUN with its fla
 
 ### Synthesis
 
-`make synth` maps the logic onto sg13g2_stdcell with Yosys (read_slang, abc, the typical 1.2 V, 25 C Liberty) and prints the cell count. It gives 725 cells, 116 of them flip-flops (sg13g2_dfrbpq_1), and 11673 um² of cell area (2026-12-22, RTL of commit 7d36987). The netlist and the statistics are written to build/synth/.
+`make synth` maps the logic onto sg13g2_stdcell with Yosys (read_slang, abc, the typical 1.2 V, 25 C Liberty) and prints the cell count. It gives 725 cells, 116 of them flip-flops (sg13g2_dfrbpq_1), and 11673 um² of cell area (2026-12-22, commit 0634618). The netlist and the statistics are written to build/synth/.
 
 ### Logic bench
 
@@ -180,9 +180,9 @@ The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `pytho
 | reset_in_every_state | rst_n asserted in each of the five states | every output at its reset value, locked after the last |
 | overrides | band 1 and trim 5 forced | both searches skipped, locked, registers read back |
 
-Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 88053be), taking 35 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
+Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 0634618), taking 35 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
 
-Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 14 of the 18 cases fail on it.
+Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 14 of the 18 cases fail on it (`python -m filar.logic` on a patched copy of commit 0634618, 2026-12-22).
 
 ## Plots
 
