@@ -121,8 +121,8 @@ The sequencer logic (rtl/, top module filar_logic) runs the loop from reset to l
 
 | Port | Direction | Function |
 |---|---|---|
-| ref_in | in | 50 MHz reference; clocks everything except the fb_clk counter |
-| rst_n | in | asynchronous reset, active low; its release takes two ref_in edges |
+| ref_in | in | 50 MHz reference, which clocks everything except the fb_clk counter |
+| rst_n | in | asynchronous reset, active low, whose release takes two ref_in edges |
 | fb_clk | in | divider output, counted on its rising edges |
 | comp_out | in | detector decision |
 | address[1:0], write_data[7:0], write_enable | in | register bus, written at the rising edge of ref_in |
@@ -138,9 +138,9 @@ The sequencer logic (rtl/, top module filar_logic) runs the loop from reset to l
 | Address | Register | Bits | Reset | Function |
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable, 1 auto_relock, 3:2 nsel, 4 band override, 5 trim override | 0x05 (enabled, divide by 10) | start and modes |
-| 1 | BAND | 2:0 | 4 | write: the band forced by the override; read: the band driven |
-| 2 | TRIM | 3:0 | 8 | write: the trim forced by the override; read: the trim driven |
-| 3 | STATUS | 0 locked, 1 lost_lock, 2 lock_fail, 3 band_fail, 4 trim_fail, 7:5 state | 0 | result of the sequence; writing 1 to bit 1 clears lost_lock |
+| 1 | BAND | 2:0 | 4 | the band forced by the override when written, the band driven when read |
+| 2 | TRIM | 3:0 | 8 | the trim forced by the override when written, the trim driven when read |
+| 3 | STATUS | 0 locked, 1 lost_lock, 2 lock_fail, 3 band_fail, 4 trim_fail, 7:5 state | 0 | result of the sequence (writing 1 to bit 1 clears lost_lock) |
 
 The state field reads 0 to 4 for BIAS, BAND, LOCK, TRIM and RUN. nsel code 3 is reserved (the divider divides by 10 there). A write to CTRL that changes nsel, or one that clears enable, restarts the sequence from BIAS, and while enable is 0 the sequence waits in BIAS. Since the reset value of CTRL is enabled at divide-by-10, the sequence starts by itself after reset. You should write CTRL at least two reference cycles after releasing rst_n, because a write earlier than that is lost in the reset synchroniser.
 
@@ -149,9 +149,9 @@ The state field reads 0 to 4 for BIAS, BAND, LOCK, TRIM and RUN. nsel code 3 is 
 | State | Action | Reference cycles |
 |---|---|---|
 | BIAS | vc_hold set, band 4, trim 8 | 32 |
-| BAND | 3-bit search from the top bit, counting fb_clk over 32 cycles after 4 cycles of settling at each step; the bit is kept while the count exceeds 32 (the ring is too fast). The last band still too fast (b, or 6 when b is 7) and the next slower band are then counted over 64 cycles each, and the band whose count is nearer 64 is kept, the faster one on a tie | 244 |
-| LOCK | vc_hold released; back-to-back windows of 64 cycles. A window qualifies when its count is 63 to 65 and the running difference of the fb_clk and reference counts since the first window of the current attempt is within ±1. Locked after 4 successive qualifying windows, lock_fail after 8 windows without that | 256 to 512 |
-| TRIM | 4-bit search from code 8: 16 cycles of settling, a comp_clk strobe, and the synchronised comp_out read two cycles later; the bit is kept when comp_out is 0. A search that ends at 0 takes one more strobe at code 0 | 76, or 95 |
+| BAND | 3-bit search from the top bit. Each step counts fb_clk over 32 cycles after 4 cycles of settling, and the bit is kept while the count exceeds 32 (the ring is too fast). The last band still too fast (b, or 6 when b is 7) and the next slower band are then counted over 64 cycles each, and the band whose count is nearer 64 is kept, the faster one on a tie | 244 |
+| LOCK | vc_hold released, then back-to-back windows of 64 cycles. A window qualifies when its count is 63 to 65 and the running difference of the fb_clk and reference counts since the first window of the current attempt is within ±1. Locked after 4 successive qualifying windows, lock_fail after 8 windows without that | 256 to 512 |
+| TRIM | 4-bit search from code 8. Each step has 16 cycles of settling and a comp_clk strobe, and the synchronised comp_out is read two cycles after the strobe. The bit is kept when comp_out is 0. A search that ends at 0 takes one more strobe at code 0 | 76, or 95 |
 | RUN | loss-of-lock watch | |
 
 A failed window restarts qualification, and the running difference starts again from zero at the next window. Once locked, the difference is never cleared. It runs on through TRIM and RUN, and in RUN it is checked at every reference cycle. When it leaves ±1, locked is cleared and lost_lock is set, and lost_lock stays set until it is written. A ring that is 1 % off its target therefore sets lost_lock within 100 to 300 reference cycles, while each of its 64-cycle windows still reads 64 or 65. With auto_relock set, the sequence restarts at BAND with vc_hold set, keeping the trim until TRIM searches again.
@@ -180,7 +180,7 @@ The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `pytho
 | reset_in_every_state | rst_n asserted in each of the five states | every output at its reset value, locked after the last |
 | overrides | band 1 and trim 5 forced | both searches skipped, locked, registers read back |
 
-Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 0634618), taking 35 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
+At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there (the loop bench on transistors chose band 1). Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 0634618), taking 35 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
 
 Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 14 of the 18 cases fail on it (`python -m filar.logic` on a patched copy of commit 0634618, 2026-12-22).
 
