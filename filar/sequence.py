@@ -72,7 +72,7 @@ def run_cocotb(test_module, work_dir, testcase=None, extra_env=None):
 
 
 def lock_time_us(fit, ndiv, work_dir):
-    """Time from reset to RUN (us) of the RTL around TimeDomainLoop(fit) at divide ratio ndiv.
+    """Time (us) from the release of rst_n to RUN, of the RTL around the model of fit at ratio ndiv.
 
     Raise SimulationError when the simulation fails, or RUN is not reached or is reached
     without lock (lock_fail).
