@@ -170,6 +170,15 @@ async def trim_cannot_converge(dut):
 
 
 @cocotb.test()
+async def comparator_stuck_low(dut):
+    """Comparator reads 0 at every code: the search ends at 15 and sets trim_fail."""
+    fit = with_duty(load("tt"), [40.0] * 16)
+    loop, status = await bring_up(dut, fit, 10)
+    assert status.trim == 15 and status.trim_fail, f"expected trim 15 with trim_fail: {status}"
+    await check_locked(dut, loop, fit, 10)
+
+
+@cocotb.test()
 async def slow_slip_sets_lost_lock(dut):
     """The ring stuck 1 % fast in RUN slips a count every 100 cycles and must set lost_lock."""
     fit = load("tt")
@@ -285,6 +294,30 @@ async def reset_in_every_state(dut):
     status = await loop.until_state("RUN", RUN_LIMIT)
     assert status is not None, f"RUN not reached after the last reset: {loop.status}"
     await check_locked(dut, loop, fit, 10)
+
+
+@cocotb.test()
+async def nsel_write_in_every_state(dut):
+    """A write that changes nsel restarts from BIAS in each state."""
+    fit = load("tt")
+    loop = Loop(dut, fit)
+    await loop.start()
+    await loop.reset()
+    ratio = 10
+    for state in ("BIAS", "BAND", "LOCK", "TRIM", "RUN"):
+        status = await loop.until_state(state, RUN_LIMIT)
+        assert status is not None, f"{state} not reached: {loop.status}"
+        await loop.run(5)
+        ratio = 11 if ratio == 10 else 10
+        await loop.write(CTRL, ctrl_word(nsel=NSEL_BY_NDIV[ratio]))
+        await loop.run(2)
+        status = loop.status
+        dut._log.info(f"nsel written in {state}: {status}")
+        assert (status.state, status.band, status.trim, status.vc_hold, status.nsel) == (
+            "BIAS", 4, 8, 1, NSEL_BY_NDIV[ratio]), f"after the write in {state}: {status}"
+    status = await loop.until_state("RUN", RUN_LIMIT)
+    assert status is not None, f"RUN not reached after the last write: {loop.status}"
+    await check_locked(dut, loop, fit, ratio)
 
 
 @cocotb.test()
