@@ -80,8 +80,9 @@ Findings on the plan
      - LOCK gives up after 8 windows with lock_fail; band_fail only then at an end band; trim_fail only
        when an extra strobe repeats the decision; the sequence always reaches RUN.
      - Logic bench cases ring_too_slow and ring_too_fast (lock_fail and band_fail at bands 0 and 7,
-       RUN 793 reference cycles after reset), trim_final_code_15 and trim_cannot_converge (comparator
-       below and above threshold at every code), nsel_write_in_run and reset_in_every_state.
+       RUN 793 reference cycles after reset), comparator_stuck_low and trim_cannot_converge
+       (comparator below and above threshold at every code), nsel_write_in_every_state and
+       reset_in_every_state.
    * - R9
      - One 50 ns RC leaves 5 to 7 mV of ripple at a strobe that always samples the same point.
      - minor

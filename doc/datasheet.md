@@ -172,17 +172,17 @@ The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `pytho
 | lock_slow_ratio_11, lock_fast_ratio_9 | each corner's own ratio | locked in band 2, trim 8, RUN after 12.26 us |
 | band_edge | band 3 at the hold voltage 1 % slow of 500 MHz, band 2 about 9 % fast | band 3 kept, locked |
 | trim_final_code_0, _14, _15 | threshold between codes 0 and 1, 14 and 15, above 15 | codes 0, 14 and 15, trim_fail only at 15 |
-| trim_cannot_converge | comparator reads 1 at every code | code 0, trim_fail after the extra strobe |
+| trim_cannot_converge, comparator_stuck_low | comparator reads 1 at every code, or 0 at every code | code 0 with trim_fail after the extra strobe, or code 15 with trim_fail |
 | slow_slip_sets_lost_lock | ring stuck 1 % fast in RUN | lost_lock after 102 cycles, state stays RUN |
 | ring_too_slow, ring_too_fast | every band 40 % slow at divide-by-11; 2.5 times fast at divide-by-9 | lock_fail and band_fail at bands 0 and 7, RUN 793 cycles after reset |
 | nsel_write_in_run, enable_clear_in_run | divide-by-11 written in RUN; enable cleared for 100 cycles, then set | restart from BIAS, locked again |
 | auto_relock | ring stuck 1 % fast in RUN with auto_relock | BAND again, locked again, lost_lock held until it is written |
-| reset_in_every_state | rst_n asserted in each of the five states | every output at its reset value, locked after the last |
+| reset_in_every_state, nsel_write_in_every_state | rst_n asserted, or nsel written, in each of the five states | every output at its reset value (nsel as written), locked after the last |
 | overrides | band 1 and trim 5 forced | both searches skipped, locked, registers read back |
 
-At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there (the loop bench on transistors chose band 1). Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 0634618), taking 35 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
+At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there (the loop bench on transistors chose band 1). Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 4679969), and `python -m filar.logic` on the same commit took 45 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
 
-Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 14 of the 18 cases fail on it (`python -m filar.logic` on a patched copy of commit 0634618, 2026-12-22).
+Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22).
 
 ## Plots
 
