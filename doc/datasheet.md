@@ -182,7 +182,7 @@ The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `pytho
 
 At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there (the loop bench on transistors chose band 1). Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 4679969), and `python -m filar.logic` on the same commit took 45 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
 
-Each case was also run once, outside CI, on a copy of the RTL with a bug planted for it: the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22).
+Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 with a bug planted for it (2026-12-22): the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22).
 
 ## Plots
 
