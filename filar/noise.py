@@ -747,7 +747,7 @@ def main(argv=None):
         return 1
 
     for name, share in result.shares.items():
-        print(f"noise: {name}: {share * 100:.1f} % of the variance, "
+        print(f"noise: {name}: {share * 100:.2f} % of the variance, "
               f"{result.figures['source_ps'][name]:.2f} ps alone", flush=True)
     print(f"noise: ngspice CPU time {result.figures['cpu_s']:.0f} s on one thread", flush=True)
     print("noise: random jitter is an estimate from the ISF and .noise, not from a noisy transient")
