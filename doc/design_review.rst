@@ -93,7 +93,7 @@ Findings on the plan
      - The filter resistor's noise at 125 C adds 2.0 ps that the jitter budget left out.
      - minor
      - Budget 2.7 ps; the noise model carries the resistor and the pump.
-     - Not yet built (model).
+     - The jitter estimate (filar/noise.py) carries both: 1.99 ps from the resistor and 2.24 ps from the pump at slow, plotted by source in doc/phase_noise.png. The model bench does not call it yet.
    * - R12
      - A one-slope model of the curved f(vctrl) differs from the loop by 11 % of a 2 ns step.
      - minor

@@ -20,3 +20,11 @@ The lock figures now read 18.1, 33.8 and 34.6 ps (CI on commit 7bf5c66, 2026-12-
 | 2 | lock voltage to 0.05 % instead of 0.2 % | 1619 s in CI | 1389 s in CI | 1557 s in CI | CI on commit 7bf5c66, 2026-12-22 |
 
 The CPU times are ngspice's on one thread as the bench prints them; "in CI" means with six bench runs sharing the machine. Each attempt changes the bench, never the IP. The main 1.5 us run, an estimated 1250 s of the 1619 s at tt, is most of what remains, so the margin at tt is 10 %; doc/notes/loop-bench-cost.md has the analysis.
+
+## jitter (slow), model estimate
+
+| Attempt | Change | slow | Run |
+|---|---|---|---|
+| 0 | the estimate as first built, on the present schematics; no change to the design | 134.1 ps (ring thermal 73.8 ps alone, flicker bound 111.9 ps alone) | `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json`, commit 12c6630, 2026-12-22 |
+
+The miss comes from the ring's bias (vco-bias-noise.md). No attempt at the bias has been made yet.
