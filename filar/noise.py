@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import resource
 import sys
@@ -233,14 +234,18 @@ def closed_loop(offsets, fit, kvco, ndiv, ring_white, ring_flicker, pump, resist
 # Simulation
 
 def corner_kelvin(run_dir):
-    """Temperature of the run folder's corner, from its header."""
+    """Temperature of the run folder's corner, from its header's .temp or temp option, else $SIGNOFF_TEMP."""
     header = Path(run_dir) / "header.spice"
     if not header.is_file():
         raise NoiseError(f"{header} is missing")
-    match = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", header.read_text(), re.I | re.M)
-    if not match:
-        raise NoiseError(f"{header} sets no .temp")
-    return float(match.group(1)) + 273.15
+    text = header.read_text()
+    match = (re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", text, re.I | re.M)
+             or re.search(r"^\s*\.options?\b.*\btemp\s*=\s*([-+0-9.eE]+)", text, re.I | re.M))
+    if match:
+        return float(match.group(1)) + 273.15
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    raise NoiseError(f"{header} sets no temperature and $SIGNOFF_TEMP is unset")
 
 
 def read_raw(path):

@@ -180,7 +180,7 @@ def test_noise_rawfile_splits_into_devices():
     assert white["n.x1.r1.nr1"] == pytest.approx([1e-15, 1e-15])
 
 
-def test_missing_or_garbled_noise_input_fails(tmp_path):
+def test_missing_or_garbled_noise_input_fails(tmp_path, monkeypatch):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(tmp_path / "missing.raw")
     with pytest.raises(noise.NoiseError):
@@ -190,6 +190,7 @@ def test_missing_or_garbled_noise_input_fails(tmp_path):
         noise.split_contributions([name.replace("onoise_spectrum", "other") for name in names], data)
 
     # A header without a temperature, and a fit without a reset pulse
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     (tmp_path / "header.spice").write_text("* corner nokit\n.param vdd=1.2\n")
     with pytest.raises(noise.NoiseError):
         noise.corner_kelvin(tmp_path)
@@ -208,3 +209,15 @@ def test_lock_point_nearest_the_hold_voltage_in_either_order():
         band, vctrl = noise.choose_lock_point(fit, 11)
         assert curves[band] is near
         assert vctrl == pytest.approx(0.50, abs=1e-4)
+
+
+def test_corner_temperature_from_header_or_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner slow\n.temp 125\n")
+    assert noise.corner_kelvin(tmp_path) == pytest.approx(398.15)
+    header.write_text("* corner cold\n.options reltol=1e-4 temp=-40\n")
+    assert noise.corner_kelvin(tmp_path) == pytest.approx(233.15)
+    header.write_text("* corner from the environment\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert noise.corner_kelvin(tmp_path) == pytest.approx(300.15)
