@@ -440,6 +440,23 @@ def ring_noise(run_dir, vdd, band, vctrl, isf, phases, voltages, delays, offsets
     return np.asarray(white), flicker, by_device
 
 
+def steady_flicker_share(offsets, flicker, at=1e6, floor=0.2):
+    """Share of the flicker bound from devices whose weighted amplitude never falls below floor of
+    its peak over the cycle. Such an amplitude cannot change sign, so the bound is exact for them,
+    and the share is how much of the bound is certain."""
+    index = int(np.argmin(np.abs(np.log(offsets / at))))
+    certain = bound = 0.0
+    for name in set().union(*[set(point) for point in flicker]):
+        amplitude = np.sqrt([point[name][index] if name in point else 0.0 for point in flicker])
+        part = amplitude.mean() ** 2
+        bound += part
+        if amplitude.min() > floor * amplitude.max():
+            certain += part
+    if bound == 0:
+        raise NoiseError("no flicker noise in the ring's .noise runs")
+    return certain / bound
+
+
 def largest_devices(offsets, by_device, flicker, at=1e6, count=6):
     """Return the devices that add most to the free-running ring at one offset, with their shares.
 
@@ -625,6 +642,9 @@ def jitter_estimate(run_dir, vdd, fit, band, vctrl, ndiv, plot=None, title=""):
     figures["ring_dbc_1mhz"] = at_1mhz(ring_white + ring_flicker)
     print(f"noise: free-running ring {figures['ring_dbc_1mhz']:.1f} dBc/Hz at 1 MHz "
           f"(thermal {at_1mhz(ring_white):.1f}, flicker bound {at_1mhz(ring_flicker):.1f})", flush=True)
+    figures["flicker_certain"] = steady_flicker_share(offsets, weighted_flicker)
+    print(f"noise: {figures['flicker_certain'] * 100:.0f} % of the flicker bound at 1 MHz comes from devices "
+          f"whose weighted amplitude keeps its sign over the cycle", flush=True)
     figures["ring_devices_1mhz"] = largest_devices(offsets, by_device, weighted_flicker)
     for name, share in figures["ring_devices_1mhz"]:
         print(f"noise:   {name}: {share * 100:.1f} % of the ring's noise at 1 MHz", flush=True)

@@ -221,3 +221,16 @@ def test_corner_temperature_from_header_or_signoff(tmp_path, monkeypatch):
     header.write_text("* corner from the environment\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.corner_kelvin(tmp_path) == pytest.approx(300.15)
+
+
+def test_flicker_bound_is_certain_only_where_the_amplitude_keeps_its_sign():
+    offsets = np.array([1e6])
+    phases = 2 * math.pi * np.arange(16) / 16
+    steady = [{"bias": np.array([(2 + math.cos(phase)) ** 2]), "pair": np.array([math.cos(phase) ** 2])}
+              for phase in phases]
+    share = noise.steady_flicker_share(offsets, steady)
+    bias = np.mean([2 + math.cos(phase) for phase in phases]) ** 2
+    pair = np.mean([abs(math.cos(phase)) for phase in phases]) ** 2
+    assert share == pytest.approx(bias / (bias + pair), rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.steady_flicker_share(offsets, [{} for _ in phases])
