@@ -25,8 +25,8 @@ RING_NODES = ("x_p", "x_n", "s2_p", "s2_n", "y_p", "y_n", "s4_p", "s4_n")
 KICKED_NODE = "x_p"
 
 # Charge kicks of the impulse sensitivity run
-# 0.5 fC is about 1 % of a ring node's swing charge (85 fF and 0.5 V at slow), small enough
-# to stay linear and large enough to move an edge by a few picoseconds.
+# 0.5 fC is about 2 % of a ring node's swing charge (61 fF and 0.37 V at slow). Kicks of 1 fC
+# give the same ISF within 0.3 % there, and 0.5 fC still moves an edge by a few picoseconds.
 KICKS = 24
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 10e-12
@@ -104,7 +104,7 @@ def kick_response(edge_times, kick_times, charges, settle=SETTLE_PERIODS, fit_ed
 
     edge_times are the rising zero crossings of the kicked stage's differential output, and a
     kick's phase counts from the edge before it. The edges before each kick and those after it,
-    past settle periods, are fitted with lines of edge time against edge count; the phase shift
+    past settle periods, are fitted with lines of edge time against edge count. The phase shift
     is the step between the two lines at the kick, positive when the edges come earlier.
     """
     edge_times = np.asarray(edge_times, dtype=float)
@@ -165,8 +165,8 @@ def ring_phase_density(offsets, weighted_white, weighted_flicker):
     """Free-running ring phase density (rad²/Hz) from the ISF-weighted noise at each bias point.
 
     weighted_white[k] is the white density of the ISF-weighted sum of the ring nodes' currents at
-    bias point k ((rad/s)²/Hz at each offset); weighted_flicker[k][device] is one device's flicker
-    density in the same sum. The white part is cyclostationary noise weighted by Γ², so its mean
+    bias point k, in (rad/s)²/Hz at each offset, and weighted_flicker[k][device] is one device's
+    flicker density in the same sum. The white part is cyclostationary noise weighted by Γ², so its mean
     over the cycle drives the phase as a random walk. The flicker part is slow, so only the mean
     over the cycle of each device's weighted amplitude reaches the phase (Γ_dc). .noise gives no
     sign, so the magnitude of each amplitude is averaged, which can only overstate the term.
@@ -275,8 +275,8 @@ def read_raw(path):
 def split_contributions(names, data):
     """Return the frequency, the total output density, and each device's white and flicker density.
 
-    ngspice names a device's own total onoise_PATH.MODEL and its sources onoise_PATH.MODEL_SOURCE;
-    sources named flicker or 1overf are flicker noise, all others are white.
+    ngspice names a device's own total onoise_PATH.MODEL and its sources onoise_PATH.MODEL_SOURCE.
+    Sources named flicker or 1overf are flicker noise, and all others are white.
     """
     try:
         frequency = data[:, names.index("frequency")]
@@ -290,7 +290,7 @@ def split_contributions(names, data):
     for column, name in enumerate(names):
         if name not in contributors or name in parents:
             continue
-        parent = next((p for p in parents if name.startswith(p + "_")), name)
+        parent = max((p for p in parents if name.startswith(p + "_")), key=len, default=name)
         device = parent[len("onoise_"):]
         kind = flicker if re.search(r"flicker|1overf", name[len(parent):]) else white
         kind[device] = kind.get(device, 0) + data[:, column]
@@ -384,8 +384,8 @@ def bias_points(wave, rising, first_kick):
 def frozen_ring_deck(vdd, band, vctrl, held, weights):
     """The vco at one bias point of its cycle: ring nodes held, output the ISF-weighted node current.
 
-    The divider has no operating point of its own, so the doubler's outputs carry the wire loads
-    alone here; the ring's nodes see none of it.
+    The divider has no operating point that ngspice can find, so the doubler's outputs carry only
+    their wire loads here. The ring's nodes do not see that load.
     """
     codes, net = loop.code_sources(vdd, band, loop.TRIM_NOMINAL, 0, 0)
     lines = [

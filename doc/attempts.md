@@ -25,6 +25,6 @@ The CPU times are ngspice's on one thread as the bench prints them; "in CI" mean
 
 | Attempt | Change | slow | Run |
 |---|---|---|---|
-| 0 | the estimate as first built, on the present schematics; no change to the design | 134.1 ps (ring thermal 73.8 ps alone, flicker bound 111.9 ps alone) | `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json`, commit 12c6630, 2026-12-22 |
+| 0 | the estimate as first built, on the present schematics; no change to the design | 134.1 ps (ring thermal 73.8 ps alone, flicker bound 111.9 ps alone) | `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json`, commit eb5800b, 2026-12-22 |
 
 The miss comes from the ring's bias (vco-bias-noise.md). No attempt at the bias has been made yet.

@@ -44,12 +44,12 @@ It is made in four steps, all at the corner's lock point.
 
 1. Impulse sensitivity. One transient of the loop bench's ring deck (vco with the divider, driver and load, vctrl from the bench at the lock voltage) injects 24 charge kicks of ±0.5 fC, each 10 ps long, into x_p. The kicks are five ring periods apart and their phases are spread over the cycle. Lines fitted to the rising crossings of x_p − x_n before each kick, and from two periods after it, give the phase step, and the step over the charge is the ISF in rad/C. The node's capacitance comes from the voltage step of the first kick, and Γ is normalised by the swing charge (capacitance times swing). Every ring node has the same ISF, delayed by the node's own phase in the cycle.
 2. Device noise. The ring is frozen at 16 points of one cycle of the same transient: bench sources hold the eight ring nodes at their voltages there, while the bias, the tails and the buffers find their own operating point. The current in each source is then the node's short-circuit noise current, which is what the ISF weights. Each .noise run outputs the sum of those currents, each weighted by its node's ISF at that point, so noise that reaches several nodes at once (the bias, a differential pair) adds with its signs. The noise decks use the sparse solver, because KLU breaks .noise in ngspice 45.
-3. Ring phase noise. The white part is the cycle mean of the weighted density over (2πf)², which is Hajimiri's Γ_rms term. The flicker part takes, for each device, the cycle mean of its weighted amplitude, which is Hajimiri's Γ_dc term. .noise gives no sign, so the mean of the magnitude is used, and the flicker part is an upper bound.
+3. Ring phase noise. The white part is the cycle mean of the weighted density over (2πf)², which is Hajimiri's Γ_rms term. The flicker part takes, for each device, the cycle mean of its weighted amplitude, which is Hajimiri's Γ_dc term. .noise gives no sign, so the mean of the magnitude is used, and the flicker part is an upper bound. It is exact for a device whose weighted amplitude never falls near zero over the cycle, because such an amplitude keeps its sign, and the run prints the share of the bound that comes from such devices.
 4. Loop. The pump's output noise comes from .noise with up and dn both on at the lock voltage, gated by the reset pulse's share of the reference period (the white density times the share, the flicker density times its square). The filter resistor's 4kTR at the corner's temperature enters as a current at the pump output. The reference is the kit buffer that drives ref_in, held at its trip point, with its noise referred to its input and divided by the slope of the bench's 50 ps edge. Each source is shaped by the phase-domain model's noise transfers, the ring's by 1/(1 + L), and the sum is integrated from 10 kHz to 25 MHz. The output's time jitter equals the ring's.
 
 The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. Until the model bench's fit is available, the run uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
 
-Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json`, schematic, on commit 12c6630 (2026-12-22), 187 s of ngspice CPU on one thread and 213 s in all.
+Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. Two earlier runs of the same code that day, on commits 12c6630 and e23fd4c, gave the same figures in 182 and 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third.
 
 | Figure (slow, band 2, vctrl 0.518 V, divide by 11) | Estimate |
 |---|---|
@@ -59,6 +59,9 @@ Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.j
 | Free-running ring at 1 MHz, at the ring (dBc/Hz) | −67.9 (thermal −74.4, flicker bound −69.0) |
 | Random jitter at the output, 10 kHz to 25 MHz (ps rms) | 134.1 |
 | Ring thermal, ring flicker, pump, filter resistor, reference, each alone (ps rms) | 73.8, 111.9, 2.24, 1.99, 0.03 |
+| Share of the flicker bound whose sign is certain, at 1 MHz | 90 % |
+
+Outside the estimate's own run, the same transient with kicks of ±1 fC gave Γ_rms 0.491 and Γ_dc +0.184, and 8 or 32 bias points in place of 16 moved the ring's thermal and flicker figures at 1 MHz by under 0.3 dB (probe scripts at slow, 2026-12-22).
 
 The estimate misses the specification's 15 ps by a factor of nine, and the row stays open. Even the ring's thermal noise alone, which needs no bound, gives 74 ps. Most of the ring's noise comes from its bias. The replica bias (M11, M13, M14) and the core (M3, M4, M9) of vco_bias give about 76 % of the free-running ring's noise at 1 MHz, because their noise reaches all four tails at once (vco-bias-noise.md). The filter resistor's 2.0 ps matches the plan's budget for it, and the pump adds 2.2 ps. phase_noise.png shows each source at the output (6 dB above the ring) with the free-running ring.
 
