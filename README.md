@@ -26,7 +26,7 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 
 Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop`; `make sim` runs it at tt outside signoff), and run "ring CORNER" is its ring bench (`python -m filar.ring`), each as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 with an empty HOME, on 2026-12-22. That run passed pytest (71 cases) and ended SIGNOFF OPEN with these rows met and everything else on signoff/pending; its six bench runs shared the machine's cores, and the whole of .ci/run took 36 minutes. The CPU times are those that the loop bench printed in that run. The bench of 2026-12-21 had taken 919 to 1030 s in CI that day and 2059 s at tt alone on 2026-12-22, when the machine ran the same decks about twice as slowly; doc/notes/loop-bench-cost.md gives the cause and the changes that brought it back under 30 minutes. doc/loop.md gives the loop bench's steps, and lock_transient.png is drawn from the data of that run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.
 
-Run "noise slow" is `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json` on commit eb5800b (2026-12-22), 182 to 254 s of ngspice CPU over three runs, with a loop fit typed from the datasheet until the model bench makes its own; the datasheet's section Jitter estimate gives the method and the split by source.
+Run "noise slow" is `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json` on commit eb5800b (2026-12-22), 187 and 254 s of ngspice CPU in two runs, with a loop fit typed from the datasheet until the model bench makes its own; the datasheet's section Jitter estimate gives the method and the split by source.
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
