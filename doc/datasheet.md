@@ -36,7 +36,7 @@ The loop bench runs the whole deck on transistors at a corner from the band that
 
 ## Jitter estimate
 
-Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise, and the jitter of a noiseless transient is never given as random jitter. The estimate is made by `jitter_estimate` in filar/noise.py, which the model bench calls with its own fit, and from the command line:
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise, and the jitter of a noiseless transient is never given as random jitter. The estimate is made by `jitter_estimate` in filar/noise.py, which the model bench is to call with its own fit, and from the command line:
 
     python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png
 
@@ -61,7 +61,7 @@ Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.j
 | Ring thermal, ring flicker, pump, filter resistor, reference, each alone (ps rms) | 73.8, 111.9, 2.24, 1.99, 0.03 |
 | Share of the flicker bound whose sign is certain, at 1 MHz | 90 % |
 
-Outside the estimate's own run, the same transient with kicks of ±1 fC gave Γ_rms 0.491 and Γ_dc +0.184, and 8 or 32 bias points in place of 16 moved the ring's thermal and flicker figures at 1 MHz by under 0.3 dB (probe scripts at slow, 2026-12-22).
+Outside the estimate's own run, a second transient with kicks of ±1 fC gave Γ_rms 0.491 and Γ_dc +0.184, and 8 or 32 bias points in place of 16 moved the ring's thermal and flicker figures at 1 MHz by under 0.3 dB (probe scripts at slow, 2026-12-22).
 
 The estimate misses the specification's 15 ps by a factor of nine, and the row stays open. Even the ring's thermal noise alone, which needs no bound, gives 74 ps. Most of the ring's noise comes from its bias. The replica bias (M11, M13, M14) and the core (M3, M4, M9) of vco_bias give about 76 % of the free-running ring's noise at 1 MHz, because their noise reaches all four tails at once (vco-bias-noise.md). The filter resistor's 2.0 ps matches the plan's budget for it, and the pump adds 2.2 ps. phase_noise.png shows each source at the output (6 dB above the ring) with the free-running ring.
 
