@@ -4,7 +4,7 @@ The jitter estimate at slow (`python -m filar.noise --corner slow --fit tests/ca
 
 ## Cause
 
-The ring's own devices add little. At 1 MHz the largest contributors to the ISF-weighted noise of the ring nodes are all in vco_bias:
+The bias dominates. At 1 MHz the largest contributors to the ISF-weighted noise of the ring nodes are all in vco_bias:
 
 | Device | Role | Share of the ring's noise at 1 MHz |
 |---|---|---|
@@ -15,7 +15,7 @@ The ring's own devices add little. At 1 MHz the largest contributors to the ISF-
 | M9 | tail reference diode, vbn | 4.4 % |
 | M3 | core PMOS | 3.5 % |
 
-vbn and vbp drive the tails and loads of all four stages, so their noise moves every stage at once and adds coherently in the phase, through the ISF's mean (Γ_dc of a node is +0.18). The control path is weak by design, and the bias is strong beside it. A .noise probe of the frozen deck at one bias point at slow gives a gain of only 0.051 from vctrl to vbn, and the noise at vbn referred to vctrl is 0.98 uV/√Hz at 1 MHz. At the ring's 284 MHz/V that alone is 277 Hz/√Hz of frequency noise, or −74 dBc/Hz at 1 MHz. This check does not use the ISF, and it agrees with the estimate's thermal figure. The replica's devices run at the minimum length of 0.13 um, so their flicker noise is high, and the loop's 2 MHz bandwidth cannot remove noise between 2 and 25 MHz.
+vbn and vbp drive the tails and loads of all four stages, so their noise moves every stage at once and adds coherently in the phase, through the ISF's mean (Γ_dc of a node is +0.18). The control path is weak by design, and the bias is strong beside it. A .noise probe of the frozen deck at one bias point at slow gives a gain of only 0.051 from vctrl to vbn, and the noise at vbn referred to vctrl is 0.98 uV/√Hz at 1 MHz. At the ring's 284 MHz/V that alone is 277 Hz/√Hz of frequency noise, or −74 dBc/Hz at 1 MHz. This check does not use the ISF and covers vbn alone, so it leaves out the replica's noise on vbp. The estimate gives −68.3 dBc/Hz for the whole bias, and the check confirms its order of size. The replica's devices run at the minimum length of 0.13 um, so their flicker noise is high, and the loop's 2 MHz bandwidth cannot remove noise between 2 and 25 MHz.
 
 The ring's cells are not quiet enough on their own either. Taking vco_bias as noiseless in the same .noise runs (a probe script at slow that drops its devices from the sums, 2026-12-22) leaves the ring at −78.8 dBc/Hz at 1 MHz and the estimate at 37.7 ps. About 85 % of the cells' noise at 1 MHz is then the flicker noise of the loads' vbp-gated halves (M5 and M7 of vco_stage, 6/0.13 um). Their weighted amplitude passes near zero in the cycle, so this part is the upper bound of the estimate and the true figure may be lower.
 
