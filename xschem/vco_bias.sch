@@ -56,28 +56,18 @@ C {lab_pin.sym} 1340 280 0 0 {name=l28 lab=start}
 C {lab_pin.sym} 1380 310 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1380 280 0 0 {name=l30 lab=vss}
 T {start-up kick: pulls gate_p low while the core is at zero current} 1420 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M8 l=1.0u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M8 l=1.0u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 490 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 80 460 0 0 {name=l32 lab=gate_p}
 C {lab_pin.sym} 120 430 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 120 460 0 0 {name=l34 lab=vdd}
-T {fixed part of the tail reference, 2.5 times the core current} 160 440 0 0 0.2 0.2 {}
+T {constant-gm share of the tail reference: low when cold, where the ring runs fast at a fixed current} 160 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M9 l=0.26u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 500 460 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 540 490 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 540 460 0 0 {name=l38 lab=vss}
 T {tail reference diode: a third of the ring tail} 580 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 940 460 0 0 {name=R2 w=0.5e-6 l=86.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 430 0 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 940 490 0 0 {name=l40 lab=source_v}
-T {control degeneration: 45 kOhm sets the slope} 1000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 460 0 0 {name=M10 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 490 0 0 {name=l41 lab=vbn}
-C {lab_pin.sym} 1340 460 0 0 {name=l42 lab=vctrl}
-C {lab_pin.sym} 1380 430 0 0 {name=l43 lab=source_v}
-C {lab_pin.sym} 1380 460 0 0 {name=l44 lab=source_v}
-T {control V-to-I: wide, so its Vsg moves little; body on source} 1420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 640 0 0 {name=M11 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 610 0 0 {name=l45 lab=replica_tail}
 C {lab_pin.sym} 80 640 0 0 {name=l46 lab=vbn}
@@ -184,3 +174,155 @@ C {sg13g2_pr/cap_cpara.sym} 1360 1360 0 0 {name=C4 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1360 1330 0 0 {name=l109 lab=swing}
 C {lab_pin.sym} 1360 1390 0 0 {name=l110 lab=vss}
 T {wire load: reference node} 1420 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 1540 0 0 {name=R5 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1510 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 100 1570 0 0 {name=l202 lab=div3}
+T {supply divider: four 40 kOhm units give vdd/2 and vdd/4} 160 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 1540 0 0 {name=R6 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 1510 0 0 {name=l203 lab=div3}
+C {lab_pin.sym} 520 1570 0 0 {name=l204 lab=half}
+T {supply divider unit} 580 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 1540 0 0 {name=R7 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 1510 0 0 {name=l205 lab=half}
+C {lab_pin.sym} 940 1570 0 0 {name=l206 lab=quarter}
+T {supply divider unit} 1000 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 1540 0 0 {name=R8 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1510 0 0 {name=l207 lab=quarter}
+C {lab_pin.sym} 1360 1570 0 0 {name=l208 lab=vss}
+T {supply divider unit} 1420 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1720 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1750 0 0 {name=l209 lab=ota_tail}
+C {lab_pin.sym} 80 1720 0 0 {name=l210 lab=gate_p}
+C {lab_pin.sym} 120 1690 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 120 1720 0 0 {name=l212 lab=vdd}
+T {reference amplifier tail from the constant-gm core, so it starts with the core} 160 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1720 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1750 0 0 {name=l213 lab=ota_a}
+C {lab_pin.sym} 500 1720 0 0 {name=l214 lab=quarter}
+C {lab_pin.sym} 540 1690 0 0 {name=l215 lab=ota_tail}
+C {lab_pin.sym} 540 1720 0 0 {name=l216 lab=ota_tail}
+T {pmos pair: vdd/4 is below an nmos pair's range} 580 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1720 0 0 {name=M26 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1750 0 0 {name=l217 lab=ota_out}
+C {lab_pin.sym} 920 1720 0 0 {name=l218 lab=set}
+C {lab_pin.sym} 960 1690 0 0 {name=l219 lab=ota_tail}
+C {lab_pin.sym} 960 1720 0 0 {name=l220 lab=ota_tail}
+T {pmos pair, feedback side} 1000 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1720 0 0 {name=M27 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1690 0 0 {name=l221 lab=ota_a}
+C {lab_pin.sym} 1340 1720 0 0 {name=l222 lab=ota_a}
+C {lab_pin.sym} 1380 1750 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 1380 1720 0 0 {name=l224 lab=vss}
+T {amplifier load diode, long for offset} 1420 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=M28 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1870 0 0 {name=l225 lab=ota_out}
+C {lab_pin.sym} 80 1900 0 0 {name=l226 lab=ota_a}
+C {lab_pin.sym} 120 1930 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 120 1900 0 0 {name=l228 lab=vss}
+T {amplifier load mirror} 160 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1900 0 0 {name=C6 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1870 0 0 {name=l229 lab=ota_out}
+C {lab_pin.sym} 520 1930 0 0 {name=l230 lab=vss}
+T {amplifier pole, about 40 fF: small, so the reference settles well inside the ring's 40 ns} 580 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1900 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1870 0 0 {name=l231 lab=ratio}
+C {lab_pin.sym} 920 1900 0 0 {name=l232 lab=ota_out}
+C {lab_pin.sym} 960 1930 0 0 {name=l233 lab=set}
+C {lab_pin.sym} 960 1900 0 0 {name=l234 lab=vss}
+T {pass device copies vdd/4 onto the set resistor} 1000 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1360 1900 0 0 {name=R9 w=1e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1360 1870 0 0 {name=l235 lab=set}
+C {lab_pin.sym} 1360 1930 0 0 {name=l236 lab=set1}
+T {set resistor: 4 x 7.3 kOhm carry vdd/4 at about 10 uA} 1420 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2080 0 0 {name=R10 w=1e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2050 0 0 {name=l237 lab=set1}
+C {lab_pin.sym} 100 2110 0 0 {name=l238 lab=set2}
+T {set resistor segment} 160 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2080 0 0 {name=R11 w=1e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2050 0 0 {name=l239 lab=set2}
+C {lab_pin.sym} 520 2110 0 0 {name=l240 lab=set3}
+T {set resistor segment} 580 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 940 2080 0 0 {name=R12 w=1e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 2050 0 0 {name=l241 lab=set3}
+C {lab_pin.sym} 940 2110 0 0 {name=l242 lab=vss}
+T {set resistor segment} 1000 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2080 0 0 {name=M30 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2110 0 0 {name=l243 lab=ratio}
+C {lab_pin.sym} 1340 2080 0 0 {name=l244 lab=ratio}
+C {lab_pin.sym} 1380 2050 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 1380 2080 0 0 {name=l246 lab=vdd}
+T {supply-ratio mirror diode} 1420 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2260 0 0 {name=M31 l=0.5u w=17u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2290 0 0 {name=l247 lab=vbn}
+C {lab_pin.sym} 80 2260 0 0 {name=l248 lab=ratio}
+C {lab_pin.sym} 120 2230 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 120 2260 0 0 {name=l250 lab=vdd}
+T {supply-ratio share of the tail reference, the main part, so the ring follows 1/(R C)} 160 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 2260 0 0 {name=R13 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 2230 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 520 2290 0 0 {name=l252 lab=follow}
+T {control resistor: about 39 kOhm sets the control slope} 580 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2260 0 0 {name=M32 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2290 0 0 {name=l253 lab=follow_gate}
+C {lab_pin.sym} 920 2260 0 0 {name=l254 lab=vctrl}
+C {lab_pin.sym} 960 2230 0 0 {name=l255 lab=follow}
+C {lab_pin.sym} 960 2260 0 0 {name=l256 lab=follow}
+T {control follower: wide, so its Vsg is small at 0.5 uA and the window's top stays usable} 1000 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=M33 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2230 0 0 {name=l257 lab=follow_gate}
+C {lab_pin.sym} 1340 2260 0 0 {name=l258 lab=gate_n}
+C {lab_pin.sym} 1380 2290 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 1380 2260 0 0 {name=l260 lab=vss}
+T {follower current, about 0.5 uA, equal in the twin} 1420 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2440 0 0 {name=M34 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2410 0 0 {name=l261 lab=follow}
+C {lab_pin.sym} 80 2440 0 0 {name=l262 lab=follow_gate}
+C {lab_pin.sym} 120 2470 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 120 2440 0 0 {name=l264 lab=vss}
+T {shunt: carries what the control resistor passes beyond the follower current} 160 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2440 0 0 {name=M35 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2410 0 0 {name=l265 lab=control}
+C {lab_pin.sym} 500 2440 0 0 {name=l266 lab=follow_gate}
+C {lab_pin.sym} 540 2470 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 540 2440 0 0 {name=l268 lab=vss}
+T {copy of the shunt current} 580 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2440 0 0 {name=M36 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2470 0 0 {name=l269 lab=control}
+C {lab_pin.sym} 920 2440 0 0 {name=l270 lab=control}
+C {lab_pin.sym} 960 2410 0 0 {name=l271 lab=vdd}
+C {lab_pin.sym} 960 2440 0 0 {name=l272 lab=vdd}
+T {control mirror diode} 1000 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 2440 0 0 {name=M37 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 2470 0 0 {name=l273 lab=vbn}
+C {lab_pin.sym} 1340 2440 0 0 {name=l274 lab=control}
+C {lab_pin.sym} 1380 2410 0 0 {name=l275 lab=vdd}
+C {lab_pin.sym} 1380 2440 0 0 {name=l276 lab=vdd}
+T {control current into the tail reference, falling as vctrl rises} 1420 2420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 2620 0 0 {name=R14 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 2590 0 0 {name=l277 lab=vdd}
+C {lab_pin.sym} 100 2650 0 0 {name=l278 lab=twin}
+T {twin control resistor, same as R13} 160 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2620 0 0 {name=M38 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2650 0 0 {name=l279 lab=twin_gate}
+C {lab_pin.sym} 500 2620 0 0 {name=l280 lab=half}
+C {lab_pin.sym} 540 2590 0 0 {name=l281 lab=twin}
+C {lab_pin.sym} 540 2620 0 0 {name=l282 lab=twin}
+T {twin follower at vdd/2, same as M32} 580 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2620 0 0 {name=M39 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2590 0 0 {name=l283 lab=twin_gate}
+C {lab_pin.sym} 920 2620 0 0 {name=l284 lab=gate_n}
+C {lab_pin.sym} 960 2650 0 0 {name=l285 lab=vss}
+C {lab_pin.sym} 960 2620 0 0 {name=l286 lab=vss}
+T {twin follower current, same as M33} 1000 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2620 0 0 {name=M40 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 2590 0 0 {name=l287 lab=twin}
+C {lab_pin.sym} 1340 2620 0 0 {name=l288 lab=twin_gate}
+C {lab_pin.sym} 1380 2650 0 0 {name=l289 lab=vss}
+C {lab_pin.sym} 1380 2620 0 0 {name=l290 lab=vss}
+T {twin shunt, same as M34} 1420 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2800 0 0 {name=M41 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2770 0 0 {name=l291 lab=vbn}
+C {lab_pin.sym} 80 2800 0 0 {name=l292 lab=twin_gate}
+C {lab_pin.sym} 120 2830 0 0 {name=l293 lab=vss}
+C {lab_pin.sym} 120 2800 0 0 {name=l294 lab=vss}
+T {twin current taken from the tail reference: cancels the follower's Vsg, so the slope is 1/R13 about vdd/2} 160 2780 0 0 0.2 0.2 {}
