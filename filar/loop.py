@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -21,10 +22,11 @@ TRIM_NOMINAL = 8
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
-# fast before that, so it is timed over 16 periods from 40 ns on.
+# fast before that, so it is timed over at least 16 periods from 40 ns on.
 RING_SETTLE = 40e-9
 RING_PERIODS = 16
 RING_STOP = 110e-9
+RING_MARGIN = 1.1
 
 # Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
 # Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
@@ -125,29 +127,67 @@ xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
 .tran 20p {stop} 0 20p
 .meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={RING_SETTLE:.3e}
-.meas tran t_last when v(clk1x)={vdd / 2} rise={RING_PERIODS + 1} td={RING_SETTLE:.3e}
+.meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={RING_SETTLE:.3e}
+.meas tran t_last when v(clk1x)={vdd / 2} rise=last
 .end
 """
 
 
-def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
-    """Time the ring over RING_PERIODS periods after its bias settles.
+def timed_periods(values, stop, where):
+    """Return the whole periods between the first and last timed edges, and their span.
+
+    The first two edges after the settling time give the period, which counts the periods up
+    to the run's last edge. A last edge more than three periods before the stop time means
+    that the ring stopped.
+    """
+    for name in ("t_first", "t_second", "t_last"):
+        if name not in values:
+            raise ngspice.SimulationError(f"ring {where}: no {name} measured")
+    period = values["t_second"] - values["t_first"]
+    span = values["t_last"] - values["t_first"]
+    if period <= 0 or span < period:
+        raise ngspice.SimulationError(f"ring {where}: edges out of order")
+    if stop - values["t_last"] > 3 * period:
+        raise ngspice.SimulationError(
+            f"ring {where}: the ring stopped, its last edge is at {values['t_last'] * 1e9:.1f} ns "
+            f"of {stop * 1e9:.1f} ns")
+    return round(span / period), span
+
+
+def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS):
+    """Time the ring over at least the given number of periods after its bias settles.
 
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
     slower than that would give its last timed edge. Such a run times the ring within a few parts
     in 100,000 of a full run (550.79 against 550.77 MHz at tt in band 1 at 0.453 V, where the
     shorter run took 38 s of CPU time and the full one about 45 s); ngspice's steps depend a
-    little on the stop time.
+    little on the stop time. A ring too slow to give those periods before the stop time is run
+    again, for as long as its first period shows it needs.
     """
+    where = f"at band {band}, vctrl {vctrl:.3f} V"
     stop = RING_STOP
     if slowest is not None:
-        stop = min(stop, RING_SETTLE + (RING_PERIODS + 1) / (0.9 * slowest))
-    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
-    values = ngspice.measures(log)
-    for name in ("t_first", "t_last"):
-        if name not in values:
-            raise ngspice.SimulationError(f"ring at band {band}, vctrl {vctrl:.3f} V: no {name} measured")
-    return RING_PERIODS / (values["t_last"] - values["t_first"])
+        stop = min(stop, RING_SETTLE + (periods + 1) / (0.9 * slowest))
+    for _ in range(2):
+        name = f"ring_b{band}_{vctrl:.3f}"
+        try:
+            log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
+        except ngspice.SimulationError:
+            log = (Path(run_dir) / f"{name}.log").read_text()
+            if re.search(r"measure\s+t_(first|second)\b", log):
+                raise ngspice.SimulationError(
+                    f"ring {where}: the ring stopped, fewer than two edges after "
+                    f"{RING_SETTLE * 1e9:.0f} ns") from None
+            raise
+        values = ngspice.measures(log)
+        counted, span = timed_periods(values, stop, where)
+        if counted >= periods:
+            return counted / span
+
+        # Rerun long enough for the periods that the first period asks for
+        period = values["t_second"] - values["t_first"]
+        stop = RING_SETTLE + (periods + 2) * period * RING_MARGIN
+    raise ngspice.SimulationError(f"ring {where}: only {counted} periods before {stop * 1e9:.1f} ns")
 
 
 def hold_voltage(run_dir, vdd):
