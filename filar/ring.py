@@ -1,6 +1,7 @@
-"""Ring range bench: every band at both ends of the control window"""
+"""Ring range bench: every band at both ends of the control window, and band drift"""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -9,6 +10,14 @@ from filar import edges, loop, ngspice
 
 BANDS = range(8)
 LOAD_RATIO = 11
+RATIOS = (9, 10, 11)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+# Early stop for runs whose frequency a neighbour bounds
+# A ring below the bound is run again for longer, so the bound costs time, not accuracy.
+# Eight periods give the range and drift figures within 0.1 %.
+BOUND = 0.6
+PERIODS = 8
 
 
 def range_figures(fastest, slowest):
@@ -22,6 +31,58 @@ def range_figures(fastest, slowest):
         raise ValueError("need both window ends of at least two bands")
     overlaps = [fastest[band + 1] - slowest[band] for band in range(len(fastest) - 1)]
     return min(slowest), max(fastest), min(overlaps)
+
+
+def lock_estimate(hold, at_hold, edge, at_edge, target):
+    """Return vctrl at the target on the line through the hold point and a window edge.
+
+    Outside the two points the line is extended, so a band that misses the target gives a
+    voltage beyond the window's edge.
+    """
+    if at_hold == at_edge:
+        raise ngspice.SimulationError("the band does not tune between the hold voltage and the edge")
+    return hold + (target - at_hold) * (edge - hold) / (at_edge - at_hold)
+
+
+def drift_margins(frequency, holds, window, ratios=RATIOS, ends=TEMPERATURE_ENDS):
+    """Replay the band search at one temperature end and hold its band at the other.
+
+    frequency(temp, band, vctrl) gives the ring's frequency; holds maps each temperature to the
+    hold voltage there. For every ratio and both ways, the lock voltage at the second end is
+    taken on the line through the hold point and the window edge on the target's side. Returns
+    rows of (ratio, from, to, band, lock voltage, margin to the nearer window edge).
+    """
+    low, high = window
+    rows = []
+    for ndiv in ratios:
+        target = ndiv * loop.REF_HZ
+        for start, end in ((ends[0], ends[1]), (ends[1], ends[0])):
+            band = loop.choose_band(lambda b: frequency(start, b, holds[start]), ndiv)
+            at_hold = frequency(end, band, holds[end])
+            edge = low if at_hold < target else high
+            lock = lock_estimate(holds[end], at_hold, edge, frequency(end, band, edge), target)
+            rows.append((ndiv, start, end, band, lock, min(lock - low, high - lock)))
+    return rows
+
+
+def temperature_folder(run_dir, temp):
+    """Copy a prepared run folder's files into a subfolder at another temperature."""
+    folder = Path(run_dir) / f"temp{temp:+.0f}"
+    folder.mkdir(exist_ok=True)
+    for name in (".spiceinit", "cells.spice", "load.spice"):
+        (folder / name).write_text((Path(run_dir) / name).read_text())
+    header = (Path(run_dir) / "header.spice").read_text()
+    if not re.search(r"^\.temp ", header, re.M):
+        raise ngspice.SimulationError("the header has no .temp line to replace")
+    (folder / "header.spice").write_text(re.sub(r"^\.temp .*$", f".temp {temp:g}", header, flags=re.M))
+    return folder
+
+
+def header_temperature(run_dir):
+    match = re.search(r"^\.temp\s+(\S+)", (Path(run_dir) / "header.spice").read_text(), re.M)
+    if not match:
+        raise ngspice.SimulationError("the header has no .temp line")
+    return float(match.group(1))
 
 
 def main(argv=None):
@@ -47,22 +108,53 @@ def main(argv=None):
     low, high = loop.control_window(vdd)
     nsel = LOAD_RATIO - 9
     fastest, slowest = [], []
+    measured = {}
     try:
+        # Range at the corner's own temperature
+        own = header_temperature(run_dir)
         for band in BANDS:
-            fastest.append(loop.ring_frequency(run_dir, vdd, band, low, nsel))
-            slowest.append(loop.ring_frequency(run_dir, vdd, band, high, nsel))
+            bound = BOUND * fastest[-1] if fastest else None
+            fastest.append(loop.ring_frequency(run_dir, vdd, band, low, nsel, slowest=bound,
+                                               periods=PERIODS))
+            slowest.append(loop.ring_frequency(run_dir, vdd, band, high, nsel,
+                                               slowest=BOUND * fastest[-1], periods=PERIODS))
+            measured[(own, band, round(low, 4))] = fastest[-1]
+            measured[(own, band, round(high, 4))] = slowest[-1]
             print(f"ring: band {band}: {fastest[-1] / 1e6:.1f} MHz at {low:.2f} V, "
                   f"{slowest[-1] / 1e6:.1f} MHz at {high:.2f} V", flush=True)
+
+        # Band drift between the temperature ends
+        folders, holds = {}, {}
+        for temp in TEMPERATURE_ENDS:
+            folders[temp] = run_dir if temp == own else temperature_folder(run_dir, temp)
+            holds[temp] = loop.hold_voltage(folders[temp], vdd)
+            print(f"ring: hold voltage {holds[temp]:.3f} V at {temp:g} C", flush=True)
+
+        def frequency(temp, band, vctrl):
+            key = (temp, band, round(vctrl, 4))
+            if key not in measured:
+                measured[key] = loop.ring_frequency(folders[temp], vdd, band, vctrl, nsel,
+                                                    slowest=BOUND * slowest[band], periods=PERIODS)
+                print(f"ring: {temp:g} C, band {band}: {measured[key] / 1e6:.1f} MHz at {vctrl:.3f} V",
+                      flush=True)
+            return measured[key]
+
+        rows = drift_margins(frequency, holds, (low, high))
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    for ndiv, start, end, band, lock, margin in rows:
+        print(f"ring: divide by {ndiv}, band {band} chosen at {start:g} C locks at {lock:.3f} V "
+              f"at {end:g} C, {margin * 1e3:.0f} mV inside the window", flush=True)
     f_low, f_high, overlap = range_figures(fastest, slowest)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"ring: ngspice CPU time {cpu:.0f} s on one thread", flush=True)
     print(f"f_low_mhz = {f_low / 1e6:.2f}")
     print(f"f_high_mhz = {f_high / 1e6:.2f}")
     print(f"overlap_mhz = {overlap / 1e6:.2f}")
+    print(f"drift_margin_v = {min(row[5] for row in rows):.4f}")
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 
