@@ -56,7 +56,7 @@ C {lab_pin.sym} 1340 280 0 0 {name=l28 lab=start}
 C {lab_pin.sym} 1380 310 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1380 280 0 0 {name=l30 lab=vss}
 T {start-up kick: pulls gate_p low while the core is at zero current} 1420 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M8 l=1.0u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 460 0 0 {name=M8 l=1.0u w=8.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 490 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 80 460 0 0 {name=l32 lab=gate_p}
 C {lab_pin.sym} 120 430 0 0 {name=l33 lab=vdd}
