@@ -14,9 +14,13 @@ RATIOS = (9, 10, 11)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 # Early stop for runs whose frequency a neighbour bounds
-# A ring below the bound is run again for longer, so the bound costs time, not accuracy.
-# Eight periods give the range and drift figures within 0.1 %.
-BOUND = 0.6
+# A ring below its bound is run again for longer, so a bound costs time, not accuracy. The next
+# band is at least 0.8 of this one at the same vctrl, a band's slow end at least 0.6 of its fast
+# end, and a band at another temperature at least 0.75 of its slow end here. Eight periods give
+# the range and drift figures within 0.1 %.
+NEXT_BAND = 0.8
+BAND_SPAN = 0.6
+OTHER_TEMPERATURE = 0.75
 PERIODS = 8
 
 
@@ -113,11 +117,11 @@ def main(argv=None):
         # Range at the corner's own temperature
         own = header_temperature(run_dir)
         for band in BANDS:
-            bound = BOUND * fastest[-1] if fastest else None
+            bound = NEXT_BAND * fastest[-1] if fastest else None
             fastest.append(loop.ring_frequency(run_dir, vdd, band, low, nsel, slowest=bound,
                                                periods=PERIODS))
             slowest.append(loop.ring_frequency(run_dir, vdd, band, high, nsel,
-                                               slowest=BOUND * fastest[-1], periods=PERIODS))
+                                               slowest=BAND_SPAN * fastest[-1], periods=PERIODS))
             measured[(own, band, round(low, 4))] = fastest[-1]
             measured[(own, band, round(high, 4))] = slowest[-1]
             print(f"ring: band {band}: {fastest[-1] / 1e6:.1f} MHz at {low:.2f} V, "
@@ -133,8 +137,11 @@ def main(argv=None):
         def frequency(temp, band, vctrl):
             key = (temp, band, round(vctrl, 4))
             if key not in measured:
+                # A point of this band at a higher vctrl is slower, so it bounds this one
+                slower = [f for (t, b, v), f in measured.items() if t == temp and b == band and v >= key[2]]
+                bound = max(slower) if slower else OTHER_TEMPERATURE * slowest[band]
                 measured[key] = loop.ring_frequency(folders[temp], vdd, band, vctrl, nsel,
-                                                    slowest=BOUND * slowest[band], periods=PERIODS)
+                                                    slowest=bound, periods=PERIODS)
                 print(f"ring: {temp:g} C, band {band}: {measured[key] / 1e6:.1f} MHz at {vctrl:.3f} V",
                       flush=True)
             return measured[key]
