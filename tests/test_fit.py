@@ -1,0 +1,168 @@
+"""Block fits: filter, pump and edge delays from known answers"""
+
+import math
+
+import numpy as np
+import pytest
+
+from filar import fit
+
+VDD = 1.2
+
+
+def test_filter_fit_recovers_its_values():
+    print("Z(s) of 31 kOhm, 15 pF and 0.2 pF, fitted back")
+    impedance = fit.filter_model(fit.FILTER_FREQUENCIES, 31e3, 15e-12, 0.2e-12)
+    resistor, c1, c2 = fit.fit_filter(fit.FILTER_FREQUENCIES, impedance)
+    assert resistor == pytest.approx(31e3, rel=0.01)
+    assert c1 == pytest.approx(15e-12, rel=0.01)
+    assert c2 == pytest.approx(0.2e-12, rel=0.01)
+
+
+def test_filter_fit_tells_a_quarter_c1_from_the_full_one():
+    impedance = fit.filter_model(fit.FILTER_FREQUENCIES, 31e3, 3.75e-12, 0.3e-12)
+    resistor, c1, c2 = fit.fit_filter(fit.FILTER_FREQUENCIES, impedance)
+    assert c1 == pytest.approx(3.75e-12, rel=0.01)
+    assert resistor == pytest.approx(31e3, rel=0.01)
+    assert c2 == pytest.approx(0.3e-12, rel=0.01)
+
+
+def test_filter_fit_refuses_bad_impedance():
+    impedance = fit.filter_model(fit.FILTER_FREQUENCIES, 31e3, 15e-12, 0.2e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(fit.FILTER_FREQUENCIES[:4], impedance[:4])
+    garbled = impedance.copy()
+    garbled[3] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(fit.FILTER_FREQUENCIES, garbled)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(fit.FILTER_FREQUENCIES, impedance[::-1])
+
+
+def test_impedance_needs_every_point_and_loses_the_bench_resistor():
+    frequencies = [1e4, 1e6]
+    values = {"zr0": 0.0, "zi0": -1e6, "zr1": 100.0}
+    with pytest.raises(fit.FitError):
+        fit.read_impedance(values, frequencies)
+    values["zi1"] = -1e4
+    measured = complex(0.0, -1e6)
+    own = fit.read_impedance(values, frequencies, dc_resistor=1e9)
+    assert 1 / own[0] == pytest.approx(1 / measured - 1e-9)
+
+
+def pump_values(up, dn, charge=0.3e-15, pulse=426e-12, index=0):
+    return {f"sink{index}": -up, f"source{index}": dn, f"charge{index}": charge, f"pulse{index}": pulse}
+
+
+def test_pump_reads_currents_with_the_sink_as_up():
+    print("up sinks 19.5 uA out of vctrl, dn sources 18.9 uA into it")
+    pump = fit.read_pump(pump_values(19.5e-6, 18.9e-6), [0.8])
+    point = pump.points[0]
+    assert point.up == pytest.approx(19.5e-6)
+    assert point.dn == pytest.approx(18.9e-6)
+    assert point.mismatch == pytest.approx(0.6 / 19.2, rel=1e-6)
+    assert pump.reset_pulse == pytest.approx(426e-12)
+
+
+def test_pump_refuses_a_missing_or_dead_current():
+    values = pump_values(19e-6, 19e-6)
+    del values["charge0"]
+    with pytest.raises(fit.FitError):
+        fit.read_pump(values, [0.5])
+    with pytest.raises(fit.FitError):
+        fit.read_pump(pump_values(-1e-9, 19e-6), [0.5])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_mismatch_keeps_its_sign_in_either_order(order):
+    points = [fit.PumpPoint(0.3, 18.8e-6, 19.0e-6, 0.9e-15), fit.PumpPoint(0.8, 19.5e-6, 18.9e-6, 0.1e-15)]
+    pump = fit.PumpFit([points[index] for index in order], 426e-12)
+    assert pump.worst_mismatch() == pytest.approx(0.6 / 19.2, rel=1e-6)
+    negative = [fit.PumpPoint(0.3, 18.0e-6, 19.0e-6, 0.0), fit.PumpPoint(0.8, 19.2e-6, 19.0e-6, 0.0)]
+    pump = fit.PumpFit([negative[index] for index in order], 426e-12)
+    assert pump.worst_mismatch() == pytest.approx(-1.0 / 18.5, rel=1e-6)
+
+
+def test_pump_interpolates_inside_its_levels_only():
+    pump = fit.PumpFit([fit.PumpPoint(0.8, 20e-6, 19e-6, 0.2e-15),
+                        fit.PumpPoint(0.3, 18e-6, 19e-6, 1.0e-15)], 426e-12)
+    middle = pump.at(0.55)
+    assert middle.up == pytest.approx(19e-6)
+    assert middle.net_charge == pytest.approx(0.6e-15)
+    with pytest.raises(fit.FitError):
+        pump.at(0.9)
+
+
+def test_pump_levels_span_the_window_and_keep_the_extra_ones():
+    levels = fit.pump_levels(1.2, [0.455])
+    assert levels[0] == pytest.approx(0.3)
+    assert levels[-1] == pytest.approx(0.8)
+    assert 0.455 in levels
+
+
+def clock(time, rises, width, low=0.0, high=VDD, edge=40e-12):
+    """Trapezoid clock with its rising crossings of mid-level at the given times."""
+    signal = np.full_like(time, low)
+    for rise in rises:
+        up = np.clip((time - (rise - edge / 2)) / edge, 0, 1)
+        down = np.clip((time - (rise + width - edge / 2)) / edge, 0, 1)
+        signal += (high - low) * (up - down)
+    return signal
+
+
+def delay_wave(reference_buffer=100e-12, pfd=250e-12, divider=700e-12, and_gate=190e-12):
+    time = np.arange(0, 60e-9, 2e-12)
+    period = 1 / 550e6
+    taps = np.arange(1e-9, 58e-9, period)
+    clk1x = taps + period / 4 + and_gate
+    feedback = clk1x[[10, 21]] + divider
+    source = np.array([5e-9, 25e-9, 45e-9])
+    reference = source + reference_buffer
+    lag = reference + 3e-9
+    return {
+        "time": time,
+        "v(xp)": clock(time, taps, period / 2),
+        "v(xn)": clock(time, taps + period / 2, period / 2),
+        "v(yp)": clock(time, taps + period / 4, period / 2),
+        "v(yn)": clock(time, taps + 3 * period / 4, period / 2),
+        "v(clk1x)": clock(time, clk1x, period / 4),
+        "v(fb_clk)": clock(time, feedback, 5e-9),
+        "v(src_ref)": clock(time, source, 10e-9),
+        "v(ref_in)": clock(time, reference, 10e-9),
+        "v(lag)": clock(time, lag, 10e-9),
+        "v(up_probe)": clock(time, reference + pfd, 1e-9),
+        "v(dn_probe)": clock(time, lag + pfd, 0.4e-9),
+    }
+
+
+def test_path_delays_read_each_stage():
+    print("known stage delays of 100, 250, 700 and 190 ps")
+    parts = fit.path_delays(delay_wave(), VDD)
+    assert parts["reference_buffer"] == pytest.approx(100e-12, abs=2e-12)
+    assert parts["pfd"] == pytest.approx(250e-12, abs=2e-12)
+    assert parts["divider"] == pytest.approx(700e-12, abs=2e-12)
+    assert parts["and"] == pytest.approx(190e-12, abs=2e-12)
+
+
+def test_path_delays_refuse_a_dead_divider_and_a_delay_that_is_no_gate():
+    wave = delay_wave()
+    wave["v(fb_clk)"] = np.zeros_like(wave["time"])
+    with pytest.raises(fit.FitError):
+        fit.path_delays(wave, VDD)
+    with pytest.raises(fit.FitError):
+        fit.path_delays(delay_wave(reference_buffer=2.5e-9), VDD)
+
+
+def test_latest_before_takes_the_nearest_earlier_cause():
+    assert fit.latest_before([0.0, 1.0, 2.0], [1.3, 2.4]) == pytest.approx(0.35)
+    with pytest.raises(fit.FitError):
+        fit.latest_before([5.0], [1.0])
+
+
+def test_filter_model_matches_the_loop_model():
+    from filar import model
+    values = dict(icp_up=20e-6, icp_dn=20e-6, resistor=31e3, c1=15e-12, c2=0.2e-12,
+                  curves={0: ([0.3, 0.8], [600e6, 450e6])}, hold_voltage=0.5, window=(0.3, 0.8))
+    loop_fit = model.LoopFit(**values)
+    s = 2j * math.pi * 3e6
+    assert fit.filter_model(3e6, 31e3, 15e-12, 0.2e-12) == pytest.approx(model.filter_impedance(s, loop_fit))
