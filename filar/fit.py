@@ -153,9 +153,9 @@ def pump(run_dir, vdd, levels):
 
 
 def pump_levels(vdd, extra=()):
-    """Five levels across the control window, with any extra control voltages."""
+    """Both ends and the middle of the control window, with any extra control voltages."""
     low, high = loop.control_window(vdd)
-    return sorted(set(np.round(np.linspace(low, high, 5), 4)) | {round(level, 4) for level in extra})
+    return sorted(set(np.round(np.linspace(low, high, 3), 4)) | {round(float(level), 4) for level in extra})
 
 
 # Loop filter
@@ -389,3 +389,358 @@ def edge_delay(run_dir, vdd, nsel, vctrl):
     ngspice.run(delay_deck(vdd, nsel, vctrl), run_dir, name="fit_delay")
     parts = path_delays(edges.read_wrdata(run_dir / "delay.dat"), vdd)
     return sum(parts.values()), parts
+
+
+# Pole from vctrl to the ring
+
+POLE_FREQUENCIES = np.logspace(6, 10, 41)
+
+
+def pole_deck(vdd, vctrl, frequencies=POLE_FREQUENCIES):
+    """AC response of the ring's bias voltages to vctrl, the cells and buffers as loads."""
+    lines = [
+        "* vctrl to the ring's bias",
+        ".include header.spice",
+        ".include cells.spice",
+        f"vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 dc {vctrl:.4f} ac 1",
+        bias_lines(vdd),
+        ".control",
+        "ac dec 10 1e6 1e10",
+        "let gain_vbn = mag(v(vbn))",
+        "let gain_vbp = mag(v(vbp))",
+    ]
+    for index, frequency in enumerate(frequencies):
+        lines.append(f"meas ac vbn{index} find gain_vbn at={frequency:.6e}")
+        lines.append(f"meas ac vbp{index} find gain_vbp at={frequency:.6e}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_pole(frequency, magnitude):
+    """Return the -3 dB frequency of a low-pass magnitude response, interpolated in log-log."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 3 or frequency.size != magnitude.size:
+        raise FitError("a pole fit needs at least three points, one a frequency")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise FitError("the response holds a zero or a value that is not finite")
+    relative = magnitude / magnitude[0]
+    below = np.flatnonzero(relative < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise FitError(f"the response does not fall by 3 dB below {frequency[-1]:.3g} Hz")
+    index = below[0]
+    if index == 0:
+        raise FitError("the response is already 3 dB down at the first frequency")
+    log_f = np.log(frequency[index - 1: index + 1])
+    log_m = np.log(relative[index - 1: index + 1])
+    return float(np.exp(np.interp(math.log(1 / math.sqrt(2)), log_m[::-1], log_f[::-1])))
+
+
+def vco_pole(run_dir, vdd, vctrl):
+    """Return the -3 dB frequency of vbp from vctrl, in Hz.
+
+    vctrl moves the tail current through vbn, and the replica moves vbp until the swing is
+    restored; the delay of a symmetric-load cell follows its load, so the ring's frequency
+    follows vbp. vbn itself shows no -3 dB point, as the control device's gate capacitance
+    feeds vctrl straight through at high frequencies.
+    """
+    log = ngspice.run(pole_deck(vdd, vctrl), run_dir, name="fit_pole")
+    values = ngspice.measures(log)
+    names = [f"vbp{index}" for index in range(len(POLE_FREQUENCIES))]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"pole: {len(missing)} points of vbp not measured")
+    return fit_pole(POLE_FREQUENCIES, [values[name] for name in names])
+
+
+# Duty trim and detector
+
+# Each code dwells 2.25 ring periods: 0.75 to settle, then three output cycles to read, of
+# which the first two whole ones count
+TRIM_SETTLE_PERIODS = 0.75
+TRIM_READ_PERIODS = 1.5
+TRIM_START = 8e-9
+TRIM_STEP = 10e-12
+
+
+def trim_deck(vdd, nsel, vctrl):
+    """Buffers, doubler, driver with its load and the detector, and the divider, behind
+    ring-like taps, the trim stepped from code 0 to 15 in one transient through kit buffers."""
+    ndiv = nsel + 9
+    period = 1 / (ndiv * REF_HZ)
+    dwell = (TRIM_SETTLE_PERIODS + TRIM_READ_PERIODS) * period
+    stop = TRIM_START + 16 * dwell
+    low, high = vdd - TAP_LOW_BELOW_VDD, vdd + TAP_HIGH_ABOVE_VDD
+    edge = 0.26 * period
+    width = period / 2 - edge
+    codes, net = loop.code_sources(vdd, 4, loop.TRIM_NOMINAL, nsel, 0)
+    tap = lambda start, first, second: (
+        f"pulse({first:.4f} {second:.4f} {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})")
+
+    # Change the code as each dwell starts
+    bits = []
+    for bit in range(4):
+        points = []
+        for code in range(16):
+            at = TRIM_START + code * dwell
+            level = vdd if (code >> bit) & 1 else 0.0
+            points += [f"{max(at, 0.0):.5e} {level:.3f}", f"{at + dwell - 50e-12:.5e} {level:.3f}"]
+        bits.append(f"vtrim{bit} src_trim{bit} 0 pwl({' '.join(points)})\n"
+                    f"xbuf_trim{bit} trim{bit} src_trim{bit} vbench 0 sg13g2_buf_1")
+    bit_lines = "\n".join(bits)
+    return f"""* output duty at every trim code
+.include header.spice
+.include cells.spice
+.include load.spice
+.options method=trap
+{loop.supplies(vdd)}
+{codes}
+{bit_lines}
+* ring taps, X leading Y by a quarter period
+vxp sxp 0 {tap(0, low, high)}
+vxn sxn 0 {tap(0, high, low)}
+vyp syp 0 {tap(period / 4, low, high)}
+vyn syn 0 {tap(period / 4, high, low)}
+rxp sxp xp {TAP_RESISTOR:g}
+cxp xp 0 {TAP_CAPACITOR:g}
+rxn sxn xn {TAP_RESISTOR:g}
+cxn xn 0 {TAP_CAPACITOR:g}
+ryp syp yp {TAP_RESISTOR:g}
+cyp yp 0 {TAP_CAPACITOR:g}
+ryn syn yn {TAP_RESISTOR:g}
+cyn yn 0 {TAP_CAPACITOR:g}
+vctrl vctrl 0 {vctrl:.4f}
+xbias vctrl vbn vbp vbn_buffer vdd 0 vco_bias
+xbufx xp xn trim0 trim1 trim2 trim3 vbn_buffer x xb vdd 0 vco_buffer
+xbufy yp yn 0 0 0 vdd vbn_buffer y yb vdd 0 vco_buffer
+xdoubler x xb y yb clk2x clk1x vdd 0 vco_doubler
+xdrv clk2x clk_out vddo 0 drv
+xload clk_out 0 bump_line_load
+xdcd clk_out {net["comp_clk"]} comp_out vdd vddo 0 dcd
+xdiv clk1x {loop.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
+xwx x 0 cparasitic C=4f
+xwxb xb 0 cparasitic C=4f
+xwy y 0 cparasitic C=4f
+xwyb yb 0 cparasitic C=4f
+xwclk2x clk2x 0 cparasitic C=12f
+xwclk1x clk1x 0 cparasitic C=6f
+xwout clk_out 0 cparasitic C=15f
+.tran {TRIM_STEP:.3e} {stop:.5e} 0 {TRIM_STEP:.3e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat v(clk_out)
+.endc
+.end
+"""
+
+
+def duty_by_code(time, signal, level, high, starts, length):
+    """Return the duty cycle in percent of each window [start, start + length), both as the
+    crossings of level give it and as the mean of signal over high gives it.
+
+    The mean is what the detector's RC filter sees. Only whole output cycles count, and an
+    even number of them, so that the doubled clock's two kinds of cycle count alike; a window
+    with fewer than two cycles raises.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    rise = edges.crossings(time, signal, level, "rising")
+    fall = edges.crossings(time, signal, level, "falling")
+    crossing, mean = [], []
+    for start in starts:
+        inside = rise[(rise >= start) & (rise < start + length)]
+        count = (inside.size - 1) // 2 * 2
+        if count < 2:
+            raise FitError(f"window at {start * 1e9:.2f} ns holds fewer than two output cycles")
+        cycles = []
+        for begin, end in zip(inside[:count], inside[1:count + 1]):
+            falls = fall[(fall > begin) & (fall < end)]
+            if falls.size != 1:
+                raise FitError(f"output cycle at {begin * 1e9:.2f} ns has {falls.size} falling edges")
+            cycles.append((falls[0] - begin) / (end - begin))
+        crossing.append(100 * float(np.mean(cycles)))
+
+        # Average the signal over the same whole cycles
+        begin, end = inside[0], inside[count]
+        within = (time > begin) & (time < end)
+        span = np.concatenate([[begin], time[within], [end]])
+        values = np.concatenate([[np.interp(begin, time, signal)], signal[within], [np.interp(end, time, signal)]])
+        mean.append(100 * float(np.trapezoid(values, span)) / (end - begin) / high)
+    return crossing, mean
+
+
+def trim_curve(run_dir, vdd, nsel, vctrl):
+    """Return the output duty cycle in percent at every trim code, 0 to 15, from the crossings
+    of mid-supply and from the mean of clk_out."""
+    ngspice.run(trim_deck(vdd, nsel, vctrl), run_dir, name="fit_trim")
+    wave = edges.read_wrdata(run_dir / "trim.dat")
+    period = 1 / ((nsel + 9) * REF_HZ)
+    dwell = (TRIM_SETTLE_PERIODS + TRIM_READ_PERIODS) * period
+    starts = [TRIM_START + code * dwell + TRIM_SETTLE_PERIODS * period for code in range(16)]
+    return duty_by_code(wave["time"], wave["v(clk_out)"], vdd / 2, vdd, starts, TRIM_READ_PERIODS * period)
+
+
+def detector_deck(vdd):
+    return f"""* duty detector reference
+.include header.spice
+.include cells.spice
+vdd vdd 0 {vdd}
+vddo vddo 0 {vdd}
+vclock clk_out 0 0
+vstrobe strobe 0 0
+xdcd clk_out strobe comp_out vdd vddo 0 dcd
+.control
+op
+let reference_ratio = v(xdcd.ref) / v(vddo)
+print reference_ratio
+.endc
+.end
+"""
+
+
+def detector_reference(run_dir, vdd):
+    """Return the detector's reference as a share of vddo, in percent: the mean duty of clk_out
+    at which the filtered output meets it. The comparator's own offset is a mismatch figure."""
+    log = ngspice.run(detector_deck(vdd), run_dir, name="fit_detector")
+    values = ngspice.measures(log)
+    if "reference_ratio" not in values:
+        raise FitError("detector: the reference was not printed")
+    return 100 * values["reference_ratio"]
+
+
+def threshold_in_duty(crossing, mean, reference):
+    """Output duty cycle (crossings) at which the mean of clk_out meets the detector's reference.
+
+    crossing and mean are the two readings of the trim curve, which must rise together.
+    """
+    crossing = np.asarray(crossing, dtype=float)
+    mean = np.asarray(mean, dtype=float)
+    if crossing.size < 2 or crossing.size != mean.size:
+        raise FitError("need the two readings of at least two trim codes")
+    order = np.argsort(mean)
+    if not np.all(np.diff(crossing[order]) > 0):
+        raise FitError("the output duty does not rise with its mean across the trim codes")
+    if not mean[order][0] <= reference <= mean[order][-1]:
+        raise FitError(f"the detector's reference {reference:.2f} % lies outside the trim range")
+    return float(np.interp(reference, mean[order], crossing[order]))
+
+
+# Ring curves at the searched bands
+
+# Every ring point is timed with the divider at 11: the modulus moves the ring by under 0.01 %
+# (525.29 against 525.30 MHz at tt, band 1, 0.53 V, divide by 11 and by 9).
+RING_NSEL = 2
+SLOPE_SPAN = 0.04
+EXTRAPOLATION = 0.05
+
+
+def lock_point(points, target):
+    """Return the control voltage at which a band's curve meets target, and the curve's slope
+    magnitude there (Hz/V).
+
+    points are (vctrl, frequency) pairs of one band. With three or more, the slope comes from the
+    parabola through the three nearest the lock voltage; with two, from their chord.
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise FitError("a lock point needs at least two points of the curve")
+    volts = np.array([vctrl for vctrl, _ in points])
+    hertz = np.array([frequency for _, frequency in points])
+    if np.any(np.diff(hertz) >= 0):
+        raise FitError("the ring's frequency does not fall as vctrl rises")
+
+    # Lock voltage on the straight segments, or a short way past the end ones
+    if hertz[-1] <= target <= hertz[0]:
+        lock = float(np.interp(target, hertz[::-1], volts[::-1]))
+    else:
+        first, second = (0, 1) if target > hertz[0] else (-2, -1)
+        slope = (hertz[second] - hertz[first]) / (volts[second] - volts[first])
+        lock = float(volts[first] + (target - hertz[first]) / slope)
+        if min(abs(lock - volts[0]), abs(lock - volts[-1])) > EXTRAPOLATION:
+            raise FitError(f"{target / 1e6:.1f} MHz lies {EXTRAPOLATION} V or more beyond the measured curve")
+
+    if len(points) == 2:
+        return lock, float(abs((hertz[1] - hertz[0]) / (volts[1] - volts[0])))
+    nearest = np.sort(np.argsort(np.abs(volts - lock))[:3])
+    curve = np.polyfit(volts[nearest], hertz[nearest], 2)
+    return lock, float(abs(np.polyval(np.polyder(curve), lock)))
+
+
+@dataclass
+class RingFit:
+    curves: dict
+    bands: dict
+    locks: dict
+    kvco: dict
+    measured: dict
+
+
+def ring_search(run_dir, vdd, hold, ratios, log=print):
+    """Replay the band search at each divide ratio, then find each lock point and the slope there.
+
+    The ring is timed at the hold voltage in every band that the searches visit. The first
+    chosen band is also timed at the window's end beyond its target, which gives the curve's
+    relative slope; every chosen band is then timed once more, at the point that puts its
+    predicted lock voltage midway from the hold voltage, where the chord's slope equals the
+    curve's for a parabola. A band visited only at the hold voltage gets a second point on the
+    relative slope of the nearest chosen band, so that its curve has a slope at all.
+    """
+    low, high = loop.control_window(vdd)
+    measured = {}
+
+    def ring(band, vctrl, slowest=None):
+        key = (band, round(float(vctrl), 4))
+        if key not in measured:
+            measured[key] = loop.ring_frequency(run_dir, vdd, band, key[1], RING_NSEL, slowest=slowest)
+            log(f"  ring band {band} at {key[1]:.3f} V: {measured[key] / 1e6:.2f} MHz")
+        return measured[key]
+
+    bands = {ndiv: loop.choose_band(lambda band: ring(band, hold), ndiv) for ndiv in ratios}
+    log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
+
+    relative = None
+    locks, kvco = {}, {}
+    for ndiv in ratios:
+        band = bands[ndiv]
+        target = ndiv * REF_HZ
+        at_hold = ring(band, hold)
+
+        # Relative slope from the window's end beyond the target
+        if relative is None:
+            end = low if at_hold < target else high
+            at_end = ring(band, end, slowest=at_hold if end == low else None)
+            if not min(at_hold, at_end) <= target <= max(at_hold, at_end):
+                raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the control window")
+            relative = (at_end - at_hold) / (end - hold) / at_hold
+
+        # Second point with the predicted lock voltage midway
+        guess = hold + (target / at_hold - 1) / relative
+        offset = 2 * (guess - hold)
+        if abs(offset) < SLOPE_SPAN:
+            offset = math.copysign(SLOPE_SPAN, offset)
+        second = min(max(hold + offset, low), high)
+        ring(band, second, slowest=at_hold if second < hold else None)
+
+        points = [(vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band]
+        locks[ndiv], kvco[ndiv] = lock_point(points, target)
+        if not low <= locks[ndiv] <= high:
+            raise FitError(f"band {band} meets {target / 1e6:.1f} MHz at {locks[ndiv]:.3f} V, "
+                           "outside the control window")
+        log(f"  divide by {ndiv}: band {band}, lock at {locks[ndiv]:.3f} V, "
+            f"Kvco {kvco[ndiv] / 1e6:.1f} MHz/V")
+
+    # Curves, with a borrowed slope for bands timed at the hold voltage alone
+    curves = {}
+    chosen = sorted(set(bands.values()))
+    for band in sorted({b for b, _ in measured}):
+        points = sorted((vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band)
+        if len(points) == 1:
+            nearest = min(chosen, key=lambda other: abs(other - band))
+            near = sorted((v, f) for (b, v), f in measured.items() if b == nearest)
+            share = (near[-1][1] - near[0][1]) / (near[-1][0] - near[0][0]) / ring(nearest, hold)
+            points.append((hold + SLOPE_SPAN, points[0][1] * (1 + share * SLOPE_SPAN)))
+        curves[band] = (np.array([v for v, _ in points]), np.array([f for _, f in points]))
+    return RingFit(curves, bands, locks, kvco, dict(measured))

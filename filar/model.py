@@ -119,6 +119,21 @@ def bandwidth_and_margin(fit, kvco, ndiv):
     return crossing, margin
 
 
+def reference_spur_dbc(fit, kvco, charge):
+    """Reference spur at the ring (dBc) from an unbalanced charge a reference period.
+
+    The charge arrives as a short pulse each period, so the pump current's component at fref
+    has amplitude 2 q fref. Through Z and the pole it moves the ring by a peak of
+    Δf = Kvco |Z(j2π fref)| 2 q fref / |1 + j fref/fp|, and the sideband of that narrow-band
+    FM is β/2 = Δf / (2 fref) below the carrier:
+
+    spur = 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|)
+    """
+    s = 2j * math.pi * fit.ref_hz
+    pole = abs(1 / (1 + s / (2 * math.pi * fit.vco_pole_hz)))
+    return 20 * math.log10(kvco * abs(charge) * abs(filter_impedance(s, fit)) * pole)
+
+
 def noise_transfers(f_hz, fit, kvco, ndiv):
     """Return the transfers to the output phase of the ring (per divided-by-N unit).
 

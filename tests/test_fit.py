@@ -166,3 +166,98 @@ def test_filter_model_matches_the_loop_model():
     loop_fit = model.LoopFit(**values)
     s = 2j * math.pi * 3e6
     assert fit.filter_model(3e6, 31e3, 15e-12, 0.2e-12) == pytest.approx(model.filter_impedance(s, loop_fit))
+
+
+def test_pole_fit_finds_a_single_pole():
+    print("single pole at 346 MHz")
+    magnitude = 0.08 / np.sqrt(1 + (fit.POLE_FREQUENCIES / 346e6) ** 2)
+    assert fit.fit_pole(fit.POLE_FREQUENCIES, magnitude) == pytest.approx(346e6, rel=0.02)
+    doubled = 0.08 / np.sqrt(1 + (fit.POLE_FREQUENCIES / 692e6) ** 2)
+    assert fit.fit_pole(fit.POLE_FREQUENCIES, doubled) == pytest.approx(692e6, rel=0.02)
+
+
+def test_pole_fit_refuses_a_flat_or_garbled_response():
+    with pytest.raises(fit.FitError):
+        fit.fit_pole(fit.POLE_FREQUENCIES, np.full(fit.POLE_FREQUENCIES.size, 0.05))
+    garbled = 0.08 / np.sqrt(1 + (fit.POLE_FREQUENCIES / 346e6) ** 2)
+    garbled[5] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_pole(fit.POLE_FREQUENCIES, garbled)
+
+
+def doubled_clock(duty_even, duty_odd, period=0.9e-9, cycles=12):
+    """Output clock whose even and odd cycles have their own duty cycles, in percent."""
+    time = np.arange(0, cycles * period, 1e-12)
+    rises = np.arange(cycles) * period + 0.1e-9
+    signal = np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        duty = duty_even if index % 2 == 0 else duty_odd
+        signal[(time >= rise) & (time < rise + duty / 100 * period)] = VDD
+    return time, signal, rises
+
+
+def test_duty_by_code_averages_even_and_odd_cycles():
+    print("even cycles at 52 %, odd at 49 %: 50.5 % by crossings and by mean")
+    time, signal, rises = doubled_clock(52.0, 49.0)
+    crossing, mean = fit.duty_by_code(time, signal, VDD / 2, VDD, [rises[0] - 0.05e-9, rises[5] - 0.05e-9],
+                                      3 * 0.9e-9)
+    assert crossing == pytest.approx([50.5, 50.5], abs=0.1)
+    assert mean == pytest.approx([50.5, 50.5], abs=0.1)
+
+
+def test_duty_by_code_refuses_a_window_without_two_cycles():
+    time, signal, rises = doubled_clock(50.0, 50.0)
+    with pytest.raises(fit.FitError):
+        fit.duty_by_code(time, signal, VDD / 2, VDD, [rises[0] - 0.05e-9], 1.5 * 0.9e-9)
+
+
+def test_threshold_maps_the_reference_onto_the_output_duty():
+    crossing = [49.0, 50.0, 51.0]
+    mean = [48.8, 49.8, 50.8]
+    assert fit.threshold_in_duty(crossing, mean, 50.4) == pytest.approx(50.6)
+    with pytest.raises(fit.FitError):
+        fit.threshold_in_duty(crossing, mean, 52.0)
+    with pytest.raises(fit.FitError):
+        fit.threshold_in_duty([51.0, 50.0, 49.0], mean, 50.4)
+
+
+def test_lock_point_on_a_parabola():
+    print("f = 550 MHz - 300 MHz/V (v - 0.5) - 100 MHz/V^2 (v - 0.5)^2")
+    curve = lambda v: 550e6 - 300e6 * (v - 0.5) - 100e6 * (v - 0.5) ** 2
+    points = [(v, curve(v)) for v in (0.3, 0.53, 0.6)]
+    lock, kvco = fit.lock_point(points, 530e6)
+    exact = 0.5 + (-300e6 + math.sqrt(300e6 ** 2 + 4 * 100e6 * 20e6)) / (2 * 100e6)
+    assert lock == pytest.approx(exact, abs=2e-3)
+    assert kvco == pytest.approx(300e6 + 200e6 * (lock - 0.5), rel=1e-3)
+
+
+def test_lock_point_on_a_chord_and_its_limits():
+    lock, kvco = fit.lock_point([(0.6, 500e6), (0.4, 560e6)], 530e6)
+    assert lock == pytest.approx(0.5)
+    assert kvco == pytest.approx(300e6)
+    lock, _ = fit.lock_point([(0.4, 560e6), (0.6, 500e6)], 506e6)
+    assert lock == pytest.approx(0.58)
+    with pytest.raises(fit.FitError):
+        fit.lock_point([(0.4, 560e6), (0.6, 500e6)], 400e6)
+    with pytest.raises(fit.FitError):
+        fit.lock_point([(0.4, 500e6), (0.6, 560e6)], 530e6)
+    with pytest.raises(fit.FitError):
+        fit.lock_point([(0.4, 500e6)], 500e6)
+
+
+def test_ring_search_finds_each_ratio_on_linear_bands(monkeypatch, tmp_path):
+    print("eight linear bands 9 % apart, 330 MHz/V at band 0; each ratio lands on its nearest band")
+    def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
+        return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
+
+    monkeypatch.setattr(fit.loop, "ring_frequency", ring_frequency)
+    ring = fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
+    for ndiv in (9, 10, 11):
+        band = ring.bands[ndiv]
+        exact = 0.5 + (640e6 - ndiv * 50e6 * 1.09 ** band) / 330e6
+        assert ring.locks[ndiv] == pytest.approx(exact, abs=1e-4)
+        assert ring.kvco[ndiv] == pytest.approx(330e6 / 1.09 ** band, rel=1e-3)
+        assert abs(ring_frequency(None, 1.2, band, 0.5, 2) / (ndiv * 50e6) - 1) < 0.09
+    assert ring.bands[9] > ring.bands[10] > ring.bands[11]
+    for band, (volts, hertz) in ring.curves.items():
+        assert len(volts) >= 2 and np.all(np.diff(hertz) < 0)

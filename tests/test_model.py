@@ -111,3 +111,18 @@ def test_fit_with_a_missing_field_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(TypeError):
         model.load_fit(path)
+
+
+def test_spur_of_the_plan():
+    print("1.5 fC a period at 330 MHz/V through the plan's filter: about -43 dBc")
+    spur = model.reference_spur_dbc(plan_fit(), 330e6, 1.5e-15)
+    sideband = 330e6 * 2 * 1.5e-15 * 50e6 * abs(model.filter_impedance(2j * math.pi * 50e6, plan_fit())) / 100e6
+    assert spur == pytest.approx(20 * math.log10(sideband), abs=0.01)
+    assert spur == pytest.approx(-43.1, abs=0.3)
+
+
+def test_spur_grows_6_db_with_twice_the_charge_and_falls_behind_the_pole():
+    single = model.reference_spur_dbc(plan_fit(), 330e6, 0.5e-15)
+    assert model.reference_spur_dbc(plan_fit(), 330e6, -1.0e-15) - single == pytest.approx(6.02, abs=0.01)
+    behind = model.reference_spur_dbc(plan_fit(vco_pole_hz=50e6), 330e6, 0.5e-15)
+    assert single - behind == pytest.approx(3.01, abs=0.01)
