@@ -20,8 +20,10 @@ PUMP_FIRST_EDGE = 2e-9
 PUMP_STEP = 10e-12
 PUMP_READ = (1.5e-9, 3.5e-9)
 
-# Filter impedance from 10 kHz to 1 GHz
-FILTER_FREQUENCIES = np.logspace(4, 9, 26)
+# Filter impedance from 10 kHz to twice the reference
+# Above that the resistor strips and the capacitor plates act as distributed lines, which the
+# three-element Z(s) does not hold (5 % off at 1 GHz at slow), and the loop never looks there.
+FILTER_FREQUENCIES = np.logspace(4, 8, 21)
 FILTER_DC_RESISTOR = 1e9
 VCTRL_WIRE = 10e-15
 
@@ -193,7 +195,7 @@ def filter_deck(vdd, vctrl, frequencies=FILTER_FREQUENCIES):
         f"vset vset 0 {vctrl:.4f}",
         "iin 0 vctrl dc 0 ac 1",
         ".control",
-        "ac dec 10 1e4 1e9",
+        "ac dec 10 1e4 1e8",
         "let zr = real(v(vctrl))",
         "let zi = imag(v(vctrl))",
     ]

@@ -2,13 +2,12 @@
 
 import argparse
 import dataclasses
-import importlib
 import os
 import resource
 import sys
 from pathlib import Path
 
-from filar import edges, fit, loop, model, ngspice
+from filar import edges, fit, loop, model, ngspice, noise, sequence
 
 RATIOS = (9, 10, 11)
 JITTER_CORNERS = ("slow",)
@@ -38,6 +37,10 @@ def pump_mismatch_charge(pump):
     return worst * pump.reset_pulse
 
 
+def children_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def worst_figures(figures):
     """Return the rows' figures: the lowest and highest bandwidth, the lowest margin, the highest spur."""
     if not figures:
@@ -51,21 +54,19 @@ def worst_figures(figures):
     }
 
 
-def optional(module, name):
-    """Return a function of a module that may not be on this branch yet, or None."""
-    try:
-        return getattr(importlib.import_module(module), name)
-    except (ImportError, AttributeError):
-        return None
-
-
 def measure(run_dir, vdd, ndiv, log=print):
     """Run every block fit at the corner and return the loop fit, the ring search and the pump fit."""
     nsel = ndiv - 9
 
-    # Ring at the searched bands
+    # Hold voltage
     hold = loop.hold_voltage(run_dir, vdd)
     log(f"model: hold voltage {hold:.3f} V")
+
+    # Filter first, as it is the shortest run
+    resistor, c1, c2 = fit.loop_filter(run_dir, vdd, hold)
+    log(f"  filter: R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    # Ring at the searched bands
     ring = fit.ring_search(run_dir, vdd, hold, RATIOS, log=log)
     lock = ring.locks[ndiv]
 
@@ -76,9 +77,7 @@ def measure(run_dir, vdd, ndiv, log=print):
             f"mismatch {point.mismatch * 100:+.2f} %, net charge in phase {point.net_charge * 1e15:+.3f} fC")
     log(f"  reset pulse {pump.reset_pulse * 1e12:.0f} ps")
 
-    # Filter, delay and pole
-    resistor, c1, c2 = fit.loop_filter(run_dir, vdd, lock)
-    log(f"  filter: R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+    # Delay and pole
     delay, parts = fit.edge_delay(run_dir, vdd, nsel, lock)
     log(f"  edge delay {delay * 1e12:.0f} ps: " + ", ".join(f"{name} {value * 1e12:.0f}" for name, value in parts.items()))
     pole = min(fit.vco_pole(run_dir, vdd, voltage) for voltage in ring.locks.values())
@@ -133,28 +132,29 @@ def main(argv=None):
         log(f"model: fit written to {run_dir / 'fit.json'}")
         figures = ratio_figures(loop_fit, ring, pump)
         worst = worst_figures(figures)
+        cpu = children_cpu()
 
         # Cold start through band search, lock and trim
-        lock_time = optional("filar.sequence", "lock_time_us")
-        lock_us = None
-        if lock_time is None:
-            log("model: no lock time, as filar.sequence is not on this branch")
-        else:
-            lock_us = lock_time(loop_fit, ndiv, run_dir / "sequence")
+        # Leave Icarus out of the ngspice CPU time
+        before = children_cpu()
+        lock_us = sequence.lock_time_us(loop_fit, ndiv, run_dir / "sequence")
+        log(f"model: reset to RUN in {lock_us:.2f} us at divide by {ndiv}, "
+            f"{children_cpu() - before:.0f} s of Icarus CPU time")
 
-        # Random jitter at the slow corner
+        # Random jitter at the slow corner, an estimate from the ISF and .noise
         jitter_ps = None
         if name in JITTER_CORNERS:
-            jitter = optional("filar.noise", "jitter_ps")
-            if jitter is None:
-                log("model: no jitter estimate, as filar.noise is not on this branch")
-            else:
-                jitter_ps = jitter(loop_fit, ring, run_dir / "noise")
-    except (ngspice.SimulationError, edges.WaveformError, fit.FitError) as error:
+            before = children_cpu()
+            estimate = noise.jitter_estimate(run_dir, vdd, loop_fit, ring.bands[ndiv], ring.locks[ndiv], ndiv,
+                                             plot=run_dir / "phase_noise.png", title=name)
+            jitter_ps = estimate.jitter * 1e12
+            cpu += children_cpu() - before
+            log(f"model: random jitter estimate {jitter_ps:.1f} ps rms at divide by {ndiv}")
+    except (ngspice.SimulationError, edges.WaveformError, fit.FitError, sequence.SimulationError,
+            noise.NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log(f"model: ngspice CPU time {cpu:.0f} s on one thread")
     print(f"fit_icp_ua = {loop_fit.icp * 1e6:.3f}")
     print(f"fit_r_kohm = {loop_fit.resistor / 1e3:.3f}")
@@ -175,8 +175,7 @@ def main(argv=None):
     print(f"bandwidth_mhz = {worst['bandwidth_high'] / 1e6:.3f}")
     print(f"phase_margin_deg = {worst['margin']:.2f}")
     print(f"spur_dbc = {worst['spur']:.2f}")
-    if lock_us is not None:
-        print(f"lock_us = {lock_us:.3f}")
+    print(f"lock_us = {lock_us:.3f}")
     if jitter_ps is not None:
         print(f"jitter_ps = {jitter_ps:.3f}")
     print(f"cpu_s = {cpu:.0f}")
