@@ -63,7 +63,7 @@ def measure(run_dir, vdd, ndiv, log=print):
     log(f"model: hold voltage {hold:.3f} V")
 
     # Filter first, as it is the shortest run
-    resistor, c1, c2 = fit.loop_filter(run_dir, vdd, hold)
+    resistor, c1, c2 = fit.loop_filter(run_dir, vdd, hold, log)
     log(f"  filter: R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
 
     # Ring at the searched bands
