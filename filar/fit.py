@@ -476,7 +476,9 @@ def vco_pole(run_dir, vdd, vctrl):
 # which the first two whole ones count
 TRIM_SETTLE_PERIODS = 0.75
 TRIM_READ_PERIODS = 1.5
-TRIM_START = 8e-9
+# The first code starts 16 ns after the supplies ramp, because at slow the bias was still
+# settling at 8 ns and code 0 read 1.2 % of duty high
+TRIM_START = 16e-9
 TRIM_STEP = 10e-12
 
 
