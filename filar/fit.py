@@ -18,6 +18,7 @@ PUMP_SLOTS = (("phase", 10e-9), ("up", 10e-9), ("dn", 10e-9), ("phase", 10e-9), 
 PUMP_LEAD = 4e-9
 PUMP_FIRST_EDGE = 2e-9
 PUMP_STEP = 10e-12
+PUMP_MERGE = 5e-3
 PUMP_READ = (1.5e-9, 3.5e-9)
 
 # Filter impedance from 10 kHz to the reference frequency
@@ -160,7 +161,13 @@ def pump(run_dir, vdd, levels):
 def pump_levels(vdd, extra=()):
     """Both ends and the middle of the control window, with any extra control voltages."""
     low, high = loop.control_window(vdd)
-    return sorted(set(np.round(np.linspace(low, high, 3), 4)) | {round(float(level), 4) for level in extra})
+    levels = [round(float(level), 4) for level in np.linspace(low, high, 3)]
+
+    # Skip an extra level within 5 mV of one already run, which would cost a chain for nothing
+    for level in sorted(round(float(level), 4) for level in extra):
+        if all(abs(level - other) > PUMP_MERGE for other in levels):
+            levels.append(level)
+    return sorted(levels)
 
 
 # Loop filter

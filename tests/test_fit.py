@@ -94,10 +94,8 @@ def test_pump_interpolates_inside_its_levels_only():
 
 
 def test_pump_levels_span_the_window_and_keep_the_extra_ones():
-    levels = fit.pump_levels(1.2, [0.455])
-    assert levels[0] == pytest.approx(0.3)
-    assert levels[-1] == pytest.approx(0.8)
-    assert 0.455 in levels
+    levels = fit.pump_levels(1.2, [0.455, 0.552, 0.61, 0.612])
+    assert levels == pytest.approx([0.3, 0.455, 0.55, 0.61, 0.8])
 
 
 def clock(time, rises, width, low=0.0, high=VDD, edge=40e-12):
