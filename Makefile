@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim check venv bench swaps acquisition clean
+.PHONY: all netlist sim plots check venv bench swaps acquisition clean
 
 all: netlist
 
@@ -39,6 +39,11 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 # Main job: the closed loop at the typical corner
 sim: netlist venv
+	@mkdir -p build/run
+	$(PY) -m filar.loop --corner tt --plot build/run/lock_transient.png
+
+# Committed plots, redrawn from a new run of the closed loop at tt
+plots: netlist venv
 	$(PY) -m filar.loop --corner tt --plot doc/lock_transient.png
 
 # One block bench at one corner
