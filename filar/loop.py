@@ -1,7 +1,6 @@
 """Closed-loop bench of the transistor PLL"""
 
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -9,15 +8,32 @@ from pathlib import Path
 import numpy as np
 
 from filar import edges, ngspice
+from filar.model import LoopFit, TimeDomainLoop
 
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
-STOP = 1.5e-6
+STOP = 1.0e-6
 JUDGED_CYCLES = 20
 PHASE_STEP = 1e-9
 SEARCH_WINDOW = 32
 FINAL_WINDOW = 64
 TRIM_NOMINAL = 8
+
+# Comparison with the model
+# It starts at the first reference edge after COMPARISON_START, when the pump's and the ring's
+# biases have settled, and the initial step there must be at least MIN_STEP.
+COMPARISON_START = 40e-9
+MIN_STEP = 200e-12
+
+# Pump, filter and PFD figures of the datasheet (pfd and cp, lpf), by corner
+# R and C1 follow the kit's resistor and capacitor corners: rppd 260, 286 and 234 Ohm/sq,
+# cap_cmim nominal and 10 % high and low at wcs and bcs.
+DATASHEET_BLOCKS = {
+    "tt": {"icp_up": 19.1e-6, "icp_dn": 18.9e-6, "resistor": 31.0e3, "c1": 15.0e-12, "reset_pulse": 426e-12},
+    "slow": {"icp_up": 16.8e-6, "icp_dn": 16.4e-6, "resistor": 34.1e3, "c1": 16.5e-12, "reset_pulse": 609e-12},
+    "fast": {"icp_up": 23.7e-6, "icp_dn": 23.4e-6, "resistor": 27.9e3, "c1": 13.5e-12, "reset_pulse": 305e-12},
+}
+C2_WITH_LOAD = 0.20e-12
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
@@ -39,6 +55,11 @@ WINDOW_HEADROOM = 0.4
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
 POWER_RAMP = 1e-9
 RELEASE_SEARCH = 400e-9
+
+
+def cpu_time():
+    """Return the CPU time of every finished ngspice run so far, in seconds."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def bits(value, width):
@@ -199,6 +220,16 @@ def choose_band(frequency_at_hold, ndiv):
     return band if errors[0] <= errors[1] else band + 1
 
 
+def slower_band(known, band):
+    """Return the fastest of the known bands above band, a bound below its frequency, or None.
+
+    A higher band adds capacitance, so it is never faster than a lower one, and a run of band
+    can end where that bound says its last timed edge must have come.
+    """
+    slower = [frequency for other, frequency in known.items() if other > band]
+    return max(slower) if slower else None
+
+
 def lock_voltage(run_dir, vdd, band, nsel, target, known):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
@@ -211,9 +242,9 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
     low, high = control_window(vdd)
     start, at_start = known
     if abs(at_start - target) < LOCK_TOLERANCE * target:
-        return start
+        return start, [known]
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel)
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -226,9 +257,10 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
         points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        print(f"  band {band}: {points[-1][1] / 1e6:.2f} MHz at {guess:.4f} V", flush=True)
         if abs(points[-1][1] - target) < LOCK_TOLERANCE * target:
             break
-    return points[-1][0]
+    return points[-1][0], points
 
 
 def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
@@ -253,13 +285,13 @@ xload clk_out 0 bump_line_load
 xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 .ic {' '.join(presets)}
-.save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+.save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
 .endc
 .end
 """
@@ -292,7 +324,7 @@ def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
     return float(usable[0])
 
 
-def judge(run_dir, vdd, plot=None, corner=""):
+def judge(run_dir, vdd):
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]
     ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
@@ -307,25 +339,149 @@ def judge(run_dir, vdd, plot=None, corner=""):
     power = -(np.trapezoid(wave["i(vdd)"][window], time[window]) * vdd
               + np.trapezoid(wave["i(vddo)"][window], time[window]) * vdd)
     power /= time[window][-1] - time[window][0]
-
-    if plot:
-        plot_lock(plot, time, wave["v(xdut.vctrl)"], ref, error, corner)
     return lock_error, power
 
 
-def plot_lock(path, time, vctrl, ref, error, corner):
+# Comparison with the model
+
+def loop_fit(corner, vdd, hold, band, curve):
+    """Return the model's parameters: the ring's curve from this run's ring timing runs, the
+    pump, filter and PFD from the datasheet."""
+    if corner not in DATASHEET_BLOCKS:
+        raise ngspice.SimulationError(f"no block figures for corner {corner!r}")
+    points = sorted(curve)
+    if len(points) < 2:
+        raise ngspice.SimulationError(f"band {band}: {len(points)} point of the ring's curve, two needed")
+    volts = np.array([vctrl for vctrl, _ in points])
+    hertz = np.array([frequency for _, frequency in points])
+    return LoopFit(curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
+                   c2=C2_WITH_LOAD, ref_hz=REF_HZ, **DATASHEET_BLOCKS[corner])
+
+
+def compare(run_dir, vdd, fit, band, ndiv, start=COMPARISON_START):
+    """Start the model from the run's state at the first reference edge after start.
+
+    Return the agreement and both responses. The filter state is read half a reference period
+    before that edge, where the pump is idle.
+    """
+    wave = edges.read_wrdata(run_dir / "loop.dat")
+    time = wave["time"]
+    ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
+    feedback = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
+    ref = answered_edges(ref, feedback, fit.ref_period)
+    all_ref, all_errors = ref, edges.phase_errors(ref, feedback)
+    ref = ref[ref > start]
+    if ref.size == 0:
+        raise edges.WaveformError(f"no reference edge after {start * 1e9:.0f} ns")
+    errors = edges.phase_errors(ref, feedback)
+    vctrl, vc1 = filter_state(time, wave["v(xdut.vctrl)"], wave["v(xdut.xlpf.c1_top)"],
+                              ref[0] - fit.ref_period / 2)
+    print(f"loop: comparison from the reference edge at {ref[0] * 1e9:.2f} ns, the first after "
+          f"{start * 1e9:.0f} ns: error {errors[0] * 1e12:.0f} ps, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V",
+          flush=True)
+
+    # Step the model over the same reference edges
+    model_edges, model_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1, ref.size + 1)
+    model_edges, model_errors = model_edges[: ref.size], model_errors[: ref.size]
+    share = agreement(ref, errors, model_edges, model_errors)
+    return share, {"time": time, "vctrl": wave["v(xdut.vctrl)"], "vc1": wave["v(xdut.xlpf.c1_top)"],
+                   "ref": ref, "errors": errors, "model_errors": model_errors,
+                   "all_ref": all_ref, "all_errors": all_errors}
+
+
+def filter_state(time, vctrl, vc1, at):
+    """Return vctrl and the C1 voltage at a time, interpolated between samples."""
+    if not time[0] <= at <= time[-1]:
+        raise edges.WaveformError(f"no filter state at {at * 1e9:.1f} ns in the run")
+    return float(np.interp(at, time, vctrl)), float(np.interp(at, time, vc1))
+
+
+def answered_edges(ref_edges, fb_edges, ref_period):
+    """Return the reference edges whose feedback edge the run still holds."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(fb_edges) == 0:
+        raise edges.WaveformError("no feedback edges")
+    return ref_edges[ref_edges <= fb_edges[-1] + ref_period / 2]
+
+
+def model_response(fit, band, ndiv, first_edge, phase_error, vctrl, vc1, periods):
+    """Step the time-domain model from a state; return its reference edges and phase errors.
+
+    The model is started one reference period before first_edge, so that its reference edges
+    fall on the run's, and its divider is set so that the feedback edge meets first_edge with
+    the given phase error.
+    """
+    def started(divider_phase):
+        model = TimeDomainLoop(fit, band=band, ndiv=ndiv, vctrl=vctrl, vc1=vc1, phase_error=divider_phase)
+        model.time = first_edge - fit.ref_period
+        return model
+
+    # Correct the divider's phase for the pump pulse before the first feedback edge
+    # The model places that edge as if the ring ran at the start's frequency throughout, but a
+    # leading reference turns the pump on first and the ring speeds up (24 ps of 1 ns at tt).
+    divider_phase = phase_error
+    for _ in range(3):
+        trial = started(divider_phase)
+        trial.run(2)
+        divider_phase += phase_error - trial.phase_errors()[0]
+
+    model = started(divider_phase)
+    for _ in range(periods):
+        model.advance()
+    errors = model.phase_errors()
+    return np.asarray(model.reference_edges[: len(errors)]), np.asarray(errors)
+
+
+def agreement(ref_edges, errors, model_edges, model_errors, settled=JUDGED_CYCLES):
+    """Return the largest difference of two phase-error responses over the initial step.
+
+    Each response first loses its final value, the mean of its last settled cycles, and the
+    step is the run's first error less its final value. The model's edges must fall on the run's,
+    edge for edge.
+    """
+    ref_edges, errors = np.asarray(ref_edges, dtype=float), np.asarray(errors, dtype=float)
+    model_edges, model_errors = np.asarray(model_edges, dtype=float), np.asarray(model_errors, dtype=float)
+    if ref_edges.size != errors.size or model_edges.size != model_errors.size:
+        raise edges.WaveformError("each response needs one error for each reference edge")
+    if errors.size < settled + 2:
+        raise edges.WaveformError(f"the run compares only {errors.size} reference cycles")
+    if model_errors.size != errors.size:
+        raise edges.WaveformError(
+            f"the model gives {model_errors.size} reference cycles where the run gives {errors.size}")
+    slip = np.max(np.abs(model_edges - ref_edges))
+    if slip > REF_PERIOD / 4:
+        raise edges.WaveformError(f"the model's reference edges miss the run's by {slip * 1e9:.2f} ns")
+
+    # Remove the final values
+    run_final = np.mean(errors[-settled:])
+    model_final = np.mean(model_errors[-settled:])
+    step = errors[0] - run_final
+    if abs(step) < MIN_STEP:
+        raise edges.WaveformError(f"the initial step of {step * 1e12:.1f} ps is too small to compare")
+    difference = (errors - run_final) - (model_errors - model_final)
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
+def plot_lock(path, response, corner):
+    """Draw vctrl and C1, and the run's phase error with the model's from the comparison's start."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    ref, errors = response["all_ref"], response["all_errors"]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(time * 1e6, vctrl, linewidth=0.8)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot(ref[: len(error)] * 1e6, np.asarray(error) * 1e12, marker=".", linewidth=0.8)
+    top.plot(response["time"] * 1e6, response["vctrl"], linewidth=0.8, label="vctrl")
+    top.plot(response["time"] * 1e6, response["vc1"], linewidth=0.8, label="C1")
+    top.set_ylabel("voltage (V)")
+    top.legend(fontsize=8)
+    bottom.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=0.8, label="transistors")
+    bottom.plot(response["ref"] * 1e6, response["model_errors"] * 1e12, marker="x", markersize=4,
+                linewidth=0.8, label="model from the run's state")
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Transistor loop at {corner}, schematic: lock from the reference's lead")
+    bottom.legend(fontsize=8)
+    top.set_title(f"Transistor loop at {corner}, schematic, and the model")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -352,10 +508,12 @@ def main(argv=None):
         ngspice.prepare(run_dir, corner=args.corner, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = corner["vdd"]
         ndiv = int(corner["params"]["ndiv"])
+        corner_name = args.corner
     else:
         try:
             settings = ngspice.signoff_environment(
-                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
+                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV",
+                 "SIGNOFF_CORNER"))
         except ngspice.SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
@@ -364,6 +522,7 @@ def main(argv=None):
                         extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = float(settings["SIGNOFF_VDD"])
         ndiv = int(float(settings["SIGNOFF_NDIV"]))
+        corner_name = settings["SIGNOFF_CORNER"]
 
     nsel = ndiv - 9
     target = ndiv * REF_HZ
@@ -375,7 +534,8 @@ def main(argv=None):
 
         def frequency_at_hold(band):
             if band not in at_hold:
-                at_hold[band] = ring_frequency(run_dir, vdd, band, hold, nsel)
+                at_hold[band] = ring_frequency(run_dir, vdd, band, hold, nsel,
+                                               slowest=slower_band(at_hold, band))
             return at_hold[band]
 
         if args.band is None:
@@ -392,8 +552,9 @@ def main(argv=None):
             vctrl = hold
             print(f"loop: band {band}, vctrl preset at the hold voltage", flush=True)
         else:
-            vctrl = lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)))
-            print(f"loop: band {band}, lock voltage {vctrl:.3f} V", flush=True)
+            vctrl, curve = lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)))
+            print(f"loop: band {band}, lock voltage {vctrl:.4f} V", flush=True)
+        print(f"loop: ngspice CPU time {cpu_time():.0f} s before the loop runs", flush=True)
 
         if args.release:
             # Let the PFD walk under hold, then release just after the longest up pulse starts
@@ -413,17 +574,25 @@ def main(argv=None):
             ref_delay = first - args.lead
             print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
                   flush=True)
+            print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
             ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
-        lock_error, power = judge(run_dir, vdd, plot=args.plot,
-                                  corner=args.corner or os.environ.get("SIGNOFF_CORNER", ""))
+        lock_error, power = judge(run_dir, vdd)
+        print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+        print(f"power_mw = {power * 1e3:.3f}", flush=True)
+
+        # Compare with the model from the run's settled state
+        if args.from_hold or args.release:
+            print("loop: no comparison with the model in a run from the hold voltage", flush=True)
+        else:
+            fit = loop_fit(corner_name, vdd, hold, band, curve)
+            share, response = compare(run_dir, vdd, fit, band, ndiv)
+            if args.plot:
+                plot_lock(args.plot, response, corner_name)
+            print(f"loop: ngspice CPU time {cpu_time():.0f} s on one thread", flush=True)
+            print(f"agreement_pct = {share * 100:.2f}")
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"loop: ngspice CPU time {cpu:.0f} s on one thread", flush=True)
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
     return 0
 
 

@@ -1,9 +1,10 @@
-"""Loop bench: band choice, lock and power figures, inputs"""
+"""Loop bench: band choice, lock and power figures, comparison with the model, inputs"""
 
 import numpy as np
 import pytest
 
 from filar import edges, loop, ngspice
+from filar.model import LoopFit
 
 VDD = 1.2
 TARGET_MHZ = 550.0
@@ -55,6 +56,14 @@ def test_band_search_follows_the_ratio():
     assert loop.choose_band(at_hold, 9) == 2
 
 
+def test_a_band_run_ends_by_the_nearest_slower_band():
+    known = {4: 394e6, 2: 472e6}
+    assert loop.slower_band(known, 1) == 472e6
+    assert loop.slower_band(known, 3) == 394e6
+    assert loop.slower_band(known, 4) is None
+    assert loop.slower_band({}, 4) is None
+
+
 class curve:
     """A falling tuning curve, f = f0 - k (vctrl - v0), noting each run's control voltage and bound."""
 
@@ -71,18 +80,18 @@ def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
     # 540 MHz at 0.5 V falling 340 MHz/V: 550 MHz lies at 0.4706 V, on the low side
     ring_curve = curve(540, 340)
     monkeypatch.setattr(loop, "ring_frequency", ring_curve)
-    vctrl = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    vctrl, _ = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
     assert vctrl == pytest.approx(0.5 - 10 / 340, abs=1e-4)
     assert ring_curve.runs[1][0] == 0.3
-    # The secant runs end early, bounded by the bracket's slower end
-    assert all(slowest == pytest.approx(540e6) for _, slowest in ring_curve.runs[2:])
+    # The runs end early, bounded by the bracket's slower end
+    assert all(slowest == pytest.approx(540e6) for _, slowest in ring_curve.runs[1:])
 
     # 560 MHz at 0.5 V: 550 MHz lies at 0.5294 V, on the high side
     ring_curve = curve(560, 340)
     monkeypatch.setattr(loop, "ring_frequency", ring_curve)
-    vctrl = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    vctrl, _ = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
     assert vctrl == pytest.approx(0.5 + 10 / 340, abs=1e-4)
-    assert ring_curve.runs[1][0] == pytest.approx(VDD - 0.4)
+    assert ring_curve.runs[1] == (pytest.approx(VDD - 0.4), None)
 
 
 def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
@@ -93,7 +102,7 @@ def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
         loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 500e6))
 
 
-def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, step=20e-12):
+def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, step=20e-12, vctrl=0.5, vc1=0.5):
     """Write a wrdata file of square clocks with rising edges at the given times."""
     time = np.arange(0.0, stop + step / 2, step)
 
@@ -106,10 +115,10 @@ def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, st
             level += VDD * (up - down)
         return level
 
-    columns = [time, clock(ref_edges), clock(fb_edges), np.full_like(time, 0.5),
+    columns = [time, clock(ref_edges), clock(fb_edges), np.full_like(time, vctrl), np.full_like(time, vc1),
                np.zeros_like(time), np.zeros_like(time),
                np.full_like(time, i_vdd), np.full_like(time, i_vddo)]
-    header = "time v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)"
+    header = "time v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)"
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
                                               for row in zip(*columns)) + "\n")
 
@@ -154,4 +163,122 @@ def test_judge_fails_on_a_missing_or_garbled_file(tmp_path):
 
 
 def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
-    fails_without_signoff_inputs(loop.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})
+    fails_without_signoff_inputs(loop.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11", "SIGNOFF_CORNER": "tt"})
+
+
+# Comparison with the model
+
+def decaying(cycles, amplitude, final, tau=3.0):
+    """A phase-error response ringing down to a final value."""
+    index = np.arange(cycles)
+    return final + amplitude * np.exp(-index / tau) * np.cos(index / 2)
+
+
+def test_agreement_is_the_largest_difference_over_the_step_in_either_order():
+    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    run = decaying(45, 1e-9, 18e-12)
+    model = decaying(45, 0.9e-9, -5e-12)
+    share = loop.agreement(ref, run, ref, model)
+    print(f"run against a model 10 % low: {share * 100:.2f} %")
+    assert share == pytest.approx(0.10, abs=2e-3)
+
+    # The step is the run's, so the order matters
+    assert loop.agreement(ref, model, ref, run) == pytest.approx(0.1 / 0.9, abs=2e-3)
+
+
+def test_agreement_sees_a_swapped_sign():
+    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    run = decaying(45, 1e-9, 18e-12)
+    model = decaying(45, -1e-9, 18e-12)
+    assert loop.agreement(ref, run, ref, model) == pytest.approx(2.0, abs=0.01)
+
+
+def test_agreement_fails_on_missing_or_misaligned_responses():
+    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    run = decaying(45, 1e-9, 18e-12)
+    with pytest.raises(edges.WaveformError, match="reference cycles"):
+        loop.agreement(ref, run, ref[:-3], run[:-3])
+    with pytest.raises(edges.WaveformError, match="miss"):
+        loop.agreement(ref, run, ref + loop.REF_PERIOD, run)
+    with pytest.raises(edges.WaveformError, match="one error"):
+        loop.agreement(ref, run[:-1], ref, run)
+    with pytest.raises(edges.WaveformError, match="only"):
+        loop.agreement(ref[:10], run[:10], ref[:10], run[:10])
+
+    # A run already settled at the comparison's start holds no step to compare
+    flat = np.full(45, 18e-12)
+    with pytest.raises(edges.WaveformError, match="too small"):
+        loop.agreement(ref, flat, ref, flat)
+
+
+def typed_fit(icp=19e-6):
+    # Band 1 at tt: 550 MHz at 0.455 V, falling 325 MHz/V
+    volts = np.array([0.3, 0.455, 0.532])
+    return LoopFit(icp_up=icp, icp_dn=icp, resistor=31e3, c1=15e-12, c2=0.2e-12,
+                   curves={1: (volts, 550e6 - 325e6 * (volts - 0.455))}, hold_voltage=0.532,
+                   window=(0.3, 0.8), reset_pulse=426e-12)
+
+
+def test_model_response_starts_on_the_runs_edge_with_its_error():
+    edges_at, errors = loop.model_response(typed_fit(), 1, 11, 45e-9, 1e-9, 0.455, 0.455, 30)
+    assert edges_at[0] == pytest.approx(45e-9, abs=1e-12)
+    assert np.diff(edges_at) == pytest.approx(np.full(edges_at.size - 1, loop.REF_PERIOD), abs=1e-12)
+    assert errors[0] == pytest.approx(1e-9, abs=5e-12)
+
+    # A reference that leads lowers vctrl, so the ring speeds up and the error falls
+    assert abs(errors[-1]) < 0.1 * errors[0]
+
+
+def model_run_file(path, fit, start_error, vctrl, vc1):
+    """Write a run whose edges after 40 ns are the model's own, from a state at 45 ns."""
+    model_edges, model_errors = loop.model_response(fit, 1, 11, 45e-9, start_error, vctrl, vc1, 46)
+    ref = np.concatenate([[5e-9, 25e-9], model_edges])
+    fb = np.concatenate([[5.5e-9, 25.5e-9], model_edges + model_errors])
+    write_loop_data(path / "loop.dat", ref, fb, i_vdd=-1e-3, i_vddo=-1e-3, stop=ref[-1] + 10e-9,
+                    vctrl=vctrl, vc1=vc1)
+
+
+def test_compare_finds_its_own_model_and_catches_a_doubled_current(tmp_path):
+    # The run is the model itself from a 1 ns step with C1 20 mV high
+    model_run_file(tmp_path, typed_fit(), 1e-9, 0.475, 0.475)
+    share, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11)
+    print(f"model against itself: {share * 100:.2f} %")
+    assert share < 0.01
+    assert response["ref"][0] == pytest.approx(45e-9, abs=1e-12)
+    assert response["errors"][0] == pytest.approx(1e-9, abs=5e-12)
+
+    share = loop.compare(tmp_path, VDD, typed_fit(icp=38e-6), 1, 11)[0]
+    print(f"model with twice the pump current: {share * 100:.2f} %")
+    assert share > 0.3
+
+
+def test_compare_catches_a_pump_of_the_wrong_sign(tmp_path):
+    model_run_file(tmp_path, typed_fit(), 1e-9, 0.455, 0.455)
+
+    # The reversed loop runs away, so its edges may even slip a cycle, which fails the comparison
+    try:
+        share = loop.compare(tmp_path, VDD, typed_fit(icp=-19e-6), 1, 11)[0]
+    except edges.WaveformError as error:
+        print(f"model with the pump reversed: {error}")
+        return
+    print(f"model with the pump reversed: {share * 100:.0f} %")
+    assert share > 1.0
+
+
+def test_compare_fails_without_the_filter_node(tmp_path):
+    model_run_file(tmp_path, typed_fit(), 1e-9, 0.455, 0.455)
+    data = tmp_path / "loop.dat"
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:]) for line in lines) + "\n")
+    with pytest.raises(KeyError):
+        loop.compare(tmp_path, VDD, typed_fit(), 1, 11)
+
+
+def test_fit_needs_its_corner_and_two_points_of_the_curve():
+    fit = loop.loop_fit("tt", VDD, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)])
+    assert list(fit.curves[1][0]) == [0.3, 0.455, 0.532]
+    assert fit.frequency(1, 0.455) == pytest.approx(550e6)
+    with pytest.raises(ngspice.SimulationError, match="corner"):
+        loop.loop_fit("nocorner", VDD, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)])
+    with pytest.raises(ngspice.SimulationError, match="two needed"):
+        loop.loop_fit("tt", VDD, 0.532, 1, [(0.532, 525e6)])
