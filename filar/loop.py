@@ -12,7 +12,7 @@ from filar.model import LoopFit, TimeDomainLoop
 
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
-STOP = 1.0e-6
+STOP = 0.9e-6
 JUDGED_CYCLES = 20
 PHASE_STEP = 1e-9
 SEARCH_WINDOW = 32
@@ -22,7 +22,7 @@ TRIM_NOMINAL = 8
 # Comparison with the model
 # It starts at the first reference edge after COMPARISON_START, when the pump's and the ring's
 # biases have settled, and the initial step there must be at least MIN_STEP.
-COMPARISON_START = 40e-9
+COMPARISON_START = 30e-9
 MIN_STEP = 200e-12
 
 # Pump, filter and PFD figures of the datasheet (pfd and cp, lpf), by corner
@@ -50,6 +50,15 @@ LOCK_TOLERANCE = 5e-4
 # Control window
 WINDOW_LOW = 0.3
 WINDOW_HEADROOM = 0.4
+
+# Pump bias nodes preset at their operating point, with the rail of each bypass capacitor
+# From a supply ramp, vbn and the cascode biases take 300 to 600 ns to settle through their
+# bypass capacitors at tt, and the up current is missing for the first 200 ns.
+PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp": "vdd"}
+
+# Start run without the reference
+# The divider's first edge comes within one division of the ring's start, 20 ns at every ratio.
+START_RUN = 35e-9
 
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
@@ -171,9 +180,10 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
     return RING_PERIODS / (values["t_last"] - values["t_first"])
 
 
-def hold_voltage(run_dir, vdd):
-    """Return vctrl as the pump's hold divider sets it."""
-    deck = f"""* hold voltage of the pump
+def pump_operating_point(run_dir, vdd):
+    """Return vctrl as the pump's hold divider sets it, and the pump's bias nodes, from one .op."""
+    nodes = " ".join(f"v(xcp.{node})" for node in PUMP_BIAS)
+    deck = f"""* hold voltage and bias of the pump
 .include header.spice
 .include cells.spice
 {supplies(vdd, ramp=False)}
@@ -186,16 +196,38 @@ xlpf vctrl 0 lpf
 .op
 .control
 run
-print v(vctrl)
+print v(vctrl) {nodes}
 .endc
 .end
 """
     log = ngspice.run(deck, run_dir, name="hold")
+    values = {}
     for line in log.splitlines():
         fields = line.replace("=", " ").split()
-        if len(fields) == 2 and fields[0].lower() == "v(vctrl)":
-            return float(fields[1])
-    raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
+        if len(fields) == 2 and fields[0].lower().startswith("v("):
+            values[fields[0].lower()[2:-1]] = float(fields[1])
+    if "vctrl" not in values:
+        raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
+    bias = {}
+    for node in PUMP_BIAS:
+        if f"xcp.{node}" not in values:
+            raise ngspice.SimulationError(f"pump bias: v(xcp.{node}) was not printed")
+        bias[node] = values[f"xcp.{node}"]
+    return values["vctrl"], bias
+
+
+def bias_presets(bias, vdd):
+    """Return the .ic terms that start the pump's bias nodes at their operating point.
+
+    The supply ramps from zero after the presets apply, and a bypass capacitor to vdd carries
+    its node up with it, so such a node is preset vdd below its operating point.
+    """
+    terms = []
+    for node, value in bias.items():
+        if PUMP_BIAS[node] == "vdd":
+            value -= vdd
+        terms.append(f"v(xdut.xcp.{node})={value:.4f}")
+    return terms
 
 
 def choose_band(frequency_at_hold, ndiv):
@@ -263,8 +295,10 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
     return points[-1][0], points
 
 
-def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
+def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None, bias=None):
     presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
+    if bias:
+        presets += bias_presets(bias, vdd) + [f"v(xdut.xcp.vdump)={vctrl:.4f}"]
     step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
     high = REF_PERIOD / 2 - 50e-12
     codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)
@@ -282,7 +316,9 @@ xdut ref_in {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc
 + comp_out fb_clk clk_out vdd vddo 0 filar_twin
 * loads: bump and line, the logic's counter and comparator input
 xload clk_out 0 bump_line_load
-xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
+* An inverter stands in for the counter's flip-flop: its input is 2.87 fF against the clock
+* pin's 2.80 fF (typical liberty), with 2 transistors instead of 34.
+xcount count_load fb_clk vbench 0 sg13g2_inv_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 .ic {' '.join(presets)}
 .save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
@@ -313,9 +349,9 @@ def longest_up_pulse(run_dir, vdd, after):
     return best, width
 
 
-def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
+def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead, bias):
     """Time of the first divider edge with no reference, from a short run of the same deck."""
-    ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + 60e-9), run_dir, name="start")
+    ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + START_RUN, bias=bias), run_dir, name="start")
     wave = edges.read_wrdata(run_dir / "loop.dat")
     rising = edges.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rising")
     usable = rising[rising > lead + 1e-9]
@@ -528,7 +564,7 @@ def main(argv=None):
     target = ndiv * REF_HZ
     try:
         # Replay the band search at the hold voltage
-        hold = hold_voltage(run_dir, vdd)
+        hold, bias = pump_operating_point(run_dir, vdd)
         print(f"loop: hold voltage {hold:.3f} V, target {target / 1e6:.0f} MHz (divide by {ndiv})", flush=True)
         at_hold = {}
 
@@ -570,12 +606,12 @@ def main(argv=None):
                         name="loop")
         else:
             # Start the reference ahead of the divider
-            first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead)
+            first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
             ref_delay = first - args.lead
             print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
                   flush=True)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
-            ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
+            ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP, bias=bias), run_dir, name="loop")
         lock_error, power = judge(run_dir, vdd)
         print(f"lock_error_ps = {lock_error * 1e12:.2f}")
         print(f"power_mw = {power * 1e3:.3f}", flush=True)

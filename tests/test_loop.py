@@ -102,6 +102,21 @@ def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
         loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 500e6))
 
 
+def test_bias_presets_follow_the_rail_of_each_bypass_capacitor():
+    bias = {"vbn": 0.356, "vbcn": 0.618, "ota_out": 0.646, "vbp": 0.730, "vbcp": 0.394}
+    terms = loop.bias_presets(bias, VDD)
+    print(" ".join(terms))
+    assert "v(xdut.xcp.vbn)=0.3560" in terms
+    assert "v(xdut.xcp.vbp)=-0.4700" in terms
+    assert "v(xdut.xcp.vbcp)=-0.8060" in terms
+
+    # The deck presets the filter and the dump node at the lock voltage as well
+    deck = loop.loop_deck(VDD, 1, 2, 0.455, 17e-9, 100e-9, bias=bias)
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic"))
+    assert "v(xdut.xlpf.c1_top)=0.4550" in ic and "v(xdut.xcp.vdump)=0.4550" in ic
+    assert "v(xdut.xcp.vbcn)=0.6180" in ic
+
+
 def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, step=20e-12, vctrl=0.5, vc1=0.5):
     """Write a wrdata file of square clocks with rising edges at the given times."""
     time = np.arange(0.0, stop + step / 2, step)
