@@ -1,6 +1,7 @@
 """Closed-loop bench of the transistor PLL"""
 
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -24,16 +25,6 @@ TRIM_NOMINAL = 8
 # biases have settled, and the initial step there must be at least MIN_STEP.
 COMPARISON_START = 30e-9
 MIN_STEP = 200e-12
-
-# Pump, filter and PFD figures of the datasheet (pfd and cp, lpf), by corner
-# R and C1 follow the kit's resistor and capacitor corners: rppd 260, 286 and 234 Ohm/sq,
-# cap_cmim nominal and 10 % high and low at wcs and bcs.
-DATASHEET_BLOCKS = {
-    "tt": {"icp_up": 19.1e-6, "icp_dn": 18.9e-6, "resistor": 31.0e3, "c1": 15.0e-12, "reset_pulse": 426e-12},
-    "slow": {"icp_up": 16.8e-6, "icp_dn": 16.4e-6, "resistor": 34.1e3, "c1": 16.5e-12, "reset_pulse": 609e-12},
-    "fast": {"icp_up": 23.7e-6, "icp_dn": 23.4e-6, "resistor": 27.9e3, "c1": 13.5e-12, "reset_pulse": 305e-12},
-}
-C2_WITH_LOAD = 0.20e-12
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
@@ -380,18 +371,37 @@ def judge(run_dir, vdd):
 
 # Comparison with the model
 
-def loop_fit(corner, vdd, hold, band, curve):
-    """Return the model's parameters: the ring's curve from this run's ring timing runs, the
-    pump, filter and PFD from the datasheet."""
-    if corner not in DATASHEET_BLOCKS:
-        raise ngspice.SimulationError(f"no block figures for corner {corner!r}")
+def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
+    """Return the model's parameters at the lock voltage.
+
+    The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
+    currents and the PFD's reset pulse, the filter with its vctrl load, and the edge delay come
+    from the block fits, each a short run at the lock voltage.
+    """
+    from filar import fit as blocks
+
     points = sorted(curve)
     if len(points) < 2:
         raise ngspice.SimulationError(f"band {band}: {len(points)} point of the ring's curve, two needed")
     volts = np.array([vctrl for vctrl, _ in points])
     hertz = np.array([frequency for _, frequency in points])
-    return LoopFit(curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
-                   c2=C2_WITH_LOAD, ref_hz=REF_HZ, **DATASHEET_BLOCKS[corner])
+
+    # Fit the pump, the filter and the edge delay
+    try:
+        pump = blocks.pump(run_dir, vdd, [lock])
+        currents = pump.at(lock)
+        resistor, c1, c2 = blocks.loop_filter(run_dir, vdd, lock)
+        delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
+    except blocks.FitError as error:
+        raise ngspice.SimulationError(f"block fit: {error}") from None
+    print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
+          f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
+          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps; ring "
+          + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
+          flush=True)
+    return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
+                   curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
+                   edge_delay=delay, reset_pulse=pump.reset_pulse, ref_hz=REF_HZ)
 
 
 def compare(run_dir, vdd, fit, band, ndiv, start=COMPARISON_START):
@@ -548,8 +558,7 @@ def main(argv=None):
     else:
         try:
             settings = ngspice.signoff_environment(
-                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV",
-                 "SIGNOFF_CORNER"))
+                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
         except ngspice.SimulationError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
@@ -558,7 +567,7 @@ def main(argv=None):
                         extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = float(settings["SIGNOFF_VDD"])
         ndiv = int(float(settings["SIGNOFF_NDIV"]))
-        corner_name = settings["SIGNOFF_CORNER"]
+        corner_name = os.environ.get("SIGNOFF_CORNER", "")
 
     nsel = ndiv - 9
     target = ndiv * REF_HZ
@@ -620,7 +629,7 @@ def main(argv=None):
         if args.from_hold or args.release:
             print("loop: no comparison with the model in a run from the hold voltage", flush=True)
         else:
-            fit = loop_fit(corner_name, vdd, hold, band, curve)
+            fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
             share, response = compare(run_dir, vdd, fit, band, ndiv)
             if args.plot:
                 plot_lock(args.plot, response, corner_name)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from filar import edges, loop, ngspice
+from filar import edges, fit, loop, ngspice
 from filar.model import LoopFit
 
 VDD = 1.2
@@ -178,7 +178,7 @@ def test_judge_fails_on_a_missing_or_garbled_file(tmp_path):
 
 
 def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
-    fails_without_signoff_inputs(loop.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11", "SIGNOFF_CORNER": "tt"})
+    fails_without_signoff_inputs(loop.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})
 
 
 # Comparison with the model
@@ -289,11 +289,49 @@ def test_compare_fails_without_the_filter_node(tmp_path):
         loop.compare(tmp_path, VDD, typed_fit(), 1, 11)
 
 
-def test_fit_needs_its_corner_and_two_points_of_the_curve():
-    fit = loop.loop_fit("tt", VDD, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)])
-    assert list(fit.curves[1][0]) == [0.3, 0.455, 0.532]
-    assert fit.frequency(1, 0.455) == pytest.approx(550e6)
-    with pytest.raises(ngspice.SimulationError, match="corner"):
-        loop.loop_fit("nocorner", VDD, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)])
+class blocks:
+    """Block fits that return fixed figures, noting the control voltage of each."""
+
+    def __init__(self, up=19.1e-6, dn=18.9e-6):
+        self.up, self.dn, self.asked = up, dn, []
+
+    def pump(self, run_dir, vdd, levels):
+        self.asked.append(("pump", tuple(levels)))
+        point = fit.PumpPoint(levels[0], self.up, self.dn, 0.3e-15)
+        return fit.PumpFit([point], 426e-12)
+
+    def loop_filter(self, run_dir, vdd, vctrl):
+        self.asked.append(("filter", vctrl))
+        return 31.0e3, 15.0e-12, 0.2e-12
+
+    def edge_delay(self, run_dir, vdd, nsel, vctrl):
+        self.asked.append(("delay", vctrl))
+        return 0.62e-9, {}
+
+
+def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_voltage(monkeypatch):
+    fake = blocks()
+    for name in ("pump", "loop_filter", "edge_delay"):
+        monkeypatch.setattr(fit, name, getattr(fake, name))
+    result = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
+    assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455)]
+    assert list(result.curves[1][0]) == [0.3, 0.455, 0.532]
+    assert result.frequency(1, 0.455) == pytest.approx(550e6)
+    assert (result.icp_up, result.icp_dn) == (19.1e-6, 18.9e-6)
+    assert (result.resistor, result.c1, result.c2) == (31.0e3, 15.0e-12, 0.2e-12)
+    assert (result.edge_delay, result.reset_pulse) == (0.62e-9, 426e-12)
+
+
+def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):
+    fake = blocks()
+    for name in ("pump", "loop_filter", "edge_delay"):
+        monkeypatch.setattr(fit, name, getattr(fake, name))
     with pytest.raises(ngspice.SimulationError, match="two needed"):
-        loop.loop_fit("tt", VDD, 0.532, 1, [(0.532, 525e6)])
+        loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6)], 0.455)
+
+    def no_filter(run_dir, vdd, vctrl):
+        raise fit.FitError("filter impedance: point 3 not measured")
+
+    monkeypatch.setattr(fit, "loop_filter", no_filter)
+    with pytest.raises(ngspice.SimulationError, match="block fit"):
+        loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
