@@ -341,14 +341,23 @@ def longest_up_pulse(run_dir, vdd, after):
 
 
 def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead, bias):
-    """Time of the first divider edge with no reference, from a short run of the same deck."""
+    """Run the deck without the reference; return its first divider edge and the filter's state
+    there as (time, vctrl, C1 voltage)."""
     ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + START_RUN, bias=bias), run_dir, name="start")
     wave = edges.read_wrdata(run_dir / "loop.dat")
-    rising = edges.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rising")
+    time = wave["time"]
+    rising = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
     usable = rising[rising > lead + 1e-9]
     if usable.size == 0:
         raise ngspice.SimulationError("start run: the divider gave no edge to start the reference from")
-    return float(usable[0])
+    first = float(usable[0])
+    return first, *filter_state(time, wave["v(xdut.vctrl)"], wave["v(xdut.xlpf.c1_top)"], first)
+
+
+def power_up_kick(preset, vctrl, vc1, c1, c2):
+    """Return the shift of the filter's settled voltage that the supply ramp left, from the
+    filter's state after it: the charge on C1 and C2 over their sum."""
+    return (c1 * (vc1 - preset) + c2 * (vctrl - preset)) / (c1 + c2)
 
 
 def judge(run_dir, vdd):
@@ -614,13 +623,29 @@ def main(argv=None):
             ngspice.run(loop_deck(vdd, band, nsel, vctrl, RING_SETTLE, stop, release=release), run_dir,
                         name="loop")
         else:
+            # Fit the blocks for the model at the lock voltage
+            if not args.from_hold:
+                fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
+                print(f"loop: ngspice CPU time {cpu_time():.0f} s after the block fits", flush=True)
+
             # Start the reference ahead of the divider
-            first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
+            first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
             ref_delay = first - args.lead
             print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
                   flush=True)
+
+            # Take the supply ramp's kick out of the filter's preset
+            # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,
+            # which would add a frequency step, and a tail of 34 ps a millivolt that decays with
+            # R C1, to the phase step.
+            preset = vctrl
+            if not args.from_hold:
+                kick = power_up_kick(vctrl, at_first, c1_at_first, fit.c1, fit.c2)
+                preset = vctrl - kick
+                print(f"loop: the supply ramp moved the filter by {kick * 1e3:+.2f} mV in the start run; "
+                      f"filter preset at {preset:.4f} V", flush=True)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
-            ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP, bias=bias), run_dir, name="loop")
+            ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias), run_dir, name="loop")
         lock_error, power = judge(run_dir, vdd)
         print(f"lock_error_ps = {lock_error * 1e12:.2f}")
         print(f"power_mw = {power * 1e3:.3f}", flush=True)
@@ -629,7 +654,6 @@ def main(argv=None):
         if args.from_hold or args.release:
             print("loop: no comparison with the model in a run from the hold voltage", flush=True)
         else:
-            fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
             share, response = compare(run_dir, vdd, fit, band, ndiv)
             if args.plot:
                 plot_lock(args.plot, response, corner_name)

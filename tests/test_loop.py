@@ -117,6 +117,13 @@ def test_bias_presets_follow_the_rail_of_each_bypass_capacitor():
     assert "v(xdut.xcp.vbcn)=0.6180" in ic
 
 
+def test_power_up_kick_is_the_filter_charge_over_its_capacitance():
+    # C1 5.6 mV high and vctrl 30 mV high: (15 pF x 5.6 mV + 0.2 pF x 30 mV) / 15.2 pF
+    kick = loop.power_up_kick(0.455, 0.485, 0.4606, 15e-12, 0.2e-12)
+    assert kick == pytest.approx(5.921e-3, abs=1e-6)
+    assert loop.power_up_kick(0.455, 0.425, 0.4494, 15e-12, 0.2e-12) == pytest.approx(-kick, abs=1e-6)
+
+
 def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, step=20e-12, vctrl=0.5, vc1=0.5):
     """Write a wrdata file of square clocks with rising edges at the given times."""
     time = np.arange(0.0, stop + step / 2, step)
