@@ -26,6 +26,11 @@ TRIM_NOMINAL = 8
 COMPARISON_START = 30e-9
 MIN_STEP = 200e-12
 
+# Filter impedance for the model, 10 kHz to twice the reference
+# Above that the resistor's own capacitance bends Z away from the three-element form (5 % at
+# slow by 160 MHz), which the loop never sees.
+FILTER_BAND = np.logspace(4, 8, 21)
+
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
 # fast before that, so it is timed over 16 periods from 40 ns on.
@@ -380,6 +385,15 @@ def judge(run_dir, vdd):
 
 # Comparison with the model
 
+def filter_fit(run_dir, vdd, vctrl):
+    """Return R, C1 and C2 fitted to the filter's impedance with its vctrl load over FILTER_BAND."""
+    from filar import fit as blocks
+
+    log = ngspice.run(blocks.filter_deck(vdd, vctrl, FILTER_BAND), run_dir, name="fit_filter")
+    impedance = blocks.read_impedance(ngspice.measures(log), FILTER_BAND)
+    return blocks.fit_filter(FILTER_BAND, impedance)
+
+
 def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
     """Return the model's parameters at the lock voltage.
 
@@ -399,7 +413,7 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
     try:
         pump = blocks.pump(run_dir, vdd, [lock])
         currents = pump.at(lock)
-        resistor, c1, c2 = blocks.loop_filter(run_dir, vdd, lock)
+        resistor, c1, c2 = filter_fit(run_dir, vdd, lock)
         delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
     except blocks.FitError as error:
         raise ngspice.SimulationError(f"block fit: {error}") from None

@@ -318,8 +318,9 @@ class blocks:
 
 def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_voltage(monkeypatch):
     fake = blocks()
-    for name in ("pump", "loop_filter", "edge_delay"):
+    for name in ("pump", "edge_delay"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
+    monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
     result = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
     assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455)]
     assert list(result.curves[1][0]) == [0.3, 0.455, 0.532]
@@ -331,14 +332,15 @@ def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_volta
 
 def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):
     fake = blocks()
-    for name in ("pump", "loop_filter", "edge_delay"):
+    for name in ("pump", "edge_delay"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
+    monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
     with pytest.raises(ngspice.SimulationError, match="two needed"):
         loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6)], 0.455)
 
     def no_filter(run_dir, vdd, vctrl):
         raise fit.FitError("filter impedance: point 3 not measured")
 
-    monkeypatch.setattr(fit, "loop_filter", no_filter)
+    monkeypatch.setattr(loop, "filter_fit", no_filter)
     with pytest.raises(ngspice.SimulationError, match="block fit"):
         loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
