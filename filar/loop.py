@@ -60,6 +60,7 @@ START_RUN = 35e-9
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
 POWER_RAMP = 1e-9
 RELEASE_SEARCH = 400e-9
+RELEASE_RUN = 1.5e-6
 
 
 def cpu_time():
@@ -631,7 +632,7 @@ def main(argv=None):
                         run_dir, name="hold_run")
             start, width = longest_up_pulse(run_dir, vdd, RING_SETTLE + RELEASE_SEARCH / 2)
             release = start + 200e-12
-            stop = release + STOP
+            stop = release + RELEASE_RUN
             print(f"loop: up pulse of {width * 1e9:.2f} ns from {start * 1e9:.2f} ns, vc_hold released "
                   f"at {release * 1e9:.2f} ns", flush=True)
             ngspice.run(loop_deck(vdd, band, nsel, vctrl, RING_SETTLE, stop, release=release), run_dir,
