@@ -13,7 +13,7 @@ from filar.model import LoopFit, TimeDomainLoop
 
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
-STOP = 0.9e-6
+STOP = 1.2e-6
 JUDGED_CYCLES = 20
 PHASE_STEP = 1e-9
 SEARCH_WINDOW = 32
@@ -560,7 +560,7 @@ def plot_lock(path, response, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
-    parser.add_argument("--plot", type=Path, help="write the lock transient plot here")
+    parser.add_argument("--plot", type=Path, help="write the lock transient plot here, not in the run folder")
     parser.add_argument("--lead", type=float, default=PHASE_STEP,
                         help="reference lead over the first divider edge, in seconds")
     parser.add_argument("--from-hold", action="store_true",
@@ -670,8 +670,7 @@ def main(argv=None):
             print("loop: no comparison with the model in a run from the hold voltage", flush=True)
         else:
             share, response = compare(run_dir, vdd, fit, band, ndiv)
-            if args.plot:
-                plot_lock(args.plot, response, corner_name)
+            plot_lock(args.plot or run_dir / "lock_transient.png", response, corner_name)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s on one thread", flush=True)
             print(f"agreement_pct = {share * 100:.2f}")
     except (ngspice.SimulationError, edges.WaveformError) as error:
