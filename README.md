@@ -31,9 +31,11 @@ Block figures at each corner are in the datasheet (doc/datasheet.md).
 
 You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45 and `signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps and power_mw, and writes doc/lock_transient.png:
+Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps, power_mw and agreement_pct, and writes its plot to build/run/lock_transient.png:
 
     make sim
+
+`make plots` makes the same run and redraws the committed doc/lock_transient.png.
 
 Run every test: the netlists, pytest, `signoff run` on each configuration in signoff/, and the pending list:
 
