@@ -1,23 +1,59 @@
 # Closed loop
 
-The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) runs the whole FILAR-TWIN deck on transistors at one corner. It first finds the pump's hold voltage from an operating point, and replays the band search at that voltage: the binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is measured only in the bands that the search visits, three to five of the eight. In the chosen band it brackets the target between the band's frequency at the hold voltage and the control window's end on the target's side, finds the lock voltage by secant steps inside that bracket until the ring runs within 0.05 % of the target, and presets vctrl and the filter capacitor there. The static codes reach the IP through two kit buffers, one tied high and one tied low; the reference has its own. A 60 ns run without the reference gives the first divider edge, and the main run starts the reference 1 ns ahead of it. The IP's supplies ramp from zero over 1 ns, because the TSPC divider has no operating point that ngspice can find with the supply already up (loop-operating-point.md). The main run lasts 1.5 us, with trap and 50 time steps an output cycle. The bench prints lock_error_ps, the largest phase error between ref_in and fb_clk over the last 20 reference cycles, and power_mw, the mean power of vdd and vddo over the same window.
+The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) runs the whole FILAR-TWIN deck on transistors at one corner and compares its response to a phase step with the time-domain model of filar/model.py. It runs these steps:
+
+1. One operating point gives the pump's hold voltage and the voltages of its bias nodes.
+2. The band search is replayed at the hold voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is timed only in the bands that the search visits, three to five of the eight. A higher band is never faster than a lower one, so a band's run ends where the nearest slower band already timed says its last edge must have come.
+3. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side. Secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
+4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), and the edge delay of the reference and feedback paths.
+5. A 36 ns run without the reference gives the first divider edge and the filter's state there.
+6. The main run lasts 1.2 us. It starts the reference 1 ns ahead of that divider edge, with the filter preset at the lock voltage less the supply ramp's kick and the pump's bias nodes at their operating point.
+7. The model is started from the run's state at the first reference edge after 30 ns and stepped to the run's end.
+
+The IP's supplies ramp from zero over 1 ns, because the TSPC divider has no operating point that ngspice can find with the supply already up (loop-operating-point.md). On that ramp the pump's bias takes 300 to 600 ns to settle through its bypass capacitors, and the up current is missing for the first 200 ns (loop-pump-bias-start.md). The bench therefore presets vbn, vbcn and the OTA output at their operating points, and vbp and vbcp, whose bypass capacitors return to vdd, at their operating points less vdd, since the ramp carries them up. The dump node is preset at the lock voltage. The pump's start-up still lifts vctrl to about 0.7 V for a few nanoseconds and leaves the filter some millivolts high (+6.8 mV at tt, +6.1 mV at slow). Each millivolt left on C1 would add a tail of about 34 ps to the response, which decays with R·C1 (0.47 us), so the bench reads the kick from the filter's charge at the start run's first divider edge and presets vctrl and C1 that much lower.
+
+The static codes reach the IP through two kit buffers, one tied high and one tied low, and the reference through its own. fb_clk drives the logic's counter, and in the bench an sg13g2_inv_1 stands for that flip-flop: its input is 2.87 fF against the 2.80 fF of the flip-flop's clock pin (typical liberty), with 2 transistors instead of 34. The main run uses trap with 50 time steps an output cycle.
+
+The bench prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| lock_error_ps | largest phase error between ref_in and fb_clk over the last 20 reference cycles |
+| power_mw | mean power of vdd and vddo over the same cycles |
+| agreement_pct | largest difference of the model's and the run's phase-error responses, reference edge by reference edge from the comparison's start, each less its final value, over the run's step |
+
+It also prints the time and the error at which the comparison starts, the fitted figures and the ngspice CPU time.
+
+## Comparison with the model
+
+The comparison starts at the first reference edge after 30 ns. By then the ring's bias has settled (it settles within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on). The preset step is then one reference period old. The first reference edge led by 0.82 ns at tt and 0.79 ns at slow (the kick correction moves the first divider edge a little), and at the comparison's start the error is 0.54 ns at tt and 0.90 ns at slow. A later start would compare a step that the loop has already mostly removed, and an earlier one a ring whose bias is still settling.
+
+The model (TimeDomainLoop) takes the run's phase error at that edge and vctrl and the C1 voltage half a reference period before it, where the pump is idle. It is started one reference period before the edge, so that its reference edges fall on the run's, and its divider is placed so that its first error equals the run's. The placement is corrected for the pump pulse that precedes the first feedback edge, which speeds the ring up (about 24 ps of a 1 ns error with the tt figures). The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter and edge delay come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value.
 
 ## Results
 
-The loop bench as `signoff run` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 (2026-12-22):
+The loop bench as `signoff sim signoff/filar_twin.toml loop --corner CORNER` ran it on commit f9183fe (2026-12-22), with the circuits of main at commit 2f1a882, on the schematic. Other designers' runs shared the machine. The model's figures come from the bench's own fit at the lock voltage.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Divide ratio | 11 | 11 | 9 |
-| Hold voltage (V) | 0.532 | 0.507 | 0.558 |
-| Bands measured by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | 2, 3, 4 |
-| Band chosen | 1 | 2 | 2 |
-| Lock voltage (V) | 0.455 | 0.518 | 0.594 |
-| lock_error_ps | 18.1 | 33.8 | 34.6 |
-| power_mw | 3.75 | 3.39 | 3.77 |
-| ngspice CPU time, one thread, six bench runs sharing the machine (s) | 1619 | 1389 | 1557 |
+| Hold voltage (V) | 0.532 | 0.507 | F_HOLD |
+| Bands timed by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | F_BANDS |
+| Band chosen | 1 | 2 | F_BAND |
+| Lock voltage (V) | 0.4554 | 0.5180 | F_LOCK |
+| Fitted up / down current (uA) | 19.01 / 18.82 | 16.15 / 15.73 | F_ICP |
+| Fitted R (kOhm), C1 (pF), C2 (pF) | 31.51, 15.04, 0.296 | 34.58, 16.56, 0.353 | F_RC |
+| Fitted edge delay, reset pulse (ps) | 1242, 426 | 1636, 609 | F_DELAY |
+| Supply ramp's kick on the filter (mV) | +6.79 | +6.09 | F_KICK |
+| Comparison start: reference edge (ns), error (ps) | 38.04, 535 | 46.90, 900 | F_START |
+| lock_error_ps | 12.42 | 65.83 | F_LOCKERR |
+| power_mw | 3.754 | 3.393 | F_POWER |
+| agreement_pct (limit 20) | 24.20 | 25.39 | F_AGREE |
+| ngspice CPU time, one thread (s) | 1153 | 1133 | F_CPU |
 
-Each loop is in lock after about 0.4 us and then holds a static offset, which is the pump's net charge in phase over Icp (doc/notes/cp-net-charge.md). The start is not a clean 1 ns step. While the pump's bias comes up on the supply ramp it lifts vctrl for a few nanoseconds, and the ring's own bias settles over the first 25 ns, so at tt the error first grows to about 2.3 ns before the loop pulls it in (lock_transient.png). The phase-step comparison with the model will need a cleaner start.
+CPU time at tt: 239 s for the hold point and seven ring runs, 43 s for the block fits, 26 s for the start run and 845 s for the 1.2 us main run.
+
+The agreement row is missed. The transistors pull the error in faster than the model in the first reference periods, about 1.4 times faster at tt and 1.5 times at slow, and then both undershoot and meet within a few picoseconds in the tail (attempts.md). The model is run from the product of the block fits, Icp·R·Kvco, and matches it. What the transistor loop adds to that product has not been found yet.
 
 The release of vc_hold at slow, in the band that only just reaches 550 MHz at the low end of the window, is `make acquisition CORNER=slow`. It holds vctrl at 0.507 V in band 3, which runs at 499 MHz there, 9 % slow, while the reference runs, so the PFD walks into its up state, and it releases vc_hold just after the reference edge that starts a 21 ns up pulse (at 360.7 ns). The pump then pulls vctrl down to 0.07 V, the ring runs at about 605 MHz, and the divider keeps counting: fb_clk's period comes back from 18.2 ns to 19.99 ns and vctrl settles towards 0.32 V, near the window's low end, where this band locks. The loop does not latch. Its phase error is still falling 1.5 us after the release, from 573 ps to 291 ps over the last 20 reference cycles, because C1 has to lose about 2.8 pC on the way (run `python -m filar.loop --corner slow --release --band 3`, 2026-12-21, 1085 s of ngspice CPU).
 
