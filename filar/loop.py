@@ -10,15 +10,27 @@ from pathlib import Path
 import numpy as np
 
 from filar import edges, ngspice
+from filar.model import LoopFit, TimeDomainLoop
 
 REF_HZ = 50e6
 REF_PERIOD = 1 / REF_HZ
-STOP = 1.5e-6
+STOP = 1.2e-6
 JUDGED_CYCLES = 20
 PHASE_STEP = 1e-9
 SEARCH_WINDOW = 32
 FINAL_WINDOW = 64
 TRIM_NOMINAL = 8
+
+# Comparison with the model
+# It starts at the first reference edge after COMPARISON_START, when the pump's and the ring's
+# biases have settled, and the initial step there must be at least MIN_STEP.
+COMPARISON_START = 30e-9
+MIN_STEP = 200e-12
+
+# Filter impedance for the model, 10 kHz to twice the reference
+# Above that the resistor's own capacitance bends Z away from the three-element form (5 % at
+# slow by 160 MHz), which the loop never sees.
+FILTER_BAND = np.logspace(4, 8, 21)
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
@@ -37,10 +49,25 @@ LOCK_TOLERANCE = 5e-4
 WINDOW_LOW = 0.3
 WINDOW_HEADROOM = 0.4
 
+# Pump bias nodes preset at their operating point, with the rail of each bypass capacitor
+# From a supply ramp, vbn and the cascode biases take 300 to 600 ns to settle through their
+# bypass capacitors at tt, and the up current is missing for the first 200 ns.
+PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp": "vdd"}
+
+# Start run without the reference
+# The divider's first edge comes within one division of the ring's start, 20 ns at every ratio.
+START_RUN = 35e-9
+
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
 POWER_RAMP = 1e-9
 RELEASE_SEARCH = 400e-9
+RELEASE_RUN = 1.5e-6
+
+
+def cpu_time():
+    """Return the CPU time of every finished ngspice run so far, in seconds."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def bits(value, width):
@@ -190,9 +217,10 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_P
     raise ngspice.SimulationError(f"ring {where}: only {counted} periods before {stop * 1e9:.1f} ns")
 
 
-def hold_voltage(run_dir, vdd):
-    """Return vctrl as the pump's hold divider sets it."""
-    deck = f"""* hold voltage of the pump
+def pump_operating_point(run_dir, vdd):
+    """Return vctrl as the pump's hold divider sets it, and the pump's bias nodes, from one .op."""
+    nodes = " ".join(f"v(xcp.{node})" for node in PUMP_BIAS)
+    deck = f"""* hold voltage and bias of the pump
 .include header.spice
 .include cells.spice
 {supplies(vdd, ramp=False)}
@@ -205,16 +233,38 @@ xlpf vctrl 0 lpf
 .op
 .control
 run
-print v(vctrl)
+print v(vctrl) {nodes}
 .endc
 .end
 """
     log = ngspice.run(deck, run_dir, name="hold")
+    values = {}
     for line in log.splitlines():
         fields = line.replace("=", " ").split()
-        if len(fields) == 2 and fields[0].lower() == "v(vctrl)":
-            return float(fields[1])
-    raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
+        if len(fields) == 2 and fields[0].lower().startswith("v("):
+            values[fields[0].lower()[2:-1]] = float(fields[1])
+    if "vctrl" not in values:
+        raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
+    bias = {}
+    for node in PUMP_BIAS:
+        if f"xcp.{node}" not in values:
+            raise ngspice.SimulationError(f"pump bias: v(xcp.{node}) was not printed")
+        bias[node] = values[f"xcp.{node}"]
+    return values["vctrl"], bias
+
+
+def bias_presets(bias, vdd):
+    """Return the .ic terms that start the pump's bias nodes at their operating point.
+
+    The supply ramps from zero after the presets apply, and a bypass capacitor to vdd carries
+    its node up with it, so such a node is preset vdd below its operating point.
+    """
+    terms = []
+    for node, value in bias.items():
+        if PUMP_BIAS[node] == "vdd":
+            value -= vdd
+        terms.append(f"v(xdut.xcp.{node})={value:.4f}")
+    return terms
 
 
 def choose_band(frequency_at_hold, ndiv):
@@ -239,6 +289,16 @@ def choose_band(frequency_at_hold, ndiv):
     return band if errors[0] <= errors[1] else band + 1
 
 
+def slower_band(known, band):
+    """Return the fastest of the known bands above band, a bound below its frequency, or None.
+
+    A higher band adds capacitance, so it is never faster than a lower one, and a run of band
+    can end where that bound says its last timed edge must have come.
+    """
+    slower = [frequency for other, frequency in known.items() if other > band]
+    return max(slower) if slower else None
+
+
 def lock_voltage(run_dir, vdd, band, nsel, target, known):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
@@ -251,9 +311,9 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
     low, high = control_window(vdd)
     start, at_start = known
     if abs(at_start - target) < LOCK_TOLERANCE * target:
-        return start
+        return start, [known]
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel)
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -266,13 +326,16 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
         points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        print(f"  band {band}: {points[-1][1] / 1e6:.2f} MHz at {guess:.4f} V", flush=True)
         if abs(points[-1][1] - target) < LOCK_TOLERANCE * target:
             break
-    return points[-1][0]
+    return points[-1][0], points
 
 
-def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None):
+def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None, bias=None):
     presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
+    if bias:
+        presets += bias_presets(bias, vdd) + [f"v(xdut.xcp.vdump)={vctrl:.4f}"]
     step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
     high = REF_PERIOD / 2 - 50e-12
     codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)
@@ -290,16 +353,18 @@ xdut ref_in {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc
 + comp_out fb_clk clk_out vdd vddo 0 filar_twin
 * loads: bump and line, the logic's counter and comparator input
 xload clk_out 0 bump_line_load
-xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
+* An inverter stands in for the counter's flip-flop: its input is 2.87 fF against the clock
+* pin's 2.80 fF (typical liberty), with 2 transistors instead of 34.
+xcount count_load fb_clk vbench 0 sg13g2_inv_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 .ic {' '.join(presets)}
-.save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+.save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
+wrdata loop.dat v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
 .endc
 .end
 """
@@ -321,18 +386,27 @@ def longest_up_pulse(run_dir, vdd, after):
     return best, width
 
 
-def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead):
-    """Time of the first divider edge with no reference, from a short run of the same deck."""
-    ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + 60e-9), run_dir, name="start")
+def first_feedback_edge(run_dir, vdd, band, nsel, vctrl, lead, bias):
+    """Run the deck without the reference; return its first divider edge and the filter's state
+    there as (time, vctrl, C1 voltage)."""
+    ngspice.run(loop_deck(vdd, band, nsel, vctrl, 1.0, lead + START_RUN, bias=bias), run_dir, name="start")
     wave = edges.read_wrdata(run_dir / "loop.dat")
-    rising = edges.crossings(wave["time"], wave["v(fb_clk)"], vdd / 2, "rising")
+    time = wave["time"]
+    rising = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
     usable = rising[rising > lead + 1e-9]
     if usable.size == 0:
         raise ngspice.SimulationError("start run: the divider gave no edge to start the reference from")
-    return float(usable[0])
+    first = float(usable[0])
+    return first, *filter_state(time, wave["v(xdut.vctrl)"], wave["v(xdut.xlpf.c1_top)"], first)
 
 
-def judge(run_dir, vdd, plot=None, corner=""):
+def power_up_kick(preset, vctrl, vc1, c1, c2):
+    """Return the shift of the filter's settled voltage that the supply ramp left, from the
+    filter's state after it: the charge on C1 and C2 over their sum."""
+    return (c1 * (vc1 - preset) + c2 * (vctrl - preset)) / (c1 + c2)
+
+
+def judge(run_dir, vdd):
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]
     ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
@@ -347,25 +421,177 @@ def judge(run_dir, vdd, plot=None, corner=""):
     power = -(np.trapezoid(wave["i(vdd)"][window], time[window]) * vdd
               + np.trapezoid(wave["i(vddo)"][window], time[window]) * vdd)
     power /= time[window][-1] - time[window][0]
-
-    if plot:
-        plot_lock(plot, time, wave["v(xdut.vctrl)"], ref, error, corner)
     return lock_error, power
 
 
-def plot_lock(path, time, vctrl, ref, error, corner):
+# Comparison with the model
+
+def filter_fit(run_dir, vdd, vctrl):
+    """Return R, C1 and C2 fitted to the filter's impedance with its vctrl load over FILTER_BAND."""
+    from filar import fit as blocks
+
+    log = ngspice.run(blocks.filter_deck(vdd, vctrl, FILTER_BAND), run_dir, name="fit_filter")
+    impedance = blocks.read_impedance(ngspice.measures(log), FILTER_BAND)
+    return blocks.fit_filter(FILTER_BAND, impedance)
+
+
+def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
+    """Return the model's parameters at the lock voltage.
+
+    The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
+    currents and the PFD's reset pulse, the filter with its vctrl load, and the edge delay come
+    from the block fits, each a short run at the lock voltage.
+    """
+    from filar import fit as blocks
+
+    points = sorted(curve)
+    if len(points) < 2:
+        raise ngspice.SimulationError(f"band {band}: {len(points)} point of the ring's curve, two needed")
+    volts = np.array([vctrl for vctrl, _ in points])
+    hertz = np.array([frequency for _, frequency in points])
+
+    # Fit the pump, the filter and the edge delay
+    try:
+        pump = blocks.pump(run_dir, vdd, [lock])
+        currents = pump.at(lock)
+        resistor, c1, c2 = filter_fit(run_dir, vdd, lock)
+        delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
+    except blocks.FitError as error:
+        raise ngspice.SimulationError(f"block fit: {error}") from None
+    print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
+          f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
+          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps; ring "
+          + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
+          flush=True)
+    return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
+                   curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
+                   edge_delay=delay, reset_pulse=pump.reset_pulse, ref_hz=REF_HZ)
+
+
+def compare(run_dir, vdd, fit, band, ndiv, start=COMPARISON_START):
+    """Start the model from the run's state at the first reference edge after start.
+
+    Return the agreement and both responses. The filter state is read half a reference period
+    before that edge, where the pump is idle.
+    """
+    wave = edges.read_wrdata(run_dir / "loop.dat")
+    time = wave["time"]
+    ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
+    feedback = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
+    ref = answered_edges(ref, feedback, fit.ref_period)
+    all_ref, all_errors = ref, edges.phase_errors(ref, feedback)
+    ref = ref[ref > start]
+    if ref.size == 0:
+        raise edges.WaveformError(f"no reference edge after {start * 1e9:.0f} ns")
+    errors = edges.phase_errors(ref, feedback)
+    vctrl, vc1 = filter_state(time, wave["v(xdut.vctrl)"], wave["v(xdut.xlpf.c1_top)"],
+                              ref[0] - fit.ref_period / 2)
+    print(f"loop: comparison from the reference edge at {ref[0] * 1e9:.2f} ns, the first after "
+          f"{start * 1e9:.0f} ns: error {errors[0] * 1e12:.0f} ps, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V",
+          flush=True)
+
+    # Step the model over the same reference edges
+    model_edges, model_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1, ref.size + 1)
+    model_edges, model_errors = model_edges[: ref.size], model_errors[: ref.size]
+    share = agreement(ref, errors, model_edges, model_errors)
+    return share, {"time": time, "vctrl": wave["v(xdut.vctrl)"], "vc1": wave["v(xdut.xlpf.c1_top)"],
+                   "ref": ref, "errors": errors, "model_errors": model_errors,
+                   "all_ref": all_ref, "all_errors": all_errors}
+
+
+def filter_state(time, vctrl, vc1, at):
+    """Return vctrl and the C1 voltage at a time, interpolated between samples."""
+    if not time[0] <= at <= time[-1]:
+        raise edges.WaveformError(f"no filter state at {at * 1e9:.1f} ns in the run")
+    return float(np.interp(at, time, vctrl)), float(np.interp(at, time, vc1))
+
+
+def answered_edges(ref_edges, fb_edges, ref_period):
+    """Return the reference edges whose feedback edge the run still holds."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(fb_edges) == 0:
+        raise edges.WaveformError("no feedback edges")
+    return ref_edges[ref_edges <= fb_edges[-1] + ref_period / 2]
+
+
+def model_response(fit, band, ndiv, first_edge, phase_error, vctrl, vc1, periods):
+    """Step the time-domain model from a state; return its reference edges and phase errors.
+
+    The model is started one reference period before first_edge, so that its reference edges
+    fall on the run's, and its divider is set so that the feedback edge meets first_edge with
+    the given phase error.
+    """
+    def started(divider_phase):
+        model = TimeDomainLoop(fit, band=band, ndiv=ndiv, vctrl=vctrl, vc1=vc1, phase_error=divider_phase)
+        model.time = first_edge - fit.ref_period
+        return model
+
+    # Correct the divider's phase for the pump pulse before the first feedback edge
+    # The model places that edge as if the ring ran at the start's frequency throughout, but a
+    # leading reference turns the pump on first and the ring speeds up (24 ps of 1 ns at tt).
+    divider_phase = phase_error
+    for _ in range(3):
+        trial = started(divider_phase)
+        trial.run(2)
+        divider_phase += phase_error - trial.phase_errors()[0]
+
+    model = started(divider_phase)
+    for _ in range(periods):
+        model.advance()
+    errors = model.phase_errors()
+    return np.asarray(model.reference_edges[: len(errors)]), np.asarray(errors)
+
+
+def agreement(ref_edges, errors, model_edges, model_errors, settled=JUDGED_CYCLES):
+    """Return the largest difference of two phase-error responses over the initial step.
+
+    Each response first loses its final value, the mean of its last settled cycles, and the
+    step is the run's first error less its final value. The model's edges must fall on the run's,
+    edge for edge.
+    """
+    ref_edges, errors = np.asarray(ref_edges, dtype=float), np.asarray(errors, dtype=float)
+    model_edges, model_errors = np.asarray(model_edges, dtype=float), np.asarray(model_errors, dtype=float)
+    if ref_edges.size != errors.size or model_edges.size != model_errors.size:
+        raise edges.WaveformError("each response needs one error for each reference edge")
+    if errors.size < settled + 2:
+        raise edges.WaveformError(f"the run compares only {errors.size} reference cycles")
+    if model_errors.size != errors.size:
+        raise edges.WaveformError(
+            f"the model gives {model_errors.size} reference cycles where the run gives {errors.size}")
+    slip = np.max(np.abs(model_edges - ref_edges))
+    if slip > REF_PERIOD / 4:
+        raise edges.WaveformError(f"the model's reference edges miss the run's by {slip * 1e9:.2f} ns")
+
+    # Remove the final values
+    run_final = np.mean(errors[-settled:])
+    model_final = np.mean(model_errors[-settled:])
+    step = errors[0] - run_final
+    if abs(step) < MIN_STEP:
+        raise edges.WaveformError(f"the initial step of {step * 1e12:.1f} ps is too small to compare")
+    difference = (errors - run_final) - (model_errors - model_final)
+    return float(np.max(np.abs(difference)) / abs(step))
+
+
+def plot_lock(path, response, corner):
+    """Draw vctrl and C1, and the run's phase error with the model's from the comparison's start."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    ref, errors = response["all_ref"], response["all_errors"]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(time * 1e6, vctrl, linewidth=0.8)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot(ref[: len(error)] * 1e6, np.asarray(error) * 1e12, marker=".", linewidth=0.8)
+    top.plot(response["time"] * 1e6, response["vctrl"], linewidth=0.8, label="vctrl")
+    top.plot(response["time"] * 1e6, response["vc1"], linewidth=0.8, label="C1")
+    top.set_ylabel("voltage (V)")
+    top.legend(fontsize=8)
+    bottom.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=0.8, label="transistors")
+    bottom.plot(response["ref"] * 1e6, response["model_errors"] * 1e12, marker="x", markersize=4,
+                linewidth=0.8, label="model from the run's state")
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Transistor loop at {corner}, schematic: lock from the reference's lead")
+    bottom.legend(fontsize=8)
+    top.set_title(f"Transistor loop at {corner}, schematic, and the model")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -374,7 +600,7 @@ def plot_lock(path, time, vctrl, ref, error, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
-    parser.add_argument("--plot", type=Path, help="write the lock transient plot here")
+    parser.add_argument("--plot", type=Path, help="write the lock transient plot here, not in the run folder")
     parser.add_argument("--lead", type=float, default=PHASE_STEP,
                         help="reference lead over the first divider edge, in seconds")
     parser.add_argument("--from-hold", action="store_true",
@@ -392,6 +618,7 @@ def main(argv=None):
         ngspice.prepare(run_dir, corner=args.corner, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = corner["vdd"]
         ndiv = int(corner["params"]["ndiv"])
+        corner_name = args.corner
     else:
         try:
             settings = ngspice.signoff_environment(
@@ -404,18 +631,20 @@ def main(argv=None):
                         extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
         vdd = float(settings["SIGNOFF_VDD"])
         ndiv = int(float(settings["SIGNOFF_NDIV"]))
+        corner_name = os.environ.get("SIGNOFF_CORNER", "")
 
     nsel = ndiv - 9
     target = ndiv * REF_HZ
     try:
         # Replay the band search at the hold voltage
-        hold = hold_voltage(run_dir, vdd)
+        hold, bias = pump_operating_point(run_dir, vdd)
         print(f"loop: hold voltage {hold:.3f} V, target {target / 1e6:.0f} MHz (divide by {ndiv})", flush=True)
         at_hold = {}
 
         def frequency_at_hold(band):
             if band not in at_hold:
-                at_hold[band] = ring_frequency(run_dir, vdd, band, hold, nsel)
+                at_hold[band] = ring_frequency(run_dir, vdd, band, hold, nsel,
+                                               slowest=slower_band(at_hold, band))
             return at_hold[band]
 
         if args.band is None:
@@ -432,8 +661,9 @@ def main(argv=None):
             vctrl = hold
             print(f"loop: band {band}, vctrl preset at the hold voltage", flush=True)
         else:
-            vctrl = lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)))
-            print(f"loop: band {band}, lock voltage {vctrl:.3f} V", flush=True)
+            vctrl, curve = lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)))
+            print(f"loop: band {band}, lock voltage {vctrl:.4f} V", flush=True)
+        print(f"loop: ngspice CPU time {cpu_time():.0f} s before the loop runs", flush=True)
 
         if args.release:
             # Let the PFD walk under hold, then release just after the longest up pulse starts
@@ -442,28 +672,50 @@ def main(argv=None):
                         run_dir, name="hold_run")
             start, width = longest_up_pulse(run_dir, vdd, RING_SETTLE + RELEASE_SEARCH / 2)
             release = start + 200e-12
-            stop = release + STOP
+            stop = release + RELEASE_RUN
             print(f"loop: up pulse of {width * 1e9:.2f} ns from {start * 1e9:.2f} ns, vc_hold released "
                   f"at {release * 1e9:.2f} ns", flush=True)
             ngspice.run(loop_deck(vdd, band, nsel, vctrl, RING_SETTLE, stop, release=release), run_dir,
                         name="loop")
         else:
+            # Fit the blocks for the model at the lock voltage
+            if not args.from_hold:
+                fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
+                print(f"loop: ngspice CPU time {cpu_time():.0f} s after the block fits", flush=True)
+
             # Start the reference ahead of the divider
-            first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead)
+            first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
             ref_delay = first - args.lead
             print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
                   flush=True)
-            ngspice.run(loop_deck(vdd, band, nsel, vctrl, ref_delay, STOP), run_dir, name="loop")
-        lock_error, power = judge(run_dir, vdd, plot=args.plot,
-                                  corner=args.corner or os.environ.get("SIGNOFF_CORNER", ""))
+
+            # Take the supply ramp's kick out of the filter's preset
+            # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,
+            # which would add a frequency step, and a tail of 34 ps a millivolt that decays with
+            # R C1, to the phase step.
+            preset = vctrl
+            if not args.from_hold:
+                kick = power_up_kick(vctrl, at_first, c1_at_first, fit.c1, fit.c2)
+                preset = vctrl - kick
+                print(f"loop: the supply ramp moved the filter by {kick * 1e3:+.2f} mV in the start run; "
+                      f"filter preset at {preset:.4f} V", flush=True)
+            print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
+            ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias), run_dir, name="loop")
+        lock_error, power = judge(run_dir, vdd)
+        print(f"lock_error_ps = {lock_error * 1e12:.2f}")
+        print(f"power_mw = {power * 1e3:.3f}", flush=True)
+
+        # Compare with the model from the run's settled state
+        if args.from_hold or args.release:
+            print("loop: no comparison with the model in a run from the hold voltage", flush=True)
+        else:
+            share, response = compare(run_dir, vdd, fit, band, ndiv)
+            plot_lock(args.plot or run_dir / "lock_transient.png", response, corner_name)
+            print(f"loop: ngspice CPU time {cpu_time():.0f} s on one thread", flush=True)
+            print(f"agreement_pct = {share * 100:.2f}")
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"loop: ngspice CPU time {cpu:.0f} s on one thread", flush=True)
-    print(f"lock_error_ps = {lock_error * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
     return 0
 
 
