@@ -53,8 +53,8 @@ WINDOW_HEADROOM = 0.4
 PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp": "vdd"}
 
 # Start run without the reference
-# The divider's first edge comes within one division of the ring's start, 20 ns at every ratio.
-START_RUN = 35e-9
+# At fast the divider gave no edge within 36 ns of power-up, so the run keeps its 60 ns.
+START_RUN = 60e-9
 
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")
