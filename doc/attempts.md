@@ -40,6 +40,6 @@ In attempt 1 the pump's up current was missing for the first 200 ns, so the run 
 | 3 | comparison added, main run 1.0 us | 1224 s (lock error 13.10 ps) | | | `python -m filar.loop --corner tt`, 2026-12-22 |
 | 4 | ring runs ended by a slower band, start run 36 ns, inverter for the counter's clock pin, pump bias preset, main run 0.9 us | 892 s (lock error 61.35 ps) | | | `python -m filar.loop --corner tt` on commit 7b44fbe, 2026-12-22 |
 | 5 | block fits added, filter preset corrected for the kick | | 863 s (lock error 125.18 ps) | | `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22 |
-| 6 | main run 1.2 us | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | FINAL_CPU_FAST | see the results in loop.md |
+| 6 | main run 1.2 us (tt and slow with the 36 ns start run; fast failed with it, its figure is with the 61 ns start run of commit 4094290) | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | FINAL_CPU_FAST | see the results in loop.md |
 
-The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which leaves the lock row met at every corner and about 15 % of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow and leaves 47 s of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.

@@ -129,7 +129,7 @@ Two rules come from the review of the plan. The lock detector keeps the running 
 
 ## Plots
 
-Both plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by the same code (filar.loop.plot_lock) in the loop bench's run folder, from its run at tt of 2026-12-22 (doc/loop.md). tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs.
+Both plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by the earlier version of that code from the data of the loop bench at tt in CI on commit 7bf5c66, before the bench preset the pump's bias, and has not been redrawn since. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs.
 
 ## Open items
 

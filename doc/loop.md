@@ -6,7 +6,7 @@ The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim`
 2. The band search is replayed at the hold voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is timed only in the bands that the search visits, three to five of the eight. A higher band is never faster than a lower one, so a band's run ends where the nearest slower band already timed says its last edge must have come.
 3. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side. Secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
 4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), and the edge delay of the reference and feedback paths.
-5. A 36 ns run without the reference gives the first divider edge and the filter's state there.
+5. A 61 ns run without the reference gives the first divider edge and the filter's state there.
 6. The main run lasts 1.2 us. It starts the reference 1 ns ahead of that divider edge, with the filter preset at the lock voltage less the supply ramp's kick and the pump's bias nodes at their operating point.
 7. The model is started from the run's state at the first reference edge after 30 ns and stepped to the run's end.
 
@@ -32,7 +32,7 @@ The model (TimeDomainLoop) takes the run's phase error at that edge and vctrl an
 
 ## Results
 
-The loop bench as `signoff sim signoff/filar_twin.toml loop --corner CORNER` ran it on commit f9183fe (2026-12-22), with the circuits of main at commit 2f1a882, on the schematic. Other designers' runs shared the machine. The model's figures come from the bench's own fit at the lock voltage.
+The loop bench as `signoff sim signoff/filar_twin.toml loop --corner CORNER` ran it on 2026-12-22, with the circuits of main at commit 2f1a882, on the schematic: tt and slow on commit f9183fe, whose start run lasted 36 ns, and fast on commit 4094290, which gives the start run its 60 ns again because at fast the divider gave no edge within 36 ns. At tt and slow the longer start run adds about 25 s. Other designers' runs shared the machine. The model's figures come from the bench's own fit at the lock voltage.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -20,12 +20,12 @@ The comparison with the model needs the block fits and the filter's C1 voltage, 
 
 Changes, none in the IP:
 1. A band's ring run at the hold voltage ends where the nearest slower band already timed says its last edge must have come, and the window-end run of the lock voltage search ends by the hold point when it is the faster end. A higher band adds capacitance, so it is never faster than a lower one. The hold point and six ring runs then took 229 s at tt, against 369 s, with the same frequencies to 0.1 MHz.
-2. The start run stops 35 ns after the reference's lead, not 60 ns. The divider's first edge comes within one division of the ring's start, about 20 ns at every ratio. It took 24 s against 72 s.
+2. The start run was cut from 60 ns to 35 ns after the reference's lead (24 s against 72 s at tt), on the reasoning that the divider's first edge comes within one division of the ring's start. At fast the divider gave no edge within 36 ns, so the bench failed there, and the start run has its 60 ns again (commit 4094290). The tt and slow figures below are from the 36 ns start run and would be about 25 s higher.
 3. An sg13g2_inv_1 stands for the logic's counter flip-flop on fb_clk, with the same input capacitance within 3 % and 32 transistors fewer.
 4. The pump's bias nodes are preset at their operating point and the filter preset is corrected for the supply ramp's kick (loop-pump-bias-start.md), so the loop starts from a clean phase step. That step's tail decays with R·C1, 0.57 us at slow, and the main run must last 1.2 us for the lock row to hold at slow (attempts.md). It took 0.9 us and failed at slow in between.
 5. The filter fit is an AC run, and the pump and edge-delay fits are short transients at the lock voltage. The ring's curve for the model comes from the ring runs that the search makes anyway.
 
-With all five, `signoff sim signoff/filar_twin.toml loop` on commit f9183fe (2026-12-22, the machine shared with other designers' runs) printed these CPU times:
+`signoff sim signoff/filar_twin.toml loop` printed these CPU times on 2026-12-22, the machine shared with other designers' runs, at tt and slow on commit f9183fe and at fast on commit 4094290:
 
 | Part | tt | slow | fast |
 |---|---|---|---|
