@@ -24,10 +24,17 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
 | Logic bench around the model: failed cases, unknown outputs after reset | 0 of 20, 0 of 21 bits | 0, 0 | logic |
 | Random jitter at slow, 10 kHz to 25 MHz, estimate from the ISF and .noise (missed) | 134.1 ps | 15 ps | noise slow |
+| Loop bandwidth, worst of ÷9 to ÷11, at tt, slow, fast (model) | 3.32 to 3.38, 2.80 to 2.82, 3.33 to 3.34 MHz | 2 to 4.5 MHz | model tt, slow, fast |
+| Phase margin, worst ratio, at tt, slow, fast (model) | 58.9°, 59.2°, 59.4° | at least 50° | model tt, slow, fast |
+| Reference spur at the ring, worst ratio, at tt, slow, fast (model) | −53.9, −57.9, −48.2 dBc | −35 dBc | model tt, slow, fast |
+| Lock from reset at tt, slow, fast (model around the RTL) | 13.54, 12.26, 12.26 us | 30 us | model tt, slow, fast |
+| Random jitter at slow, model bench's own fit (missed) | 112.9 ps | 15 ps | model slow |
 
 Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop`; `make sim` runs it at tt outside signoff), and run "ring CORNER" is its ring bench (`python -m filar.ring`), each as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 with an empty HOME, on 2026-12-22. That run passed pytest (71 cases) and ended SIGNOFF OPEN with these rows met and everything else on signoff/pending; its six bench runs shared the machine's cores, and the whole of .ci/run took 36 minutes. The CPU times are those that the loop bench printed in that run. The bench of 2026-12-21 had taken 919 to 1030 s in CI that day and 2059 s at tt alone on 2026-12-22, when the machine ran the same decks about twice as slowly; doc/notes/loop-bench-cost.md gives the cause and the changes that brought it back under 30 minutes. doc/loop.md gives the loop bench's steps, and lock_transient.png is drawn from the data of that run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.
 
 Run "logic" is the logic bench of signoff/filar_twin.toml (`python -m filar.logic`, `make logic`), which runs the sequencer RTL in Icarus under cocotb around the time-domain model; it comes from the model with fits typed from the datasheet, not from transistors. The datasheet's "Start-up sequence" section gives its cases, run and commit.
+
+Run "model CORNER" is the model bench of signoff/filar_twin.toml (`python -m filar.modelbench`), run as `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22 (commits cea789e at slow, a6984cf at tt, 602c0e8 at fast); it fits the phase-domain model from block benches at the corner and took 601, 730 and 699 s of ngspice CPU at tt, slow and fast. The datasheet's section Loop model gives the fits.
 
 Run "noise slow" is `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json` on commit eb5800b (2026-12-22), 187 and 254 s of ngspice CPU in two runs, with a loop fit typed from the datasheet until the model bench makes its own; the datasheet's section Jitter estimate gives the method and the split by source.
 

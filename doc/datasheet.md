@@ -34,9 +34,56 @@ The loop bench runs the whole deck on transistors at a corner from the band that
 | Largest phase error, last 20 reference cycles (ps) | 18.1 | 33.8 | 34.6 |
 | Power of vdd and vddo (mW) | 3.75 | 3.39 | 3.77 |
 
+## Loop model
+
+The phase-domain model (filar/model.py) is fitted at each corner from block benches on the corner's schematics, and nothing in it is a design constant. The model bench of signoff/filar_twin.toml (`python -m filar.modelbench`) runs the fits of filar/fit.py in one run folder, writes the fit as fit.json there, and prints the loop's figures at divide ratios 9, 10 and 11. Each ratio is judged at the lock point that the band search picks at that corner: the search is replayed on the ring's frequency at the hold voltage, and the lock voltage and Kvco come from the measured curve of the chosen band. The row figures are the worst of the three ratios (the lowest and highest bandwidth, the lowest margin, the highest spur).
+
+| Parameter | How it is measured |
+|---|---|
+| Icp up and down | PFD and pump at both ends and the middle of the control window and at each lock voltage, vctrl held by a source that reads the current, in the middle of 4 ns up and dn pulses |
+| Net charge in phase, reset pulse | the same run, ref and fb in phase, the pump current integrated over one reference period (cp-charge-tail.md) and the up pulse's width |
+| R, C1, C2 | AC current into vctrl of the lpf cell loaded by the pump and the vco's bias cell, Z(s) fitted from 10 kHz to 50 MHz (model-filter-fit.md) |
+| Ring curve f(vctrl) | loop.ring_frequency at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
+| Edge delay | ref source to ref_in, ref_in to up and fb to dn in the PFD, ring tap to clk1x through the buffer and AND, clk1x to fb_clk, from ring-like taps at the corner's ratio |
+| Pole from vctrl to the ring | AC response of vbp to vctrl at each lock voltage, the lowest −3 dB frequency |
+| Duty by trim code, detector threshold | buffers, doubler, driver, load and detector behind ring-like taps, the trim stepped through its 16 codes in one transient; the threshold is the output duty at which the mean of clk_out meets the detector's reference divider |
+
+Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td)) / (1 + s/ωp), read with the pump currents at the lock voltage. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
+
+Runs: `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22, schematic, with the reworked ring bias. slow ran on commit cea789e, tt on a6984cf and fast on 602c0e8. These commits differ only in where the trim steps start and which pump levels are run. The figures come from the model, fitted from the schematic.
+
+| Fitted parameter | tt | slow | fast |
+|---|---|---|---|
+| Icp up / dn at the lock voltage of the corner's ratio (uA) | 19.11 / 18.78 (÷11) | 16.24 / 15.72 (÷11) | 22.53 / 22.07 (÷9) |
+| Worst up/down mismatch over the window (%) | +3.02 | +4.25 | +3.28 |
+| R, C1, C2 (kOhm, pF, pF) | 31.71, 14.94, 0.297 | 34.52, 16.45, 0.369 | 28.42, 13.43, 0.277 |
+| Z(s) against the measured impedance, largest error to 50 MHz (%) | 5.8 | 4.1 | 7.3 |
+| Hold voltage (V) | 0.532 | 0.507 | 0.558 |
+| Edge delay (ps): total; reference buffer, PFD, divider, tap to AND | 1202; 105, 253, 693, 151 | 1553; 148, 358, 780, 267 | 1446; 75, 178, 728, 465 |
+| Reset pulse (ps) | 426 | 609 | 306 |
+| Pole from vctrl to the ring (MHz) | 273 | 161 | 333 |
+| Output duty at trim code 0, 8, 15 (%) | 45.29, 49.81, 53.83 | 46.06, 50.10, 54.01 | 46.59, 49.64, 53.28 |
+| Detector threshold in output duty (%) | 50.52 | 50.57 | 50.42 |
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Band, lock voltage (V), Kvco (MHz/V) at ÷9 | 3, 0.525, 327 | 3, 0.523, 299 | 3, 0.612, 305 | |
+| Band, lock voltage (V), Kvco (MHz/V) at ÷10 | 2, 0.535, 359 | 2, 0.542, 333 | 2, 0.611, 338 | |
+| Band, lock voltage (V), Kvco (MHz/V) at ÷11 | 1, 0.575, 402 | 1, 0.596, 368 | 1, 0.639, 374 | |
+| Bandwidth at ÷9, ÷10, ÷11 (MHz) | 3.36, 3.32, 3.38 | 2.80, 2.80, 2.82 | 3.33, 3.33, 3.34 | 2 to 4.5 |
+| Phase margin at ÷9, ÷10, ÷11 (°) | 59.0, 59.2, 58.9 | 59.3, 59.3, 59.2 | 59.4, 59.4, 59.4 | at least 50 |
+| Reference spur at the ring, worst ratio (dBc) | −53.9 | −57.9 | −48.2 | at most −35 |
+| Lock time from reset (us), corner's ratio | 13.54 (÷11) | 12.26 (÷11) | 12.26 (÷9) | at most 30 |
+| Random jitter, estimate (ps rms) | | 112.9 | | at most 15 (slow) |
+| ngspice CPU time of the bench (s) | 601 | 730 | 699 | |
+
+Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's bandwidth is 2.80 MHz, 40 % above its 2 MHz limit, so it is not close to it. The jitter estimate misses its limit by a factor of 7.5 (vco-bias-noise.md), and that row stays open. The tap-to-AND delay reads 465 ps at fast against 151 ps at tt and 267 ps at slow; the cause has not been traced, and it is carried into the fit as measured. At slow the trim run started at 8 ns, before the bias had settled, and code 0 read 46.06 % where codes 1 to 15 rise from 44.87 %; the later runs start the trim at 16 ns. The slow corner's bench took 730 s of ngspice CPU, 10 s over the 12 minutes planned for it. That includes the jitter estimate, whose own runs took 187 and 254 s (section Jitter estimate). A pump level within 5 mV of the window's middle has since been dropped, which saves one pump chain.
+
+The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size. Its run is given below once made.
+
 ## Jitter estimate
 
-Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise, and the jitter of a noiseless transient is never given as random jitter. The estimate is made by `jitter_estimate` in filar/noise.py, which the model bench is to call with its own fit, and from the command line:
+Random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise, and the jitter of a noiseless transient is never given as random jitter. The estimate is made by `jitter_estimate` in filar/noise.py, which the model bench calls with its own fit, and from the command line:
 
     python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png
 
@@ -47,7 +94,7 @@ It is made in four steps, all at the corner's lock point.
 3. Ring phase noise. The white part is the cycle mean of the weighted density over (2πf)², which is Hajimiri's Γ_rms term. The flicker part takes, for each device, the cycle mean of its weighted amplitude, which is Hajimiri's Γ_dc term. .noise gives no sign, so the mean of the magnitude is used, and the flicker part is an upper bound. It is exact for a device whose weighted amplitude never falls near zero over the cycle, because such an amplitude keeps its sign, and the run prints the share of the bound that comes from such devices.
 4. Loop. The pump's output noise comes from .noise with up and dn both on at the lock voltage, gated by the reset pulse's share of the reference period (the white density times the share, the flicker density times its square). The filter resistor's 4kTR at the corner's temperature enters as a current at the pump output. The reference is the kit buffer that drives ref_in, held at its trip point, with its noise referred to its input and divided by the slope of the bench's 50 ps edge. Each source is shaped by the phase-domain model's noise transfers, the ring's by 1/(1 + L), and the sum is integrated from 10 kHz to 25 MHz. The output's time jitter equals the ring's.
 
-The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. Until the model bench's fit is available, the run uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
+The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit (112.9 ps at slow, section Loop model). The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
 
 Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third.
 
