@@ -79,7 +79,7 @@ Runs: `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22,
 
 Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's bandwidth is 2.80 MHz, 40 % above its 2 MHz limit, so it is not close to it. The jitter estimate misses its limit by a factor of 7.5 (vco-bias-noise.md), and that row stays open. The tap-to-AND delay reads 465 ps at fast against 151 ps at tt and 267 ps at slow; the cause has not been traced, and it is carried into the fit as measured. At slow the trim run started at 8 ns, before the bias had settled, and code 0 read 46.06 % where codes 1 to 15 rise from 44.87 %; the later runs start the trim at 16 ns. The slow corner's bench took 730 s of ngspice CPU, 10 s over the 12 minutes planned for it. That includes the jitter estimate, whose own runs took 187 and 254 s (section Jitter estimate). A pump level within 5 mV of the window's middle has since been dropped, which saves one pump chain.
 
-The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. On a patched copy of commit a2883d8 at tt (`signoff sim signoff/filar_twin.toml model --corner tt`, 2026-12-22) the fit read C1 as 3.73 pF, and the phase margin fell to 43.4° at ÷11 (43.4 to 43.5° over the ratios) against 58.9° unpatched, while the bandwidth stayed within its limits at 3.41 to 3.47 MHz. The bench took 496 s of ngspice CPU there.
+The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. On a patched copy of commit 602c0e8 at tt (`signoff sim signoff/filar_twin.toml model --corner tt`, 2026-12-22) the fit read C1 as 3.73 pF, and the phase margin fell to 43.4° at ÷11 (43.4 to 43.5° over the ratios) against 58.9° unpatched, while the bandwidth stayed within its limits at 3.41 to 3.47 MHz. The bench took 496 s of ngspice CPU there.
 
 ## Jitter estimate
 
