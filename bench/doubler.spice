@@ -2,11 +2,14 @@
 .include header.spice
 .include cells.spice
 .options method=trap
-.param fring=550e6 per={1/fring} rring=2.5k cring=150f
+.param fring=550e6 per={1/fring} rring=2.5k cring=110f
 .param slo={vdd-0.62} shi={vdd+0.12} tedge={0.26*per}
 
 * The source overshoots both ends because the ring node's RC rounds it to
 * about vdd down to vdd - 0.5 V at 550 MHz.
+
+* Give the ring node 40 fF less than the first bench had, because the buffer's
+* larger pair adds that much and the ring is re-centred to keep its swing.
 
 * supplies
 vdd vdd 0 {vdd}
@@ -97,11 +100,19 @@ meas tran tap_yf when v(dy)=0 fall=1 td=$&tap_xf
 meas tran tap_xr2 when v(dx)=0 rise=1 td=$&tap_yf
 
 * clk2x edge caused by each tap transition
-meas tran out_xr when v(clk2x)=$&h rise=1 td=$&tap_xr
-meas tran out_yr when v(clk2x)=$&h fall=1 td=$&tap_yr
-meas tran out_xf when v(clk2x)=$&h rise=1 td=$&tap_xf
-meas tran out_yf when v(clk2x)=$&h fall=1 td=$&tap_yf
-meas tran out_xr2 when v(clk2x)=$&h rise=1 td=$&tap_xr2
+* Search from a tenth of a ring period after each tap edge, because at slow the
+* path takes nearly half a period and the edge before would otherwise be found.
+let skip = 0.1*v(period)[0]
+let win_xr = tap_xr + skip
+let win_yr = tap_yr + skip
+let win_xf = tap_xf + skip
+let win_yf = tap_yf + skip
+let win_xr2 = tap_xr2 + skip
+meas tran out_xr when v(clk2x)=$&h rise=1 td=$&win_xr
+meas tran out_yr when v(clk2x)=$&h fall=1 td=$&win_yr
+meas tran out_xf when v(clk2x)=$&h rise=1 td=$&win_xf
+meas tran out_yf when v(clk2x)=$&h fall=1 td=$&win_yf
+meas tran out_xr2 when v(clk2x)=$&h rise=1 td=$&win_xr2
 
 * doubler inputs
 meas tran x_r when v(x)=$&h rise=1 td=$&tap_xr
@@ -117,18 +128,18 @@ meas tran y_r2 when v(y)=$&h rise=1 td=$&tap_yf
 meas tran xb_f2 when v(xb)=$&h fall=1 td=$&tap_xr2
 
 * X edges of clk2x at each trim code
-meas tran c7_r when v(clk2x7)=$&h rise=1 td=$&tap_xr
-meas tran c7_f when v(clk2x7)=$&h rise=1 td=$&tap_xf
-meas tran c9_r when v(clk2x9)=$&h rise=1 td=$&tap_xr
-meas tran c9_f when v(clk2x9)=$&h rise=1 td=$&tap_xf
-meas tran c0_r when v(clk2x0)=$&h rise=1 td=$&tap_xr
-meas tran c0_f when v(clk2x0)=$&h rise=1 td=$&tap_xf
-meas tran c15_r when v(clk2x15)=$&h rise=1 td=$&tap_xr
-meas tran c15_f when v(clk2x15)=$&h rise=1 td=$&tap_xf
-meas tran c1_r when v(clk2x1)=$&h rise=1 td=$&tap_xr
-meas tran c1_f when v(clk2x1)=$&h rise=1 td=$&tap_xf
-meas tran c14_r when v(clk2x14)=$&h rise=1 td=$&tap_xr
-meas tran c14_f when v(clk2x14)=$&h rise=1 td=$&tap_xf
+meas tran c7_r when v(clk2x7)=$&h rise=1 td=$&win_xr
+meas tran c7_f when v(clk2x7)=$&h rise=1 td=$&win_xf
+meas tran c9_r when v(clk2x9)=$&h rise=1 td=$&win_xr
+meas tran c9_f when v(clk2x9)=$&h rise=1 td=$&win_xf
+meas tran c0_r when v(clk2x0)=$&h rise=1 td=$&win_xr
+meas tran c0_f when v(clk2x0)=$&h rise=1 td=$&win_xf
+meas tran c15_r when v(clk2x15)=$&h rise=1 td=$&win_xr
+meas tran c15_f when v(clk2x15)=$&h rise=1 td=$&win_xf
+meas tran c1_r when v(clk2x1)=$&h rise=1 td=$&win_xr
+meas tran c1_f when v(clk2x1)=$&h rise=1 td=$&win_xf
+meas tran c14_r when v(clk2x14)=$&h rise=1 td=$&win_xr
+meas tran c14_f when v(clk2x14)=$&h rise=1 td=$&win_xf
 
 * supply currents over one ring period
 meas tran ix avg i(vddx) from=$&tap_xr to=$&tap_xr2
