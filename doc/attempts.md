@@ -20,3 +20,22 @@ The lock figures now read 18.1, 33.8 and 34.6 ps (CI on commit 7bf5c66, 2026-12-
 | 2 | lock voltage to 0.05 % instead of 0.2 % | 1619 s in CI | 1389 s in CI | 1557 s in CI | CI on commit 7bf5c66, 2026-12-22 |
 
 The CPU times are ngspice's on one thread as the bench prints them; "in CI" means with six bench runs sharing the machine. Each attempt changes the bench, never the IP. The main 1.5 us run, an estimated 1250 s of the 1619 s at tt, is most of what remains, so the margin at tt is 10 %; doc/notes/loop-bench-cost.md has the analysis.
+
+## Tap duty sigma over mismatch (the duty budget's 0.2 % a tap)
+
+Attempts 1 to 8 changed the buffer alone and were judged by a sensitivity deck in the working folder, not kept in the project, that shifts one gate by 5 mV at a time at slow with a 0.39 V ring swing and a fixed 150 fF ring node. Its prediction sums each device's sensitivity times the kit's threshold sigma for its area, for the worst output. Attempts 0 and 9 are probe runs of bench/buffer_mismatch.spice over 12 seeds (`python -m filar.mismatch`, doc/datasheet.md has the command), each giving the least and largest sigma of the four outputs.
+
+| Attempt | Change | tt | slow | Run |
+|---|---|---|---|---|
+| 0 | the buffer as it was: pair 1.5/0.13 um, mirror 2/0.13 um, tail 10/0.26 um, first inverter 3/0.13 and 0.6/0.13 um | 0.88 to 1.28 % | 1.04 to 1.65 % (1.20 % predicted) | probe at tt and slow, commit 2f1a882, 2026-12-22 |
+| 1 | pair 4/1 um, mirror 8/0.5 um, tail 20/0.52 um, inverters at L = 0.26 um, first current | | 2.30 % predicted | sensitivity deck, 2026-12-22 |
+| 2 | pair 3/1 um alone | | 2.58 % predicted | sensitivity deck, 2026-12-22 |
+| 3 | pair 12/0.25 um alone | | 2.03 % predicted | sensitivity deck, 2026-12-22 |
+| 4 | every offset-bearing device at L = 0.26 um and the same W/L, first current | | 1.11 % predicted | sensitivity deck, 2026-12-22 |
+| 5 | as 4 with twice the tail current, W/L and trim legs doubled | | 0.67 % predicted | sensitivity deck, 2026-12-22 |
+| 6 | as 5 with four times the current, pair 12/0.26 um (3.1 um²) | | 0.54 % predicted | sensitivity deck, 2026-12-22 |
+| 7 | as 5 with three times the current, pair 9/0.26 um | | 0.59 % predicted | sensitivity deck, 2026-12-22 |
+| 8 | as 7 with the first inverter doubled again, or its pull-down at 0.9/0.39 um to realign the outputs | | 0.63 % and 0.82 % predicted | sensitivity deck, 2026-12-22 |
+| 9 | as 7 with a narrower output pull-up and 1.25 um trim fingers (the committed buffer) | 0.31 to 0.44 % | 0.42 to 0.58 % (0.61 % predicted) | probe at tt and slow, commit de0cd2c, 2026-12-22 |
+
+Attempt 9 was kept because four times the current bought only a tenth less sigma for another 0.6 mW and a larger ring load. The 0.2 % is not reached, and sizing alone will not reach it (buffer-offset.md).

@@ -69,20 +69,31 @@ The ring's range comes from the ring bench of the configuration (`ring CORNER`, 
 | Kvco in the lock region over its centre value | 0.94 to 1.05 | 0.86 to 1.04 | 1.00 to 1.05 |
 | vco power, band 4 at 0.5 V (mW) | 1.80 | 1.76 | 2.12 |
 
-The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md). The figures in this table were taken with the first buffers. The resized buffers (buffer-offset.md) draw about 1.7 mW more in all four and add about 42 fF to each ring node, and the ring is re-centred for that load.
 
 ### Buffers and doubler
 
-Each buffer is two mirror-image differential-to-single-ended halves on a fixed tail from the ring's bias, giving true and complement outputs. The trim legs are binary capacitor steps on the X buffer's mirror node; a higher code removes capacitance and moves both X edges earlier. The doubler's XOR and XNOR halves take X and Y edges through mirror-image devices. Runs: `bench doubler CORNER`, ring-like taps at 550 MHz with the ring's own bias.
+Each buffer is two mirror-image differential-to-single-ended halves on a fixed tail from the ring's bias, giving true and complement outputs. The trim legs are binary capacitor steps on the X buffer's mirror node; a higher code removes capacitance and moves both X edges earlier. The doubler's XOR and XNOR halves take X and Y edges through mirror-image devices. Runs: `make bench BENCH=doubler CORNER=...` (bench/doubler.spice), ring-like taps at 550 MHz with the ring's own bias, on the schematic of commit de0cd2c and the bench of commit e7a5f80, 2026-12-22.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Spread of the four transitions into clk2x (ps) | 0.51 | 3.21 | 1.49 |
-| clk2x duty, even / odd cycles (%) | 49.94 / 49.94 | 50.35 / 50.35 | 50.16 / 50.16 |
-| Trim step, code 8 to 9 (% of duty) | 0.73 | 0.62 | 0.71 |
-| Trim range up to code 15 (% of duty) | 5.11 | 4.35 | 4.96 |
+| Spread of the four transitions into clk2x (ps) | 0.82 | 8.21 | 0.08 |
+| clk2x duty, even / odd cycles (%) | 50.07 / 50.07 | 50.87 / 50.87 | 50.00 / 50.00 |
+| Trim step, codes 0 to 1, 7 to 9 and 14 to 15 (% of duty) | 0.68 to 0.72 | 0.57 to 0.63 | 0.64 to 0.67 |
+| Trim range up to code 15 (% of duty) | 4.96 | 4.31 | 4.63 |
+| Supply current of one buffer (uA) | 550 | 516 | 674 |
 
-The trim steps lie between 0.59 and 0.73 % at every code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding, and at fast and 450 MHz code 14 reaches about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 3.2 ps, 0.2 ps over the plan's 3 ps. The buffers draw about 190 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
+At fast and 450 MHz (the same deck with fring = 450e6) the steps are 0.52 to 0.55 % and code 14 reaches 3.22 %, so the trim meets the 0.3 to 0.8 % step and the ±3 % range. The four transitions spread by 8.2 ps at slow, over the plan's 3 ps. The spread lies between the X and the Y paths (294 against 303 ps from the doubler inputs), not between rising and falling edges, so it moves the mean duty, which the trim removes, and leaves the even and odd cycles equal. The ring node model of the bench carries 110 fF, 40 fF less than before, because the buffer's input now adds that much and the ring is re-centred to keep its swing (tap 0.70 to 1.18 V at tt).
+
+Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch.spice, run as `python -m filar.mismatch bench/buffer_mismatch.spice --corner CORNER --seeds 12 --param swing=S --param cin_added=C`. It drives one X buffer at code 8 and one Y buffer from ring-like taps, with the doubler and its loads behind them, and the kit's mismatch sections with seeds 1 to 12. The swing S is the ring node's low-to-high swing, 0.5 V at tt and 0.39 V at slow. C is the input capacitance the buffer adds beyond the first design's (0 for the first design, 42 fF now), which the re-centred ring absorbs.
+
+| Figure, 12 seeds | tt, before | tt, after | slow, before | slow, after |
+|---|---|---|---|---|
+| Duty sigma of x, xb, y, yb, least to largest (%) | 0.88 to 1.28 | 0.31 to 0.44 | 1.04 to 1.65 | 0.42 to 0.58 |
+| Duty sigma of the X and Y pairs as the doubler sees them (%) | 0.92 / 1.18 | 0.28 / 0.38 | 1.03 / 1.50 | 0.44 / 0.55 |
+| Input capacitance at the ring node (fF) | 8.5 | 47.0 | 9.0 | 51.8 |
+
+"Before" is the schematic of commit 2f1a882, run on 2026-12-22 with C = 0, and "after" that of commit de0cd2c. The duty budget allows each tap 0.2 %, and the buffer does not meet that (buffer-offset.md). A hand estimate agrees. A pair device of 9/0.26 um has 3.9 mV·um / √2.34 um² = 2.5 mV of threshold sigma, and at slow an output moves 0.09 to 0.11 % of duty per mV of a pair device in its own half and 0.06 to 0.08 % per mV in the other half, which gives about 0.45 % from the pairs alone. The input capacitance grows by about 39 fF at tt and 43 fF at slow on every ring node, since the two idle buffers load stages 2 and 4 alike.
 
 ### div
 
