@@ -16,4 +16,4 @@ Larger devices at the first tail current slowed nodes d and a, and the sensitivi
 
 The probe now gives 0.31 to 0.44 % at tt and 0.42 to 0.58 % at slow on the four outputs (commit de0cd2c, 2026-12-22), a third to a half of the first figures but still two to three times the 0.2 % budget. The offset limit cannot be reached by sizing in this buffer. Summed over the four pair devices that reach an output, the sensitivity is about 0.18 % of duty per mV at slow, so for 0.15 % the pairs alone would need about 0.8 mV of threshold sigma, or about 22 um² a device, several hundred femtofarads on each ring node. A larger ring swing, or an offset trim for the Y tap, would be needed.
 
-Each buffer now draws about 550 uA at tt against 193 uA before, which adds about 1.7 mW to the vco with its four buffers. Each ring node carries 39 fF more at tt (input capacitance 8.5 fF before and 47.0 fF after) and 43 fF more at slow (9.0 and 51.8 fF), from the same probe runs.
+Each buffer now draws about 550 uA at tt against 193 uA before, which adds about 1.7 mW to the vco with its four buffers. Each ring node carries 39 fF more at tt (input capacitance 8.5 fF before and 47.0 fF after) and 43 fF more at slow (9.0 and 51.8 fF), from the same probe runs. The ring's fastest setting (band 0, vctrl = 0) falls from 785 to 407 MHz at tt and from 862 to 464 MHz at slow, which puts the ring's own node capacitance near 50 fF. The ring has to be re-centred before the ring rows and the acquisition bench can pass again, and at the same swing that takes about twice its stage current.
