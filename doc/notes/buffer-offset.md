@@ -10,7 +10,7 @@ The input pairs were 1.5/0.13 um, so each device had 8.8 mV of threshold sigma, 
 
 ## Fix
 
-Larger devices at the first tail current slowed nodes d and a, and the sensitivity to each device then grew faster than its sigma fell. A 3/1 um pair predicted 2.6 % at slow and a 12/0.25 um pair 2.0 %, from the same sensitivity deck, which is kept in the working folder only (doc/attempts.md). The buffer therefore runs three times the tail current (30 units of 1/0.26 um), and every device whose offset reaches the duty is drawn at L = 0.26 um with three times its old W/L: the pair at 9/0.26 um (2.3 um²), the mirror at 12/0.26 um, the first inverter at 9/0.26 and 1.8/0.26 um, and the cross-coupled inverters at 3/0.26 and 1.5/0.26 um. The trim legs scale with the current, each unit now three fingers of 1.25/0.13 um, so that the step and the range hold at every corner. The output inverter's pull-up was narrowed to 1.5 um and its pull-down widened to 2 um, which brings each rising output back in line with the other output's falling edge, as the doubler expects.
+Larger devices at the first tail current slowed nodes d and a, and the sensitivity to each device then grew faster than its sigma fell. A 3/1 um pair predicted 2.6 % at slow and a 12/0.25 um pair 2.0 %, from the same sensitivity deck, which is kept in the working folder only (doc/attempts.md). The buffer therefore runs three times the tail current (30 units of 1/0.26 um), and every device whose offset reaches the duty is drawn at L = 0.26 um. The pair (9/0.26 um, 2.3 um²) and the mirror (12/0.26 um) have three times their old W/L, and the first inverter (9/0.26 and 1.8/0.26 um) and the cross-coupled inverters (3/0.26 and 1.5/0.26 um) one and a half times. The trim legs scale with the current, each unit now three fingers of 1.25/0.13 um, so that the step and the range hold at every corner. The output inverter's pull-up was narrowed to 1.5 um and its pull-down widened to 2 um, which brings each rising output back in line with the other output's falling edge, as the doubler expects.
 
 ## What remains
 
