@@ -22,6 +22,8 @@ def mismatch_header(corner_name, kit_root, seed, params=()):
         if match and not match.group(2).startswith(PLAIN_SECTIONS):
             line = f"{match.group(1)}{match.group(2)}_mismatch"
         lines.append(line)
+    if not any(re.search(r"cornerMOSlv\.lib\s+mos_\w+_mismatch$", line) for line in lines):
+        raise ValueError(f"corner {corner_name} gives no MOS section to sample")
     lines.append(f".option seed={seed}")
     for name, value in params:
         lines.append(f".param {name}={value}")
@@ -80,6 +82,8 @@ def main(argv=None):
     if args.seeds < 2:
         print(f"error: a sigma needs two or more seeds, not {args.seeds}", file=sys.stderr)
         return 1
+
+    # Run each seed in its own folder, one after the other
     base = args.run or ngspice.ROOT / "build" / "run" / f"{args.deck.stem}-{args.corner}"
     deck_text = args.deck.read_text()
     samples = []
@@ -91,17 +95,21 @@ def main(argv=None):
             (run_dir / "header.spice").write_text(
                 mismatch_header(args.corner, ngspice.kit_root(), seed, args.param))
             values = ngspice.measures(ngspice.run(deck_text, run_dir, name=args.deck.stem))
-        except ngspice.SimulationError as error:
+        except (ngspice.SimulationError, ValueError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         if not values:
             print(f"error: sample {seed} printed no figures", file=sys.stderr)
             return 1
-        print("  " + "  ".join(f"{name} = {value:.6g}" for name, value in values.items()), flush=True)
+        print(f"  seed {seed}: " + ", ".join(f"{name} {value:.6g}" for name, value in values.items()), flush=True)
         samples.append(values)
 
+    # Summarise the figures asked for, and the widest spread among the outputs
     try:
         table = statistics(samples)
+        unknown = [name for name in args.figures if name not in table]
+        if unknown:
+            raise ValueError(f"no figure {', '.join(unknown)} in the samples")
         worst = worst_sigma(table, args.worst) if args.worst else None
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)

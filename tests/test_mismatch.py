@@ -80,3 +80,10 @@ def test_one_seed_fails(tmp_path, capsys):
     deck.write_text("* empty\n.end\n")
     assert mismatch.main([str(deck), "--seeds", "1"]) != 0
     assert "two or more" in capsys.readouterr().err
+
+
+def test_header_without_a_mos_section_fails(monkeypatch, tmp_path):
+    print("a corner header that names no MOS library must not run unsampled")
+    monkeypatch.setattr(mismatch.corners, "header", lambda name, root: ".temp 27\n.param vdd=1.2\n")
+    with pytest.raises(ValueError, match="MOS"):
+        mismatch.mismatch_header("tt", tmp_path, 1)

@@ -69,7 +69,7 @@ The ring's range comes from the ring bench of the configuration (`ring CORNER`, 
 | Kvco in the lock region over its centre value | 0.94 to 1.05 | 0.86 to 1.04 | 1.00 to 1.05 |
 | vco power, band 4 at 0.5 V (mW) | 1.80 | 1.76 | 2.12 |
 
-The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md). The figures in this table were taken with the first buffers. The resized buffers (buffer-offset.md) draw about 1.7 mW more in all four and add about 40 fF to each ring node, which nearly doubles the node's capacitance. With them, band 0 at vctrl = 0 runs at 407 MHz at tt and 464 MHz at slow, against 785 and 862 MHz before, so the whole tuning range falls by about half until the ring is re-centred for that load. These two figures come from a working copy of bench/acquisition.spice that times clk1x edges 10 to 20 of one 120 ns run (ratio 11, 2026-12-22, commit de0cd2c).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md). The figures in this table were taken with the first buffers. The resized buffers (buffer-offset.md) draw about 1.7 mW more in all four and add about 40 fF to each ring node, which nearly doubles the node's capacitance. With them, band 0 at vctrl = 0 runs at 407 MHz at tt and 464 MHz at slow, against 785 and 862 MHz before, so the whole tuning range falls by about half until the ring is re-centred for that load. These two figures come from a working copy of bench/acquisition.spice that times clk1x edges 10 to 20 of one 120 ns run (ratio 11, 2026-12-22, commit de0cd2c). The ring bench at slow (`signoff sim signoff/filar_twin.toml ring --corner slow`, 2026-12-22, the same commit) reads 421 MHz for band 0 at 0.30 V against 781 MHz before, and fails in band 7 at 0.74 V, where the ring no longer gives 17 clk1x edges within its run.
 
 ### Buffers and doubler
 
