@@ -83,7 +83,7 @@ Each buffer is two mirror-image differential-to-single-ended halves on a fixed t
 | Trim range up to code 15 (% of duty) | 4.96 | 4.31 | 4.63 |
 | Supply current of one buffer (uA) | 550 | 516 | 674 |
 
-At fast and 450 MHz (the same deck with fring = 450e6) the steps are 0.52 to 0.55 % and code 14 reaches 3.22 %, so the trim meets the 0.3 to 0.8 % step and the ±3 % range. The four transitions spread by 8.2 ps at slow, over the plan's 3 ps. The spread lies between the X and the Y paths (294 against 303 ps from the doubler inputs), not between rising and falling edges, so it moves the mean duty, which the trim removes, and leaves the even and odd cycles equal. The ring node model of the bench carries 110 fF, 40 fF less than before, because the buffer's input now adds that much and the ring is re-centred to keep its swing (tap 0.70 to 1.18 V at tt).
+At fast and 450 MHz (the same deck with fring = 450e6) the steps are 0.52 to 0.55 % and code 14 reaches 3.22 %. Every step the bench measures, and the mean step from code 0 to 15, lies within 0.3 to 0.8 % at each corner, and the range reaches ±3 % by code 14. The four transitions spread by 8.2 ps at slow, over the plan's 3 ps. The spread lies between the X and the Y paths (294 against 303 ps from the doubler inputs), not between rising and falling edges, so it moves the mean duty, which the trim removes, and leaves the even and odd cycles equal. The ring node model of the bench carries 110 fF, 40 fF less than before, because the buffer's input now adds that much and the ring is re-centred to keep its swing (tap 0.70 to 1.18 V at tt).
 
 Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch.spice, run as `python -m filar.mismatch bench/buffer_mismatch.spice --corner CORNER --seeds 12 --param swing=S --param cin_added=C`. It drives one X buffer at code 8 and one Y buffer from ring-like taps, with the doubler and its loads behind them, and the kit's mismatch sections with seeds 1 to 12. The swing S is the ring node's low-to-high swing, 0.5 V at tt and 0.39 V at slow. C is the input capacitance the buffer adds beyond the first design's (0 for the first design, 42 fF now), which the re-centred ring absorbs.
 
@@ -93,7 +93,7 @@ Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch
 | Duty sigma of the X and Y pairs as the doubler sees them (%) | 0.92 / 1.18 | 0.28 / 0.38 | 1.03 / 1.50 | 0.44 / 0.55 |
 | Input capacitance at the ring node (fF) | 8.5 | 47.0 | 9.0 | 51.8 |
 
-"Before" is the schematic of commit 2f1a882, run on 2026-12-22 with C = 0, and "after" that of commit de0cd2c. The duty budget allows each tap 0.2 %, and the buffer does not meet that (buffer-offset.md). A hand estimate agrees. A pair device of 9/0.26 um has 3.9 mV·um / √2.34 um² = 2.5 mV of threshold sigma, and at slow an output moves 0.09 to 0.11 % of duty per mV of a pair device in its own half and 0.06 to 0.08 % per mV in the other half, which gives about 0.45 % from the pairs alone. The input capacitance grows by about 39 fF at tt and 43 fF at slow on every ring node, since the two idle buffers load stages 2 and 4 alike.
+"Before" is the schematic of commit 2f1a882, run on 2026-12-22 with C = 0, and "after" that of commit de0cd2c. The duty budget allows each tap 0.2 %, and the buffer does not meet that (buffer-offset.md). A hand estimate agrees. A pair device of 9/0.26 um has 3.9 mV·um / √2.34 um² = 2.5 mV of threshold sigma, and at slow an output moves (by the sensitivity deck of buffer-offset.md) 0.09 to 0.11 % of duty per mV of a pair device in its own half and 0.06 to 0.08 % per mV in the other half, which gives about 0.45 % from the pairs alone. The input capacitance grows by about 39 fF at tt and 43 fF at slow on every ring node, since the two idle buffers load stages 2 and 4 alike.
 
 ### div
 
