@@ -51,3 +51,22 @@ In attempt 1 the pump's up current was missing for the first 200 ns, so the run 
 | 6 | main run 1.2 us (tt and slow with the 36 ns start run; fast failed with it, its figure is with the 61 ns start run of commit 4094290) | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | FINAL_CPU_FAST | see the results in loop.md |
 
 The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow and leaves 47 s of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+
+## Tap duty sigma over mismatch (the duty budget's 0.2 % a tap)
+
+Attempts 1 to 8 changed the buffer alone and were judged by a sensitivity deck in the working folder, not kept in the project, that shifts one gate by 5 mV at a time at slow with a 0.39 V ring swing and a fixed 150 fF ring node. Its prediction sums each device's sensitivity times the kit's threshold sigma for its area, for the worst output. Attempts 0 and 9 are probe runs of bench/buffer_mismatch.spice over 12 seeds (`python -m filar.mismatch`, doc/datasheet.md has the command), each giving the least and largest sigma of the four outputs.
+
+| Attempt | Change | tt | slow | Run |
+|---|---|---|---|---|
+| 0 | the buffer as it was: pair 1.5/0.13 um, mirror 2/0.13 um, tail 10/0.26 um, first inverter 3/0.13 and 0.6/0.13 um | 0.88 to 1.28 % | 1.04 to 1.65 % (1.20 % predicted) | probe at tt and slow, commit 2f1a882, 2026-12-22 |
+| 1 | pair 4/1 um, mirror 8/0.5 um, tail 20/0.52 um, inverters at L = 0.26 um, first current | | 2.30 % predicted | sensitivity deck, 2026-12-22 |
+| 2 | pair 3/1 um alone | | 2.58 % predicted | sensitivity deck, 2026-12-22 |
+| 3 | pair 12/0.25 um alone | | 2.03 % predicted | sensitivity deck, 2026-12-22 |
+| 4 | every offset-bearing device at L = 0.26 um and the same W/L, first current | | 1.11 % predicted | sensitivity deck, 2026-12-22 |
+| 5 | as 4 with twice the tail current, W/L and trim legs doubled | | 0.67 % predicted | sensitivity deck, 2026-12-22 |
+| 6 | as 5 with four times the current, pair 12/0.26 um (3.1 um²) | | 0.54 % predicted | sensitivity deck, 2026-12-22 |
+| 7 | as 5 with three times the current, pair 9/0.26 um | | 0.59 % predicted | sensitivity deck, 2026-12-22 |
+| 8 | as 7 with the first inverter doubled again, or its pull-down at 0.9/0.39 um to realign the outputs | | 0.63 % and 0.82 % predicted | sensitivity deck, 2026-12-22 |
+| 9 | as 7 with a narrower output pull-up and 1.25 um trim fingers (the committed buffer) | 0.31 to 0.44 % | 0.42 to 0.58 % (0.61 % predicted) | probe at tt and slow, commit de0cd2c, 2026-12-22 |
+
+Attempt 9 was kept because four times the current bought only a tenth less sigma for another 0.6 mW and a larger ring load. The 0.2 % is not reached, and sizing alone will not reach it (buffer-offset.md).

@@ -162,6 +162,8 @@ Each buffer is two mirror-image differential-to-single-ended halves on a fixed t
 
 The trim steps lie between 0.59 and 0.73 % at every code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding, and at fast and 450 MHz code 14 reaches about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 3.2 ps, 0.2 ps over the plan's 3 ps. The buffers draw about 190 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
 
+Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch.spice, run as `python -m filar.mismatch bench/buffer_mismatch.spice --corner CORNER --seeds 12 --param swing=S --param cin_added=0`, with the ring node's swing S of 0.5 V at tt and 0.39 V at slow. It drives one X buffer at code 8 and one Y buffer from ring-like taps, with the doubler behind them, under the kit's mismatch sections with seeds 1 to 12. On this schematic (commit 2f1a882, 2026-12-22) the duty sigma of the four outputs is 0.88 to 1.28 % at tt and 1.04 to 1.65 % at slow, against the 0.2 % a tap that the duty budget allows. A buffer resized for offset (every offset-bearing device at L = 0.26 um, three times the tail current) gave 0.31 to 0.44 % at tt and 0.42 to 0.58 % at slow, still over the budget, and adds about 40 fF to each ring node, which halves the ring's frequency until the ring is re-centred. It is recorded in doc/attempts.md and buffer-offset.md and is not taken yet.
+
 ### div
 
 Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz. Behind the ring's fastest, with the real buffers and AND (`bench acquisition CORNER`), it counts exactly 9, 10 and 11 at every corner.
