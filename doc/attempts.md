@@ -29,7 +29,7 @@ agreement_pct is the largest difference of the model's and the transistors' phas
 |---|---|---|---|---|---|
 | 1 | model from the run's state at the first reference edge after 40 ns, pump, filter and reset pulse typed from the datasheet | 231 % | | | `python -m filar.loop --corner tt`, 1.0 us run, 2026-12-22; the comparison of commit ad44bd7 applied afterwards to that run's data |
 | 2 | pump bias preset at its operating point (loop-pump-bias-start.md), comparison from the first reference edge after 30 ns, same typed figures | 15.69 % | | | `python -m filar.loop --corner tt` on commit 7b44fbe, 0.9 us run, 2026-12-22 |
-| 3 | pump, filter and edge delay from the block fits at the lock voltage, filter preset corrected for the supply ramp's kick | 24.20 % (step 535 ps) | 23.16 % (0.9 us run), 25.39 % (1.2 us run, step 900 ps) | FINAL_FAST | 0.9 us at slow: `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22; the rest: `signoff sim signoff/filar_twin.toml loop` on commit f9183fe, 1.2 us run, 2026-12-22 |
+| 3 | pump, filter and edge delay from the block fits at the lock voltage, filter preset corrected for the supply ramp's kick | 24.20 % (step 535 ps) | 23.16 % (0.9 us run), 25.39 % (1.2 us run, step 900 ps) | 43.53 % (step 794 ps) | 0.9 us at slow: `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22; the rest: `signoff sim signoff/filar_twin.toml loop` on commit f9183fe, 1.2 us run, 2026-12-22 |
 
 In attempt 1 the pump's up current was missing for the first 200 ns, so the run was no step response at all. At slow in attempt 3 the transistors pull the error in faster than the model in the first periods: from 900 ps at 46.9 ns to 573, 297 and 115 ps, where the model gives 729, 532 and 344 ps. Both then undershoot to about -180 ps (transistors) and -132 ps (model) and meet again within 2 ps after 0.8 us. In the tt run of attempt 1 the ring followed the curve of its own ring runs within 0.15 % in every divider period from the second on, and the model with these fits corrects 235 ps of a 1 ns step in its first period, which matches Icp·R·Kvco of the fits. The transistors correct about 1.5 times as much (1.4 times at tt), so the loop's proportional gain on transistors is larger than the product of the block fits. Whether the pump delivers more charge in a short pulse than its mid-pulse current says, or the ring answers a fast vctrl step more strongly than its static curve, has not been measured yet.
 
@@ -40,6 +40,6 @@ In attempt 1 the pump's up current was missing for the first 200 ns, so the run 
 | 3 | comparison added, main run 1.0 us | 1224 s (lock error 13.10 ps) | | | `python -m filar.loop --corner tt`, 2026-12-22 |
 | 4 | ring runs ended by a slower band, start run 36 ns, inverter for the counter's clock pin, pump bias preset, main run 0.9 us | 892 s (lock error 61.35 ps) | | | `python -m filar.loop --corner tt` on commit 7b44fbe, 2026-12-22 |
 | 5 | block fits added, filter preset corrected for the kick | | 863 s (lock error 125.18 ps) | | `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22 |
-| 6 | main run 1.2 us (tt and slow with the 36 ns start run; fast failed with it, its figure is with the 61 ns start run of commit 4094290) | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | FINAL_CPU_FAST | see the results in loop.md |
+| 6 | main run 1.2 us (tt and slow with the 36 ns start run; fast failed with it, its figure is with the 61 ns start run of commit 4094290) | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | 1208 s (lock error 31.41 ps) | see the results in loop.md |
 
-The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow and leaves 47 s of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow. It takes 1153, 1133 and 1208 s at tt, slow and fast, so 20 minutes is missed at fast by 8 s. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.

@@ -37,23 +37,23 @@ The loop bench as `signoff sim signoff/filar_twin.toml loop --corner CORNER` ran
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Divide ratio | 11 | 11 | 9 |
-| Hold voltage (V) | 0.532 | 0.507 | F_HOLD |
-| Bands timed by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | F_BANDS |
-| Band chosen | 1 | 2 | F_BAND |
-| Lock voltage (V) | 0.4554 | 0.5180 | F_LOCK |
-| Fitted up / down current (uA) | 19.01 / 18.82 | 16.15 / 15.73 | F_ICP |
-| Fitted R (kOhm), C1 (pF), C2 (pF) | 31.51, 15.04, 0.296 | 34.58, 16.56, 0.353 | F_RC |
-| Fitted edge delay, reset pulse (ps) | 1242, 426 | 1636, 609 | F_DELAY |
-| Supply ramp's kick on the filter (mV) | +6.79 | +6.09 | F_KICK |
-| Comparison start: reference edge (ns), error (ps) | 38.04, 535 | 46.90, 900 | F_START |
-| lock_error_ps | 12.42 | 65.83 | F_LOCKERR |
-| power_mw | 3.754 | 3.393 | F_POWER |
-| agreement_pct (limit 20) | 24.20 | 25.39 | F_AGREE |
-| ngspice CPU time, one thread (s) | 1153 | 1133 | F_CPU |
+| Hold voltage (V) | 0.532 | 0.507 | 0.558 |
+| Bands timed by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | 2, 3, 4 |
+| Band chosen | 1 | 2 | 2 |
+| Lock voltage (V) | 0.4554 | 0.5180 | 0.5936 |
+| Fitted up / down current (uA) | 19.01 / 18.82 | 16.15 / 15.73 | 22.51 / 22.08 |
+| Fitted R (kOhm), C1 (pF), C2 (pF) | 31.51, 15.04, 0.296 | 34.58, 16.56, 0.353 | 28.32, 13.54, 0.280 |
+| Fitted edge delay, reset pulse (ps) | 1242, 426 | 1636, 609 | 1489, 306 |
+| Supply ramp's kick on the filter (mV) | +6.79 | +6.09 | +6.53 |
+| Comparison start: reference edge (ns), error (ps) | 38.04, 535 | 46.90, 900 | 35.18, 794 |
+| lock_error_ps | 12.42 | 65.83 | 0.5936ERR |
+| power_mw | 3.754 | 3.393 | 3.770 |
+| agreement_pct (limit 20) | 24.20 | 25.39 | 43.53 |
+| ngspice CPU time, one thread (s) | 1153 | 1133 | 1208 |
 
 CPU time at tt: 239 s for the hold point and seven ring runs, 43 s for the block fits, 26 s for the start run and 845 s for the 1.2 us main run.
 
-The agreement row is missed. The transistors pull the error in faster than the model in the first reference periods, about 1.4 times faster at tt and 1.5 times at slow, and then both undershoot and meet within a few picoseconds in the tail (attempts.md). The model is run from the product of the block fits, Icp·R·Kvco, and matches it. What the transistor loop adds to that product has not been found yet.
+The agreement row is missed at every corner. At fast the first divider edge comes at 36.1 ns, so the comparison starts at the very first reference edge, and the figure is worst there. Why it is worst at fast has not been studied. The transistors pull the error in faster than the model in the first reference periods, about 1.4 times faster at tt and 1.5 times at slow, and then both undershoot and meet within a few picoseconds in the tail (attempts.md). The model is run from the product of the block fits, Icp·R·Kvco, and matches it. What the transistor loop adds to that product has not been found yet.
 
 The release of vc_hold at slow, in the band that only just reaches 550 MHz at the low end of the window, is `make acquisition CORNER=slow`. It holds vctrl at 0.507 V in band 3, which runs at 499 MHz there, 9 % slow, while the reference runs, so the PFD walks into its up state, and it releases vc_hold just after the reference edge that starts a 21 ns up pulse (at 360.7 ns). The pump then pulls vctrl down to 0.07 V, the ring runs at about 605 MHz, and the divider keeps counting: fb_clk's period comes back from 18.2 ns to 19.99 ns and vctrl settles towards 0.32 V, near the window's low end, where this band locks. The loop does not latch. Its phase error is still falling 1.5 us after the release, from 573 ps to 291 ps over the last 20 reference cycles, because C1 has to lose about 2.8 pC on the way (run `python -m filar.loop --corner slow --release --band 3`, 2026-12-21, 1085 s of ngspice CPU).
 

@@ -29,13 +29,13 @@ Changes, none in the IP:
 
 | Part | tt | slow | fast |
 |---|---|---|---|
-| hold point and ring runs (s) | 239 | 213 | F_RING |
-| block fits (s) | 43 | 41 | F_FIT |
-| start run (s) | 26 | 24 | F_STARTRUN |
-| main run, 1.2 us (s) | 845 | 855 | F_MAIN |
-| total (s) | 1153 | 1133 | F_TOTAL |
+| hold point and ring runs (s) | 239 | 213 | 297 |
+| block fits (s) | 43 | 41 | 38 |
+| start run (s) | 26 | 24 | 35.18, 794RUN |
+| main run, 1.2 us (s) | 845 | 855 | 838 |
+| total (s) | 1153 | 1133 | 1208 |
 
-The main run costs about 0.70 s of CPU a simulated nanosecond at tt, so the margin of 47 s at tt is worth about 65 ns of run. The step's tail, not the settling of the step itself, sets the run's length. An extracted vco will not fit in this margin, and for it the specification's two-run fallback is the way left.
+The main run costs about 0.70 s of CPU a simulated nanosecond at tt. The bench is 8 s over 20 minutes at fast, with the 60 ns start run, and tt and slow would sit within about 20 s of the limit with it, so R17's 20 minutes is not met with margin. The step's tail, not the settling of the step itself, sets the run's length. An extracted vco will not fit in this margin, and for it the specification's two-run fallback is the way left.
 
 The idle buffers on ring stages 2 and 4 are whole copies of the tap buffer, 30 devices each. Copies of their input stages alone were measured in a copy of the vco netlist (band 1, vctrl 0.455 V, tt, the loop bench's ring deck, 2026-12-22), without changing the IP:
 
