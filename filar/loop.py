@@ -91,17 +91,20 @@ def pins(nets, names):
     return " ".join(nets[name] for name in names.split())
 
 
-def supplies(vdd, ramp=True):
+def supplies(vdd, ramp=True, vddo=None):
     """Return the supplies, the IP's own pins apart from the bench cells.
 
     The IP's supplies ramp up from zero, because the divider's dynamic nodes have no operating
     point that ngspice can find with the supply up; the ring starts by itself on the ramp.
+    vddo, the driver's supply, equals vdd unless given.
     """
-    level = f"pwl(0 0 {POWER_RAMP:.3e} {vdd})" if ramp else f"{vdd}"
+    def level(value):
+        return f"pwl(0 0 {POWER_RAMP:.3e} {value})" if ramp else f"{value}"
+
     return "\n".join([
         "* supplies: the IP's own pins apart from the bench cells",
-        f"vdd vdd 0 {level}",
-        f"vddo vddo 0 {level}",
+        f"vdd vdd 0 {level(vdd)}",
+        f"vddo vddo 0 {level(vdd if vddo is None else vddo)}",
         f"vbench vbench 0 {vdd}",
     ])
 
@@ -199,18 +202,18 @@ def choose_band(frequency_at_hold, ndiv):
     return band if errors[0] <= errors[1] else band + 1
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target, known):
+def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
     known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
     ring slows as vctrl rises, so the window's end on the target's side brackets the target with
     it, which also shows that the band reaches the target inside the window. Secant steps inside
     that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
-    slower end.
+    slower end. tolerance is the share of the target within which the search stops.
     """
     low, high = control_window(vdd)
     start, at_start = known
-    if abs(at_start - target) < LOCK_TOLERANCE * target:
+    if abs(at_start - target) < tolerance * target:
         return start
     end = low if at_start < target else high
     at_end = ring_frequency(run_dir, vdd, band, end, nsel)
@@ -226,7 +229,7 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
         points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
-        if abs(points[-1][1] - target) < LOCK_TOLERANCE * target:
+        if abs(points[-1][1] - target) < tolerance * target:
             break
     return points[-1][0]
 

@@ -1,0 +1,487 @@
+"""Duty bench over mismatch"""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from filar import edges, loop, ngspice
+
+BITS = 4
+CODES = 1 << BITS
+START_CODE = 8
+EDGE = 50e-12
+
+# Trim steps
+# Each code holds for 7.5 ns and its duty is taken from the last 5 ns: at tt the output's
+# duty settles within 0.02 % in the second cycle after a leg switches.
+CODE_HOLD = 7.5e-9
+CODE_SETTLE = 2.5e-9
+FINAL_CYCLES = 24
+
+# Detector threshold
+# The strobe comes 200 ns after the filters start from their preset, as in the detector's
+# block bench. The bracket, in average duty, holds the threshold (50.4 % by design) with
+# 3 sigma of the reference divider's and the comparator's mismatch on either side. A short
+# calibration run first finds how far the clock buffer moves the average from the set duty.
+THRESHOLD_BRACKET = (49.6, 51.2)
+THRESHOLD_STEPS = 5
+STROBE = 200e-9
+DECISION = STROBE + 12e-9
+AVERAGE_SPAN = 20e-9
+CALIBRATION_STOP = 30e-9
+REFERENCE_RATIO = 98.06 / (96.5 + 98.06)
+
+# Lock voltage within 0.5 % of the target, which saves one or two ring runs a sample; the
+# trim step follows the period by that share at most, and the run prints its frequency.
+LOCK_TOLERANCE = 5e-3
+
+# Closed search timing, in reference cycles
+SETTLE_CYCLES = 16
+READ_CYCLES = 2
+
+
+class DutyError(ValueError):
+    pass
+
+
+# Measurements
+
+def window(time, signal, start, stop):
+    """Return the samples from start to stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    return time[keep], signal[keep]
+
+
+def average_level(time, signal, start, stop):
+    """Return the mean of signal from start to stop, with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise DutyError(f"average from {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def segment_duty(time, signal, supply, start, stop):
+    """Return the mean duty of the even and odd cycles and the average duty, in percent.
+
+    The cycles are the whole ones from start to stop, cut to an even count so that both kinds
+    weigh alike. The average duty is the mean level over those cycles as a share of the supply,
+    which is what the detector's RC filter sees.
+    """
+    level = supply / 2
+    part_time, part_signal = window(time, signal, start, stop)
+    rises = edges.crossings(part_time, part_signal, level, "rising")
+    count = (rises.size - 1) // 2 * 2
+    if count < 2:
+        raise DutyError(f"fewer than two whole cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    even, odd = edges.duty_cycles(part_time, part_signal, level)
+    even, odd = even[: count // 2], odd[: count // 2]
+    average = 100.0 * average_level(time, signal, rises[0], rises[count]) / supply
+    return float(np.mean(even)), float(np.mean(odd)), average
+
+
+def output_figures(time, signal, supply, start):
+    """Return the worst even and odd duty in percent, the largest period step and the frequency.
+
+    The worst duty of a kind is the cycle farthest from 50 %, and the period step is the
+    largest difference of adjacent periods, both from start on.
+    """
+    part_time, part_signal = window(time, signal, start, np.inf)
+    level = supply / 2
+    even, odd = edges.duty_cycles(part_time, part_signal, level)
+    if even.size == 0 or odd.size == 0:
+        raise DutyError("need at least one even and one odd cycle")
+    rises = edges.crossings(part_time, part_signal, level, "rising")
+    step = edges.largest_magnitude(edges.period_steps(rises))
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    return edges.farthest(even, 50.0), edges.farthest(odd, 50.0), step, frequency
+
+
+def search(average_by_code, threshold):
+    """Replay the successive-approximation trim search on the average duty of each code.
+
+    From the top bit down, the bit is tried and kept when comp_out reads 0, that is when the
+    average duty lies below the detector's threshold. Returns the final code and the codes tried.
+    """
+    if len(average_by_code) != CODES:
+        raise DutyError(f"need the duty of all {CODES} codes, found {len(average_by_code)}")
+    code = 0
+    tried = []
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        tried.append(trial)
+        if average_by_code[trial] < threshold:
+            code = trial
+    return code, tried
+
+
+def trim_figures(duty_by_code, code):
+    """Return the largest step between adjacent codes and the duty range left above and below code."""
+    duty = np.asarray(duty_by_code, dtype=float)
+    if duty.size != CODES:
+        raise DutyError(f"need the duty of all {CODES} codes, found {duty.size}")
+    steps = np.diff(duty)
+    return float(np.max(np.abs(steps))), float(duty[-1] - duty[code]), float(duty[code] - duty[0])
+
+
+def bisect_threshold(decide, low, high, steps):
+    """Find the average duty at which comp_out turns to 1 by bisecting the clock's set duty.
+
+    decide(duty) runs the detector at a set duty (a fraction) and returns the average duty
+    it saw and comp_out. The threshold is the mean of the last average read 0 and the last
+    read 1.
+    """
+    below = above = None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        average, decision = decide(middle)
+        print(f"  set duty {100 * middle:.3f} %: average {average:.3f} %, comp_out {decision}", flush=True)
+        if decision:
+            high, above = middle, average
+        else:
+            low, below = middle, average
+    if below is None or above is None:
+        raise DutyError("comp_out never changed: the threshold lies outside the bracket")
+    return (below + above) / 2
+
+
+# Decks
+
+def pwl(points, low, high):
+    """Return a PWL source of logic levels from (time, bit) changes with 50 ps edges."""
+    level = high if points[0][1] else low
+    text = [f"0 {level}"]
+    for time, bit in points[1:]:
+        new = high if bit else low
+        if new != level:
+            text.append(f"{time:.6e} {level} {time + EDGE:.6e} {new}")
+            level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def strobe_pwl(vdd, times, width=10e-9):
+    points = [(0.0, 0)]
+    for time in times:
+        points += [(time, 1), (time + width, 0)]
+    return pwl(points, 0, vdd)
+
+
+def trim_sources(vdd, schedule):
+    """Return kit buffers on each trim pin, driven from PWL sources that follow (time, code)."""
+    lines = ["* trim code through kit buffers"]
+    for bit in range(BITS):
+        points = [(time, (code >> bit) & 1) for time, code in schedule]
+        lines.append(f"vtrim{bit} src_trim{bit} 0 {pwl(points, 0, vdd)}")
+        lines.append(f"xbuf_trim{bit} trim{bit} src_trim{bit} vbench 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets=""):
+    """Ring, divider, driver and detector with vctrl from the bench.
+
+    The detector comes first, because the kit draws each device's mismatch in netlist order:
+    so placed, it gets the same draw here as in the threshold deck of the same sample.
+    """
+    step = 1 / (2 * (nsel + 9) * loop.REF_HZ) / 50
+    codes, net = loop.code_sources(vdd, band, 0, nsel, 0)
+    return f"""* duty chain: ring, divider, driver and detector
+.include header.spice
+.include cells.spice
+.include load.spice
+.options method=trap
+{loop.supplies(vdd, vddo=vddo)}
+xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
+{codes}
+{trim}
+* strobe from the logic
+vstrobe src_strobe 0 {strobe_pwl(vdd, strobes)}
+xbuf_strobe comp_clk src_strobe vbench 0 sg13g2_buf_1
+vctrl vctrl 0 {vctrl:.4f}
+xvco vctrl {loop.pins(net, "band0 band1 band2")} trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
+xdiv clk1x {loop.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
+xdrv clk2x clk_out vddo 0 drv
+* loads: bump and line, the logic's counter and comparator input, wires
+xload clk_out 0 bump_line_load
+xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
+xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
+xwclk2x clk2x 0 cparasitic C=12f
+xwclk1x clk1x 0 cparasitic C=6f
+xwout clk_out 0 cparasitic C=15f
+xwfb fb_clk 0 cparasitic C=8f
+{presets}
+.save v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
+.endc
+.end
+"""
+
+
+def threshold_deck(vdd, vddo, frequency, duty, preset, stop):
+    period = 1 / frequency
+    step = period / 50
+    high = duty * period - EDGE
+    return f"""* detector threshold in duty
+.include header.spice
+.include cells.spice
+.include load.spice
+.options method=trap
+{loop.supplies(vdd, ramp=False, vddo=vddo)}
+xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
+* clock at a set duty through a kit buffer on vddo
+vclock src_clock 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {high:.6e} {period:.6e})
+xclock clk_out src_clock vddo 0 sg13g2_buf_16
+xload clk_out 0 bump_line_load
+xwout clk_out 0 cparasitic C=15f
+* strobe from the logic
+vstrobe src_strobe 0 {strobe_pwl(vdd, [STROBE])}
+xbuf_strobe comp_clk src_strobe vbench 0 sg13g2_buf_1
+xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
+.ic v(xdcd.avg_mid)={preset * vddo:.5f} v(xdcd.avg)={preset * vddo:.5f}
+.save v(clk_out) v(comp_out)
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata threshold.dat v(clk_out) v(comp_out)
+.endc
+.end
+"""
+
+
+def closed_logic(vdd, start, ref_period):
+    """Return the trim search in XSPICE logic and its timing: trial, strobe and decision times.
+
+    Each bit is a flip-flop set at its trial and clocked at its decision with the inverse of
+    comp_out, so it is kept when comp_out reads 0. The flip-flops drive the trim pins through
+    bridges with 50 ps edges and kit buffers. Every XSPICE delay is set to 1 ps, because the
+    default of 1 ns would shift the decisions.
+    """
+    hold = (SETTLE_CYCLES + READ_CYCLES) * ref_period
+    trials = [start + index * (hold + 1e-9) for index in range(BITS)]
+    strobes = [time + SETTLE_CYCLES * ref_period for time in trials]
+    decisions = [time + hold for time in trials]
+    digital = "rise_delay=1e-12 fall_delay=1e-12"
+    lines = [
+        "* trim search in XSPICE logic, from code 8",
+        f".model comp_adc adc_bridge(in_low={0.3 * vdd:.3f} in_high={0.7 * vdd:.3f} {digital})",
+        f".model logic_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "input_load=1e-15 t_rise=50e-12 t_fall=50e-12)",
+        f".model logic_inv d_inverter({digital} input_load=1e-15)",
+        f".model bit_low d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 {digital})",
+        f".model bit_high d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=1 {digital})",
+        "acomp [comp_sync] [comp_digital] comp_adc",
+        "akeep comp_digital keep logic_inv",
+    ]
+    for index, bit in enumerate(reversed(range(BITS))):
+        decide = pwl([(0.0, 0), (decisions[index], 1), (decisions[index] + 5e-9, 0)], 0, vdd)
+        lines.append(f"vdecide{bit} src_decide{bit} 0 {decide}")
+        if index == 0:
+            model, set_net = "bit_high", "null"
+        else:
+            trial = pwl([(0.0, 0), (decisions[index - 1] + 1e-9 - 5e-12, 1),
+                         (decisions[index - 1] + 4e-9, 0)], 0, vdd)
+            lines.append(f"vtrial{bit} src_trial{bit} 0 {trial}")
+            model, set_net = "bit_low", f"trial{bit}"
+        lines += [
+            f"adecide{bit} [src_decide{bit}{' src_trial' + str(bit) if index else ''}] "
+            f"[decide{bit}{' trial' + str(bit) if index else ''}] comp_adc",
+            f"abit{bit} keep decide{bit} {set_net} null bit{bit} null {model}",
+            f"adac{bit} [bit{bit}] [src_trim{bit}] logic_dac",
+            f"xbuf_trim{bit} trim{bit} src_trim{bit} vbench 0 sg13g2_buf_1",
+        ]
+    return "\n".join(lines), trials, strobes, decisions
+
+
+# Runs
+
+def run_chain(run_dir, name, vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets=""):
+    ngspice.run(chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes, presets), run_dir, name=name)
+    return edges.read_wrdata(Path(run_dir) / "chain.dat")
+
+
+def step_codes(run_dir, vdd, vddo, band, vctrl, nsel):
+    """Step the trim through every code in one run; return each code's even, odd and average duty."""
+    schedule = [(0.0, 0)] + [(loop.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
+    stop = loop.RING_SETTLE + CODES * CODE_HOLD
+    wave = run_chain(run_dir, "steps", vdd, vddo, band, vctrl, nsel, trim_sources(vdd, schedule), stop)
+    table = []
+    for code in range(CODES):
+        start = loop.RING_SETTLE + code * CODE_HOLD
+        table.append(segment_duty(wave["time"], wave["v(clk_out)"], vddo, start + CODE_SETTLE,
+                                  start + CODE_HOLD))
+    return table
+
+
+def detector_threshold(run_dir, vdd, vddo, frequency):
+    """Return the detector's threshold in average duty, with the sample's own detector."""
+    def average_duty(stop):
+        wave = edges.read_wrdata(Path(run_dir) / "threshold.dat")
+        time, clock = wave["time"], wave["v(clk_out)"]
+        rises = edges.crossings(*window(time, clock, stop - AVERAGE_SPAN, stop), vddo / 2, "rising")
+        if rises.size < 3:
+            raise DutyError("threshold run: too few clock cycles before the strobe")
+        return 100.0 * average_level(time, clock, rises[0], rises[-1]) / vddo, wave
+
+    # Calibrate the clock buffer's shift of the average
+    ngspice.run(threshold_deck(vdd, vddo, frequency, 0.5, 0.5, CALIBRATION_STOP), run_dir,
+                name="threshold_calibration")
+    shift = average_duty(CALIBRATION_STOP)[0] - 50.0
+    print(f"duty: clock buffer moves the average by {shift:+.3f} %", flush=True)
+
+    def decide(duty):
+        preset = duty + shift / 100
+        name = f"threshold_{1e3 * duty:.3f}".replace(".", "p")
+        ngspice.run(threshold_deck(vdd, vddo, frequency, duty, preset, DECISION), run_dir, name=name)
+        average, wave = average_duty(STROBE)
+        return average, int(wave["v(comp_out)"][-1] > vdd / 2)
+
+    low, high = ((bound - shift) / 100 for bound in THRESHOLD_BRACKET)
+    return bisect_threshold(decide, low, high, THRESHOLD_STEPS)
+
+
+def final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency):
+    stop = loop.RING_SETTLE + (FINAL_CYCLES + 2) / frequency
+    wave = run_chain(run_dir, "final", vdd, vddo, band, vctrl, nsel, trim_sources(vdd, [(0.0, code)]), stop)
+    return output_figures(wave["time"], wave["v(clk_out)"], vddo, loop.RING_SETTLE)
+
+
+def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
+    """Run the trim search with the detector in the loop in one transient.
+
+    Returns the code that the flip-flops hold at the end, comp_out at each decision and the
+    output figures over the last cycles.
+    """
+    frequency = 2 * (nsel + 9) * loop.REF_HZ
+    logic, trials, strobes, decisions = closed_logic(vdd, loop.RING_SETTLE, loop.REF_PERIOD)
+    measure_from = decisions[-1] + CODE_SETTLE
+    stop = measure_from + (FINAL_CYCLES + 2) / frequency
+
+    # Start the filters near their final levels, as the sequencer's earlier states would leave them
+    presets = (f".ic v(xdcd.avg_mid)={vddo / 2:.4f} v(xdcd.avg)={vddo / 2:.4f} "
+               f"v(xdcd.ref_mid)={REFERENCE_RATIO * vddo:.4f} v(xdcd.ref)={REFERENCE_RATIO * vddo:.4f}")
+    wave = run_chain(run_dir, "closed", vdd, vddo, band, vctrl, nsel, logic, stop, strobes, presets)
+    time = wave["time"]
+    decided = [int(np.interp(at - 1e-9, time, wave["v(comp_out)"]) > vdd / 2) for at in decisions]
+    code = sum(int(wave[f"v(trim{bit})"][-1] > vdd / 2) << bit for bit in range(BITS))
+    return code, decided, output_figures(time, wave["v(clk_out)"], vddo, measure_from)
+
+
+def lock_point(run_dir, vdd, ndiv):
+    """Replay the band search at the hold voltage and find the lock voltage of the chosen band."""
+    nsel = ndiv - 9
+    target = ndiv * loop.REF_HZ
+    hold = loop.hold_voltage(run_dir, vdd)
+    at_hold = {}
+
+    def frequency_at_hold(band):
+        if band not in at_hold:
+            at_hold[band] = loop.ring_frequency(run_dir, vdd, band, hold, nsel)
+        return at_hold[band]
+
+    band = loop.choose_band(frequency_at_hold, ndiv)
+    print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
+        f"band {b} {at_hold[b] / 1e6:.1f}" for b in sorted(at_hold)) + " MHz", flush=True)
+    vctrl = loop.lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)),
+                              tolerance=LOCK_TOLERANCE)
+    print(f"duty: band {band}, lock voltage {vctrl:.3f} V for {target / 1e6:.0f} MHz", flush=True)
+    return band, vctrl
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="plain run at this corner, outside signoff")
+    parser.add_argument("--vddo-scale", type=float, default=1.0,
+                        help="driver supply as a multiple of vdd (plain runs)")
+    parser.add_argument("--closed", action="store_true",
+                        help="run the trim search with the detector in the loop, in one transient")
+    args = parser.parse_args(argv)
+
+    if args.corner:
+        corner = ngspice.corners.corner(args.corner)
+        vdd = corner["vdd"]
+        ndiv = int(corner["params"]["ndiv"])
+        suffix = ("-closed" if args.closed else "") + (
+            f"-vddo{args.vddo_scale:g}" if args.vddo_scale != 1.0 else "")
+        run_dir = ngspice.ROOT / "build" / "run" / f"duty-{args.corner}{suffix}"
+        ngspice.prepare(run_dir, corner=args.corner)
+    else:
+        try:
+            settings = ngspice.signoff_environment(
+                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
+        except ngspice.SimulationError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        vdd = float(settings["SIGNOFF_VDD"])
+        ndiv = int(float(settings["SIGNOFF_NDIV"]))
+        run_dir = Path(settings["SIGNOFF_DIR"]) / "duty"
+        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
+        print(f"duty: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+              f"mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+    vddo = vdd * args.vddo_scale
+    nsel = ndiv - 9
+    print(f"duty: vdd {vdd:.3f} V, vddo {vddo:.3f} V, divide by {ndiv}", flush=True)
+
+    try:
+        band, vctrl = lock_point(run_dir, vdd, ndiv)
+
+        if args.closed:
+            code, decided, (even, odd, step, frequency) = closed_run(run_dir, vdd, vddo, band, vctrl, nsel)
+            print("duty: closed search, comp_out at each decision from the top bit: "
+                  + " ".join(str(value) for value in decided), flush=True)
+            print(f"duty: closed search ended at code {code}", flush=True)
+        else:
+            # Step the trim through its codes
+            table = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
+            print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
+            for index, (even, odd, average) in enumerate(table):
+                print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
+
+            # Measure the detector's threshold and replay the search
+            frequency = 2 * ndiv * loop.REF_HZ
+            threshold = detector_threshold(run_dir, vdd, vddo, frequency)
+            print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
+            code, tried = search([average for _, _, average in table], threshold)
+            print(f"duty: search tried codes {' '.join(map(str, tried))}, ended at code {code}", flush=True)
+            if code in (0, CODES - 1):
+                print(f"duty: search ended at code {code}, the end of the trim range", flush=True)
+            mean = [(even + odd) / 2 for even, odd, _ in table]
+            largest_step, room_up, room_down = trim_figures(mean, code)
+
+            # Run at the chosen code
+            even, odd, step, frequency = final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency)
+    except (ngspice.SimulationError, edges.WaveformError, DutyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"duty: output {frequency / 1e6:.1f} MHz; ngspice CPU time {cpu:.0f} s on one thread", flush=True)
+    print(f"trim_code = {code}")
+    if not args.closed:
+        print(f"threshold_pct = {threshold:.3f}")
+        print(f"trim_step_max_pct = {largest_step:.3f}")
+        print(f"trim_room_up_pct = {room_up:.3f}")
+        print(f"trim_room_down_pct = {room_down:.3f}")
+    print(f"duty_pct = {even:.3f}")
+    print(f"duty_pct = {odd:.3f}")
+    print(f"period_step_ps = {step * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+"""Duty bench: cycle duty, period step, trim search replay, threshold search"""
+
+import numpy as np
+import pytest
+
+from filar import duty, edges
+
+SUPPLY = 1.2
+PERIOD = 1e-9
+EDGE = 40e-12
+
+
+def clock(highs, lows, start=0.2e-9):
+    """Return a trapezoid clock with the given high and low times, crossing mid-supply exactly.
+
+    Extra samples at uneven times make the crossings come from interpolation.
+    """
+    corners = [(0.0, 0.0)]
+    time = start
+    for high, low in zip(highs, lows):
+        corners += [(time - EDGE / 2, 0.0), (time + EDGE / 2, SUPPLY)]
+        time += high
+        corners += [(time - EDGE / 2, SUPPLY), (time + EDGE / 2, 0.0)]
+        time += low
+    corners += [(time - EDGE / 2, 0.0), (time + EDGE / 2, SUPPLY), (time + 0.3e-9, SUPPLY)]
+    corner_time, corner_value = np.array(corners).T
+    generator = np.random.default_rng(3)
+    samples = np.union1d(corner_time, generator.uniform(0.0, corner_time[-1], 40 * len(corners)))
+    return samples, np.interp(samples, corner_time, corner_value)
+
+
+def split_clock(even_pct, odd_pct, cycles, period_even=PERIOD, period_odd=PERIOD):
+    highs, lows = [], []
+    for index in range(cycles):
+        period = period_even if index % 2 == 0 else period_odd
+        high = period * (even_pct if index % 2 == 0 else odd_pct) / 100
+        highs.append(high)
+        lows.append(period - high)
+    return clock(highs, lows)
+
+
+# Cycle duty
+
+def test_segment_duty_keeps_even_and_odd_cycles_apart():
+    print("even cycles 52 %, odd 47 %")
+    time, signal = split_clock(52.0, 47.0, 12)
+    even, odd, average = duty.segment_duty(time, signal, SUPPLY, 0.0, time[-1])
+    assert even == pytest.approx(52.0, abs=1e-6)
+    assert odd == pytest.approx(47.0, abs=1e-6)
+    # Symmetric edges put the mean level exactly at the crossing duty
+    assert average == pytest.approx(49.5, abs=1e-3)
+
+
+def test_segment_duty_of_an_inverted_clock_reads_the_complement():
+    time, signal = split_clock(52.0, 47.0, 12)
+    even, odd, average = duty.segment_duty(time, SUPPLY - signal, SUPPLY, 0.0, time[-1])
+    # Inverted cycles run from one falling edge to the next: 0.48 ns high in 0.95 ns, 0.53 in 1.05
+    assert sorted([even, odd]) == pytest.approx([100 * 0.53 / 1.05, 100 * 0.48 / 0.95], abs=1e-6)
+    assert average == pytest.approx(50.5, abs=1e-3)
+
+
+def test_segment_duty_uses_only_its_window():
+    print("40 % for six cycles, then 60 %")
+    highs = [0.4e-9] * 6 + [0.6e-9] * 6
+    time, signal = clock(highs, [PERIOD - high for high in highs])
+    late = duty.segment_duty(time, signal, SUPPLY, 6.3e-9, time[-1])
+    assert late == pytest.approx((60.0, 60.0, 60.0), abs=1e-3)
+    early = duty.segment_duty(time, signal, SUPPLY, 0.0, 6.1e-9)
+    assert early == pytest.approx((40.0, 40.0, 40.0), abs=1e-3)
+
+
+def test_segment_duty_fails_without_whole_cycles():
+    time, signal = split_clock(50.0, 50.0, 12)
+    with pytest.raises(duty.DutyError):
+        duty.segment_duty(time, signal, SUPPLY, 1.1e-9, 2.0e-9)
+    with pytest.raises(duty.DutyError):
+        duty.segment_duty(time, np.zeros_like(time), SUPPLY, 0.0, time[-1])
+
+
+def test_average_level_fails_outside_the_record():
+    time, signal = split_clock(50.0, 50.0, 4)
+    with pytest.raises(duty.DutyError):
+        duty.average_level(time, signal, 0.0, time[-1] + 1e-9)
+
+
+# Output figures
+
+def test_output_figures_of_a_split_clock():
+    print("periods of 1.02 and 0.98 ns alternate, duty 51 % and 49 %")
+    time, signal = split_clock(51.0, 49.0, 20, period_even=1.02e-9, period_odd=0.98e-9)
+    even, odd, step, frequency = duty.output_figures(time, signal, SUPPLY, 0.0)
+    assert even == pytest.approx(51.0, abs=1e-6)
+    assert odd == pytest.approx(49.0, abs=1e-6)
+    assert step == pytest.approx(40e-12, abs=1e-15)
+    assert frequency == pytest.approx(1e9, rel=1e-3)
+
+
+def test_output_figures_pick_the_cycle_farthest_from_half_in_either_order():
+    for first, second in ((50.5, 52.5), (52.5, 50.5)):
+        print(f"even cycles alternate {first} % and {second} %")
+        highs, lows = [], []
+        for index in range(16):
+            value = {0: first, 2: second}.get(index % 4, 49.0)
+            highs.append(PERIOD * value / 100)
+            lows.append(PERIOD - highs[-1])
+        time, signal = clock(highs, lows)
+        even, odd, _, _ = duty.output_figures(time, signal, SUPPLY, 0.0)
+        assert even == pytest.approx(52.5, abs=1e-6)
+        assert odd == pytest.approx(49.0, abs=1e-6)
+
+
+def test_output_figures_fail_on_a_flat_output():
+    time = np.linspace(0.0, 20e-9, 2001)
+    with pytest.raises(edges.WaveformError):
+        duty.output_figures(time, np.full_like(time, SUPPLY), SUPPLY, 0.0)
+
+
+# Search replay
+
+def line(start, step):
+    return [start + step * code for code in range(duty.CODES)]
+
+
+def test_search_ends_on_the_highest_code_below_threshold():
+    # 47.0 % at code 0 rising 0.7 % a code: code 4 gives 49.8 %, code 5 50.5 %
+    code, tried = duty.search(line(47.0, 0.7), 50.45)
+    assert (code, tried) == (4, [8, 4, 6, 5])
+    # A threshold just above code 5's duty keeps it
+    assert duty.search(line(47.0, 0.7), 50.55)[0] == 5
+
+
+def test_search_follows_a_falling_start():
+    # 53 % at code 0: only code 0 lies below
+    assert duty.search(line(53.0, 0.7)[:1] + line(50.6, 0.7)[1:], 50.45) == (0, [8, 4, 2, 1])
+
+
+def test_search_at_the_ends_of_the_range():
+    print("every code below threshold, then every code above")
+    assert duty.search(line(40.0, 0.6), 50.45)[0] == 15
+    assert duty.search(line(51.0, 0.6), 50.45)[0] == 0
+
+
+def test_search_fails_on_a_short_table():
+    with pytest.raises(duty.DutyError):
+        duty.search(line(47.0, 0.7)[:15], 50.45)
+
+
+def test_trim_figures_find_the_largest_step_wherever_it_lies():
+    small_first = [47.0 + 0.6 * code for code in range(8)] + [52.0 + 0.6 * code for code in range(8)]
+    largest, room_up, room_down = duty.trim_figures(small_first, 5)
+    assert largest == pytest.approx(52.0 - 47.0 - 0.6 * 7)
+    assert room_up == pytest.approx(small_first[15] - small_first[5])
+    assert room_down == pytest.approx(small_first[5] - 47.0)
+
+    big_first = [47.0, 48.5] + [48.5 + 0.6 * code for code in range(1, 15)]
+    assert duty.trim_figures(big_first, 5)[0] == pytest.approx(1.5)
+
+
+def test_trim_figures_see_a_falling_step():
+    table = line(47.0, 0.7)
+    table[9] = table[8] - 0.9
+    assert duty.trim_figures(table, 8)[0] == pytest.approx(table[10] - table[9])
+
+
+# Threshold search
+
+class comparator:
+    """comp_out is 1 above a threshold of average duty; the clock's average runs above its set duty."""
+
+    def __init__(self, threshold_pct, skew_pct):
+        self.threshold, self.skew = threshold_pct, skew_pct
+        self.asked = []
+
+    def __call__(self, set_duty):
+        self.asked.append(set_duty)
+        average = 100 * set_duty + self.skew
+        return average, int(average > self.threshold)
+
+
+def test_threshold_search_lands_within_its_resolution():
+    for threshold, skew in ((50.43, 0.12), (50.05, -0.3), (50.95, 0.0)):
+        print(f"threshold {threshold} %, clock skew {skew} %")
+        found = duty.bisect_threshold(comparator(threshold, skew), 0.496, 0.512, 5)
+        assert found == pytest.approx(threshold, abs=1.6 / 32)
+
+
+def test_threshold_search_fails_outside_the_bracket():
+    with pytest.raises(duty.DutyError):
+        duty.bisect_threshold(comparator(52.5, 0.0), 0.496, 0.512, 5)
+    with pytest.raises(duty.DutyError):
+        duty.bisect_threshold(comparator(49.0, 0.0), 0.496, 0.512, 5)
+
+
+# Stimulus
+
+def test_pwl_steps_only_where_the_bit_changes():
+    text = duty.pwl([(0.0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0)], 0, 1.2)
+    assert text == "pwl(0 0 1.000000e-08 0 1.005000e-08 1.2 3.000000e-08 1.2 3.005000e-08 0)"
+
+
+def test_trim_sources_follow_the_code():
+    text = duty.trim_sources(1.2, [(0.0, 0), (10e-9, 5)])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert "1.005000e-08 1.2" in lines["vtrim0"]
+    assert lines["vtrim1"].endswith("pwl(0 0)")
+    assert "1.005000e-08 1.2" in lines["vtrim2"]
+    assert lines["vtrim3"].endswith("pwl(0 0)")
+
+
+def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
+    fails_without_signoff_inputs(duty.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})
