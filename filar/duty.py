@@ -93,7 +93,8 @@ def output_figures(time, signal, supply, start):
     """Return the worst even and odd duty in percent, the largest period step and the frequency.
 
     The worst duty of a kind is the cycle farthest from 50 %, and the period step is the
-    largest difference of adjacent periods, both from start on.
+    largest difference of adjacent periods, rising edge to rising edge or falling to falling,
+    both from start on. The two taps' errors show in different edges, so both are taken.
     """
     part_time, part_signal = window(time, signal, start, np.inf)
     level = supply / 2
@@ -101,7 +102,9 @@ def output_figures(time, signal, supply, start):
     if even.size == 0 or odd.size == 0:
         raise DutyError("need at least one even and one odd cycle")
     rises = edges.crossings(part_time, part_signal, level, "rising")
-    step = edges.largest_magnitude(edges.period_steps(rises))
+    falls = edges.crossings(part_time, part_signal, level, "falling")
+    step = max(edges.largest_magnitude(edges.period_steps(rises)),
+               edges.largest_magnitude(edges.period_steps(falls)))
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
     return edges.farthest(even, 50.0), edges.farthest(odd, 50.0), step, frequency
 
