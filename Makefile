@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim check venv bench swaps acquisition clean
+.PHONY: all netlist sim check venv bench swaps acquisition duty-supplies duty-closed clean
 
 all: netlist
 
@@ -57,6 +57,14 @@ RELEASE_BAND ?= 3
 acquisition: netlist venv
 	$(PY) -m filar.bench bench/acquisition.spice --corner $(CORNER)
 	$(PY) -m filar.loop --corner $(CORNER) --release --band $(RELEASE_BAND) --plot build/run/release-$(CORNER).png
+
+# Duty bench with the driver's supply 5 % above and 5 % below vdd
+duty-supplies: netlist venv
+	$(PY) -m filar.duty --corner $(CORNER) --vddo-scale 1.05,0.95
+
+# Trim search on transistors with the detector in the loop, in one transient
+duty-closed: netlist venv
+	$(PY) -m filar.duty --corner $(CORNER) --closed
 
 # Every test
 check: netlist venv

@@ -70,12 +70,13 @@ def average_level(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def segment_duty(time, signal, supply, start, stop):
+def segment_duty(time, signal, supply, start, stop, origin=None):
     """Return the mean duty of the even and odd cycles and the average duty, in percent.
 
     The cycles are the whole ones from start to stop, cut to an even count so that both kinds
-    weigh alike. The average duty is the mean level over those cycles as a share of the supply,
-    which is what the detector's RC filter sees.
+    weigh alike. Cycles are counted from origin, a rising edge of the record, or else from
+    the window's first. The average duty is the mean level over those cycles as a share of
+    the supply, which is what the detector's RC filter sees.
     """
     level = supply / 2
     part_time, part_signal = window(time, signal, start, stop)
@@ -85,6 +86,13 @@ def segment_duty(time, signal, supply, start, stop):
         raise DutyError(f"fewer than two whole cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
     even, odd = edges.duty_cycles(part_time, part_signal, level)
     even, odd = even[: count // 2], odd[: count // 2]
+
+    # Count the cycles from origin
+    if origin is not None:
+        record = edges.crossings(time, signal, level, "rising")
+        skipped = np.count_nonzero((record > origin - 1e-13) & (record < rises[0] - 1e-13))
+        if skipped % 2:
+            even, odd = odd, even
     average = 100.0 * average_level(time, signal, rises[0], rises[count]) / supply
     return float(np.mean(even)), float(np.mean(odd)), average
 
@@ -188,12 +196,18 @@ def trim_sources(vdd, schedule):
     return "\n".join(lines)
 
 
-def chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets=""):
+def chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets="", measures=None):
     """Ring, divider, driver and detector with vctrl from the bench.
 
-    The detector comes first, because the kit draws each device's mismatch in netlist order:
-    so placed, it gets the same draw here as in the threshold deck of the same sample.
+    The kit draws each device's mismatch in netlist order, so every run of a sample that
+    includes the ring uses this deck with only its sources changed. The detector comes first,
+    so that it gets the same draw here as in the threshold deck. With measures, the run gives
+    those lines' figures and writes no waveform.
     """
+    record = ("set wr_singlescale\nset wr_vecnames\n"
+              "wrdata chain.dat v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)")
+    if measures is not None:
+        record = ""
     step = 1 / (2 * (nsel + 9) * loop.REF_HZ) / 50
     codes, net = loop.code_sources(vdd, band, 0, nsel, 0)
     return f"""* duty chain: ring, divider, driver and detector
@@ -221,13 +235,12 @@ xwclk1x clk1x 0 cparasitic C=6f
 xwout clk_out 0 cparasitic C=15f
 xwfb fb_clk 0 cparasitic C=8f
 {presets}
-.save v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
+{measures or ""}
+.save v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata chain.dat v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
+{record}
 .endc
 .end
 """
@@ -322,11 +335,18 @@ def step_codes(run_dir, vdd, vddo, band, vctrl, nsel):
     schedule = [(0.0, 0)] + [(loop.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
     stop = loop.RING_SETTLE + CODES * CODE_HOLD
     wave = run_chain(run_dir, "steps", vdd, vddo, band, vctrl, nsel, trim_sources(vdd, schedule), stop)
+    time, clock = wave["time"], wave["v(clk_out)"]
+
+    # Label every code's cycles from one edge, so that even cycles come from the same tap edges
+    rises = edges.crossings(time, clock, vddo / 2, "rising")
+    rises = rises[rises > loop.RING_SETTLE]
+    if rises.size == 0:
+        raise DutyError("trim steps: the output never rose after the bias settled")
     table = []
     for code in range(CODES):
         start = loop.RING_SETTLE + code * CODE_HOLD
-        table.append(segment_duty(wave["time"], wave["v(clk_out)"], vddo, start + CODE_SETTLE,
-                                  start + CODE_HOLD))
+        table.append(segment_duty(time, clock, vddo, start + CODE_SETTLE, start + CODE_HOLD,
+                                  origin=rises[0]))
     return table
 
 
@@ -384,45 +404,107 @@ def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
     return code, decided, output_figures(time, wave["v(clk_out)"], vddo, measure_from)
 
 
-def lock_point(run_dir, vdd, ndiv):
-    """Replay the band search at the hold voltage and find the lock voltage of the chosen band."""
+def ring_run_deck(vddo):
+    """Return a ring deck builder for loop.ring_frequency on the duty chain at code 8."""
+    def deck(vdd, band, vctrl, nsel, stop):
+        settle = f"{loop.RING_SETTLE:.3e}"
+        measures = "\n".join([
+            f".meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={settle}",
+            f".meas tran t_last when v(clk1x)={vdd / 2} rise={loop.RING_PERIODS + 1} td={settle}",
+        ])
+        return chain_deck(vdd, vddo, band, vctrl, nsel, trim_sources(vdd, [(0.0, START_CODE)]), stop,
+                          measures=measures)
+
+    return deck
+
+
+def lock_point(run_dir, vdd, vddo, ndiv):
+    """Replay the band search at the hold voltage and find the lock voltage of the chosen band.
+
+    The ring runs use the duty chain, because a deck with other instances before the ring
+    would draw it another mismatch: the same seed in the loop bench's ring deck ran up to 14 %
+    off the target in the chain.
+    """
     nsel = ndiv - 9
     target = ndiv * loop.REF_HZ
     hold = loop.hold_voltage(run_dir, vdd)
+    deck = ring_run_deck(vddo)
     at_hold = {}
 
     def frequency_at_hold(band):
         if band not in at_hold:
-            at_hold[band] = loop.ring_frequency(run_dir, vdd, band, hold, nsel)
+            at_hold[band] = loop.ring_frequency(run_dir, vdd, band, hold, nsel, deck=deck)
         return at_hold[band]
 
     band = loop.choose_band(frequency_at_hold, ndiv)
     print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
         f"band {b} {at_hold[b] / 1e6:.1f}" for b in sorted(at_hold)) + " MHz", flush=True)
     vctrl = loop.lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)),
-                              tolerance=LOCK_TOLERANCE)
+                              tolerance=LOCK_TOLERANCE, deck=deck)
     print(f"duty: band {band}, lock voltage {vctrl:.3f} V for {target / 1e6:.0f} MHz", flush=True)
     return band, vctrl
+
+
+def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
+    """Step the trim, measure the threshold, replay the search and run at the chosen code.
+
+    Returns the figures of one supply case, each a list of values.
+    """
+    nsel = ndiv - 9
+
+    # Step the trim through its codes
+    table = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
+    print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
+    for index, (even, odd, average) in enumerate(table):
+        print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
+
+    # Measure the detector's threshold and replay the search
+    threshold = detector_threshold(run_dir, vdd, vddo, 2 * ndiv * loop.REF_HZ)
+    print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
+    code, tried = search([average for _, _, average in table], threshold)
+    print(f"duty: search tried codes {' '.join(map(str, tried))}, ended at code {code}", flush=True)
+    if code in (0, CODES - 1):
+        print(f"duty: search ended at code {code}, the end of the trim range", flush=True)
+    mean = [(even + odd) / 2 for even, odd, _ in table]
+    largest_step, room_up, room_down = trim_figures(mean, code)
+
+    # Run at the chosen code
+    even, odd, step, frequency = final_run(run_dir, vdd, vddo, band, vctrl, nsel, code,
+                                           2 * ndiv * loop.REF_HZ)
+    print(f"duty: output {frequency / 1e6:.1f} MHz at code {code}", flush=True)
+    return {
+        "trim_code": [code], "threshold_pct": [threshold], "trim_step_max_pct": [largest_step],
+        "trim_room_up_pct": [room_up], "trim_room_down_pct": [room_down],
+        "output_mhz": [frequency / 1e6], "duty_pct": [even, odd], "period_step_ps": [step * 1e12],
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
-    parser.add_argument("--vddo-scale", type=float, default=1.0,
-                        help="driver supply as a multiple of vdd (plain runs)")
+    parser.add_argument("--vddo-scale", default="1",
+                        help="driver supply as a multiple of vdd, or several with commas (plain runs); "
+                             "the ring runs on vdd alone, so one band search serves them all")
     parser.add_argument("--closed", action="store_true",
                         help="run the trim search with the detector in the loop, in one transient")
     args = parser.parse_args(argv)
+    try:
+        scales = [float(value) for value in args.vddo_scale.split(",")]
+    except ValueError:
+        parser.error(f"--vddo-scale takes numbers with commas, not {args.vddo_scale!r}")
 
     if args.corner:
         corner = ngspice.corners.corner(args.corner)
         vdd = corner["vdd"]
         ndiv = int(corner["params"]["ndiv"])
         suffix = ("-closed" if args.closed else "") + (
-            f"-vddo{args.vddo_scale:g}" if args.vddo_scale != 1.0 else "")
+            "-vddo" + "-".join(f"{scale:g}" for scale in scales) if scales != [1.0] else "")
         run_dir = ngspice.ROOT / "build" / "run" / f"duty-{args.corner}{suffix}"
         ngspice.prepare(run_dir, corner=args.corner)
     else:
+        if scales != [1.0]:
+            print("error: --vddo-scale is for plain runs", file=sys.stderr)
+            return 2
         try:
             settings = ngspice.signoff_environment(
                 ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
@@ -435,53 +517,34 @@ def main(argv=None):
         ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
         print(f"duty: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
               f"mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
-    vddo = vdd * args.vddo_scale
-    nsel = ndiv - 9
-    print(f"duty: vdd {vdd:.3f} V, vddo {vddo:.3f} V, divide by {ndiv}", flush=True)
+    print(f"duty: vdd {vdd:.3f} V, divide by {ndiv}", flush=True)
 
+    figures = {}
     try:
-        band, vctrl = lock_point(run_dir, vdd, ndiv)
+        band, vctrl = lock_point(run_dir, vdd, vdd * scales[0], ndiv)
 
         if args.closed:
-            code, decided, (even, odd, step, frequency) = closed_run(run_dir, vdd, vddo, band, vctrl, nsel)
+            code, decided, (even, odd, step, frequency) = closed_run(
+                run_dir, vdd, vdd * scales[0], band, vctrl, ndiv - 9)
             print("duty: closed search, comp_out at each decision from the top bit: "
                   + " ".join(str(value) for value in decided), flush=True)
-            print(f"duty: closed search ended at code {code}", flush=True)
+            print(f"duty: closed search ended at code {code}, output {frequency / 1e6:.1f} MHz", flush=True)
+            figures[""] = {"trim_code": [code], "duty_pct": [even, odd], "period_step_ps": [step * 1e12]}
         else:
-            # Step the trim through its codes
-            table = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
-            print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
-            for index, (even, odd, average) in enumerate(table):
-                print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
-
-            # Measure the detector's threshold and replay the search
-            frequency = 2 * ndiv * loop.REF_HZ
-            threshold = detector_threshold(run_dir, vdd, vddo, frequency)
-            print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
-            code, tried = search([average for _, _, average in table], threshold)
-            print(f"duty: search tried codes {' '.join(map(str, tried))}, ended at code {code}", flush=True)
-            if code in (0, CODES - 1):
-                print(f"duty: search ended at code {code}, the end of the trim range", flush=True)
-            mean = [(even + odd) / 2 for even, odd, _ in table]
-            largest_step, room_up, room_down = trim_figures(mean, code)
-
-            # Run at the chosen code
-            even, odd, step, frequency = final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency)
+            for scale in scales:
+                print(f"duty: vddo {vdd * scale:.3f} V ({scale:g} x vdd)", flush=True)
+                name = "" if len(scales) == 1 else "_vddo_" + f"{scale:g}".replace(".", "p")
+                figures[name] = trimmed(run_dir, vdd, vdd * scale, band, vctrl, ndiv)
     except (ngspice.SimulationError, edges.WaveformError, DutyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"duty: output {frequency / 1e6:.1f} MHz; ngspice CPU time {cpu:.0f} s on one thread", flush=True)
-    print(f"trim_code = {code}")
-    if not args.closed:
-        print(f"threshold_pct = {threshold:.3f}")
-        print(f"trim_step_max_pct = {largest_step:.3f}")
-        print(f"trim_room_up_pct = {room_up:.3f}")
-        print(f"trim_room_down_pct = {room_down:.3f}")
-    print(f"duty_pct = {even:.3f}")
-    print(f"duty_pct = {odd:.3f}")
-    print(f"period_step_ps = {step * 1e12:.2f}")
+    print(f"duty: ngspice CPU time {cpu:.0f} s on one thread", flush=True)
+    for suffix, case in figures.items():
+        for name, values in case.items():
+            for value in values:
+                print(f"{name}{suffix} = {value:.6g}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

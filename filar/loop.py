@@ -133,8 +133,12 @@ xwclk1x clk1x 0 cparasitic C=6f
 """
 
 
-def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
+def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, deck=ring_deck):
     """Time the ring over RING_PERIODS periods after its bias settles.
+
+    deck(vdd, band, vctrl, nsel, stop) gives the deck text, which must measure t_first and t_last
+    as ring_deck does; a mismatch bench passes its own, so that the ring gets the same draw as in
+    its other runs.
 
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
     slower than that would give its last timed edge. Such a run times the ring within a few parts
@@ -145,7 +149,7 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
     stop = RING_STOP
     if slowest is not None:
         stop = min(stop, RING_SETTLE + (RING_PERIODS + 1) / (0.9 * slowest))
-    log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
+    log = ngspice.run(deck(vdd, band, vctrl, nsel, stop), run_dir, name=f"ring_b{band}_{vctrl:.3f}")
     values = ngspice.measures(log)
     for name in ("t_first", "t_last"):
         if name not in values:
@@ -202,21 +206,22 @@ def choose_band(frequency_at_hold, ndiv):
     return band if errors[0] <= errors[1] else band + 1
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE):
+def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE, deck=ring_deck):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
     known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
     ring slows as vctrl rises, so the window's end on the target's side brackets the target with
     it, which also shows that the band reaches the target inside the window. Secant steps inside
     that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
-    slower end. tolerance is the share of the target within which the search stops.
+    slower end. tolerance is the share of the target within which the search stops, and deck
+    builds each ring run as in ring_frequency.
     """
     low, high = control_window(vdd)
     start, at_start = known
     if abs(at_start - target) < tolerance * target:
         return start
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel)
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel, deck=deck)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -228,7 +233,7 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERAN
         (v1, f1), (v2, f2) = points[-2], points[-1]
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
-        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest, deck=deck)))
         if abs(points[-1][1] - target) < tolerance * target:
             break
     return points[-1][0]

@@ -69,6 +69,16 @@ def test_segment_duty_uses_only_its_window():
     assert early == pytest.approx((40.0, 40.0, 40.0), abs=1e-3)
 
 
+def test_segment_duty_labels_cycles_from_its_origin():
+    print("a window that starts on an odd cycle keeps the record's labels")
+    time, signal = split_clock(52.0, 47.0, 12)
+    origin = 0.2e-9
+    even, odd, _ = duty.segment_duty(time, signal, SUPPLY, 1.1e-9, time[-1], origin=origin)
+    assert (even, odd) == pytest.approx((52.0, 47.0), abs=1e-6)
+    even, odd, _ = duty.segment_duty(time, signal, SUPPLY, 1.1e-9, time[-1])
+    assert (even, odd) == pytest.approx((47.0, 52.0), abs=1e-6)
+
+
 def test_segment_duty_fails_without_whole_cycles():
     time, signal = split_clock(50.0, 50.0, 12)
     with pytest.raises(duty.DutyError):
@@ -93,6 +103,14 @@ def test_output_figures_of_a_split_clock():
     assert odd == pytest.approx(49.0, abs=1e-6)
     assert step == pytest.approx(40e-12, abs=1e-15)
     assert frequency == pytest.approx(1e9, rel=1e-3)
+
+
+def test_output_figures_see_a_period_step_in_the_falling_edges_alone():
+    print("rising edges every 1 ns, high for 0.52 and 0.48 ns in turn")
+    time, signal = split_clock(52.0, 48.0, 20)
+    _, _, step, _ = duty.output_figures(time, signal, SUPPLY, 0.0)
+    # Falling edges 0.96 and 1.04 ns apart in turn
+    assert step == pytest.approx(80e-12, abs=1e-15)
 
 
 def test_output_figures_pick_the_cycle_farthest_from_half_in_either_order():
@@ -209,3 +227,14 @@ def test_trim_sources_follow_the_code():
 
 def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
     fails_without_signoff_inputs(duty.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})
+
+
+def test_a_garbled_supply_scale_fails():
+    with pytest.raises(SystemExit):
+        duty.main(["--corner", "tt", "--vddo-scale", "high"])
+
+
+def test_a_supply_scale_under_signoff_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    assert duty.main(["--vddo-scale", "1.05"]) == 2
+    assert "plain runs" in capsys.readouterr().err
