@@ -20,3 +20,20 @@ The lock figures now read 18.1, 33.8 and 34.6 ps (CI on commit 7bf5c66, 2026-12-
 | 2 | lock voltage to 0.05 % instead of 0.2 % | 1619 s in CI | 1389 s in CI | 1557 s in CI | CI on commit 7bf5c66, 2026-12-22 |
 
 The CPU times are ngspice's on one thread as the bench prints them; "in CI" means with six bench runs sharing the machine. Each attempt changes the bench, never the IP. The main 1.5 us run, an estimated 1250 s of the 1619 s at tt, is most of what remains, so the margin at tt is 10 %; doc/notes/loop-bench-cost.md has the analysis.
+
+## Band drift within ±3 % from -40 to 125 C (review finding R13)
+
+Each row is the frequency's half-spread over -40, 27 and 125 C at a fixed band and vctrl, the worst of band 0 and band 7 at both ends of the control window unless the row says otherwise. The runs are a probe deck of the vco alone (codes and vctrl from DC sources, clk outputs on 20 and 10 fF, timed from 52 to 70 ns after a 1 ns supply ramp), run by hand with ngspice on 2026-12-22 and not kept in the project; its figures sit 20 to 30 % above the ring bench's, whose decks add the divider, the driver and the kit buffers.
+
+| Attempt | Change | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | constant-gm core and PMOS V-to-I (ring bench, band 0) | 23 % at 0.3 V, 59 % at 0.8 V (total move) | | |
+| 1 | supply-ratio reference (vdd/4 on rppd) and resistor-set control only | band 0 at 0.55 V: +15.0 % at -40 C, -0.4 % at 125 C against 27 C | | |
+| 2 | attempt 1 with a small constant-gm share and a cold-only widening of the swing reference | ±2.9 to ±4.6 % (±0.1 % at mid window) | ±9.4 to ±12.7 % | ±8.2 %, and the ring stopped at 125 C in band 7 at 0.86 V |
+| 3 | supply-ratio part with a constant-gm share of about a third, no swing correction | ±4.1 to ±6.4 % | ±5.4 to ±6.7 % | ±9.6 to ±24.1 % |
+| 4 | attempt 3 at 20 % less current | ±3.8 to ±6.7 % | ±6.6 to ±7.5 % | ±12 %, and ±44 % at 0.86 V, where the replica lost the swing at 125 C |
+| 5 | attempt 3 with the swing reference at 0.37 vdd instead of 0.42 vdd | ±5.0 to ±7.0 % | | ±2.2 to ±10.0 %, but 1.2 to 1.3 GHz in band 0 |
+
+| 6 | attempt 3 with the bank re-centred (unit 11.8 fF, fixed 8 fF) and the constant-gm share raised from 7 to 8.5 um; ring bench, move at the hold voltage | +1.3 to +2.9 %, drift margin 0.123 V | -4.9 to -5.0 %, drift margin 0.051 V (-0.013 V with 7 um) | +32 %, drift margin -0.645 V |
+
+Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet; the datasheet gives the final schematic's drift from the ring bench.
