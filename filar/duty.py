@@ -410,7 +410,8 @@ def ring_run_deck(vddo):
         settle = f"{loop.RING_SETTLE:.3e}"
         measures = "\n".join([
             f".meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={settle}",
-            f".meas tran t_last when v(clk1x)={vdd / 2} rise={loop.RING_PERIODS + 1} td={settle}",
+            f".meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={settle}",
+            f".meas tran t_last when v(clk1x)={vdd / 2} rise=last",
         ])
         return chain_deck(vdd, vddo, band, vctrl, nsel, trim_sources(vdd, [(0.0, START_CODE)]), stop,
                           measures=measures)
