@@ -56,3 +56,11 @@ Each row is the frequency's half-spread over -40, 27 and 125 C at a fixed band a
 | 6 | attempt 3 with the bank re-centred (unit 11.8 fF, fixed 8 fF) and the constant-gm share raised from 7 to 8.5 um; ring bench, move at the hold voltage | +1.3 to +2.9 %, drift margin 0.123 V | -4.9 to -5.0 %, drift margin 0.051 V (-0.013 V with 7 um) | +32 %, drift margin -0.645 V |
 
 Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet; the datasheet gives the final schematic's drift from the ring bench.
+
+## period_step (stretch row), duty bench
+
+| Attempt | Change | tt | Run |
+|---|---|---|---|
+| 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 53.9 ps over 3 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+
+No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the buffers have since been resized for it, so the bench must be run again on them.

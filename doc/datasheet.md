@@ -34,6 +34,54 @@ The loop bench runs the whole deck on transistors at a corner from the band that
 | Largest phase error, last 20 reference cycles (ps) | 18.1 | 33.8 | 34.6 |
 | Power of vdd and vddo (mW) | 3.75 | 3.39 | 3.77 |
 
+## Duty cycle after trim
+
+The duty bench (`duty` in signoff/filar_twin.toml, filar/duty.py) judges the duty row and the period_step stretch row on the ring with its buffers and doubler, the divider, the driver into the bump-and-line load and the detector, one mismatch sample a run. Each sample gets the kit's mismatch models and its own fixed seed, and runs these steps:
+
+1. The band search is replayed at the pump's hold voltage, and the lock voltage of the chosen band is found within 0.5 % of the target, with the loop bench's functions. vctrl then comes from a bench source.
+2. One transient steps the trim from code 0 to 15, 7.5 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
+3. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 200 ns after its filters start. A short run calibrates the buffer's shift of the average, and five runs then bisect the average duty at which comp_out turns to 1.
+4. The four-bit search is replayed on the average duty of each code against that threshold. From code 8 and the top bit down, a bit is kept when the average lies below the threshold.
+5. A run at the chosen code prints the worst even and the worst odd cycle, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
+
+The kit draws each device's mismatch in netlist order, so every run of a sample that contains the ring uses one chain deck with only its sources changed, and the detector is the first instance of both that deck and the threshold deck (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
+
+### Results at tt
+
+Run: `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4 (2026-12-22), with the row's eight samples (seeds 1 to 8), schematic. The table lists the samples that finished.
+
+| Sample | Band, lock voltage (V) | Output (MHz) | Threshold (% of vddo) | Code | Even / odd duty (%) | Period step (ps) | Largest trim step (%) | Range left up / down (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1, 0.450 | 1098.4 | 50.191 | 6 | 49.917 / 49.449 | 25.7 | 0.837 | 6.90 / 4.45 | 877 |
+| 2 | 2, 0.502 | 1097.6 | 50.543 | 10 | 48.832 / 51.819 | 53.9 | 0.713 | 3.35 / 6.46 | 813 |
+| 3 | 0, 0.381 | 1098.1 | 50.437 | 9 | 51.901 / 49.157 | 50.0 | 0.833 | 4.25 / 6.62 | 943 |
+
+The duty row holds in all 3 samples that were run: every cycle lies between 48.832 and 51.901 %, and the worst is 51.901 %. The run was stopped after 3 of its eight samples at the end of the working session, so the row at tt over eight samples, and the slow and fast corners, are still to be run. The even and odd cycles differ by up to 2.99 % of duty after trim, which the trim cannot reach, and the period step reads 25.7 to 53.9 ps against the 20 ps stretch row (duty-tap-mismatch.md). The detector's threshold lies between 50.191 and 50.543 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator (with seed 1 the reference alone sits at 50.24 % of vddo in .op). The largest step between adjacent codes reaches 0.837 %, above the 0.8 % to which the detector's half-step offset turns truncation into rounding, and at least 3.35 % of range is left on either side of the chosen code. These figures come from the tap buffers and ring bias before their rework for mismatch and temperature, which the project has since merged.
+
+A sample costs 813 to 943 s of one-thread ngspice on this machine, against the plan's 2.5 minutes. Most of it goes to the six or seven ring runs of the band and lock-voltage search, each of which takes about 120 s on the chain deck against about 50 s on the loop bench's ring deck. The cause of that difference has not been found. At this cost the 24 samples of CI take about 5.5 CPU-hours.
+
+### Driver supply apart from vdd
+
+`make duty-supplies` runs the bench at tt without mismatch with vddo 5 % above and 5 % below vdd. The ring runs on vdd alone, so one band search serves both cases.
+
+This target has not been run yet. The CPU time of the session went to the closed search and to the rerun at tt that the fault in duty-mismatch-draw-order.md called for, with one ngspice process at a time. The detector's reference divider sits on vddo so that the threshold follows the driver's supply, and this run is the check of that.
+
+### Closed trim search
+
+`make duty-closed` runs the search on transistors at tt without mismatch, with the detector in the loop, in one transient of 1.5 us. The sequencer's search is stood in for by XSPICE digital logic: one flip-flop a bit, set at its trial and clocked two reference cycles after the strobe with the inverse of comp_out, driving the trim pins through bridges with 50 ps edges and kit buffers. Each bit gets 16 reference cycles of settling, a strobe from a kit buffer, and its decision, as in the TRIM state. Run: `make duty-closed` on commit b2f9196 (2026-12-22), schematic.
+
+| Figure | Value |
+|---|---|
+| Band, lock voltage | 1, 0.458 V |
+| comp_out at the decisions of codes 8, 12, 10, 9 | 0, 1, 1, 1 |
+| Final code | 8 |
+| Even / odd duty after the search (%) | 49.865 / 49.886 |
+| Period step after the search (ps) | 0.52 |
+| Output frequency (MHz) | 1098.5 |
+| ngspice CPU time, whole run (s) | 1800 |
+
+The search settles on code 8 at 49.87 %, inside the duty row. A development run of the replay at tt without mismatch (band 1, 0.455 V, on the bench before commit 4b63edf) read code 9 at an average duty 0.010 % below its threshold of 50.388 %, so the closed search and that replay differ only in a decision that lies within 0.01 % of the threshold. The closed run cost 1800 s, about 1500 s of it in the 1.5 us transient, which is why CI replays the search instead.
+
 ## Blocks
 
 ### pfd and cp
