@@ -22,8 +22,8 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Loop bench CPU time at tt, slow, fast, ngspice on one thread | 1619, 1389, 1557 s | 30 min a corner | loop tt, slow, fast |
 | Ring range at tt, slow, fast | 268.2 to 682.0, 320.1 to 781.3, 263.0 to 661.5 MHz | 430 to 570 MHz | ring tt, slow, fast |
 | Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
-| Duty after trim at tt, worst cycle of 3 mismatch samples (of the row's 8) | 48.832 to 51.901 % | 48 to 52 % | duty tt |
-| Period step after trim at tt, 3 mismatch samples | 25.7 to 53.9 ps | 20 ps (stretch) | duty tt |
+| Duty after trim at tt, worst cycle of 4 mismatch samples (of the row's 8) | 47.989 to 51.901 % | 48 to 52 % | duty tt |
+| Period step after trim at tt, 4 mismatch samples | 25.7 to 66.5 ps | 20 ps (stretch) | duty tt |
 | Duty bench CPU time a sample at tt, ngspice on one thread | 813 to 943 s | 2.5 min planned | duty tt |
 
 Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop`; `make sim` runs it at tt outside signoff), and run "ring CORNER" is its ring bench (`python -m filar.ring`), each as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 with an empty HOME, on 2026-12-22. That run passed pytest (71 cases) and ended SIGNOFF OPEN with these rows met and everything else on signoff/pending; its six bench runs shared the machine's cores, and the whole of .ci/run took 36 minutes. The CPU times are those that the loop bench printed in that run. The bench of 2026-12-21 had taken 919 to 1030 s in CI that day and 2059 s at tt alone on 2026-12-22, when the machine ran the same decks about twice as slowly; doc/notes/loop-bench-cost.md gives the cause and the changes that brought it back under 30 minutes. doc/loop.md gives the loop bench's steps, and lock_transient.png is drawn from the data of that run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.

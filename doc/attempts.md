@@ -61,6 +61,14 @@ Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-
 
 | Attempt | Change | tt | Run |
 |---|---|---|---|
-| 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 53.9 ps over 3 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+| 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
 
 No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the buffers have since been resized for it, so the bench must be run again on them.
+
+## duty, duty bench
+
+| Attempt | Change | tt | Run |
+|---|---|---|---|
+| 1 | none: the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+
+The even and odd cycles split by up to 3.66 % of duty, which the trim cannot reach (duty-tap-mismatch.md). The resized buffers are merged and the bench must be run again on them.

@@ -55,8 +55,9 @@ Run: `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4
 | 1 | 1, 0.450 | 1098.4 | 50.191 | 6 | 49.917 / 49.449 | 25.7 | 0.837 | 6.90 / 4.45 | 877 |
 | 2 | 2, 0.502 | 1097.6 | 50.543 | 10 | 48.832 / 51.819 | 53.9 | 0.713 | 3.35 / 6.46 | 813 |
 | 3 | 0, 0.381 | 1098.1 | 50.437 | 9 | 51.901 / 49.157 | 50.0 | 0.833 | 4.25 / 6.62 | 943 |
+| 4 | 0, 0.579 | 1096.8 | 50.339 | 8 | 51.652 / 47.989 | 66.5 | 0.998 | 5.38 / 6.30 | 833 |
 
-The duty row holds in all 3 samples that were run: every cycle lies between 48.832 and 51.901 %, and the worst is 51.901 %. The run was stopped after 3 of its eight samples at the end of the working session, so the row at tt over eight samples, and the slow and fast corners, are still to be run. The even and odd cycles differ by up to 2.99 % of duty after trim, which the trim cannot reach, and the period step reads 25.7 to 53.9 ps against the 20 ps stretch row (duty-tap-mismatch.md). The detector's threshold lies between 50.191 and 50.543 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator (with seed 1 the reference alone sits at 50.24 % of vddo in .op). The largest step between adjacent codes reaches 0.837 %, above the 0.8 % to which the detector's half-step offset turns truncation into rounding, and at least 3.35 % of range is left on either side of the chosen code. These figures come from the tap buffers and ring bias before their rework for mismatch and temperature, which the project has since merged.
+The duty row fails at tt: sample 4's odd cycles read 47.989 %, under the 48 % limit, after a correct search. Over the 4 samples that were run every cycle lies between 47.989 and 51.901 %, and the worst is 47.989 %. The run was stopped after 4 of its eight samples at the end of the working session, so the row at tt over eight samples, and the slow and fast corners, are still to be run. The even and odd cycles differ by up to 3.66 % of duty after trim, which the trim cannot reach, and the period step reads 25.7 to 66.5 ps against the 20 ps stretch row (duty-tap-mismatch.md). The detector's threshold lies between 50.191 and 50.543 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator (with seed 1 the reference alone sits at 50.24 % of vddo in .op). The largest step between adjacent codes reaches 0.998 %, above the 0.8 % to which the detector's half-step offset turns truncation into rounding, and at least 3.35 % of range is left on either side of the chosen code. These figures come from the tap buffers and ring bias before their rework for mismatch and temperature, which the project has since merged.
 
 A sample costs 813 to 943 s of one-thread ngspice on this machine, against the plan's 2.5 minutes. Most of it goes to the six or seven ring runs of the band and lock-voltage search, each of which takes about 120 s on the chain deck against about 50 s on the loop bench's ring deck. The cause of that difference has not been found. At this cost the 24 samples of CI take about 5.5 CPU-hours.
 
