@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic clean
+.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean
 
 all: netlist
 
@@ -83,6 +83,18 @@ synth: $(RTL)
 # Logic bench and reset test around the model
 logic: venv
 	$(PY) -m filar.logic
+
+# Duty bench, one nominal sample at a corner
+duty: netlist venv
+	$(PY) -m filar.duty --corner $(CORNER)
+
+# Duty bench with the driver's supply 5 % above and 5 % below vdd
+duty-supplies: netlist venv
+	$(PY) -m filar.duty --corner $(CORNER) --vddo-scale 1.05,0.95
+
+# Trim search on transistors with the detector in the loop, in one transient
+duty-closed: netlist venv
+	$(PY) -m filar.duty --corner $(CORNER) --closed
 
 # Every test
 check: netlist venv

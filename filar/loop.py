@@ -120,17 +120,20 @@ def pins(nets, names):
     return " ".join(nets[name] for name in names.split())
 
 
-def supplies(vdd, ramp=True):
+def supplies(vdd, ramp=True, vddo=None):
     """Return the supplies, the IP's own pins apart from the bench cells.
 
     The IP's supplies ramp up from zero, because the divider's dynamic nodes have no operating
     point that ngspice can find with the supply up; the ring starts by itself on the ramp.
+    vddo, the driver's supply, equals vdd unless given.
     """
-    level = f"pwl(0 0 {POWER_RAMP:.3e} {vdd})" if ramp else f"{vdd}"
+    def level(value):
+        return f"pwl(0 0 {POWER_RAMP:.3e} {value})" if ramp else f"{value}"
+
     return "\n".join([
         "* supplies: the IP's own pins apart from the bench cells",
-        f"vdd vdd 0 {level}",
-        f"vddo vddo 0 {level}",
+        f"vdd vdd 0 {level(vdd)}",
+        f"vddo vddo 0 {level(vdd if vddo is None else vddo)}",
         f"vbench vbench 0 {vdd}",
     ])
 
@@ -181,8 +184,13 @@ def timed_periods(values, stop, where):
     return round(span / period), span
 
 
-def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS):
+def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS,
+                   deck=ring_deck):
     """Time the ring over at least the given number of periods after its bias settles.
+
+    deck(vdd, band, vctrl, nsel, stop) gives the deck text, which must measure t_first, t_second
+    and t_last as ring_deck does; a mismatch bench passes its own, so that the ring gets the same
+    draw as in its other runs.
 
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
     slower than that would give its last timed edge. Such a run times the ring within a few parts
@@ -198,7 +206,7 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_P
     for _ in range(2):
         name = f"ring_b{band}_{vctrl:.3f}"
         try:
-            log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
+            log = ngspice.run(deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
         except ngspice.SimulationError:
             log = (Path(run_dir) / f"{name}.log").read_text()
             if re.search(r"measure\s+t_(first|second)\b", log):
@@ -299,21 +307,23 @@ def slower_band(known, band):
     return max(slower) if slower else None
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target, known):
+def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE, deck=ring_deck):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
     known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
     ring slows as vctrl rises, so the window's end on the target's side brackets the target with
     it, which also shows that the band reaches the target inside the window. Secant steps inside
     that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
-    slower end.
+    slower end. tolerance is the share of the target within which the search stops, and deck
+    builds each ring run as in ring_frequency.
     """
     low, high = control_window(vdd)
     start, at_start = known
-    if abs(at_start - target) < LOCK_TOLERANCE * target:
+    if abs(at_start - target) < tolerance * target:
         return start, [known]
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None)
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None,
+                            deck=deck)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -325,9 +335,10 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known):
         (v1, f1), (v2, f2) = points[-2], points[-1]
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
-        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest,
+                                             deck=deck)))
         print(f"  band {band}: {points[-1][1] / 1e6:.2f} MHz at {guess:.4f} V", flush=True)
-        if abs(points[-1][1] - target) < LOCK_TOLERANCE * target:
+        if abs(points[-1][1] - target) < tolerance * target:
             break
     return points[-1][0], points
 

@@ -72,3 +72,36 @@ Attempts 1 to 8 changed the buffer alone and were judged by a sensitivity deck i
 Attempt 9 was kept because four times the current bought only a tenth less sigma for another 0.6 mW and a larger ring load. The 0.2 % is not reached, and sizing alone will not reach it (buffer-offset.md).
 
 The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow. It takes 1153, 1133 and 1208 s at tt, slow and fast, so 20 minutes is missed at fast by 8 s. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+
+## Band drift within ±3 % from -40 to 125 C (review finding R13)
+
+Each row is the frequency's half-spread over -40, 27 and 125 C at a fixed band and vctrl, the worst of band 0 and band 7 at both ends of the control window unless the row says otherwise. The runs are a probe deck of the vco alone (codes and vctrl from DC sources, clk outputs on 20 and 10 fF, timed from 52 to 70 ns after a 1 ns supply ramp), run by hand with ngspice on 2026-12-22 and not kept in the project; its figures sit 20 to 30 % above the ring bench's, whose decks add the divider, the driver and the kit buffers.
+
+| Attempt | Change | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | constant-gm core and PMOS V-to-I (ring bench, band 0) | 23 % at 0.3 V, 59 % at 0.8 V (total move) | | |
+| 1 | supply-ratio reference (vdd/4 on rppd) and resistor-set control only | band 0 at 0.55 V: +15.0 % at -40 C, -0.4 % at 125 C against 27 C | | |
+| 2 | attempt 1 with a small constant-gm share and a cold-only widening of the swing reference | ±2.9 to ±4.6 % (±0.1 % at mid window) | ±9.4 to ±12.7 % | ±8.2 %, and the ring stopped at 125 C in band 7 at 0.86 V |
+| 3 | supply-ratio part with a constant-gm share of about a third, no swing correction | ±4.1 to ±6.4 % | ±5.4 to ±6.7 % | ±9.6 to ±24.1 % |
+| 4 | attempt 3 at 20 % less current | ±3.8 to ±6.7 % | ±6.6 to ±7.5 % | ±12 %, and ±44 % at 0.86 V, where the replica lost the swing at 125 C |
+| 5 | attempt 3 with the swing reference at 0.37 vdd instead of 0.42 vdd | ±5.0 to ±7.0 % | | ±2.2 to ±10.0 %, but 1.2 to 1.3 GHz in band 0 |
+
+| 6 | attempt 3 with the bank re-centred (unit 11.8 fF, fixed 8 fF) and the constant-gm share raised from 7 to 8.5 um; ring bench, move at the hold voltage | +1.3 to +2.9 %, drift margin 0.123 V | -4.9 to -5.0 %, drift margin 0.051 V (-0.013 V with 7 um) | +32 %, drift margin -0.645 V |
+
+Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet; the datasheet gives the final schematic's drift from the ring bench.
+
+## period_step (stretch row), duty bench
+
+| Attempt | Change | tt | Run |
+|---|---|---|---|
+| 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+
+No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the buffers have since been resized for it, so the bench must be run again on them.
+
+## duty, duty bench
+
+| Attempt | Change | tt | Run |
+|---|---|---|---|
+| 1 | none: the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+
+The even and odd cycles split by up to 3.66 % of duty, which the trim cannot reach (duty-tap-mismatch.md). The resized buffers are merged and the bench must be run again on them.
