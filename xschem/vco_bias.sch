@@ -80,18 +80,18 @@ C {lab_pin.sym} 500 640 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 540 670 0 0 {name=l51 lab=replica_tail}
 C {lab_pin.sym} 540 640 0 0 {name=l52 lab=vss}
 T {replica pair device, fully on as in the ring} 580 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 640 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 640 0 0 {name=M13 l=0.26u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 670 0 0 {name=l53 lab=replica}
 C {lab_pin.sym} 920 640 0 0 {name=l54 lab=replica}
 C {lab_pin.sym} 960 610 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 960 640 0 0 {name=l56 lab=vdd}
-T {replica load diode: half of a ring load} 1000 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 640 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica load diode: half of a ring load, at the cells' length} 1000 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 640 0 0 {name=M14 l=0.26u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 670 0 0 {name=l57 lab=replica}
 C {lab_pin.sym} 1340 640 0 0 {name=l58 lab=vbp}
 C {lab_pin.sym} 1380 610 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1380 640 0 0 {name=l60 lab=vdd}
-T {replica load bias device} 1420 620 0 0 0.2 0.2 {}
+T {replica load bias device, at the cells' length} 1420 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 820 0 0 {name=R3 w=0.5e-6 l=48.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 790 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 100 850 0 0 {name=l62 lab=swing}

@@ -30,25 +30,25 @@ C {lab_pin.sym} 920 100 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 960 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 960 100 0 0 {name=l12 lab=vss}
 T {pair: same as M2} 1000 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=M4 l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 130 0 0 {name=l13 lab=outn}
 C {lab_pin.sym} 1340 100 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 1380 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1380 100 0 0 {name=l16 lab=vdd}
-T {load diode: sets the high level at vdd} 1420 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 280 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load diode: sets the high level at vdd; twice the minimum length at equal W/L for flicker noise} 1420 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 280 0 0 {name=M5 l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 80 280 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 120 250 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 120 280 0 0 {name=l20 lab=vdd}
 T {load bias device: equal to M4, the symmetric load} 160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 280 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 280 0 0 {name=M6 l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 310 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 500 280 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} 540 250 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 540 280 0 0 {name=l24 lab=vdd}
 T {load diode: same as M4} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 280 0 0 {name=M7 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 280 0 0 {name=M7 l=0.26u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 310 0 0 {name=l25 lab=outp}
 C {lab_pin.sym} 920 280 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 960 250 0 0 {name=l27 lab=vdd}
