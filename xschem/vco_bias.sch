@@ -62,18 +62,18 @@ C {lab_pin.sym} 80 460 0 0 {name=l32 lab=gate_p}
 C {lab_pin.sym} 120 430 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 120 460 0 0 {name=l34 lab=vdd}
 T {constant-gm share of the tail reference: low when cold, where the ring runs fast at a fixed current} 160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M9 l=0.52u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M9 l=0.26u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} 500 460 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 540 490 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 540 460 0 0 {name=l38 lab=vss}
-T {tail reference diode: a third of the ring tail, twice the length at equal W for low gm/I and flicker noise} 580 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 640 0 0 {name=M11 l=0.52u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail reference diode: a third of the ring tail} 580 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 640 0 0 {name=M11 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 610 0 0 {name=l45 lab=replica_tail}
 C {lab_pin.sym} 80 640 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 120 670 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 120 640 0 0 {name=l48 lab=vss}
-T {replica tail: half a ring tail, at the tails' length} 160 620 0 0 0.2 0.2 {}
+T {replica tail: half a ring tail} 160 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 640 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 610 0 0 {name=l49 lab=replica}
 C {lab_pin.sym} 500 640 0 0 {name=l50 lab=vdd}
@@ -100,7 +100,7 @@ C {sg13g2_pr/rppd.sym} 520 820 0 0 {name=R4 w=0.5e-6 l=67.31e-6 model=rppd body=
 C {lab_pin.sym} 520 790 0 0 {name=l63 lab=swing}
 C {lab_pin.sym} 520 850 0 0 {name=l64 lab=vss}
 T {swing reference bottom} 580 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 820 0 0 {name=M15 l=0.52u w=1.333u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 820 0 0 {name=M15 l=0.26u w=1.333u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 790 0 0 {name=l65 lab=amp_tail}
 C {lab_pin.sym} 920 820 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 960 850 0 0 {name=l67 lab=vss}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 920 1000 0 0 {name=l82 lab=amp_mirror}
 C {lab_pin.sym} 960 970 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 960 1000 0 0 {name=l84 lab=vdd}
 T {amplifier output: drives vbp of the ring and the replica} 1000 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1000 0 0 {name=M20 l=0.52u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1000 0 0 {name=M20 l=0.26u w=2.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 970 0 0 {name=l85 lab=copy}
 C {lab_pin.sym} 1340 1000 0 0 {name=l86 lab=vbn}
 C {lab_pin.sym} 1380 1030 0 0 {name=l87 lab=vss}

@@ -12,12 +12,12 @@ C {ipin.sym} -200 260 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -200 300 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 380 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=0.52u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1 l=0.26u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vss}
-T {tail: 8/0.52, three times the bias diode, about 90 uA at mid window; long for low gm/I, so noise on vbn moves less current} 160 80 0 0 0.2 0.2 {}
+T {tail: 8/0.26, three times the bias diode, about 90 uA at mid window} 160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 70 0 0 {name=l5 lab=outn}
 C {lab_pin.sym} 500 100 0 0 {name=l6 lab=inp}
