@@ -26,7 +26,7 @@ The ring's noise from 2 to 25 MHz must fall by about 19 dB for 15 ps. Four chang
 On that bias, with no change for noise, the estimate is 109.4 ps and the replica's devices still lead: M14 gives 48.9 % of the ring's noise at 1 MHz, M11 8.9 % and M13 5.7 %, then the constant-gm core's M4 (4.6 %) and the tail reference diode M9 (4.0 %).
 
 - The replica's loads cannot be lengthened alone. At 0.52 um and equal W/L they need about 60 mV more gate drive than the cells' loads, so the cells' low level rises from 0.64 to 0.89 V and the ring stops.
-- The cells' loads and the replica's loads lengthened together to 0.26 um, at equal W/L, bring the estimate to 75.7 ps and the ring to −71.7 dBc/Hz at 1 MHz. The replica's M14 falls to 18.8 %. The cost is range: the ring node grows from 72 to 105 fF, and band 0 at slow reaches only 611 MHz, where the schematic needs 610 MHz. This change is kept on the branch.
+- The cells' loads and the replica's loads lengthened together to 0.26 um, at equal W/L, bring the estimate to 75.7 ps and the ring to −71.7 dBc/Hz at 1 MHz. The replica's M14 falls to 18.8 %. The cost is range: the ring node grows from 72 to 105 fF, and band 0 at slow reaches only 611 MHz, where the schematic needs 610 MHz. On the bias with the larger constant-gm share (M8 at 8.5 um) the same loads give 82.7 ps, and band 0 reaches 673.5 MHz at slow. This change is kept.
 - Lower gm/I in the tail mirrors (M9, M11, M15, M20 and the cells' tails at 0.52 um, same W) removes M9 from the leading devices but gives 77.1 ps, because the constant-gm core (M3 and M4) then leads with 19 %. It was reverted.
 - A cap_cmim filter on the core's gate and the supply-ratio mirror's gate was not run. It needs a corner near 1 MHz, and the benches time the ring 40 ns after power-up, so it also needs a precharge at start-up. It would remove about 1 dB.
 
