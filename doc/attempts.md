@@ -23,7 +23,7 @@ The CPU times are ngspice's on one thread as the bench prints them; "in CI" mean
 
 ## jitter (slow), model estimate
 
-Every figure is the schematic estimate of `python -m filar.noise --corner slow --fit FIT` (ISF and .noise, never a noisy transient), made on 2026-12-22 on the commit named. The ring range is at slow, over all eight bands at both ends of the control window, from the range part of `python -m filar.ring --corner slow` (its sixteen ring runs, by a probe script for attempts 4 and 5, the whole bench for attempt 2). Each fit from attempt 2 on is the datasheet's slow fit with the band's curve replaced by a line through two ring runs of the loop bench's ring deck near 550 MHz, because the lock band and voltage moved. The ring's gain at the lock point was 372 MHz/V within 2 %, except on the last row.
+Every figure is the schematic estimate of `python -m filar.noise --corner slow --fit FIT` (ISF and .noise, never a noisy transient), made on 2026-12-22 on the commit named. The ring range is at slow, over all eight bands at both ends of the control window, from the range part of `python -m filar.ring --corner slow` (its sixteen ring runs, by a probe script for attempts 4 and 5, the whole bench on commit 5ab6eaa for attempt 2). Each fit from attempt 2 on is the datasheet's slow fit with the band's curve replaced by a line through two ring runs of the loop bench's ring deck near 550 MHz, because the lock band and voltage moved. The ring's gain at the lock point was 372 MHz/V within 2 %, except for attempt 4 on the merged bias.
 
 | Attempt | Change | Estimate | Ring at 1 MHz | Ring range at slow | Run |
 |---|---|---|---|---|---|
