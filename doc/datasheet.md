@@ -163,6 +163,24 @@ This target has not been run yet. The CPU time of the session went to the closed
 
 The search settles on code 8 at 49.87 %, inside the duty row. A development run of the replay at tt without mismatch (band 1, 0.455 V, on the bench before commit 4b63edf) read code 9 at an average duty 0.010 % below its threshold of 50.388 %, so the closed search and that replay differ only in a decision that lies within 0.01 % of the threshold. The closed run cost 1800 s, about 1500 s of it in the 1.5 us transient, which is why CI replays the search instead.
 
+## Corner crossings
+
+The corners pair slow devices with hot, low supply and slow passives, and fast devices with cold, high supply and fast passives. The specification's ranges also allow the crossings below, at which each block's shortest bench was run once outside CI on the schematic (2026-12-22). The block benches ran as `python -m filar.bench bench/NAME.spice --corner CORNER --at FIELD=VALUE` on commit 2f1a882's blocks, which these benches share with the present schematic; the ring ran as `signoff sim signoff/filar_twin.toml ring --corner CORNER --at ...` on commit 8099c0f.
+
+| Bench, figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|
+| div: ratios 9, 10, 11 at 550 MHz and 1 GHz | exact | exact | exact | exact |
+| pfd_cp: reset pulse (ps) | 591 | 390 | 597 | 311 |
+| pfd_cp: up/down mismatch over the window (%) | -2.2 to 0.9 | -8.8 to -2.8 | -4.4 to 2.3 | -3.3 to 0.2 |
+| pfd_cp: net charge in phase, 0.3 V to top (fC) | 0.04 to 0.44 | -0.37 to 0.71 | -0.95 to 0.24 | 0.88 to 1.15 |
+| drv: rise less fall, vddo at vdd, +5 %, -5 % (ps) | 0.4, 1.0, -0.4 | -4.0, -3.6, -4.5 | -0.2, 0.2, -0.7 | -0.4, -0.1, -0.7 |
+| drv: slowest 10-90 % edge (ps) | 86.1 | 68.7 | 94.8 | 50.1 |
+| dcd: threshold in duty (%) | 50.455 | 50.416 | 50.445 | 50.435 |
+| ring: f_low, f_high, least overlap (MHz) | 322.8, 884.0, 68.2 | 419.5, 987.7, 59.1 | not run | not run |
+| ring: drift margin (V) | 0.051 | -0.159 | not run | not run |
+
+Every block works at each crossing that was run. At ff, 1.14 V and 125 C the pump's up and down currents differ by up to 8.8 %, over the plan's 5 %, and the ring's band drift row misses by 0.159 V. There band 7 reaches 419.5 MHz, under the 430 MHz limit but without the 20 % that the layout will take. The passive crossings of the ring and the doubler bench at every crossing have not been run. These cases stand under corner-crossings in signoff/pending.
+
 ## Blocks
 
 ### pfd and cp
