@@ -261,6 +261,11 @@ print v(vctrl) {nodes}
     return values["vctrl"], bias
 
 
+def hold_voltage(run_dir, vdd):
+    """Return vctrl as the pump's hold divider sets it."""
+    return pump_operating_point(run_dir, vdd)[0]
+
+
 def bias_presets(bias, vdd):
     """Return the .ic terms that start the pump's bias nodes at their operating point.
 
