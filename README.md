@@ -12,31 +12,26 @@ clk_out -> dcd (RC averages, StrongARM comparator) -> comp_out -> logic -> trim
 
 ## Results
 
-Every figure comes from the schematic (transistors of the kit with estimated wire loads), not from an extracted layout, and names the run that made it. The limits are the specification's. Rows not yet met or not yet built are listed in signoff/pending with their reasons.
+Every figure comes from the schematic (transistors of the kit with estimated wire loads) or from the phase-domain model fitted to it, never from an extracted layout, and names the run that made it. The limits are the specification's. Rows not yet met or not yet built are listed in signoff/pending with their reasons.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock error at tt, last 20 reference cycles | 18.1 ps | 100 ps | loop tt |
-| Lock error at slow (divide by 11), fast (divide by 9) | 33.8 ps, 34.6 ps | 100 ps | loop slow, loop fast |
-| Power at tt, 1.1 GHz into the load (vdd and vddo) | 3.75 mW | 16 mW (stretch 10) | loop tt |
-| Loop bench CPU time at tt, slow, fast, ngspice on one thread | 1619, 1389, 1557 s | 30 min a corner | loop tt, slow, fast |
-| Ring range at tt, slow, fast | 268.2 to 682.0, 320.1 to 781.3, 263.0 to 661.5 MHz | 430 to 570 MHz | ring tt, slow, fast |
-| Least band overlap at tt, slow, fast | 73.7, 56.1, 88.5 MHz | 20 MHz | ring tt, slow, fast |
-| Logic bench around the model: failed cases, unknown outputs after reset | 0 of 20, 0 of 21 bits | 0, 0 | logic |
-| Random jitter at slow, 10 kHz to 25 MHz, estimate from the ISF and .noise (missed) | 134.1 ps | 15 ps | noise slow |
-| Loop bandwidth, worst of ÷9 to ÷11, at tt, slow, fast (model) | 3.32 to 3.38, 2.80 to 2.82, 3.33 to 3.34 MHz | 2 to 4.5 MHz | model tt, slow, fast |
-| Phase margin, worst ratio, at tt, slow, fast (model) | 58.9°, 59.2°, 59.4° | at least 50° | model tt, slow, fast |
-| Reference spur at the ring, worst ratio, at tt, slow, fast (model) | −53.9, −57.9, −48.2 dBc | −35 dBc | model tt, slow, fast |
-| Lock from reset at tt, slow, fast (model around the RTL) | 13.54, 12.26, 12.26 us | 30 us | model tt, slow, fast |
-| Random jitter at slow, model bench's own fit (missed) | 112.9 ps | 15 ps | model slow |
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Lock error, last 20 reference cycles (transistor loop) | 9.78 ps | 44.09 ps | 31.76 ps | 100 ps | loop CORNER |
+| Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.30 mW | | | 16 mW (stretch 10) | loop tt |
+| Phase-step agreement of model and transistors (open) | 28.73 % | 27.98 % | 45.36 % | 20 % | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1157 s | 1064 s | 1142 s | 20 min planned | loop CORNER |
+| Ring range, lowest to highest | 287.7 to 838.5 MHz | 305.6 to 841.4 MHz | 295.7 to 830.3 MHz | 430 to 570 MHz | ring CORNER |
+| Least band overlap | 92.7 MHz | 64.9 MHz | 103.0 MHz | 20 MHz | ring CORNER |
+| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.123 V | 0.051 V | -0.645 V | 0 V | ring CORNER |
+| Loop bandwidth, worst of ÷9 to ÷11 (model) | 3.32 to 3.38 MHz | 2.80 to 2.82 MHz | 3.33 to 3.34 MHz | 2 to 4.5 MHz | model CORNER |
+| Phase margin, worst ratio (model) | 58.9° | 59.2° | 59.4° | at least 50° | model CORNER |
+| Reference spur at the ring, worst ratio (model) | −53.9 dBc | −57.9 dBc | −48.2 dBc | −35 dBc | model CORNER |
+| Lock from reset, RTL around the model | 13.54 us | 12.26 us | 12.26 us | 30 us | model CORNER |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 112.9 ps | | 15 ps | model slow |
+| Duty after trim, worst cycle, 4 of 8 mismatch samples (open) | 47.989 to 51.901 % | | | 48 to 52 % | duty tt |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-Run "loop CORNER" is the loop bench of signoff/filar_twin.toml at that corner (`python -m filar.loop`; `make sim` runs it at tt outside signoff), and run "ring CORNER" is its ring bench (`python -m filar.ring`), each as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit 7bf5c66 with an empty HOME, on 2026-12-22. That run passed pytest (71 cases) and ended SIGNOFF OPEN with these rows met and everything else on signoff/pending; its six bench runs shared the machine's cores, and the whole of .ci/run took 36 minutes. The CPU times are those that the loop bench printed in that run. The bench of 2026-12-21 had taken 919 to 1030 s in CI that day and 2059 s at tt alone on 2026-12-22, when the machine ran the same decks about twice as slowly; doc/notes/loop-bench-cost.md gives the cause and the changes that brought it back under 30 minutes. doc/loop.md gives the loop bench's steps, and lock_transient.png is drawn from the data of that run at tt. The ring's range also exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner, because layout will slow the ring.
-
-Run "logic" is the logic bench of signoff/filar_twin.toml (`python -m filar.logic`, `make logic`), which runs the sequencer RTL in Icarus under cocotb around the time-domain model; it comes from the model with fits typed from the datasheet, not from transistors. The datasheet's "Start-up sequence" section gives its cases, run and commit.
-
-Run "model CORNER" is the model bench of signoff/filar_twin.toml (`python -m filar.modelbench`), run as `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22 (commits cea789e at slow, a6984cf at tt, 602c0e8 at fast); it fits the phase-domain model from block benches at the corner and took 601, 730 and 699 s of ngspice CPU at tt, slow and fast. The datasheet's section Loop model gives the fits.
-
-Run "noise slow" is `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json` on commit eb5800b (2026-12-22), 187 and 254 s of ngspice CPU in two runs, with a loop fit typed from the datasheet until the model bench makes its own; the datasheet's section Jitter estimate gives the method and the split by source.
+Run "loop CORNER" is the loop bench (`python -m filar.loop --corner CORNER`) on the merged schematics of 2026-12-22 (the reworked ring bias, the first tap buffers), run outside signoff while other runs shared the machine. Run "ring CORNER" is the ring bench (`python -m filar.ring --corner CORNER`) on commit 512e7a7 of the ring bias, 1085, 870 and 1168 s of ngspice. Run "model CORNER" is the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`, commits cea789e at slow, a6984cf at tt and 602c0e8 at fast), 601, 730 and 699 s of ngspice; it fits the model from block benches at the corner, and the datasheet's section Loop model gives the fits. Run "duty tt" is the duty bench on commit 99ef4f4 (`signoff sim signoff/filar_twin.toml duty --corner tt -j 1`, with the bench entry that commit carried), stopped after 4 of its 8 samples; the bench is not in the configuration because a sample costs about 14 minutes of ngspice. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
@@ -59,7 +54,13 @@ Run the logic bench (the reset test and the cocotb cases around the model), or m
     make logic
     make synth
 
-Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
+Run the duty bench's nominal sample at a corner, with the driver's supply 5 % above and below vdd, or with the trim search closed on transistors:
+
+    make duty CORNER=tt
+    make duty-supplies
+    make duty-closed
+
+Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`, or at a crossing of the corners with `python -m filar.bench bench/div.spice --corner slow --at temp=-40`. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
 
 ## Folders
 
