@@ -19,19 +19,19 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Lock error, last 20 reference cycles (transistor loop) | 9.78 ps | 44.09 ps | 31.76 ps | 100 ps | loop CORNER |
 | Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.30 mW | | | 16 mW (stretch 10) | loop tt |
 | Phase-step agreement of model and transistors (open) | 28.73 % | 27.98 % | 45.36 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1157 s | 1064 s | 1142 s | 20 min planned | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1105 s | 1038 s | 1146 s | 20 min planned | loop CORNER |
 | Ring range, lowest to highest | 287.7 to 838.5 MHz | 305.6 to 841.4 MHz | 295.7 to 830.3 MHz | 430 to 570 MHz | ring CORNER |
 | Least band overlap | 92.7 MHz | 64.9 MHz | 103.0 MHz | 20 MHz | ring CORNER |
 | Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.123 V | 0.051 V | -0.645 V | 0 V | ring CORNER |
-| Loop bandwidth, worst of ÷9 to ÷11 (model) | 3.32 to 3.38 MHz | 2.80 to 2.82 MHz | 3.33 to 3.34 MHz | 2 to 4.5 MHz | model CORNER |
-| Phase margin, worst ratio (model) | 58.9° | 59.2° | 59.4° | at least 50° | model CORNER |
-| Reference spur at the ring, worst ratio (model) | −53.9 dBc | −57.9 dBc | −48.2 dBc | −35 dBc | model CORNER |
-| Lock from reset, RTL around the model | 13.54 us | 12.26 us | 12.26 us | 30 us | model CORNER |
-| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 112.9 ps | | 15 ps | model slow |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.14 to 3.20 MHz | 2.49 to 2.50 MHz | 3.09 to 3.11 MHz | 2 to 4.5 MHz | model CORNER |
+| Phase margin, worst ratio (model) | 60.0° | 61.3° | 60.5° | at least 50° | model CORNER |
+| Reference spur at the ring, worst ratio (model) | −53.9 dBc | −59.3 dBc | −48.8 dBc | −35 dBc | model CORNER |
+| Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 117.8 ps | | 15 ps | model slow |
 | Duty after trim, worst cycle, 4 of 8 mismatch samples (open) | 47.989 to 51.901 % | | | 48 to 52 % | duty tt |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-Run "loop CORNER" is the loop bench (`python -m filar.loop --corner CORNER`) on the merged schematics of 2026-12-22 (the reworked ring bias, the first tap buffers), run outside signoff while other runs shared the machine. Run "ring CORNER" is the ring bench (`python -m filar.ring --corner CORNER`) on commit 512e7a7 of the ring bias, 1085, 870 and 1168 s of ngspice. Run "model CORNER" is the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`, commits cea789e at slow, a6984cf at tt and 602c0e8 at fast), 601, 730 and 699 s of ngspice; it fits the model from block benches at the corner, and the datasheet's section Loop model gives the fits. Run "duty tt" is the duty bench on commit 99ef4f4 (`signoff sim signoff/filar_twin.toml duty --corner tt -j 1`, with the bench entry that commit carried), stopped after 4 of its 8 samples; the bench is not in the configuration because a sample costs about 14 minutes of ngspice. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
+Runs "loop CORNER", "ring CORNER" and "model CORNER" are the loop, ring and model benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 7516b7d with an empty HOME, on 2026-12-22. That run passed pytest (207 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending; the benches shared the machine's 8 cores. The ring bench took 958, 771 and 982 s of ngspice at tt, slow and fast, and the model bench 498, 737 and 603 s. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). Run "duty tt" is the duty bench on commit 99ef4f4 (`signoff sim signoff/filar_twin.toml duty --corner tt -j 1`, with the bench entry that commit carried), stopped after 4 of its 8 samples; the bench is not in the configuration because a sample costs about 14 minutes of ngspice. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
