@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import interpolate, optimize
 
 from filar import edges, loop, ngspice
 
@@ -35,9 +36,16 @@ AVERAGE_SPAN = 20e-9
 CALIBRATION_STOP = 30e-9
 REFERENCE_RATIO = 98.06 / (96.5 + 98.06)
 
-# Lock voltage within 0.5 % of the target, which saves one or two ring runs a sample; the
-# trim step follows the period by that share at most, and the run prints its frequency.
-LOCK_TOLERANCE = 5e-3
+# Ring staircases
+# One run holds the hold voltage in each band in turn and a second steps vctrl in the chosen
+# band. Each level is timed over the rest of its hold after it settles, at least three periods
+# of the slowest band. A band switch settles within two periods, but a step of vctrl takes about
+# 10 ns through the bias's amplifier at tt (the ring is 1.5 % off 3 ns after a 0.1 V step).
+BAND_HOLD = 12e-9
+BAND_SETTLE = 3e-9
+CONTROL_HOLD = 18e-9
+CONTROL_SETTLE = 10e-9
+CONTROL_LEVELS = 6
 
 # Closed search timing, in reference cycles
 SETTLE_CYCLES = 16
@@ -186,46 +194,52 @@ def strobe_pwl(vdd, times, width=10e-9):
     return pwl(points, 0, vdd)
 
 
-def trim_sources(vdd, schedule):
-    """Return kit buffers on each trim pin, driven from PWL sources that follow (time, code)."""
-    lines = ["* trim code through kit buffers"]
-    for bit in range(BITS):
+def code_pins(vdd, name, bits, schedule):
+    """Return kit buffers on the pins name0, name1 ..., driven from PWL sources that follow (time, code)."""
+    lines = [f"* {name} code through kit buffers"]
+    for bit in range(bits):
         points = [(time, (code >> bit) & 1) for time, code in schedule]
-        lines.append(f"vtrim{bit} src_trim{bit} 0 {pwl(points, 0, vdd)}")
-        lines.append(f"xbuf_trim{bit} trim{bit} src_trim{bit} vbench 0 sg13g2_buf_1")
+        lines.append(f"v{name}{bit} src_{name}{bit} 0 {pwl(points, 0, vdd)}")
+        lines.append(f"xbuf_{name}{bit} {name}{bit} src_{name}{bit} vbench 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
-def chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets="", measures=None):
-    """Ring, divider, driver and detector with vctrl from the bench.
+def trim_sources(vdd, schedule):
+    return code_pins(vdd, "trim", BITS, schedule)
 
-    The kit draws each device's mismatch in netlist order, so every run of a sample that
-    includes the ring uses this deck with only its sources changed. The detector comes first,
-    so that it gets the same draw here as in the threshold deck. With measures, the run gives
-    those lines' figures and writes no waveform.
+
+def control_source(levels):
+    """Return vctrl from the bench, a staircase of (time, volts) with 50 ps steps."""
+    text = [f"0 {levels[0][1]:.4f}"]
+    for time, volts in levels[1:]:
+        text.append(f"{time:.6e} {text[-1].split()[-1]} {time + EDGE:.6e} {volts:.4f}")
+    return "vctrl vctrl 0 pwl(" + " ".join(text) + ")"
+
+
+def chain_deck(vdd, vddo, nsel, stop, sources, strobes=(), presets=""):
+    """Ring, divider, driver and detector, with the band, trim and vctrl sources given.
+
+    The kit draws each device's mismatch in netlist order, so the IP's blocks come first and
+    draw alike in every run of a sample. The detector follows them, so its draw here is not the
+    one of the threshold deck, where it stands alone. Its offset is taken from that deck, and
+    in the chain it only loads clk_out.
     """
-    record = ("set wr_singlescale\nset wr_vecnames\n"
-              "wrdata chain.dat v(clk_out) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)")
-    if measures is not None:
-        record = ""
     step = 1 / (2 * (nsel + 9) * loop.REF_HZ) / 50
-    codes, net = loop.code_sources(vdd, band, 0, nsel, 0)
     return f"""* duty chain: ring, divider, driver and detector
 .include header.spice
 .include cells.spice
 .include load.spice
 .options method=trap
 {loop.supplies(vdd, vddo=vddo)}
+xvco vctrl band0 band1 band2 trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
+xdiv clk1x nsel0 nsel1 fb_clk vdd 0 div
+xdrv clk2x clk_out vddo 0 drv
 xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
-{codes}
-{trim}
+{code_pins(vdd, "nsel", 2, [(0.0, nsel)])}
+{sources}
 * strobe from the logic
 vstrobe src_strobe 0 {strobe_pwl(vdd, strobes)}
 xbuf_strobe comp_clk src_strobe vbench 0 sg13g2_buf_1
-vctrl vctrl 0 {vctrl:.4f}
-xvco vctrl {loop.pins(net, "band0 band1 band2")} trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
-xdiv clk1x {loop.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
-xdrv clk2x clk_out vddo 0 drv
 * loads: bump and line, the logic's counter and comparator input, wires
 xload clk_out 0 bump_line_load
 xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
@@ -235,12 +249,13 @@ xwclk1x clk1x 0 cparasitic C=6f
 xwout clk_out 0 cparasitic C=15f
 xwfb fb_clk 0 cparasitic C=8f
 {presets}
-{measures or ""}
 .save v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 run
-{record}
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
 .endc
 .end
 """
@@ -325,29 +340,89 @@ def closed_logic(vdd, start, ref_period):
 
 # Runs
 
-def run_chain(run_dir, name, vdd, vddo, band, vctrl, nsel, trim, stop, strobes=(), presets=""):
-    ngspice.run(chain_deck(vdd, vddo, band, vctrl, nsel, trim, stop, strobes, presets), run_dir, name=name)
+def fixed_sources(vdd, band, vctrl):
+    return "\n".join([code_pins(vdd, "band", 3, [(0.0, band)]), control_source([(0.0, vctrl)])])
+
+
+def run_chain(run_dir, name, vdd, vddo, nsel, stop, sources, strobes=(), presets=""):
+    ngspice.run(chain_deck(vdd, vddo, nsel, stop, sources, strobes, presets), run_dir, name=name)
     return edges.read_wrdata(Path(run_dir) / "chain.dat")
 
 
+def level_frequencies(time, signal, level, windows):
+    """Return the frequency of signal in each (start, stop) window, from its first and last rising edges."""
+    result = []
+    for start, stop in windows:
+        rises = edges.crossings(*window(time, signal, start, stop), level, "rising")
+        if rises.size < 3:
+            raise DutyError(f"fewer than three rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+                            "the ring stopped or runs too slowly for the level")
+        result.append((rises.size - 1) / (rises[-1] - rises[0]))
+    return result
+
+
+def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle):
+    """Run the chain through (band, vctrl) levels in one transient; return the ring's frequency at each.
+
+    Each level lasts hold and is timed after settle. The first level also holds while the bias
+    settles after power-up.
+    """
+    switches = [0.0] + [loop.RING_SETTLE + index * hold for index in range(1, len(levels))]
+    stop = loop.RING_SETTLE + len(levels) * hold
+    sources = "\n".join([
+        code_pins(vdd, "band", 3, [(time, band) for time, (band, _) in zip(switches, levels)]),
+        control_source([(time, vctrl) for time, (_, vctrl) in zip(switches, levels)]),
+        trim_sources(vdd, [(0.0, START_CODE)]),
+    ])
+    wave = run_chain(run_dir, name, vdd, vddo, nsel, stop, sources)
+    windows = [(max(time, loop.RING_SETTLE) + settle, loop.RING_SETTLE + (index + 1) * hold)
+               for index, time in enumerate(switches)]
+    return level_frequencies(wave["time"], wave["v(clk1x)"], vdd / 2, windows)
+
+
+def crossing_voltage(controls, frequencies, target):
+    """Return the control voltage at which the ring runs at target, on a monotone cubic through the levels.
+
+    The ring slows as vctrl rises; a curve that does not, or does not reach the target inside
+    the levels, fails.
+    """
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.size < 2 or controls.size != frequencies.size or np.any(np.diff(controls) <= 0):
+        raise DutyError("the control levels must rise, one frequency each")
+    if np.any(np.diff(frequencies) >= 0):
+        raise DutyError("the ring does not slow at every step of vctrl: "
+                        + ", ".join(f"{value / 1e6:.1f}" for value in frequencies) + " MHz")
+    if not frequencies[-1] <= target <= frequencies[0]:
+        raise DutyError(f"the band runs {frequencies[-1] / 1e6:.1f} to {frequencies[0] / 1e6:.1f} MHz "
+                        f"inside the control window and misses {target / 1e6:.1f} MHz")
+    curve = interpolate.PchipInterpolator(controls, frequencies)
+    segment = np.searchsorted(-frequencies, -target)
+    segment = min(max(segment, 1), controls.size - 1)
+    return float(optimize.brentq(lambda volts: curve(volts) - target,
+                                 controls[segment - 1], controls[segment]))
+
+
 def step_codes(run_dir, vdd, vddo, band, vctrl, nsel):
-    """Step the trim through every code in one run; return each code's even, odd and average duty."""
+    """Step the trim through every code in one run; return each code's even, odd and average duty, and the frequency."""
     schedule = [(0.0, 0)] + [(loop.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
     stop = loop.RING_SETTLE + CODES * CODE_HOLD
-    wave = run_chain(run_dir, "steps", vdd, vddo, band, vctrl, nsel, trim_sources(vdd, schedule), stop)
+    sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, schedule)])
+    wave = run_chain(run_dir, "steps", vdd, vddo, nsel, stop, sources)
     time, clock = wave["time"], wave["v(clk_out)"]
 
     # Label every code's cycles from one edge, so that even cycles come from the same tap edges
     rises = edges.crossings(time, clock, vddo / 2, "rising")
     rises = rises[rises > loop.RING_SETTLE]
-    if rises.size == 0:
-        raise DutyError("trim steps: the output never rose after the bias settled")
+    if rises.size < 2:
+        raise DutyError("trim steps: the output never ran after the bias settled")
     table = []
     for code in range(CODES):
         start = loop.RING_SETTLE + code * CODE_HOLD
         table.append(segment_duty(time, clock, vddo, start + CODE_SETTLE, start + CODE_HOLD,
                                   origin=rises[0]))
-    return table
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    return table, frequency
 
 
 def detector_threshold(run_dir, vdd, vddo, frequency):
@@ -379,7 +454,8 @@ def detector_threshold(run_dir, vdd, vddo, frequency):
 
 def final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency):
     stop = loop.RING_SETTLE + (FINAL_CYCLES + 2) / frequency
-    wave = run_chain(run_dir, "final", vdd, vddo, band, vctrl, nsel, trim_sources(vdd, [(0.0, code)]), stop)
+    sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, [(0.0, code)])])
+    wave = run_chain(run_dir, "final", vdd, vddo, nsel, stop, sources)
     return output_figures(wave["time"], wave["v(clk_out)"], vddo, loop.RING_SETTLE)
 
 
@@ -397,51 +473,36 @@ def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
     # Start the filters near their final levels, as the sequencer's earlier states would leave them
     presets = (f".ic v(xdcd.avg_mid)={vddo / 2:.4f} v(xdcd.avg)={vddo / 2:.4f} "
                f"v(xdcd.ref_mid)={REFERENCE_RATIO * vddo:.4f} v(xdcd.ref)={REFERENCE_RATIO * vddo:.4f}")
-    wave = run_chain(run_dir, "closed", vdd, vddo, band, vctrl, nsel, logic, stop, strobes, presets)
+    sources = "\n".join([fixed_sources(vdd, band, vctrl), logic])
+    wave = run_chain(run_dir, "closed", vdd, vddo, nsel, stop, sources, strobes, presets)
     time = wave["time"]
     decided = [int(np.interp(at - 1e-9, time, wave["v(comp_out)"]) > vdd / 2) for at in decisions]
     code = sum(int(wave[f"v(trim{bit})"][-1] > vdd / 2) << bit for bit in range(BITS))
     return code, decided, output_figures(time, wave["v(clk_out)"], vddo, measure_from)
 
 
-def ring_run_deck(vddo):
-    """Return a ring deck builder for loop.ring_frequency on the duty chain at code 8."""
-    def deck(vdd, band, vctrl, nsel, stop):
-        settle = f"{loop.RING_SETTLE:.3e}"
-        measures = "\n".join([
-            f".meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={settle}",
-            f".meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={settle}",
-            f".meas tran t_last when v(clk1x)={vdd / 2} rise=last",
-        ])
-        return chain_deck(vdd, vddo, band, vctrl, nsel, trim_sources(vdd, [(0.0, START_CODE)]), stop,
-                          measures=measures)
-
-    return deck
-
-
 def lock_point(run_dir, vdd, vddo, ndiv):
     """Replay the band search at the hold voltage and find the lock voltage of the chosen band.
 
-    The ring runs use the duty chain, because a deck with other instances before the ring
-    would draw it another mismatch: the same seed in the loop bench's ring deck ran up to 14 %
-    off the target in the chain.
+    One staircase holds the hold voltage in every band, and the search's choice is replayed on
+    those frequencies. A second steps vctrl across the control window in the chosen band, and
+    the lock voltage is read from the curve through its levels.
     """
     nsel = ndiv - 9
     target = ndiv * loop.REF_HZ
     hold = loop.hold_voltage(run_dir, vdd)
-    deck = ring_run_deck(vddo)
-    at_hold = {}
-
-    def frequency_at_hold(band):
-        if band not in at_hold:
-            at_hold[band] = loop.ring_frequency(run_dir, vdd, band, hold, nsel, deck=deck)
-        return at_hold[band]
-
-    band = loop.choose_band(frequency_at_hold, ndiv)
+    at_hold = staircase(run_dir, "bands", vdd, vddo, nsel, [(band, hold) for band in range(8)],
+                        BAND_HOLD, BAND_SETTLE)
+    band = loop.choose_band(lambda band: at_hold[band], ndiv)
     print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
-        f"band {b} {at_hold[b] / 1e6:.1f}" for b in sorted(at_hold)) + " MHz", flush=True)
-    vctrl, _ = loop.lock_voltage(run_dir, vdd, band, nsel, target, (hold, frequency_at_hold(band)),
-                                 tolerance=LOCK_TOLERANCE, deck=deck)
+        f"band {b} {value / 1e6:.1f}" for b, value in enumerate(at_hold)) + " MHz", flush=True)
+
+    controls = np.linspace(*loop.control_window(vdd), CONTROL_LEVELS)
+    curve = staircase(run_dir, "control", vdd, vddo, nsel, [(band, volts) for volts in controls],
+                      CONTROL_HOLD, CONTROL_SETTLE)
+    print(f"duty: band {band}, " + ", ".join(
+        f"{value / 1e6:.1f} MHz at {volts:.2f} V" for volts, value in zip(controls, curve)), flush=True)
+    vctrl = crossing_voltage(controls, curve, target)
     print(f"duty: band {band}, lock voltage {vctrl:.3f} V for {target / 1e6:.0f} MHz", flush=True)
     return band, vctrl
 
@@ -454,7 +515,10 @@ def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
     nsel = ndiv - 9
 
     # Step the trim through its codes
-    table = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
+    table, running = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
+    target = 2 * ndiv * loop.REF_HZ
+    print(f"duty: output {running / 1e6:.1f} MHz while the trim steps, "
+          f"{100 * (running / target - 1):+.2f} % from the target", flush=True)
     print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
     for index, (even, odd, average) in enumerate(table):
         print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
@@ -494,30 +558,17 @@ def main(argv=None):
     except ValueError:
         parser.error(f"--vddo-scale takes numbers with commas, not {args.vddo_scale!r}")
 
-    if args.corner:
-        corner = ngspice.corners.corner(args.corner)
-        vdd = corner["vdd"]
-        ndiv = int(corner["params"]["ndiv"])
-        suffix = ("-closed" if args.closed else "") + (
-            "-vddo" + "-".join(f"{scale:g}" for scale in scales) if scales != [1.0] else "")
-        run_dir = ngspice.ROOT / "build" / "run" / f"duty-{args.corner}{suffix}"
-        ngspice.prepare(run_dir, corner=args.corner)
-    else:
-        if scales != [1.0]:
-            print("error: --vddo-scale is for plain runs", file=sys.stderr)
-            return 2
-        try:
-            settings = ngspice.signoff_environment(
-                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
-        except ngspice.SimulationError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        vdd = float(settings["SIGNOFF_VDD"])
-        ndiv = int(float(settings["SIGNOFF_NDIV"]))
-        run_dir = Path(settings["SIGNOFF_DIR"]) / "duty"
-        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
-        print(f"duty: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-              f"mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+    if scales != [1.0] and not args.corner:
+        print("error: --vddo-scale is for plain runs", file=sys.stderr)
+        return 2
+    suffix = ("-closed" if args.closed else "") + (
+        "-vddo" + "-".join(f"{scale:g}" for scale in scales) if scales != [1.0] else "")
+    try:
+        run_dir, vdd, ndiv, corner = ngspice.bench_run("duty", args.corner, suffix)
+    except ngspice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f"duty: corner {corner}, mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
     print(f"duty: vdd {vdd:.3f} V, divide by {ndiv}", flush=True)
 
     figures = {}

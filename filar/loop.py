@@ -1,7 +1,6 @@
 """Closed-loop bench of the transistor PLL"""
 
 import argparse
-import os
 import re
 import resource
 import sys
@@ -627,27 +626,13 @@ def main(argv=None):
                              "reference edge that starts the longest up pulse")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = ngspice.corners.corner(args.corner)
-        suffix = "-release" if args.release else "-hold" if args.from_hold else ""
-        run_dir = ngspice.ROOT / "build" / "run" / f"loop-{args.corner}{suffix}"
-        ngspice.prepare(run_dir, corner=args.corner, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
-        vdd = corner["vdd"]
-        ndiv = int(corner["params"]["ndiv"])
-        corner_name = args.corner
-    else:
-        try:
-            settings = ngspice.signoff_environment(
-                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
-        except ngspice.SimulationError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        run_dir = Path(settings["SIGNOFF_DIR"]) / "loop"
-        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
-                        extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
-        vdd = float(settings["SIGNOFF_VDD"])
-        ndiv = int(float(settings["SIGNOFF_NDIV"]))
-        corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    suffix = "-release" if args.release else "-hold" if args.from_hold else ""
+    try:
+        run_dir, vdd, ndiv, corner_name = ngspice.bench_run(
+            "loop", args.corner, suffix, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
+    except ngspice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     nsel = ndiv - 9
     target = ndiv * REF_HZ

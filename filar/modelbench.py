@@ -2,10 +2,8 @@
 
 import argparse
 import dataclasses
-import os
 import resource
 import sys
-from pathlib import Path
 
 from filar import edges, fit, loop, model, ngspice, noise, sequence
 
@@ -104,25 +102,11 @@ def main(argv=None):
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = ngspice.corners.corner(args.corner)
-        run_dir = ngspice.ROOT / "build" / "run" / f"model-{args.corner}"
-        ngspice.prepare(run_dir, corner=args.corner)
-        vdd = corner["vdd"]
-        ndiv = int(corner["params"]["ndiv"])
-        name = args.corner
-    else:
-        try:
-            settings = ngspice.signoff_environment(
-                ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
-        except ngspice.SimulationError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        run_dir = Path(settings["SIGNOFF_DIR"]) / "model"
-        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
-        vdd = float(settings["SIGNOFF_VDD"])
-        ndiv = int(float(settings["SIGNOFF_NDIV"]))
-        name = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        run_dir, vdd, ndiv, name = ngspice.bench_run("model", args.corner)
+    except ngspice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     log = lambda text: print(text, flush=True)
     log(f"model: corner {name}, vdd {vdd} V, fit at divide by {ndiv}, in {run_dir}")

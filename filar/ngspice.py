@@ -131,6 +131,24 @@ def prepare(run_dir, corner=None, header=None, netlist=None, extra=(), overrides
     return run_dir
 
 
+def bench_run(name, corner=None, suffix="", extra=()):
+    """Prepare a bench's run folder; return it with vdd, the divide ratio and the corner's name.
+
+    A plain run names its corner and works under build/run. A signoff run takes the header,
+    netlist, folder and settings of its corner and sample from the SIGNOFF_* variables.
+    """
+    if corner:
+        table = corners.corner(corner)
+        run_dir = prepare(ROOT / "build" / "run" / f"{name}-{corner}{suffix}", corner=corner, extra=extra)
+        return run_dir, table["vdd"], int(table["params"]["ndiv"]), corner
+    settings = signoff_environment(
+        ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_NDIV"))
+    run_dir = prepare(Path(settings["SIGNOFF_DIR"]) / name, header=settings["SIGNOFF_HEADER"],
+                      netlist=settings["SIGNOFF_NETLIST"], extra=extra)
+    return (run_dir, float(settings["SIGNOFF_VDD"]), int(float(settings["SIGNOFF_NDIV"])),
+            os.environ.get("SIGNOFF_CORNER", ""))
+
+
 def run(deck_text, run_dir, name="deck"):
     """Run one deck in batch mode and return its log; raise on any ngspice error.
 

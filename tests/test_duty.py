@@ -225,6 +225,72 @@ def test_trim_sources_follow_the_code():
     assert lines["vtrim3"].endswith("pwl(0 0)")
 
 
+def test_band_pins_follow_their_own_name_and_width():
+    text = duty.code_pins(1.2, "band", 3, [(0.0, 6), (10e-9, 1)])
+    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
+    assert set(lines) == {"vband0", "xbuf_band0", "vband1", "xbuf_band1", "vband2", "xbuf_band2"}
+    assert lines["vband0"].startswith("vband0 src_band0 0 pwl(0 0 1.000000e-08 0 1.005000e-08 1.2")
+    assert lines["vband2"].endswith("pwl(0 1.2 1.000000e-08 1.2 1.005000e-08 0)")
+    assert lines["xbuf_band1"] == "xbuf_band1 band1 src_band1 vbench 0 sg13g2_buf_1"
+
+
+def test_control_source_steps_between_levels():
+    text = duty.control_source([(0.0, 0.3), (50e-9, 0.5)])
+    assert text == "vctrl vctrl 0 pwl(0 0.3000 5.000000e-08 0.3000 5.005000e-08 0.5000)"
+
+
+# Ring staircase
+
+def square(frequencies, hold, step=2e-12):
+    """Return a square wave whose frequency changes every hold, with its phase kept."""
+    time = np.arange(0.0, hold * len(frequencies), step)
+    rate = np.array(frequencies)[np.minimum((time // hold).astype(int), len(frequencies) - 1)]
+    phase = np.cumsum(rate) * step
+    return time, np.where(np.sin(2 * np.pi * phase + 0.4) > 0, SUPPLY, 0.0)
+
+
+def test_level_frequencies_time_each_window_alone():
+    print("levels at 550, 300 and 700 MHz, each timed apart")
+    time, signal = square([550e6, 300e6, 700e6], 12e-9)
+    windows = [(3e-9, 12e-9), (15e-9, 24e-9), (27e-9, 36e-9)]
+    found = duty.level_frequencies(time, signal, SUPPLY / 2, windows)
+    assert found == pytest.approx([550e6, 300e6, 700e6], rel=2e-3)
+
+
+def test_level_frequencies_fail_on_a_stopped_ring():
+    time, signal = square([550e6], 12e-9)
+    signal[time > 5e-9] = 0.0
+    with pytest.raises(duty.DutyError, match="stopped"):
+        duty.level_frequencies(time, signal, SUPPLY / 2, [(3e-9, 12e-9)])
+
+
+def test_crossing_voltage_reads_a_straight_curve_exactly():
+    controls = np.linspace(0.3, 0.8, 6)
+    frequencies = 700e6 - 300e6 * (controls - 0.3)
+    assert duty.crossing_voltage(controls, frequencies, 550e6) == pytest.approx(0.8, abs=1e-9)
+    assert duty.crossing_voltage(controls, frequencies, 610e6) == pytest.approx(0.6, abs=1e-9)
+
+
+def test_crossing_voltage_follows_a_bent_curve():
+    controls = np.linspace(0.3, 0.8, 6)
+    frequencies = 400e6 + 1.2e9 * (0.9 - controls) ** 2
+    exact = 0.9 - np.sqrt((550e6 - 400e6) / 1.2e9)
+    assert duty.crossing_voltage(controls, frequencies, 550e6) == pytest.approx(exact, abs=3e-3)
+
+
+def test_crossing_voltage_fails_outside_the_curve_or_on_a_rise():
+    controls = np.linspace(0.3, 0.8, 6)
+    frequencies = 700e6 - 300e6 * (controls - 0.3)
+    with pytest.raises(duty.DutyError, match="misses"):
+        duty.crossing_voltage(controls, frequencies, 720e6)
+    with pytest.raises(duty.DutyError, match="misses"):
+        duty.crossing_voltage(controls, frequencies, 540e6)
+    bent = frequencies.copy()
+    bent[3] = bent[2] + 1e6
+    with pytest.raises(duty.DutyError, match="slow"):
+        duty.crossing_voltage(controls, bent, 600e6)
+
+
 def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
     fails_without_signoff_inputs(duty.main, {"SIGNOFF_VDD": "1.2", "SIGNOFF_NDIV": "11"})
 
