@@ -109,37 +109,18 @@ Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-
 
 ## period_step (stretch row), duty bench
 
-| Attempt | Change | tt | Run |
+| Attempt | Change | Figures (tt unless named) | Run |
 |---|---|---|---|
 | 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+| 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 51.1 to 84.2 ps (2 samples); slow 69.5 to 79.7 ps; fast 37.8 to 81.3 ps | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
 
-No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the buffers have since been resized for it, so the bench must be run again on them.
+No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md). The buffer resized for offset waits for the ring to be re-centred for its load.
 
 ## duty, duty bench
 
-| Attempt | Change | tt | Run |
+| Attempt | Change | Figures (tt unless named) | Run |
 |---|---|---|---|
 | 1 | none: the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+| 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 48.08 / 52.66 % (sample 2 of 2); slow 48.28 / 52.67 % (sample 2 of 2); fast 52.33 / 48.60 % (sample 2 of 2) | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
 
-The even and odd cycles split by up to 3.66 % of duty, which the trim cannot reach (duty-tap-mismatch.md). The resized buffers are merged and the bench must be run again on them.
-
-| Attempt | Change | Estimate | Ring at 1 MHz | Ring range at slow | Run |
-|---|---|---|---|---|---|
-| 0 | the estimate as first built, on the first bias; no change to the design | 134.1 ps (ring thermal 73.8 ps alone, flicker bound 111.9 ps alone) | −67.9 dBc/Hz | not run here | fit tests/cases/fit_slow_datasheet.json, commit eb5800b |
-| 2 | the temperature-stable bias (supply-ratio tail reference on rppd), no change of the noise work; band 1 at 0.594 V | 109.4 ps (thermal 59.5, flicker 91.8) | −68.0 dBc/Hz | 269.6 to 771.2 MHz, overlap 68.9 MHz | fit tests/cases/fit_slow_bias.json, commit 5914dfb (bias of 9105de8) |
-| 3 | replica loads M13 and M14 at 12/0.52 um, replica tail M11 at 8/0.52 um and pair M12 at 8/0.26 um, each at its old W/L | none: the ring stops at slow | none | none: the ring stops in band 0 at 0.30 V | commit fd6f4d1 |
-| 4 | cell loads M4 to M7 at 12/0.26 um and replica loads M13 and M14 at 6/0.26 um, each at its old W/L; band 0 at 0.456 V | 75.7 ps (thermal 53.3, flicker 53.6) | −71.7 dBc/Hz | 233.6 to 610.7 MHz, overlap 67.7 MHz | fit tests/cases/fit_slow_loads.json as first typed, commit a4752b7 (design of 1e326ec) |
-| 4, merged | attempt 4 on the bias with the constant-gm share M8 at 8.5 um (512e7a7), after attempt 5 was reverted; band 1 at 0.432 V, 343 MHz/V | 82.7 ps (thermal 56.2, flicker 60.6) | −71.3 dBc/Hz | 265.9 to 673.5 MHz, overlap 67.5 MHz | fit tests/cases/fit_slow_loads.json, commit c77f9ba |
-| 5 | attempt 4, then the tail reference diode M9, the replica tail M11, the amplifier tail M15, the buffer copy M20 and the cells' tails M1 at 0.52 um with their old W, so gm/I falls; band 0 at 0.586 V | 77.1 ps (thermal 58.2, flicker 50.4) | −71.8 dBc/Hz | 257.6 to 658.7 MHz, overlap 67.9 MHz | fit tests/cases/fit_slow_tails.json, commit 2a7000a (with the constant-gm share M8 at 8.5 um from 512e7a7) |
-
-Attempt 1 made no change and no estimate. The devices that set the noise were read from the estimate's split by device, and the changes of vco-bias-noise.md were prepared from it.
-
-In attempt 3 the replica no longer copies the cells. Its 0.52 um loads need about 60 mV more gate drive than the cells' 0.13 um loads at equal W/L, so the amplifier lowers vbp to 0.416 V and the cells' low level rises to 0.889 V against the replica's 0.636 V (operating point of the bias and four cells at slow, vctrl 0.55 V). The swing falls to about 0.25 V and the ring stops. The change was reverted in d8fbea5. The replica's loads can be lengthened only together with the cells' loads, which attempt 4 does.
-
-Attempt 4 cuts the estimate by 3.2 dB. The ring node's capacitance rises from 72 to 105 fF, so the ring at band 0 and 0.30 V falls from 771 to 611 MHz, just above the 610 MHz that the schematic must reach. The current drawn by the bias and four cells stays at 826 uA (slow, vctrl 0.55 V), so power does not change. The replica bias still follows vctrl to 115 MHz on vbp (bench/ring_bias_ac.spice at slow, by hand). The longer loads add about 40 um² of gate area in the cells and the replica.
-
-Attempt 5 gives no gain. The noise of M9 and M11 falls, but the constant-gm core (M3 and M4, 19 % of the ring's noise at 1 MHz) now leads, with the larger constant-gm share merged from the bias work. The bias and four cells draw 883 uA, 7 % more, and vbp still follows vctrl to 111 MHz. The change was reverted in 5c77896.
-
-A cap_cmim filter on the fixed part of the tail reference was not run. The core's gate node (gate_p, which drives M8) and the supply-ratio mirror's gate (ratio, which drives M31) carry no control signal, so a filter there leaves the response from vctrl intact. To cut noise from 3 to 25 MHz the filter's corner must lie near 1 MHz, a time constant of about 160 ns, and every ring, noise and loop bench times the ring 40 ns after the supply ramp, so none would give a true figure without a start-up precharge of the filter. The filter would remove at most the core's and the supply-ratio path's share, about 20 % of the ring's noise at 1 MHz in attempt 5, which is 1 dB.
-
-On the bias as it now stands, with the larger constant-gm share, the longer loads give 82.7 ps, and band 0 at slow reaches 673.5 MHz, so the cost in range is smaller there. The row stays unmet. The best estimate is 75.7 ps (attempt 4), five times the specification's 15 ps. Even the ring's thermal part alone gives 53 ps, and most of it is white noise of the replica bias that reaches all four cells at once through vbp and vbn, so no further lengthening of devices can close the gap (vco-bias-noise.md).
+The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in attempt 2, which the trim cannot reach (duty-tap-mismatch.md). Attempt 2 changes no circuit: it is the bench's first run at slow and fast, after the ring's bias rework. The buffer resized for offset (tap duty sigma section above) has not been taken into the product yet, because the ring must first be re-centred for its load.
