@@ -145,7 +145,18 @@ A sample costs 813 to 943 s of one-thread ngspice on this machine, against the p
 
 `make duty-supplies` runs the bench at tt without mismatch with vddo 5 % above and 5 % below vdd. The ring runs on vdd alone, so one band search serves both cases.
 
-This target has not been run yet. The CPU time of the session went to the closed search and to the rerun at tt that the fault in duty-mismatch-draw-order.md called for, with one ngspice process at a time. The detector's reference divider sits on vddo so that the threshold follows the driver's supply, and this run is the check of that.
+Run: `make duty-supplies CORNER=tt` on commit 31a8d31 (2026-12-22), schematic, typical models without mismatch. Band 2 at 0.528 V, output 1100.7 MHz while the trim steps.
+
+| Figure | vddo 1.26 V (+5 %) | vddo 1.14 V (-5 %) |
+|---|---|---|
+| Detector threshold (% of vddo) | 50.383 | 50.395 |
+| Codes tried, final code | 8 12 10 11, 10 | 8 4 6 7, 7 |
+| Even / odd duty at the final code (%) | 50.216 / 50.215 | 50.227 / 50.233 |
+| Period step (ps) | 0.14 | 0.50 |
+| Largest trim step (%) | 0.570 | 0.556 |
+| Range left up / down (%) | 2.69 / 5.27 | 4.28 / 3.67 |
+
+The detector's threshold moves by 0.012 % of vddo between the two supplies, because its reference divider sits on vddo. The duty at code 8 reads 49.12 % with vddo 5 % high and 50.74 % with it 5 % low, and the search takes it back to within 0.25 % of 50 % in both, with at least 2.69 % of range left. The run cost 532 s of one-thread ngspice.
 
 ### Closed trim search
 
