@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from filar import ngspice
+from filar import corners, ngspice
 
 
 def main(argv=None):
@@ -16,14 +16,11 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, help="run folder (default build/run/DECK-CORNER)")
     args = parser.parse_args(argv)
 
-    overrides = {}
-    for item in args.at:
-        key, _, value = item.partition("=")
-        if not value:
-            parser.error(f"--at needs FIELD=VALUE, not {item!r}")
-        overrides[key] = float(value) if key in ("vdd", "temp") else value
-    label = args.corner + "".join(f"-{key}{value:g}" if isinstance(value, float) else f"-{key}{value}"
-                                  for key, value in overrides.items())
+    try:
+        overrides = corners.parse_overrides(args.at)
+    except ValueError as error:
+        parser.error(str(error))
+    label = corners.label(args.corner, overrides)
     run_dir = args.run or ngspice.ROOT / "build" / "run" / f"{args.deck.stem}-{label}"
     print(f"bench {args.deck} at {label} in {run_dir}", flush=True)
     try:

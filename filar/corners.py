@@ -24,6 +24,23 @@ def corner(name):
     return table[name]
 
 
+def parse_overrides(items):
+    """Return the corner fields that FIELD=VALUE items replace; raise ValueError on a garbled item."""
+    overrides = {}
+    for item in items:
+        key, _, value = item.partition("=")
+        if not key or not value:
+            raise ValueError(f"--at needs FIELD=VALUE, not {item!r}")
+        overrides[key] = float(value) if key in ("vdd", "temp") else value
+    return overrides
+
+
+def label(name, overrides):
+    """Return a run folder's name for a corner with some fields replaced."""
+    return name + "".join(f"-{key}{value:g}" if isinstance(value, float) else f"-{key}{value}"
+                          for key, value in overrides.items())
+
+
 def header(name, kit_root, overrides=None):
     """Return the model, temperature and parameter lines of one corner.
 

@@ -92,12 +92,24 @@ def header_temperature(run_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
+    parser.add_argument("--at", action="append", default=[], metavar="FIELD=VALUE",
+                        help="with --corner, replace a field of the corner, e.g. res=bcs")
     args = parser.parse_args(argv)
+    if args.at and not args.corner:
+        parser.error("--at needs --corner")
+    try:
+        overrides = ngspice.corners.parse_overrides(args.at)
+    except ValueError as error:
+        parser.error(str(error))
 
     if args.corner:
-        vdd = ngspice.corners.corner(args.corner)["vdd"]
-        run_dir = ngspice.ROOT / "build" / "run" / f"ring-range-{args.corner}"
-        ngspice.prepare(run_dir, corner=args.corner)
+        vdd = overrides.get("vdd", ngspice.corners.corner(args.corner)["vdd"])
+        run_dir = ngspice.ROOT / "build" / "run" / f"ring-range-{ngspice.corners.label(args.corner, overrides)}"
+        try:
+            ngspice.prepare(run_dir, corner=args.corner, overrides=overrides)
+        except KeyError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
     else:
         try:
             settings = ngspice.signoff_environment(

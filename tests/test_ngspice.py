@@ -63,3 +63,16 @@ def test_crossing_with_an_unknown_field_or_process_fails(tmp_path):
         corners.header("slow", tmp_path, {"voltage": 1.0})
     with pytest.raises(KeyError):
         corners.header("slow", tmp_path, {"process": "nokit"})
+
+
+def test_crossing_fields_are_read_from_the_command_line():
+    print("numbers for vdd and temp, names for the passives")
+    found = corners.parse_overrides(["vdd=1.14", "temp=-40", "res=bcs", "cap=bcs"])
+    assert found == {"vdd": 1.14, "temp": -40.0, "res": "bcs", "cap": "bcs"}
+    assert corners.label("slow", found) == "slow-vdd1.14-temp-40-resbcs-capbcs"
+
+
+def test_garbled_crossing_fields_fail():
+    for item in ("res", "res=", "=bcs", "vdd=high"):
+        with pytest.raises(ValueError):
+            corners.parse_overrides([item])

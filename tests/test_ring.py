@@ -161,3 +161,15 @@ def test_the_temperature_is_replaced_in_a_copy(tmp_path):
     (tmp_path / "header.spice").write_text("* no temperature\n")
     with pytest.raises(ngspice.SimulationError):
         ring.temperature_folder(tmp_path, 125)
+
+
+def test_crossing_fields_need_a_plain_corner():
+    print("--at outside a plain run, then a garbled field")
+    with pytest.raises(SystemExit):
+        ring.main(["--at", "res=bcs"])
+    with pytest.raises(SystemExit):
+        ring.main(["--corner", "slow", "--at", "res"])
+
+
+def test_crossing_with_an_unknown_field_fails_before_any_run():
+    assert ring.main(["--corner", "slow", "--at", "voltage=1.0"]) == 2
