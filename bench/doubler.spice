@@ -96,13 +96,6 @@ meas tran tap_xf when v(dx)=0 fall=1 td=$&tap_yr
 meas tran tap_yf when v(dy)=0 fall=1 td=$&tap_xf
 meas tran tap_xr2 when v(dx)=0 rise=1 td=$&tap_yf
 
-* clk2x edge caused by each tap transition
-meas tran out_xr when v(clk2x)=$&h rise=1 td=$&tap_xr
-meas tran out_yr when v(clk2x)=$&h fall=1 td=$&tap_yr
-meas tran out_xf when v(clk2x)=$&h rise=1 td=$&tap_xf
-meas tran out_yf when v(clk2x)=$&h fall=1 td=$&tap_yf
-meas tran out_xr2 when v(clk2x)=$&h rise=1 td=$&tap_xr2
-
 * doubler inputs
 meas tran x_r when v(x)=$&h rise=1 td=$&tap_xr
 meas tran xb_f when v(xb)=$&h fall=1 td=$&tap_xr
@@ -116,19 +109,45 @@ meas tran x_r2 when v(x)=$&h rise=1 td=$&tap_xr2
 meas tran y_r2 when v(y)=$&h rise=1 td=$&tap_yf
 meas tran xb_f2 when v(xb)=$&h fall=1 td=$&tap_xr2
 
-* X edges of clk2x at each trim code
-meas tran c7_r when v(clk2x7)=$&h rise=1 td=$&tap_xr
-meas tran c7_f when v(clk2x7)=$&h rise=1 td=$&tap_xf
-meas tran c9_r when v(clk2x9)=$&h rise=1 td=$&tap_xr
-meas tran c9_f when v(clk2x9)=$&h rise=1 td=$&tap_xf
-meas tran c0_r when v(clk2x0)=$&h rise=1 td=$&tap_xr
-meas tran c0_f when v(clk2x0)=$&h rise=1 td=$&tap_xf
-meas tran c15_r when v(clk2x15)=$&h rise=1 td=$&tap_xr
-meas tran c15_f when v(clk2x15)=$&h rise=1 td=$&tap_xf
-meas tran c1_r when v(clk2x1)=$&h rise=1 td=$&tap_xr
-meas tran c1_f when v(clk2x1)=$&h rise=1 td=$&tap_xf
-meas tran c14_r when v(clk2x14)=$&h rise=1 td=$&tap_xr
-meas tran c14_f when v(clk2x14)=$&h rise=1 td=$&tap_xf
+* clk2x edge caused by each tap transition
+* Search each from its doubler input, not from the tap, because the tap-to-clk2x delay can
+* exceed half a ring period (ss, -40 C) and a search from the tap then finds the edge before.
+let from_xr = min(x_r, xb_f)
+let from_yr = min(y_r, yb_f)
+let from_xf = min(x_f, xb_r)
+let from_yf = min(y_f, yb_r)
+let from_xr2 = min(x_r2, xb_f2)
+meas tran out_xr when v(clk2x)=$&h rise=1 td=$&from_xr
+meas tran out_yr when v(clk2x)=$&h fall=1 td=$&from_yr
+meas tran out_xf when v(clk2x)=$&h rise=1 td=$&from_xf
+meas tran out_yf when v(clk2x)=$&h fall=1 td=$&from_yf
+meas tran out_xr2 when v(clk2x)=$&h rise=1 td=$&from_xr2
+
+* X edges of clk2x at each trim code, each searched from its own buffer output
+meas tran x7_r when v(x7)=$&h rise=1 td=$&tap_xr
+meas tran x7_f when v(x7)=$&h fall=1 td=$&tap_xf
+meas tran x9_r when v(x9)=$&h rise=1 td=$&tap_xr
+meas tran x9_f when v(x9)=$&h fall=1 td=$&tap_xf
+meas tran x0_r when v(x0)=$&h rise=1 td=$&tap_xr
+meas tran x0_f when v(x0)=$&h fall=1 td=$&tap_xf
+meas tran x15_r when v(x15)=$&h rise=1 td=$&tap_xr
+meas tran x15_f when v(x15)=$&h fall=1 td=$&tap_xf
+meas tran x1_r when v(x1)=$&h rise=1 td=$&tap_xr
+meas tran x1_f when v(x1)=$&h fall=1 td=$&tap_xf
+meas tran x14_r when v(x14)=$&h rise=1 td=$&tap_xr
+meas tran x14_f when v(x14)=$&h fall=1 td=$&tap_xf
+meas tran c7_r when v(clk2x7)=$&h rise=1 td=$&x7_r
+meas tran c7_f when v(clk2x7)=$&h rise=1 td=$&x7_f
+meas tran c9_r when v(clk2x9)=$&h rise=1 td=$&x9_r
+meas tran c9_f when v(clk2x9)=$&h rise=1 td=$&x9_f
+meas tran c0_r when v(clk2x0)=$&h rise=1 td=$&x0_r
+meas tran c0_f when v(clk2x0)=$&h rise=1 td=$&x0_f
+meas tran c15_r when v(clk2x15)=$&h rise=1 td=$&x15_r
+meas tran c15_f when v(clk2x15)=$&h rise=1 td=$&x15_f
+meas tran c1_r when v(clk2x1)=$&h rise=1 td=$&x1_r
+meas tran c1_f when v(clk2x1)=$&h rise=1 td=$&x1_f
+meas tran c14_r when v(clk2x14)=$&h rise=1 td=$&x14_r
+meas tran c14_f when v(clk2x14)=$&h rise=1 td=$&x14_f
 
 * supply currents over one ring period
 meas tran ix avg i(vddx) from=$&tap_xr to=$&tap_xr2

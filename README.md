@@ -60,7 +60,7 @@ Run the duty bench's nominal sample at a corner, with the driver's supply 5 % ab
     make duty-supplies
     make duty-closed
 
-Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`, or at a crossing of the corners with `python -m filar.bench bench/div.spice --corner slow --at temp=-40`. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
+Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`, or at a crossing of the corners with `python -m filar.bench bench/div.spice --corner slow --at temp=-40`. The ring bench's plain run takes the same fields, as in `python -m filar.ring --corner slow --at res=bcs --at cap=bcs`, since `signoff sim --at` sets vdd, temp and parameters but not the passive corners. `make swaps` reruns the behavioural loop with the blocks moved to transistors one at a time, and `make acquisition CORNER=slow` checks the divider behind the ring's fastest and a release of vc_hold after a long up pulse. Their results are recorded in doc/loop.md.
 
 ## Folders
 
