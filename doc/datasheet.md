@@ -165,7 +165,7 @@ The search settles on code 8 at 49.87 %, inside the duty row. A development run 
 
 ## Corner crossings
 
-The corners pair slow devices with hot, low supply and slow passives, and fast devices with cold, high supply and fast passives. The specification's ranges also allow the crossings below, at which each block's shortest bench was run once outside CI on the schematic (2026-12-22). The block benches ran as `python -m filar.bench bench/NAME.spice --corner CORNER --at FIELD=VALUE` on commit 2f1a882's blocks, which these benches share with the present schematic; the ring ran as `signoff sim signoff/filar_twin.toml ring --corner CORNER --at ...` on commit 8099c0f.
+The corners pair slow devices with hot, low supply and slow passives, and fast devices with cold, high supply and fast passives. The specification's ranges also allow the crossings below, at which each block's shortest bench was run once outside CI on the schematic (2026-12-22). The div, pfd_cp, drv and dcd benches ran as `python -m filar.bench bench/NAME.spice --corner CORNER --at FIELD=VALUE` on commit 2f1a882's blocks, which these benches share with the present schematic. The doubler bench ran the same way with the deck of commit 493f3e1, and the ring as `python -m filar.ring --corner CORNER --at FIELD=VALUE` with the bench of commit 9de33bb, both on the schematic of commit 6853909. The ring runs through its plain command because `signoff sim --at` sets vdd, temp and parameters but not the passive corners. At the passive crossings the ring and doubler runs keep the corner's own supply and temperature (ss at 1.14 V and 125 C, ff at 1.26 V and -40 C).
 
 | Bench, figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
@@ -176,10 +176,19 @@ The corners pair slow devices with hot, low supply and slow passives, and fast d
 | drv: rise less fall, vddo at vdd, +5 %, -5 % (ps) | 0.4, 1.0, -0.4 | -4.0, -3.6, -4.5 | -0.2, 0.2, -0.7 | -0.4, -0.1, -0.7 |
 | drv: slowest 10-90 % edge (ps) | 86.1 | 68.7 | 94.8 | 50.1 |
 | dcd: threshold in duty (%) | 50.455 | 50.416 | 50.445 | 50.435 |
-| ring: f_low, f_high, least overlap (MHz) | 322.8, 884.0, 68.2 | 419.5, 987.7, 59.1 | not run | not run |
-| ring: drift margin (V) | 0.051 | -0.159 | not run | not run |
+| ring: f_low, f_high, least overlap (MHz) | 322.8, 884.0, 68.2 | 419.5, 987.7, 59.1 | 460.0, 1120.5, 81.8 | 206.7, 630.9, 72.6 |
+| ring: drift margin (V) | 0.051 | -0.159 | -0.039 | -0.519 |
+| doubler: spread of the four transitions into clk2x (ps) | 0.06 | 8.93 | 4.79 | 2.33 |
+| doubler: clk2x duty, even / odd cycles (%) | 49.98 / 49.98 | 50.97 / 50.97 | 50.51 / 50.51 | 50.24 / 50.24 |
+| doubler: tap to clk2x, X rising (ps) | 932 | 517 | 726 | 524 |
+| doubler: trim steps, least to greatest (% of duty) | 0.61 to 0.89 | 0.37 to 0.40 | 0.42 to 0.43 | 0.59 to 0.60 |
+| doubler: trim range to code 0, to code 15 (% of duty) | 5.47, 5.90 | 3.02, 2.73 | 3.39, 3.01 | 4.70, 4.16 |
 
-Every block works at each crossing that was run. At ff, 1.14 V and 125 C the pump's up and down currents differ by up to 8.8 %, over the plan's 5 %, and the ring's band drift row misses by 0.159 V. There band 7 reaches 419.5 MHz, under the 430 MHz limit but without the 20 % that the layout will take. The passive crossings of the ring and the doubler bench at every crossing have not been run. These cases stand under corner-crossings in signoff/pending.
+The div, pfd_cp, drv and dcd benches work at every crossing. The ring misses its range row with ss devices and bcs passives. There band 7 at the top of the window runs at 460.0 MHz, above the 430 MHz limit, so divide by 9 finds no band and the drift margin reads -0.039 V. The ring's frequency follows 1/(R·C) of the passives, which move it 1.33 to 1.51 times from wcs to bcs at ss, and the corners pair the passives with devices that move it the other way (ring-passive-crossing.md). At the opposite crossing the range holds, but band 0 reaches only 630.9 MHz, under the 713 MHz that leaves room for the layout's 20 %.
+
+With ff devices the band drift row misses at both crossings, by 0.159 V at 1.14 V and 125 C and by 0.519 V with wcs passives. The cause is the one that the fast corner shows under ring_drift in signoff/pending: at ff and 125 C the replica loses its swing at low tail current and the ring runs fast. At ff, 1.14 V and 125 C band 7 also reaches 419.5 MHz, under 430 MHz but without the 20 % that the layout will take, and the pump's up and down currents differ by up to 8.8 %, over the plan's 5 %.
+
+The doubler works at every crossing. Hot, its X edges reach clk2x sooner than its Y edges, by 8.9 ps at ff, 1.14 V and 125 C and 4.8 ps with ss devices and bcs passives, against the plan's 3 ps. Each tap's two edges pass alike, so this moves the mean duty (by 0.97 % at 550 MHz) and not the even and odd cycles, and the trim takes it out, since it reaches 3.02 % towards code 0 there (doubler-hot-offset.md). At ss, 1.14 V and -40 C the step from code 14 to 15 is 0.89 % of duty, over the 0.8 % up to which the detector's threshold turns truncation into rounding. Its tap-to-clk2x path of 932 ps there is longer than half the ring period, which the bench once misread (doubler-bench-edge-search.md). These cases stand under corner-crossings in signoff/pending.
 
 ## Blocks
 
@@ -224,12 +233,13 @@ Each buffer is two mirror-image differential-to-single-ended halves on a fixed t
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Spread of the four transitions into clk2x (ps) | 0.51 | 3.21 | 1.49 |
-| clk2x duty, even / odd cycles (%) | 49.94 / 49.94 | 50.35 / 50.35 | 50.16 / 50.16 |
-| Trim step, code 8 to 9 (% of duty) | 0.73 | 0.62 | 0.71 |
-| Trim range up to code 15 (% of duty) | 5.11 | 4.35 | 4.96 |
+| Spread of the four transitions into clk2x (ps) | 0.79 | 4.18 | 2.70 |
+| clk2x duty, even / odd cycles (%) | 50.07 / 50.07 | 50.44 / 50.44 | 50.28 / 50.28 |
+| Tap to clk2x, X rising (ps) | 616 | 762 | 492 |
+| Trim step, code 8 to 9 (% of duty) | 0.54 | 0.50 | 0.51 |
+| Trim range to code 0, to code 15 (% of duty) | 4.27, 3.75 | 3.99, 3.54 | 4.03, 3.59 |
 
-The trim steps lie between 0.59 and 0.73 % at every code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding, and at fast and 450 MHz code 14 reaches about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 3.2 ps, 0.2 ps over the plan's 3 ps. The buffers draw about 190 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
+The figures come from runs of 2026-12-22 with the deck of commit 493f3e1 on the schematic of commit 6853909, whose ring bias feeds the buffers more current than the earlier one did. The trim steps lie between 0.49 and 0.54 % at every measured code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding. A run at fast and 450 MHz on the earlier bias gave code 14 at about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 4.2 ps, 1.2 ps over the plan's 3 ps, with the X edges ahead as at the hot crossings (doubler-hot-offset.md). The buffers draw about 235 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
 
 Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch.spice, run as `python -m filar.mismatch bench/buffer_mismatch.spice --corner CORNER --seeds 12 --param swing=S --param cin_added=0`, with the ring node's swing S of 0.5 V at tt and 0.39 V at slow. It drives one X buffer at code 8 and one Y buffer from ring-like taps, with the doubler behind them, under the kit's mismatch sections with seeds 1 to 12. On this schematic (commit 2f1a882, 2026-12-22) the duty sigma of the four outputs is 0.88 to 1.28 % at tt and 1.04 to 1.65 % at slow, against the 0.2 % a tap that the duty budget allows. A buffer resized for offset (every offset-bearing device at L = 0.26 um, three times the tail current) gave 0.31 to 0.44 % at tt and 0.42 to 0.58 % at slow, still over the budget, and adds about 40 fF to each ring node, which halves the ring's frequency until the ring is re-centred. It is recorded in doc/attempts.md and buffer-offset.md and is not taken yet.
 

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-At ss, 1.14 V and -40 C the doubler bench gave a tap-to-clk2x path of 23 ps, a delay of -633 ps from the doubler's inputs to clk2x, and a trim range to code 15 of -94 % of duty. At every other corner and crossing the path was 490 to 760 ps.
+At ss, 1.14 V and -40 C the doubler bench gave a tap-to-clk2x path of 23 ps, a delay of -633 ps from the doubler's inputs to clk2x, and a trim range to code 15 of -94 % of duty. At every other corner and crossing the path was 490 to 770 ps.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The bench searched each clk2x edge from the ring-tap edge that causes it. There 
 
 ## Fix
 
-The bench now searches each clk2x edge from its own doubler input, and each trim code's edges from that code's X buffer output. The buffer's delay is under a ring period and the doubler's under a quarter, so neither search can reach an earlier edge. The figures at tt, slow and fast are unchanged by this (section Buffers and doubler of the datasheet).
+The bench now searches each clk2x edge from its own doubler input, and each trim code's edges from that code's X buffer output. The buffer's delay is under a ring period and the doubler's under a quarter, so neither search can reach an earlier edge. The old and new decks give the same figures at tt and slow and at the three crossings whose path is shorter than half a period (runs of 2026-12-22 on the schematic of commit 6853909).
