@@ -204,19 +204,19 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-The ring's range comes from the ring bench of the configuration (`ring CORNER`, every band at both ends of the control window, with the buffers, doubler, divider and driver as loads). The fastest the ring can run, band 0 with vctrl at ground, comes from `bench acquisition CORNER`. Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice, six control voltages a band), whose runs on the final schematics made tuning_curves.png. It reads the same range within 2 %.
+The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`, both ends of the window in every band) gave the same lowest frequencies in the README's CI run and highest frequencies 1.9 to 2.0 % above these. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on the same commit and day.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 268.2 | 320.1 | 263.0 |
-| Highest frequency, band 0 at 0.3 V (MHz) | 682.0 | 781.3 | 661.5 |
-| Least overlap of adjacent bands (MHz) | 73.7 | 56.1 | 88.5 |
-| Band 0 at vctrl = 0 (MHz) | 784.8 | 861.9 | 759.4 |
-| Kvco at the band nearest 550 MHz (MHz/V) | 325 (band 1) | 284 (band 2) | 346 (band 0) |
-| Kvco in the lock region over its centre value | 0.94 to 1.05 | 0.86 to 1.04 | 1.00 to 1.05 |
-| vco power, band 4 at 0.5 V (mW) | 1.80 | 1.76 | 2.12 |
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 287.6 | 305.6 | 295.7 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 822.8 | 825.3 | 813.7 |
+| Least overlap of adjacent bands (MHz) | 93.1 | 65.1 | 103.5 |
+| Band 0 at vctrl = 0 (MHz) | 950.4 | 908.8 | 945.3 |
+| Kvco at the band whose midpoint is nearest 550 MHz (MHz/V) | 376 (band 2, 543.9 MHz) | 325 (band 2, 561.3 MHz) | 337 (band 2, 546.9 MHz) |
+| Kvco in the lock region over its centre value | 0.94 to 1.00 | 0.96 to 1.03 | 1.00 to 1.05 |
+| vco power, band 4 at 0.5 V (mW) | 2.47 | 2.16 | 3.05 |
 
-The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded. The replica bias follows vctrl with a bandwidth of 240 MHz or more (bench/ring_bias_ac.spice). At a fixed band and vctrl the ring runs about 40 % faster at 125 C than at -40 C (tt process), more than a band spans, so a large temperature change after calibration calls for a new band search (vco-ring.md).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one. At a fixed band and the hold voltage the ring moves +1.3 to +2.9 % from -40 to 125 C at tt and -4.9 to -5.0 % at slow, but 32 % at fast, where the band drift row stays open (vco-bias-temperature.md).
 
 ### Buffers and doubler
 
