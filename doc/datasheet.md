@@ -235,7 +235,7 @@ Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch
 
 ### div
 
-Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz. Behind the ring's fastest, with the real buffers and AND (`bench acquisition CORNER`), it counts exactly 9, 10 and 11 at every corner.
+Runs: `bench div CORNER`. Ratios 9, 10 and 11 count right at 550 MHz and 1.0 GHz at every corner, from power-up within two output periods. The divider counts right up to 1.4 GHz at slow, 2.0 GHz at tt and at least 2.5 GHz at fast. Power is 75 to 79 uW at tt and 550 MHz. Behind the ring's fastest (band 0 with vctrl at ground, 950.4, 908.8 and 945.3 MHz at tt, slow and fast), with the real buffers and AND, it counts exactly 9, 10 and 11 at every corner (`make acquisition CORNER=CORNER`, schematic, commit 6853909, 2026-12-22).
 
 ### drv
 

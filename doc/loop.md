@@ -55,7 +55,22 @@ CPU time at tt: 239 s for the hold point and seven ring runs, 43 s for the block
 
 The agreement row is missed at every corner. At fast the first divider edge comes at 36.1 ns, so the comparison starts at the very first reference edge, and the figure is worst there. Why it is worst at fast has not been studied. The transistors pull the error in faster than the model in the first reference periods, about 1.4 times faster at tt and 1.5 times at slow, and then both undershoot and meet within a few picoseconds in the tail (attempts.md). The model is run from the product of the block fits, Icp·R·Kvco, and matches it. What the transistor loop adds to that product has not been found yet.
 
-The release of vc_hold at slow, in the band that only just reaches 550 MHz at the low end of the window, is `make acquisition CORNER=slow`. It holds vctrl at 0.507 V in band 3, which runs at 499 MHz there, 9 % slow, while the reference runs, so the PFD walks into its up state, and it releases vc_hold just after the reference edge that starts a 21 ns up pulse (at 360.7 ns). The pump then pulls vctrl down to 0.07 V, the ring runs at about 605 MHz, and the divider keeps counting: fb_clk's period comes back from 18.2 ns to 19.99 ns and vctrl settles towards 0.32 V, near the window's low end, where this band locks. The loop does not latch. Its phase error is still falling 1.5 us after the release, from 573 ps to 291 ps over the last 20 reference cycles, because C1 has to lose about 2.8 pC on the way (run `python -m filar.loop --corner slow --release --band 3`, 2026-12-21, 1085 s of ngspice CPU).
+`make acquisition CORNER=CORNER` releases vc_hold in band 3, the band that at slow and divide-by-11 only just reaches 550 MHz at the low end of the window (564.5 MHz at 0.3 V in the tuning run at slow, where band 4 reaches 511.7 MHz). It holds vctrl at the pump's hold voltage while the reference runs, so the PFD walks into the state that the ring's error calls for, and it releases vc_hold 0.2 ns after the reference edge that starts the longest up pulse. Each corner runs at its own divide ratio. The runs below were made on the schematic at commit 6853909 on 2026-12-22. The release runs print no CPU time. The ring's frequencies come from fb_clk's period times the ratio.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Divide ratio, target (MHz) | 11, 550 | 11, 550 | 9, 450 |
+| Hold voltage (V) | 0.532 | 0.507 | 0.558 |
+| Band 3 at the hold voltage (MHz) | 490.0 | 505.4 | 499.0 |
+| Longest up pulse (ns), release (ns) | 21.25, 360.57 | 19.55, 380.71 | 0.31, 240.47 |
+| Lowest vctrl after the release at tt and slow, highest at fast (V) | 0.078 | 0.084 | 1.038 |
+| Ring's fastest after the release at tt and slow, slowest at fast (MHz) | 642.3 | 611.9 | 422.7 |
+| vctrl at the run's end, 1.5 us after the release (V) | 0.363 | 0.361 | 0.720 |
+| Phase error, first and last of the last 20 reference cycles (ps) | 366, 164 | 457, 230 | -48, 11 |
+| lock_error_ps | 366.07 | 456.65 | 48.46 |
+| power_mw | 4.489 | 3.938 | 4.399 |
+
+At tt and slow the ring is slow under hold, and the release comes with a 20 ns up pulse. The pump pulls vctrl down to about 0.08 V, the ring overshoots the target by 11 to 17 %, fb_clk's period comes back to 19.99 ns, and vctrl settles towards the lock voltage near 0.35 V. The loop does not latch. Its phase error is still falling at the run's end, with a time constant of 0.47 us at tt and 0.55 us at slow over the last 20 cycles, which is R·C1 (0.47 and 0.57 us) as C1 gives up its charge from the hold voltage. At fast and divide-by-9, band 3 runs 11 % fast under hold, so the PFD walks into its down state and the longest up pulse is the reset pulse. After the release vctrl rises to 1.04 V, 0.18 V past the window's top, the ring falls to 423 MHz, and the loop settles at 0.72 V within 48 ps. Behind the ring's fastest, band 0 with vctrl at ground (950.4, 908.8 and 945.3 MHz at tt, slow and fast), the divider counted exactly 9, 10 and 11 at every corner in bench/acquisition.spice, the target's first step.
 
 ## Moving the loop to transistors
 
