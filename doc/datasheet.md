@@ -160,19 +160,19 @@ The detector's threshold moves by 0.012 % of vddo between the two supplies, beca
 
 ### Closed trim search
 
-`make duty-closed` runs the search on transistors at tt without mismatch, with the detector in the loop, in one transient of 1.5 us. The sequencer's search is stood in for by XSPICE digital logic: one flip-flop a bit, set at its trial and clocked two reference cycles after the strobe with the inverse of comp_out, driving the trim pins through bridges with 50 ps edges and kit buffers. Each bit gets 16 reference cycles of settling, a strobe from a kit buffer, and its decision, as in the TRIM state. Run: `make duty-closed` on commit b2f9196 (2026-12-22), schematic.
+`make duty-closed` runs the search on transistors at tt without mismatch, with the detector in the loop, in one transient of 1.5 us. The sequencer's search is stood in for by XSPICE digital logic: one flip-flop a bit, set at its trial and clocked two reference cycles after the strobe with the inverse of comp_out, driving the trim pins through bridges with 50 ps edges and kit buffers. Each bit gets 16 reference cycles of settling, a strobe from a kit buffer, and its decision, as in the TRIM state. Run: `make duty-closed CORNER=tt` on commit 31a8d31 (2026-12-22), schematic.
 
 | Figure | Value |
 |---|---|
-| Band, lock voltage | 1, 0.458 V |
-| comp_out at the decisions of codes 8, 12, 10, 9 | 0, 1, 1, 1 |
-| Final code | 8 |
-| Even / odd duty after the search (%) | 49.865 / 49.886 |
-| Period step after the search (ps) | 0.52 |
-| Output frequency (MHz) | 1098.5 |
-| ngspice CPU time, whole run (s) | 1800 |
+| Band, lock voltage | 2, 0.528 V |
+| comp_out at the decisions of codes 8, 12, 10, 9 | 0, 1, 1, 0 |
+| Final code | 9 |
+| Even / odd duty after the search (%) | 50.499 / 50.507 |
+| Period step after the search (ps) | 0.46 |
+| Output frequency (MHz) | 1100.0 |
+| ngspice CPU time, whole run (s) | 1902 |
 
-The search settles on code 8 at 49.87 %, inside the duty row. A development run of the replay at tt without mismatch (band 1, 0.455 V, on the bench before commit 4b63edf) read code 9 at an average duty 0.010 % below its threshold of 50.388 %, so the closed search and that replay differ only in a decision that lies within 0.01 % of the threshold. The closed run cost 1800 s, about 1500 s of it in the 1.5 us transient, which is why CI replays the search instead.
+The search settles on code 9 at 50.50 %, inside the duty row, where the detector's threshold of about 50.4 % puts it. The closed run costs 1902 s of one-thread ngspice, most of it in the 1.5 us transient, which is why CI replays the search on the stepped codes instead.
 
 ## Corner crossings
 
@@ -356,7 +356,7 @@ Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by the earlier version of that code from the data of the loop bench at tt in CI on commit 7bf5c66, before the bench preset the pump's bias, and has not been redrawn since. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow.
 
 ## Open items
 
