@@ -37,8 +37,7 @@ Findings on the plan
      - Detector threshold half a step above 50 %; legs sized for a 0.3 to 0.8 % step at every corner;
        X buffer bias taken from the ring's replica bias.
      - The detector's reference is set at 50.4 % of vddo in the dcd schematic. The duty bench
-       (filar/duty.py) prints the largest step and the range left; it runs outside CI for its cost
-       (signoff/pending).
+       (filar/duty.py) prints the largest step and the range left at every corner and sample in CI.
    * - R3
      - A static XOR passes Y's two edges through different stages, a 1.6 to 2.4 % even/odd duty split
        that neither the detector nor the trim can see.
@@ -46,21 +45,22 @@ Findings on the plan
      - True and complement buffer outputs; a doubler whose four transitions pass through matched
        paths, within 3 ps at every corner.
      - Doubler bench (bench/doubler.spice) of the four path delays at tt, slow and fast. The duty
-       bench judges even and odd cycles apart, outside CI for its cost.
+       bench judges even and odd cycles apart in CI.
    * - R4
      - The detector compares D·vddo with vdd/2, so the trim settles at vdd/(2·vddo), 45.2 % in the
        worst case of the two supplies.
      - serious
      - The reference divider is on vddo and the driver's ground.
-     - dcd schematic. make duty-supplies runs the duty bench with vddo 5 % above and below vdd; not
-       run yet.
+     - dcd schematic. make duty-supplies runs the duty bench with vddo 5 % above and below vdd; at
+       tt the search ended at 50.22 % and 50.23 % (datasheet, Driver supply apart from vdd).
    * - R5
      - A closed trim search in a transient costs 4.6 to 7 CPU hours for 24 samples.
      - serious
      - The duty bench steps the trim in one transient and replays the search on the figures; the
        closed search is a make target at tt.
-     - The duty bench and make duty-closed, which settled on code 8 at 49.87 % at tt. A sample still
-       costs about 14 minutes against the planned 2.5 (signoff/pending).
+     - The duty bench in CI and make duty-closed, which settled on code 9 at 50.50 % at tt. Two ring
+       staircases find a sample's lock point, and a sample costs about 5.5 minutes against the
+       planned 2.5.
    * - R6
      - A 2.5 us loop run costs about 23 minutes a corner, and the loop bench also ran the whole model
        bench first.
@@ -96,8 +96,7 @@ Findings on the plan
      - An X tap duty error of 0.7 % gives a 25 to 31 ps step between adjacent periods.
      - minor
      - X buffer within 50 ± 0.45 %.
-     - Doubler bench prints the X buffer duty. The duty bench prints period_step, outside CI for its
-       cost.
+     - Doubler bench prints the X buffer duty. The duty bench prints period_step in CI.
    * - R11
      - The filter resistor's noise at 125 C adds 2.0 ps that the jitter budget left out.
      - minor
@@ -192,7 +191,7 @@ Findings on the first closed loop
        current gave 0.31 to 0.58 %, still over the budget, and adds 40 fF to each ring node; it waits
        for the ring to be re-centred (doc/notes/buffer-offset.md).
      - Mismatch probe bench/buffer_mismatch.spice over 12 seeds (filar/mismatch.py) and the duty
-       bench (filar/duty.py), which read 47.989 % on one of four samples at tt. Listed.
+       bench (filar/duty.py) in CI, whose even and odd cycles split by up to 4.6 % of duty. Listed.
    * - R15
      - The schematic's f_high at fast was 661.5 MHz, too little for the layout to take 20 % from.
      - serious
@@ -221,5 +220,6 @@ Findings on the first closed loop
      - serious
      - The bias of R13.
      - Ring bench at that crossing: band 7 reaches 419.5 MHz, under 430 MHz, but without the 20 %
-       that the layout will take, and ring_drift misses there by 0.159 V. Listed under
-       corner-crossings.
+       that the layout will take, and ring_drift misses there by 0.159 V. At ss with bcs passives
+       band 7 tops at 460.0 MHz, so divide by 9 finds no band there (ring-passive-crossing.md).
+       Listed under corner-crossings.
