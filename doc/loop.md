@@ -78,12 +78,14 @@ The behavioural stand-ins (bench/behavioural/) close the loop first. `make swaps
 
 | Blocks on transistors | Lock error, last 20 cycles | ngspice CPU |
 |---|---|---|
-| none | 11.3 ps | 342 s |
-| pfd | 323 ps, still settling | 605 s |
-| pfd, div | 9.4 ps | 591 s |
-| pfd, div, cp | 87.5 ps | 719 s |
-| pfd, div, cp, lpf | 87.4 ps | 688 s |
-| pfd, div, cp, lpf, drv, dcd | 92.7 ps | 645 s |
-| every block, first buffers (loop bench) | 19.2 ps | 703 s |
+| none | 11.30 ps | 436 s |
+| pfd | 323.13 ps, still settling | 1053 s |
+| pfd, div | 9.12 ps | 815 s |
+| pfd, div, cp | 11.62 ps | 1146 s |
+| pfd, div, cp, lpf | 11.58 ps | 1158 s |
+| pfd, div, cp, lpf, drv, dcd | 8.21 ps | 982 s |
+| every block, first buffers (loop bench) | 9.78 ps | 1105 s |
 
-These runs were made at tt on the first pump, before its rework and start-up change. The transistor pump then left a static offset near 87 ps (1.7 fC a cycle in phase), which led to the steering pump of cp-net-charge.md; the last row is on the reworked pump. The run with only the pfd on transistors first started with the PFD's dn asserted at the operating point (loop-operating-point.md). Rerun with up and dn preset low, it still met 2.6 ns of error in its second cycle and had pulled in to 137 ps by 1.5 us, so it reads 323 ps over the last 20 cycles. The cause, which lies between the transistor PFD and the behavioural divider's output, was not investigated further: the next step, with the divider on transistors too, locks at 9.4 ps.
+The swap runs are the six runs that `make swaps CORNER=tt` makes (`python -m filar.swap BLOCKS --corner tt`), run three at a time on commit 6853909 on 2026-12-22, with other designers' runs on the machine. The last row is the loop bench at tt in the README's CI run on commit 7516b7d. The ring stays behavioural in every swap run, so the reworked ring bias enters only the last row. The steering pump of cp-net-charge.md removed the static offset near 87 ps that the first pump left in these runs, and with the pump on transistors the error now settles at 6 to 9 ps on average over the last 20 cycles. Each run took 1.3 to 1.7 times the ngspice CPU of the first pump's runs. The machine's load may account for part of that, and the rest has not been traced.
+
+The run with only the pfd on transistors starts with up and dn preset low (loop-operating-point.md). It meets 9.1 ns of error in its second cycle and has pulled in to 137 ps by 1.5 us, so it reads 323 ps over the last 20 cycles, as it did on the first pump. The cause, which lies between the transistor PFD and the behavioural divider's output, was not investigated further, since the next step, with the divider on transistors too, locks at 9.1 ps.
