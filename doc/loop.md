@@ -70,7 +70,7 @@ The agreement row is missed at every corner. At fast the first divider edge come
 | lock_error_ps | 366.07 | 456.65 | 48.46 |
 | power_mw | 4.489 | 3.938 | 4.399 |
 
-At tt and slow the ring is slow under hold, and the release comes with a 20 ns up pulse. The pump pulls vctrl down to about 0.08 V, the ring overshoots the target by 11 to 17 %, fb_clk's period comes back to 19.99 ns, and vctrl settles towards the lock voltage near 0.35 V. The loop does not latch. Its phase error is still falling at the run's end, with a time constant of 0.47 us at tt and 0.55 us at slow over the last 20 cycles, which is R·C1 (0.47 and 0.57 us) as C1 gives up its charge from the hold voltage. At fast and divide-by-9, band 3 runs 11 % fast under hold, so the PFD walks into its down state and the longest up pulse is the reset pulse. After the release vctrl rises to 1.04 V, 0.18 V past the window's top, the ring falls to 423 MHz, and the loop settles at 0.72 V within 48 ps. Behind the ring's fastest, band 0 with vctrl at ground (950.4, 908.8 and 945.3 MHz at tt, slow and fast), the divider counted exactly 9, 10 and 11 at every corner in bench/acquisition.spice, the target's first step.
+At tt and slow the ring is slow under hold, and the release comes with a 20 ns up pulse. The pump pulls vctrl down to about 0.08 V, the ring overshoots the target by 11 to 17 %, fb_clk's period comes back to 19.99 ns, and vctrl settles towards the lock voltage near 0.35 V. The loop does not latch. Its phase error is still falling at the run's end, with a time constant of 0.47 us at tt and 0.55 us at slow over the last 20 cycles, close to R·C1 (0.47 and 0.57 us in the loop bench's fits) as C1 gives up its charge from the hold voltage. At fast and divide-by-9, band 3 runs 11 % fast under hold, so the PFD walks into its down state and the longest up pulse is the reset pulse. After the release vctrl rises to 1.04 V, 0.18 V past the window's top, the ring falls to 423 MHz, and the loop settles at 0.72 V within 48 ps. Behind the ring's fastest, band 0 with vctrl at ground (950.4, 908.8 and 945.3 MHz at tt, slow and fast), the divider counted exactly 9, 10 and 11 at every corner in bench/acquisition.spice, the target's first step.
 
 ## Moving the loop to transistors
 
