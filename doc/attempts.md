@@ -88,7 +88,21 @@ Attempts 1 to 8 changed the buffer alone and were judged by a sensitivity deck i
 
 Attempt 9 was kept because four times the current bought only a tenth less sigma for another 0.6 mW and a larger ring load. The 0.2 % is not reached, and sizing alone will not reach it (buffer-offset.md).
 
-The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow. It takes 1153, 1133 and 1208 s at tt, slow and fast, so 20 minutes is missed at fast by 8 s. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+### Attempt 10: the resized buffer with the ring re-centred for it (commit 7400e38, not taken)
+
+The buffer of attempt 9 was put into the vco, and the ring was re-centred for its load at the same swing: each cell at twice its width and current (tail 16/0.26 um, pair 16/0.13 um, loads 12/0.13 um, so each cell is four times the replica), and the bank unit raised from 11.8 to 14.8 fF with 3 um switches. All figures are from the schematic of commit 7400e38, run on 2026-12-22 and 2026-12-23.
+
+| Run | Figure |
+|---|---|
+| buffer probe at tt, 12 seeds (`python -m filar.mismatch bench/buffer_mismatch.spice --corner tt --seeds 12 --param swing=0.5 --param cin_added=38.5e-15`) | 0.38 to 0.67 % a tap (attempt 9 read 0.31 to 0.44 % on the bias before the temperature rework) |
+| ring bench at tt, slow, fast (`signoff sim signoff/filar_twin.toml ring --corner C`) | f_low 349.9 / 381.3 / 349.6 MHz, f_high 805.6 / 832.4 / 770.1 MHz, least overlap 113.6 / 86.7 / 122.5 MHz, drift margin 0.123 / 0.088 / -1.05 V |
+| ring at ff, 1.14 V, 125 C (`--corner fast --at temp=125 --at vdd=1.14`) | f_low 492.9 MHz, over 430 MHz, so divide by 9 finds no band (419.5 MHz before) |
+| duty bench at tt, 8 samples (`signoff sim signoff/filar_twin.toml duty --corner tt -j 2`) | duty 48.572 to 52.048 %, sample 2 misses; even and odd cycles up to 2.78 % apart (4.6 % on the first buffer); period step 2.8 to 61.9 ps |
+| loop bench at tt (`python -m filar.loop --corner tt`) | lock error 10.12 ps, power 7.305 mW, agreement 26.69 %, 1385 s |
+| model bench at slow (`python -m filar.modelbench --corner slow`) | bandwidth 2.36 to 2.45 MHz, phase margin 61.6°, jitter estimate 120.6 ps |
+| doubler bench at tt and slow | edge spread 3.56 and 9.51 ps against 3 ps |
+
+The split of the output cycles falls by a quarter, but the duty row still misses at tt, the ring loses the ff, 1.14 V, 125 C crossing, power rises by 3 mW and the doubler's edges spread wider. The change was therefore not taken. The buffer's offset is not reached by sizing (buffer-offset.md), so the next step is an offset trim of the Y tap or a larger ring swing, with the bank's reach widened for the passive crossings (ring-passive-crossing.md).
 
 ## Band drift within ±3 % from -40 to 125 C (review finding R13)
 
