@@ -38,12 +38,13 @@ REFERENCE_RATIO = 98.06 / (96.5 + 98.06)
 
 # Ring staircases
 # One run holds the hold voltage in each band in turn and a second steps vctrl in the chosen
-# band. Each level is timed over the rest of its hold after it settles, at least three periods
-# of the slowest band. A band switch settles within two periods, but a step of vctrl takes about
-# 10 ns through the bias's amplifier at tt (the ring is 1.5 % off 3 ns after a 0.1 V step).
-BAND_HOLD = 12e-9
+# band. Each level is timed over the whole periods of the rest of its hold after it settles,
+# 11 and 10 ns, at least two periods of a ring at 200 MHz. A band switch settles within two
+# periods, but a step of vctrl takes about 10 ns through the bias's amplifier at tt (the ring
+# is 1.5 % off 3 ns after a 0.1 V step).
+BAND_HOLD = 14e-9
 BAND_SETTLE = 3e-9
-CONTROL_HOLD = 18e-9
+CONTROL_HOLD = 20e-9
 CONTROL_SETTLE = 10e-9
 CONTROL_LEVELS = 6
 
@@ -354,8 +355,8 @@ def level_frequencies(time, signal, level, windows):
     result = []
     for start, stop in windows:
         rises = edges.crossings(*window(time, signal, start, stop), level, "rising")
-        if rises.size < 3:
-            raise DutyError(f"fewer than three rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
+        if rises.size < 2:
+            raise DutyError(f"fewer than two rising edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: "
                             "the ring stopped or runs too slowly for the level")
         result.append((rises.size - 1) / (rises[-1] - rises[0]))
     return result

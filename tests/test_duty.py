@@ -257,6 +257,12 @@ def test_level_frequencies_time_each_window_alone():
     assert found == pytest.approx([550e6, 300e6, 700e6], rel=2e-3)
 
 
+def test_level_frequencies_time_a_slow_level_over_one_period():
+    print("a 230 MHz level gives two rising edges in 9 ns")
+    time, signal = square([230e6], 12e-9)
+    assert duty.level_frequencies(time, signal, SUPPLY / 2, [(3e-9, 12e-9)]) == pytest.approx([230e6], rel=2e-3)
+
+
 def test_level_frequencies_fail_on_a_stopped_ring():
     time, signal = square([550e6], 12e-9)
     signal[time > 5e-9] = 0.0
