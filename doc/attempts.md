@@ -127,8 +127,9 @@ Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-
 |---|---|---|---|
 | 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
 | 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 51.1 to 84.2 ps (2 samples); slow 69.5 to 79.7 ps; fast 37.8 to 81.3 ps | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
+| 3 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 2.8 to 61.9 ps, 5 of 8 samples over 20 ps | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
 
-No change to the design was tried here. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md). The buffer resized for offset waits for the ring to be re-centred for its load.
+Attempts 1 and 2 change no circuit. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the resized buffer of attempt 3 leaves five samples of eight over the row.
 
 ## duty, duty bench
 
@@ -136,5 +137,6 @@ No change to the design was tried here. The step comes from the tap buffers' mis
 |---|---|---|---|
 | 1 | none: the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
 | 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 48.08 / 52.66 % (sample 2 of 2); slow 48.28 / 52.67 % (sample 2 of 2); fast 52.33 / 48.60 % (sample 2 of 2) | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
+| 3 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 48.572 to 52.048 % (sample 2 misses), even and odd cycles up to 2.78 % apart | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
 
-The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in attempt 2, which the trim cannot reach (duty-tap-mismatch.md). Attempt 2 changes no circuit: it is the bench's first run at slow and fast, after the ring's bias rework. The buffer resized for offset (tap duty sigma section above) has not been taken into the product yet, because the ring must first be re-centred for its load.
+The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in attempt 2, which the trim cannot reach (duty-tap-mismatch.md). Attempt 2 changes no circuit: it is the bench's first run at slow and fast, after the ring's bias rework. Attempt 3 cuts the split by a quarter and still misses at tt, and it was not taken for the reasons given under the tap duty sigma. Sizing the buffer cannot bring a tap under the 0.2 % that the row needs (buffer-offset.md), so the row stays open until the Y tap gets an offset trim or the ring a larger swing.
