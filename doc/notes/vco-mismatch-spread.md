@@ -14,7 +14,7 @@ At tt that is -14.9 to +14.0 % about the typical ring, more than the 12 to 15 % 
 
 ## What it means
 
-The band search absorbs the shift, and every sample of the run locked its target inside the control window. The ring rows and the band drift row are judged on the typical ring only, though, and a sample that runs 15 % slow or fast has that much less of the range and of the drift margin. The range measured without mismatch (f_low 288 to 306 MHz, f_high 830 to 841 MHz) leaves room for it on the schematic, but not once the layout takes its 20 %.
+The band search absorbs the shift, and every sample of the run locked its target inside the control window. The ring rows and the band drift row are judged on the typical ring only, though, and a sample that runs 15 % slow or fast has that much less of the range and of the drift margin. The range measured without mismatch (f_low 288 to 306 MHz, f_high 830 to 841 MHz) leaves room for it on the schematic. With the layout's 20 % as well, the lowest f_high (830 MHz at fast) would fall to about 565 MHz on a sample 15 % slow, under the 570 MHz of the ring_high row.
 
 ## Cause and fix
 
