@@ -19,7 +19,7 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Lock error, last 20 reference cycles (transistor loop) | 9.78 ps | 44.09 ps | 31.76 ps | 100 ps | loop CORNER |
 | Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.30 mW | | | 16 mW (stretch 10) | loop tt |
 | Phase-step agreement of model and transistors (open) | 28.73 % | 27.98 % | 45.36 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1105 s | 1038 s | 1146 s | 20 min planned | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1060 s | 995 s | 1102 s | 20 min planned | loop CORNER |
 | Ring range, lowest to highest | 287.7 to 838.5 MHz | 305.6 to 841.4 MHz | 295.7 to 830.3 MHz | 430 to 570 MHz | ring CORNER |
 | Least band overlap | 92.7 MHz | 64.9 MHz | 103.0 MHz | 20 MHz | ring CORNER |
 | Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.123 V | 0.051 V | -0.645 V | 0 V | ring CORNER |
@@ -28,10 +28,11 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Reference spur at the ring, worst ratio (model) | −53.9 dBc | −59.3 dBc | −48.8 dBc | −35 dBc | model CORNER |
 | Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
 | Random jitter, 10 kHz to 25 MHz, estimate (open) | | 117.8 ps | | 15 ps | model slow |
-| Duty after trim, worst cycle, 4 of 8 mismatch samples (open) | 47.989 to 51.901 % | | | 48 to 52 % | duty tt |
+| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 47.714 to 52.749 % | 47.065 to 53.674 % | 48.197 to 52.327 % | 48 to 52 % | duty CORNER |
+| Period step after trim, 8 mismatch samples (stretch, open) | 29.4 to 91.2 ps | 38.5 to 119.8 ps | 21.1 to 83.0 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-Runs "loop CORNER", "ring CORNER" and "model CORNER" are the loop, ring and model benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 7516b7d with an empty HOME, on 2026-12-22. That run passed pytest (207 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending; the benches shared the machine's 8 cores. The ring bench took 958, 771 and 982 s of ngspice at tt, slow and fast, and the model bench 498, 737 and 603 s. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). Run "duty tt" is the duty bench on commit 99ef4f4 (`signoff sim signoff/filar_twin.toml duty --corner tt -j 1`, with the bench entry that commit carried), stopped after 4 of its 8 samples; the bench is not in the configuration because a sample costs about 14 minutes of ngspice. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
+Runs "loop CORNER", "ring CORNER", "model CORNER" and "duty CORNER" are the loop, ring, model and duty benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`, `python -m filar.duty`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME, on 2026-12-23. That run passed pytest (219 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending, in 2504 s; the benches shared the machine's 8 cores. The ring bench took 975, 811 and 1016 s of ngspice at tt, slow and fast, the model bench 448, 691 and 554 s, and the duty bench 306 to 368 s a mismatch sample. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim lists every sample. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 

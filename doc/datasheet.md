@@ -25,14 +25,14 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.5 us (loop.md). Runs: `loop CORNER`, in CI on commit 7bf5c66 (2026-12-22).
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.2 us (loop.md). Runs: `loop CORNER`, in CI on commit f39eb65 (2026-12-23).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
-| Band chosen, lock voltage (V) | 1, 0.455 | 2, 0.518 | 2, 0.594 |
-| Largest phase error, last 20 reference cycles (ps) | 18.1 | 33.8 | 34.6 |
-| Power of vdd and vddo (mW) | 3.75 | 3.39 | 3.77 |
+| Band chosen, lock voltage (V) | 2, 0.5285 | 2, 0.5622 | 4, 0.5811 |
+| Largest phase error, last 20 reference cycles (ps) | 9.78 | 44.09 | 31.76 |
+| Power of vdd and vddo (mW) | 4.299 | 3.760 | 4.588 |
 
 ## Loop model
 
@@ -126,20 +126,38 @@ The kit draws each device's mismatch in netlist order, so the ring, divider and 
 
 The lock voltage read from the staircase puts the output within about 1 % of the target (1094.5 and 1089.8 MHz against 1100 MHz on the first two samples at tt in development runs), which the bench prints. The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.02 %.
 
-### Results at tt
+### Results
 
-Run: `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4 (2026-12-22), with the row's eight samples (seeds 1 to 8), schematic. The table lists the samples that finished.
+Run: the duty bench of signoff/filar_twin.toml in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME (2026-12-23), eight samples (seeds 1 to 8) at each corner, schematic.
 
-| Sample | Band, lock voltage (V) | Output (MHz) | Threshold (% of vddo) | Code | Even / odd duty (%) | Period step (ps) | Largest trim step (%) | Range left up / down (%) | CPU (s) |
+| Corner, sample | Band, lock voltage (V) | Output (MHz) | Threshold (% of vddo) | Code | Even / odd duty (%) | Period step (ps) | Largest trim step (%) | Range left up / down (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 1, 0.450 | 1098.4 | 50.191 | 6 | 49.917 / 49.449 | 25.7 | 0.837 | 6.90 / 4.45 | 877 |
-| 2 | 2, 0.502 | 1097.6 | 50.543 | 10 | 48.832 / 51.819 | 53.9 | 0.713 | 3.35 / 6.46 | 813 |
-| 3 | 0, 0.381 | 1098.1 | 50.437 | 9 | 51.901 / 49.157 | 50.0 | 0.833 | 4.25 / 6.62 | 943 |
-| 4 | 0, 0.579 | 1096.8 | 50.339 | 8 | 51.652 / 47.989 | 66.5 | 0.998 | 5.38 / 6.30 | 833 |
+| tt 1 | 3, 0.501 | 1101.5 | 50.191 | 7 | 49.751 / 49.856 | 51.1 | 0.503 | 3.80 / 3.32 | 368 |
+| tt 2 | 2, 0.494 | 1100.6 | 50.543 | 5 | 48.060 / 52.638 | 83.1 | 0.533 | 4.83 / 2.44 | 361 |
+| tt 3 | 3, 0.460 | 1100.0 | 50.437 | 11 | 52.160 / 48.855 | 60.0 | 0.548 | 1.98 / 5.39 | 368 |
+| tt 4 | 1, 0.479 | 1100.0 | 50.339 | 3 | 47.714 / 52.749 | 91.2 | 0.645 | 6.62 / 1.61 | 360 |
+| tt 5 | 1, 0.522 | 1100.4 | 50.491 | 8 | 51.065 / 49.008 | 37.2 | 0.650 | 3.83 / 4.51 | 366 |
+| tt 6 | 1, 0.476 | 1101.5 | 50.387 | 8 | 52.151 / 47.980 | 75.1 | 0.622 | 3.91 / 4.40 | 354 |
+| tt 7 | 3, 0.555 | 1100.0 | 50.337 | 5 | 50.998 / 49.367 | 29.4 | 0.480 | 4.45 / 2.17 | 360 |
+| tt 8 | 1, 0.597 | 1100.1 | 50.434 | 7 | 48.773 / 51.690 | 52.5 | 0.590 | 4.39 / 3.81 | 355 |
+| slow 1 | 3, 0.511 | 1098.2 | 50.212 | 7 | 49.564 / 50.843 | 69.5 | 0.467 | 3.64 / 2.99 | 318 |
+| slow 2 | 2, 0.487 | 1100.2 | 50.574 | 4 | 48.260 / 52.664 | 79.9 | 0.496 | 5.05 / 1.82 | 325 |
+| slow 3 | 3, 0.421 | 1100.3 | 50.449 | 13 | 48.468 / 51.720 | 59.1 | 0.506 | 0.98 / 5.99 | 326 |
+| slow 4 | 1, 0.508 | 1100.7 | 50.331 | 2 | 53.674 / 47.065 | 119.8 | 0.595 | 6.58 / 1.00 | 325 |
+| slow 5 | 1, 0.538 | 1099.5 | 50.550 | 8 | 48.965 / 51.647 | 48.7 | 0.630 | 3.71 / 4.18 | 320 |
+| slow 6 | 1, 0.558 | 1101.6 | 50.402 | 7 | 53.384 / 47.484 | 106.5 | 0.593 | 4.40 / 3.68 | 323 |
+| slow 7 | 3, 0.529 | 1099.3 | 50.359 | 4 | 51.369 / 49.257 | 38.5 | 0.445 | 4.54 / 1.50 | 318 |
+| slow 8 | 1, 0.584 | 1100.4 | 50.461 | 7 | 51.685 / 48.943 | 49.8 | 0.546 | 4.11 / 3.41 | 306 |
+| fast 1 | 5, 0.520 | 899.4 | 50.178 | 8 | 50.215 / 49.657 | 37.8 | 0.425 | 2.67 / 2.95 | 346 |
+| fast 2 | 4, 0.620 | 900.1 | 50.529 | 5 | 52.327 / 48.601 | 81.3 | 0.474 | 4.06 / 1.98 | 356 |
+| fast 3 | 5, 0.564 | 900.1 | 50.418 | 9 | 51.883 / 48.809 | 66.5 | 0.438 | 2.43 / 3.44 | 344 |
+| fast 4 | 3, 0.538 | 899.9 | 50.348 | 3 | 48.197 / 51.978 | 83.0 | 0.509 | 5.46 / 1.32 | 341 |
+| fast 5 | 3, 0.609 | 900.0 | 50.478 | 8 | 51.471 / 49.371 | 46.2 | 0.607 | 3.15 / 3.68 | 343 |
+| fast 6 | 2, 0.616 | 900.7 | 50.370 | 8 | 51.340 / 48.528 | 60.9 | 0.530 | 3.25 / 3.65 | 342 |
+| fast 7 | 5, 0.593 | 899.8 | 50.325 | 3 | 50.600 / 49.570 | 21.1 | 0.396 | 4.22 / 1.05 | 348 |
+| fast 8 | 4, 0.530 | 899.6 | 50.425 | 8 | 48.932 / 51.805 | 62.6 | 0.471 | 2.93 / 3.20 | 340 |
 
-The duty row fails at tt: sample 4's odd cycles read 47.989 %, under the 48 % limit, after a correct search. Over the 4 samples that were run every cycle lies between 47.989 and 51.901 %, and the worst is 47.989 %. The run was stopped after 4 of its eight samples at the end of the working session, so the row at tt over eight samples, and the slow and fast corners, are still to be run. The even and odd cycles differ by up to 3.66 % of duty after trim, which the trim cannot reach, and the period step reads 25.7 to 66.5 ps against the 20 ps stretch row (duty-tap-mismatch.md). The detector's threshold lies between 50.191 and 50.543 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator (with seed 1 the reference alone sits at 50.24 % of vddo in .op). The largest step between adjacent codes reaches 0.998 %, above the 0.8 % to which the detector's half-step offset turns truncation into rounding, and at least 3.35 % of range is left on either side of the chosen code. These figures come from the tap buffers and ring bias before their rework for mismatch and temperature, which the project has since merged.
-
-A sample costs 813 to 943 s of one-thread ngspice on this machine, against the plan's 2.5 minutes. Most of it goes to the six or seven ring runs of the band and lock-voltage search, each of which takes about 120 s on the chain deck against about 50 s on the loop bench's ring deck. The cause of that difference has not been found. At this cost the 24 samples of CI take about 5.5 CPU-hours.
+The duty row fails at every corner. Six of the sixteen cycles at tt, five at slow and one at fast lie outside 48 to 52 %, and the worst is 53.674 % (slow sample 4, whose odd cycles read 47.065 %). Every search ends where it should on its figures, and each sample's mean of even and odd cycles lies within 0.51 % of 50 %. The even and odd cycles are split by up to 6.6 % of duty, from the tap buffers' input offset, which the trim cannot reach (duty-tap-mismatch.md), and the period step reads 21.1 to 119.8 ps against the 20 ps stretch row. The detector's threshold lies between 50.178 and 50.574 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator. The largest step between adjacent codes is 0.396 to 0.650 %, under the 0.8 % to which the detector's half-step offset turns truncation into rounding. The range left on the far side of the chosen code falls to 0.98 % (slow sample 3, code 13) and 1.00 % (slow sample 4, code 2), so a sample with a larger offset would reach the end of the trim. A sample costs 306 to 368 s of one-thread ngspice, against the plan's 2.5 minutes. The chosen band moves from 1 to 3 between samples at tt because the ring's frequency itself moves by up to 15 % over mismatch (vco-mismatch-spread.md).
 
 ### Driver supply apart from vdd
 

@@ -32,45 +32,26 @@ The model (TimeDomainLoop) takes the run's phase error at that edge and vctrl an
 
 ## Results
 
-The loop bench as `signoff sim signoff/filar_twin.toml loop --corner CORNER` ran it on 2026-12-22, with the circuits of main at commit 2f1a882, on the schematic: tt and slow on commit f9183fe, whose start run lasted 36 ns, and fast on commit 4094290, which gives the start run its 60 ns again because at fast the divider gave no edge within 36 ns. At tt and slow the longer start run adds about 25 s. Other designers' runs shared the machine. The model's figures come from the bench's own fit at the lock voltage.
+The loop bench as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME (2026-12-23), on the schematic, with the other benches sharing the machine's 8 cores. The model's figures come from the bench's own fit at the lock voltage.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Divide ratio | 11 | 11 | 9 |
 | Hold voltage (V) | 0.532 | 0.507 | 0.558 |
-| Bands timed by the search, at the hold voltage | 0, 1, 2, 4 | 2, 3, 4 | 2, 3, 4 |
-| Band chosen | 1 | 2 | 2 |
-| Lock voltage (V) | 0.4554 | 0.5180 | 0.5936 |
-| Fitted up / down current (uA) | 19.01 / 18.82 | 16.15 / 15.73 | 22.51 / 22.08 |
-| Fitted R (kOhm), C1 (pF), C2 (pF) | 31.51, 15.04, 0.296 | 34.58, 16.56, 0.353 | 28.32, 13.54, 0.280 |
-| Fitted edge delay, reset pulse (ps) | 1242, 426 | 1636, 609 | 1489, 306 |
-| Supply ramp's kick on the filter (mV) | +6.79 | +6.09 | +6.53 |
-| Comparison start: reference edge (ns), error (ps) | 38.04, 535 | 46.90, 900 | 35.18, 794 |
-| lock_error_ps | 12.42 | 65.83 | 0.5936ERR |
-| power_mw | 3.754 | 3.393 | 3.770 |
-| agreement_pct (limit 20) | 24.20 | 25.39 | 43.53 |
-| ngspice CPU time, one thread (s) | 1153 | 1133 | 1208 |
+| Bands timed by the search, at the hold voltage | 1, 2, 4 | 2, 3, 4 | 4, 5, 6 |
+| Band chosen | 2 | 2 | 4 |
+| Lock voltage (V) | 0.5285 | 0.5622 | 0.5811 |
+| Fitted up / down current (uA) | 19.07 / 18.79 | 16.19 / 15.71 | 22.50 / 22.09 |
+| Fitted R (kOhm), C1 (pF), C2 (pF) | 31.79, 15.05, 0.305 | 34.47, 16.56, 0.367 | 28.51, 13.53, 0.284 |
+| Fitted edge delay, reset pulse (ps) | 1178, 426 | 1593, 609 | 1433, 306 |
+| Supply ramp's kick on the filter (mV) | +7.40 | +6.28 | +7.42 |
+| Comparison start: reference edge (ns), error (ps) | 40.72, 628 | 48.50, 862 | 37.49, 820 |
+| lock_error_ps | 9.78 | 44.09 | 31.76 |
+| power_mw | 4.299 | 3.760 | 4.588 |
+| agreement_pct (limit 20) | 28.73 | 27.98 | 45.36 |
+| ngspice CPU time, one thread (s) | 1060 | 995 | 1102 |
 
-CPU time at tt: 239 s for the hold point and seven ring runs, 43 s for the block fits, 26 s for the start run and 845 s for the 1.2 us main run.
-
-The agreement row is missed at every corner. At fast the first divider edge comes at 36.1 ns, so the comparison starts at the very first reference edge, and the figure is worst there. Why it is worst at fast has not been studied. The transistors pull the error in faster than the model in the first reference periods, about 1.4 times faster at tt and 1.5 times at slow, and then both undershoot and meet within a few picoseconds in the tail (attempts.md). The model is run from the product of the block fits, Icp·R·Kvco, and matches it. What the transistor loop adds to that product has not been found yet.
-
-`make acquisition CORNER=CORNER` releases vc_hold in band 3, the band that at slow and divide-by-11 only just reaches 550 MHz at the low end of the window (564.5 MHz at 0.3 V in the tuning run at slow, where band 4 reaches 511.7 MHz). It holds vctrl at the pump's hold voltage while the reference runs, so the PFD walks into the state that the ring's error calls for, and it releases vc_hold 0.2 ns after the reference edge that starts the longest up pulse. Each corner runs at its own divide ratio. The runs below were made on the schematic at commit 6853909 on 2026-12-22. The release runs print no CPU time. The ring's frequencies come from fb_clk's period times the ratio.
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Divide ratio, target (MHz) | 11, 550 | 11, 550 | 9, 450 |
-| Hold voltage (V) | 0.532 | 0.507 | 0.558 |
-| Band 3 at the hold voltage (MHz) | 490.0 | 505.4 | 499.0 |
-| Longest up pulse (ns), release (ns) | 21.25, 360.57 | 19.55, 380.71 | 0.31, 240.47 |
-| Lowest vctrl after the release at tt and slow, highest at fast (V) | 0.078 | 0.084 | 1.038 |
-| Ring's fastest after the release at tt and slow, slowest at fast (MHz) | 642.3 | 611.9 | 422.7 |
-| vctrl at the run's end, 1.5 us after the release (V) | 0.363 | 0.361 | 0.720 |
-| Phase error, first and last of the last 20 reference cycles (ps) | 366, 164 | 457, 230 | -48, 11 |
-| lock_error_ps | 366.07 | 456.65 | 48.46 |
-| power_mw | 4.489 | 3.938 | 4.399 |
-
-At tt and slow the ring is slow under hold, and the release comes with a 20 ns up pulse. The pump pulls vctrl down to about 0.08 V, the ring overshoots the target by 11 to 17 %, fb_clk's period comes back to 19.99 ns, and vctrl settles towards the lock voltage near 0.35 V. The loop does not latch. Its phase error is still falling at the run's end, with a time constant of 0.47 us at tt and 0.55 us at slow over the last 20 cycles, close to R·C1 (0.47 and 0.57 us in the loop bench's fits) as C1 gives up its charge from the hold voltage. At fast and divide-by-9, band 3 runs 11 % fast under hold, so the PFD walks into its down state and the longest up pulse is the reset pulse. After the release vctrl rises to 1.04 V, 0.18 V past the window's top, the ring falls to 423 MHz, and the loop settles at 0.72 V within 48 ps. Behind the ring's fastest, band 0 with vctrl at ground (950.4, 908.8 and 945.3 MHz at tt, slow and fast), the divider counted exactly 9, 10 and 11 at every corner in bench/acquisition.spice, the target's first step.
+CPU time at tt: 168 s for the hold point and the ring runs, 36 s for the block fits, 38 s for the start run and 818 s for the 1.2 us main run.
 
 ## Moving the loop to transistors
 
