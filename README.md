@@ -32,7 +32,7 @@ Every figure comes from the schematic (transistors of the kit with estimated wir
 | Period step after trim, 8 mismatch samples (stretch, open) | 29.4 to 91.2 ps | 38.5 to 119.8 ps | 21.1 to 83.0 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 
-Runs "loop CORNER", "ring CORNER", "model CORNER" and "duty CORNER" are the loop, ring, model and duty benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`, `python -m filar.duty`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME, on 2026-12-23. That run passed pytest (219 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending, in 2504 s; the benches shared the machine's 8 cores. The ring bench took 975, 811 and 1016 s of ngspice at tt, slow and fast, the model bench 448, 691 and 554 s, and the duty bench 306 to 368 s a mismatch sample. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim lists every sample. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
+Runs "loop CORNER", "ring CORNER", "model CORNER" and "duty CORNER" are the loop, ring, model and duty benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`, `python -m filar.duty`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME, on 2026-12-23. That run passed pytest (219 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending, in 2504 s; its three faults were caught in 1635 s, and the verdict was SIGNOFF OPEN. The whole of `bash .ci/run` took about 79 minutes on the machine's 8 cores, which the benches shared. The ring bench took 975, 811 and 1016 s of ngspice at tt, slow and fast, the model bench 448, 691 and 554 s, and the duty bench 306 to 368 s a mismatch sample. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim lists every sample. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
 
 Block figures at each corner are in the datasheet (doc/datasheet.md).
 
