@@ -183,13 +183,8 @@ def timed_periods(values, stop, where):
     return round(span / period), span
 
 
-def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS,
-                   deck=ring_deck):
+def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS):
     """Time the ring over at least the given number of periods after its bias settles.
-
-    deck(vdd, band, vctrl, nsel, stop) gives the deck text, which must measure t_first, t_second
-    and t_last as ring_deck does; a mismatch bench passes its own, so that the ring gets the same
-    draw as in its other runs.
 
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
     slower than that would give its last timed edge. Such a run times the ring within a few parts
@@ -205,7 +200,7 @@ def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_P
     for _ in range(2):
         name = f"ring_b{band}_{vctrl:.3f}"
         try:
-            log = ngspice.run(deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
+            log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
         except ngspice.SimulationError:
             log = (Path(run_dir) / f"{name}.log").read_text()
             if re.search(r"measure\s+t_(first|second)\b", log):
@@ -311,23 +306,21 @@ def slower_band(known, band):
     return max(slower) if slower else None
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE, deck=ring_deck):
+def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
     known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
     ring slows as vctrl rises, so the window's end on the target's side brackets the target with
     it, which also shows that the band reaches the target inside the window. Secant steps inside
     that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
-    slower end. tolerance is the share of the target within which the search stops, and deck
-    builds each ring run as in ring_frequency.
+    slower end. tolerance is the share of the target within which the search stops.
     """
     low, high = control_window(vdd)
     start, at_start = known
     if abs(at_start - target) < tolerance * target:
         return start, [known]
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None,
-                            deck=deck)
+    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -339,8 +332,7 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERAN
         (v1, f1), (v2, f2) = points[-2], points[-1]
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
-        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest,
-                                             deck=deck)))
+        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
         print(f"  band {band}: {points[-1][1] / 1e6:.2f} MHz at {guess:.4f} V", flush=True)
         if abs(points[-1][1] - target) < tolerance * target:
             break

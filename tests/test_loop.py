@@ -71,7 +71,7 @@ class curve:
         self.f0, self.slope, self.v0 = f0_mhz * 1e6, slope_mhz_per_v * 1e6, v0
         self.runs = []
 
-    def __call__(self, run_dir, vdd, band, vctrl, nsel, slowest=None, deck=None):
+    def __call__(self, run_dir, vdd, band, vctrl, nsel, slowest=None):
         self.runs.append((vctrl, slowest))
         return self.f0 - self.slope * (vctrl - self.v0)
 
