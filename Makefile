@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean
+.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean layout
 
 all: netlist
 
@@ -62,6 +62,16 @@ RELEASE_BAND ?= 3
 acquisition: netlist venv
 	$(PY) -m filar.bench bench/acquisition.spice --corner $(CORNER)
 	$(PY) -m filar.loop --corner $(CORNER) --release --band $(RELEASE_BAND) --plot build/run/release-$(CORNER).png
+
+# The vco drawn in Magic from the kit's device generators (layout/*.tcl); every cell's
+# .mag goes to build/layout, never committed. LAYOUT_CELLS names the scripts, in order.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS ?= vco_cell vco_ring vco_buffer vco_doubler vco_bias vco
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && FILAR_LAYOUT="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/draw.tcl > draw.log 2>&1 || { tail -30 draw.log; exit 1; }
+	@grep '^filar:' build/layout/draw.log
 
 # Sequencer logic mapped onto the kit's standard cells
 # abc can hang under a long TMPDIR, so the target sets its own.
