@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean layout
+.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean layout layout-plot
 
 all: netlist
 
@@ -72,6 +72,10 @@ layout:
 	cd build/layout && FILAR_LAYOUT="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/draw.tcl > draw.log 2>&1 || { tail -30 draw.log; exit 1; }
 	@grep '^filar:' build/layout/draw.log
+
+# Committed picture of the drawn vco, from the GDS that make layout wrote
+layout-plot:
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/vco.gds doc/vco_layout.png
 
 # Sequencer logic mapped onto the kit's standard cells
 # abc can hang under a long TMPDIR, so the target sets its own.
