@@ -1,0 +1,264 @@
+# Ring stage with band bank
+
+namespace eval ringcell {
+    variable width 26.0
+    variable height 19.8
+}
+
+# Place a MOS device with the generator's own vias on every stripe and gate bar
+proc ringcell::fet {type name x y wf l nf} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 \
+        viasrc 100 viadrn 100 viagate 100 conn_gates 1 guard 1 topc 1 botc 1
+    set bb [box values]
+    set dx [filar::grid [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
+    set dy [filar::grid [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]
+    select cell $name
+    move $dx $dy
+    select clear
+    set pitch [expr {$l + 0.38}]
+    set sd {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend sd [filar::grid [expr {$x + ($i - $nf / 2.0) * $pitch}]]
+    }
+    set half [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set hw [expr {$wf / 2.0}]
+    return [dict create sd $sd x $x y $y \
+        ringleft [filar::grid [expr {$x - $half + 0.46}]] \
+        ringright [filar::grid [expr {$x + $half - 0.46}]] \
+        gtop [filar::grid [expr {$y + $hw + 0.22}]] \
+        gbot [filar::grid [expr {$y - $hw - 0.22}]]]
+}
+
+# Mirror an x coordinate about the cell's centre line
+proc ringcell::mx {x} {
+    variable width
+    return [filar::grid [expr {$width - $x}]]
+}
+
+# Join stripes to a Metal3 strap at height y that reaches x1 and x2 as well
+proc ringcell::strap {y x1 x2 stripes} {
+    set xs [lsort -real [concat $x1 $x2 $stripes]]
+    filar::track metal3 0.36 [lindex $xs 0] $y [lindex $xs end] $y
+    foreach x $stripes { filar::via 2 $x $y }
+}
+
+# Tie a guard ring side to a supply band with a Metal2 riser
+proc ringcell::tie {x y yband} {
+    filar::via 1 $x $y
+    filar::track metal2 0.2 $x $y $x $yband
+    filar::via 2 $x $yband
+}
+
+# Run a Metal2 riser from a gate bar, starting at the bar so that it keeps clear
+# of the stripes; half is half the width of the bar's via row
+proc ringcell::gate {x ybar yend half} {
+    filar::rect metal2 [expr {$x - $half}] $ybar [expr {$x + $half}] $yend
+}
+
+# Widen the unused gate bar of a one-finger device, which is under the Metal2 minimum area
+proc ringcell::cap_bar {x ybar} {
+    filar::rect metal2 [expr {$x - 0.15}] $ybar [expr {$x + 0.15}] [expr {$ybar + 0.4}]
+}
+
+# Stack from Metal3 up to metal n, with a Metal4 pad large enough for its minimum area
+proc ringcell::stack {top x y} {
+    filar::stack 3 $top $x $y
+    filar::rect metal4 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+}
+
+namespace eval ringcell {
+    variable width
+    variable height
+    filar::cell vco_cell
+
+    # bands and lines
+    set yvss 0.5
+    set yband0 1.55
+    set yband1 2.35
+    set yband2 3.15
+    set yvbn 3.95
+    set yvbp 18.25
+    set yvdd 19.3
+    filar::rect metal3 0 0 $width 1.0
+    filar::rect metal3 0 18.8 $width $height
+    foreach y [list $yband0 $yband1 $yband2 $yvbn $yvbp] {
+        filar::rect metal3 0 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+    }
+
+    # rows and strap heights
+    set yn 8.25
+    set yp 15.0
+    set ylow [expr {$yn - 0.6}]
+    set yhigh [expr {$yn + 0.6}]
+    set ytailvss [expr {$yn + 1.2}]
+    set yout [expr {$yp - 0.5}]
+    set yvddstrap [expr {$yp + 0.5}]
+
+    # tail device, centred
+    set tail [fet sg13_lv_nmos tail 13.0 $yn 4.0 0.26 2]
+    lassign [dict get $tail sd] t0 t1 t2
+    strap $ylow $t0 $t2 [list $t0 $t2]
+    set tl [dict get $tail ringleft]
+    set tr [dict get $tail ringright]
+    strap $ytailvss $tl $tr [list $t1 $tl $tr]
+    foreach x [list $tl $tr] {
+        tie $x $yn $yvss
+        filar::track metal2 0.2 $x $yn $x $ytailvss
+    }
+    gate 13.0 [dict get $tail gbot] $yvbn 0.43
+    filar::via 2 13.0 $yvbn
+
+    # both halves, n side first; every x of the p side is mirrored
+    foreach side {n p} {
+        if {$side eq "n"} {
+            proc X {x} { return $x }
+        } else {
+            proc X {x} { return [ringcell::mx $x] }
+        }
+
+        # input device: drains to the output, source to the tail
+        set input [fet sg13_lv_nmos input_$side [X 9.91] $yn 4.0 0.13 2]
+        lassign [dict get $input sd] a b c
+        strap $yhigh $a [X 11.8] [list $a $c]
+        strap $ylow $b [X 13.0] [list $b]
+        set outer [expr {$side eq "n" ? [dict get $input ringleft] : [dict get $input ringright]}]
+        tie $outer $yn $yvss
+
+        # input gate to its pin stub
+        set xg [X 9.91]
+        set xpin [X 12.6]
+        gate $xg [dict get $input gbot] 4.75 0.36
+        filar::via 2 $xg 4.75
+        filar::track metal3 0.36 $xg 4.75 $xpin 4.75
+        filar::via 3 $xpin 4.75
+        filar::track metal4 0.5 $xpin 4.75 $xpin 0.25
+        set inname [expr {$side eq "n" ? "inp" : "inn"}]
+        filar::pin $inname metal4 [expr {$xpin - 0.25}] 0 [expr {$xpin + 0.25}] 0.5
+
+        # output stub
+        set xout [X 11.8]
+        filar::via 3 $xout $yhigh
+        filar::track metal4 0.5 $xout $yhigh $xout 0.25
+        filar::pin out$side metal4 [expr {$xout - 0.25}] 0 [expr {$xout + 0.25}] 0.5
+
+        # output up to the loads
+        set xrise [X 9.91]
+        filar::track metal3 0.36 $xrise $yhigh $xrise $yout
+
+        # loads: diode device outside, bias device inside
+        set diode [fet sg13_lv_pmos diode_$side [X 8.56] $yp 3.0 0.13 2]
+        set bias [fet sg13_lv_pmos bias_$side [X 11.52] $yp 3.0 0.13 2]
+        set drains {}
+        set sources {}
+        set ends {}
+        foreach d [list $diode $bias] {
+            lassign [dict get $d sd] a b c
+            lappend drains $a $c
+            lappend sources $b
+            lappend ends [dict get $d ringleft] [dict get $d ringright]
+        }
+        set ends [lsort -real $ends]
+        strap $yout [X 3.0] [X 3.0] $drains
+        strap $yvddstrap [lindex $ends 0] [lindex $ends end] [concat $sources $ends]
+        foreach x $ends {
+            filar::via 1 $x $yvddstrap
+            filar::track metal2 0.2 $x $yvddstrap $x $yvdd
+            filar::via 2 $x $yvdd
+        }
+
+        # diode gate to the output, bias gate to vbp
+        set xd [X 8.56]
+        gate $xd 12.2 [dict get $diode gbot] 0.36
+        filar::via 2 $xd 12.2
+        filar::track metal3 0.36 $xd 12.2 $xd $yout
+        set xb [X 11.52]
+        gate $xb [dict get $bias gtop] $yvbp 0.36
+        filar::via 2 $xb $yvbp
+
+        # band switches, largest outside
+        set sw2 [fet sg13_lv_nmos sw2_$side [X 2.05] $yn 4.8 0.13 2]
+        set sw1 [fet sg13_lv_nmos sw1_$side [X 4.755] $yn 4.8 0.13 1]
+        set sw0 [fet sg13_lv_nmos sw0_$side [X 7.205] $yn 2.4 0.13 1]
+
+        # switch 2: drains to its capacitor above, source to vss
+        lassign [dict get $sw2 sd] a b c
+        set xdrain2 [X 1.54]
+        strap $yhigh $a $c [list $a $c]
+        set outer [expr {$side eq "n" ? [dict get $sw2 ringleft] : [dict get $sw2 ringright]}]
+        strap $ylow $outer $b [list $b $outer]
+        tie $outer $yn $yvss
+        gate [X 2.05] $yband2 [dict get $sw2 gbot] 0.36
+        filar::via 2 [X 2.05] $yband2
+
+        # switch 1: the stripe nearer the edge is the drain; the source is tied to the ring on Metal1
+        set xdrain1 [X 4.5]
+        set xsource1 [X 5.01]
+        filar::via 2 $xdrain1 $yhigh
+        filar::track metal3 0.36 $xdrain1 $yhigh $xdrain1 13.0
+        set inner [expr {$side eq "n" ? [dict get $sw1 ringright] : [dict get $sw1 ringleft]}]
+        filar::rect metal1 $xsource1 [expr {$yn - 0.18}] $inner [expr {$yn + 0.18}]
+        tie $inner $yn $yvss
+        gate [X 4.755] $yband1 [dict get $sw1 gbot] 0.15
+        filar::via 2 [X 4.755] $yband1
+        cap_bar [X 4.755] [dict get $sw1 gtop]
+
+        # switch 0: the stripe nearer the centre is the drain
+        set xdrain0 [X 7.46]
+        set xsource0 [X 6.95]
+        strap $ylow $xdrain0 [X 7.9] [list $xdrain0]
+        set outer [expr {$side eq "n" ? [dict get $sw0 ringleft] : [dict get $sw0 ringright]}]
+        filar::rect metal1 $outer [expr {$yn - 0.18}] $xsource0 [expr {$yn + 0.18}]
+        tie $outer $yn $yvss
+        gate [X 7.205] $yband0 [dict get $sw0 gbot] 0.15
+        filar::via 2 [X 7.205] $yband0
+        cap_bar [X 7.205] [dict get $sw0 gtop]
+
+        # capacitors: switched ones over their switches, the fixed one over vss
+        set plates [list \
+            c2 5.61 0.3 4.5 $xdrain2 $yhigh \
+            c1 3.966 0.3 11.61 $xdrain1 13.0 \
+            c0 2.805 7.41 4.01 [X 7.9] $ylow \
+            cf 2.309 7.41 0.2 [X 8.5] $yvss]
+        foreach {name size xl yl xs ys} $plates {
+            set plate [expr {$size + 1.2}]
+            if {$side eq "n"} {
+                set x0 $xl
+            } else {
+                set x0 [expr {$width - $xl - $plate}]
+            }
+            filar::device cap_cmim ${name}_$side $x0 $yl [list w $size l $size]
+            stack 5 $xs $ys
+            set contact($name) [list [expr {$x0 + 0.8}] [expr {$yl + 0.8}] \
+                [expr {$x0 + $plate - 0.8}] [expr {$yl + $plate - 0.8}]]
+        }
+
+        # top plates joined on TopMetal1 and dropped to the output
+        foreach name {c2 c1 c0 cf} {
+            filar::rect metal6 {*}$contact($name)
+        }
+        lassign $contact(c2) ax1 ay1 ax2 ay2
+        lassign $contact(c1) bx1 by1 bx2 by2
+        lassign $contact(c0) cx1 cy1 cx2 cy2
+        lassign $contact(cf) dx1 dy1 dx2 dy2
+        filar::rect metal6 [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+        set y1 [expr {max($ay1, $cy1)}]
+        set y2 [expr {min($ay2, $cy2)}]
+        filar::rect metal6 [expr {min($ax2, $cx2)}] $y1 [expr {max($ax1, $cx1)}] $y2
+        filar::rect metal6 [expr {max($cx1, $dx1)}] $dy2 [expr {min($cx2, $dx2)}] $cy1
+        set xdrop [X 3.0]
+        filar::rect metal6 [expr {$xdrop - 0.82}] $by2 [expr {$xdrop + 0.82}] 17.6
+        stack 6 $xdrop 17.6
+        filar::track metal3 0.36 $xdrop 17.6 $xdrop $yout
+    }
+
+    # ports on the lines and bands
+    filar::pin vss metal3 0 0 $width 1.0
+    filar::pin vdd metal3 0 18.8 $width $height
+    foreach name {band0 band1 band2 vbn vbp} {
+        set y [set y$name]
+        filar::pin $name metal3 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
+    }
+
+    filar::write vco_cell
+}
