@@ -1,0 +1,81 @@
+# Folded ring of four stages
+
+namespace eval ringrow {
+    filar::cell vco_ring
+    lassign $filar::bbox(vco_cell) bx1 by1 bx2 by2
+    set pitch [expr {$bx2 - $bx1}]
+    set cellheight [expr {$by2 - $by1}]
+    set width [expr {4 * $pitch}]
+    set ycell 6.9
+    set height [expr {$ycell + $cellheight}]
+
+    # stages in the folded order, the right half mirrored
+    set order {stage1 stage4 stage2 stage3}
+    set position 0
+    foreach stage $order {
+        set orient [expr {$position < 2 ? "0" : "h"}]
+        filar::place vco_cell x$stage [expr {$position * $pitch}] $ycell $orient
+        incr position
+    }
+
+    # vss band under the channel, tied to every cell's band by Metal2 risers
+    filar::rect metal3 0 0 $width 1.0
+    foreach stage $order {
+        lassign [filar::pinrect x$stage vss] layer x1 y1 x2 y2
+        foreach dx {1.03 6.44 8.89} {
+            foreach x [list [expr {$x1 + $dx}] [expr {$x2 - $dx}]] {
+                filar::via 2 $x 0.5
+                filar::track metal2 0.2 $x 0.5 $x [expr {$ycell + 0.5}]
+                filar::via 2 $x [expr {$ycell + 0.5}]
+            }
+        }
+    }
+
+    # channel tracks, nearest the cells first; S2 and S4 share a pair, since they
+    # never overlap, and the X and Y pairs take the next ones
+    set track(s_p) 6.1
+    set track(s_n) 5.2
+    set track(x_p) 4.3
+    set track(x_n) 3.4
+    set track(y_p) 2.5
+    set track(y_n) 1.6
+
+    # ring nets: the driving stage's outputs and the driven stage's inputs
+    set nets {
+        x_p stage1 outp stage2 inp x_p
+        x_n stage1 outn stage2 inn x_n
+        s2_p stage2 outp stage3 inp s_p
+        s2_n stage2 outn stage3 inn s_n
+        y_p stage3 outp stage4 inp y_p
+        y_n stage3 outn stage4 inn y_n
+        s4_p stage4 outp stage1 inn s_p
+        s4_n stage4 outn stage1 inp s_n
+    }
+    foreach {net from out to in key} $nets {
+        set y $track($key)
+        lassign [filar::pincentre x$from $out] xo yo
+        lassign [filar::pincentre x$to $in] xi yi
+
+        # track between the two stubs
+        filar::track metal3 0.4 $xo $y $xi $y
+
+        # output stub down to the row's bottom edge, where it is the port
+        filar::rect metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] $ycell
+        filar::via 3 $xo $y
+        filar::pin $net metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] 0.5
+
+        # input stub down to the track
+        filar::rect metal4 [expr {$xi - 0.25}] [expr {$y - 0.25}] [expr {$xi + 0.25}] $ycell
+        filar::via 3 $xi $y
+    }
+
+    # bias and band lines run through every cell; their ports are on the left edge
+    foreach name {vbn vbp band0 band1 band2} {
+        lassign [filar::pinrect xstage1 $name] layer x1 y1 x2 y2
+        filar::pin $name metal3 0 $y1 0.5 $y2
+    }
+    filar::pin vss metal3 0 0 $width 1.0
+    filar::pin vdd metal3 0 [expr {$height - 1.0}] $width $height
+
+    filar::write vco_ring
+}
