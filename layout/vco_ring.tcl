@@ -6,7 +6,7 @@ namespace eval ringrow {
     set pitch [expr {$bx2 - $bx1}]
     set cellheight [expr {$by2 - $by1}]
     set width [expr {4 * $pitch}]
-    set ycell 6.9
+    set ycell 9.0
     set height [expr {$ycell + $cellheight}]
 
     # stages in the folded order, the right half mirrored
@@ -31,14 +31,15 @@ namespace eval ringrow {
         }
     }
 
-    # channel tracks, nearest the cells first; S2 and S4 share a pair, since they
-    # never overlap, and the X and Y pairs take the next ones
-    set track(s_p) 6.1
-    set track(s_n) 5.2
-    set track(x_p) 4.3
-    set track(x_n) 3.4
-    set track(y_p) 2.5
-    set track(y_n) 1.6
+    # channel tracks, a pair of X above the shared S2/S4 pair above a pair of Y; the
+    # stack is symmetric top to bottom, with vss bands at equal gaps at both ends, so
+    # that the X and Y nets see the same neighbours
+    set track(x_p) 8.0
+    set track(x_n) 6.8
+    set track(s_p) 5.6
+    set track(s_n) 4.4
+    set track(y_n) 3.2
+    set track(y_p) 2.0
 
     # ring nets: the driving stage's outputs and the driven stage's inputs
     set nets {
@@ -57,7 +58,7 @@ namespace eval ringrow {
         lassign [filar::pincentre x$to $in] xi yi
 
         # track between the two stubs
-        filar::track metal3 0.4 $xo $y $xi $y
+        filar::track metal3 0.36 $xo $y $xi $y
 
         # output stub down to the row's bottom edge, where it is the port
         filar::rect metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] $ycell
