@@ -125,14 +125,17 @@ namespace eval ringcell {
         set outer [expr {$side eq "n" ? [dict get $input ringleft] : [dict get $input ringright]}]
         tie $outer $yn $yvss
 
-        # input gate to its pin stub
+        # input gate to its pin stub across the centre line; the stub then runs
+        # beside the output of its own phase rather than the opposite one, which
+        # keeps the Miller coupling off the stage
         set xg [X 9.91]
-        set xpin [X 12.6]
-        gate $xg [dict get $input gbot] 4.75 0.36
-        filar::via 2 $xg 4.75
-        filar::track metal3 0.36 $xg 4.75 $xpin 4.75
-        filar::via 3 $xpin 4.75
-        filar::track metal4 0.5 $xpin 4.75 $xpin 0.25
+        set xpin [X 13.4]
+        set ygate [expr {$side eq "n" ? 4.75 : 5.35}]
+        gate $xg [dict get $input gbot] $ygate 0.36
+        filar::via 2 $xg $ygate
+        filar::track metal3 0.36 $xg $ygate $xpin $ygate
+        filar::via 3 $xpin $ygate
+        filar::track metal4 0.5 $xpin $ygate $xpin 0.25
         set inname [expr {$side eq "n" ? "inp" : "inn"}]
         filar::pin $inname metal4 [expr {$xpin - 0.25}] 0 [expr {$xpin + 0.25}] 0.5
 

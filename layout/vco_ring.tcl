@@ -65,8 +65,13 @@ namespace eval ringrow {
         filar::via 3 $xo $y
         filar::pin $net metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] 0.5
 
-        # input stub down to the track
-        filar::rect metal4 [expr {$xi - 0.25}] [expr {$y - 0.25}] [expr {$xi + 0.25}] $ycell
+        # input stub down to the track; an X stub goes on to the depth of its
+        # mirror Y track, so that both cross the same tracks
+        set ystub $y
+        if {[string match x_* $net]} {
+            set ystub $track(y_[string index $net end])
+        }
+        filar::rect metal4 [expr {$xi - 0.25}] [expr {$ystub - 0.25}] [expr {$xi + 0.25}] $ycell
         filar::via 3 $xi $y
     }
 
