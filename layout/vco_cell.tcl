@@ -2,14 +2,17 @@
 
 namespace eval ringcell {
     variable width 26.0
-    variable height 19.8
+    variable height 20.45
 }
 
-# Place a MOS device with the generator's own vias on every stripe and gate bar
-proc ringcell::fet {type name x y wf l nf} {
+# Place a MOS device with the generator's own vias on its stripes and gate bars.
+# A via row may cover part of a stripe only (the generator's coverage in percent,
+# anchored at the bottom with + and at the top with -), which keeps the Metal2 of
+# drain and source stripes from running side by side.
+proc ringcell::fet {type name x y wf l nf {viadrn 100} {viasrc 100}} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 \
-        viasrc 100 viadrn 100 viagate 100 conn_gates 1 guard 1 topc 1 botc 1
+        viasrc $viasrc viadrn $viadrn viagate 100 conn_gates 1 guard 1 topc 1 botc 1
     set bb [box values]
     set dx [filar::grid [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
     set dy [filar::grid [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]
@@ -72,23 +75,27 @@ namespace eval ringcell {
     variable height
     filar::cell vco_cell
 
-    # bands and lines
+    # bands and lines; the lines are narrow and spaced out, since most of their
+    # capacitance is to each other and to the bands beside them
     set yvss 0.5
-    set yband0 1.55
-    set yband1 2.35
-    set yband2 3.15
-    set yvbn 3.95
-    set yvbp 18.25
-    set yvdd 19.3
+    set yband0 1.75
+    set yband1 2.65
+    set yband2 3.55
+    set yvbn 4.45
+    set yvbp 18.7
+    set yvdd [expr {$height - 0.5}]
     filar::rect metal3 0 0 $width 1.0
-    filar::rect metal3 0 18.8 $width $height
+    filar::rect metal3 0 [expr {$height - 1.0}] $width $height
     foreach y [list $yband0 $yband1 $yband2 $yvbn $yvbp] {
-        filar::rect metal3 0 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+        filar::rect metal3 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     }
 
+    # everything between the lines sits this much higher than first drawn
+    set lift 0.4
+
     # rows and strap heights
-    set yn 8.25
-    set yp 15.0
+    set yn [expr {8.25 + $lift}]
+    set yp [expr {15.0 + $lift}]
     set ylow [expr {$yn - 0.6}]
     set yhigh [expr {$yn + 0.6}]
     set ytailvss [expr {$yn + 1.2}]
@@ -96,7 +103,7 @@ namespace eval ringcell {
     set yvddstrap [expr {$yp + 0.5}]
 
     # tail device, centred
-    set tail [fet sg13_lv_nmos tail 13.0 $yn 4.0 0.26 2]
+    set tail [fet sg13_lv_nmos tail 13.0 $yn 4.0 0.26 2 +40 -40]
     lassign [dict get $tail sd] t0 t1 t2
     strap $ylow $t0 $t2 [list $t0 $t2]
     set tl [dict get $tail ringleft]
@@ -118,7 +125,7 @@ namespace eval ringcell {
         }
 
         # input device: drains to the output, source to the tail
-        set input [fet sg13_lv_nmos input_$side [X 9.91] $yn 4.0 0.13 2]
+        set input [fet sg13_lv_nmos input_$side [X 9.91] $yn 4.0 0.13 2 -40 +40]
         lassign [dict get $input sd] a b c
         strap $yhigh $a [X 11.8] [list $a $c]
         strap $ylow $b [X 13.0] [list $b]
@@ -130,7 +137,7 @@ namespace eval ringcell {
         # keeps the Miller coupling off the stage
         set xg [X 9.91]
         set xpin [X 13.4]
-        set ygate [expr {$side eq "n" ? 4.75 : 5.35}]
+        set ygate [expr {($side eq "n" ? 4.75 : 5.35) + $lift}]
         gate $xg [dict get $input gbot] $ygate 0.36
         filar::via 2 $xg $ygate
         filar::track metal3 0.36 $xg $ygate $xpin $ygate
@@ -150,8 +157,8 @@ namespace eval ringcell {
         filar::track metal3 0.36 $xrise $yhigh $xrise $yout
 
         # loads: diode device outside, bias device inside
-        set diode [fet sg13_lv_pmos diode_$side [X 8.56] $yp 3.0 0.13 2]
-        set bias [fet sg13_lv_pmos bias_$side [X 11.52] $yp 3.0 0.13 2]
+        set diode [fet sg13_lv_pmos diode_$side [X 8.56] $yp 3.0 0.13 2 +40 -40]
+        set bias [fet sg13_lv_pmos bias_$side [X 11.52] $yp 3.0 0.13 2 +40 -40]
         set drains {}
         set sources {}
         set ends {}
@@ -172,9 +179,10 @@ namespace eval ringcell {
 
         # diode gate to the output, bias gate to vbp
         set xd [X 8.56]
-        gate $xd 12.2 [dict get $diode gbot] 0.36
-        filar::via 2 $xd 12.2
-        filar::track metal3 0.36 $xd 12.2 $xd $yout
+        set ydiode [expr {12.2 + $lift}]
+        gate $xd $ydiode [dict get $diode gbot] 0.36
+        filar::via 2 $xd $ydiode
+        filar::track metal3 0.36 $xd $ydiode $xd $yout
         set xb [X 11.52]
         gate $xb [dict get $bias gtop] $yvbp 0.36
         filar::via 2 $xb $yvbp
@@ -198,7 +206,8 @@ namespace eval ringcell {
         set xdrain1 [X 4.5]
         set xsource1 [X 5.01]
         filar::via 2 $xdrain1 $yhigh
-        filar::track metal3 0.36 $xdrain1 $yhigh $xdrain1 13.0
+        set ycap1 [expr {13.0 + $lift}]
+        filar::track metal3 0.36 $xdrain1 $yhigh $xdrain1 $ycap1
         set inner [expr {$side eq "n" ? [dict get $sw1 ringright] : [dict get $sw1 ringleft]}]
         filar::rect metal1 $xsource1 [expr {$yn - 0.18}] $inner [expr {$yn + 0.18}]
         tie $inner $yn $yvss
@@ -219,9 +228,9 @@ namespace eval ringcell {
 
         # capacitors: switched ones over their switches, the fixed one over vss
         set plates [list \
-            c2 5.61 0.3 4.5 $xdrain2 $yhigh \
-            c1 3.966 0.3 11.61 $xdrain1 13.0 \
-            c0 2.805 7.41 4.01 [X 7.9] $ylow \
+            c2 5.61 0.3 [expr {4.5 + $lift}] $xdrain2 $yhigh \
+            c1 3.966 0.3 [expr {11.61 + $lift}] $xdrain1 $ycap1 \
+            c0 2.805 7.41 [expr {4.01 + $lift}] [X 7.9] $ylow \
             cf 2.309 7.41 0.2 [X 8.5] $yvss]
         foreach {name size xl yl xs ys} $plates {
             set plate [expr {$size + 1.2}]
@@ -250,14 +259,15 @@ namespace eval ringcell {
         filar::rect metal6 [expr {min($ax2, $cx2)}] $y1 [expr {max($ax1, $cx1)}] $y2
         filar::rect metal6 [expr {max($cx1, $dx1)}] $dy2 [expr {min($cx2, $dx2)}] $cy1
         set xdrop [X 3.0]
-        filar::rect metal6 [expr {$xdrop - 0.82}] $by2 [expr {$xdrop + 0.82}] 17.6
-        stack 6 $xdrop 17.6
-        filar::track metal3 0.36 $xdrop 17.6 $xdrop $yout
+        set ydrop [expr {17.6 + $lift}]
+        filar::rect metal6 [expr {$xdrop - 0.82}] $by2 [expr {$xdrop + 0.82}] $ydrop
+        stack 6 $xdrop $ydrop
+        filar::track metal3 0.36 $xdrop $ydrop $xdrop $yout
     }
 
     # ports on the lines and bands
     filar::pin vss metal3 0 0 $width 1.0
-    filar::pin vdd metal3 0 18.8 $width $height
+    filar::pin vdd metal3 0 [expr {$height - 1.0}] $width $height
     foreach name {band0 band1 band2 vbn vbp} {
         set y [set y$name]
         filar::pin $name metal3 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
