@@ -142,14 +142,14 @@ namespace eval ringcell {
         filar::via 2 $xg $ygate
         filar::track metal3 0.36 $xg $ygate $xpin $ygate
         filar::via 3 $xpin $ygate
-        filar::track metal4 0.5 $xpin $ygate $xpin 0.25
+        filar::track metal4 0.3 $xpin $ygate $xpin 0.25
         set inname [expr {$side eq "n" ? "inp" : "inn"}]
         filar::pin $inname metal4 [expr {$xpin - 0.25}] 0 [expr {$xpin + 0.25}] 0.5
 
         # output stub
         set xout [X 11.8]
         filar::via 3 $xout $yhigh
-        filar::track metal4 0.5 $xout $yhigh $xout 0.25
+        filar::track metal4 0.3 $xout $yhigh $xout 0.25
         filar::pin out$side metal4 [expr {$xout - 0.25}] 0 [expr {$xout + 0.25}] 0.5
 
         # output up to the loads

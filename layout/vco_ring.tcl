@@ -61,7 +61,7 @@ namespace eval ringrow {
         filar::track metal3 0.36 $xo $y $xi $y
 
         # output stub down to the row's bottom edge, where it is the port
-        filar::rect metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] $ycell
+        filar::rect metal4 [expr {$xo - 0.15}] 0.25 [expr {$xo + 0.15}] [expr {$ycell + 0.25}]
         filar::via 3 $xo $y
         filar::pin $net metal4 [expr {$xo - 0.25}] 0 [expr {$xo + 0.25}] 0.5
 
@@ -71,7 +71,7 @@ namespace eval ringrow {
         if {[string match x_* $net]} {
             set ystub $track(y_[string index $net end])
         }
-        filar::rect metal4 [expr {$xi - 0.25}] [expr {$ystub - 0.25}] [expr {$xi + 0.25}] $ycell
+        filar::rect metal4 [expr {$xi - 0.15}] [expr {$ystub - 0.18}] [expr {$xi + 0.15}] [expr {$ycell + 0.25}]
         filar::via 3 $xi $y
     }
 
