@@ -6,7 +6,7 @@ namespace eval ringrow {
     set pitch [expr {$bx2 - $bx1}]
     set cellheight [expr {$by2 - $by1}]
     set width [expr {4 * $pitch}]
-    set ycell 9.0
+    set ycell 11.4
     set height [expr {$ycell + $cellheight}]
 
     # stages in the folded order, the right half mirrored
@@ -18,8 +18,27 @@ namespace eval ringrow {
         incr position
     }
 
-    # vss band under the channel, tied to every cell's band by Metal2 risers
+    # channel tracks from the cells down: the X pair, a vss shield, the S2/S4 pair
+    # (they never overlap, so they share it), a shield and the Y pair, all at one
+    # pitch. The stack is symmetric top to bottom and every pair has vss on both
+    # sides at the same gap, so that the p and n wires, and the X and Y nets, see
+    # the same neighbours.
+    set step 1.2
+    set track(x_p) [expr {$ycell - 1.0}]
+    set track(x_n) [expr {$ycell - 1.0 - $step}]
+    set shield1 [expr {$ycell - 1.0 - 2 * $step}]
+    set track(s_p) [expr {$ycell - 1.0 - 3 * $step}]
+    set track(s_n) [expr {$ycell - 1.0 - 4 * $step}]
+    set shield2 [expr {$ycell - 1.0 - 5 * $step}]
+    set track(y_n) [expr {$ycell - 1.0 - 6 * $step}]
+    set track(y_p) [expr {$ycell - 1.0 - 7 * $step}]
+
+    # vss band under the channel and the shields, tied to every cell's band by
+    # Metal2 risers
     filar::rect metal3 0 0 $width 1.0
+    foreach y [list $shield1 $shield2] {
+        filar::rect metal3 0 [expr {$y - 0.18}] $width [expr {$y + 0.18}]
+    }
     foreach stage $order {
         lassign [filar::pinrect x$stage vss] layer x1 y1 x2 y2
         foreach dx {1.03 6.44 8.89} {
@@ -27,19 +46,11 @@ namespace eval ringrow {
                 filar::via 2 $x 0.5
                 filar::track metal2 0.2 $x 0.5 $x [expr {$ycell + 0.5}]
                 filar::via 2 $x [expr {$ycell + 0.5}]
+                filar::via 2 $x $shield1
+                filar::via 2 $x $shield2
             }
         }
     }
-
-    # channel tracks, a pair of X above the shared S2/S4 pair above a pair of Y; the
-    # stack is symmetric top to bottom, with vss bands at equal gaps at both ends, so
-    # that the X and Y nets see the same neighbours
-    set track(x_p) 8.0
-    set track(x_n) 6.8
-    set track(s_p) 5.6
-    set track(s_n) 4.4
-    set track(y_n) 3.2
-    set track(y_p) 2.0
 
     # ring nets: the driving stage's outputs and the driven stage's inputs
     set nets {
