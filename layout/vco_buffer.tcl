@@ -1,0 +1,381 @@
+# Tap buffer vco_buffer
+
+# The cell holds two halves mirrored about the vertical axis x = buffer::half. Half T
+# is drawn to the left of the axis and half B to the right, both from the same code:
+# every position is given as u, the distance from the axis, and buffer::x turns it into
+# x for the half being drawn. Rows from the bottom: vss band, tail, input pair, two rows
+# of trim legs, the nmos of the inverters, the pmos row (mirror loads and inverters),
+# vdd band. Metal1 is used in the devices and the substrate strips, Metal2 runs
+# horizontally, Metal3 vertically (columns), Metal4 only for the input and output stubs.
+
+namespace eval buffer {
+    variable half 9.6
+    variable side T
+    variable top 15.5
+}
+
+# Place x for the half being drawn
+proc buffer::x {u} {
+    variable half
+    variable side
+    if {$side eq "T"} { return [expr {$half - $u}] }
+    return [expr {$half + $u}]
+}
+
+# Paint a rectangle given in u
+proc buffer::area {layer u1 y1 u2 y2} {
+    filar::rect $layer [buffer::x $u1] $y1 [buffer::x $u2] $y2
+}
+
+# Draw a horizontal wire (Metal2 unless told) from u1 to u2 at y
+proc buffer::hw {y u1 u2 {layer metal2} {w 0.21}} {
+    filar::track $layer $w [buffer::x $u1] $y [buffer::x $u2] $y
+}
+
+# Draw a vertical wire (Metal3 unless told) at u from y1 to y2
+proc buffer::vw {u y1 y2 {layer metal3} {w 0.21}} {
+    set x [buffer::x $u]
+    filar::track $layer $w $x $y1 $x $y2
+}
+
+# Paint a centred pad of w by h
+proc buffer::pad {layer u y w h} {
+    set x [buffer::x $u]
+    filar::rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Place a single via of level n (1 to 3) with end-capped pads on both metals
+proc buffer::cut {n u y} {
+    buffer::pad metal$n $u $y 0.29 0.21
+    buffer::pad metal[expr {$n + 1}] $u $y 0.29 0.21
+    buffer::pad via$n $u $y 0.20 0.20
+}
+
+# Stack via1 and via2; the Metal2 between them is widened to the 0.144 um2 minimum area
+proc buffer::stack {u y {shape wide}} {
+    buffer::cut 1 $u $y
+    buffer::cut 2 $u $y
+    if {$shape eq "wide"} {
+        buffer::pad metal2 $u $y 0.50 0.29
+    } else {
+        buffer::pad metal2 $u $y 0.29 0.52
+    }
+}
+
+# Place a generated MOS device with the centre of its diffusion at (u, y)
+proc buffer::mos {type name u y wf l nf topc botc {conn 1}} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates $conn guard 0 topc $topc botc $botc
+
+    # Move the lowest shape into place: the poly contact 0.37 below the diffusion, or
+    # the bare poly end 0.18 below it. The generator puts the cell's lower-left corner
+    # at the box, and with a one-sided contact the diffusion is off the cell's centre.
+    set below [expr {$botc ? 0.37 : 0.18}]
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[buffer::x $u] - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - $wf / 2.0 - $below - $y1}]
+    select cell $name
+    move [filar::grid $dx] [filar::grid $dy]
+    select clear
+
+    set pitch [expr {$l + 0.38}]
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend stripes [expr {$u + ($k - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$u + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    set hw [expr {$wf / 2.0}]
+    return [dict create s $stripes g $gates \
+        gtop [expr {$y + $hw + 0.22}] gbot [expr {$y - $hw - 0.22}] \
+        stop [expr {$y + $hw - 0.07}] sbot [expr {$y - $hw + 0.07}]]
+}
+
+# Draw a substrate or well tap strip from the axis to u2, centred at y
+proc buffer::strip {kind y u2} {
+    if {$kind eq "p"} {
+        set diff psubdiff
+        set cont psubdiffcont
+    } else {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    }
+    buffer::area $diff 0 [expr {$y - 0.15}] $u2 [expr {$y + 0.15}]
+    buffer::area $cont 0 [expr {$y - 0.08}] [expr {$u2 - 0.07}] [expr {$y + 0.08}]
+    buffer::area metal1 0 [expr {$y - 0.08}] [expr {$u2 - 0.07}] [expr {$y + 0.08}]
+}
+
+# Draw one half of the buffer
+proc buffer::draw_half {which} {
+    variable half
+    variable side
+    variable top
+    set side $which
+    set edge [expr {$half - 0.3}]
+
+    # Row heights
+    set y_tail 1.80
+    set y_pair 3.90
+    set y_trim1 6.15
+    set y_trim2 8.45
+    set y_inv 10.56
+    set y_pmos 13.50
+    set straps {0.60 2.89 4.87 7.29 9.59}
+
+    # Input pair crossings, one level for each half so that the two do not meet
+    if {$which eq "T"} {
+        set y_cross 2.44
+        set y_keep 12.08
+    } else {
+        set y_cross 2.87
+        set y_keep 11.58
+    }
+
+    # Substrate strips and wells
+    foreach y $straps {
+        buffer::strip p $y $edge
+    }
+    buffer::strip n 14.84 $edge
+    buffer::area pwell 0 0.25 $half 11.30
+    buffer::area nwell 0 11.60 $half 15.25
+
+    # Strap the strips together at the axis and beyond the tail
+    buffer::area metal1 0 2.81 0.15 9.67
+    buffer::area metal1 7.45 0.52 7.75 9.67
+
+    # Tail (M5)
+    set tail [buffer::mos sg13_lv_nmos tail$which 3.75 $y_tail 1.0 0.26 10 0 1]
+    set k 0
+    foreach u [dict get $tail s] {
+        if {$k % 2 == 0} {
+            buffer::cut 1 $u [expr {$y_tail + 0.22}]
+        } else {
+            buffer::cut 1 $u [expr {$y_tail - 0.22}]
+            buffer::vw $u [expr {$y_tail - 0.22}] 0.60 metal2
+            buffer::stack $u 0.60 tall
+        }
+        incr k
+    }
+    set ends [dict get $tail s]
+    buffer::hw [expr {$y_tail + 0.22}] [lindex $ends 0] [lindex $ends end]
+
+    # Tail gate bar joins the other half at the axis and runs out to the vbn pin
+    set y_bar [dict get $tail gbot]
+    buffer::area metal1 0 [expr {$y_bar - 0.08}] [lindex $ends 0] [expr {$y_bar + 0.08}]
+    buffer::cut 1 6.80 $y_bar
+    buffer::hw $y_bar 6.80 $edge
+    buffer::vw $edge $y_bar 1.55 metal2
+    if {$which eq "T"} {
+        buffer::cut 2 $edge 1.55
+    }
+
+    # Input pair (M1, M2) as A B B A: A fingers are M1 (drain d), B fingers M2 (drain a)
+    set pair [buffer::mos sg13_lv_nmos pair$which 1.75 $y_pair 0.75 0.13 4 1 1 0]
+    lassign [dict get $pair s] s0 s1 s2 s3 s4
+    lassign [dict get $pair g] f0 f1 f2 f3
+    set g_top [dict get $pair gtop]
+    set g_bot [dict get $pair gbot]
+    foreach u [list $s0 $s1 $s2 $s3 $s4] {
+        buffer::stack $u $y_pair tall
+    }
+
+    # Pair sources down to the tail bus
+    foreach u [list $s1 $s3] {
+        buffer::vw $u $y_pair [expr {$y_tail + 0.22}]
+        buffer::cut 2 $u [expr {$y_tail + 0.22}]
+    }
+
+    # A gates on the top contacts, out to this half's input column
+    buffer::cut 1 $f0 $g_top
+    buffer::cut 1 $f3 $g_top
+    buffer::area metal1 [expr {$f0 - 0.275}] [expr {$g_top - 0.11}] [expr {$f0 + 0.145}] [expr {$g_top + 0.115}]
+    buffer::area metal1 [expr {$f3 - 0.145}] [expr {$g_top - 0.11}] [expr {$f3 + 0.275}] [expr {$g_top + 0.115}]
+    buffer::area metal1 $f1 [expr {$g_top - 0.08}] $f2 [expr {$g_top + 0.08}]
+
+    # Unused A contacts at the bottom, widened to the minimum Metal1 area
+    buffer::area metal1 [expr {$f0 - 0.275}] [expr {$g_bot - 0.115}] [expr {$f0 + 0.145}] [expr {$g_bot + 0.11}]
+    buffer::area metal1 [expr {$f3 - 0.145}] [expr {$g_bot - 0.115}] [expr {$f3 + 0.275}] [expr {$g_bot + 0.11}]
+    buffer::hw $g_top 0.25 $f3
+    buffer::cut 2 0.25 $g_top
+
+    # B gates joined on the bottom contacts, then across the axis to the other input column
+    buffer::area metal1 $f1 [expr {$g_bot - 0.08}] $f2 [expr {$g_bot + 0.08}]
+    buffer::cut 1 $s2 $g_bot
+    buffer::hw $y_cross $s2 -0.25
+    filar::track metal2 0.2 [buffer::x $s2] $g_bot [buffer::x $s2] $y_cross
+    set side [expr {$which eq "T" ? "B" : "T"}]
+    buffer::cut 2 0.25 $y_cross
+    buffer::vw 0.25 $y_cross 14.00
+    buffer::hw 14.00 0.25 0.55 metal3
+    buffer::cut 3 0.55 14.00
+    set side $which
+
+    # Drains d: both outer stripes joined above the pair, column on s0
+    buffer::vw $s4 $y_pair 4.92
+    buffer::cut 2 $s4 4.92
+    buffer::cut 2 $s0 4.92
+    buffer::hw 4.92 $s0 $s4
+    buffer::vw $s0 $y_pair 13.00
+
+    # Drain a: column on s2 up to the loads
+    buffer::vw $s2 $y_pair 13.22
+
+    # Trim legs, two to a row: each leg's stripes meet its own trim line
+    set legs {
+        {trim3 8 2.90 6.15 6.45}
+        {trim0 1 6.00 6.15 5.85}
+        {trim2 4 2.30 8.45 8.75}
+        {trim1 2 4.60 8.45 8.15}
+    }
+    foreach leg $legs {
+        lassign $leg net nf u y y_line
+        set d [buffer::mos sg13_lv_nmos $net$which $u $y 1.1 0.13 $nf 1 1]
+        if {$nf == 1} {
+            set y_top [dict get $d gtop]
+            buffer::area metal1 [expr {$u - 0.255}] [expr {$y_top - 0.1}] [expr {$u + 0.255}] [expr {$y_top + 0.1}]
+        }
+        foreach s [dict get $d s] {
+            buffer::cut 1 $s $y_line
+        }
+        set bar($net) [dict get $d gbot]
+        set span($net) [list [lindex [dict get $d s] 0] [lindex [dict get $d s] end]]
+    }
+    foreach {inner outer} {trim3 trim0 trim2 trim1} {
+        set y_bar $bar($inner)
+        set u_outer [lindex $span($outer) 0]
+        if {$outer eq "trim0"} { set u_outer 5.745 }
+        buffer::area metal1 [lindex $span($inner) 1] [expr {$y_bar - 0.08}] $u_outer [expr {$y_bar + 0.08}]
+        buffer::stack 1.75 $y_bar
+    }
+    foreach {net y_line} {trim0 5.85 trim3 6.45 trim1 8.15 trim2 8.75} {
+        buffer::hw $y_line 0 $edge
+        if {$which eq "T"} {
+            buffer::cut 2 $edge $y_line
+        }
+    }
+
+    # Inverter nmos: M7 (a to b), M11 (keeper, b to the other half's b), M9 (b to out)
+    set m7 [buffer::mos sg13_lv_nmos m7$which 1.75 $y_inv 0.6 0.13 1 1 0]
+    set m11 [buffer::mos sg13_lv_nmos m11$which 3.20 $y_inv 0.5 0.13 1 1 0]
+    set m9 [buffer::mos sg13_lv_nmos m9$which 4.80 $y_inv 0.75 0.13 2 1 0]
+    foreach {d k} [list $m7 0 $m11 0 $m9 1] {
+        set u [lindex [dict get $d s] $k]
+        buffer::area metal1 [expr {$u - 0.13}] 9.59 [expr {$u + 0.13}] [dict get $d sbot]
+    }
+    buffer::stack 1.75 [dict get $m7 gtop]
+
+    # Node b of this half: M7 drain and the gates of M11 and M9, on the column at 2.5
+    buffer::cut 1 2.005 $y_inv
+    buffer::hw $y_inv 2.005 2.50
+    buffer::cut 2 2.50 $y_inv
+    buffer::cut 1 3.20 [dict get $m11 gtop]
+    buffer::cut 1 4.80 [dict get $m9 gtop]
+    buffer::hw 11.11 2.50 4.80
+    buffer::cut 2 2.50 11.11
+    buffer::vw 2.50 $y_inv 13.20
+
+    # Keeper output, column at 3.455
+    buffer::stack 3.455 $y_inv
+    buffer::vw 3.455 $y_inv 13.78
+
+    # Output from M9
+    buffer::cut 1 4.29 $y_inv
+    buffer::cut 1 5.31 $y_inv
+    buffer::hw $y_inv 4.29 8.60
+    buffer::cut 2 8.60 $y_inv
+
+    # Keeper output across the axis to the other half's node b
+    buffer::hw $y_keep 3.455 -2.50
+    buffer::cut 2 3.455 $y_keep
+    buffer::cut 2 -2.50 $y_keep
+
+    # Mirror loads (M3, M4) as A B B A on one gate, then M6, M10, M8
+    set load [buffer::mos sg13_lv_pmos load$which 1.75 $y_pmos 1.0 0.13 4 0 1]
+    set m6 [buffer::mos sg13_lv_pmos m6$which 4.00 $y_pmos 1.5 0.13 2 0 1]
+    set m10 [buffer::mos sg13_lv_pmos m10$which 5.60 $y_pmos 1.0 0.13 1 0 1]
+    set m8 [buffer::mos sg13_lv_pmos m8$which 7.20 $y_pmos 1.5 0.13 2 0 1]
+
+    # Sources up to the n-well strip
+    foreach u {1.24 2.26} {
+        buffer::area metal1 [expr {$u - 0.13}] [dict get $load stop] [expr {$u + 0.13}] 14.92
+    }
+    foreach {d k} [list $m6 1 $m10 1 $m8 1] {
+        set u [lindex [dict get $d s] $k]
+        buffer::area metal1 [expr {$u - 0.13}] [dict get $d stop] [expr {$u + 0.13}] 14.92
+    }
+
+    # Load drains d to the shared gate bar
+    set y_d [expr {$y_pmos + 0.28}]
+    set l_bar [dict get $load gbot]
+    buffer::cut 1 0.73 $y_d
+    buffer::cut 1 2.77 $y_d
+    buffer::hw $y_d 0.73 2.77
+    buffer::vw 0.73 $y_d $l_bar metal2
+    buffer::cut 1 0.73 $l_bar
+    buffer::cut 2 0.73 13.00
+    buffer::area metal2 0.585 [expr {$l_bar - 0.105}] 0.875 13.105
+
+    # Load drain a, and the gate of M6
+    set y_a [expr {$y_pmos - 0.28}]
+    buffer::stack 1.75 $y_a
+    set m_bar [dict get $m6 gbot]
+    buffer::cut 2 1.75 $m_bar
+    buffer::hw $m_bar 1.75 3.745
+    buffer::cut 1 3.745 $m_bar
+
+    # Node b: M6 drains, gates of M10 and M8
+    set y_b [expr {$y_pmos - 0.30}]
+    buffer::cut 1 3.49 $y_b
+    buffer::cut 1 4.51 $y_b
+    buffer::hw $y_b 2.50 4.51
+    buffer::cut 2 2.50 $y_b
+    buffer::vw 4.51 $y_b $m_bar metal2
+    buffer::hw $m_bar 4.51 7.20
+    buffer::cut 1 5.60 [dict get $m10 gbot]
+    buffer::area metal2 5.455 $m_bar 5.745 [expr {[dict get $m10 gbot] + 0.105}]
+    buffer::cut 1 7.20 $m_bar
+
+    # Keeper output: M10 drain
+    buffer::cut 1 5.345 $y_d
+    buffer::hw $y_d 3.455 5.345
+    buffer::cut 2 3.455 $y_d
+
+    # Output: M8 drains, column down to the stub
+    buffer::cut 1 6.69 $y_b
+    buffer::cut 1 7.71 $y_b
+    buffer::hw $y_b 6.69 8.60
+    buffer::cut 2 8.60 $y_b
+    buffer::vw 8.60 1.45 $y_b
+    buffer::cut 3 8.60 1.45
+
+    # Well strip to the vdd band
+    foreach u {1.00 3.00 4.75 6.40 8.30} {
+        buffer::stack $u 14.84
+    }
+}
+
+filar::cell vco_buffer
+buffer::draw_half T
+buffer::draw_half B
+
+# Ports
+set width [expr {2 * $buffer::half}]
+set h $buffer::half
+set top $buffer::top
+filar::pin vss metal3 0 0 $width 1.0
+filar::pin vdd metal3 0 14.40 $width $top
+filar::pin inp metal4 [expr {$h - 0.80}] 13.85 [expr {$h - 0.30}] $top
+filar::pin inn metal4 [expr {$h + 0.30}] 13.85 [expr {$h + 0.80}] $top
+filar::pin out metal4 [expr {$h - 8.85}] 0 [expr {$h - 8.35}] 1.60
+filar::pin outb metal4 [expr {$h + 8.35}] 0 [expr {$h + 8.85}] 1.60
+filar::pin vbn metal3 0 1.30 0.60 1.85
+filar::pin trim0 metal3 0 5.40 0.60 5.955
+filar::pin trim3 metal3 0 6.345 0.60 6.90
+filar::pin trim1 metal3 0 7.70 0.60 8.255
+filar::pin trim2 metal3 0 8.65 0.60 9.20
+
+filar::write vco_buffer
