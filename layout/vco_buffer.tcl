@@ -124,7 +124,9 @@ proc buffer::draw_half {which} {
     set y_trim2 8.45
     set y_inv 10.56
     set y_pmos 13.50
-    set straps {0.60 2.89 4.87 7.29 9.59}
+    set straps {0.60 2.89 4.97 7.29 9.59}
+    set u_pair 1.79
+    set col_d [expr {$u_pair - 1.02}]
 
     # Input pair crossings, one level for each half so that the two do not meet
     if {$which eq "T"} {
@@ -143,8 +145,7 @@ proc buffer::draw_half {which} {
     buffer::area pwell 0 0.25 $half 11.30
     buffer::area nwell 0 11.60 $half 15.25
 
-    # Strap the strips together at the axis and beyond the tail
-    buffer::area metal1 0 2.81 0.15 9.67
+    # Strap the strips together beyond the tail
     buffer::area metal1 7.45 0.52 7.75 9.67
 
     # Tail (M5)
@@ -173,40 +174,55 @@ proc buffer::draw_half {which} {
         buffer::cut 2 $edge 1.55
     }
 
-    # Input pair (M1, M2) as A B B A: A fingers are M1 (drain d), B fingers M2 (drain a)
-    set pair [buffer::mos sg13_lv_nmos pair$which 1.75 $y_pair 0.75 0.13 4 1 1 0]
-    lassign [dict get $pair s] s0 s1 s2 s3 s4
-    lassign [dict get $pair g] f0 f1 f2 f3
+    # Input pair (M1, M2) as A B B A between two dummies: A fingers are M1 (drain d),
+    # B fingers M2 (drain a). The dummies share the outer d stripes, so their extra
+    # junction is on node d in both halves alike.
+    set pair [buffer::mos sg13_lv_nmos pair$which $u_pair $y_pair 0.75 0.13 6 1 1 0]
+    lassign [dict get $pair s] s0 s1 s2 s3 s4 s5 s6
+    lassign [dict get $pair g] f0 f1 f2 f3 f4 f5
     set g_top [dict get $pair gtop]
     set g_bot [dict get $pair gbot]
-    foreach u [list $s0 $s1 $s2 $s3 $s4] {
+    foreach u [list $s1 $s2 $s3 $s4 $s5] {
         buffer::stack $u $y_pair tall
+    }
+    buffer::cut 1 $s0 $y_pair
+    buffer::cut 1 $s6 $y_pair
+    buffer::hw $y_pair $s0 $s1
+    buffer::hw $y_pair $s5 $s6
+
+    # Dummy gates tied to their own stripes, so that each dummy is shorted
+    buffer::area metal1 0.10 3.15 [expr {$f0 + 0.13}] 3.415
+    buffer::area metal1 0.10 4.385 [expr {$f0 + 0.13}] 4.71
+    buffer::area metal1 [expr {$f5 - 0.13}] 3.15 [expr {$f5 + 0.40}] 3.415
+    buffer::area metal1 [expr {$f5 - 0.13}] 4.385 [expr {$f5 + 0.40}] 4.71
+    foreach {f s} [list [expr {$f0 - 0.05}] $s0 [expr {$f5 + 0.05}] $s6] {
+        buffer::cut 1 $f $g_bot
+        buffer::hw $g_bot $f $s
+        buffer::vw $s $g_bot $y_pair metal2
     }
 
     # Pair sources down to the tail bus
-    foreach u [list $s1 $s3] {
+    foreach u [list $s2 $s4] {
         buffer::vw $u $y_pair [expr {$y_tail + 0.22}]
         buffer::cut 2 $u [expr {$y_tail + 0.22}]
     }
 
-    # A gates on the top contacts, out to this half's input column
-    buffer::cut 1 $f0 $g_top
-    buffer::cut 1 $f3 $g_top
-    buffer::area metal1 [expr {$f0 - 0.275}] [expr {$g_top - 0.11}] [expr {$f0 + 0.145}] [expr {$g_top + 0.115}]
-    buffer::area metal1 [expr {$f3 - 0.145}] [expr {$g_top - 0.11}] [expr {$f3 + 0.275}] [expr {$g_top + 0.115}]
-    buffer::area metal1 $f1 [expr {$g_top - 0.08}] $f2 [expr {$g_top + 0.08}]
-
-    # Unused A contacts at the bottom, widened to the minimum Metal1 area
-    buffer::area metal1 [expr {$f0 - 0.275}] [expr {$g_bot - 0.115}] [expr {$f0 + 0.145}] [expr {$g_bot + 0.11}]
-    buffer::area metal1 [expr {$f3 - 0.145}] [expr {$g_bot - 0.115}] [expr {$f3 + 0.275}] [expr {$g_bot + 0.11}]
-    buffer::hw $g_top 0.25 $f3
+    # A gates on the top contacts, out to this half's input column. Every A contact is
+    # widened to the minimum Metal1 area between its neighbours.
+    foreach f [list $f1 $f4] {
+        buffer::cut 1 $f $g_top
+        buffer::area metal1 [expr {$f - 0.2}] 4.385 [expr {$f + 0.2}] 4.71
+        buffer::area metal1 [expr {$f - 0.2}] 3.15 [expr {$f + 0.2}] 3.415
+    }
+    buffer::hw $g_top 0.25 $f4
     buffer::cut 2 0.25 $g_top
 
-    # B gates joined on the bottom contacts, then across the axis to the other input column
-    buffer::area metal1 $f1 [expr {$g_bot - 0.08}] $f2 [expr {$g_bot + 0.08}]
-    buffer::cut 1 $s2 $g_bot
-    buffer::hw $y_cross $s2 -0.25
-    filar::track metal2 0.2 [buffer::x $s2] $g_bot [buffer::x $s2] $y_cross
+    # B gates joined on both contacts, then across the axis to the other input column
+    buffer::area metal1 $f2 [expr {$g_top - 0.08}] $f3 [expr {$g_top + 0.08}]
+    buffer::area metal1 $f2 [expr {$g_bot - 0.08}] $f3 [expr {$g_bot + 0.08}]
+    buffer::cut 1 $s3 $g_bot
+    buffer::hw $y_cross $s3 -0.25
+    filar::track metal2 0.21 [buffer::x $s3] $g_bot [buffer::x $s3] $y_cross
     set side [expr {$which eq "T" ? "B" : "T"}]
     buffer::cut 2 0.25 $y_cross
     buffer::vw 0.25 $y_cross 14.00
@@ -214,15 +230,15 @@ proc buffer::draw_half {which} {
     buffer::cut 3 0.55 14.00
     set side $which
 
-    # Drains d: both outer stripes joined above the pair, column on s0
-    buffer::vw $s4 $y_pair 4.92
-    buffer::cut 2 $s4 4.92
-    buffer::cut 2 $s0 4.92
-    buffer::hw 4.92 $s0 $s4
-    buffer::vw $s0 $y_pair 13.00
+    # Drains d: joined above the pair, column on s1
+    buffer::vw $s5 $y_pair 4.92
+    buffer::cut 2 $s5 4.92
+    buffer::cut 2 $s1 4.92
+    buffer::hw 4.92 $s1 $s5
+    buffer::vw $s1 $y_pair 13.00
 
-    # Drain a: column on s2 up to the loads
-    buffer::vw $s2 $y_pair 13.22
+    # Drain a: column on s3 up to the loads
+    buffer::vw $s3 $y_pair 13.22
 
     # Trim legs, two to a row: each leg's stripes meet its own trim line
     set legs {
@@ -249,7 +265,7 @@ proc buffer::draw_half {which} {
         set u_outer [lindex $span($outer) 0]
         if {$outer eq "trim0"} { set u_outer 5.745 }
         buffer::area metal1 [lindex $span($inner) 1] [expr {$y_bar - 0.08}] $u_outer [expr {$y_bar + 0.08}]
-        buffer::stack 1.75 $y_bar
+        buffer::stack $u_pair $y_bar
     }
     foreach {net y_line} {trim0 5.85 trim3 6.45 trim1 8.15 trim2 8.75} {
         buffer::hw $y_line 0 $edge
@@ -259,18 +275,19 @@ proc buffer::draw_half {which} {
     }
 
     # Inverter nmos: M7 (a to b), M11 (keeper, b to the other half's b), M9 (b to out)
-    set m7 [buffer::mos sg13_lv_nmos m7$which 1.75 $y_inv 0.6 0.13 1 1 0]
+    set m7 [buffer::mos sg13_lv_nmos m7$which $u_pair $y_inv 0.6 0.13 1 1 0]
     set m11 [buffer::mos sg13_lv_nmos m11$which 3.20 $y_inv 0.5 0.13 1 1 0]
     set m9 [buffer::mos sg13_lv_nmos m9$which 4.80 $y_inv 0.75 0.13 2 1 0]
     foreach {d k} [list $m7 0 $m11 0 $m9 1] {
         set u [lindex [dict get $d s] $k]
         buffer::area metal1 [expr {$u - 0.13}] 9.59 [expr {$u + 0.13}] [dict get $d sbot]
     }
-    buffer::stack 1.75 [dict get $m7 gtop]
+    buffer::stack $u_pair [dict get $m7 gtop]
 
     # Node b of this half: M7 drain and the gates of M11 and M9, on the column at 2.5
-    buffer::cut 1 2.005 $y_inv
-    buffer::hw $y_inv 2.005 2.50
+    set u_b [lindex [dict get $m7 s] 1]
+    buffer::cut 1 $u_b $y_inv
+    buffer::hw $y_inv $u_b 2.50
     buffer::cut 2 2.50 $y_inv
     buffer::cut 1 3.20 [dict get $m11 gtop]
     buffer::cut 1 4.80 [dict get $m9 gtop]
@@ -294,13 +311,13 @@ proc buffer::draw_half {which} {
     buffer::cut 2 -2.50 $y_keep
 
     # Mirror loads (M3, M4) as A B B A on one gate, then M6, M10, M8
-    set load [buffer::mos sg13_lv_pmos load$which 1.75 $y_pmos 1.0 0.13 4 0 1]
+    set load [buffer::mos sg13_lv_pmos load$which $u_pair $y_pmos 1.0 0.13 4 0 1]
     set m6 [buffer::mos sg13_lv_pmos m6$which 4.00 $y_pmos 1.5 0.13 2 0 1]
     set m10 [buffer::mos sg13_lv_pmos m10$which 5.60 $y_pmos 1.0 0.13 1 0 1]
     set m8 [buffer::mos sg13_lv_pmos m8$which 7.20 $y_pmos 1.5 0.13 2 0 1]
 
     # Sources up to the n-well strip
-    foreach u {1.24 2.26} {
+    foreach u [lmap k {1 3} {lindex [dict get $load s] $k}] {
         buffer::area metal1 [expr {$u - 0.13}] [dict get $load stop] [expr {$u + 0.13}] 14.92
     }
     foreach {d k} [list $m6 1 $m10 1 $m8 1] {
@@ -311,20 +328,21 @@ proc buffer::draw_half {which} {
     # Load drains d to the shared gate bar
     set y_d [expr {$y_pmos + 0.28}]
     set l_bar [dict get $load gbot]
-    buffer::cut 1 0.73 $y_d
-    buffer::cut 1 2.77 $y_d
-    buffer::hw $y_d 0.73 2.77
-    buffer::vw 0.73 $y_d $l_bar metal2
-    buffer::cut 1 0.73 $l_bar
-    buffer::cut 2 0.73 13.00
-    buffer::area metal2 0.585 [expr {$l_bar - 0.105}] 0.875 13.105
+    set u_far [lindex [dict get $load s] end]
+    buffer::cut 1 $col_d $y_d
+    buffer::cut 1 $u_far $y_d
+    buffer::hw $y_d $col_d $u_far
+    buffer::vw $col_d $y_d $l_bar metal2
+    buffer::cut 1 $col_d $l_bar
+    buffer::cut 2 $col_d 13.00
+    buffer::area metal2 [expr {$col_d - 0.145}] [expr {$l_bar - 0.105}] [expr {$col_d + 0.145}] 13.105
 
     # Load drain a, and the gate of M6
     set y_a [expr {$y_pmos - 0.28}]
-    buffer::stack 1.75 $y_a
+    buffer::stack $u_pair $y_a
     set m_bar [dict get $m6 gbot]
-    buffer::cut 2 1.75 $m_bar
-    buffer::hw $m_bar 1.75 3.745
+    buffer::cut 2 $u_pair $m_bar
+    buffer::hw $m_bar $u_pair 3.745
     buffer::cut 1 3.745 $m_bar
 
     # Node b: M6 drains, gates of M10 and M8
@@ -353,7 +371,7 @@ proc buffer::draw_half {which} {
     buffer::cut 3 8.60 1.45
 
     # Well strip to the vdd band
-    foreach u {1.00 3.00 4.75 6.40 8.30} {
+    foreach u {0.55 3.00 4.75 6.40 8.30} {
         buffer::stack $u 14.84
     }
 }
