@@ -302,8 +302,8 @@ proc buffer::draw_half {which} {
     # Output from M9
     buffer::cut 1 4.29 $y_inv
     buffer::cut 1 5.31 $y_inv
-    buffer::hw $y_inv 4.29 8.60
-    buffer::cut 2 8.60 $y_inv
+    buffer::hw $y_inv 4.29 8.20
+    buffer::cut 2 8.20 $y_inv
 
     # Keeper output across the axis to the other half's node b
     buffer::hw $y_keep 3.455 -2.50
@@ -365,10 +365,10 @@ proc buffer::draw_half {which} {
     # Output: M8 drains, column down to the stub
     buffer::cut 1 6.69 $y_b
     buffer::cut 1 7.71 $y_b
-    buffer::hw $y_b 6.69 8.60
-    buffer::cut 2 8.60 $y_b
-    buffer::vw 8.60 1.45 $y_b
-    buffer::cut 3 8.60 1.45
+    buffer::hw $y_b 6.69 8.20
+    buffer::cut 2 8.20 $y_b
+    buffer::vw 8.20 1.45 $y_b
+    buffer::cut 3 8.20 1.45
 
     # Well strip to the vdd band
     foreach u {0.55 3.00 4.75 6.40 8.30} {
@@ -388,8 +388,8 @@ filar::pin vss metal3 0 0 $width 1.0
 filar::pin vdd metal3 0 14.40 $width $top
 filar::pin inp metal4 [expr {$h - 0.80}] 13.85 [expr {$h - 0.30}] $top
 filar::pin inn metal4 [expr {$h + 0.30}] 13.85 [expr {$h + 0.80}] $top
-filar::pin out metal4 [expr {$h - 8.85}] 0 [expr {$h - 8.35}] 1.60
-filar::pin outb metal4 [expr {$h + 8.35}] 0 [expr {$h + 8.85}] 1.60
+filar::pin out metal4 [expr {$h - 8.45}] 0 [expr {$h - 7.95}] 1.60
+filar::pin outb metal4 [expr {$h + 7.95}] 0 [expr {$h + 8.45}] 1.60
 filar::pin vbn metal3 0 1.30 0.60 1.85
 filar::pin trim0 metal3 0 5.40 0.60 5.955
 filar::pin trim3 metal3 0 6.345 0.60 6.90
