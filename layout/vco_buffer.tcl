@@ -11,7 +11,7 @@
 namespace eval buffer {
     variable half 9.6
     variable side T
-    variable top 15.5
+    variable top 16.3
 }
 
 # Place x for the half being drawn
@@ -123,7 +123,7 @@ proc buffer::draw_half {which} {
     set y_trim1 6.15
     set y_trim2 8.45
     set y_inv 10.56
-    set y_pmos 13.50
+    set y_pmos 14.30
     set straps {0.60 2.89 4.97 7.29 9.59}
     set u_pair 1.79
     set col_d [expr {$u_pair - 1.02}]
@@ -131,19 +131,19 @@ proc buffer::draw_half {which} {
     # Input pair crossings, one level for each half so that the two do not meet
     if {$which eq "T"} {
         set y_cross 2.44
-        set y_keep 12.08
+        set y_keep 12.50
     } else {
         set y_cross 2.87
-        set y_keep 11.58
+        set y_keep 12.00
     }
 
     # Substrate strips and wells
     foreach y $straps {
         buffer::strip p $y $edge
     }
-    buffer::strip n 14.84 $edge
+    buffer::strip n [expr {$y_pmos + 1.34}] $edge
     buffer::area pwell 0 0.25 $half 11.30
-    buffer::area nwell 0 11.60 $half 15.25
+    buffer::area nwell 0 11.60 $half [expr {$y_pmos + 1.75}]
 
     # Strap the strips together beyond the tail
     buffer::area metal1 7.45 0.52 7.75 9.67
@@ -225,9 +225,9 @@ proc buffer::draw_half {which} {
     filar::track metal2 0.21 [buffer::x $s3] $g_bot [buffer::x $s3] $y_cross
     set side [expr {$which eq "T" ? "B" : "T"}]
     buffer::cut 2 0.25 $y_cross
-    buffer::vw 0.25 $y_cross 14.00
-    buffer::hw 14.00 0.25 0.55 metal3
-    buffer::cut 3 0.55 14.00
+    buffer::vw 0.25 $y_cross [expr {$y_pmos + 0.50}]
+    buffer::hw [expr {$y_pmos + 0.50}] 0.25 0.55 metal3
+    buffer::cut 3 0.55 [expr {$y_pmos + 0.50}]
     set side $which
 
     # Drains d: joined above the pair, column on s1
@@ -235,10 +235,10 @@ proc buffer::draw_half {which} {
     buffer::cut 2 $s5 4.92
     buffer::cut 2 $s1 4.92
     buffer::hw 4.92 $s1 $s5
-    buffer::vw $s1 $y_pair 13.00
+    buffer::vw $s1 $y_pair [expr {$y_pmos - 0.50}]
 
     # Drain a: column on s3 up to the loads
-    buffer::vw $s3 $y_pair 13.22
+    buffer::vw $s3 $y_pair [expr {$y_pmos - 0.28}]
 
     # Trim legs, two to a row: each leg's stripes meet its own trim line
     set legs {
@@ -293,11 +293,11 @@ proc buffer::draw_half {which} {
     buffer::cut 1 4.80 [dict get $m9 gtop]
     buffer::hw 11.11 2.50 4.80
     buffer::cut 2 2.50 11.11
-    buffer::vw 2.50 $y_inv 13.20
+    buffer::vw 2.50 $y_inv [expr {$y_pmos - 0.30}]
 
     # Keeper output, column at 3.455
     buffer::stack 3.455 $y_inv
-    buffer::vw 3.455 $y_inv 13.78
+    buffer::vw 3.455 $y_inv [expr {$y_pmos + 0.28}]
 
     # Output from M9
     buffer::cut 1 4.29 $y_inv
@@ -318,11 +318,11 @@ proc buffer::draw_half {which} {
 
     # Sources up to the n-well strip
     foreach u [lmap k {1 3} {lindex [dict get $load s] $k}] {
-        buffer::area metal1 [expr {$u - 0.13}] [dict get $load stop] [expr {$u + 0.13}] 14.92
+        buffer::area metal1 [expr {$u - 0.13}] [dict get $load stop] [expr {$u + 0.13}] [expr {$y_pmos + 1.42}]
     }
     foreach {d k} [list $m6 1 $m10 1 $m8 1] {
         set u [lindex [dict get $d s] $k]
-        buffer::area metal1 [expr {$u - 0.13}] [dict get $d stop] [expr {$u + 0.13}] 14.92
+        buffer::area metal1 [expr {$u - 0.13}] [dict get $d stop] [expr {$u + 0.13}] [expr {$y_pmos + 1.42}]
     }
 
     # Load drains d to the shared gate bar
@@ -334,8 +334,8 @@ proc buffer::draw_half {which} {
     buffer::hw $y_d $col_d $u_far
     buffer::vw $col_d $y_d $l_bar metal2
     buffer::cut 1 $col_d $l_bar
-    buffer::cut 2 $col_d 13.00
-    buffer::area metal2 [expr {$col_d - 0.145}] [expr {$l_bar - 0.105}] [expr {$col_d + 0.145}] 13.105
+    buffer::cut 2 $col_d [expr {$y_pmos - 0.50}]
+    buffer::area metal2 [expr {$col_d - 0.145}] [expr {$l_bar - 0.105}] [expr {$col_d + 0.145}] [expr {$y_pmos - 0.395}]
 
     # Load drain a, and the gate of M6
     set y_a [expr {$y_pmos - 0.28}]
@@ -372,7 +372,7 @@ proc buffer::draw_half {which} {
 
     # Well strip to the vdd band
     foreach u {0.55 3.00 4.75 6.40 8.30} {
-        buffer::stack $u 14.84
+        buffer::stack $u [expr {$y_pmos + 1.34}]
     }
 }
 
@@ -385,9 +385,9 @@ set width [expr {2 * $buffer::half}]
 set h $buffer::half
 set top $buffer::top
 filar::pin vss metal3 0 0 $width 1.0
-filar::pin vdd metal3 0 14.40 $width $top
-filar::pin inp metal4 [expr {$h - 0.80}] 13.85 [expr {$h - 0.30}] $top
-filar::pin inn metal4 [expr {$h + 0.30}] 13.85 [expr {$h + 0.80}] $top
+filar::pin vdd metal3 0 [expr {$top - 1.10}] $width $top
+filar::pin inp metal4 [expr {$h - 0.80}] [expr {$top - 1.65}] [expr {$h - 0.30}] $top
+filar::pin inn metal4 [expr {$h + 0.30}] [expr {$top - 1.65}] [expr {$h + 0.80}] $top
 filar::pin out metal4 [expr {$h - 8.45}] 0 [expr {$h - 7.95}] 1.60
 filar::pin outb metal4 [expr {$h + 7.95}] 0 [expr {$h + 8.45}] 1.60
 filar::pin vbn metal3 0 1.30 0.60 1.85
