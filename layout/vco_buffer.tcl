@@ -225,17 +225,21 @@ proc buffer::draw_half {which} {
     filar::track metal2 0.21 [buffer::x $s3] $g_bot [buffer::x $s3] $y_cross
     set side [expr {$which eq "T" ? "B" : "T"}]
     buffer::cut 2 0.25 $y_cross
-    buffer::vw 0.25 $y_cross [expr {$y_pmos + 0.50}]
-    buffer::hw [expr {$y_pmos + 0.50}] 0.25 0.55 metal3
+    buffer::vw 0.25 $y_cross 5.35
+    buffer::cut 2 0.25 5.35
+    buffer::hw 5.35 0.25 1.00
+    buffer::cut 2 1.00 5.35
+    buffer::vw 1.00 5.35 [expr {$y_pmos + 0.50}]
+    buffer::hw [expr {$y_pmos + 0.50}] 1.00 0.55 metal3
     buffer::cut 3 0.55 [expr {$y_pmos + 0.50}]
     set side $which
 
-    # Drains d: joined above the pair, column on s1
-    buffer::vw $s5 $y_pair 4.92
+    # Drains d: joined above the pair, column on s5 well away from the input column
+    buffer::vw $s1 $y_pair 4.92
     buffer::cut 2 $s5 4.92
     buffer::cut 2 $s1 4.92
     buffer::hw 4.92 $s1 $s5
-    buffer::vw $s1 $y_pair [expr {$y_pmos - 0.50}]
+    buffer::vw $s5 $y_pair [expr {$y_pmos + 0.28}]
 
     # Drain a: column on s3 up to the loads
     buffer::vw $s3 $y_pair [expr {$y_pmos - 0.28}]
@@ -276,39 +280,41 @@ proc buffer::draw_half {which} {
 
     # Inverter nmos: M7 (a to b), M11 (keeper, b to the other half's b), M9 (b to out)
     set m7 [buffer::mos sg13_lv_nmos m7$which $u_pair $y_inv 0.6 0.13 1 1 0]
-    set m11 [buffer::mos sg13_lv_nmos m11$which 3.20 $y_inv 0.5 0.13 1 1 0]
-    set m9 [buffer::mos sg13_lv_nmos m9$which 4.80 $y_inv 0.75 0.13 2 1 0]
+    set m11 [buffer::mos sg13_lv_nmos m11$which 3.60 $y_inv 0.5 0.13 1 1 0]
+    set m9 [buffer::mos sg13_lv_nmos m9$which 5.00 $y_inv 0.75 0.13 2 1 0]
     foreach {d k} [list $m7 0 $m11 0 $m9 1] {
         set u [lindex [dict get $d s] $k]
         buffer::area metal1 [expr {$u - 0.13}] 9.59 [expr {$u + 0.13}] [dict get $d sbot]
     }
     buffer::stack $u_pair [dict get $m7 gtop]
 
-    # Node b of this half: M7 drain and the gates of M11 and M9, on the column at 2.5
+    # Node b of this half: M7 drain and the gates of M11 and M9, on the column at 3.3
     set u_b [lindex [dict get $m7 s] 1]
     buffer::cut 1 $u_b $y_inv
-    buffer::hw $y_inv $u_b 2.50
-    buffer::cut 2 2.50 $y_inv
-    buffer::cut 1 3.20 [dict get $m11 gtop]
-    buffer::cut 1 4.80 [dict get $m9 gtop]
-    buffer::hw 11.11 2.50 4.80
-    buffer::cut 2 2.50 11.11
-    buffer::vw 2.50 $y_inv [expr {$y_pmos - 0.30}]
+    buffer::hw $y_inv $u_b 3.30
+    buffer::cut 2 3.30 $y_inv
+    buffer::cut 1 3.60 [dict get $m11 gtop]
+    buffer::cut 1 5.00 [dict get $m9 gtop]
+    buffer::hw 11.11 3.30 5.00
+    buffer::cut 2 3.30 11.11
+    buffer::vw 3.30 $y_inv [expr {$y_pmos - 0.30}]
 
-    # Keeper output, column at 3.455
-    buffer::stack 3.455 $y_inv
-    buffer::vw 3.455 $y_inv [expr {$y_pmos + 0.28}]
+    # Keeper output, column at 3.855; the Metal2 between the vias reaches down for its area
+    buffer::cut 1 3.855 $y_inv
+    buffer::cut 2 3.855 $y_inv
+    buffer::area metal2 3.705 [expr {$y_inv - 0.39}] 4.005 [expr {$y_inv + 0.11}]
+    buffer::vw 3.855 $y_inv [expr {$y_pmos + 0.28}]
 
     # Output from M9
-    buffer::cut 1 4.29 $y_inv
-    buffer::cut 1 5.31 $y_inv
-    buffer::hw $y_inv 4.29 8.20
+    buffer::cut 1 4.49 $y_inv
+    buffer::cut 1 5.51 $y_inv
+    buffer::hw $y_inv 4.49 8.20
     buffer::cut 2 8.20 $y_inv
 
     # Keeper output across the axis to the other half's node b
-    buffer::hw $y_keep 3.455 -2.50
-    buffer::cut 2 3.455 $y_keep
-    buffer::cut 2 -2.50 $y_keep
+    buffer::hw $y_keep 3.855 -3.30
+    buffer::cut 2 3.855 $y_keep
+    buffer::cut 2 -3.30 $y_keep
 
     # Mirror loads (M3, M4) as A B B A on one gate, then M6, M10, M8
     set load [buffer::mos sg13_lv_pmos load$which $u_pair $y_pmos 1.0 0.13 4 0 1]
@@ -334,8 +340,7 @@ proc buffer::draw_half {which} {
     buffer::hw $y_d $col_d $u_far
     buffer::vw $col_d $y_d $l_bar metal2
     buffer::cut 1 $col_d $l_bar
-    buffer::cut 2 $col_d [expr {$y_pmos - 0.50}]
-    buffer::area metal2 [expr {$col_d - 0.145}] [expr {$l_bar - 0.105}] [expr {$col_d + 0.145}] [expr {$y_pmos - 0.395}]
+    buffer::cut 2 $u_far $y_d
 
     # Load drain a, and the gate of M6
     set y_a [expr {$y_pmos - 0.28}]
@@ -349,8 +354,8 @@ proc buffer::draw_half {which} {
     set y_b [expr {$y_pmos - 0.30}]
     buffer::cut 1 3.49 $y_b
     buffer::cut 1 4.51 $y_b
-    buffer::hw $y_b 2.50 4.51
-    buffer::cut 2 2.50 $y_b
+    buffer::hw $y_b 3.30 4.51
+    buffer::cut 2 3.30 $y_b
     buffer::vw 4.51 $y_b $m_bar metal2
     buffer::hw $m_bar 4.51 7.20
     buffer::cut 1 5.60 [dict get $m10 gbot]
@@ -359,8 +364,8 @@ proc buffer::draw_half {which} {
 
     # Keeper output: M10 drain
     buffer::cut 1 5.345 $y_d
-    buffer::hw $y_d 3.455 5.345
-    buffer::cut 2 3.455 $y_d
+    buffer::hw $y_d 3.855 5.345
+    buffer::cut 2 3.855 $y_d
 
     # Output: M8 drains, column down to the stub
     buffer::cut 1 6.69 $y_b
