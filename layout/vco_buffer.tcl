@@ -131,10 +131,10 @@ proc buffer::draw_half {which} {
     # Input pair crossings, one level for each half so that the two do not meet
     if {$which eq "T"} {
         set y_cross 2.44
-        set y_keep 12.50
+        set y_keep 12.75
     } else {
         set y_cross 2.87
-        set y_keep 12.00
+        set y_keep 11.75
     }
 
     # Substrate strips and wells
@@ -253,11 +253,7 @@ proc buffer::draw_half {which} {
     }
     foreach leg $legs {
         lassign $leg net nf u y y_line
-        set d [buffer::mos sg13_lv_nmos $net$which $u $y 1.1 0.13 $nf 1 1]
-        if {$nf == 1} {
-            set y_top [dict get $d gtop]
-            buffer::area metal1 [expr {$u - 0.255}] [expr {$y_top - 0.1}] [expr {$u + 0.255}] [expr {$y_top + 0.1}]
-        }
+        set d [buffer::mos sg13_lv_nmos $net$which $u $y 1.1 0.13 $nf 0 1]
         foreach s [dict get $d s] {
             buffer::cut 1 $s $y_line
         }
