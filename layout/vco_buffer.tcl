@@ -1,13 +1,8 @@
 # Tap buffer vco_buffer
 
-# The cell holds two halves mirrored about the vertical axis x = buffer::half. Half T
-# is drawn to the left of the axis and half B to the right, both from the same code:
-# every position is given as u, the distance from the axis, and buffer::x turns it into
-# x for the half being drawn. Rows from the bottom: vss band, tail, input pair, two rows
-# of trim legs, the nmos of the inverters, the pmos row (mirror loads and inverters),
-# vdd band. Metal1 is used in the devices and the substrate strips, Metal2 runs
-# horizontally, Metal3 vertically (columns), Metal4 only for the input and output stubs.
-
+# Draw both halves from the same code. Positions are given as u, the distance from the
+# mirror axis, with half T to the left of it and half B to the right, so that the two
+# halves are exact mirror images. Metal2 runs across and Metal3 up and down.
 namespace eval buffer {
     variable half 9.6
     variable side T
@@ -52,7 +47,7 @@ proc buffer::cut {n u y} {
     buffer::pad via$n $u $y 0.20 0.20
 }
 
-# Stack via1 and via2; the Metal2 between them is widened to the 0.144 um2 minimum area
+# Stack via1 and via2, widening the Metal2 between them to its 0.144 um2 minimum area
 proc buffer::stack {u y {shape wide}} {
     buffer::cut 1 $u $y
     buffer::cut 2 $u $y
@@ -113,11 +108,10 @@ proc buffer::strip {kind y u2} {
 proc buffer::draw_half {which} {
     variable half
     variable side
-    variable top
     set side $which
     set edge [expr {$half - 0.3}]
 
-    # Row heights
+    # Set the row heights
     set y_tail 1.80
     set y_pair 3.90
     set y_trim1 6.15
@@ -128,7 +122,7 @@ proc buffer::draw_half {which} {
     set u_pair 1.79
     set col_d [expr {$u_pair - 1.02}]
 
-    # Input pair crossings, one level for each half so that the two do not meet
+    # Cross the axis at a different level in each half, so that the crossings do not meet
     if {$which eq "T"} {
         set y_cross 2.44
         set y_keep 12.75
@@ -137,7 +131,7 @@ proc buffer::draw_half {which} {
         set y_keep 11.75
     }
 
-    # Substrate strips and wells
+    # Paint the substrate strips and wells
     foreach y $straps {
         buffer::strip p $y $edge
     }
@@ -148,7 +142,7 @@ proc buffer::draw_half {which} {
     # Strap the strips together beyond the tail
     buffer::area metal1 7.45 0.52 7.75 9.67
 
-    # Tail (M5)
+    # Place the tail (M5)
     set tail [buffer::mos sg13_lv_nmos tail$which 3.75 $y_tail 1.0 0.26 10 0 1]
     set k 0
     foreach u [dict get $tail s] {
@@ -164,7 +158,7 @@ proc buffer::draw_half {which} {
     set ends [dict get $tail s]
     buffer::hw [expr {$y_tail + 0.22}] [lindex $ends 0] [lindex $ends end]
 
-    # Tail gate bar joins the other half at the axis and runs out to the vbn pin
+    # Join the tail gate bar to the other half and run it out to the vbn pin
     set y_bar [dict get $tail gbot]
     buffer::area metal1 0 [expr {$y_bar - 0.08}] [lindex $ends 0] [expr {$y_bar + 0.08}]
     buffer::cut 1 6.80 $y_bar
@@ -174,9 +168,9 @@ proc buffer::draw_half {which} {
         buffer::cut 2 $edge 1.55
     }
 
-    # Input pair (M1, M2) as A B B A between two dummies: A fingers are M1 (drain d),
-    # B fingers M2 (drain a). The dummies share the outer d stripes, so their extra
-    # junction is on node d in both halves alike.
+    # Place the input pair (M1, M2) as A B B A between two dummies. A fingers are M1
+    # (drain d) and B fingers M2 (drain a). The dummies share the outer d stripes, so
+    # their extra junction is on node d in both halves alike.
     set pair [buffer::mos sg13_lv_nmos pair$which $u_pair $y_pair 0.75 0.13 6 1 1 0]
     lassign [dict get $pair s] s0 s1 s2 s3 s4 s5 s6
     lassign [dict get $pair g] f0 f1 f2 f3 f4 f5
@@ -190,7 +184,7 @@ proc buffer::draw_half {which} {
     buffer::hw $y_pair $s0 $s1
     buffer::hw $y_pair $s5 $s6
 
-    # Dummy gates tied to their own stripes, so that each dummy is shorted
+    # Tie each dummy's gate to its own stripes, which shorts the dummy
     buffer::area metal1 0.10 3.15 [expr {$f0 + 0.13}] 3.415
     buffer::area metal1 0.10 4.385 [expr {$f0 + 0.13}] 4.71
     buffer::area metal1 [expr {$f5 - 0.13}] 3.15 [expr {$f5 + 0.40}] 3.415
@@ -201,14 +195,14 @@ proc buffer::draw_half {which} {
         buffer::vw $s $g_bot $y_pair metal2
     }
 
-    # Pair sources down to the tail bus
+    # Take the pair sources down to the tail bus
     foreach u [list $s2 $s4] {
         buffer::vw $u $y_pair [expr {$y_tail + 0.22}]
         buffer::cut 2 $u [expr {$y_tail + 0.22}]
     }
 
-    # A gates on the top contacts, out to this half's input column. Every A contact is
-    # widened to the minimum Metal1 area between its neighbours.
+    # Take the A gates from the top contacts to this half's input column. Every A
+    # contact is widened to the minimum Metal1 area between its neighbours.
     foreach f [list $f1 $f4] {
         buffer::cut 1 $f $g_top
         buffer::area metal1 [expr {$f - 0.2}] 4.385 [expr {$f + 0.2}] 4.71
@@ -217,7 +211,7 @@ proc buffer::draw_half {which} {
     buffer::hw $g_top 0.25 $f4
     buffer::cut 2 0.25 $g_top
 
-    # B gates joined on both contacts, then across the axis to the other input column
+    # Join the B gates on both contacts and take them across to the other input column
     buffer::area metal1 $f2 [expr {$g_top - 0.08}] $f3 [expr {$g_top + 0.08}]
     buffer::area metal1 $f2 [expr {$g_bot - 0.08}] $f3 [expr {$g_bot + 0.08}]
     buffer::cut 1 $s3 $g_bot
@@ -234,17 +228,17 @@ proc buffer::draw_half {which} {
     buffer::cut 3 0.55 [expr {$y_pmos + 0.50}]
     set side $which
 
-    # Drains d: joined above the pair, column on s5 well away from the input column
+    # Join the drains d above the pair, with the column on s5 away from the input column
     buffer::vw $s1 $y_pair 4.92
     buffer::cut 2 $s5 4.92
     buffer::cut 2 $s1 4.92
     buffer::hw 4.92 $s1 $s5
     buffer::vw $s5 $y_pair [expr {$y_pmos + 0.28}]
 
-    # Drain a: column on s3 up to the loads
+    # Run drain a up to the loads on s3
     buffer::vw $s3 $y_pair [expr {$y_pmos - 0.28}]
 
-    # Trim legs, two to a row: each leg's stripes meet its own trim line
+    # Place the trim legs two to a row, each leg's stripes on its own trim line
     set legs {
         {trim3 8 2.90 6.15 6.45}
         {trim0 1 6.00 6.15 5.85}
@@ -274,7 +268,7 @@ proc buffer::draw_half {which} {
         }
     }
 
-    # Inverter nmos: M7 (a to b), M11 (keeper, b to the other half's b), M9 (b to out)
+    # Place the inverter nmos M7 (a to b), M11 (keeper, b to the other b) and M9 (b to out)
     set m7 [buffer::mos sg13_lv_nmos m7$which $u_pair $y_inv 0.6 0.13 1 1 0]
     set m11 [buffer::mos sg13_lv_nmos m11$which 3.60 $y_inv 0.5 0.13 1 1 0]
     set m9 [buffer::mos sg13_lv_nmos m9$which 5.00 $y_inv 0.75 0.13 2 1 0]
@@ -284,7 +278,7 @@ proc buffer::draw_half {which} {
     }
     buffer::stack $u_pair [dict get $m7 gtop]
 
-    # Node b of this half: M7 drain and the gates of M11 and M9, on the column at 3.3
+    # Connect node b (M7 drain, gates of M11 and M9) to its column at 3.3
     set u_b [lindex [dict get $m7 s] 1]
     buffer::cut 1 $u_b $y_inv
     buffer::hw $y_inv $u_b 3.30
@@ -295,30 +289,30 @@ proc buffer::draw_half {which} {
     buffer::cut 2 3.30 11.11
     buffer::vw 3.30 $y_inv [expr {$y_pmos - 0.30}]
 
-    # Keeper output, column at 3.855; the Metal2 between the vias reaches down for its area
+    # Take the keeper output up at 3.855, its Metal2 pad reaching down for area
     buffer::cut 1 3.855 $y_inv
     buffer::cut 2 3.855 $y_inv
     buffer::area metal2 3.705 [expr {$y_inv - 0.39}] 4.005 [expr {$y_inv + 0.11}]
     buffer::vw 3.855 $y_inv [expr {$y_pmos + 0.28}]
 
-    # Output from M9
+    # Connect the M9 drains to the output column
     buffer::cut 1 4.49 $y_inv
     buffer::cut 1 5.51 $y_inv
     buffer::hw $y_inv 4.49 8.20
     buffer::cut 2 8.20 $y_inv
 
-    # Keeper output across the axis to the other half's node b
+    # Cross the keeper output over to the other half's node b
     buffer::hw $y_keep 3.855 -3.30
     buffer::cut 2 3.855 $y_keep
     buffer::cut 2 -3.30 $y_keep
 
-    # Mirror loads (M3, M4) as A B B A on one gate, then M6, M10, M8
+    # Place the mirror loads (M3, M4) as A B B A on one gate, then M6, M10 and M8
     set load [buffer::mos sg13_lv_pmos load$which $u_pair $y_pmos 1.0 0.13 4 0 1]
     set m6 [buffer::mos sg13_lv_pmos m6$which 4.00 $y_pmos 1.5 0.13 2 0 1]
     set m10 [buffer::mos sg13_lv_pmos m10$which 5.60 $y_pmos 1.0 0.13 1 0 1]
     set m8 [buffer::mos sg13_lv_pmos m8$which 7.20 $y_pmos 1.5 0.13 2 0 1]
 
-    # Sources up to the n-well strip
+    # Run the sources up to the n-well strip
     foreach u [lmap k {1 3} {lindex [dict get $load s] $k}] {
         buffer::area metal1 [expr {$u - 0.13}] [dict get $load stop] [expr {$u + 0.13}] [expr {$y_pmos + 1.42}]
     }
@@ -327,7 +321,7 @@ proc buffer::draw_half {which} {
         buffer::area metal1 [expr {$u - 0.13}] [dict get $d stop] [expr {$u + 0.13}] [expr {$y_pmos + 1.42}]
     }
 
-    # Load drains d to the shared gate bar
+    # Tie the load drains d to the shared gate bar and the d column
     set y_d [expr {$y_pmos + 0.28}]
     set l_bar [dict get $load gbot]
     set u_far [lindex [dict get $load s] end]
@@ -338,7 +332,7 @@ proc buffer::draw_half {which} {
     buffer::cut 1 $col_d $l_bar
     buffer::cut 2 $u_far $y_d
 
-    # Load drain a, and the gate of M6
+    # Connect load drain a and the gate of M6
     set y_a [expr {$y_pmos - 0.28}]
     buffer::stack $u_pair $y_a
     set m_bar [dict get $m6 gbot]
@@ -346,7 +340,7 @@ proc buffer::draw_half {which} {
     buffer::hw $m_bar $u_pair 3.745
     buffer::cut 1 3.745 $m_bar
 
-    # Node b: M6 drains, gates of M10 and M8
+    # Connect node b (M6 drains, gates of M10 and M8)
     set y_b [expr {$y_pmos - 0.30}]
     buffer::cut 1 3.49 $y_b
     buffer::cut 1 4.51 $y_b
@@ -358,12 +352,12 @@ proc buffer::draw_half {which} {
     buffer::area metal2 5.455 $m_bar 5.745 [expr {[dict get $m10 gbot] + 0.105}]
     buffer::cut 1 7.20 $m_bar
 
-    # Keeper output: M10 drain
+    # Connect the keeper output to the M10 drain
     buffer::cut 1 5.345 $y_d
     buffer::hw $y_d 3.855 5.345
     buffer::cut 2 3.855 $y_d
 
-    # Output: M8 drains, column down to the stub
+    # Run the M8 drains down the output column to the stub
     buffer::cut 1 6.69 $y_b
     buffer::cut 1 7.71 $y_b
     buffer::hw $y_b 6.69 8.20
@@ -371,30 +365,32 @@ proc buffer::draw_half {which} {
     buffer::vw 8.20 1.45 $y_b
     buffer::cut 3 8.20 1.45
 
-    # Well strip to the vdd band
+    # Tie the well strip to the vdd band
     foreach u {0.55 3.00 4.75 6.40 8.30} {
         buffer::stack $u [expr {$y_pmos + 1.34}]
     }
 }
 
+# Label the ports on the cell's edges
+proc buffer::ports {} {
+    variable half
+    variable top
+    set width [expr {2 * $half}]
+    filar::pin vss metal3 0 0 $width 1.0
+    filar::pin vdd metal3 0 [expr {$top - 1.10}] $width $top
+    filar::pin inp metal4 [expr {$half - 0.80}] [expr {$top - 1.65}] [expr {$half - 0.30}] $top
+    filar::pin inn metal4 [expr {$half + 0.30}] [expr {$top - 1.65}] [expr {$half + 0.80}] $top
+    filar::pin out metal4 [expr {$half - 8.45}] 0 [expr {$half - 7.95}] 1.60
+    filar::pin outb metal4 [expr {$half + 7.95}] 0 [expr {$half + 8.45}] 1.60
+    filar::pin vbn metal3 0 1.30 0.60 1.85
+    filar::pin trim0 metal3 0 5.40 0.60 5.955
+    filar::pin trim3 metal3 0 6.345 0.60 6.90
+    filar::pin trim1 metal3 0 7.70 0.60 8.255
+    filar::pin trim2 metal3 0 8.65 0.60 9.20
+}
+
 filar::cell vco_buffer
 buffer::draw_half T
 buffer::draw_half B
-
-# Ports
-set width [expr {2 * $buffer::half}]
-set h $buffer::half
-set top $buffer::top
-filar::pin vss metal3 0 0 $width 1.0
-filar::pin vdd metal3 0 [expr {$top - 1.10}] $width $top
-filar::pin inp metal4 [expr {$h - 0.80}] [expr {$top - 1.65}] [expr {$h - 0.30}] $top
-filar::pin inn metal4 [expr {$h + 0.30}] [expr {$top - 1.65}] [expr {$h + 0.80}] $top
-filar::pin out metal4 [expr {$h - 8.45}] 0 [expr {$h - 7.95}] 1.60
-filar::pin outb metal4 [expr {$h + 7.95}] 0 [expr {$h + 8.45}] 1.60
-filar::pin vbn metal3 0 1.30 0.60 1.85
-filar::pin trim0 metal3 0 5.40 0.60 5.955
-filar::pin trim3 metal3 0 6.345 0.60 6.90
-filar::pin trim1 metal3 0 7.70 0.60 8.255
-filar::pin trim2 metal3 0 8.65 0.60 9.20
-
+buffer::ports
 filar::write vco_buffer
