@@ -239,12 +239,11 @@ proc buffer::draw_half {which} {
     buffer::vw $s3 $y_pair [expr {$y_pmos - 0.28}]
 
     # Place the trim legs two to a row, each leg's stripes on its own trim line
-    set legs {
-        {trim3 8 2.90 6.15 6.45}
-        {trim0 1 6.00 6.15 5.85}
-        {trim2 4 2.30 8.45 8.75}
-        {trim1 2 4.60 8.45 8.15}
-    }
+    set legs [list \
+        [list trim3 8 2.90 $y_trim1 [expr {$y_trim1 + 0.30}]] \
+        [list trim0 1 6.00 $y_trim1 [expr {$y_trim1 - 0.30}]] \
+        [list trim2 4 2.30 $y_trim2 [expr {$y_trim2 + 0.30}]] \
+        [list trim1 2 4.60 $y_trim2 [expr {$y_trim2 - 0.30}]]]
     foreach leg $legs {
         lassign $leg net nf u y y_line
         set d [buffer::mos sg13_lv_nmos $net$which $u $y 1.1 0.13 $nf 0 1]
@@ -254,13 +253,16 @@ proc buffer::draw_half {which} {
         set bar($net) [dict get $d gbot]
         set span($net) [list [lindex [dict get $d s] 0] [lindex [dict get $d s] end]]
     }
+
+    # Join the gate bars of each row and tie them to the a column
     foreach {inner outer} {trim3 trim0 trim2 trim1} {
         set y_bar $bar($inner)
         set u_outer [lindex $span($outer) 0]
-        if {$outer eq "trim0"} { set u_outer 5.745 }
         buffer::area metal1 [lindex $span($inner) 1] [expr {$y_bar - 0.08}] $u_outer [expr {$y_bar + 0.08}]
         buffer::stack $u_pair $y_bar
     }
+
+    # Run the trim lines from the left edge across both halves
     foreach {net y_line} {trim0 5.85 trim3 6.45 trim1 8.15 trim2 8.75} {
         buffer::hw $y_line 0 $edge
         if {$which eq "T"} {
