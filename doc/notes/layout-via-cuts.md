@@ -8,6 +8,6 @@ The script painted each via type (via1, via2, via3) at the size of the cut, 0.19
 
 ## Fix
 
-Every via type is now painted 0.20 um square, centred on the pads (layout/vco_buffer.tcl, buffer::cut). With that, `signoff run --only drc,lvs,pex` on a configuration of kind analog that lists this cell alone gives a DRC pass, an LVS match of 30 devices and 11 ports, and 73.75 fF of wiring capacitance from the extraction (2026-12-23, commit 43fa131).
+Every via type is now painted 0.20 um square, centred on the pads (layout/vco_buffer.tcl, buffer::cut). With that, `signoff run --only drc,lvs,pex` on a configuration of kind analog that lists this cell alone gives a DRC pass, an LVS match of 30 devices and 11 ports, and 68.63 fF of wiring capacitance from the extraction (2026-12-23, commit 977fa25).
 
 A related trap was found in the same script: the kit's generator places a new device with the lower-left corner of its bounding box at the box, and with a gate contact on one side only, the diffusion is 0.095 um off the cell's centre. Each device is therefore moved by its lowest shape (the poly contact 0.37 um, or the bare poly end 0.18 um, below the diffusion).
