@@ -4,7 +4,7 @@ Each input pair of vco_buffer is drawn as six fingers in one diffusion, A B B A 
 
 ## Cause
 
-netgen drops a dummy only when all of its terminals but the body are on one net. A dummy with its gate on vss is a real device between two points of node d, which the schematic does not have.
+netgen kept a dummy whose drain and source were on one net and whose gate was on another, as a device that the schematic does not have. With the gate on the same net as drain and source, the next run dropped it.
 
 ## Fix
 
