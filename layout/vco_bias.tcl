@@ -1,0 +1,510 @@
+# Ring replica bias
+
+namespace eval bias {
+    variable columns {}
+    variable tracks
+    variable trackx
+    array set tracks {}
+    array set trackx {}
+
+    # Column and track pitch for Metal3 and Metal2 wires with 0.29 um via pads
+    variable pitch 0.5
+    variable band 1.2
+
+    # Channel tracks from the bottom up. The nets that only the nmos row uses sit low and
+    # those that only the pmos row uses sit high, so that few columns of the two rows meet.
+    variable order {
+        source_r replica_tail amp_tail swing div3 set1 set2 set3 vss
+        gate_n start gate_p set ota_out ota_a ratio follow_gate follow control
+        twin_gate twin vbn replica amp_mirror copy vbn_buffer vbp
+        ota_tail quarter half vctrl vdd
+    }
+}
+
+# Add a via between metal n and n+1 with 0.29 um square pads
+proc bias::cut {n x y} {
+    set lo [expr {$n == 1 ? "metal1" : "metal$n"}]
+    filar::rect $lo [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    filar::rect metal[expr {$n + 1}] [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    bias::hole $n $x $y
+}
+
+# Paint a via's contact area; Magic cuts a 0.19 um square from it on output
+proc bias::hole {n x y} {
+    filar::rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack vias from Metal1 to Metal3, with Metal2 widened to its minimum area
+proc bias::stack {x y} {
+    filar::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
+    bias::cut 1 $x $y
+    bias::cut 2 $x $y
+}
+
+# Paint a Metal3 column and record it for the clash check
+proc bias::column {net x y1 y2} {
+    variable columns
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    if {[bias::clashes $net $x $lo $hi]} { error "bias: column of $net at $x meets another" }
+    filar::rect metal3 [expr {$x - 0.1}] [expr {$lo - 0.145}] [expr {$x + 0.1}] [expr {$hi + 0.145}]
+    lappend columns [list $net $x $lo $hi]
+}
+
+# Find whether a column would meet one of another net
+proc bias::clashes {net x y1 y2} {
+    variable columns
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    foreach c $columns {
+        lassign $c n cx clo chi
+        if {$n eq $net} continue
+        if {abs($cx - $x) >= 0.46} continue
+        if {$lo > $chi + 0.499 || $hi < $clo - 0.499} continue
+        return 1
+    }
+    return 0
+}
+
+# Note a via onto a channel track so that the track spans it
+proc bias::ontrack {net x} {
+    variable trackx
+    lappend trackx($net) $x
+    bias::cut 2 $x [bias::tracky $net]
+}
+
+proc bias::tracky {net} {
+    variable tracks
+    if {![info exists tracks($net)]} { error "bias: no channel track for $net" }
+    return $tracks($net)
+}
+
+# Where a terminal goes: a supply band next to the row, or a channel track
+proc bias::target {net row} {
+    variable ytop
+    variable band
+    if {$row eq "n" && $net eq "vss"} { return [expr {$band / 2.0}] }
+    if {$row eq "p" && $net eq "vdd"} { return [expr {$ytop - $band / 2.0}] }
+    return [bias::tracky $net]
+}
+
+# Place one MOS device with its column zone beside it; x0 is the zone's left edge.
+# Returns the x of the right edge of what was placed.
+proc bias::mos {spec row x0 {dry 0}} {
+    variable pitch
+    variable ytop
+    variable band
+    lassign $spec name type wf l nf d g s b side
+    set width [expr {$nf * ($l + 0.38) + 1.94}]
+    set height [expr {$wf + 2.1}]
+    set small [expr {$wf < 0.9}]
+
+    # Terminal nets in zone order, outermost first
+    set main {}
+    set far {}
+    foreach n [list $g $d $s $b] {
+        if {$n eq ""} continue
+        if {$small && $n eq $s} {
+            if {[lsearch $far $n] < 0} { lappend far $n }
+        } elseif {[lsearch $main $n] < 0} {
+            lappend main $n
+        }
+    }
+    set zone [expr {[llength $main] * $pitch + 0.3}]
+    if {$b ne ""} { set zone [expr {max($zone, 2.0)}] }
+    set fzone [expr {[llength $far] * $pitch + ([llength $far] ? 0.3 : 0)}]
+
+    # Device position; mirrored devices keep their zone on the right
+    if {$side eq "r"} {
+        set dx0 [expr {$x0 + $fzone}]
+        set zx0 [expr {$dx0 + $width}]
+        set fx0 $x0
+    } else {
+        set dx0 [expr {$x0 + $zone}]
+        set zx0 $x0
+        set fx0 [expr {$dx0 + $width}]
+    }
+    set cx [filar::grid [expr {$dx0 + $width / 2.0}]]
+    if {$row eq "n"} {
+        set cy [filar::grid [expr {max(0.1 + $height / 2.0, $small ? 1.6 : 0)}]]
+    } else {
+        set cy [filar::grid [expr {$ytop - 0.1 - $height / 2.0}]]
+    }
+    set right [expr {$x0 + $zone + $width + $fzone}]
+
+    # Column x of each net
+    set colx [dict create]
+    set k 0
+    set count [llength $main]
+    foreach n $main {
+        if {$side eq "r"} {
+            set x [expr {$zx0 + 0.3 + ($count - 1 - $k) * $pitch}]
+        } else {
+            set x [expr {$zx0 + 0.3 + $k * $pitch}]
+        }
+        dict set colx $n [filar::grid $x]
+        incr k
+    }
+    set k 0
+    foreach n $far {
+        if {$side eq "r"} {
+            set x [expr {$fx0 + $fzone - 0.3 - $k * $pitch}]
+        } else {
+            set x [expr {$fx0 + 0.3 + $k * $pitch}]
+        }
+        dict set colx $n [filar::grid $x]
+        incr k
+    }
+
+    # Strap heights: gate bar on the channel side, drain and source about the middle
+    set top [expr {$cy + $wf / 2.0}]
+    set bot [expr {$cy - $wf / 2.0}]
+    if {$row eq "n"} { set yg [expr {$top + 0.22}] } else { set yg [expr {$bot - 0.22}] }
+    if {$small} {
+        set yd $cy
+        set ys $cy
+    } elseif {$row eq "n"} {
+        set yd [expr {$cy - 0.25}]
+        set ys [expr {$cy + 0.25}]
+    } else {
+        set yd [expr {$cy + 0.25}]
+        set ys [expr {$cy - 0.25}]
+    }
+    set yb [expr {$cy + ($row eq "n" ? -0.8 : 0.8)}]
+    set ystrap [dict create]
+    dict lappend ystrap $g [filar::grid $yg]
+    dict lappend ystrap $d [filar::grid $yd]
+    dict lappend ystrap $s [filar::grid $ys]
+    if {$b ne ""} { dict lappend ystrap $b [filar::grid $yb] }
+
+    if {$dry} {
+        set cols {}
+        dict for {n x} $colx {
+            foreach y [dict get $ystrap $n] {
+                lappend cols [list $n $x $y [bias::target $n $row]]
+            }
+        }
+        return [list $right $cols]
+    }
+
+    # Device with its ring
+    set dev [filar::fet sg13_$type $name $cx $cy $wf $l $nf 1]
+    set sd [dict get $dev sd]
+    lassign [dict get $dev bbox] bx1 by1 bx2 by2
+
+    # Drain and source straps on Metal2
+    set drains [filar::drains $dev]
+    set sources [filar::sources $dev]
+    if {$side eq "r"} { lassign [list $sources $drains] drains sources }
+    foreach n [list $d $s] stripes [list $drains $sources] \
+            y [list $yd $ys] {
+        set y [filar::grid $y]
+        set cxn [dict get $colx $n]
+        foreach x $stripes {
+            filar::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+        }
+        set xs [concat $stripes [list $cxn]]
+        filar::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
+        foreach x $stripes { bias::hole 1 $x $y }
+    }
+
+    # Gate strap from the middle of the bar
+    set xg [filar::grid [expr {([lindex $sd 0] + [lindex $sd end]) / 2.0}]]
+    if {$nf % 2 == 0} { set xg [filar::grid [expr {$xg + ($l + 0.38) / 2.0}]] }
+    set yg [filar::grid $yg]
+    filar::rect metal1 [expr {$xg - 0.145}] [expr {$yg - 0.105}] [expr {$xg + 0.145}] [expr {$yg + 0.105}]
+    set cxg [dict get $colx $g]
+    filar::rect metal2 [expr {min($xg, $cxg) - 0.145}] [expr {$yg - 0.1}] \
+        [expr {max($xg, $cxg) + 0.145}] [expr {$yg + 0.1}]
+    bias::hole 1 $xg $yg
+
+    # Body: the ring's corner onto the supply band, or a strap from its side
+    if {$b eq ""} {
+        set rx [expr {($side eq "r") ? $bx2 - 0.46 : $bx1 + 0.46}]
+        set ry [expr {($row eq "n") ? $by1 + 0.46 : $by2 - 0.46}]
+        bias::stack $rx $ry
+    } else {
+        set rx [expr {($side eq "r") ? $bx2 - 0.46 : $bx1 + 0.46}]
+        set yb [filar::grid $yb]
+        filar::rect metal1 [expr {$rx - 0.105}] [expr {$yb - 0.145}] [expr {$rx + 0.105}] [expr {$yb + 0.145}]
+        set cxb [dict get $colx $b]
+        filar::rect metal2 [expr {min($rx, $cxb) - 0.145}] [expr {$yb - 0.1}] \
+            [expr {max($rx, $cxb) + 0.145}] [expr {$yb + 0.1}]
+        bias::hole 1 $rx $yb
+    }
+
+    # Columns from the straps to their band or track
+    dict for {n x} $colx {
+        set ys [dict get $ystrap $n]
+        set y2 [bias::target $n $row]
+        foreach y $ys { bias::cut 2 $x $y }
+        bias::column $n $x [tcl::mathfunc::min {*}$ys $y2] [tcl::mathfunc::max {*}$ys $y2]
+        if {!(($row eq "n" && $n eq "vss") || ($row eq "p" && $n eq "vdd"))} {
+            bias::ontrack $n $x
+        }
+    }
+    return $right
+}
+
+# Draw one rppd resistor as series bars hung from the top pad line at yt.
+# The ends are the top of the first bar and the far end of the last.
+proc bias::res {spec x0 yt} {
+    lassign $spec name w total n a b side
+    set step [expr {$w + 0.48}]
+    set lf [expr {floor($total / $n / 0.005 + 1e-6) * 0.005}]
+    set bars {}
+    for {set k 0} {$k < $n} {incr k} {
+        set l [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]
+        set l [filar::grid $l]
+        set kx [expr {$side eq "r" ? $n - 1 - $k : $k}]
+        set x [filar::grid [expr {$x0 + $kx * $step}]]
+        filar::device rppd ${name}_$k $x [expr {$yt + 0.19 - $l - 0.86}] \
+            [list w $w l $l guard 0 bar 0]
+        lappend bars [list [filar::grid [expr {$x + $w / 2.0}]] [filar::grid [expr {$yt - $l - 0.48}]]]
+    }
+
+    # Links between bars, alternately at the bottom and the top
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lassign [lindex $bars $k] xa yba
+        lassign [lindex $bars [expr {$k + 1}]] xb ybb
+        if {$k % 2 == 0} {
+            filar::rect metal1 $xa [expr {min($yba, $ybb) - 0.145}] $xb [expr {max($yba, $ybb) + 0.145}]
+        } else {
+            filar::rect metal1 $xa [expr {$yt - 0.145}] $xb [expr {$yt + 0.145}]
+        }
+    }
+
+    # Ends to their band or track
+    variable ytop
+    variable band
+    lassign [lindex $bars 0] xa
+    lassign [lindex $bars end] xb ybb
+    set yb [expr {$n % 2 ? $ybb : $yt}]
+    foreach net [list $a $b] x [list $xa $xb] y [list $yt $yb] {
+        bias::stack $x $y
+        if {$net eq "vdd" && $y == $yt} {
+            bias::column vdd $x $y [expr {$ytop - $band / 2.0}]
+        } elseif {$net eq "vss" && $y != $yt} {
+            bias::column vss $x $y [expr {$band / 2.0}]
+        } else {
+            bias::column $net $x $y [bias::tracky $net]
+            bias::ontrack $net $x
+        }
+    }
+    return [expr {$x0 + $n * $step}]
+}
+
+# A column alone from a channel track to the supply band on the far side of a row
+proc bias::feed {net row x0} {
+    variable ytop
+    variable band
+    set x [filar::grid [expr {$x0 + 0.3}]]
+    set y [expr {$row eq "n" ? $band / 2.0 : $ytop - $band / 2.0}]
+    bias::column $net $x [bias::tracky $net] $y
+    bias::ontrack $net $x
+    return [expr {$x0 + 0.6}]
+}
+
+# The OTA's compensation capacitor over the nmos row: its top plate reaches the channel
+# through a stack at x0, its bottom plate drops to the ground band
+proc bias::cap {x0} {
+    variable band
+    set xc [filar::grid [expr {$x0 + 0.5}]]
+    set ym 4.6
+    set plate [filar::device cap_cmim C6 [expr {$xc - 7.0}] [expr {$ym - 3.1}] {w 5 l 5}]
+    lassign $plate px1 py1 px2 py2
+    set mx [filar::grid [expr {($px1 + $px2) / 2.0}]]
+    set my [filar::grid [expr {($py1 + $py2) / 2.0}]]
+
+    # Top plate to the channel
+    filar::rect metal6 $mx [expr {$my - 0.82}] $xc [expr {$my + 0.82}]
+    filar::rect metal4 [expr {$xc - 0.2}] [expr {$my - 0.2}] [expr {$xc + 0.2}] [expr {$my + 0.2}]
+    filar::via 3 $xc $my
+    filar::via 4 $xc $my
+    filar::via 5 $xc $my
+    bias::column ota_out $xc $my [bias::tracky ota_out]
+    bias::ontrack ota_out $xc
+
+    # Bottom plate to ground
+    set yg [expr {$band / 2.0}]
+    filar::rect metal5 [expr {$mx - 0.4}] [expr {$yg - 0.4}] [expr {$mx + 0.4}] [expr {$py1 + 0.1}]
+    filar::rect metal4 [expr {$mx - 0.2}] [expr {$yg - 0.2}] [expr {$mx + 0.2}] [expr {$yg + 0.2}]
+    filar::via 3 $mx $yg
+    filar::via 4 $mx $yg
+    return [expr {$x0 + 1.0}]
+}
+
+# Devices: name, type, finger width, length, fingers, drain, gate, source, own body, side.
+# Side r mirrors a device, with its columns on the right, against its partner on the left.
+set bias::nrow {
+    {feed vss}
+    {M1 lv_nmos 2.0 1.0 1 gate_n gate_n vss "" l}
+    {M2 lv_nmos 2.0 1.0 4 gate_p gate_n source_r "" l}
+    {M6 lv_nmos 2.0 0.5 1 start gate_n vss "" l}
+    {M7 lv_nmos 1.0 0.5 1 gate_p start vss "" l}
+    {M27 lv_nmos 2.0 2.0 1 ota_a ota_a vss "" l}
+    {M28 lv_nmos 2.0 2.0 1 ota_out ota_a vss "" r}
+    {M29 lv_nmos 4.0 0.5 1 ratio ota_out set "" l}
+    {cap}
+    {M35 lv_nmos 4.0 1.0 1 control follow_gate vss "" l}
+    {M34 lv_nmos 4.0 1.0 1 follow follow_gate vss "" l}
+    {M33 lv_nmos 0.5 5.0 1 follow_gate gate_n vss "" l}
+    {M39 lv_nmos 0.5 5.0 1 twin_gate gate_n vss "" r}
+    {M40 lv_nmos 4.0 1.0 1 twin twin_gate vss "" r}
+    {M41 lv_nmos 4.0 1.0 1 vbn twin_gate vss "" r}
+    {M15 lv_nmos 1.335 0.26 1 amp_tail vbn vss "" l}
+    {M16 lv_nmos 4.0 0.26 1 amp_mirror replica amp_tail "" l}
+    {M17 lv_nmos 4.0 0.26 1 vbp swing amp_tail "" r}
+    {M11 lv_nmos 4.0 0.26 1 replica_tail vbn vss "" l}
+    {M12 lv_nmos 4.0 0.13 1 replica vdd replica_tail "" l}
+    {M9 lv_nmos 2.665 0.26 1 vbn vbn vss "" l}
+    {M20 lv_nmos 2.665 0.26 1 copy vbn vss "" l}
+    {M23 lv_nmos 4.0 0.26 2 vbn_buffer vbn_buffer vss "" l}
+}
+set bias::prow {
+    {feed vdd}
+    {M3 lv_pmos 4.0 1.0 1 gate_n gate_p vdd "" l}
+    {M4 lv_pmos 4.0 1.0 1 gate_p gate_p vdd "" l}
+    {M5 lv_pmos 0.15 4.0 1 start vss vdd "" l}
+    {M24 lv_pmos 2.0 1.0 1 ota_tail gate_p vdd "" l}
+    {M25 lv_pmos 4.0 1.0 1 ota_a quarter ota_tail ota_tail l}
+    {M26 lv_pmos 4.0 1.0 1 ota_out set ota_tail ota_tail r}
+    {M30 lv_pmos 4.0 0.5 2 ratio ratio vdd "" l}
+    {M31 lv_pmos 4.25 0.5 4 vbn ratio vdd "" l}
+    {M36 lv_pmos 4.0 0.5 1 control control vdd "" l}
+    {M37 lv_pmos 4.0 0.5 1 vbn control vdd "" l}
+    {M32 lv_pmos 5.0 0.5 4 follow_gate vctrl follow follow l}
+    {gap 1.9}
+    {M38 lv_pmos 5.0 0.5 4 twin_gate half twin twin r}
+    {M18 lv_pmos 4.0 0.26 1 amp_mirror amp_mirror vdd "" l}
+    {M19 lv_pmos 4.0 0.26 1 vbp amp_mirror vdd "" r}
+    {M13 lv_pmos 3.0 0.13 1 replica replica vdd "" l}
+    {M14 lv_pmos 3.0 0.13 1 replica vbp vdd "" l}
+    {M8 lv_pmos 4.25 1.0 2 vbn gate_p vdd "" l}
+    {M21 lv_pmos 4.0 0.5 1 copy copy vdd "" l}
+    {M22 lv_pmos 4.0 0.5 3 vbn_buffer copy vdd "" l}
+}
+
+# Resistors: name, width, total length, bars, first end, last end, side
+set bias::resistors {
+    {R13 0.5 75.0 3 vdd follow l}
+    {R14 0.5 75.0 3 vdd twin r}
+    {R1 0.5 19.23 2 source_r vss l}
+    {R3 0.5 48.08 2 vdd swing l}
+    {R4 0.5 67.31 3 swing vss l}
+    {R5 0.5 77.6 3 vdd div3 l}
+    {R6 0.5 77.6 3 div3 half l}
+    {R7 0.5 77.6 3 half quarter l}
+    {R8 0.5 77.6 3 quarter vss l}
+    {R9 1.0 28.2 2 set set1 l}
+    {R10 1.0 28.2 2 set1 set2 l}
+    {R11 1.0 28.2 2 set2 set3 l}
+    {R12 1.0 28.2 3 set3 vss l}
+}
+
+filar::cell vco_bias
+
+# Rows, channel and supply heights
+set hn 0
+foreach spec $bias::nrow {
+    if {[llength $spec] > 2} { set hn [expr {max($hn, [lindex $spec 2] + 2.1)}] }
+}
+set hp 0
+foreach spec $bias::prow {
+    if {[llength $spec] > 2} { set hp [expr {max($hp, [lindex $spec 2] + 2.1)}] }
+}
+set y [filar::grid [expr {0.1 + $hn + 0.6}]]
+foreach net $bias::order {
+    set bias::tracks($net) $y
+    set y [filar::grid [expr {$y + $bias::pitch}]]
+}
+set bias::ytop [filar::grid [expr {$y - $bias::pitch + 0.6 + $hp + 0.1}]]
+
+# Resistor block on the left, bars between the two bands
+set yt [filar::grid [expr {$bias::ytop - $bias::band - 0.5}]]
+set lmax [expr {$yt - 0.48 - $bias::band - 0.5}]
+set x 1.2
+foreach spec $bias::resistors {
+    lassign $spec name w total n
+    if {$total / $n > $lmax} { error "bias: $name bars longer than $lmax um" }
+    set x [bias::res $spec $x $yt]
+}
+set xrows [filar::grid [expr {$x + 0.3}]]
+
+# Nmos row on the ground band
+set x $xrows
+foreach spec $bias::nrow {
+    switch [lindex $spec 0] {
+        feed { set x [bias::feed [lindex $spec 1] n $x] }
+        cap  { set x [bias::cap $x] }
+        gap  { set x [expr {$x + [lindex $spec 1]}] }
+        default { set x [bias::mos $spec n $x] }
+    }
+}
+set right $x
+
+# Pmos row under the supply band, each device moved right until its columns pass
+# those of the nmos row
+set x $xrows
+foreach spec $bias::prow {
+    if {[lindex $spec 0] eq "gap"} {
+        set x [expr {$x + [lindex $spec 1]}]
+        continue
+    }
+    if {[lindex $spec 0] eq "feed"} {
+        while {[bias::clashes [lindex $spec 1] [expr {$x + 0.3}] [bias::tracky [lindex $spec 1]] $bias::ytop]} {
+            set x [filar::grid [expr {$x + 0.1}]]
+        }
+        set x [bias::feed [lindex $spec 1] p $x]
+        continue
+    }
+    while 1 {
+        lassign [bias::mos $spec p $x 1] end cols
+        set ok 1
+        foreach c $cols {
+            if {[bias::clashes {*}$c]} { set ok 0; break }
+        }
+        if {$ok} break
+        set x [filar::grid [expr {$x + 0.1}]]
+    }
+    set x [bias::mos $spec p $x]
+}
+set right [expr {max($right, $x)}]
+
+# Outputs down the right edge: vbn_buffer low, vbp and vbn high
+set width [filar::grid [expr {$right + 1.4}]]
+set xo [filar::grid [expr {$width - 0.3}]]
+set xi [filar::grid [expr {$width - 1.0}]]
+set ylow 2.5
+bias::column vbn_buffer $xo [bias::tracky vbn_buffer] $ylow
+bias::ontrack vbn_buffer $xo
+filar::pin vbn_buffer metal3 [expr {$width - 0.55}] [expr {$ylow - 0.3}] $width [expr {$ylow + 0.3}]
+set yvbp [filar::grid [expr {$bias::ytop - $bias::band - 2.0}]]
+set yvbn [filar::grid [expr {$bias::ytop - $bias::band - 0.8}]]
+bias::column vbp $xo [bias::tracky vbp] $yvbp
+bias::ontrack vbp $xo
+filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
+bias::column vbn $xi [bias::tracky vbn] $yvbn
+bias::ontrack vbn $xi
+filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
+filar::pin vbn metal3 [expr {$width - 0.55}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
+
+# Control input on the left edge
+bias::ontrack vctrl 0.3
+filar::pin vctrl metal3 0 [expr {[bias::tracky vctrl] - 0.3}] 0.6 [expr {[bias::tracky vctrl] + 0.3}]
+
+# Channel tracks
+foreach net $bias::order {
+    if {![info exists bias::trackx($net)]} continue
+    set xs $bias::trackx($net)
+    set y [bias::tracky $net]
+    filar::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
+}
+
+# Supply bands
+filar::pin vss metal3 0 0 $width $bias::band
+filar::pin vdd metal3 0 [expr {$bias::ytop - $bias::band}] $width $bias::ytop
+
+filar::write vco_bias
