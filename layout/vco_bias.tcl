@@ -14,7 +14,7 @@ namespace eval bias {
     # Channel tracks from the bottom up. The nets that only the nmos row uses sit low and
     # those that only the pmos row uses sit high, so that few columns of the two rows meet.
     variable order {
-        source_r replica_tail amp_tail swing div3 set1 set2 set3 vss
+        source_r replica_tail amp_tail swing vss
         gate_n start gate_p set ota_out ota_a ratio follow_gate follow control
         twin_gate twin vbn replica amp_mirror copy vbn_buffer vbp
         ota_tail quarter half vctrl vdd
@@ -253,6 +253,10 @@ proc bias::res {spec x0 yt} {
     lassign $spec name w total n a b side
     set step [expr {$w + 0.48}]
     set lf [expr {floor($total / $n / 0.005 + 1e-6) * 0.005}]
+
+    # Short bars sit low, with their bottom pads just over the ground band
+    variable band
+    set yt [filar::grid [expr {min($yt, $band + 0.5 + ($total - ($n - 1) * $lf) + 0.48)}]]
     set bars {}
     for {set k 0} {$k < $n} {incr k} {
         set l [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]
@@ -264,25 +268,36 @@ proc bias::res {spec x0 yt} {
         lappend bars [list [filar::grid [expr {$x + $w / 2.0}]] [filar::grid [expr {$yt - $l - 0.48}]]]
     }
 
-    # Links between bars, alternately at the bottom and the top
+    # Every bar spans the channel, so that no track meets a pad
+    variable order
+    set lo [expr {[bias::tracky [lindex $order 0]] - 0.45}]
+    set hi [expr {[bias::tracky [lindex $order end]] + 0.45}]
+    foreach bar $bars {
+        if {[lindex $bar 1] > $lo || $yt < $hi} { error "bias: $name does not span the channel ($bar $yt, $lo to $hi)" }
+    }
+
+    # Links between bars, alternately at the bottom and the top. The generator puts Via1
+    # and a Metal2 pad on each end, too small alone, so the links are doubled in Metal2.
     for {set k 0} {$k < $n - 1} {incr k} {
         lassign [lindex $bars $k] xa yba
         lassign [lindex $bars [expr {$k + 1}]] xb ybb
-        if {$k % 2 == 0} {
-            filar::rect metal1 $xa [expr {min($yba, $ybb) - 0.145}] $xb [expr {max($yba, $ybb) + 0.145}]
-        } else {
-            filar::rect metal1 $xa [expr {$yt - 0.145}] $xb [expr {$yt + 0.145}]
+        foreach layer {metal1 metal2} {
+            if {$k % 2 == 0} {
+                filar::rect $layer $xa [expr {min($yba, $ybb) - 0.145}] $xb [expr {max($yba, $ybb) + 0.145}]
+            } else {
+                filar::rect $layer $xa [expr {$yt - 0.145}] $xb [expr {$yt + 0.145}]
+            }
         }
     }
 
     # Ends to their band or track
     variable ytop
-    variable band
     lassign [lindex $bars 0] xa
     lassign [lindex $bars end] xb ybb
     set yb [expr {$n % 2 ? $ybb : $yt}]
     foreach net [list $a $b] x [list $xa $xb] y [list $yt $yb] {
-        bias::stack $x $y
+        filar::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
+        bias::cut 2 $x $y
         if {$net eq "vdd" && $y == $yt} {
             bias::column vdd $x $y [expr {$ytop - $band / 2.0}]
         } elseif {$net eq "vss" && $y != $yt} {
@@ -386,21 +401,19 @@ set bias::prow {
     {M22 lv_pmos 4.0 0.5 3 vbn_buffer copy vdd "" l}
 }
 
-# Resistors: name, width, total length, bars, first end, last end, side
+# Resistors: name, width, total length, bars, first end, last end, side.
+# R5 stands for R5 and R6, and R9 for R9 to R12: their inner nodes have no other
+# connection, so each series string is drawn as one chain of bars.
 set bias::resistors {
     {R13 0.5 75.0 3 vdd follow l}
     {R14 0.5 75.0 3 vdd twin r}
-    {R1 0.5 19.23 2 source_r vss l}
+    {R1 0.5 19.23 1 source_r vss l}
     {R3 0.5 48.08 2 vdd swing l}
     {R4 0.5 67.31 3 swing vss l}
-    {R5 0.5 77.6 3 vdd div3 l}
-    {R6 0.5 77.6 3 div3 half l}
+    {R5 0.5 155.2 6 vdd half l}
     {R7 0.5 77.6 3 half quarter l}
     {R8 0.5 77.6 3 quarter vss l}
-    {R9 1.0 28.2 2 set set1 l}
-    {R10 1.0 28.2 2 set1 set2 l}
-    {R11 1.0 28.2 2 set2 set3 l}
-    {R12 1.0 28.2 3 set3 vss l}
+    {R9 1.0 112.8 5 set vss l}
 }
 
 filar::cell vco_bias
@@ -420,6 +433,12 @@ foreach net $bias::order {
     set y [filar::grid [expr {$y + $bias::pitch}]]
 }
 set bias::ytop [filar::grid [expr {$y - $bias::pitch + 0.6 + $hp + 0.1}]]
+
+# Height enough for the longest resistor bar between the bands
+foreach spec $bias::resistors {
+    lassign $spec name w total n
+    set bias::ytop [filar::grid [expr {max($bias::ytop, $total / $n + 0.01 + 2 * $bias::band + 1.48)}]]
+}
 
 # Resistor block on the left, bars between the two bands
 set yt [filar::grid [expr {$bias::ytop - $bias::band - 0.5}]]
