@@ -125,10 +125,11 @@ proc bias::mos {spec row x0 {dry 0}} {
         set fx0 [expr {$dx0 + $width}]
     }
     set cx [filar::grid [expr {$dx0 + $width / 2.0}]]
+    # Rows sit on their bands, with every strap via clear of the band
     if {$row eq "n"} {
-        set cy [filar::grid [expr {max(0.1 + $height / 2.0, $small ? 1.6 : 0)}]]
+        set cy [filar::grid [expr {max(0.1 + $height / 2.0, $small ? 1.6 : 1.81)}]]
     } else {
-        set cy [filar::grid [expr {$ytop - 0.1 - $height / 2.0}]]
+        set cy [filar::grid [expr {min($ytop - 0.1 - $height / 2.0, $ytop - 1.9)}]]
     }
     set right [expr {$x0 + $zone + $width + $fzone}]
 
@@ -176,6 +177,8 @@ proc bias::mos {spec row x0 {dry 0}} {
     dict lappend ystrap $d [filar::grid $yd]
     dict lappend ystrap $s [filar::grid $ys]
     if {$b ne ""} { dict lappend ystrap $b [filar::grid $yb] }
+    set yring [filar::grid [expr {$cy - 0.5}]]
+    if {$small && $row eq "p"} { dict lappend ystrap $s $yring }
 
     if {$dry} {
         set cols {}
@@ -189,6 +192,7 @@ proc bias::mos {spec row x0 {dry 0}} {
 
     # Device with its ring
     set dev [filar::fet sg13_$type $name $cx $cy $wf $l $nf 1]
+    puts "bias: $name at $cx $cy bbox [dict get $dev bbox]"
     set sd [dict get $dev sd]
     lassign [dict get $dev bbox] bx1 by1 bx2 by2
 
@@ -200,8 +204,19 @@ proc bias::mos {spec row x0 {dry 0}} {
             y [list $yd $ys] {
         set y [filar::grid $y]
         set cxn [dict get $colx $n]
+        # A finger narrower than its contact leaves no room for a via between the gate
+        # bars, so the via moves out beside the stripe
+        if {$small && $row eq "p"} {
+            set x [lindex $stripes 0]
+            set out [expr {$x == [lindex $sd 0] ? -0.09 : 0.09}]
+            set stripes [list [filar::grid [expr {$x + $out}]]]
+            set x [lindex $stripes 0]
+            filar::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+        }
         foreach x $stripes {
-            filar::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+            if {!($small && $row eq "p")} {
+                filar::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
+            }
         }
         set xs [concat $stripes [list $cxn]]
         filar::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
@@ -213,14 +228,22 @@ proc bias::mos {spec row x0 {dry 0}} {
     set xg [filar::grid [expr {([lindex $sd 0] + [lindex $sd end]) / 2.0}]]
     if {$nf % 2 == 0} { set xg [filar::grid [expr {$xg + ($l + 0.38) / 2.0}]] }
     set yg [filar::grid $yg]
-    filar::rect metal1 [expr {$xg - 0.145}] [expr {$yg - 0.105}] [expr {$xg + 0.145}] [expr {$yg + 0.105}]
+    foreach ybar [list [dict get $dev gbot] [dict get $dev gtop]] {
+        filar::rect metal1 [expr {$xg - 0.145}] [expr {$ybar - 0.105}] [expr {$xg + 0.145}] [expr {$ybar + 0.105}]
+    }
     set cxg [dict get $colx $g]
     filar::rect metal2 [expr {min($xg, $cxg) - 0.145}] [expr {$yg - 0.1}] \
         [expr {max($xg, $cxg) + 0.145}] [expr {$yg + 0.1}]
     bias::hole 1 $xg $yg
 
     # Body: the ring's corner onto the supply band, or a strap from its side
-    if {$b eq ""} {
+    if {$small && $row eq "p"} {
+        set rx [expr {($side eq "r") ? $bx1 + 0.46 : $bx2 - 0.46}]
+        bias::cut 1 $rx $yring
+        set cxs [dict get $colx $s]
+        filar::rect metal2 [expr {min($rx, $cxs) - 0.145}] [expr {$yring - 0.145}] \
+            [expr {max($rx, $cxs) + 0.145}] [expr {$yring + 0.145}]
+    } elseif {$b eq ""} {
         set rx [expr {($side eq "r") ? $bx2 - 0.46 : $bx1 + 0.46}]
         set ry [expr {($row eq "n") ? $by1 + 0.46 : $by2 - 0.46}]
         bias::stack $rx $ry
