@@ -34,6 +34,27 @@ proc bias::hole {n x y} {
     filar::rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Cut back the gate bars of a generated device to its poly contacts. For a finger
+# narrower than its contact the generator runs the bars' Metal1 out over the stripes,
+# 0.145 um from the stripes' own Metal1.
+proc bias::trim {inst reach half} {
+    select cell $inst
+    set def [instance list celldef]
+    select clear
+    load $def
+    foreach sx {-1 1} {
+        foreach sy {-1 1} {
+            filar::setbox [expr {min($sx * $reach, $sx * ($reach + 0.35))}] \
+                [expr {min($sy * ($half + 0.12), $sy * ($half + 0.33))}] \
+                [expr {max($sx * $reach, $sx * ($reach + 0.35))}] \
+                [expr {max($sy * ($half + 0.12), $sy * ($half + 0.33))}]
+            erase metal1
+        }
+    }
+    save $def
+    load vco_bias
+}
+
 # Stack vias from Metal1 to Metal3, with Metal2 widened to its minimum area
 proc bias::stack {x y} {
     filar::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
@@ -161,7 +182,10 @@ proc bias::mos {spec row x0 {dry 0}} {
     set top [expr {$cy + $wf / 2.0}]
     set bot [expr {$cy - $wf / 2.0}]
     if {$row eq "n"} { set yg [expr {$top + 0.22}] } else { set yg [expr {$bot - 0.22}] }
-    if {$small} {
+    if {$small && $row eq "p"} {
+        set yd [expr {$cy + 0.17}]
+        set ys $yd
+    } elseif {$small} {
         set yd $cy
         set ys $cy
     } elseif {$row eq "n"} {
@@ -192,6 +216,7 @@ proc bias::mos {spec row x0 {dry 0}} {
 
     # Device with its ring
     set dev [filar::fet sg13_$type $name $cx $cy $wf $l $nf 1]
+    if {$small && $row eq "p"} { bias::trim $name [expr {$l / 2.0 - 0.07}] [expr {$wf / 2.0}] }
     puts "bias: $name at $cx $cy bbox [dict get $dev bbox]"
     set sd [dict get $dev sd]
     lassign [dict get $dev bbox] bx1 by1 bx2 by2
@@ -211,7 +236,7 @@ proc bias::mos {spec row x0 {dry 0}} {
             set out [expr {$x == [lindex $sd 0] ? -0.09 : 0.09}]
             set stripes [list [filar::grid [expr {$x + $out}]]]
             set x [lindex $stripes 0]
-            filar::rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+            filar::rect metal1 [expr {$x - 0.145}] [expr {$cy - 0.08}] [expr {$x + 0.145}] [expr {$y + 0.105}]
         }
         foreach x $stripes {
             if {!($small && $row eq "p")} {
