@@ -2,9 +2,17 @@
 
 namespace eval bias {
     variable columns {}
+    variable tier_now a
+    variable rows
+    variable bands
+    variable chans
+    variable nettier
     variable tracks
     variable trackx
     array set tracks {}
+    array set rows {}
+    array set bands {}
+    array set nettier {}
     array set trackx {}
 
     # Column and track pitch for Metal3 and Metal2 wires with 0.29 um via pads
@@ -88,33 +96,55 @@ proc bias::clashes {net x y1 y2} {
 }
 
 # Note a via onto a channel track so that the track spans it
-proc bias::ontrack {net x} {
+proc bias::ontrack {net x {tier ""}} {
     variable trackx
-    lappend trackx($net) $x
-    bias::cut 2 $x [bias::tracky $net]
+    variable tier_now
+    if {$tier eq ""} { set tier $tier_now }
+    lappend trackx($tier,$net) $x
+    bias::cut 2 $x [bias::tracky $net $tier]
 }
 
-proc bias::tracky {net} {
+proc bias::tracky {net {tier ""}} {
     variable tracks
-    if {![info exists tracks($net)]} { error "bias: no channel track for $net" }
-    return $tracks($net)
+    variable tier_now
+    if {$tier eq ""} { set tier $tier_now }
+    if {![info exists tracks($tier,$net)]} { error "bias: no track for $net in channel $tier" }
+    return $tracks($tier,$net)
 }
 
-# Where a terminal goes: a supply band next to the row, or a channel track
+# The supply band beside a row of the present tier: its bottom, top and layer
+proc bias::band {row} {
+    variable bands
+    variable tier_now
+    return $bands($tier_now,$row)
+}
+
+# Whether a row's own supply is the net
+proc bias::own {net row} {
+    return [expr {($row eq "n" && $net eq "vss") || ($row eq "p" && $net eq "vdd")}]
+}
+
+# Where a terminal goes: the supply band beside the row, or a channel track
 proc bias::target {net row} {
-    variable ytop
-    variable band
-    if {$row eq "n" && $net eq "vss"} { return [expr {$band / 2.0}] }
-    if {$row eq "p" && $net eq "vdd"} { return [expr {$ytop - $band / 2.0}] }
+    if {[bias::own $net $row]} {
+        lassign [bias::band $row] lo hi
+        return [filar::grid [expr {($lo + $hi) / 2.0}]]
+    }
     return [bias::tracky $net]
+}
+
+# A column's end on a Metal2 band takes a via
+proc bias::land {net row x} {
+    lassign [bias::band $row] lo hi layer
+    if {[bias::own $net $row] && $layer eq "metal2"} {
+        bias::cut 2 $x [filar::grid [expr {($lo + $hi) / 2.0}]]
+    }
 }
 
 # Place one MOS device with its column zone beside it; x0 is the zone's left edge.
 # Returns the x of the right edge of what was placed.
 proc bias::mos {spec row x0 {dry 0}} {
     variable pitch
-    variable ytop
-    variable band
     lassign $spec name type wf l nf d g s b side
     set width [expr {$nf * ($l + 0.38) + 1.94}]
     set height [expr {$wf + 2.1}]
@@ -147,10 +177,11 @@ proc bias::mos {spec row x0 {dry 0}} {
     }
     set cx [filar::grid [expr {$dx0 + $width / 2.0}]]
     # Rows sit on their bands, with every strap via clear of the band
+    lassign [bias::band $row] blo bhi blayer
     if {$row eq "n"} {
-        set cy [filar::grid [expr {max(0.1 + $height / 2.0, $small ? 1.6 : 1.81)}]]
+        set cy [filar::grid [expr {max($blo + 0.1 + $height / 2.0, $bhi + ($small ? 0.4 : 0.61))}]]
     } else {
-        set cy [filar::grid [expr {min($ytop - 0.1 - $height / 2.0, $ytop - 1.9)}]]
+        set cy [filar::grid [expr {min($bhi - 0.1 - $height / 2.0, $blo - ($small ? 0.7 : 0.61))}]]
     }
     set right [expr {$x0 + $zone + $width + $fzone}]
 
@@ -271,7 +302,7 @@ proc bias::mos {spec row x0 {dry 0}} {
     } elseif {$b eq ""} {
         set rx [expr {($side eq "r") ? $bx2 - 0.46 : $bx1 + 0.46}]
         set ry [expr {($row eq "n") ? $by1 + 0.46 : $by2 - 0.46}]
-        bias::stack $rx $ry
+        if {$blayer eq "metal3"} { bias::stack $rx $ry } else { bias::cut 1 $rx $ry }
     } else {
         set rx [expr {($side eq "r") ? $bx2 - 0.46 : $bx1 + 0.46}]
         set yb [filar::grid $yb]
@@ -288,40 +319,55 @@ proc bias::mos {spec row x0 {dry 0}} {
         set y2 [bias::target $n $row]
         foreach y $ys { bias::cut 2 $x $y }
         bias::column $n $x [tcl::mathfunc::min {*}$ys $y2] [tcl::mathfunc::max {*}$ys $y2]
-        if {!(($row eq "n" && $n eq "vss") || ($row eq "p" && $n eq "vdd"))} {
+        if {[bias::own $n $row]} {
+            bias::land $n $row $x
+        } else {
             bias::ontrack $n $x
         }
     }
     return $right
 }
 
-# Draw one rppd resistor as series bars hung from the top pad line at yt.
-# The ends are the top of the first bar and the far end of the last.
-proc bias::res {spec x0 yt} {
+# Draw one rppd resistor as series bars between the top pad line yt and the bottom one
+# yb. The ends are the top of the first bar and the far end of the last.
+proc bias::res {spec x0 yt yb} {
     lassign $spec name w total n a b side
+    variable chans
+    variable ytop
+    variable nettier
     set step [expr {$w + 0.48}]
     set lf [expr {floor($total / $n / 0.005 + 1e-6) * 0.005}]
+    set lengths {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend lengths [filar::grid [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]]
+    }
 
-    # Short bars sit low, with their bottom pads just over the ground band
-    variable band
-    set yt [filar::grid [expr {min($yt, $band + 0.5 + ($total - ($n - 1) * $lf) + 0.48)}]]
+    # Bars stand on the bottom line, or hang from the top one where a pad would fall in
+    # a channel: no track may cross a pad
+    set fits 0
+    foreach top [list [filar::grid [expr {$yb + [tcl::mathfunc::max {*}$lengths] + 0.48}]] $yt] {
+        set fits 1
+        foreach l $lengths {
+            foreach y [list $top [expr {$top - $l - 0.48}]] {
+                foreach c $chans {
+                    lassign $c lo hi
+                    if {$y > $lo - 0.45 && $y < $hi + 0.45} { set fits 0 }
+                }
+            }
+        }
+        if {$fits} break
+    }
+    if {!$fits} { error "bias: $name has a pad in a channel" }
+    set yt $top
+
     set bars {}
     for {set k 0} {$k < $n} {incr k} {
-        set l [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]
-        set l [filar::grid $l]
+        set l [lindex $lengths $k]
         set kx [expr {$side eq "r" ? $n - 1 - $k : $k}]
         set x [filar::grid [expr {$x0 + $kx * $step}]]
         filar::device rppd ${name}_$k $x [expr {$yt + 0.19 - $l - 0.86}] \
             [list w $w l $l guard 0 bar 0]
         lappend bars [list [filar::grid [expr {$x + $w / 2.0}]] [filar::grid [expr {$yt - $l - 0.48}]]]
-    }
-
-    # Every bar spans the channel, so that no track meets a pad
-    variable order
-    set lo [expr {[bias::tracky [lindex $order 0]] - 0.45}]
-    set hi [expr {[bias::tracky [lindex $order end]] + 0.45}]
-    foreach bar $bars {
-        if {[lindex $bar 1] > $lo || $yt < $hi} { error "bias: $name does not span the channel ($bar $yt, $lo to $hi)" }
     }
 
     # Links between bars, alternately at the bottom and the top. The generator puts Via1
@@ -338,21 +384,21 @@ proc bias::res {spec x0 yt} {
         }
     }
 
-    # Ends to their band or track
-    variable ytop
+    # Ends to the outer bands or to the net's channel
     lassign [lindex $bars 0] xa
     lassign [lindex $bars end] xb ybb
-    set yb [expr {$n % 2 ? $ybb : $yt}]
-    foreach net [list $a $b] x [list $xa $xb] y [list $yt $yb] {
+    set ye [expr {$n % 2 ? $ybb : $yt}]
+    foreach net [list $a $b] x [list $xa $xb] y [list $yt $ye] {
         filar::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
         bias::cut 2 $x $y
         if {$net eq "vdd" && $y == $yt} {
-            bias::column vdd $x $y [expr {$ytop - $band / 2.0}]
+            bias::column vdd $x $y [expr {$ytop - 0.6}]
         } elseif {$net eq "vss" && $y != $yt} {
-            bias::column vss $x $y [expr {$band / 2.0}]
+            bias::column vss $x $y 0.6
         } else {
-            bias::column $net $x $y [bias::tracky $net]
-            bias::ontrack $net $x
+            set tier [lindex $nettier($net) 0]
+            bias::column $net $x $y [bias::tracky $net $tier]
+            bias::ontrack $net $x $tier
         }
     }
     return [expr {$x0 + $n * $step}]
@@ -360,19 +406,16 @@ proc bias::res {spec x0 yt} {
 
 # A column alone from a channel track to the supply band on the far side of a row
 proc bias::feed {net row x0} {
-    variable ytop
-    variable band
     set x [filar::grid [expr {$x0 + 0.3}]]
-    set y [expr {$row eq "n" ? $band / 2.0 : $ytop - $band / 2.0}]
-    bias::column $net $x [bias::tracky $net] $y
+    bias::column $net $x [bias::tracky $net] [bias::target $net $row]
     bias::ontrack $net $x
+    bias::land $net $row $x
     return [expr {$x0 + 0.6}]
 }
 
 # The OTA's compensation capacitor over the nmos row: its top plate reaches the channel
 # through a stack at x0, its bottom plate drops to the ground band
 proc bias::cap {x0} {
-    variable band
     set xc [filar::grid [expr {$x0 + 0.5}]]
     set ym 4.6
     set plate [filar::device cap_cmim C6 [expr {$xc - 7.0}] [expr {$ym - 3.1}] {w 5 l 5}]
@@ -390,7 +433,7 @@ proc bias::cap {x0} {
     bias::ontrack ota_out $xc
 
     # Bottom plate to ground
-    set yg [expr {$band / 2.0}]
+    set yg [bias::target vss n]
     filar::rect metal5 [expr {$mx - 0.4}] [expr {$yg - 0.4}] [expr {$mx + 0.4}] [expr {$py1 + 0.1}]
     filar::rect metal4 [expr {$mx - 0.2}] [expr {$yg - 0.2}] [expr {$mx + 0.2}] [expr {$yg + 0.2}]
     filar::via 3 $mx $yg
@@ -400,7 +443,9 @@ proc bias::cap {x0} {
 
 # Devices: name, type, finger width, length, fingers, drain, gate, source, own body, side.
 # Side r mirrors a device, with its columns on the right, against its partner on the left.
-set bias::nrow {
+# The lower tier holds the reference, the ratio loop and the buffer copy, the upper one
+# the follower, its twin, the replica and its amplifier.
+set bias::rows(a,n) {
     {feed vss}
     {M1 lv_nmos 2.0 1.0 1 gate_n gate_n vss "" l}
     {M2 lv_nmos 2.0 1.0 4 gate_p gate_n source_r "" l}
@@ -410,6 +455,22 @@ set bias::nrow {
     {M28 lv_nmos 2.0 2.0 1 ota_out ota_a vss "" r}
     {M29 lv_nmos 4.0 0.5 1 ratio ota_out set "" l}
     {cap}
+    {M20 lv_nmos 2.665 0.26 1 copy vbn vss "" l}
+    {M23 lv_nmos 4.0 0.26 2 vbn_buffer vbn_buffer vss "" l}
+}
+set bias::rows(a,p) {
+    {M3 lv_pmos 4.0 1.0 1 gate_n gate_p vdd "" l}
+    {M4 lv_pmos 4.0 1.0 1 gate_p gate_p vdd "" l}
+    {M5 lv_pmos 0.15 4.0 1 start vss vdd "" l}
+    {M24 lv_pmos 2.0 1.0 1 ota_tail gate_p vdd "" l}
+    {M25 lv_pmos 4.0 1.0 1 ota_a quarter ota_tail ota_tail l}
+    {M26 lv_pmos 4.0 1.0 1 ota_out set ota_tail ota_tail r}
+    {M30 lv_pmos 4.0 0.5 2 ratio ratio vdd "" l}
+    {M31 lv_pmos 4.25 0.5 4 vbn ratio vdd "" l}
+    {M21 lv_pmos 4.0 0.5 1 copy copy vdd "" l}
+    {M22 lv_pmos 4.0 0.5 3 vbn_buffer copy vdd "" l}
+}
+set bias::rows(b,n) {
     {M35 lv_nmos 4.0 1.0 1 control follow_gate vss "" l}
     {M34 lv_nmos 4.0 1.0 1 follow follow_gate vss "" l}
     {M33 lv_nmos 0.5 5.0 1 follow_gate gate_n vss "" l}
@@ -422,19 +483,9 @@ set bias::nrow {
     {M11 lv_nmos 4.0 0.26 1 replica_tail vbn vss "" l}
     {M12 lv_nmos 4.0 0.13 1 replica vdd replica_tail "" l}
     {M9 lv_nmos 2.665 0.26 1 vbn vbn vss "" l}
-    {M20 lv_nmos 2.665 0.26 1 copy vbn vss "" l}
-    {M23 lv_nmos 4.0 0.26 2 vbn_buffer vbn_buffer vss "" l}
 }
-set bias::prow {
+set bias::rows(b,p) {
     {feed vdd}
-    {M3 lv_pmos 4.0 1.0 1 gate_n gate_p vdd "" l}
-    {M4 lv_pmos 4.0 1.0 1 gate_p gate_p vdd "" l}
-    {M5 lv_pmos 0.15 4.0 1 start vss vdd "" l}
-    {M24 lv_pmos 2.0 1.0 1 ota_tail gate_p vdd "" l}
-    {M25 lv_pmos 4.0 1.0 1 ota_a quarter ota_tail ota_tail l}
-    {M26 lv_pmos 4.0 1.0 1 ota_out set ota_tail ota_tail r}
-    {M30 lv_pmos 4.0 0.5 2 ratio ratio vdd "" l}
-    {M31 lv_pmos 4.25 0.5 4 vbn ratio vdd "" l}
     {M36 lv_pmos 4.0 0.5 1 control control vdd "" l}
     {M37 lv_pmos 4.0 0.5 1 vbn control vdd "" l}
     {M32 lv_pmos 5.0 0.5 4 follow_gate vctrl follow follow l}
@@ -445,8 +496,6 @@ set bias::prow {
     {M13 lv_pmos 3.0 0.13 1 replica replica vdd "" l}
     {M14 lv_pmos 3.0 0.13 1 replica vbp vdd "" l}
     {M8 lv_pmos 4.25 1.0 2 vbn gate_p vdd "" l}
-    {M21 lv_pmos 4.0 0.5 1 copy copy vdd "" l}
-    {M22 lv_pmos 4.0 0.5 3 vbn_buffer copy vdd "" l}
 }
 
 # Resistors: name, width, total length, bars, first end, last end, side.
@@ -466,112 +515,172 @@ set bias::resistors {
 
 filar::cell vco_bias
 
-# Rows, channel and supply heights
-set hn 0
-foreach spec $bias::nrow {
-    if {[llength $spec] > 2} { set hn [expr {max($hn, [lindex $spec 2] + 2.1)}] }
+# Nets on each channel: every terminal but a row's own supply, and the outputs
+foreach tier {a b} {
+    set used($tier) {}
+    foreach row {n p} {
+        foreach spec $bias::rows($tier,$row) {
+            if {[llength $spec] < 10} continue
+            lassign $spec name type wf l nf d g s b
+            foreach net [list $d $g $s $b] {
+                if {$net ne "" && ![bias::own $net $row]} { lappend used($tier) $net }
+            }
+        }
+    }
 }
-set hp 0
-foreach spec $bias::prow {
-    if {[llength $spec] > 2} { set hp [expr {max($hp, [lindex $spec 2] + 2.1)}] }
-}
-set y [filar::grid [expr {0.1 + $hn + 0.6}]]
+lappend used(a) vbn_buffer vss
+lappend used(b) vbn vbp vctrl vdd
 foreach net $bias::order {
-    set bias::tracks($net) $y
-    set y [filar::grid [expr {$y + $bias::pitch}]]
-}
-set bias::ytop [filar::grid [expr {$y - $bias::pitch + 0.6 + $hp + 0.1}]]
-
-# Height enough for the longest resistor bar between the bands
-foreach spec $bias::resistors {
-    lassign $spec name w total n
-    set bias::ytop [filar::grid [expr {max($bias::ytop, $total / $n + 0.01 + 2 * $bias::band + 1.48)}]]
+    set bias::nettier($net) {}
+    foreach tier {a b} {
+        if {[lsearch $used($tier) $net] >= 0} { lappend bias::nettier($net) $tier }
+    }
 }
 
-# Resistor block on the left, bars between the two bands
-set yt [filar::grid [expr {$bias::ytop - $bias::band - 0.5}]]
-set lmax [expr {$yt - 0.48 - $bias::band - 0.5}]
+# Row heights from their bands, and the tiers' heights
+proc bias::reach {row bandh} {
+    variable rows
+    variable tier_now
+    set h 0
+    foreach spec $rows($tier_now,$row) {
+        if {[llength $spec] < 10} continue
+        set d [expr {[lindex $spec 2] + 2.1}]
+        set lift [expr {[lindex $spec 2] < 0.9 ? ($row eq "n" ? 0.4 : 0.7) : 0.61}]
+        set h [expr {max($h, 0.1 + $d, $bandh + $lift + $d / 2.0)}]
+    }
+    return $h
+}
+set bias::chans {}
+set y 0
+foreach tier {a b} {
+    set bias::tier_now $tier
+    set bandn [expr {$tier eq "a" ? $bias::band : 1.0}]
+    set bias::bands($tier,n) [list $y [expr {$y + $bandn}] [expr {$tier eq "a" ? "metal3" : "metal2"}]]
+    set y [filar::grid [expr {$y + [bias::reach n $bandn] + 0.6}]]
+    set lo $y
+    foreach net $bias::order {
+        if {[lsearch $bias::nettier($net) $tier] < 0} continue
+        set bias::tracks($tier,$net) $y
+        set y [filar::grid [expr {$y + $bias::pitch}]]
+    }
+    lappend bias::chans [list $lo [expr {$y - $bias::pitch}]]
+    set bandp [expr {$tier eq "a" ? 1.0 : $bias::band}]
+    set y [filar::grid [expr {$y - $bias::pitch + 0.6 + [bias::reach p $bandp]}]]
+    set bias::bands($tier,p) [list [expr {$y - $bandp}] $y [expr {$tier eq "a" ? "metal2" : "metal3"}]]
+    if {$tier eq "a"} { set y [filar::grid [expr {$y + 0.3}]] }
+}
+set bias::ytop $y
+
+# Resistor block on the left, bars between the outer bands
 set x 1.2
 foreach spec $bias::resistors {
-    lassign $spec name w total n
-    if {$total / $n > $lmax} { error "bias: $name bars longer than $lmax um" }
-    set x [bias::res $spec $x $yt]
+    set x [bias::res $spec $x [expr {$bias::ytop - $bias::band - 0.5}] [expr {$bias::band + 0.5}]]
+}
+
+# Lane beside the block: risers from the inner bands to the outer ones, and the nets
+# that both channels carry
+set x [filar::grid [expr {$x + 0.3}]]
+set xlane $x
+lassign $bias::bands(a,p) lo hi
+set ymid [filar::grid [expr {($lo + $hi) / 2.0}]]
+bias::column vdd [expr {$x + 0.3}] $ymid [expr {$bias::ytop - 0.6}]
+bias::cut 2 [expr {$x + 0.3}] $ymid
+lassign $bias::bands(b,n) lo hi
+set ymid [filar::grid [expr {($lo + $hi) / 2.0}]]
+bias::column vss [expr {$x + 0.8}] $ymid 0.6
+bias::cut 2 [expr {$x + 0.8}] $ymid
+set x [expr {$x + 1.0}]
+foreach net $bias::order {
+    if {[llength $bias::nettier($net)] < 2} continue
+    if {$net in {vdd vss}} continue
+    set xf [filar::grid [expr {$x + 0.3}]]
+    bias::column $net $xf [bias::tracky $net a] [bias::tracky $net b]
+    bias::ontrack $net $xf a
+    bias::ontrack $net $xf b
+    set x [expr {$x + $bias::pitch}]
 }
 set xrows [filar::grid [expr {$x + 0.3}]]
 
-# Nmos row on the ground band
-set x $xrows
-foreach spec $bias::nrow {
-    switch [lindex $spec 0] {
-        feed { set x [bias::feed [lindex $spec 1] n $x] }
-        cap  { set x [bias::cap $x] }
-        gap  { set x [expr {$x + [lindex $spec 1]}] }
-        default { set x [bias::mos $spec n $x] }
-    }
-}
-set right $x
-
-# Pmos row under the supply band, each device moved right until its columns pass
-# those of the nmos row
-set x $xrows
-foreach spec $bias::prow {
-    if {[lindex $spec 0] eq "gap"} {
-        set x [expr {$x + [lindex $spec 1]}]
-        continue
-    }
-    if {[lindex $spec 0] eq "feed"} {
-        while {[bias::clashes [lindex $spec 1] [expr {$x + 0.3}] [bias::tracky [lindex $spec 1]] $bias::ytop]} {
-            set x [filar::grid [expr {$x + 0.1}]]
+# Rows of each tier: nmos first, then pmos moved right until their columns pass
+set right 0
+foreach tier {a b} {
+    set bias::tier_now $tier
+    set x $xrows
+    foreach spec $bias::rows($tier,n) {
+        switch [lindex $spec 0] {
+            feed { set x [bias::feed [lindex $spec 1] n $x] }
+            cap  { set x [bias::cap $x] }
+            gap  { set x [expr {$x + [lindex $spec 1]}] }
+            default { set x [bias::mos $spec n $x] }
         }
-        set x [bias::feed [lindex $spec 1] p $x]
-        continue
     }
-    while 1 {
-        lassign [bias::mos $spec p $x 1] end cols
-        set ok 1
-        foreach c $cols {
-            if {[bias::clashes {*}$c]} { set ok 0; break }
+    set right [expr {max($right, $x)}]
+    set x $xrows
+    foreach spec $bias::rows($tier,p) {
+        switch [lindex $spec 0] {
+            gap { set x [expr {$x + [lindex $spec 1]}] }
+            feed {
+                set net [lindex $spec 1]
+                while {[bias::clashes $net [expr {$x + 0.3}] [bias::tracky $net] [bias::target $net p]]} {
+                    set x [filar::grid [expr {$x + 0.1}]]
+                }
+                set x [bias::feed $net p $x]
+            }
+            default {
+                while 1 {
+                    lassign [bias::mos $spec p $x 1] end cols
+                    set ok 1
+                    foreach c $cols {
+                        if {[bias::clashes {*}$c]} { set ok 0; break }
+                    }
+                    if {$ok} break
+                    set x [filar::grid [expr {$x + 0.1}]]
+                }
+                set x [bias::mos $spec p $x]
+            }
         }
-        if {$ok} break
-        set x [filar::grid [expr {$x + 0.1}]]
     }
-    set x [bias::mos $spec p $x]
+    set right [expr {max($right, $x)}]
 }
-set right [expr {max($right, $x)}]
 
 # Outputs down the right edge: vbn_buffer low, vbp and vbn high
 set width [filar::grid [expr {$right + 1.4}]]
 set xo [filar::grid [expr {$width - 0.3}]]
 set xi [filar::grid [expr {$width - 1.0}]]
 set ylow 2.5
-bias::column vbn_buffer $xo [bias::tracky vbn_buffer] $ylow
-bias::ontrack vbn_buffer $xo
+bias::column vbn_buffer $xo [bias::tracky vbn_buffer a] $ylow
+bias::ontrack vbn_buffer $xo a
 filar::pin vbn_buffer metal3 [expr {$width - 0.55}] [expr {$ylow - 0.3}] $width [expr {$ylow + 0.3}]
 set yvbp [filar::grid [expr {$bias::ytop - $bias::band - 2.0}]]
 set yvbn [filar::grid [expr {$bias::ytop - $bias::band - 0.8}]]
-bias::column vbp $xo [bias::tracky vbp] $yvbp
-bias::ontrack vbp $xo
+bias::column vbp $xo [bias::tracky vbp b] $yvbp
+bias::ontrack vbp $xo b
 filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
-bias::column vbn $xi [bias::tracky vbn] $yvbn
-bias::ontrack vbn $xi
+bias::column vbn $xi [bias::tracky vbn b] $yvbn
+bias::ontrack vbn $xi b
 filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 filar::pin vbn metal3 [expr {$width - 0.55}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 
 # Control input on the left edge
-bias::ontrack vctrl 0.3
-filar::pin vctrl metal3 0 [expr {[bias::tracky vctrl] - 0.3}] 0.6 [expr {[bias::tracky vctrl] + 0.3}]
+bias::ontrack vctrl 0.3 b
+set y [bias::tracky vctrl b]
+filar::pin vctrl metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
 
 # Channel tracks
-foreach net $bias::order {
-    if {![info exists bias::trackx($net)]} continue
-    set xs $bias::trackx($net)
-    set y [bias::tracky $net]
+foreach name [array names bias::trackx] {
+    lassign [split $name ,] tier net
+    set xs $bias::trackx($name)
+    set y [bias::tracky $net $tier]
     filar::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$y - 0.1}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
 }
 
-# Supply bands
+# Supply bands: the outer ones on Metal3 carry the ports, the inner ones on Metal2
 filar::pin vss metal3 0 0 $width $bias::band
 filar::pin vdd metal3 0 [expr {$bias::ytop - $bias::band}] $width $bias::ytop
+foreach band [list $bias::bands(a,p) $bias::bands(b,n)] {
+    lassign $band lo hi
+    filar::rect metal2 $xlane $lo $width $hi
+}
 
 filar::write vco_bias
