@@ -502,15 +502,15 @@ set bias::rows(b,p) {
 # R5 stands for R5 and R6, and R9 for R9 to R12: their inner nodes have no other
 # connection, so each series string is drawn as one chain of bars.
 set bias::resistors {
-    {R13 0.5 75.0 3 vdd follow l}
-    {R14 0.5 75.0 3 vdd twin r}
+    {R13 0.5 75.0 2 vdd follow l}
+    {R14 0.5 75.0 2 vdd twin r}
     {R1 0.5 19.23 1 source_r vss l}
     {R3 0.5 48.08 2 vdd swing l}
     {R4 0.5 67.31 3 swing vss l}
-    {R5 0.5 155.2 6 vdd half l}
-    {R7 0.5 77.6 3 half quarter l}
+    {R5 0.5 155.2 4 vdd half l}
+    {R7 0.5 77.6 2 half quarter l}
     {R8 0.5 77.6 3 quarter vss l}
-    {R9 1.0 112.8 5 set vss l}
+    {R9 1.0 112.8 3 set vss l}
 }
 
 filar::cell vco_bias
