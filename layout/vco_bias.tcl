@@ -248,7 +248,7 @@ proc bias::mos {spec row x0 {dry 0}} {
     # Device with its ring
     set dev [filar::fet sg13_$type $name $cx $cy $wf $l $nf 1]
     if {$small && $row eq "p"} { bias::trim $name [expr {$l / 2.0 - 0.07}] [expr {$wf / 2.0}] }
-    puts "bias: $name at $cx $cy bbox [dict get $dev bbox]"
+    puts [format "bias: %s placed at (%.3f, %.3f)" $name $cx $cy]
     set sd [dict get $dev sd]
     lassign [dict get $dev bbox] bx1 by1 bx2 by2
 
@@ -443,8 +443,8 @@ proc bias::cap {x0} {
 
 # Devices: name, type, finger width, length, fingers, drain, gate, source, own body, side.
 # Side r mirrors a device, with its columns on the right, against its partner on the left.
-# The lower tier holds the reference, the ratio loop and the buffer copy, the upper one
-# the follower, its twin, the replica and its amplifier.
+# The lower tier holds the reference, the ratio loop, the buffer copy and the vbn diode,
+# the upper one the follower, its twin, the replica and its amplifier.
 set bias::rows(a,n) {
     {feed vss}
     {M1 lv_nmos 2.0 1.0 1 gate_n gate_n vss "" l}
@@ -457,6 +457,7 @@ set bias::rows(a,n) {
     {cap}
     {M20 lv_nmos 2.665 0.26 1 copy vbn vss "" l}
     {M23 lv_nmos 4.0 0.26 2 vbn_buffer vbn_buffer vss "" l}
+    {M9 lv_nmos 2.665 0.26 1 vbn vbn vss "" l}
 }
 set bias::rows(a,p) {
     {M3 lv_pmos 4.0 1.0 1 gate_n gate_p vdd "" l}
@@ -482,7 +483,6 @@ set bias::rows(b,n) {
     {M17 lv_nmos 4.0 0.26 1 vbp swing amp_tail "" r}
     {M11 lv_nmos 4.0 0.26 1 replica_tail vbn vss "" l}
     {M12 lv_nmos 4.0 0.13 1 replica vdd replica_tail "" l}
-    {M9 lv_nmos 2.665 0.26 1 vbn vbn vss "" l}
 }
 set bias::rows(b,p) {
     {feed vdd}
