@@ -643,7 +643,9 @@ foreach tier {a b} {
     set right [expr {max($right, $x)}]
 }
 
-# Outputs down the right edge: vbn_buffer low, vbp and vbn high
+# Outputs down the right edge: vbn_buffer low, vbp and vbn high. The two bias lines
+# leave at the heights of the ring row's own lines below its top edge (16.0 and 1.75 um),
+# for a ring row whose top is level with this cell's.
 set width [filar::grid [expr {$right + 1.4}]]
 set xo [filar::grid [expr {$width - 0.3}]]
 set xi [filar::grid [expr {$width - 1.0}]]
@@ -651,8 +653,8 @@ set ylow 2.5
 bias::column vbn_buffer $xo [bias::tracky vbn_buffer a] $ylow
 bias::ontrack vbn_buffer $xo a
 filar::pin vbn_buffer metal3 [expr {$width - 0.55}] [expr {$ylow - 0.3}] $width [expr {$ylow + 0.3}]
-set yvbp [filar::grid [expr {$bias::ytop - $bias::band - 2.0}]]
-set yvbn [filar::grid [expr {$bias::ytop - $bias::band - 0.8}]]
+set yvbp [filar::grid [expr {$bias::ytop - 1.75}]]
+set yvbn [filar::grid [expr {$bias::ytop - 16.0}]]
 bias::column vbp $xo [bias::tracky vbp b] $yvbp
 bias::ontrack vbp $xo b
 filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
