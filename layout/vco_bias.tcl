@@ -19,8 +19,8 @@ namespace eval bias {
     variable pitch 0.5
     variable band 1.2
 
-    # Channel tracks from the bottom up. The nets that only the nmos row uses sit low and
-    # those that only the pmos row uses sit high, so that few columns of the two rows meet.
+    # Channel tracks from the bottom up. The nets that only an nmos row uses sit low and
+    # those that only a pmos row uses sit high, so that few columns of the two rows meet.
     variable order {
         source_r replica_tail amp_tail swing vss
         gate_n start gate_p set ota_out ota_a ratio follow_gate follow control
@@ -31,8 +31,7 @@ namespace eval bias {
 
 # Add a via between metal n and n+1 with 0.29 um square pads
 proc bias::cut {n x y} {
-    set lo [expr {$n == 1 ? "metal1" : "metal$n"}]
-    filar::rect $lo [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    filar::rect metal$n [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
     filar::rect metal[expr {$n + 1}] [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
     bias::hole $n $x $y
 }
@@ -113,7 +112,7 @@ proc bias::tracky {net {tier ""}} {
 }
 
 # The supply band beside a row of the present tier: its bottom, top and layer
-proc bias::band {row} {
+proc bias::bandof {row} {
     variable bands
     variable tier_now
     return $bands($tier_now,$row)
@@ -127,7 +126,7 @@ proc bias::own {net row} {
 # Where a terminal goes: the supply band beside the row, or a channel track
 proc bias::target {net row} {
     if {[bias::own $net $row]} {
-        lassign [bias::band $row] lo hi
+        lassign [bias::bandof $row] lo hi
         return [filar::grid [expr {($lo + $hi) / 2.0}]]
     }
     return [bias::tracky $net]
@@ -135,7 +134,7 @@ proc bias::target {net row} {
 
 # A column's end on a Metal2 band takes a via
 proc bias::land {net row x} {
-    lassign [bias::band $row] lo hi layer
+    lassign [bias::bandof $row] lo hi layer
     if {[bias::own $net $row] && $layer eq "metal2"} {
         bias::cut 2 $x [filar::grid [expr {($lo + $hi) / 2.0}]]
     }
@@ -150,7 +149,7 @@ proc bias::mos {spec row x0 {dry 0}} {
     set height [expr {$wf + 2.1}]
     set small [expr {$wf < 0.9}]
 
-    # Terminal nets in zone order, outermost first
+    # Sort the nets into the zone beside the device and, for a narrow one, the far zone
     set main {}
     set far {}
     foreach n [list $g $d $s $b] {
@@ -165,7 +164,7 @@ proc bias::mos {spec row x0 {dry 0}} {
     if {$b ne ""} { set zone [expr {max($zone, 2.0)}] }
     set fzone [expr {[llength $far] * $pitch + ([llength $far] ? 0.3 : 0)}]
 
-    # Device position; mirrored devices keep their zone on the right
+    # Place the zone and the device; a mirrored device keeps its zone on the right
     if {$side eq "r"} {
         set dx0 [expr {$x0 + $fzone}]
         set zx0 [expr {$dx0 + $width}]
@@ -176,8 +175,9 @@ proc bias::mos {spec row x0 {dry 0}} {
         set fx0 [expr {$dx0 + $width}]
     }
     set cx [filar::grid [expr {$dx0 + $width / 2.0}]]
-    # Rows sit on their bands, with every strap via clear of the band
-    lassign [bias::band $row] blo bhi blayer
+
+    # Seat the device on its band, with every strap via clear of the band
+    lassign [bias::bandof $row] blo bhi blayer
     if {$row eq "n"} {
         set cy [filar::grid [expr {max($blo + 0.1 + $height / 2.0, $bhi + ($small ? 0.4 : 0.61))}]]
     } else {
@@ -185,7 +185,7 @@ proc bias::mos {spec row x0 {dry 0}} {
     }
     set right [expr {$x0 + $zone + $width + $fzone}]
 
-    # Column x of each net
+    # Give each net its column
     set colx [dict create]
     set k 0
     set count [llength $main]
@@ -209,7 +209,7 @@ proc bias::mos {spec row x0 {dry 0}} {
         incr k
     }
 
-    # Strap heights: gate bar on the channel side, drain and source about the middle
+    # Set the strap heights: gate bar on the channel side, drain and source about the middle
     set top [expr {$cy + $wf / 2.0}]
     set bot [expr {$cy - $wf / 2.0}]
     if {$row eq "n"} { set yg [expr {$top + 0.22}] } else { set yg [expr {$bot - 0.22}] }
@@ -245,14 +245,14 @@ proc bias::mos {spec row x0 {dry 0}} {
         return [list $right $cols]
     }
 
-    # Device with its ring
+    # Draw the device with its ring
     set dev [filar::fet sg13_$type $name $cx $cy $wf $l $nf 1]
     if {$small && $row eq "p"} { bias::trim $name [expr {$l / 2.0 - 0.07}] [expr {$wf / 2.0}] }
     puts [format "bias: %s placed at (%.3f, %.3f)" $name $cx $cy]
     set sd [dict get $dev sd]
     lassign [dict get $dev bbox] bx1 by1 bx2 by2
 
-    # Drain and source straps on Metal2
+    # Strap drains and sources on Metal2
     set drains [filar::drains $dev]
     set sources [filar::sources $dev]
     if {$side eq "r"} { lassign [list $sources $drains] drains sources }
@@ -280,7 +280,8 @@ proc bias::mos {spec row x0 {dry 0}} {
         foreach x $stripes { bias::hole 1 $x $y }
     }
 
-    # Gate strap from the middle of the bar
+    # Strap the gate from the middle of its bar. Both bars get a pad, since an unused bar
+    # of a short one-finger device is under the Metal1 minimum area.
     set xg [filar::grid [expr {([lindex $sd 0] + [lindex $sd end]) / 2.0}]]
     if {$nf % 2 == 0} { set xg [filar::grid [expr {$xg + ($l + 0.38) / 2.0}]] }
     set yg [filar::grid $yg]
@@ -292,7 +293,7 @@ proc bias::mos {spec row x0 {dry 0}} {
         [expr {max($xg, $cxg) + 0.145}] [expr {$yg + 0.1}]
     bias::hole 1 $xg $yg
 
-    # Body: the ring's corner onto the supply band, or a strap from its side
+    # Tie the body: the ring's corner onto the supply band, or a strap from its side
     if {$small && $row eq "p"} {
         set rx [expr {($side eq "r") ? $bx1 + 0.46 : $bx2 - 0.46}]
         bias::cut 1 $rx $yring
@@ -313,7 +314,7 @@ proc bias::mos {spec row x0 {dry 0}} {
         bias::hole 1 $rx $yb
     }
 
-    # Columns from the straps to their band or track
+    # Run the columns to their band or track
     dict for {n x} $colx {
         set ys [dict get $ystrap $n]
         set y2 [bias::target $n $row]
@@ -342,8 +343,8 @@ proc bias::res {spec x0 yt yb} {
         lappend lengths [filar::grid [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]]
     }
 
-    # Bars stand on the bottom line, or hang from the top one where a pad would fall in
-    # a channel: no track may cross a pad
+    # Stand the bars on the bottom line, or hang them from the top one where a pad would
+    # fall in a channel, since no track may cross a pad
     set fits 0
     foreach top [list [filar::grid [expr {$yb + [tcl::mathfunc::max {*}$lengths] + 0.48}]] $yt] {
         set fits 1
@@ -370,7 +371,7 @@ proc bias::res {spec x0 yt yb} {
         lappend bars [list [filar::grid [expr {$x + $w / 2.0}]] [filar::grid [expr {$yt - $l - 0.48}]]]
     }
 
-    # Links between bars, alternately at the bottom and the top. The generator puts Via1
+    # Link the bars, alternately at the bottom and the top. The generator puts Via1
     # and a Metal2 pad on each end, too small alone, so the links are doubled in Metal2.
     for {set k 0} {$k < $n - 1} {incr k} {
         lassign [lindex $bars $k] xa yba
@@ -384,7 +385,7 @@ proc bias::res {spec x0 yt yb} {
         }
     }
 
-    # Ends to the outer bands or to the net's channel
+    # Take the ends to the outer bands or to the net's channel
     lassign [lindex $bars 0] xa
     lassign [lindex $bars end] xb ybb
     set ye [expr {$n % 2 ? $ybb : $yt}]
@@ -423,7 +424,7 @@ proc bias::cap {x0} {
     set mx [filar::grid [expr {($px1 + $px2) / 2.0}]]
     set my [filar::grid [expr {($py1 + $py2) / 2.0}]]
 
-    # Top plate to the channel
+    # Join the top plate to the channel
     filar::rect metal6 $mx [expr {$my - 0.82}] $xc [expr {$my + 0.82}]
     filar::rect metal4 [expr {$xc - 0.2}] [expr {$my - 0.2}] [expr {$xc + 0.2}] [expr {$my + 0.2}]
     filar::via 3 $xc $my
@@ -432,7 +433,7 @@ proc bias::cap {x0} {
     bias::column ota_out $xc $my [bias::tracky ota_out]
     bias::ontrack ota_out $xc
 
-    # Bottom plate to ground
+    # Drop the bottom plate to ground
     set yg [bias::target vss n]
     filar::rect metal5 [expr {$mx - 0.4}] [expr {$yg - 0.4}] [expr {$mx + 0.4}] [expr {$py1 + 0.1}]
     filar::rect metal4 [expr {$mx - 0.2}] [expr {$yg - 0.2}] [expr {$mx + 0.2}] [expr {$yg + 0.2}]
@@ -443,6 +444,8 @@ proc bias::cap {x0} {
 
 # Devices: name, type, finger width, length, fingers, drain, gate, source, own body, side.
 # Side r mirrors a device, with its columns on the right, against its partner on the left.
+# M8, M22, M23 and M31 have more fingers than the schematic's ng, which keeps the rows low;
+# LVS merges the fingers.
 # The lower tier holds the reference, the ratio loop, the buffer copy and the vbn diode,
 # the upper one the follower, its twin, the replica and its amplifier.
 set bias::rows(a,n) {
@@ -515,7 +518,7 @@ set bias::resistors {
 
 filar::cell vco_bias
 
-# Nets on each channel: every terminal but a row's own supply, and the outputs
+# Collect the nets of each channel: every terminal but a row's own supply, and the outputs
 foreach tier {a b} {
     set used($tier) {}
     foreach row {n p} {
@@ -537,7 +540,7 @@ foreach net $bias::order {
     }
 }
 
-# Row heights from their bands, and the tiers' heights
+# Measure a row's reach from its band
 proc bias::reach {row bandh} {
     variable rows
     variable tier_now
@@ -550,6 +553,8 @@ proc bias::reach {row bandh} {
     }
     return $h
 }
+
+# Stack the tiers from the ground band up: nmos row, channel, pmos row and inner band
 set bias::chans {}
 set y 0
 foreach tier {a b} {
@@ -571,14 +576,14 @@ foreach tier {a b} {
 }
 set bias::ytop $y
 
-# Resistor block on the left, bars between the outer bands
+# Draw the resistor block on the left, its bars between the outer bands
 set x 1.2
 foreach spec $bias::resistors {
     set x [bias::res $spec $x [expr {$bias::ytop - $bias::band - 0.5}] [expr {$bias::band + 0.5}]]
 }
 
-# Lane beside the block: risers from the inner bands to the outer ones, and the nets
-# that both channels carry
+# Run the lane beside the block: risers from the inner bands to the outer ones, and the
+# nets that both channels carry
 set x [filar::grid [expr {$x + 0.3}]]
 set xlane $x
 lassign $bias::bands(a,p) lo hi
@@ -601,7 +606,7 @@ foreach net $bias::order {
 }
 set xrows [filar::grid [expr {$x + 0.3}]]
 
-# Rows of each tier: nmos first, then pmos moved right until their columns pass
+# Place the rows of each tier: nmos first, then pmos moved right until their columns pass
 set right 0
 foreach tier {a b} {
     set bias::tier_now $tier
@@ -643,7 +648,7 @@ foreach tier {a b} {
     set right [expr {max($right, $x)}]
 }
 
-# Outputs down the right edge: vbn_buffer low, vbp and vbn high. The two bias lines
+# Bring the outputs to the right edge: vbn_buffer low, vbp and vbn high. The two bias lines
 # leave at the heights of the ring row's own lines below its top edge (16.0 and 1.75 um),
 # for a ring row whose top is level with this cell's.
 set width [filar::grid [expr {$right + 1.4}]]
@@ -663,12 +668,12 @@ bias::ontrack vbn $xi b
 filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 filar::pin vbn metal3 [expr {$width - 0.55}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 
-# Control input on the left edge
+# Bring the control input to the left edge
 bias::ontrack vctrl 0.3 b
 set y [bias::tracky vctrl b]
 filar::pin vctrl metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
 
-# Channel tracks
+# Draw the channel tracks
 foreach name [array names bias::trackx] {
     lassign [split $name ,] tier net
     set xs $bias::trackx($name)
@@ -677,7 +682,7 @@ foreach name [array names bias::trackx] {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$y + 0.1}]
 }
 
-# Supply bands: the outer ones on Metal3 carry the ports, the inner ones on Metal2
+# Draw the supply bands: the outer ones on Metal3 carry the ports, the inner ones on Metal2
 filar::pin vss metal3 0 0 $width $bias::band
 filar::pin vdd metal3 0 [expr {$bias::ytop - $bias::band}] $width $bias::ytop
 foreach band [list $bias::bands(a,p) $bias::bands(b,n)] {
