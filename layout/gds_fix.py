@@ -1,4 +1,4 @@
-"""Add the EXTBlock layer that Magic leaves out of its GDS around rppd and rhigh resistors."""
+"""Add the EXTBlock layer that Magic leaves out of its GDS over rppd resistors."""
 
 import argparse
 import sys
