@@ -385,16 +385,17 @@ proc bias::res {spec x0 yt yb} {
         }
     }
 
-    # Take the ends to the outer bands or to the net's channel
+    # Take the ends to the outer bands or to the net's channel. A supply end runs past the
+    # bar's far pad, which is a link on Metal1 and Metal2 only.
     lassign [lindex $bars 0] xa
     lassign [lindex $bars end] xb ybb
     set ye [expr {$n % 2 ? $ybb : $yt}]
     foreach net [list $a $b] x [list $xa $xb] y [list $yt $ye] {
         filar::rect metal2 [expr {$x - 0.25}] [expr {$y - 0.145}] [expr {$x + 0.25}] [expr {$y + 0.145}]
         bias::cut 2 $x $y
-        if {$net eq "vdd" && $y == $yt} {
+        if {$net eq "vdd"} {
             bias::column vdd $x $y [expr {$ytop - 0.6}]
-        } elseif {$net eq "vss" && $y != $yt} {
+        } elseif {$net eq "vss"} {
             bias::column vss $x $y 0.6
         } else {
             set tier [lindex $nettier($net) 0]
@@ -503,7 +504,10 @@ set bias::rows(b,p) {
 
 # Resistors: name, width, total length, bars, first end, last end, side.
 # R5 stands for R5 and R6, and R9 for R9 to R12: their inner nodes have no other
-# connection, so each series string is drawn as one chain of bars.
+# connection, so each series string is drawn as one chain of bars. The divider from R5 to
+# R8 is drawn in equal bars of 38.8 um, two a resistor, so that its taps keep their ratios
+# with the bars' ends counted. R3 and R4 have two and three bars of near length, about in
+# the ratio of their values, since bars of equal length would not span the channels.
 set bias::resistors {
     {R13 0.5 75.0 2 vdd follow l}
     {R14 0.5 75.0 2 vdd twin r}
@@ -512,7 +516,7 @@ set bias::resistors {
     {R4 0.5 67.31 3 swing vss l}
     {R5 0.5 155.2 4 vdd half l}
     {R7 0.5 77.6 2 half quarter l}
-    {R8 0.5 77.6 3 quarter vss l}
+    {R8 0.5 77.6 2 quarter vss l}
     {R9 1.0 112.8 3 set vss l}
 }
 
