@@ -1,10 +1,10 @@
 # Drawn replica bias
 
-The ring's replica bias is drawn as one cell, vco_bias, by layout/vco_bias.tcl from the kit's device generators (`make layout LAYOUT_CELLS="vco_bias"`). It is 89.85 um wide and 43.25 um high.
+The ring's replica bias is drawn as one cell, vco_bias, by layout/vco_bias.tcl from the kit's device generators (`make layout LAYOUT_CELLS="vco_bias"`). It is 88.87 um wide and 43.25 um high.
 
 ## The cell
 
-The resistors stand in a block on the left, each drawn as series bars of rppd between the two outer bands. R5 and R6 are drawn as one chain, and so are R9 to R12, since their inner nodes have no other connection. R13 and R14 are mirror images side by side. Every bar spans the channels, so that no channel track crosses a resistor pad.
+The resistors stand in a block on the left, each drawn as series bars of rppd between the two outer bands. R5 and R6 are drawn as one chain, and so are R9 to R12, since their inner nodes have no other connection. The divider from R5 to R8 is drawn in equal bars of 38.8 um, two a resistor, so that its taps keep their ratios. R3 and R4 have two and three bars of near length. R13 and R14 are mirror images side by side. Every bar spans the channels, so that no channel track crosses a resistor pad.
 
 The devices sit in two tiers to the right of the block. Each tier has a row of NMOS devices on its ground band, a channel of Metal2 tracks with one track a net, and a row of PMOS devices under its supply band. The lower tier holds the reference and start-up, the ratio loop with its OTA and capacitor, the buffer copy and the vbn diode. The upper tier holds the follower and its twin, the replica and its amplifier. The outer bands are Metal3 and carry the ports. The inner bands, between the tiers, are Metal2 and join the outer ones through risers in a lane beside the resistor block. The lane also carries gate_n, gate_p and vbn between the two channels.
 
@@ -25,7 +25,7 @@ The vbn and vbp ports leave at the heights of the ring row's own lines for a rin
 
 Magic writes rppd without EXTBlock (111/0), and the layout then extracts with no resistors. layout/gds_fix.py adds it: it reads the GDS that Magic writes, draws EXTBlock over each resistor's poly grown by 0.18 um, merged across neighbouring bars, and writes a new GDS (`$PYTHON_EXE layout/gds_fix.py magic.gds fixed.gds`). DRC passes with or without it, and LVS needs it.
 
-With the fixed GDS as the layout of a configuration of kind analog, `signoff run CONFIG --only drc,lvs,pex` passed on 2026-12-23 at commit 2564303: no DRC violation, 54 devices and 6 ports matched, and 412.7 fF of wiring capacitance.
+With the fixed GDS as the layout of a configuration of kind analog, `signoff run CONFIG --only drc,lvs,pex` passed on 2026-12-23 at commit e2484f5: no DRC violation, 54 devices and 6 ports matched, and 413.3 fF of wiring capacitance.
 
 ## Faults met while drawing
 
