@@ -3,6 +3,7 @@
 namespace eval bias {
     variable columns {}
     variable tier_now a
+    variable tiers {a b}
     variable rows
     variable bands
     variable chans
@@ -523,7 +524,7 @@ set bias::resistors {
 filar::cell vco_bias
 
 # Collect the nets of each channel: every terminal but a row's own supply, and the outputs
-foreach tier {a b} {
+foreach tier $bias::tiers {
     set used($tier) {}
     foreach row {n p} {
         foreach spec $bias::rows($tier,$row) {
@@ -535,11 +536,9 @@ foreach tier {a b} {
         }
     }
 }
-lappend used(a) vbn_buffer vss
-lappend used(b) vbn vbp vctrl vdd
 foreach net $bias::order {
     set bias::nettier($net) {}
-    foreach tier {a b} {
+    foreach tier $bias::tiers {
         if {[lsearch $used($tier) $net] >= 0} { lappend bias::nettier($net) $tier }
     }
 }
@@ -561,10 +560,13 @@ proc bias::reach {row bandh} {
 # Stack the tiers from the ground band up: nmos row, channel, pmos row and inner band
 set bias::chans {}
 set y 0
-foreach tier {a b} {
+set first [lindex $bias::tiers 0]
+set last [lindex $bias::tiers end]
+foreach tier $bias::tiers {
     set bias::tier_now $tier
-    set bandn [expr {$tier eq "a" ? $bias::band : 1.0}]
-    set bias::bands($tier,n) [list $y [expr {$y + $bandn}] [expr {$tier eq "a" ? "metal3" : "metal2"}]]
+    set outer [expr {$tier eq $first}]
+    set bandn [expr {$outer ? $bias::band : 1.0}]
+    set bias::bands($tier,n) [list $y [expr {$y + $bandn}] [expr {$outer ? "metal3" : "metal2"}]]
     set y [filar::grid [expr {$y + [bias::reach n $bandn] + 0.6}]]
     set lo $y
     foreach net $bias::order {
@@ -573,10 +575,11 @@ foreach tier {a b} {
         set y [filar::grid [expr {$y + $bias::pitch}]]
     }
     lappend bias::chans [list $lo [expr {$y - $bias::pitch}]]
-    set bandp [expr {$tier eq "a" ? 1.0 : $bias::band}]
+    set outer [expr {$tier eq $last}]
+    set bandp [expr {$outer ? $bias::band : 1.0}]
     set y [filar::grid [expr {$y - $bias::pitch + 0.6 + [bias::reach p $bandp]}]]
-    set bias::bands($tier,p) [list [expr {$y - $bandp}] $y [expr {$tier eq "a" ? "metal2" : "metal3"}]]
-    if {$tier eq "a"} { set y [filar::grid [expr {$y + 0.3}]] }
+    set bias::bands($tier,p) [list [expr {$y - $bandp}] $y [expr {$outer ? "metal3" : "metal2"}]]
+    if {!$outer} { set y [filar::grid [expr {$y + 0.3}]] }
 }
 set bias::ytop $y
 
@@ -590,29 +593,32 @@ foreach spec $bias::resistors {
 # nets that both channels carry
 set x [filar::grid [expr {$x + 0.3}]]
 set xlane $x
-lassign $bias::bands(a,p) lo hi
-set ymid [filar::grid [expr {($lo + $hi) / 2.0}]]
-bias::column vdd [expr {$x + 0.3}] $ymid [expr {$bias::ytop - 0.6}]
-bias::cut 2 [expr {$x + 0.3}] $ymid
-lassign $bias::bands(b,n) lo hi
-set ymid [filar::grid [expr {($lo + $hi) / 2.0}]]
-bias::column vss [expr {$x + 0.8}] $ymid 0.6
-bias::cut 2 [expr {$x + 0.8}] $ymid
-set x [expr {$x + 1.0}]
+foreach tier $bias::tiers {
+    foreach row {n p} {
+        lassign $bias::bands($tier,$row) lo hi layer
+        if {$layer ne "metal2"} continue
+        set net [expr {$row eq "n" ? "vss" : "vdd"}]
+        set ymid [filar::grid [expr {($lo + $hi) / 2.0}]]
+        set xf [filar::grid [expr {$x + 0.3}]]
+        bias::column $net $xf $ymid [expr {$row eq "n" ? 0.6 : $bias::ytop - 0.6}]
+        bias::cut 2 $xf $ymid
+        set x [expr {$x + $bias::pitch}]
+    }
+}
 foreach net $bias::order {
-    if {[llength $bias::nettier($net)] < 2} continue
+    set on $bias::nettier($net)
+    if {[llength $on] < 2} continue
     if {$net in {vdd vss}} continue
     set xf [filar::grid [expr {$x + 0.3}]]
-    bias::column $net $xf [bias::tracky $net a] [bias::tracky $net b]
-    bias::ontrack $net $xf a
-    bias::ontrack $net $xf b
+    bias::column $net $xf [bias::tracky $net [lindex $on 0]] [bias::tracky $net [lindex $on end]]
+    foreach tier $on { bias::ontrack $net $xf $tier }
     set x [expr {$x + $bias::pitch}]
 }
 set xrows [filar::grid [expr {$x + 0.3}]]
 
 # Place the rows of each tier: nmos first, then pmos moved right until their columns pass
 set right 0
-foreach tier {a b} {
+foreach tier $bias::tiers {
     set bias::tier_now $tier
     set x $xrows
     foreach spec $bias::rows($tier,n) {
@@ -659,22 +665,26 @@ set width [filar::grid [expr {$right + 1.4}]]
 set xo [filar::grid [expr {$width - 0.3}]]
 set xi [filar::grid [expr {$width - 1.0}]]
 set ylow 2.5
-bias::column vbn_buffer $xo [bias::tracky vbn_buffer a] $ylow
-bias::ontrack vbn_buffer $xo a
+set tier [lindex $bias::nettier(vbn_buffer) 0]
+bias::column vbn_buffer $xo [bias::tracky vbn_buffer $tier] $ylow
+bias::ontrack vbn_buffer $xo $tier
 filar::pin vbn_buffer metal3 [expr {$width - 0.55}] [expr {$ylow - 0.3}] $width [expr {$ylow + 0.3}]
 set yvbp [filar::grid [expr {$bias::ytop - 1.75}]]
 set yvbn [filar::grid [expr {$bias::ytop - 16.0}]]
-bias::column vbp $xo [bias::tracky vbp b] $yvbp
-bias::ontrack vbp $xo b
+set tier [lindex $bias::nettier(vbp) end]
+bias::column vbp $xo [bias::tracky vbp $tier] $yvbp
+bias::ontrack vbp $xo $tier
 filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
-bias::column vbn $xi [bias::tracky vbn b] $yvbn
-bias::ontrack vbn $xi b
+set tier [lindex $bias::nettier(vbn) end]
+bias::column vbn $xi [bias::tracky vbn $tier] $yvbn
+bias::ontrack vbn $xi $tier
 filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 filar::pin vbn metal3 [expr {$width - 0.55}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
 
 # Bring the control input to the left edge
-bias::ontrack vctrl 0.3 b
-set y [bias::tracky vctrl b]
+set tier [lindex $bias::nettier(vctrl) 0]
+bias::ontrack vctrl 0.3 $tier
+set y [bias::tracky vctrl $tier]
 filar::pin vctrl metal3 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
 
 # Draw the channel tracks
@@ -689,8 +699,9 @@ foreach name [array names bias::trackx] {
 # Draw the supply bands: the outer ones on Metal3 carry the ports, the inner ones on Metal2
 filar::pin vss metal3 0 0 $width $bias::band
 filar::pin vdd metal3 0 [expr {$bias::ytop - $bias::band}] $width $bias::ytop
-foreach band [list $bias::bands(a,p) $bias::bands(b,n)] {
-    lassign $band lo hi
+foreach name [array names bias::bands] {
+    lassign $bias::bands($name) lo hi layer
+    if {$layer ne "metal2"} continue
     filar::rect metal2 $xlane $lo $width $hi
 }
 
