@@ -344,10 +344,17 @@ proc bias::res {spec x0 yt yb} {
         lappend lengths [filar::grid [expr {$k < $n - 1 ? $lf : $total - ($n - 1) * $lf}]]
     }
 
-    # Stand the bars on the bottom line, or hang them from the top one where a pad would
-    # fall in a channel, since no track may cross a pad
+    # Stand the bars on the bottom line, or just above a channel, or hang them from the top
+    # line, wherever no pad falls in a channel, since no track may cross a pad
     set fits 0
-    foreach top [list [filar::grid [expr {$yb + [tcl::mathfunc::max {*}$lengths] + 0.48}]] $yt] {
+    set long [expr {[tcl::mathfunc::max {*}$lengths] + 0.48}]
+    set tops [list [filar::grid [expr {$yb + $long}]]]
+    foreach c $chans {
+        set top [filar::grid [expr {[lindex $c 1] + 0.5 + $long}]]
+        if {$top <= $yt} { lappend tops $top }
+    }
+    lappend tops $yt
+    foreach top $tops {
         set fits 1
         foreach l $lengths {
             foreach y [list $top [expr {$top - $l - 0.48}]] {
@@ -420,7 +427,8 @@ proc bias::feed {net row x0} {
 # through a stack at x0, its bottom plate drops to the ground band
 proc bias::cap {x0} {
     set xc [filar::grid [expr {$x0 + 0.5}]]
-    set ym 4.6
+    lassign [bias::bandof n] blo bhi blayer
+    set ym [filar::grid [expr {$blo + 4.6}]]
     set plate [filar::device cap_cmim C6 [expr {$xc - 7.0}] [expr {$ym - 3.1}] {w 5 l 5}]
     lassign $plate px1 py1 px2 py2
     set mx [filar::grid [expr {($px1 + $px2) / 2.0}]]
@@ -441,6 +449,10 @@ proc bias::cap {x0} {
     filar::rect metal4 [expr {$mx - 0.2}] [expr {$yg - 0.2}] [expr {$mx + 0.2}] [expr {$yg + 0.2}]
     filar::via 3 $mx $yg
     filar::via 4 $mx $yg
+    if {$blayer eq "metal2"} {
+        filar::rect metal3 [expr {$mx - 0.2}] [expr {$yg - 0.2}] [expr {$mx + 0.2}] [expr {$yg + 0.2}]
+        bias::cut 2 $mx $yg
+    }
     return [expr {$x0 + 1.0}]
 }
 
@@ -448,18 +460,15 @@ proc bias::cap {x0} {
 # Side r mirrors a device, with its columns on the right, against its partner on the left.
 # M8, M22, M23 and M31 have more fingers than the schematic's ng, which keeps the rows low;
 # LVS merges the fingers.
-# The lower tier holds the reference, the ratio loop, the buffer copy and the vbn diode,
-# the upper one the follower, its twin, the replica and its amplifier.
+# The lowest tier holds the reference, the ratio mirror and the buffer copy, the middle
+# one the OTA, the replica and its amplifier, the top one the follower and its twin.
+set bias::tiers {a b c}
 set bias::rows(a,n) {
     {feed vss}
     {M1 lv_nmos 2.0 1.0 1 gate_n gate_n vss "" l}
     {M2 lv_nmos 2.0 1.0 4 gate_p gate_n source_r "" l}
     {M6 lv_nmos 2.0 0.5 1 start gate_n vss "" l}
     {M7 lv_nmos 1.0 0.5 1 gate_p start vss "" l}
-    {M27 lv_nmos 2.0 2.0 1 ota_a ota_a vss "" l}
-    {M28 lv_nmos 2.0 2.0 1 ota_out ota_a vss "" r}
-    {M29 lv_nmos 4.0 0.5 1 ratio ota_out set "" l}
-    {cap}
     {M20 lv_nmos 2.665 0.26 1 copy vbn vss "" l}
     {M23 lv_nmos 4.0 0.26 2 vbn_buffer vbn_buffer vss "" l}
     {M9 lv_nmos 2.665 0.26 1 vbn vbn vss "" l}
@@ -468,21 +477,16 @@ set bias::rows(a,p) {
     {M3 lv_pmos 4.0 1.0 1 gate_n gate_p vdd "" l}
     {M4 lv_pmos 4.0 1.0 1 gate_p gate_p vdd "" l}
     {M5 lv_pmos 0.15 4.0 1 start vss vdd "" l}
-    {M24 lv_pmos 2.0 1.0 1 ota_tail gate_p vdd "" l}
-    {M25 lv_pmos 4.0 1.0 1 ota_a quarter ota_tail ota_tail l}
-    {M26 lv_pmos 4.0 1.0 1 ota_out set ota_tail ota_tail r}
     {M30 lv_pmos 4.0 0.5 2 ratio ratio vdd "" l}
     {M31 lv_pmos 4.25 0.5 4 vbn ratio vdd "" l}
     {M21 lv_pmos 4.0 0.5 1 copy copy vdd "" l}
     {M22 lv_pmos 4.0 0.5 3 vbn_buffer copy vdd "" l}
 }
 set bias::rows(b,n) {
-    {M35 lv_nmos 4.0 1.0 1 control follow_gate vss "" l}
-    {M34 lv_nmos 4.0 1.0 1 follow follow_gate vss "" l}
-    {M33 lv_nmos 0.5 5.0 1 follow_gate gate_n vss "" l}
-    {M39 lv_nmos 0.5 5.0 1 twin_gate gate_n vss "" r}
-    {M40 lv_nmos 4.0 1.0 1 twin twin_gate vss "" r}
-    {M41 lv_nmos 4.0 1.0 1 vbn twin_gate vss "" r}
+    {M27 lv_nmos 2.0 2.0 1 ota_a ota_a vss "" l}
+    {M28 lv_nmos 2.0 2.0 1 ota_out ota_a vss "" r}
+    {M29 lv_nmos 4.0 0.5 1 ratio ota_out set "" l}
+    {cap}
     {M15 lv_nmos 1.335 0.26 1 amp_tail vbn vss "" l}
     {M16 lv_nmos 4.0 0.26 1 amp_mirror replica amp_tail "" l}
     {M17 lv_nmos 4.0 0.26 1 vbp swing amp_tail "" r}
@@ -491,16 +495,29 @@ set bias::rows(b,n) {
 }
 set bias::rows(b,p) {
     {feed vdd}
-    {M36 lv_pmos 4.0 0.5 1 control control vdd "" l}
-    {M37 lv_pmos 4.0 0.5 1 vbn control vdd "" l}
-    {M32 lv_pmos 5.0 0.5 4 follow_gate vctrl follow follow l}
-    {gap 1.9}
-    {M38 lv_pmos 5.0 0.5 4 twin_gate half twin twin r}
+    {M24 lv_pmos 2.0 1.0 1 ota_tail gate_p vdd "" l}
+    {M25 lv_pmos 4.0 1.0 1 ota_a quarter ota_tail ota_tail l}
+    {M26 lv_pmos 4.0 1.0 1 ota_out set ota_tail ota_tail r}
     {M18 lv_pmos 4.0 0.26 1 amp_mirror amp_mirror vdd "" l}
     {M19 lv_pmos 4.0 0.26 1 vbp amp_mirror vdd "" r}
     {M13 lv_pmos 3.0 0.13 1 replica replica vdd "" l}
     {M14 lv_pmos 3.0 0.13 1 replica vbp vdd "" l}
     {M8 lv_pmos 4.25 1.0 2 vbn gate_p vdd "" l}
+}
+set bias::rows(c,n) {
+    {M35 lv_nmos 4.0 1.0 1 control follow_gate vss "" l}
+    {M34 lv_nmos 4.0 1.0 1 follow follow_gate vss "" l}
+    {M33 lv_nmos 0.5 5.0 1 follow_gate gate_n vss "" l}
+    {M39 lv_nmos 0.5 5.0 1 twin_gate gate_n vss "" r}
+    {M40 lv_nmos 4.0 1.0 1 twin twin_gate vss "" r}
+    {M41 lv_nmos 4.0 1.0 1 vbn twin_gate vss "" r}
+}
+set bias::rows(c,p) {
+    {M36 lv_pmos 4.0 0.5 1 control control vdd "" l}
+    {M37 lv_pmos 4.0 0.5 1 vbn control vdd "" l}
+    {M32 lv_pmos 5.0 0.5 4 follow_gate vctrl follow follow l}
+    {gap 1.9}
+    {M38 lv_pmos 5.0 0.5 4 twin_gate half twin twin r}
 }
 
 # Resistors: name, width, total length, bars, first end, last end, side.
@@ -671,15 +688,23 @@ bias::ontrack vbn_buffer $xo $tier
 filar::pin vbn_buffer metal3 [expr {$width - 0.55}] [expr {$ylow - 0.3}] $width [expr {$ylow + 0.3}]
 set yvbp [filar::grid [expr {$bias::ytop - 1.75}]]
 set yvbn [filar::grid [expr {$bias::ytop - 16.0}]]
-set tier [lindex $bias::nettier(vbp) end]
-bias::column vbp $xo [bias::tracky vbp $tier] $yvbp
-bias::ontrack vbp $xo $tier
-filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
 set tier [lindex $bias::nettier(vbn) end]
-bias::column vbn $xi [bias::tracky vbn $tier] $yvbn
-bias::ontrack vbn $xi $tier
-filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
+bias::column vbn $xo [bias::tracky vbn $tier] $yvbn
+bias::ontrack vbn $xo $tier
 filar::pin vbn metal3 [expr {$width - 0.55}] [expr {$yvbn - 0.3}] $width [expr {$yvbn + 0.3}]
+set tier [lindex $bias::nettier(vbp) end]
+bias::column vbp $xi [bias::tracky vbp $tier] $yvbp
+bias::ontrack vbp $xi $tier
+filar::rect metal3 [expr {$xi - 0.1}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
+filar::pin vbp metal3 [expr {$width - 0.55}] [expr {$yvbp - 0.3}] $width [expr {$yvbp + 0.3}]
+
+# Check that the inner stub passes no column of the outer line
+foreach c $bias::columns {
+    lassign $c net x lo hi
+    if {$net ne "vbp" && abs($x - $xo) < 0.01 && $yvbp > $lo - 0.5 && $yvbp < $hi + 0.5} {
+        error "bias: the vbp stub meets the column of $net"
+    }
+}
 
 # Bring the control input to the left edge
 set tier [lindex $bias::nettier(vctrl) 0]
