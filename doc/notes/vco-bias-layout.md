@@ -1,22 +1,22 @@
 # Drawn replica bias
 
-The ring's replica bias is drawn as one cell, vco_bias, by layout/vco_bias.tcl from the kit's device generators (`make layout LAYOUT_CELLS="vco_bias"`). It is 88.87 um wide and 43.25 um high.
+The ring's replica bias is drawn as one cell, vco_bias, by layout/vco_bias.tcl from the kit's device generators (`make layout LAYOUT_CELLS="vco_bias"`). It is 70.2 um wide and 57.9 um high.
 
 ## The cell
 
 The resistors stand in a block on the left, each drawn as series bars of rppd between the two outer bands. R5 and R6 are drawn as one chain, and so are R9 to R12, since their inner nodes have no other connection. The divider from R5 to R8 is drawn in equal bars of 38.8 um, two a resistor, so that its taps keep their ratios. R3 and R4 have two and three bars of near length. R13 and R14 are mirror images side by side. Every bar spans the channels, so that no channel track crosses a resistor pad.
 
-The devices sit in two tiers to the right of the block. Each tier has a row of NMOS devices on its ground band, a channel of Metal2 tracks with one track a net, and a row of PMOS devices under its supply band. The lower tier holds the reference and start-up, the ratio loop with its OTA and capacitor, the buffer copy and the vbn diode. The upper tier holds the follower and its twin, the replica and its amplifier. The outer bands are Metal3 and carry the ports. The inner bands, between the tiers, are Metal2 and join the outer ones through risers in a lane beside the resistor block. The lane also carries gate_n, gate_p and vbn between the two channels.
+The devices sit in three tiers to the right of the block. Each tier has a row of NMOS devices on its ground band, a channel of Metal2 tracks with one track a net, and a row of PMOS devices under its supply band. The lowest tier holds the reference and start-up, the ratio mirror, the buffer copy and the vbn diode. The middle tier holds the OTA with its capacitor, the replica and its amplifier. The top tier holds the follower and its twin. The outer bands are Metal3 and carry the ports. The inner bands, between the tiers, are Metal2 and join the outer ones through risers in a lane beside the resistor block. The lane also carries gate_n, gate_p, ratio and vbn between the channels.
 
-Every device has its generated ring, and beside it a zone of Metal3 columns, one a net, that run from its Metal2 straps to the channel or to its band. A mirrored device keeps its zone on the right, so the matched pairs are mirror images: the OTA loads (M27, M28), the OTA pair (M25, M26), the amplifier pair (M16, M17) and the follower against its twin (M32 with M33 to M35, M38 with M39 to M41). M25 and M26 share one well on ota_tail, and M32 and M38 have wells of their own, 1.9 um apart. The replica devices M11 to M14 use the finger widths of one half of the ring stage (4.0 um for tail and input, 3.0 um for the loads). The OTA's capacitor C6 lies over the lower NMOS row, its bottom plate dropped to the ground band, and its top plate taken to the channel through a stack that lands on Metal4 only under the via.
+Every device has its generated ring, and beside it a zone of Metal3 columns, one a net, that run from its Metal2 straps to the channel or to its band. A mirrored device keeps its zone on the right, so the matched pairs are mirror images: the OTA loads (M27, M28), the OTA pair (M25, M26), the amplifier pair (M16, M17) and the follower against its twin (M32 with M33 to M35, M38 with M39 to M41). M25 and M26 share one well on ota_tail, and M32 and M38 have wells of their own, 1.9 um apart. The replica devices M11 to M14 use the finger widths of one half of the ring stage (4.0 um for tail and input, 3.0 um for the loads). The OTA's capacitor C6 lies over the middle NMOS row, its bottom plate dropped to that row's ground band, and its top plate taken to the channel through a stack that lands on Metal4 only under the via.
 
 | Port | Layer | Edge | Position (um) |
 |---|---|---|---|
 | vss | Metal3 band, 1.2 um | bottom | full width |
 | vdd | Metal3 band, 1.2 um | top | full width |
-| vctrl | Metal3, 0.6 um | left | y 34.95 |
-| vbp | Metal3, 0.6 um | right | y 41.5, 1.75 below the top |
-| vbn | Metal3, 0.6 um | right | y 27.25, 16.0 below the top |
+| vctrl | Metal3, 0.6 um | left | y 50.1 |
+| vbp | Metal3, 0.6 um | right | y 56.15, 1.75 below the top |
+| vbn | Metal3, 0.6 um | right | y 41.9, 16.0 below the top |
 | vbn_buffer | Metal3, 0.6 um | right | y 2.5 |
 
 The vbn and vbp ports leave at the heights of the ring row's own lines for a ring row whose top is level with this cell's.
@@ -25,7 +25,7 @@ The vbn and vbp ports leave at the heights of the ring row's own lines for a rin
 
 Magic writes rppd without EXTBlock (111/0), and the layout then extracts with no resistors. layout/gds_fix.py adds it: it reads the GDS that Magic writes, draws EXTBlock over each resistor's poly grown by 0.18 um, merged across neighbouring bars, and writes a new GDS (`$PYTHON_EXE layout/gds_fix.py magic.gds fixed.gds`). DRC passes with or without it, and LVS needs it.
 
-With the fixed GDS as the layout of a configuration of kind analog, `signoff run CONFIG --only drc,lvs,pex` passed on 2026-12-23 at commit e2484f5: no DRC violation, 54 devices and 6 ports matched, and 413.3 fF of wiring capacitance.
+With the fixed GDS as the layout of a configuration of kind analog, `signoff run CONFIG --only drc,lvs,pex` passed on 2026-12-23 at commit eb1a958: no DRC violation, 54 devices and 6 ports matched, and 419.8 fF of wiring capacitance. Two tiers instead of three give a cell of 88.87 by 43.25 um (commit e2484f5, with the same checks passed).
 
 ## Faults met while drawing
 
