@@ -330,6 +330,20 @@ proc bias::mos {spec row x0 {dry 0}} {
     return $right
 }
 
+# Measure a row's reach from its band
+proc bias::reach {row bandh} {
+    variable rows
+    variable tier_now
+    set h 0
+    foreach spec $rows($tier_now,$row) {
+        if {[llength $spec] < 10} continue
+        set d [expr {[lindex $spec 2] + 2.1}]
+        set lift [expr {[lindex $spec 2] < 0.9 ? ($row eq "n" ? 0.4 : 0.7) : 0.61}]
+        set h [expr {max($h, 0.1 + $d, $bandh + $lift + $d / 2.0)}]
+    }
+    return $h
+}
+
 # Draw one rppd resistor as series bars between the top pad line yt and the bottom one
 # yb. The ends are the top of the first bar and the far end of the last.
 proc bias::res {spec x0 yt yb} {
@@ -560,20 +574,6 @@ foreach net $bias::order {
     }
 }
 
-# Measure a row's reach from its band
-proc bias::reach {row bandh} {
-    variable rows
-    variable tier_now
-    set h 0
-    foreach spec $rows($tier_now,$row) {
-        if {[llength $spec] < 10} continue
-        set d [expr {[lindex $spec 2] + 2.1}]
-        set lift [expr {[lindex $spec 2] < 0.9 ? ($row eq "n" ? 0.4 : 0.7) : 0.61}]
-        set h [expr {max($h, 0.1 + $d, $bandh + $lift + $d / 2.0)}]
-    }
-    return $h
-}
-
 # Stack the tiers from the ground band up: nmos row, channel, pmos row and inner band
 set bias::chans {}
 set y 0
@@ -607,7 +607,7 @@ foreach spec $bias::resistors {
 }
 
 # Run the lane beside the block: risers from the inner bands to the outer ones, and the
-# nets that both channels carry
+# nets that more than one channel carries
 set x [filar::grid [expr {$x + 0.3}]]
 set xlane $x
 foreach tier $bias::tiers {
