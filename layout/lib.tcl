@@ -165,18 +165,17 @@ proc filar::device {gen name x y params} {
 # session, so that the pins that filar::pin recorded move with it (filar::pinrect).
 proc filar::place {cellname inst x y {orient 0}} {
     variable placed
-    box 0 0 0 0
-    getcell $cellname
-    identify $inst
-    switch $orient {
-        h   { sideways }
-        v   { upsidedown }
-        180 { clockwise 180 }
-        0   {}
-        default { error "filar::place: orientation $orient" }
+    if {[lsearch {0 h v 180} $orient] < 0} {
+        error "filar::place: orientation $orient"
     }
-    set bb [box values]
-    move [filar::grid [expr {$x - [lindex $bb 0]}]] [filar::grid [expr {$y - [lindex $bb 1]}]]
+    # Magic names the instances itself: getcell followed by identify can leave copies
+    select clear
+    filar::setbox $x $y $x $y
+    if {$orient eq "0"} {
+        getcell $cellname
+    } else {
+        getcell $cellname $orient
+    }
     set bb [box values]
     select clear
     set placed($inst) [list $cellname $orient [lindex $bb 0] [lindex $bb 1] \

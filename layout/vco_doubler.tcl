@@ -3,8 +3,9 @@
 namespace eval doubler {
     variable pitch 0.51
     variable ynt 1.9
-    variable ypb 8.1
-    variable height 10.6
+    variable ypb 14.0
+    variable height 16.5
+    variable ntap [expr {$ypb + 1.65}]
 }
 
 # Place a generated MOS by its channel-side diffusion edge
@@ -98,7 +99,8 @@ proc doubler::supply {dev stripes} {
         if {[dict get $dev type] eq "sg13_lv_nmos"} {
             filar::rect metal1 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {[dict get $dev s1] + 0.05}]
         } else {
-            filar::rect metal1 [expr {$x - 0.13}] [expr {[dict get $dev s2] - 0.05}] [expr {$x + 0.13}] 10.11
+            filar::rect metal1 [expr {$x - 0.13}] [expr {[dict get $dev s2] - 0.05}] \
+                [expr {$x + 0.13}] [expr {$doubler::ntap + 0.36}]
         }
     }
 }
@@ -148,12 +150,14 @@ set ypb $doubler::ypb
 proc doubler::at {offset} { return [filar::grid [expr {$::c + $offset}]] }
 
 # Channel tracks
-# The x and y tracks run over the same span, and x sits 0.5 um above y in both
+# The x and y tracks run over the same span, and x sits 1.2 um above y in both
 # bands. Its three shorter pMOS gate stubs and shorter drop then balance its four
 # longer nMOS gate stubs, so x and y carry the same length of wire; likewise xb
-# and yb.
-array set T {x_up 7.6 y_up 7.1 xb_up 6.6 yb_up 6.1 x_dn 5.6 y_dn 5.1 xb_dn 4.6 yb_dn 4.1
+# and yb. Every input track runs between two vdd shields at the same spacing, so
+# the four inputs see the same load and do not couple to each other.
+array set T {x_up 13.2 y_up 12.0 xb_up 10.8 yb_up 9.6 x_dn 8.4 y_dn 7.2 xb_dn 6.0 yb_dn 4.8
              s 3.6 sb 3.1 sn 2.6}
+set shields {4.2 5.4 6.6 7.8 9.0 10.2 11.4 12.6 13.8}
 
 # Supply bands and taps
 filar::pin vss metal3 0 0 $width 1.0
@@ -162,10 +166,11 @@ set tapx1 0.5
 set tapx2 [expr {$width - 0.5}]
 filar::rect psubdiff $tapx1 0.30 $tapx2 0.66
 filar::rect psubdiffcont [expr {$tapx1 + 0.1}] 0.40 [expr {$tapx2 - 0.1}] 0.56
-filar::rect nwell 0.2 7.7 [expr {$width - 0.2}] 10.4
-filar::rect nsubdiff $tapx1 9.75 $tapx2 10.11
-filar::rect nsubdiffcont [expr {$tapx1 + 0.1}] 9.85 [expr {$tapx2 - 0.1}] 10.01
-foreach {y1 y2} {0.30 0.66 9.75 10.11} {
+set ntap $doubler::ntap
+filar::rect nwell 0.2 [expr {$ypb - 0.4}] [expr {$width - 0.2}] [expr {$ntap + 0.65}]
+filar::rect nsubdiff $tapx1 $ntap $tapx2 [expr {$ntap + 0.36}]
+filar::rect nsubdiffcont [expr {$tapx1 + 0.1}] [expr {$ntap + 0.1}] [expr {$tapx2 - 0.1}] [expr {$ntap + 0.26}]
+foreach {y1 y2} [list 0.30 0.66 $ntap [expr {$ntap + 0.36}]] {
     filar::rect metal1 $tapx1 $y1 $tapx2 $y2
     filar::rect metal2 $tapx1 $y1 $tapx2 $y2
     filar::rect via1 [expr {$tapx1 + 0.1}] [expr {$y1 + 0.08}] [expr {$tapx2 - 0.1}] [expr {$y2 - 0.08}]
@@ -287,12 +292,22 @@ foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
     doubler::track $T(${net}_dn) {*}$span
 }
 
+# Shields
+# The shields run the full width and join the vdd band through Metal3 straps at both
+# ends of the cell.
+foreach y $shields {
+    filar::rect metal3 0.2 [expr {$y - 0.13}] [expr {$width - 0.2}] [expr {$y + 0.13}]
+}
+foreach x [list 0.2 [expr {$width - 0.5}]] {
+    filar::rect metal3 $x [expr {[lindex $shields 0] - 0.13}] [expr {$x + 0.3}] [expr {$height - 0.5}]
+}
+
 # Input pins and drops
 # Each input enters on a Metal4 stub through the vdd band and drops on Metal2 to its
 # two tracks.
 foreach net {x xb y yb} {
     set x $col($net)
-    set yvia 9.1
+    set yvia [expr {$ypb + 1.0}]
     filar::rect metal4 [expr {$x - 0.25}] [expr {$yvia - 0.25}] [expr {$x + 0.25}] $height
     filar::pin $net metal4 [expr {$x - 0.25}] [expr {$height - 0.5}] [expr {$x + 0.25}] $height
     filar::via 3 $x $yvia
