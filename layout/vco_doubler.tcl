@@ -3,8 +3,8 @@
 namespace eval doubler {
     variable pitch 0.51
     variable ynt 1.9
-    variable ypb 14.0
-    variable height 16.5
+    variable ypb 14.3
+    variable height 16.8
     variable ntap [expr {$ypb + 1.65}]
 }
 
@@ -155,9 +155,9 @@ proc doubler::at {offset} { return [filar::grid [expr {$::c + $offset}]] }
 # longer nMOS gate stubs, so x and y carry the same length of wire; likewise xb
 # and yb. Every input track runs between two vdd shields at the same spacing, so
 # the four inputs see the same load and do not couple to each other.
-array set T {x_up 13.2 y_up 12.0 xb_up 10.8 yb_up 9.6 x_dn 8.4 y_dn 7.2 xb_dn 6.0 yb_dn 4.8
-             s 3.6 sb 3.1 sn 2.6}
-set shields {4.2 5.4 6.6 7.8 9.0 10.2 11.4 12.6 13.8}
+array set T {x_up 13.8 y_up 12.6 xb_up 11.4 yb_up 10.2 x_dn 6.8 y_dn 5.6 xb_dn 4.4 yb_dn 3.2
+             s 8.0 sb 8.5 sn 9.0}
+set shields {2.6 3.8 5.0 6.2 7.4 9.6 10.8 12.0 13.2 14.4}
 
 # Supply bands and taps
 filar::pin vss metal3 0 0 $width 1.0
