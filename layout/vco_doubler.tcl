@@ -2,25 +2,21 @@
 
 namespace eval doubler {
     variable pitch 0.51
-    variable ynt 1.9
-    variable ypb 14.3
-    variable height 16.8
-    variable ntap [expr {$ypb + 1.65}]
 }
 
-# Place a generated MOS by its channel-side diffusion edge
-# The gate contacts are drawn on the channel side only, so that the source stripes
-# can run to the supply taps on the far side. The generator centres the cell's
-# bounding box, which then ends 0.37 um beyond that edge (poly over the contact).
-proc doubler::mos {type name xc edge wf nf conn} {
+# Place a generated MOS by the diffusion edge that faces its channel
+# The gate contacts are drawn on that side only (face up: above the device), so that
+# the source stripes can run to the supply taps on the other side. The generator's
+# bounding box then ends 0.37 um beyond that edge (poly over the gate contact).
+proc doubler::mos {type name xc edge wf nf conn face} {
     variable pitch
     box 0 0 0 0
-    if {$type eq "sg13_lv_nmos"} { set top 1; set bot 0 } else { set top 0; set bot 1 }
+    if {$face eq "up"} { set top 1; set bot 0 } else { set top 0; set bot 1 }
     magic::gencell sg13g2::$type $name w $wf l 0.13 nf $nf m 1 \
         viasrc 0 viadrn 0 viagate 0 conn_gates $conn guard 0 topc $top botc $bot
     set bb [box values]
     set dx [filar::grid [expr {$xc - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
-    if {$type eq "sg13_lv_nmos"} {
+    if {$face eq "up"} {
         set dy [filar::grid [expr {$edge - ([lindex $bb 3] - 0.37)}]]
         set mid [expr {$edge - $wf / 2.0}]
         set pad [expr {$edge + 0.22}]
@@ -45,7 +41,7 @@ proc doubler::mos {type name xc edge wf nf conn} {
         lappend gates [filar::grid [expr {$xc + ($i + 0.5 - $nf / 2.0) * $pitch}]]
     }
     return [dict create sd $sd gates $gates mid [filar::grid $mid] pad [filar::grid $pad] \
-        s1 [filar::grid $s1] s2 [filar::grid $s2] type $type]
+        s1 [filar::grid $s1] s2 [filar::grid $s2] face $face]
 }
 
 # Via1 with Metal1 and Metal2 just enclosing it, long in y
@@ -62,7 +58,7 @@ proc doubler::v2 {x y} {
     filar::rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
 
-# Tie stripes to a track through Metal1, Metal2 and Metal3
+# Tie Metal1 to a track through Metal2
 # The Metal2 between the stacked vias is drawn 0.56 um long for its minimum area.
 proc doubler::stack {x y} {
     doubler::v1 $x $y 0.56
@@ -74,34 +70,33 @@ proc doubler::stack {x y} {
 proc doubler::exit {dev stripes xcol} {
     set y [dict get $dev mid]
     set sd [dict get $dev sd]
-    set xs {}
-    if {[dict get $dev type] eq "sg13_lv_nmos"} {
+    if {[dict get $dev face] eq "up"} {
         set m1 [list [expr {[dict get $dev s1] - 0.12}] [dict get $dev s2]]
     } else {
         set m1 [list [dict get $dev s1] [expr {[dict get $dev s2] + 0.12}]]
     }
+    set xs [list $xcol]
     foreach i $stripes {
         set x [lindex $sd $i]
         lappend xs $x
         doubler::v1 $x $y
         filar::rect metal1 [expr {$x - 0.13}] [lindex $m1 0] [expr {$x + 0.13}] [lindex $m1 1]
     }
-    lappend xs $xcol
-    filar::rect metal2 [expr {min([tcl::mathfunc::min {*}$xs], $xcol) - 0.13}] [expr {$y - 0.13}] \
-        [expr {max([tcl::mathfunc::max {*}$xs], $xcol) + 0.13}] [expr {$y + 0.13}]
+    filar::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.13}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.13}]
 }
 
-# Run the given stripes to the supply tap on Metal1
-proc doubler::supply {dev stripes} {
+# Run the given stripes to a supply tap at height ytap on Metal1
+proc doubler::supply {dev stripes ytap} {
     set sd [dict get $dev sd]
     foreach i $stripes {
         set x [lindex $sd $i]
-        if {[dict get $dev type] eq "sg13_lv_nmos"} {
-            filar::rect metal1 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {[dict get $dev s1] + 0.05}]
+        if {[dict get $dev face] eq "up"} {
+            set y [expr {[dict get $dev s1] + 0.05}]
         } else {
-            filar::rect metal1 [expr {$x - 0.13}] [expr {[dict get $dev s2] - 0.05}] \
-                [expr {$x + 0.13}] [expr {$doubler::ntap + 0.36}]
+            set y [expr {[dict get $dev s2] - 0.05}]
         }
+        filar::rect metal1 [expr {$x - 0.13}] [expr {min($y, $ytap)}] [expr {$x + 0.13}] [expr {max($y, $ytap)}]
     }
 }
 
@@ -117,8 +112,10 @@ proc doubler::gate {dev index ytrack} {
 # Join an inverter's gate contacts across the channel and tap one track
 proc doubler::inverter_gate {pdev ndev index ytrack} {
     set x [lindex [dict get $pdev gates] $index]
-    filar::rect metal1 [expr {$x - 0.13}] [expr {[dict get $ndev pad] - 0.08}] \
-        [expr {$x + 0.13}] [expr {[dict get $pdev pad] + 0.08}]
+    set p [dict get $pdev pad]
+    set n [dict get $ndev pad]
+    filar::rect metal1 [expr {$x - 0.13}] [expr {min($p, $n) - 0.08}] \
+        [expr {$x + 0.13}] [expr {max($p, $n) + 0.08}]
     doubler::stack $x $ytrack
 }
 
@@ -135,109 +132,142 @@ proc doubler::track {y x1 x2} {
         [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]
 }
 
+# Offset from the centre line, on the grid
+proc doubler::at {offset} {
+    return [filar::grid [expr {$::doubler::centre + $offset}]]
+}
 
 filar::cell vco_doubler
 
 # Floor plan
-# Groups are placed as mirror images about the centre line c, at these offsets; each
-# is a pMOS over an nMOS. The clk2x inverter sits on the right in the place of the
-# clk1x inverter. Gaps between groups hold the Metal2 columns.
-set width 38.3
-set height $doubler::height
-set c [expr {$width / 2.0}]
-set ynt $doubler::ynt
-set ypb $doubler::ypb
-proc doubler::at {offset} { return [filar::grid [expr {$::c + $offset}]] }
+# Two tiers, mirrored about the centre line. The upper tier holds the gates that the
+# inputs drive (the XOR halves A and B and the NANDs of paths C and D) around the
+# input channel; the lower tier holds the keepers and inverters around a channel of
+# local nets. The lower tier's pMOS row and the upper tier's pMOS row share the
+# nwell and its tap. Heights, bottom to top:
+set width 25.64
+set height 20.3
+set doubler::centre [expr {$width / 2.0}]
+set yn2 1.9
+set yp2 4.1
+set ntap 5.45
+set yp1 7.5
+set yn1 17.5
+set ptap 18.6
+set yin 18.85
 
 # Channel tracks
-# The x and y tracks run over the same span, and x sits 1.2 um above y in both
-# bands. Its three shorter pMOS gate stubs and shorter drop then balance its four
-# longer nMOS gate stubs, so x and y carry the same length of wire; likewise xb
-# and yb. Every input track runs between two vdd shields at the same spacing, so
-# the four inputs see the same load and do not couple to each other.
-array set T {x_up 13.8 y_up 12.6 xb_up 11.4 yb_up 10.2 x_dn 6.8 y_dn 5.6 xb_dn 4.4 yb_dn 3.2
-             s 8.0 sb 8.5 sn 9.0}
-set shields {2.6 3.8 5.0 6.2 7.4 9.6 10.8 12.0 13.2 14.4}
+# Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
+# band above, each input track between two vdd shields at the same spacing. The
+# slots give every input the same shielded track length, and they balance the
+# stubs: x sits two slots above y in the pMOS band and one slot above y in the nMOS
+# band, so its drop and three pMOS stubs are as much longer as its four nMOS stubs
+# are shorter. Likewise xb and yb.
+array set T {sn 2.6 sb 3.1 s 3.6
+             y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 y_n 13.4 x_n 14.6 yb_n 15.8 xb_n 17.0}
+set shields {8.0 9.2 10.4 11.6 12.8 14.0 15.2 16.4 17.6}
 
-# Supply bands and taps
+# Supply bands
 filar::pin vss metal3 0 0 $width 1.0
 filar::pin vdd metal3 0 [expr {$height - 1.0}] $width $height
-set tapx1 0.5
-set tapx2 [expr {$width - 0.5}]
-filar::rect psubdiff $tapx1 0.30 $tapx2 0.66
-filar::rect psubdiffcont [expr {$tapx1 + 0.1}] 0.40 [expr {$tapx2 - 0.1}] 0.56
-set ntap $doubler::ntap
-filar::rect nwell 0.2 [expr {$ypb - 0.4}] [expr {$width - 0.2}] [expr {$ntap + 0.65}]
-filar::rect nsubdiff $tapx1 $ntap $tapx2 [expr {$ntap + 0.36}]
-filar::rect nsubdiffcont [expr {$tapx1 + 0.1}] [expr {$ntap + 0.1}] [expr {$tapx2 - 0.1}] [expr {$ntap + 0.26}]
-foreach {y1 y2} [list 0.30 0.66 $ntap [expr {$ntap + 0.36}]] {
-    filar::rect metal1 $tapx1 $y1 $tapx2 $y2
-    filar::rect metal2 $tapx1 $y1 $tapx2 $y2
-    filar::rect via1 [expr {$tapx1 + 0.1}] [expr {$y1 + 0.08}] [expr {$tapx2 - 0.1}] [expr {$y2 - 0.08}]
-    filar::rect via2 [expr {$tapx1 + 0.1}] [expr {$y1 + 0.08}] [expr {$tapx2 - 0.1}] [expr {$y2 - 0.08}]
+
+# Bottom substrate tap, tied to the vss band
+filar::rect psubdiff 0.6 0.30 [expr {$width - 0.6}] 0.66
+filar::rect psubdiffcont 0.7 0.40 [expr {$width - 0.7}] 0.56
+filar::rect metal1 0.5 0.30 [expr {$width - 0.5}] 0.66
+filar::rect metal2 0.1 0.30 [expr {$width - 0.1}] 0.66
+filar::rect via1 0.7 0.38 [expr {$width - 0.7}] 0.58
+filar::rect via2 0.7 0.38 [expr {$width - 0.7}] 0.58
+
+# Top substrate tap, tied to the bottom one by Metal2 straps at both edges
+filar::rect psubdiff 0.6 $ptap [expr {$width - 0.6}] [expr {$ptap + 0.36}]
+filar::rect psubdiffcont 0.7 [expr {$ptap + 0.1}] [expr {$width - 0.7}] [expr {$ptap + 0.26}]
+filar::rect metal1 0.1 $ptap [expr {$width - 0.1}] [expr {$ptap + 0.36}]
+foreach x [list 0.23 [expr {$width - 0.23}]] {
+    filar::rect metal2 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {$ptap + 0.36}]
+    doubler::v1 $x [expr {$ptap + 0.18}]
+}
+
+# Shared nwell tap, tied to the vdd band and the shields by Metal3 straps
+filar::rect nwell 0.2 [expr {$yp2 - 0.4}] [expr {$width - 0.2}] [expr {$yp1 + 0.4}]
+filar::rect nsubdiff 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
+filar::rect nsubdiffcont 0.7 [expr {$ntap + 0.1}] [expr {$width - 0.7}] [expr {$ntap + 0.26}]
+filar::rect metal1 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
+foreach x [list 0.75 [expr {$width - 0.75}]] {
+    doubler::stack $x [expr {$ntap + 0.18}]
+    filar::rect metal3 [expr {$x - 0.15}] $ntap [expr {$x + 0.15}] [expr {$height - 0.5}]
+}
+foreach y $shields {
+    filar::rect metal3 0.6 [expr {$y - 0.13}] [expr {$width - 0.6}] [expr {$y + 0.13}]
 }
 
 # Devices
-# Each entry: group, offset, pMOS fingers and finger width, nMOS fingers and finger
-# width, gates joined (1 for an inverter).
-foreach {g offset pnf pwf nnf nwf joined} {
-    k      0.0     2 0.8  2 0.4  0
-    inv7  -2.12    2 1.0  2 0.5  1
-    inv9   2.12    2 1.0  2 0.5  1
-    a     -5.35    4 1.3  4 0.7  0
-    b      5.35    4 1.3  4 0.7  0
-    nandc -9.29    2 0.5  4 0.5  0
-    nandd  9.29    2 0.5  4 0.5  0
-    inv3c -11.665  1 1.0  1 0.5  1
-    inv3d  11.665  1 1.0  1 0.5  1
-    inv6c -13.53   2 1.0  2 0.5  1
-    inv6d  13.53   2 1.0  2 0.5  1
-    inv7c -16.67   6 1.0  6 0.5  1
-    inv8   16.16   4 1.0  4 0.5  1
+# Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers and
+# finger width, gates joined (1 for an inverter). The keeper is split into its two
+# devices (k6 drives s, k5 drives sb) on either side of the s and sb columns.
+foreach {g offset tier pnf pwf nnf nwf joined} {
+    a     -1.87   1  4 1.3  4 0.7  0
+    b      1.87   1  4 1.3  4 0.7  0
+    nandc -5.81   1  2 0.5  4 0.5  0
+    nandd  5.81   1  2 0.5  4 0.5  0
+    k6    -1.105  2  1 0.8  1 0.4  1
+    k5     1.105  2  1 0.8  1 0.4  1
+    inv7  -2.97   2  2 1.0  2 0.5  1
+    inv9   2.97   2  2 1.0  2 0.5  1
+    inv3c -4.835  2  1 1.0  1 0.5  1
+    inv3d  4.835  2  1 1.0  1 0.5  1
+    inv6c -6.7    2  2 1.0  2 0.5  1
+    inv6d  6.7    2  2 1.0  2 0.5  1
+    inv7c -9.84   2  6 1.0  6 0.5  1
+    inv8   9.33   2  4 1.0  4 0.5  1
 } {
-    set P($g) [doubler::mos sg13_lv_pmos p_$g [doubler::at $offset] $ypb $pwf $pnf $joined]
-    set N($g) [doubler::mos sg13_lv_nmos n_$g [doubler::at $offset] $ynt $nwf $nnf $joined]
+    set x [doubler::at $offset]
+    if {$tier == 1} {
+        set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp1 $pwf $pnf $joined up]
+        set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn1 $nwf $nnf $joined down]
+    } else {
+        set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp2 $pwf $pnf $joined down]
+        set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn2 $nwf $nnf $joined up]
+    }
+    set tierof($g) $tier
 }
 
 # Supply stripes
-foreach {g stripes} {
-    k {1}  inv7 {1}  inv9 {1}  a {0 4}  b {0 4}  inv3c {1}  inv3d {0}
-    inv6c {1}  inv6d {1}  inv7c {1 3 5}  inv8 {1 3}
+foreach {g pstripes nstripes} {
+    a {0 4} {0 4}  b {0 4} {0 4}  nandc {1} {0 4}  nandd {1} {0 4}
+    k6 {0} {0}  k5 {1} {1}  inv7 {1} {1}  inv9 {1} {1}  inv3c {1} {1}  inv3d {0} {0}
+    inv6c {1} {1}  inv6d {1} {1}  inv7c {1 3 5} {1 3 5}  inv8 {1 3} {1 3}
 } {
-    doubler::supply $P($g) $stripes
-    doubler::supply $N($g) $stripes
+    if {$tierof($g) == 1} {
+        doubler::supply $P($g) $pstripes $ntap
+        doubler::supply $N($g) $nstripes [expr {$ptap + 0.36}]
+    } else {
+        doubler::supply $P($g) $pstripes [expr {$ntap + 0.36}]
+        doubler::supply $N($g) $nstripes 0.30
+    }
 }
-doubler::supply $P(nandc) {1}
-doubler::supply $P(nandd) {1}
-doubler::supply $N(nandc) {0 4}
-doubler::supply $N(nandd) {0 4}
 
-# Columns between the rows
-# Each drain net leaves its stripes on Metal2 at mid height and crosses the channel
-# in its own column, tapping its track on the way.
+# Columns
+# Each drain net leaves its stripes on Metal2 at mid height and runs in its own
+# column, tapping its track on the way. Upper-tier outputs run down to the lower
+# channel; nd and ndd step sideways on Metal3 over the nwell tap to reach it.
 array set col {}
 foreach {net offset} {
-    clk1x -18.75  and2 -14.59  and1 -12.47  nd -10.86  x -7.72  xb -6.92  s -3.78  sn -3.18
-    s_k -1.06  sb_k 1.06  sbn 3.18  sb 3.78  yb 6.92  y 7.72  ndd 10.86  dummy 12.47
-    dummy2 14.59  clk2x 17.73
+    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sn -1.91  s -0.3
+    sb 0.3  sbn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
+    nd -7.38  xb -3.44  x -4.24  yb 3.44  y 4.24  ndd 7.38
 } {
     set col($net) [doubler::at $offset]
 }
 foreach {net g p_stripes n_stripes tracks} {
-    clk1x inv7c {0 2 4 6} {0 2 4 6} {}
-    and2  inv6c {0 2}     {0 2}     {s}
-    and1  inv3c {0}       {0}       {s}
-    nd    nandc {0 2}     {2}       {s}
-    s     a     {2}       {2}       {s}
-    sn    inv7  {0 2}     {0 2}     {sn}
-    s_k   k     {0}       {0}       {s}
-    sb_k  k     {2}       {2}       {sb}
-    sbn   inv9  {0 2}     {0 2}     {}
-    sb    b     {2}       {2}       {sb}
-    ndd   nandd {0 2}     {2}       {sb}
-    dummy inv3d {1}       {1}       {sb}
-    dummy2 inv6d {0 2}    {0 2}     {}
-    clk2x inv8  {0 2 4}   {0 2 4}   {}
+    clk1x  inv7c {0 2 4 6} {0 2 4 6} {}
+    and2   inv6c {0 2}     {0 2}     {s}
+    and1   inv3c {0}       {0}       {s}
+    sn     inv7  {0 2}     {0 2}     {sn}
+    sbn    inv9  {0 2}     {0 2}     {}
+    dummy  inv3d {1}       {1}       {s}
+    dummy2 inv6d {0 2}     {0 2}     {}
+    clk2x  inv8  {0 2 4}   {0 2 4}   {}
 } {
     doubler::exit $P($g) $p_stripes $col($net)
     doubler::exit $N($g) $n_stripes $col($net)
@@ -246,10 +276,32 @@ foreach {net g p_stripes n_stripes tracks} {
     doubler::column $col($net) [dict get $N($g) mid] [dict get $P($g) mid] $ys
 }
 
+# s and sb: the XOR halves above, the keepers below
+doubler::exit $P(a) {2} $col(s)
+doubler::exit $N(a) {2} $col(s)
+doubler::exit $P(k6) {1} $col(s)
+doubler::exit $N(k6) {1} $col(s)
+doubler::column $col(s) [dict get $N(a) mid] [dict get $N(k6) mid] [list $T(s)]
+doubler::exit $P(b) {2} $col(sb)
+doubler::exit $N(b) {2} $col(sb)
+doubler::exit $P(k5) {0} $col(sb)
+doubler::exit $N(k5) {0} $col(sb)
+doubler::column $col(sb) [dict get $N(b) mid] [dict get $N(k5) mid] [list $T(sb)]
+
+# nd and ndd: the NANDs above, the first inverters below
+set ystep [expr {$ntap + 0.18}]
+foreach {net g} {nd nandc ndd nandd} {
+    doubler::exit $P($g) {0 2} $col($net)
+    doubler::exit $N($g) {2} $col($net)
+    doubler::column $col($net) [dict get $N($g) mid] $ystep [list $ystep]
+    doubler::track $ystep $col($net) $col(${net}_low)
+    doubler::column $col(${net}_low) $ystep $T(s) [list $ystep $T(s)]
+}
+
 # Inverter and keeper gates
 foreach {g index track} {
-    inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 0 s  k 1 s  k 0 sb  inv9 1 sb
-    inv3d 0 sb  inv6d 0 sb  inv8 0 sn
+    inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 1 s  k5 0 s  k6 0 sb  inv9 0 sb
+    inv3d 0 s  inv6d 0 s  inv8 0 sn
 } {
     doubler::inverter_gate $P($g) $N($g) $index $T($track)
 }
@@ -257,15 +309,15 @@ foreach {g index track} {
 # Local tracks
 doubler::track $T(s) [lindex [dict get $P(inv7c) gates] 5] $col(and2)
 doubler::track $T(s) [lindex [dict get $P(inv6c) gates] 1] $col(and1)
-doubler::track $T(s) [lindex [dict get $P(inv3c) gates] 0] $col(nd)
-doubler::track $T(s) $col(s) [lindex [dict get $P(k) gates] 1]
-doubler::track $T(sb) [lindex [dict get $P(k) gates] 0] $col(sb)
-doubler::track $T(sb) $col(ndd) [lindex [dict get $P(inv3d) gates] 0]
-doubler::track $T(sb) $col(dummy) [lindex [dict get $P(inv6d) gates] 0]
+doubler::track $T(s) [lindex [dict get $P(inv3c) gates] 0] $col(nd_low)
+doubler::track $T(s) [lindex [dict get $P(inv7) gates] 1] [lindex [dict get $P(k5) gates] 0]
+doubler::track $T(s) $col(ndd_low) [lindex [dict get $P(inv3d) gates] 0]
+doubler::track $T(s) $col(dummy) [lindex [dict get $P(inv6d) gates] 0]
+doubler::track $T(sb) [lindex [dict get $P(k6) gates] 0] [lindex [dict get $P(inv9) gates] 0]
 doubler::track $T(sn) $col(sn) [lindex [dict get $P(inv8) gates] 0]
 
 # Input gates
-# pMOS gates tap the upper band and nMOS gates the lower band.
+# pMOS gates tap the lower band of the input channel and nMOS gates the upper band.
 foreach {g pgates ngates} {
     nandc {x y}         {y x y x}
     a     {yb x xb y}   {y x xb yb}
@@ -274,12 +326,12 @@ foreach {g pgates ngates} {
 } {
     set i 0
     foreach net $pgates {
-        doubler::gate $P($g) $i $T(${net}_up)
+        doubler::gate $P($g) $i $T(${net}_p)
         incr i
     }
     set i 0
     foreach net $ngates {
-        doubler::gate $N($g) $i $T(${net}_dn)
+        doubler::gate $N($g) $i $T(${net}_n)
         incr i
     }
 }
@@ -288,18 +340,8 @@ foreach {g pgates ngates} {
 set xspan [list [lindex [dict get $N(nandc) gates] 0] $col(y)]
 set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
 foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
-    doubler::track $T(${net}_up) {*}$span
-    doubler::track $T(${net}_dn) {*}$span
-}
-
-# Shields
-# The shields run the full width and join the vdd band through Metal3 straps at both
-# ends of the cell.
-foreach y $shields {
-    filar::rect metal3 0.2 [expr {$y - 0.13}] [expr {$width - 0.2}] [expr {$y + 0.13}]
-}
-foreach x [list 0.2 [expr {$width - 0.5}]] {
-    filar::rect metal3 $x [expr {[lindex $shields 0] - 0.13}] [expr {$x + 0.3}] [expr {$height - 0.5}]
+    doubler::track $T(${net}_p) {*}$span
+    doubler::track $T(${net}_n) {*}$span
 }
 
 # Input pins and drops
@@ -307,25 +349,24 @@ foreach x [list 0.2 [expr {$width - 0.5}]] {
 # two tracks.
 foreach net {x xb y yb} {
     set x $col($net)
-    set yvia [expr {$ypb + 1.0}]
-    filar::rect metal4 [expr {$x - 0.25}] [expr {$yvia - 0.25}] [expr {$x + 0.25}] $height
+    filar::rect metal4 [expr {$x - 0.25}] [expr {$yin - 0.25}] [expr {$x + 0.25}] $height
     filar::pin $net metal4 [expr {$x - 0.25}] [expr {$height - 0.5}] [expr {$x + 0.25}] $height
-    filar::via 3 $x $yvia
-    filar::rect metal3 [expr {$x - 0.18}] [expr {$yvia - 0.23}] [expr {$x + 0.18}] [expr {$yvia + 0.23}]
-    doubler::v2 $x $yvia
-    doubler::column $x $yvia $T(${net}_dn) [list $T(${net}_up) $T(${net}_dn)]
+    filar::via 3 $x $yin
+    filar::rect metal3 [expr {$x - 0.18}] [expr {$yin - 0.23}] [expr {$x + 0.18}] [expr {$yin + 0.23}]
+    doubler::v2 $x $yin
+    doubler::column $x $yin $T(${net}_p) [list $T(${net}_n) $T(${net}_p)]
 }
 
 # Output pins
 foreach net {clk1x clk2x} {
     set x $col($net)
-    set yvia 1.5
-    filar::rect metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$yvia + 0.25}]
+    set y 1.5
+    filar::rect metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$y + 0.25}]
     filar::pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
-    filar::via 3 $x $yvia
-    filar::rect metal3 [expr {$x - 0.18}] [expr {$yvia - 0.23}] [expr {$x + 0.18}] [expr {$yvia + 0.23}]
-    doubler::v2 $x $yvia
-    filar::rect metal2 [expr {$x - 0.13}] [expr {$yvia - 0.13}] [expr {$x + 0.13}] 1.8
+    filar::via 3 $x $y
+    filar::rect metal3 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
+    doubler::v2 $x $y
+    filar::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] 1.8
 }
 
 filar::write vco_doubler
