@@ -204,7 +204,9 @@ foreach y $shields {
 # Devices
 # Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers and
 # finger width, gates joined (1 for an inverter). The keeper is split into its two
-# devices (k6 drives s, k5 drives sb) on either side of the s and sb columns.
+# devices (k6 drives s, k5 drives sb) on either side of the s and sb columns. The
+# inverter on s sits on the right and the one on sb on the left, so that the s and
+# sb tracks mirror each other and sn stays clear of both columns.
 foreach {g offset tier pnf pwf nnf nwf joined} {
     a     -1.87   1  4 1.3  4 0.7  0
     b      1.87   1  4 1.3  4 0.7  0
@@ -212,8 +214,8 @@ foreach {g offset tier pnf pwf nnf nwf joined} {
     nandd  5.81   1  2 0.5  4 0.5  0
     k6    -1.105  2  1 0.8  1 0.4  1
     k5     1.105  2  1 0.8  1 0.4  1
-    inv7  -2.97   2  2 1.0  2 0.5  1
-    inv9   2.97   2  2 1.0  2 0.5  1
+    inv9  -2.97   2  2 1.0  2 0.5  1
+    inv7   2.97   2  2 1.0  2 0.5  1
     inv3c -4.835  2  1 1.0  1 0.5  1
     inv3d  4.835  2  1 1.0  1 0.5  1
     inv6c -6.7    2  2 1.0  2 0.5  1
@@ -253,8 +255,8 @@ foreach {g pstripes nstripes} {
 # channel; nd and ndd step sideways on Metal3 over the nwell tap to reach it.
 array set col {}
 foreach {net offset} {
-    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sn -1.91  s -0.3
-    sb 0.3  sbn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
+    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sbn -1.91  s -0.3
+    sb 0.3  sn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
     nd -7.38  xb -3.44  x -4.24  yb 3.44  y 4.24  ndd 7.38
 } {
     set col($net) [doubler::at $offset]
@@ -300,7 +302,7 @@ foreach {net g} {nd nandc ndd nandd} {
 
 # Inverter and keeper gates
 foreach {g index track} {
-    inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 1 s  k5 0 s  k6 0 sb  inv9 0 sb
+    inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 0 s  k5 0 s  k6 0 sb  inv9 1 sb
     inv3d 0 s  inv6d 0 s  inv8 0 sn
 } {
     doubler::inverter_gate $P($g) $N($g) $index $T($track)
@@ -310,10 +312,10 @@ foreach {g index track} {
 doubler::track $T(s) [lindex [dict get $P(inv7c) gates] 5] $col(and2)
 doubler::track $T(s) [lindex [dict get $P(inv6c) gates] 1] $col(and1)
 doubler::track $T(s) [lindex [dict get $P(inv3c) gates] 0] $col(nd_low)
-doubler::track $T(s) [lindex [dict get $P(inv7) gates] 1] [lindex [dict get $P(k5) gates] 0]
+doubler::track $T(s) $col(s) [lindex [dict get $P(inv7) gates] 0]
 doubler::track $T(s) $col(ndd_low) [lindex [dict get $P(inv3d) gates] 0]
 doubler::track $T(s) $col(dummy) [lindex [dict get $P(inv6d) gates] 0]
-doubler::track $T(sb) [lindex [dict get $P(k6) gates] 0] [lindex [dict get $P(inv9) gates] 0]
+doubler::track $T(sb) [lindex [dict get $P(inv9) gates] 1] $col(sb)
 doubler::track $T(sn) $col(sn) [lindex [dict get $P(inv8) gates] 0]
 
 # Input gates
