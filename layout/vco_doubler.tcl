@@ -159,12 +159,12 @@ set yin 18.85
 # Channel tracks
 # Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
 # band above, each input track between two vdd shields at the same spacing. The
-# slots give every input the same shielded track length, and they balance the
-# stubs: x sits two slots above y in the pMOS band and one slot above y in the nMOS
-# band, so its drop and three pMOS stubs are as much longer as its four nMOS stubs
-# are shorter. Likewise xb and yb.
+# slots balance the stubs: x sits two slots above y in the pMOS band and one slot
+# above y in the nMOS band, so its longer drop and three pMOS stubs make up for its
+# four shorter nMOS stubs. Likewise xb and yb. Of the sixteen orders that balance,
+# this one gave the most nearly equal extracted loads.
 array set T {sn 2.6 sb 3.1 s 3.6
-             y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 y_n 13.4 x_n 14.6 yb_n 15.8 xb_n 17.0}
+             y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 yb_n 13.4 xb_n 14.6 y_n 15.8 x_n 17.0}
 set shields {8.0 9.2 10.4 11.6 12.8 14.0 15.2 16.4 17.6}
 
 # Supply bands
@@ -338,8 +338,13 @@ foreach {g pgates ngates} {
     }
 }
 
-# Input tracks over equal spans
-set xspan [list [lindex [dict get $N(nandc) gates] 0] $col(y)]
+# Input tracks
+# The x and y tracks run over one span and the xb and yb tracks over another. The x
+# and y span reaches past both NANDs, by $reach from the centre line, so that the
+# four inputs carry the same load; the xb and yb span ends at the outer gate of the
+# D path's NAND.
+set reach 7.35
+set xspan [list [doubler::at -$reach] [doubler::at $reach]]
 set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
 foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
     doubler::track $T(${net}_p) {*}$span
