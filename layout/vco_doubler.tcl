@@ -255,8 +255,8 @@ foreach {g pstripes nstripes} {
 # channel; nd and ndd step sideways on Metal3 over the nwell tap to reach it.
 array set col {}
 foreach {net offset} {
-    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sbn -1.91  s -0.3
-    sb 0.3  sn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
+    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sbn -1.91  s -0.6
+    sb 0.6  sn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
     nd -7.38  xb -3.44  x -4.24  yb 3.44  y 4.24  ndd 7.38
 } {
     set col($net) [doubler::at $offset]
@@ -339,10 +339,10 @@ foreach {g pgates ngates} {
 }
 
 # Input tracks
-# The x and y tracks run over one span and the xb and yb tracks over another. The x
-# and y span reaches past both NANDs, by $reach from the centre line, so that the
-# four inputs carry the same load; the xb and yb span ends at the outer gate of the
-# D path's NAND.
+# The x and y tracks run over one span and the xb and yb tracks over another. The xb
+# and yb span ends at the outer gate of the D path's NAND. The x and y span reaches
+# 7.35 um either side of the centre line, past both NANDs, a length set from the
+# extracted loads so that the four inputs carry the same load.
 set reach 7.35
 set xspan [list [doubler::at -$reach] [doubler::at $reach]]
 set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
