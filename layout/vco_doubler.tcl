@@ -67,7 +67,7 @@ proc doubler::stack {x y} {
 
 # Join the given stripes on Metal2 at the device's mid height and run to column xcol
 # Each stripe's Metal1 is lengthened away from the channel for its minimum area.
-proc doubler::exit {dev stripes xcol} {
+proc doubler::outlet {dev stripes xcol} {
     set y [dict get $dev mid]
     set sd [dict get $dev sd]
     if {[dict get $dev face] eq "up"} {
@@ -137,243 +137,250 @@ proc doubler::at {offset} {
     return [filar::grid [expr {$::doubler::centre + $offset}]]
 }
 
-filar::cell vco_doubler
+# Draw the cell
+# The drawing runs inside a procedure so that its variables stay local when other
+# cells' scripts are sourced in the same Magic session.
+proc doubler::draw {} {
+    filar::cell vco_doubler
 
-# Floor plan
-# Two tiers, mirrored about the centre line. The upper tier holds the gates that the
-# inputs drive (the XOR halves A and B and the NANDs of paths C and D) around the
-# input channel; the lower tier holds the keepers and inverters around a channel of
-# local nets. The lower tier's pMOS row and the upper tier's pMOS row share the
-# nwell and its tap. Heights, bottom to top:
-set width 25.64
-set height 20.3
-set doubler::centre [expr {$width / 2.0}]
-set yn2 1.9
-set yp2 4.1
-set ntap 5.45
-set yp1 7.5
-set yn1 17.5
-set ptap 18.6
-set yin 18.85
+    # Floor plan
+    # Two tiers, mirrored about the centre line. The upper tier holds the gates that the
+    # inputs drive (the XOR halves A and B and the NANDs of paths C and D) around the
+    # input channel; the lower tier holds the keepers and inverters around a channel of
+    # local nets. The lower tier's pMOS row and the upper tier's pMOS row share the
+    # nwell and its tap. Heights, bottom to top:
+    set width 25.64
+    set height 20.3
+    set ::doubler::centre [expr {$width / 2.0}]
+    set yn2 1.9
+    set yp2 4.1
+    set ntap 5.45
+    set yp1 7.5
+    set yn1 17.5
+    set ptap 18.6
+    set yin 18.85
 
-# Channel tracks
-# Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
-# band above, each input track between two vdd shields at the same spacing. The
-# slots balance the stubs: x sits two slots above y in the pMOS band and one slot
-# above y in the nMOS band, so its longer drop and three pMOS stubs make up for its
-# four shorter nMOS stubs. Likewise xb and yb. Of the sixteen orders that balance,
-# this one gave the most nearly equal extracted loads.
-array set T {sn 2.6 sb 3.1 s 3.6
-             y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 yb_n 13.4 xb_n 14.6 y_n 15.8 x_n 17.0}
-set shields {8.0 9.2 10.4 11.6 12.8 14.0 15.2 16.4 17.6}
+    # Channel tracks
+    # Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
+    # band above, each input track between two vdd shields at the same spacing. The
+    # slots balance the stubs: x sits two slots above y in the pMOS band and one slot
+    # above y in the nMOS band, so its longer drop and three pMOS stubs make up for its
+    # four shorter nMOS stubs. Likewise xb and yb. Of the sixteen orders that balance,
+    # this one gave the most nearly equal extracted loads.
+    array set T {sn 2.6 sb 3.1 s 3.6
+                 y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 yb_n 13.4 xb_n 14.6 y_n 15.8 x_n 17.0}
+    set shields {8.0 9.2 10.4 11.6 12.8 14.0 15.2 16.4 17.6}
 
-# Supply bands
-filar::pin vss metal3 0 0 $width 1.0
-filar::pin vdd metal3 0 [expr {$height - 1.0}] $width $height
+    # Supply bands
+    filar::pin vss metal3 0 0 $width 1.0
+    filar::pin vdd metal3 0 [expr {$height - 1.0}] $width $height
 
-# Bottom substrate tap, tied to the vss band
-filar::rect psubdiff 0.6 0.30 [expr {$width - 0.6}] 0.66
-filar::rect psubdiffcont 0.7 0.40 [expr {$width - 0.7}] 0.56
-filar::rect metal1 0.5 0.30 [expr {$width - 0.5}] 0.66
-filar::rect metal2 0.1 0.30 [expr {$width - 0.1}] 0.66
-filar::rect via1 0.7 0.38 [expr {$width - 0.7}] 0.58
-filar::rect via2 0.7 0.38 [expr {$width - 0.7}] 0.58
+    # Bottom substrate tap, tied to the vss band
+    filar::rect psubdiff 0.6 0.30 [expr {$width - 0.6}] 0.66
+    filar::rect psubdiffcont 0.7 0.40 [expr {$width - 0.7}] 0.56
+    filar::rect metal1 0.5 0.30 [expr {$width - 0.5}] 0.66
+    filar::rect metal2 0.1 0.30 [expr {$width - 0.1}] 0.66
+    filar::rect via1 0.7 0.38 [expr {$width - 0.7}] 0.58
+    filar::rect via2 0.7 0.38 [expr {$width - 0.7}] 0.58
 
-# Top substrate tap, tied to the bottom one by Metal2 straps at both edges
-filar::rect psubdiff 0.6 $ptap [expr {$width - 0.6}] [expr {$ptap + 0.36}]
-filar::rect psubdiffcont 0.7 [expr {$ptap + 0.1}] [expr {$width - 0.7}] [expr {$ptap + 0.26}]
-filar::rect metal1 0.1 $ptap [expr {$width - 0.1}] [expr {$ptap + 0.36}]
-foreach x [list 0.23 [expr {$width - 0.23}]] {
-    filar::rect metal2 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {$ptap + 0.36}]
-    doubler::v1 $x [expr {$ptap + 0.18}]
-}
-
-# Shared nwell tap, tied to the vdd band and the shields by Metal3 straps
-filar::rect nwell 0.2 [expr {$yp2 - 0.4}] [expr {$width - 0.2}] [expr {$yp1 + 0.4}]
-filar::rect nsubdiff 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
-filar::rect nsubdiffcont 0.7 [expr {$ntap + 0.1}] [expr {$width - 0.7}] [expr {$ntap + 0.26}]
-filar::rect metal1 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
-foreach x [list 0.75 [expr {$width - 0.75}]] {
-    doubler::stack $x [expr {$ntap + 0.18}]
-    filar::rect metal3 [expr {$x - 0.15}] $ntap [expr {$x + 0.15}] [expr {$height - 0.5}]
-}
-foreach y $shields {
-    filar::rect metal3 0.6 [expr {$y - 0.13}] [expr {$width - 0.6}] [expr {$y + 0.13}]
-}
-
-# Devices
-# Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers and
-# finger width, gates joined (1 for an inverter). The keeper is split into its two
-# devices (k6 drives s, k5 drives sb) on either side of the s and sb columns. The
-# inverter on s sits on the right and the one on sb on the left, so that the s and
-# sb tracks mirror each other and sn stays clear of both columns.
-foreach {g offset tier pnf pwf nnf nwf joined} {
-    a     -1.87   1  4 1.3  4 0.7  0
-    b      1.87   1  4 1.3  4 0.7  0
-    nandc -5.81   1  2 0.5  4 0.5  0
-    nandd  5.81   1  2 0.5  4 0.5  0
-    k6    -1.105  2  1 0.8  1 0.4  1
-    k5     1.105  2  1 0.8  1 0.4  1
-    inv9  -2.97   2  2 1.0  2 0.5  1
-    inv7   2.97   2  2 1.0  2 0.5  1
-    inv3c -4.835  2  1 1.0  1 0.5  1
-    inv3d  4.835  2  1 1.0  1 0.5  1
-    inv6c -6.7    2  2 1.0  2 0.5  1
-    inv6d  6.7    2  2 1.0  2 0.5  1
-    inv7c -9.84   2  6 1.0  6 0.5  1
-    inv8   9.33   2  4 1.0  4 0.5  1
-} {
-    set x [doubler::at $offset]
-    if {$tier == 1} {
-        set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp1 $pwf $pnf $joined up]
-        set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn1 $nwf $nnf $joined down]
-    } else {
-        set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp2 $pwf $pnf $joined down]
-        set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn2 $nwf $nnf $joined up]
+    # Top substrate tap, tied to the bottom one by Metal2 straps at both edges
+    filar::rect psubdiff 0.6 $ptap [expr {$width - 0.6}] [expr {$ptap + 0.36}]
+    filar::rect psubdiffcont 0.7 [expr {$ptap + 0.1}] [expr {$width - 0.7}] [expr {$ptap + 0.26}]
+    filar::rect metal1 0.1 $ptap [expr {$width - 0.1}] [expr {$ptap + 0.36}]
+    foreach x [list 0.23 [expr {$width - 0.23}]] {
+        filar::rect metal2 [expr {$x - 0.13}] 0.30 [expr {$x + 0.13}] [expr {$ptap + 0.36}]
+        doubler::v1 $x [expr {$ptap + 0.18}]
     }
-    set tierof($g) $tier
-}
 
-# Supply stripes
-foreach {g pstripes nstripes} {
-    a {0 4} {0 4}  b {0 4} {0 4}  nandc {1} {0 4}  nandd {1} {0 4}
-    k6 {0} {0}  k5 {1} {1}  inv7 {1} {1}  inv9 {1} {1}  inv3c {1} {1}  inv3d {0} {0}
-    inv6c {1} {1}  inv6d {1} {1}  inv7c {1 3 5} {1 3 5}  inv8 {1 3} {1 3}
-} {
-    if {$tierof($g) == 1} {
-        doubler::supply $P($g) $pstripes $ntap
-        doubler::supply $N($g) $nstripes [expr {$ptap + 0.36}]
-    } else {
-        doubler::supply $P($g) $pstripes [expr {$ntap + 0.36}]
-        doubler::supply $N($g) $nstripes 0.30
+    # Shared nwell tap, tied to the vdd band and the shields by Metal3 straps
+    filar::rect nwell 0.2 [expr {$yp2 - 0.4}] [expr {$width - 0.2}] [expr {$yp1 + 0.4}]
+    filar::rect nsubdiff 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
+    filar::rect nsubdiffcont 0.7 [expr {$ntap + 0.1}] [expr {$width - 0.7}] [expr {$ntap + 0.26}]
+    filar::rect metal1 0.6 $ntap [expr {$width - 0.6}] [expr {$ntap + 0.36}]
+    foreach x [list 0.75 [expr {$width - 0.75}]] {
+        doubler::stack $x [expr {$ntap + 0.18}]
+        filar::rect metal3 [expr {$x - 0.15}] $ntap [expr {$x + 0.15}] [expr {$height - 0.5}]
     }
-}
-
-# Columns
-# Each drain net leaves its stripes on Metal2 at mid height and runs in its own
-# column, tapping its track on the way. Upper-tier outputs run down to the lower
-# channel; nd and ndd step sideways on Metal3 over the nwell tap to reach it.
-array set col {}
-foreach {net offset} {
-    clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sbn -1.91  s -0.6
-    sb 0.6  sn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
-    nd -7.38  xb -3.44  x -4.24  yb 3.44  y 4.24  ndd 7.38
-} {
-    set col($net) [doubler::at $offset]
-}
-foreach {net g p_stripes n_stripes tracks} {
-    clk1x  inv7c {0 2 4 6} {0 2 4 6} {}
-    and2   inv6c {0 2}     {0 2}     {s}
-    and1   inv3c {0}       {0}       {s}
-    sn     inv7  {0 2}     {0 2}     {sn}
-    sbn    inv9  {0 2}     {0 2}     {}
-    dummy  inv3d {1}       {1}       {s}
-    dummy2 inv6d {0 2}     {0 2}     {}
-    clk2x  inv8  {0 2 4}   {0 2 4}   {}
-} {
-    doubler::exit $P($g) $p_stripes $col($net)
-    doubler::exit $N($g) $n_stripes $col($net)
-    set ys {}
-    foreach t $tracks { lappend ys $T($t) }
-    doubler::column $col($net) [dict get $N($g) mid] [dict get $P($g) mid] $ys
-}
-
-# s and sb: the XOR halves above, the keepers below
-doubler::exit $P(a) {2} $col(s)
-doubler::exit $N(a) {2} $col(s)
-doubler::exit $P(k6) {1} $col(s)
-doubler::exit $N(k6) {1} $col(s)
-doubler::column $col(s) [dict get $N(a) mid] [dict get $N(k6) mid] [list $T(s)]
-doubler::exit $P(b) {2} $col(sb)
-doubler::exit $N(b) {2} $col(sb)
-doubler::exit $P(k5) {0} $col(sb)
-doubler::exit $N(k5) {0} $col(sb)
-doubler::column $col(sb) [dict get $N(b) mid] [dict get $N(k5) mid] [list $T(sb)]
-
-# nd and ndd: the NANDs above, the first inverters below
-set ystep [expr {$ntap + 0.18}]
-foreach {net g} {nd nandc ndd nandd} {
-    doubler::exit $P($g) {0 2} $col($net)
-    doubler::exit $N($g) {2} $col($net)
-    doubler::column $col($net) [dict get $N($g) mid] $ystep [list $ystep]
-    doubler::track $ystep $col($net) $col(${net}_low)
-    doubler::column $col(${net}_low) $ystep $T(s) [list $ystep $T(s)]
-}
-
-# Inverter and keeper gates
-foreach {g index track} {
-    inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 0 s  k5 0 s  k6 0 sb  inv9 1 sb
-    inv3d 0 s  inv6d 0 s  inv8 0 sn
-} {
-    doubler::inverter_gate $P($g) $N($g) $index $T($track)
-}
-
-# Local tracks
-doubler::track $T(s) [lindex [dict get $P(inv7c) gates] 5] $col(and2)
-doubler::track $T(s) [lindex [dict get $P(inv6c) gates] 1] $col(and1)
-doubler::track $T(s) [lindex [dict get $P(inv3c) gates] 0] $col(nd_low)
-doubler::track $T(s) $col(s) [lindex [dict get $P(inv7) gates] 0]
-doubler::track $T(s) $col(ndd_low) [lindex [dict get $P(inv3d) gates] 0]
-doubler::track $T(s) $col(dummy) [lindex [dict get $P(inv6d) gates] 0]
-doubler::track $T(sb) [lindex [dict get $P(inv9) gates] 1] $col(sb)
-doubler::track $T(sn) $col(sn) [lindex [dict get $P(inv8) gates] 0]
-
-# Input gates
-# pMOS gates tap the lower band of the input channel and nMOS gates the upper band.
-foreach {g pgates ngates} {
-    nandc {x y}         {y x y x}
-    a     {yb x xb y}   {y x xb yb}
-    b     {x y yb xb}   {xb y yb x}
-    nandd {yb xb}       {xb yb xb yb}
-} {
-    set i 0
-    foreach net $pgates {
-        doubler::gate $P($g) $i $T(${net}_p)
-        incr i
+    foreach y $shields {
+        filar::rect metal3 0.6 [expr {$y - 0.13}] [expr {$width - 0.6}] [expr {$y + 0.13}]
     }
-    set i 0
-    foreach net $ngates {
-        doubler::gate $N($g) $i $T(${net}_n)
-        incr i
+
+    # Devices
+    # Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers and
+    # finger width, gates joined (1 for an inverter). The keeper is split into its two
+    # devices (k6 drives s, k5 drives sb) on either side of the s and sb columns. The
+    # inverter on s sits on the right and the one on sb on the left, so that the s and
+    # sb tracks mirror each other and sn stays clear of both columns.
+    foreach {g offset tier pnf pwf nnf nwf joined} {
+        a     -1.87   1  4 1.3  4 0.7  0
+        b      1.87   1  4 1.3  4 0.7  0
+        nandc -5.81   1  2 0.5  4 0.5  0
+        nandd  5.81   1  2 0.5  4 0.5  0
+        k6    -1.105  2  1 0.8  1 0.4  1
+        k5     1.105  2  1 0.8  1 0.4  1
+        inv9  -2.97   2  2 1.0  2 0.5  1
+        inv7   2.97   2  2 1.0  2 0.5  1
+        inv3c -4.835  2  1 1.0  1 0.5  1
+        inv3d  4.835  2  1 1.0  1 0.5  1
+        inv6c -6.7    2  2 1.0  2 0.5  1
+        inv6d  6.7    2  2 1.0  2 0.5  1
+        inv7c -9.84   2  6 1.0  6 0.5  1
+        inv8   9.33   2  4 1.0  4 0.5  1
+    } {
+        set x [doubler::at $offset]
+        if {$tier == 1} {
+            set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp1 $pwf $pnf $joined up]
+            set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn1 $nwf $nnf $joined down]
+        } else {
+            set P($g) [doubler::mos sg13_lv_pmos p_$g $x $yp2 $pwf $pnf $joined down]
+            set N($g) [doubler::mos sg13_lv_nmos n_$g $x $yn2 $nwf $nnf $joined up]
+        }
+        set tierof($g) $tier
     }
+
+    # Supply stripes
+    foreach {g pstripes nstripes} {
+        a {0 4} {0 4}  b {0 4} {0 4}  nandc {1} {0 4}  nandd {1} {0 4}
+        k6 {0} {0}  k5 {1} {1}  inv7 {1} {1}  inv9 {1} {1}  inv3c {1} {1}  inv3d {0} {0}
+        inv6c {1} {1}  inv6d {1} {1}  inv7c {1 3 5} {1 3 5}  inv8 {1 3} {1 3}
+    } {
+        if {$tierof($g) == 1} {
+            doubler::supply $P($g) $pstripes $ntap
+            doubler::supply $N($g) $nstripes [expr {$ptap + 0.36}]
+        } else {
+            doubler::supply $P($g) $pstripes [expr {$ntap + 0.36}]
+            doubler::supply $N($g) $nstripes 0.30
+        }
+    }
+
+    # Columns
+    # Each drain net leaves its stripes on Metal2 at mid height and runs in its own
+    # column, tapping its track on the way. Upper-tier outputs run down to the lower
+    # channel; nd and ndd step sideways on Metal3 over the nwell tap to reach it.
+    array set col {}
+    foreach {net offset} {
+        clk1x -11.92  and2 -7.76  and1 -5.64  nd_low -4.03  sbn -1.91  s -0.6
+        sb 0.6  sn 1.91  ndd_low 4.03  dummy 5.64  dummy2 7.76  clk2x 10.9
+        nd -7.38  xb -3.44  x -4.24  yb 3.44  y 4.24  ndd 7.38
+    } {
+        set col($net) [doubler::at $offset]
+    }
+    foreach {net g p_stripes n_stripes tracks} {
+        clk1x  inv7c {0 2 4 6} {0 2 4 6} {}
+        and2   inv6c {0 2}     {0 2}     {s}
+        and1   inv3c {0}       {0}       {s}
+        sn     inv7  {0 2}     {0 2}     {sn}
+        sbn    inv9  {0 2}     {0 2}     {}
+        dummy  inv3d {1}       {1}       {s}
+        dummy2 inv6d {0 2}     {0 2}     {}
+        clk2x  inv8  {0 2 4}   {0 2 4}   {}
+    } {
+        doubler::outlet $P($g) $p_stripes $col($net)
+        doubler::outlet $N($g) $n_stripes $col($net)
+        set ys {}
+        foreach t $tracks { lappend ys $T($t) }
+        doubler::column $col($net) [dict get $N($g) mid] [dict get $P($g) mid] $ys
+    }
+
+    # s and sb: the XOR halves above, the keepers below
+    doubler::outlet $P(a) {2} $col(s)
+    doubler::outlet $N(a) {2} $col(s)
+    doubler::outlet $P(k6) {1} $col(s)
+    doubler::outlet $N(k6) {1} $col(s)
+    doubler::column $col(s) [dict get $N(a) mid] [dict get $N(k6) mid] [list $T(s)]
+    doubler::outlet $P(b) {2} $col(sb)
+    doubler::outlet $N(b) {2} $col(sb)
+    doubler::outlet $P(k5) {0} $col(sb)
+    doubler::outlet $N(k5) {0} $col(sb)
+    doubler::column $col(sb) [dict get $N(b) mid] [dict get $N(k5) mid] [list $T(sb)]
+
+    # nd and ndd: the NANDs above, the first inverters below
+    set ystep [expr {$ntap + 0.18}]
+    foreach {net g} {nd nandc ndd nandd} {
+        doubler::outlet $P($g) {0 2} $col($net)
+        doubler::outlet $N($g) {2} $col($net)
+        doubler::column $col($net) [dict get $N($g) mid] $ystep [list $ystep]
+        doubler::track $ystep $col($net) $col(${net}_low)
+        doubler::column $col(${net}_low) $ystep $T(s) [list $ystep $T(s)]
+    }
+
+    # Inverter and keeper gates
+    foreach {g index track} {
+        inv7c 5 s  inv6c 1 s  inv3c 0 s  inv7 0 s  k5 0 s  k6 0 sb  inv9 1 sb
+        inv3d 0 s  inv6d 0 s  inv8 0 sn
+    } {
+        doubler::inverter_gate $P($g) $N($g) $index $T($track)
+    }
+
+    # Local tracks
+    doubler::track $T(s) [lindex [dict get $P(inv7c) gates] 5] $col(and2)
+    doubler::track $T(s) [lindex [dict get $P(inv6c) gates] 1] $col(and1)
+    doubler::track $T(s) [lindex [dict get $P(inv3c) gates] 0] $col(nd_low)
+    doubler::track $T(s) $col(s) [lindex [dict get $P(inv7) gates] 0]
+    doubler::track $T(s) $col(ndd_low) [lindex [dict get $P(inv3d) gates] 0]
+    doubler::track $T(s) $col(dummy) [lindex [dict get $P(inv6d) gates] 0]
+    doubler::track $T(sb) [lindex [dict get $P(inv9) gates] 1] $col(sb)
+    doubler::track $T(sn) $col(sn) [lindex [dict get $P(inv8) gates] 0]
+
+    # Input gates
+    # pMOS gates tap the lower band of the input channel and nMOS gates the upper band.
+    foreach {g pgates ngates} {
+        nandc {x y}         {y x y x}
+        a     {yb x xb y}   {y x xb yb}
+        b     {x y yb xb}   {xb y yb x}
+        nandd {yb xb}       {xb yb xb yb}
+    } {
+        set i 0
+        foreach net $pgates {
+            doubler::gate $P($g) $i $T(${net}_p)
+            incr i
+        }
+        set i 0
+        foreach net $ngates {
+            doubler::gate $N($g) $i $T(${net}_n)
+            incr i
+        }
+    }
+
+    # Input tracks
+    # The x and y tracks run over one span and the xb and yb tracks over another. The xb
+    # and yb span ends at the outer gate of the D path's NAND. The x and y span reaches
+    # 7.35 um either side of the centre line, past both NANDs, a length set from the
+    # extracted loads so that the four inputs carry the same load.
+    set reach 7.35
+    set xspan [list [doubler::at -$reach] [doubler::at $reach]]
+    set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
+    foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
+        doubler::track $T(${net}_p) {*}$span
+        doubler::track $T(${net}_n) {*}$span
+    }
+
+    # Input pins and drops
+    # Each input enters on a Metal4 stub through the vdd band and drops on Metal2 to its
+    # two tracks.
+    foreach net {x xb y yb} {
+        set x $col($net)
+        filar::rect metal4 [expr {$x - 0.25}] [expr {$yin - 0.25}] [expr {$x + 0.25}] $height
+        filar::pin $net metal4 [expr {$x - 0.25}] [expr {$height - 0.5}] [expr {$x + 0.25}] $height
+        filar::via 3 $x $yin
+        filar::rect metal3 [expr {$x - 0.18}] [expr {$yin - 0.23}] [expr {$x + 0.18}] [expr {$yin + 0.23}]
+        doubler::v2 $x $yin
+        doubler::column $x $yin $T(${net}_p) [list $T(${net}_n) $T(${net}_p)]
+    }
+
+    # Output pins
+    foreach net {clk1x clk2x} {
+        set x $col($net)
+        set y 1.5
+        filar::rect metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$y + 0.25}]
+        filar::pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+        filar::via 3 $x $y
+        filar::rect metal3 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
+        doubler::v2 $x $y
+        filar::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] 1.8
+    }
+
+    filar::write vco_doubler
 }
 
-# Input tracks
-# The x and y tracks run over one span and the xb and yb tracks over another. The xb
-# and yb span ends at the outer gate of the D path's NAND. The x and y span reaches
-# 7.35 um either side of the centre line, past both NANDs, a length set from the
-# extracted loads so that the four inputs carry the same load.
-set reach 7.35
-set xspan [list [doubler::at -$reach] [doubler::at $reach]]
-set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
-foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
-    doubler::track $T(${net}_p) {*}$span
-    doubler::track $T(${net}_n) {*}$span
-}
-
-# Input pins and drops
-# Each input enters on a Metal4 stub through the vdd band and drops on Metal2 to its
-# two tracks.
-foreach net {x xb y yb} {
-    set x $col($net)
-    filar::rect metal4 [expr {$x - 0.25}] [expr {$yin - 0.25}] [expr {$x + 0.25}] $height
-    filar::pin $net metal4 [expr {$x - 0.25}] [expr {$height - 0.5}] [expr {$x + 0.25}] $height
-    filar::via 3 $x $yin
-    filar::rect metal3 [expr {$x - 0.18}] [expr {$yin - 0.23}] [expr {$x + 0.18}] [expr {$yin + 0.23}]
-    doubler::v2 $x $yin
-    doubler::column $x $yin $T(${net}_p) [list $T(${net}_n) $T(${net}_p)]
-}
-
-# Output pins
-foreach net {clk1x clk2x} {
-    set x $col($net)
-    set y 1.5
-    filar::rect metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$y + 0.25}]
-    filar::pin $net metal4 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
-    filar::via 3 $x $y
-    filar::rect metal3 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
-    doubler::v2 $x $y
-    filar::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] 1.8
-}
-
-filar::write vco_doubler
+doubler::draw
