@@ -206,11 +206,14 @@ proc doubler::draw {} {
     }
 
     # Devices
-    # Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers and
-    # finger width, gates joined (1 for an inverter). The keeper is split into its two
-    # devices (k6 drives s, k5 drives sb) on either side of the s and sb columns. The
-    # inverter on s sits on the right and the one on sb on the left, so that the s and
-    # sb tracks mirror each other and sn stays clear of both columns.
+    # Each entry: group, offset, tier, pMOS fingers and finger width, nMOS fingers
+    # and finger width, gates joined (1 for an inverter). Wide lower-tier devices
+    # are split into 1.0 um pMOS and 0.5 um nMOS fingers so that each row keeps one
+    # height, and the series pairs of A, B and the NANDs share diffusion. The keeper
+    # is split into its two devices (k6 drives s, k5 drives sb) on either side of the
+    # s and sb columns. The inverter on s sits on the right and the one on sb on the
+    # left, so that the s and sb tracks mirror each other and sn stays clear of both
+    # columns.
     foreach {g offset tier pnf pwf nnf nwf joined} {
         a     -1.87   1  4 1.3  4 0.7  0
         b      1.87   1  4 1.3  4 0.7  0
