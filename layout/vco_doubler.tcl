@@ -127,9 +127,9 @@ proc doubler::column {x y1 y2 tracks} {
 }
 
 # Metal3 track between two x positions
-proc doubler::track {y x1 x2} {
-    filar::rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.13}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.13}]
+proc doubler::track {y x1 x2 {w 0.26}} {
+    filar::rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y - $w / 2.0}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {$y + $w / 2.0}]
 }
 
 # Offset from the centre line, on the grid
@@ -162,7 +162,8 @@ proc doubler::draw {} {
 
     # Channel tracks
     # Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
-    # band above, each input track between two vdd shields at the same spacing. The
+    # band above, each input track between two vdd shields 0.4 um away (both drawn at
+    # the minimum width of 0.2 um, which lowers the load on the inputs). The
     # slots balance the stubs: x sits two slots above y in the pMOS band and one slot
     # above y in the nMOS band, so its longer drop and three pMOS stubs make up for its
     # four shorter nMOS stubs. Likewise xb and yb. Of the sixteen orders that balance,
@@ -202,7 +203,7 @@ proc doubler::draw {} {
         filar::rect metal3 [expr {$x - 0.15}] $ntap [expr {$x + 0.15}] [expr {$height - 0.5}]
     }
     foreach y $shields {
-        filar::rect metal3 0.6 [expr {$y - 0.13}] [expr {$width - 0.6}] [expr {$y + 0.13}]
+        filar::rect metal3 0.6 [expr {$y - 0.10}] [expr {$width - 0.6}] [expr {$y + 0.10}]
     }
 
     # Devices
@@ -348,14 +349,14 @@ proc doubler::draw {} {
     # Input tracks
     # The x and y tracks run over one span and the xb and yb tracks over another. The xb
     # and yb span ends at the outer gate of the D path's NAND. The x and y span reaches
-    # 7.35 um either side of the centre line, past both NANDs, a length set from the
+    # 7.75 um either side of the centre line, past both NANDs, a length set from the
     # extracted loads so that the four inputs carry the same load.
-    set reach 7.35
+    set reach 7.75
     set xspan [list [doubler::at -$reach] [doubler::at $reach]]
     set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
     foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
-        doubler::track $T(${net}_p) {*}$span
-        doubler::track $T(${net}_n) {*}$span
+        doubler::track $T(${net}_p) {*}$span 0.2
+        doubler::track $T(${net}_n) {*}$span 0.2
     }
 
     # Input pins and drops

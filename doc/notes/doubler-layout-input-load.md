@@ -6,7 +6,7 @@ The first drawing of vco_doubler (layout/vco_doubler.tcl at commit 40d155f) plac
 
 ## Fix
 
-The cell is drawn in two tiers. The upper tier holds only the gates that the inputs drive (the XOR halves A and B and the two NANDs), which shortens the input tracks from about 18 um to 10.8 um (x, y) and 10.0 um (xb, yb). Every input track runs between two vdd shields at the same spacing, so no input couples to another along its track. The slot order of the tracks makes the gate stubs and drop of x add up to the same length as those of y (and xb to yb). Of the sixteen orders that do so, the one drawn gave the most nearly equal extracted loads. The x and y tracks are then extended to 7.35 um either side of the centre line (14.7 um), which brings their load up to that of xb and yb. The s and sb columns are 1.2 um apart, and the inverters on s and sb are mirrored, so s and sb carry equal wiring too.
+The cell is drawn in two tiers. The upper tier holds only the gates that the inputs drive (the XOR halves A and B and the two NANDs), which shortens the input tracks from about 18 um to 10.8 um (x, y) and 10.0 um (xb, yb). Every input track runs between two vdd shields 0.4 um away, so no input couples to another along its track. Tracks and shields are drawn 0.2 um wide, which took 0.9 fF off each input against 0.26 um. The slot order of the tracks makes the gate stubs and drop of x add up to the same length as those of y (and xb to yb). Of the sixteen orders that do so, the one drawn gave the most nearly equal extracted loads. The x and y tracks are then extended to 7.75 um either side of the centre line (15.5 um), which brings their load up to that of xb and yb. The s and sb columns are 1.2 um apart, and the inverters on s and sb are mirrored, so s and sb carry equal wiring too.
 
 ## Figures
 
@@ -14,11 +14,11 @@ Wiring capacitance per net is summed from the capacitors of the extracted netlis
 
 | Net | First drawing (fF) | Two tiers (fF) |
 |---|---|---|
-| x | 17.5 | 14.01 |
-| y | 20.1 | 14.08 |
-| xb | 19.5 | 14.09 |
-| yb | 17.8 | 13.96 |
-| s | 8.2 | 6.00 |
-| sb | 8.3 | 5.95 |
+| x | 17.5 | 13.07 |
+| y | 20.1 | 13.15 |
+| xb | 19.5 | 13.21 |
+| yb | 17.8 | 13.07 |
+| s | 8.2 | 5.95 |
+| sb | 8.3 | 5.90 |
 
-The two-tier cell measures 25.64 um by 20.3 um (520.5 um²) and carries 85.8 fF of wiring in all. The four inputs now agree within 0.13 fF (0.9 %), but each still carries about 7 times the schematic's estimate, 8.3 fF (x, y) or 6.0 fF (xb, yb) of it to vdd, mostly to the shields. Benches that load the buffers with the schematic's 2 fF per input therefore understate the load until they run on the extracted cell.
+The two-tier cell measures 25.64 um by 20.3 um (520.5 um²) and carries 82.0 fF of wiring in all. The four inputs now agree within 0.14 fF (1.1 %), but each still carries about 6.5 times the schematic's estimate, 7.4 fF (x, y) or 5.1 fF (xb, yb) of it to vdd, mostly to the shields. Without the shields the same drawing gave 8.6 fF (x, y) and 10.4 to 10.6 fF (xb, yb), of which 1.2 to 3.9 fF was coupling between inputs, with the wider 0.26 um tracks. Benches that load the buffers with the schematic's 2 fF per input therefore understate the load until they run on the extracted cell.
