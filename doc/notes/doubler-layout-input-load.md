@@ -6,11 +6,11 @@ The first drawing of vco_doubler (layout/vco_doubler.tcl at commit 40d155f) plac
 
 ## Fix
 
-The cell is drawn in two tiers. The upper tier holds only the gates that the inputs drive (the XOR halves A and B and the two NANDs), which shortens the input tracks from about 18 um to 10.8 um (x, y) and 10.0 um (xb, yb). Every input track runs between two vdd shields 0.4 um away, so no input couples to another along its track. Tracks and shields are drawn 0.2 um wide, which took 0.9 fF off each input against 0.26 um. The slot order of the tracks makes the gate stubs and drop of x add up to the same length as those of y (and xb to yb). Of the sixteen orders that do so, the one drawn gave the most nearly equal extracted loads. The x and y tracks are then extended to 7.75 um either side of the centre line (15.5 um), which brings their load up to that of xb and yb. The s and sb columns are 1.2 um apart, and the inverters on s and sb are mirrored, so s and sb carry equal wiring too.
+The cell is drawn in two tiers. The upper tier holds only the gates that the inputs drive (the XOR halves A and B and the two NANDs), which shortens the input tracks from about 18 um to 10.8 um (x, y) and 10.0 um (xb, yb). Every input track runs between two vdd shields 0.4 um away, so no input couples to another along its track. Tracks and shields are drawn 0.2 um wide, which took 0.9 to 1.3 fF off each input against 0.26 um. The slot order of the tracks makes the gate stubs and drop of x add up to the same length as those of y (and xb to yb). Of the sixteen orders that do so, the one drawn gave the most nearly equal extracted loads. The x and y tracks are then extended to 7.75 um either side of the centre line (15.5 um), which brings their load up to that of xb and yb. The s and sb columns are 1.2 um apart, and the inverters on s and sb are mirrored, so s and sb carry equal wiring too.
 
 ## Figures
 
-Wiring capacitance per net is summed from the capacitors of the extracted netlist. That netlist comes from the pex check of `signoff run` on a configuration of kind analog that lists vco_doubler alone, with the leaf netlist less its wire-load capacitors as schematic (2026-12-23). It is capacitance only and does not include the gates.
+Wiring capacitance per net is summed from the capacitors of the extracted netlist. That netlist comes from the pex check of `signoff run` on a configuration of kind analog that lists vco_doubler alone, with the leaf netlist less its wire-load capacitors as schematic (2026-12-23). It is capacitance only and does not include the gates. The two-tier figures are for layout/vco_doubler.tcl at commit e85e2a9.
 
 | Net | First drawing (fF) | Two tiers (fF) |
 |---|---|---|
