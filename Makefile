@@ -66,16 +66,18 @@ acquisition: netlist venv
 # The vco drawn in Magic from the kit's device generators (layout/*.tcl); every cell's
 # .mag goes to build/layout, never committed. LAYOUT_CELLS names the scripts, in order.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+export PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_CELLS ?= vco_cell vco_ring vco_buffer vco_doubler vco_bias vco
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && FILAR_LAYOUT="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/draw.tcl > draw.log 2>&1 || { tail -30 draw.log; exit 1; }
 	@grep '^filar:' build/layout/draw.log
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/vco_magic.gds build/layout/vco.gds
 
 # Committed picture of the drawn vco, from the GDS that make layout wrote
 layout-plot:
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/vco.gds doc/vco_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/vco_layout.png
 
 # Sequencer logic mapped onto the kit's standard cells
 # abc can hang under a long TMPDIR, so the target sets its own.

@@ -82,6 +82,17 @@ proc filar::stack {a b x y} {
     }
 }
 
+# Vias from metal a up to metal b with 0.42 um pads, for a stack whose middle metals
+# carry no wire (filar::via's 0.36 um pad alone is under the 0.144 um2 minimum area)
+proc filar::riser {a b x y} {
+    for {set n $a} {$n < $b} {incr n} {
+        filar::via $n $x $y
+    }
+    for {set n [expr {$a + 1}]} {$n < $b} {incr n} {
+        filar::rect metal$n [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    }
+}
+
 # A port: paint the layer over the rectangle and label it as a port there
 proc filar::pin {name layer x1 y1 x2 y2} {
     variable current

@@ -31,7 +31,8 @@ def main(argv=None):
     view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
-    height = int(args.width * view.box().height() / max(view.box().width(), 1e-9))
+    extent = view.cellview(0).layout().top_cell().dbbox()
+    height = int(args.width * extent.height() / max(extent.width(), 1e-9))
     view.save_image(str(args.png), args.width, max(height, 1))
     print(f"plot: {args.png}")
     return 0

@@ -4,8 +4,11 @@
 # The ring row sits on top with the bias to its left, across a channel that carries vbn,
 # vbp and the band lines. The four buffers sit under the stages that they load, the X
 # buffer and the Y buffer as mirror images at the row's ends, and the doubler sits under
-# the middle so that the X and Y wires into it are mirror images too. Supply spines run
-# up both sides on Metal4, and every row's Metal3 bands reach out to them.
+# the middle so that the X and Y wires into it are mirror images too. The bias is taller
+# than the ring row and reaches down beside the buffer row, so nothing crosses under it:
+# the X buffer's trim lines go down the channel and out below it. Supply spines run up
+# both sides on Metal4; the bias and the ring row share the top vdd band, and the other
+# rows' bands reach out to the right spines.
 set channel 7.0
 set gap 5.0
 set wire 0.4
@@ -43,7 +46,7 @@ if {$pitch > [lindex $centres 1] - [lindex $centres 0]} {
     set centres [list [expr {$middle - 1.5 * $pitch}] [expr {$middle - 0.5 * $pitch}] \
                       [expr {$middle + 0.5 * $pitch}] [expr {$middle + 1.5 * $pitch}]]
 }
-set buffer_top [expr {min($ry1, $by1) - $gap}]
+set buffer_top [expr {$ry1 - $gap}]
 foreach name $names orient $orients centre $centres {
     filar::place vco_buffer $name [expr {$centre - $buffer_w / 2.0}] [expr {$buffer_top - $buffer_h}] $orient
 }
@@ -94,6 +97,10 @@ proc cross_channel {from to track} {
     global wire
     lassign [filar::pincentre {*}$from] fx fy
     lassign [filar::pincentre {*}$to] tx ty
+    if {abs($fy - $ty) < 0.001} {
+        filar::track metal3 $wire $fx $fy $tx $ty
+        return
+    }
     filar::track metal3 $wire $fx $fy $track $fy
     filar::via 3 $track $fy
     filar::track metal4 $wire $track $fy $track $ty
@@ -120,7 +127,7 @@ set vbuf_track [expr {$bx2 + 6.0}]
 lassign [filar::pincentre bias vbn_buffer] vx vy
 lassign [filar::pincentre buf_x vbn] ux uy
 filar::track metal3 $wire $vx $vy $vbuf_track $vy
-filar::stack 3 5 $vbuf_track $vy
+filar::riser 3 5 $vbuf_track $vy
 filar::track metal5 0.6 $vbuf_track $vy $vbuf_track $uy
 set ends {}
 foreach name $names {
@@ -129,18 +136,25 @@ foreach name $names {
     set edge [expr {$outward > 0 ? $x2 : $x1}]
     set x [expr {$edge + $outward * 3.6}]
     filar::track metal3 $wire $edge $uy $x $uy
-    filar::stack 3 5 $x $uy
+    filar::riser 3 5 $x $uy
     lappend ends $x
 }
 lappend ends $vbuf_track
 filar::track metal5 0.6 [tcl::mathfunc::min {*}$ends] $uy [tcl::mathfunc::max {*}$ends] $uy
 
-# Trim code of the X buffer from the left edge
+# Trim code of the X buffer, down the channel and out to the left edge below the bias
 set left [expr {$bx1 - 2.0 * $gap - 2.0 * $spine}]
+lassign [filar::pinrect buf_x trim0] layer tx1
 foreach bit {0 1 2 3} {
     lassign [filar::pincentre buf_x trim$bit] px py
-    filar::track metal3 $wire $left $py $px $py
-    filar::pin trim$bit metal3 $left [expr {$py - 0.25}] [expr {$left + 0.5}] [expr {$py + 0.25}]
+    set x [expr {$tx1 - 0.8 - 0.7 * $bit}]
+    set y [expr {$by1 - 1.0 - 0.8 * $bit}]
+    filar::track metal3 $wire $x $py $px $py
+    filar::via 3 $x $py
+    filar::track metal4 $wire $x $py $x $y
+    filar::via 3 $x $y
+    filar::track metal3 $wire $left $y $x $y
+    filar::pin trim$bit metal3 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}]
 }
 
 # Trim ties of the idle buffers and the Y buffer at code 8
@@ -189,28 +203,39 @@ set spines [dict create \
     vdd_right [expr {$right + 1.5 * $spine + 1.0}]]
 set floor [expr {$bottom - $gap}]
 dict for {name x} $spines {
-    filar::track metal4 $spine $x $floor $x $top
+    filar::track metal4 $spine $x [expr {$floor + 1.0}] $x $top
 }
-filar::pin vss metal4 [expr {[dict get $spines vss_left] - 0.5}] $floor [expr {[dict get $spines vss_left] + 0.5}] [expr {$floor + 1.0}]
-filar::pin vdd metal4 [expr {[dict get $spines vdd_left] - 0.5}] $floor [expr {[dict get $spines vdd_left] + 0.5}] [expr {$floor + 1.0}]
+filar::pin vss metal4 [expr {[dict get $spines vss_left] - 0.5}] [expr {$floor + 1.0}] \
+    [expr {[dict get $spines vss_left] + 0.5}] [expr {$floor + 2.0}]
+filar::pin vdd metal4 [expr {[dict get $spines vdd_left] - 0.5}] [expr {$floor + 1.0}] \
+    [expr {[dict get $spines vdd_left] + 0.5}] [expr {$floor + 2.0}]
 
-# Join each cell's bands to the spines
-# The ring row and the doubler reach right, the bias left, the buffer row both ways.
+# Join a cell's band to a spine with a column of vias
 proc to_spine {inst supply x} {
     lassign [filar::pinrect $inst $supply] layer x1 y1 x2 y2
     filar::rect metal3 [expr {min($x1, $x - 1.0)}] $y1 [expr {max($x2, $x + 1.0)}] $y2
-    set step 0.8
-    for {set y [expr {$y1 + 0.4}]} {$y <= $y2 - 0.4} {set y [expr {$y + $step}]} {
+    for {set y [expr {$y1 + 0.4}]} {$y <= $y2 - 0.4} {set y [expr {$y + 0.8}]} {
         filar::via 3 $x $y
     }
 }
 foreach supply {vdd vss} {
     to_spine ring $supply [dict get $spines ${supply}_right]
     to_spine doubler $supply [dict get $spines ${supply}_right]
-    to_spine bias $supply [dict get $spines ${supply}_left]
     to_spine buf_y $supply [dict get $spines ${supply}_right]
-    to_spine buf_x $supply [dict get $spines ${supply}_left]
+    to_spine bias $supply [dict get $spines ${supply}_left]
+}
+
+# The top vdd band across the channel, and a vss strap along the floor
+lassign [filar::pinrect bias vdd] layer x1 y1 x2 y2
+lassign [filar::pinrect ring vdd] layer x3 y3 x4 y4
+filar::rect metal3 $x2 [expr {max($y1, $y3)}] $x3 [expr {min($y2, $y4)}]
+filar::rect metal3 [expr {[dict get $spines vss_left] - 1.0}] [expr {$floor + 2.5}] \
+    [expr {[dict get $spines vss_right] + 1.0}] [expr {$floor + 3.7}]
+foreach side {left right} {
+    set x [dict get $spines vss_$side]
+    filar::via 3 $x [expr {$floor + 2.8}]
+    filar::via 3 $x [expr {$floor + 3.4}]
 }
 
 filar::write vco
-gds write vco.gds
+gds write vco_magic.gds

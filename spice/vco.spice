@@ -31,13 +31,4 @@ xdummy4 s4_p s4_n vss vss vss vdd vbn_buffer dummy4 dummy4_b vdd vss vco_buffer
 * half adder
 xdoubler x xb y yb clk2x clk1x vdd vss vco_doubler
 
-* wire loads between the parts
-xwire_x x vss cparasitic C=4f
-xwire_xb xb vss cparasitic C=4f
-xwire_y y vss cparasitic C=4f
-xwire_yb yb vss cparasitic C=4f
-xwire_dummy2 dummy2 vss cparasitic C=4f
-xwire_dummy2_b dummy2_b vss cparasitic C=4f
-xwire_dummy4 dummy4 vss cparasitic C=4f
-xwire_dummy4_b dummy4_b vss cparasitic C=4f
 .ends vco
