@@ -22,3 +22,15 @@ Wiring capacitance per net is summed from the capacitors of the extracted netlis
 | sb | 8.3 | 5.90 |
 
 The two-tier cell measures 25.64 um by 20.3 um (520.5 um²) and carries 82.0 fF of wiring in all. The four inputs now agree within 0.14 fF (1.1 %), but each still carries about 6.5 times the schematic's estimate, 7.4 fF (x, y) or 5.1 fF (xb, yb) of it to vdd, mostly to the shields. Without the shields the same drawing gave 8.6 fF (x, y) and 10.4 to 10.6 fF (xb, yb), of which 1.2 to 3.9 fF was coupling between inputs, with the wider 0.26 um tracks. Benches that load the buffers with the schematic's 2 fF per input therefore understate the load until they run on the extracted cell.
+
+## The doubler bench on the extracted cell
+
+The doubler bench (bench/doubler.spice) was run with the vco_doubler subcircuit in its run folder's cells.spice replaced by the extracted netlist of commit e85e2a9, everything else as in `make bench BENCH=doubler` (2026-12-23). The table compares it with the schematic run of the same day at tt and with the datasheet's schematic figures at slow and fast.
+
+| Figure | tt, schematic | tt, extracted | slow, extracted | fast, extracted |
+|---|---|---|---|---|
+| Spread of the four transitions into clk2x (ps) | 0.79 | 5.73 | 5.01 | 1.13 |
+| Even cycle duty (%) | 50.068 | 49.503 | 49.627 | 49.972 |
+| Odd cycle duty (%) | 50.068 | 49.396 | 49.485 | 49.899 |
+
+In the extracted cell the X edges reach clk2x later than the Y edges, by 4 to 5 ps at tt and slow. That offset moves the mean duty, which the trim takes out. The even and odd cycles now differ by 0.07 to 0.14 % of duty, which the trim cannot reach. Two further runs at tt locate the causes. The schematic with 11 fF more on each input and 6 fF on s and on sb and 4 fF on sn (the extracted loads, lumped) spreads by 2.13 ps with equal even and odd cycles. The extracted netlist with every coupling between signal nets moved to ground spreads by 2.54 ps, and its even and odd cycles differ by 0.014 %. The even and odd split therefore comes from coupling between signal nets. The largest unequal pairs are xb to yb (2.92 fF) against x to y (0.98 fF), from the gate stubs of the D path's NAND, and s to xb (0.26 fF) against s to x (0.13 fF), where the s outlets cross the gates of gate A. The rest of the offset comes with the added load, so the gate A pull-up width that sets the X to Y offset at tt would need setting again on the extracted cell.
