@@ -25,7 +25,7 @@ The two-tier cell measures 25.64 um by 20.3 um (520.5 um²) and carries 82.0 fF 
 
 ## The doubler bench on the extracted cell
 
-The doubler bench (bench/doubler.spice) was run with the vco_doubler subcircuit in its run folder's cells.spice replaced by the extracted netlist of commit e85e2a9, everything else as in `make bench BENCH=doubler` (2026-12-23). The table compares it with the schematic run of the same day at tt and with the datasheet's schematic figures at slow and fast.
+The doubler bench (bench/doubler.spice) was run with the vco_doubler subcircuit in its run folder's cells.spice replaced by the extracted netlist of commit e85e2a9, everything else as in `make bench BENCH=doubler` (2026-12-23). The table compares it with a schematic run of the same day at tt. On the schematic the datasheet gives a spread of 4.18 ps at slow and 2.70 ps at fast.
 
 | Figure | tt, schematic | tt, extracted | slow, extracted | fast, extracted |
 |---|---|---|---|---|
