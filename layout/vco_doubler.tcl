@@ -163,13 +163,12 @@ proc doubler::draw {} {
     # Channel tracks
     # Lower channel: local nets. Upper channel: the inputs, pMOS band below and nMOS
     # band above, each input track between two vdd shields 0.4 um away (both drawn at
-    # the minimum width of 0.2 um, which lowers the load on the inputs). The
-    # slots balance the stubs: x sits two slots above y in the pMOS band and one slot
-    # above y in the nMOS band, so its longer drop and three pMOS stubs make up for its
-    # four shorter nMOS stubs. Likewise xb and yb. Of the sixteen orders that balance,
-    # this one gave the most nearly equal extracted loads.
+    # the minimum width of 0.2 um, which lowers the load on the inputs). The slots
+    # interleave the two inputs of each buffer, so that x and y run beside each other
+    # about as far as xb and yb do; unequal coupling there splits the even and odd
+    # cycles of clk2x. The track spans below then even out the loads.
     array set T {sn 2.6 sb 3.1 s 3.6
-                 y_p 8.6 yb_p 9.8 x_p 11.0 xb_p 12.2 yb_n 13.4 xb_n 14.6 y_n 15.8 x_n 17.0}
+                 x_p 8.6 y_p 9.8 xb_p 11.0 yb_p 12.2 x_n 13.4 xb_n 14.6 y_n 15.8 yb_n 17.0}
     set shields {8.0 9.2 10.4 11.6 12.8 14.0 15.2 16.4 17.6}
 
     # Supply bands
@@ -347,14 +346,18 @@ proc doubler::draw {} {
     }
 
     # Input tracks
-    # The x and y tracks run over one span and the xb and yb tracks over another. The xb
-    # and yb span ends at the outer gate of the D path's NAND. The x and y span reaches
-    # 7.75 um either side of the centre line, past both NANDs, a length set from the
-    # extracted loads so that the four inputs carry the same load.
-    set reach 7.75
-    set xspan [list [doubler::at -$reach] [doubler::at $reach]]
-    set xbspan [list $col(xb) [lindex [dict get $N(nandd) gates] 3]]
-    foreach {net span} [list x $xspan y $xspan xb $xbspan yb $xbspan] {
+    # Each span is centred on the centre line or on the span of xb and yb, which runs
+    # from the xb drop to the outer gate of the D path's NAND. The x and y tracks reach
+    # past both NANDs. The ends of each span were set from the extracted loads: y,
+    # whose gate stubs are the shorter, reaches 0.32 um further than x on each side,
+    # and yb 1.2 um further than xb.
+    set xspan [list [doubler::at -6.6] [doubler::at 6.6]]
+    set yspan [list [doubler::at -6.92] [doubler::at 6.92]]
+    set xb1 [expr {$col(xb) - 0.97}]
+    set xb2 [expr {[lindex [dict get $N(nandd) gates] 3] + 0.97}]
+    set xbspan [list $xb1 $xb2]
+    set ybspan [list [expr {$xb1 - 1.2}] [expr {$xb2 + 1.2}]]
+    foreach {net span} [list x $xspan y $yspan xb $xbspan yb $ybspan] {
         doubler::track $T(${net}_p) {*}$span 0.2
         doubler::track $T(${net}_n) {*}$span 0.2
     }
