@@ -346,10 +346,10 @@ proc doubler::draw {} {
     }
 
     # Input tracks
-    # Each span is centred on the centre line or on the span of xb and yb, which runs
-    # from the xb drop to the outer gate of the D path's NAND. The x and y tracks reach
-    # past both NANDs. The ends of each span were set from the extracted loads: y,
-    # whose gate stubs are the shorter, reaches 0.32 um further than x on each side,
+    # The x and y tracks are centred on the centre line and reach past both NANDs.
+    # The xb and yb tracks run from the xb drop to the outer gate of the D path's
+    # NAND, lengthened at both ends. The ends were set from the extracted loads: y,
+    # whose gate stubs are the shorter, reaches 0.32 um further than x at each end,
     # and yb 1.2 um further than xb.
     set xspan [list [doubler::at -6.6] [doubler::at 6.6]]
     set yspan [list [doubler::at -6.92] [doubler::at 6.92]]
