@@ -113,7 +113,7 @@ duty-closed: netlist venv
 	$(PY) -m filar.duty --corner $(CORNER) --closed
 
 # Every test
-check: netlist venv
+check: netlist venv layout
 	$(PY) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
