@@ -7,6 +7,7 @@ PYTHON ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM_LVS := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1'
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
@@ -30,12 +31,21 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # Leaf netlists from the schematics
-netlist: $(NETLISTS)
+# The vco's leaves are netlisted a second time for LVS, under build/netlist/drawn, with
+# their wire-load estimates left out (lvs_ignore), since the drawing replaces them.
+DRAWN := $(addprefix build/netlist/drawn/,$(addsuffix .spice,$(filter vco_%,$(LEAVES))))
+netlist: $(NETLISTS) $(DRAWN)
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+build/netlist/drawn/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist/drawn $(HOME)/.xschem
+	$(XSCHEM_LVS) -o build/netlist/drawn $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -q cparasitic $@ || { echo "wire-load estimates left in $@"; rm -f $@; exit 1; }
 
 # Main job: the closed loop at the typical corner
 sim: netlist venv

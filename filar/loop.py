@@ -621,7 +621,7 @@ def main(argv=None):
     suffix = "-release" if args.release else "-hold" if args.from_hold else ""
     try:
         run_dir, vdd, ndiv, corner_name = ngspice.bench_run(
-            "loop", args.corner, suffix, extra=[ngspice.HAND_SPICE / "filar_twin.spice", *ngspice.VCO_LEAVES])
+            "loop", args.corner, suffix, extra=[ngspice.HAND_SPICE / "filar_twin.spice"])
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

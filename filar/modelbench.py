@@ -103,7 +103,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        run_dir, vdd, ndiv, name = ngspice.bench_run("model", args.corner, extra=ngspice.VCO_LEAVES)
+        run_dir, vdd, ndiv, name = ngspice.bench_run("model", args.corner)
     except ngspice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -131,13 +131,6 @@ def prepare(run_dir, corner=None, header=None, netlist=None, extra=(), overrides
     return run_dir
 
 
-# The vco's leaves from their schematics, for the fit decks that load vctrl, drive the tap
-# buffers or step the trim on those leaves alone. A signoff run on the drawn vco has only the
-# flat extracted cell, so these are added to its cells; with the schematic they are there.
-VCO_LEAVES = tuple(NETLIST_DIR / f"{name}.spice"
-                   for name in ("vco_stage", "vco_bias", "vco_bank", "vco_buffer", "vco_doubler"))
-
-
 def bench_run(name, corner=None, suffix="", extra=()):
     """Prepare a bench's run folder; return it with vdd, the divide ratio and the corner's name.
 

@@ -70,6 +70,26 @@ C {lab_pin.sym} 1340 460 0 0 {name=l34 lab=band2}
 C {lab_pin.sym} 1380 490 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1380 460 0 0 {name=l36 lab=vss}
 T {bit 2 switch: 1.5 um a unit, Ron C well under the stage delay} 1420 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 640 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 610 0 0 {name=l37 lab=p}
+C {lab_pin.sym} 100 670 0 0 {name=l38 lab=vss}
+T {wire load: bank run along the ring node} 160 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 640 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 520 610 0 0 {name=l39 lab=n}
+C {lab_pin.sym} 520 670 0 0 {name=l40 lab=vss}
+T {wire load: bank run along the ring node} 580 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 640 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 940 610 0 0 {name=l41 lab=band0}
+C {lab_pin.sym} 940 670 0 0 {name=l42 lab=vss}
+T {wire load: band code line} 1000 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 640 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 610 0 0 {name=l43 lab=band1}
+C {lab_pin.sym} 1360 670 0 0 {name=l44 lab=vss}
+T {wire load: band code line} 1420 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 820 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 790 0 0 {name=l45 lab=band2}
+C {lab_pin.sym} 100 850 0 0 {name=l46 lab=vss}
+T {wire load: band code line} 160 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 820 0 0 {name=C11 model=cap_cmim w=2.309e-6 l=2.309e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 790 0 0 {name=l47 lab=p}
 C {lab_pin.sym} 520 850 0 0 {name=l48 lab=vss}

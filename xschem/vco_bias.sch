@@ -154,6 +154,26 @@ C {lab_pin.sym} 920 1180 0 0 {name=l98 lab=vbn_buffer}
 C {lab_pin.sym} 960 1210 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 960 1180 0 0 {name=l100 lab=vss}
 T {buffer bias diode: three times M9 at three times the current, so vbn_buffer sits at vbn} 1000 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1180 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 1150 0 0 {name=l101 lab=vbn}
+C {lab_pin.sym} 1360 1210 0 0 {name=l102 lab=vss}
+T {wire load: vbn to four cells} 1420 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1360 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1330 0 0 {name=l103 lab=vbn_buffer}
+C {lab_pin.sym} 100 1390 0 0 {name=l104 lab=vss}
+T {wire load: vbn_buffer to four buffers} 160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 1360 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 520 1330 0 0 {name=l105 lab=vbp}
+C {lab_pin.sym} 520 1390 0 0 {name=l106 lab=vss}
+T {wire load: vbp to four cells} 580 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 1360 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 940 1330 0 0 {name=l107 lab=vctrl}
+C {lab_pin.sym} 940 1390 0 0 {name=l108 lab=vss}
+T {wire load: vctrl from the filter} 1000 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1360 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 1330 0 0 {name=l109 lab=swing}
+C {lab_pin.sym} 1360 1390 0 0 {name=l110 lab=vss}
+T {wire load: reference node} 1420 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 1540 0 0 {name=R5 w=0.5e-6 l=77.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1510 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 100 1570 0 0 {name=l202 lab=div3}

@@ -195,6 +195,42 @@ C {lab_pin.sym} 2780 200 0 0 {name=l118 lab=b_b}
 C {lab_pin.sym} 2820 230 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2820 200 0 0 {name=l120 lab=vss}
 T {cross-coupled inverter pull-down} 2840 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 0 1070 0 0 {name=l121 lab=inp}
+C {lab_pin.sym} 0 1130 0 0 {name=l122 lab=vss}
+T {wire load, tap to the buffer} 40 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 300 1070 0 0 {name=l123 lab=inn}
+C {lab_pin.sym} 300 1130 0 0 {name=l124 lab=vss}
+T {wire load, tap to the buffer} 340 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=CW2 model=cparasitic C=7f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 600 1070 0 0 {name=l125 lab=out}
+C {lab_pin.sym} 600 1130 0 0 {name=l126 lab=vss}
+T {wire load, buffer to the doubler} 640 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1100 0 0 {name=CW3 model=cparasitic C=7f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 900 1070 0 0 {name=l127 lab=outb}
+C {lab_pin.sym} 900 1130 0 0 {name=l128 lab=vss}
+T {wire load, buffer to the doubler} 940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1200 1070 0 0 {name=l129 lab=vbn}
+C {lab_pin.sym} 1200 1130 0 0 {name=l130 lab=vss}
+T {wire load, bias line} 1240 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1100 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1500 1070 0 0 {name=l131 lab=trim0}
+C {lab_pin.sym} 1500 1130 0 0 {name=l132 lab=vss}
+T {wire load, trim line} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1100 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1800 1070 0 0 {name=l133 lab=trim1}
+C {lab_pin.sym} 1800 1130 0 0 {name=l134 lab=vss}
+T {wire load, trim line} 1840 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1100 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2100 1070 0 0 {name=l135 lab=trim2}
+C {lab_pin.sym} 2100 1130 0 0 {name=l136 lab=vss}
+T {wire load, trim line} 2140 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1100 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2400 1070 0 0 {name=l137 lab=trim3}
+C {lab_pin.sym} 2400 1130 0 0 {name=l138 lab=vss}
+T {wire load, trim line} 2440 1050 0 0 0.2 0.2 {}
 T {Two mirror-image halves: out follows inp - inn and outb follows inn - inp.} 0 -640 0 0 0.25 0.25 {}
 T {Pair and mirror sized by the MA/MB relation of A Dual band CMOS VCO with a Balanced Duty Cycle Buffer, section 2.} 0 -600 0 0 0.25 0.25 {}
 T {The trim removes MOS capacitance from node a, so every code moves both X edges by the same time, set by the tail current.} 0 -560 0 0 0.25 0.25 {}

@@ -240,7 +240,37 @@ C {lab_pin.sym} 1480 1100 0 0 {name=l150 lab=ndd}
 C {lab_pin.sym} 1520 1130 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 1100 0 0 {name=l152 lab=vss}
 T {dummy first inverter pull-down} 1540 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 0 1770 0 0 {name=l153 lab=x}
+C {lab_pin.sym} 0 1830 0 0 {name=l154 lab=vss}
+T {wire load, buffer to the doubler} 40 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1800 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 300 1770 0 0 {name=l155 lab=xb}
+C {lab_pin.sym} 300 1830 0 0 {name=l156 lab=vss}
+T {wire load, buffer to the doubler} 340 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1800 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 600 1770 0 0 {name=l157 lab=y}
+C {lab_pin.sym} 600 1830 0 0 {name=l158 lab=vss}
+T {wire load, buffer to the doubler} 640 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1800 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 900 1770 0 0 {name=l159 lab=yb}
+C {lab_pin.sym} 900 1830 0 0 {name=l160 lab=vss}
+T {wire load, buffer to the doubler} 940 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1800 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=clk2x}
+C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=vss}
+T {wire load, 40 um to the output driver} 1240 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 1800 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1500 1770 0 0 {name=l163 lab=clk1x}
+C {lab_pin.sym} 1500 1830 0 0 {name=l164 lab=vss}
+T {wire load, to the divider clock} 1540 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1800 0 0 {name=CW6 model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1800 1770 0 0 {name=l165 lab=dummy}
+C {lab_pin.sym} 1800 1830 0 0 {name=l166 lab=vss}
 T {stands in for the divider clock load and its wire} 1840 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1800 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 2100 1770 0 0 {name=l167 lab=sbn}
+C {lab_pin.sym} 2100 1830 0 0 {name=l168 lab=vss}
 T {stands in for the clk2x driver gate} 2140 1750 0 0 0.2 0.2 {}
 T {Gate A (s = x xor y) has the X inputs next to its output, gate B (sb = x xnor y) the Y inputs.} 0 -640 0 0 0.25 0.25 {}
 T {X edges reach s through a pull-up and sb through a pull-down, Y edges the other way round, so s and sb see mirror-image transitions for X and Y.} 0 -600 0 0 0.25 0.25 {}

@@ -54,3 +54,23 @@ C {lab_pin.sym} 920 280 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 960 250 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 960 280 0 0 {name=l28 lab=vdd}
 T {load bias device: same as M5} 1000 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 280 0 0 {name=C1 model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 250 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 1360 310 0 0 {name=l30 lab=vss}
+T {wire load: ring node to the next cell, bank and buffer tap} 1420 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 460 0 0 {name=C2 model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 430 0 0 {name=l31 lab=outn}
+C {lab_pin.sym} 100 490 0 0 {name=l32 lab=vss}
+T {wire load: same as C1} 160 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 460 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 520 430 0 0 {name=l33 lab=tail}
+C {lab_pin.sym} 520 490 0 0 {name=l34 lab=vss}
+T {wire load: tail node} 580 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 940 460 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 940 430 0 0 {name=l35 lab=vbn}
+C {lab_pin.sym} 940 490 0 0 {name=l36 lab=vss}
+T {wire load: bias rail through the cell} 1000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 460 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1360 430 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 1360 490 0 0 {name=l38 lab=vss}
+T {wire load: bias rail through the cell} 1420 440 0 0 0.2 0.2 {}
