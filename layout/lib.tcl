@@ -1,11 +1,7 @@
-# FILAR-TWIN layout helpers for Magic (IHP SG13G2)
-#
-# Every coordinate is in micrometres, on the 5 nm grid. Devices come from the kit's
-# Magic generators (magic::gencell); wires are painted rectangles; ports are labelled
-# on metal in the cell that draws them.
-#
-# Layers used for wiring: metal1 .. metal5 (Metal1 .. Metal5), metal6 (TopMetal1).
-# Contacts between them: via1 .. via5.
+# Layout helpers for Magic
+
+# Coordinates are in micrometres on the 5 nm grid. Metal1 to Metal5 are metal1 to metal5,
+# TopMetal1 is metal6, and via1 to via5 join them.
 
 namespace eval filar {
     variable current ""
