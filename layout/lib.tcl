@@ -106,16 +106,18 @@ proc filar::pin {name layer x1 y1 x2 y2} {
 #   wf     width of one finger (the schematic's w divided by its ng)
 #   l, nf  length and number of fingers
 #   guard  1 draws the generator's substrate or well ring (the body contact)
+#   args   more generator parameters, which override the defaults here (viasrc 100 ...)
 # Returns a dict:
 #   sd     x of each source/drain stripe, left to right; the first is D0, and
 #          stripes alternate drain, source, drain, ...
 #   top, bot   y of the stripes' ends (Metal1 covers the contact from bot to top)
 #   gtop, gbot y centre of the gate bars above and below the fingers (Metal1, 0.16 um)
-#   bbox   placed bounding box {x1 y1 x2 y2}
-proc filar::fet {type name x y wf l nf {guard 1}} {
+#   ringleft, ringright  x of the guard ring's left and right sides
+#   x, y, bbox the centre and the placed bounding box {x1 y1 x2 y2}
+proc filar::fet {type name x y wf l nf {guard 1} args} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 \
-        viasrc 0 viadrn 0 viagate 0 conn_gates 1 guard $guard topc 1 botc 1
+        viasrc 0 viadrn 0 viagate 0 conn_gates 1 guard $guard topc 1 botc 1 {*}$args
     set bb [box values]
     set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
     set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
@@ -129,10 +131,13 @@ proc filar::fet {type name x y wf l nf {guard 1}} {
     for {set i 0} {$i <= $nf} {incr i} {
         lappend sd [filar::grid [expr {$x + ($i - $nf / 2.0) * $pitch}]]
     }
+    set half [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
     set hw [expr {$wf / 2.0}]
-    return [dict create sd $sd \
+    return [dict create sd $sd x $x y $y \
         top [filar::grid [expr {$y + $hw}]] bot [filar::grid [expr {$y - $hw}]] \
         gtop [filar::grid [expr {$y + $hw + 0.22}]] gbot [filar::grid [expr {$y - $hw - 0.22}]] \
+        ringleft [filar::grid [expr {$x - $half + 0.46}]] \
+        ringright [filar::grid [expr {$x + $half - 0.46}]] \
         bbox [list [expr {[lindex $bb 0] + $dx}] [expr {[lindex $bb 1] + $dy}] \
                    [expr {[lindex $bb 2] + $dx}] [expr {[lindex $bb 3] + $dy}]]]
 }

@@ -10,27 +10,7 @@ namespace eval ringcell {
 # anchored at the bottom with + and at the top with -), which keeps the Metal2 of
 # drain and source stripes from running side by side.
 proc ringcell::fet {type name x y wf l nf {viadrn 100} {viasrc 100}} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $wf l $l nf $nf m 1 \
-        viasrc $viasrc viadrn $viadrn viagate 100 conn_gates 1 guard 1 topc 1 botc 1
-    set bb [box values]
-    set dx [filar::grid [expr {$x - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]
-    set dy [filar::grid [expr {$y - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]
-    select cell $name
-    move $dx $dy
-    select clear
-    set pitch [expr {$l + 0.38}]
-    set sd {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend sd [filar::grid [expr {$x + ($i - $nf / 2.0) * $pitch}]]
-    }
-    set half [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set hw [expr {$wf / 2.0}]
-    return [dict create sd $sd x $x y $y \
-        ringleft [filar::grid [expr {$x - $half + 0.46}]] \
-        ringright [filar::grid [expr {$x + $half - 0.46}]] \
-        gtop [filar::grid [expr {$y + $hw + 0.22}]] \
-        gbot [filar::grid [expr {$y - $hw - 0.22}]]]
+    return [filar::fet $type $name $x $y $wf $l $nf 1 viasrc $viasrc viadrn $viadrn viagate 100]
 }
 
 # Mirror an x coordinate about the cell's centre line
