@@ -9,6 +9,7 @@ from pathlib import Path
 from filar import edges, loop, ngspice
 
 BANDS = range(8)
+LOADS = ("div", "drv", "cp", "lpf")
 LOAD_RATIO = 11
 RATIOS = (9, 10, 11)
 TEMPERATURE_ENDS = (-40.0, 125.0)
@@ -119,7 +120,10 @@ def main(argv=None):
             return 2
         vdd = float(settings["SIGNOFF_VDD"])
         run_dir = Path(settings["SIGNOFF_DIR"]) / "ring"
-        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"])
+        # Take the loads and sources from their schematics when the configuration gives the
+        # vco alone; in the whole design's configuration they are there already.
+        ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
+                        extra=[ngspice.NETLIST_DIR / f"{name}.spice" for name in LOADS])
 
     low, high = loop.control_window(vdd)
     nsel = LOAD_RATIO - 9
