@@ -25,13 +25,13 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.2 us (loop.md). Runs: `loop CORNER`, in CI on commit f39eb65 (2026-12-23).
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.2 us (loop.md). Runs: `loop CORNER`, in CI on commit 4c601c9 (2026-12-23).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
-| Band chosen, lock voltage (V) | 2, 0.5285 | 2, 0.5622 | 4, 0.5811 |
-| Largest phase error, last 20 reference cycles (ps) | 9.78 | 44.09 | 31.76 |
+| Band chosen, lock voltage (V) | 2, 0.5285 | 2, 0.5622 | 4, 0.5810 |
+| Largest phase error, last 20 reference cycles (ps) | 8.97 | 44.09 | 30.43 |
 | Power of vdd and vddo (mW) | 4.299 | 3.760 | 4.588 |
 
 ## Loop model
@@ -301,6 +301,30 @@ Runs: `bench dcd CORNER`, with clk_out at 1.1 GHz and a single strobe after the 
 The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe deck outside CI). Strobes 20 ns apart disturb each other near the threshold, so the trim search strobes once every 16 reference cycles (dcd-strobe-memory.md).
 
 
+## Layout of the vco
+
+The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
+
+| Cell | Size (um) | Devices |
+|---|---|---|
+| vco_cell (stage and band bank) | 26.0 x 20.45 | 21 |
+| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 84 |
+| vco_bias | 70.2 x 57.9 | 54 |
+| vco_buffer | 19.2 x 16.3 | 30 |
+| vco_doubler | 25.64 x 20.3 | 48 |
+| vco | 19400 um² | 306 |
+
+signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring runs at about 0.72 of its schematic, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
+
+| Figure, drawn vco (extracted) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Lowest frequency (MHz) | 258.5 | 273.4 | 263.7 | at most 430 |
+| Highest frequency (MHz) | 609.6 | 601.8 | 606.5 | at least 570 |
+| Least band overlap (MHz) | 84.8 | 60.4 | 92.7 | at least 20 |
+| Highest frequency over the schematic's | 0.727 | 0.715 | 0.730 | |
+
+The figures come from `signoff run signoff/vco.toml` on a fresh clone of commit 123d067 (2026-12-23), which gave SIGNOFF PASS; the ring bench took 1800, 1446 and 1742 s of ngspice CPU at tt, slow and fast, about 1.5 times its schematic's. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+
 ## Start-up sequence
 
 The sequencer logic (rtl/, top module filar_logic) runs the loop from reset to lock and then watches it. It is synthesisable SystemVerilog for sg13g2_stdcell, clocked by ref_in. Every flip-flop has an asynchronous reset, and the release of rst_n reaches each clock domain through two flip-flops. fb_clk drives an 8-bit Gray counter in its own domain, which the reference domain samples through two flip-flops, so a count over any window is exact to ±1. comp_out passes through two flip-flops as well.
@@ -374,7 +398,7 @@ Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI on commit f39eb65. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
 
 ## Open items
 

@@ -12,7 +12,7 @@ Supplies: the bias and the ring row share the top vdd band, the other rows' band
 
 ## Checks
 
-The drawn cell is judged by signoff/vco.toml, of kind analog: DRC in the kit's KLayout deck, LVS in netgen against the leaf schematics netlisted without their wire-load estimates (build/netlist/drawn, `lvs_ignore` in xschem), extraction of capacitance only, and the ring bench on the extracted netlist at tt, slow and fast. On commit 9aa8d1a (`signoff run signoff/vco.toml --only drc,lvs,pex`, 2026-12-23) DRC found no violation, LVS matched 306 devices and 12 ports, the cell is 19400 um² and carries 1306 fF of wiring. The planted fault (a via left out of every bit 1 band switch, tests/faults/layout_band_via.patch) is caught by LVS.
+The drawn cell is judged by signoff/vco.toml, of kind analog: DRC in the kit's KLayout deck, LVS in netgen against the leaf schematics netlisted without their wire-load estimates (build/netlist/drawn, `lvs_ignore` in xschem), extraction of capacitance only, and the ring bench on the extracted netlist at tt, slow and fast. On commit 9aa8d1a (`signoff run signoff/vco.toml --only drc,lvs,pex`, 2026-12-23) DRC found no violation, LVS matched 306 devices and 12 ports, the cell is 19400 um² and carries 1306 fF of wiring. The planted fault (a via left out of every bit 1 band switch, tests/faults/layout_band_via.patch) is caught by LVS. On a fresh clone of commit 123d067 the whole configuration gave SIGNOFF PASS, with the ring rows on the extracted vco (datasheet, Layout of the vco).
 
 ## Wiring capacitance
 
@@ -30,3 +30,7 @@ Totals are the sums of the extracted wiring capacitors on each net (to every oth
 | vbn_buffer | 49.72 | 37.97 | 18 (bias and four buffers) |
 
 A ring node carries about twice its estimate, and X and Y match within 0.2 fF, as do S2 and S4. The X and Y nodes carry 3.5 to 4 fF more than S2 and S4, from their longer tracks in the row, which the quadrature spacing does not see, since each half of the period holds one long and one short stage. The buffer output wires are not equal within a tap: out leaves the buffer at its left edge and outb at its right, so x and xb differ by 1.1 fF, and y and yb are their mirror images.
+
+## In the closed loop
+
+A trial run put the drawn vco into the whole design's loop bench at tt (`signoff sim signoff/filar_twin.toml loop --corner tt` on commit c02cb23, 2026-12-23, where filar_twin.toml gave the vco its layout key and the model's filter, delay and trim fits took the vco's leaves from their schematics). The loop locked in band 0 at 0.462 V, with 12.67 ps of lock error, 4.664 mW and 26.45 % of phase-step agreement, against 9.78 ps, 4.299 mW and 28.73 % on the schematic. It took 2559 s of ngspice CPU, 758 s of it before the main run, which is over the 30 minutes a corner that the specification allows for the closed loop on transistors, so the whole design's benches keep the schematic until the two-run fallback is built. That trial state was not kept.

@@ -60,4 +60,4 @@ The p and n nets of a pair differ by at most 0.72 fF (X and Y). About 0.26 fF of
 
 ## Not done
 
-The input devices are mirror images about the tail, not interleaved, and no dummy fingers are drawn at the ends of the rows. Wire resistance was not extracted. The slice was not simulated; the schematic keeps its estimated wire loads until the extracted netlist replaces them.
+The input devices are mirror images about the tail, not interleaved, and no dummy fingers are drawn at the ends of the rows. Wire resistance was not extracted. The slice was not timed alone: the rest of the vco was drawn at once, and the ring is timed on the whole extracted vco (vco-layout.md).
