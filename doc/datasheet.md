@@ -314,7 +314,7 @@ The vco is the one block drawn so far, in Magic from the kit's device generators
 | vco_doubler | 25.64 x 20.3 | 48 |
 | vco | 19400 um² | 306 |
 
-signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring runs at about 0.72 of its schematic, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
+signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring's highest frequency (band 0 at the window's low end) falls to 0.72 to 0.73 of the schematic's, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
 
 | Figure, drawn vco (extracted) | tt | slow | fast | Limit |
 |---|---|---|---|---|
