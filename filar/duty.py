@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
-from filar import edges, loop, ngspice
+from filar import edges, ngspice, plan, ringtime
 
 BITS = 4
 CODES = 1 << BITS
@@ -225,13 +225,13 @@ def chain_deck(vdd, vddo, nsel, stop, sources, strobes=(), presets=""):
     one of the threshold deck, where it stands alone. Its offset is taken from that deck, and
     in the chain it only loads clk_out.
     """
-    step = 1 / (2 * (nsel + 9) * loop.REF_HZ) / 50
+    step = 1 / (2 * (nsel + 9) * plan.REF_HZ) / 50
     return f"""* duty chain: ring, divider, driver and detector
 .include header.spice
 .include cells.spice
 .include load.spice
 .options method=trap
-{loop.supplies(vdd, vddo=vddo)}
+{plan.supplies(vdd, vddo=vddo)}
 xvco vctrl band0 band1 band2 trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
 xdiv clk1x nsel0 nsel1 fb_clk vdd 0 div
 xdrv clk2x clk_out vddo 0 drv
@@ -271,7 +271,7 @@ def threshold_deck(vdd, vddo, frequency, duty, preset, stop):
 .include cells.spice
 .include load.spice
 .options method=trap
-{loop.supplies(vdd, ramp=False, vddo=vddo)}
+{plan.supplies(vdd, ramp=False, vddo=vddo)}
 xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
 * clock at a set duty through a kit buffer on vddo
 vclock src_clock 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {high:.6e} {period:.6e})
@@ -368,15 +368,15 @@ def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle):
     Each level lasts hold and is timed after settle. The first level also holds while the bias
     settles after power-up.
     """
-    switches = [0.0] + [loop.RING_SETTLE + index * hold for index in range(1, len(levels))]
-    stop = loop.RING_SETTLE + len(levels) * hold
+    switches = [0.0] + [ringtime.RING_SETTLE + index * hold for index in range(1, len(levels))]
+    stop = ringtime.RING_SETTLE + len(levels) * hold
     sources = "\n".join([
         code_pins(vdd, "band", 3, [(time, band) for time, (band, _) in zip(switches, levels)]),
         control_source([(time, vctrl) for time, (_, vctrl) in zip(switches, levels)]),
         trim_sources(vdd, [(0.0, START_CODE)]),
     ])
     wave = run_chain(run_dir, name, vdd, vddo, nsel, stop, sources)
-    windows = [(max(time, loop.RING_SETTLE) + settle, loop.RING_SETTLE + (index + 1) * hold)
+    windows = [(max(time, ringtime.RING_SETTLE) + settle, ringtime.RING_SETTLE + (index + 1) * hold)
                for index, time in enumerate(switches)]
     return level_frequencies(wave["time"], wave["v(clk1x)"], vdd / 2, windows)
 
@@ -406,20 +406,20 @@ def crossing_voltage(controls, frequencies, target):
 
 def step_codes(run_dir, vdd, vddo, band, vctrl, nsel):
     """Step the trim through every code in one run; return each code's even, odd and average duty, and the frequency."""
-    schedule = [(0.0, 0)] + [(loop.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
-    stop = loop.RING_SETTLE + CODES * CODE_HOLD
+    schedule = [(0.0, 0)] + [(ringtime.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
+    stop = ringtime.RING_SETTLE + CODES * CODE_HOLD
     sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, schedule)])
     wave = run_chain(run_dir, "steps", vdd, vddo, nsel, stop, sources)
     time, clock = wave["time"], wave["v(clk_out)"]
 
     # Label every code's cycles from one edge, so that even cycles come from the same tap edges
     rises = edges.crossings(time, clock, vddo / 2, "rising")
-    rises = rises[rises > loop.RING_SETTLE]
+    rises = rises[rises > ringtime.RING_SETTLE]
     if rises.size < 2:
         raise DutyError("trim steps: the output never ran after the bias settled")
     table = []
     for code in range(CODES):
-        start = loop.RING_SETTLE + code * CODE_HOLD
+        start = ringtime.RING_SETTLE + code * CODE_HOLD
         table.append(segment_duty(time, clock, vddo, start + CODE_SETTLE, start + CODE_HOLD,
                                   origin=rises[0]))
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
@@ -454,10 +454,10 @@ def detector_threshold(run_dir, vdd, vddo, frequency):
 
 
 def final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency):
-    stop = loop.RING_SETTLE + (FINAL_CYCLES + 2) / frequency
+    stop = ringtime.RING_SETTLE + (FINAL_CYCLES + 2) / frequency
     sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, [(0.0, code)])])
     wave = run_chain(run_dir, "final", vdd, vddo, nsel, stop, sources)
-    return output_figures(wave["time"], wave["v(clk_out)"], vddo, loop.RING_SETTLE)
+    return output_figures(wave["time"], wave["v(clk_out)"], vddo, ringtime.RING_SETTLE)
 
 
 def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
@@ -466,8 +466,8 @@ def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
     Returns the code that the flip-flops hold at the end, comp_out at each decision and the
     output figures over the last cycles.
     """
-    frequency = 2 * (nsel + 9) * loop.REF_HZ
-    logic, trials, strobes, decisions = closed_logic(vdd, loop.RING_SETTLE, loop.REF_PERIOD)
+    frequency = 2 * (nsel + 9) * plan.REF_HZ
+    logic, trials, strobes, decisions = closed_logic(vdd, ringtime.RING_SETTLE, plan.REF_PERIOD)
     measure_from = decisions[-1] + CODE_SETTLE
     stop = measure_from + (FINAL_CYCLES + 2) / frequency
 
@@ -490,15 +490,15 @@ def lock_point(run_dir, vdd, vddo, ndiv):
     the lock voltage is read from the curve through its levels.
     """
     nsel = ndiv - 9
-    target = ndiv * loop.REF_HZ
-    hold = loop.hold_voltage(run_dir, vdd)
+    target = ndiv * plan.REF_HZ
+    hold = ringtime.hold_voltage(run_dir, vdd)
     at_hold = staircase(run_dir, "bands", vdd, vddo, nsel, [(band, hold) for band in range(8)],
                         BAND_HOLD, BAND_SETTLE)
-    band = loop.choose_band(lambda band: at_hold[band], ndiv)
+    band = plan.choose_band(lambda band: at_hold[band], ndiv)
     print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
         f"band {b} {value / 1e6:.1f}" for b, value in enumerate(at_hold)) + " MHz", flush=True)
 
-    controls = np.linspace(*loop.control_window(vdd), CONTROL_LEVELS)
+    controls = np.linspace(*plan.control_window(vdd), CONTROL_LEVELS)
     curve = staircase(run_dir, "control", vdd, vddo, nsel, [(band, volts) for volts in controls],
                       CONTROL_HOLD, CONTROL_SETTLE)
     print(f"duty: band {band}, " + ", ".join(
@@ -517,7 +517,7 @@ def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
 
     # Step the trim through its codes
     table, running = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
-    target = 2 * ndiv * loop.REF_HZ
+    target = 2 * ndiv * plan.REF_HZ
     print(f"duty: output {running / 1e6:.1f} MHz while the trim steps, "
           f"{100 * (running / target - 1):+.2f} % from the target", flush=True)
     print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
@@ -525,7 +525,7 @@ def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
         print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
 
     # Measure the detector's threshold and replay the search
-    threshold = detector_threshold(run_dir, vdd, vddo, 2 * ndiv * loop.REF_HZ)
+    threshold = detector_threshold(run_dir, vdd, vddo, 2 * ndiv * plan.REF_HZ)
     print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
     code, tried = search([average for _, _, average in table], threshold)
     print(f"duty: search tried codes {' '.join(map(str, tried))}, ended at code {code}", flush=True)
@@ -536,7 +536,7 @@ def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
 
     # Run at the chosen code
     even, odd, step, frequency = final_run(run_dir, vdd, vddo, band, vctrl, nsel, code,
-                                           2 * ndiv * loop.REF_HZ)
+                                           2 * ndiv * plan.REF_HZ)
     print(f"duty: output {frequency / 1e6:.1f} MHz at code {code}", flush=True)
     return {
         "trim_code": [code], "threshold_pct": [threshold], "trim_step_max_pct": [largest_step],

@@ -6,10 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize
 
-from filar import edges, loop, ngspice
+from filar import edges, ngspice, plan, ringtime
 
-REF_HZ = loop.REF_HZ
-REF_PERIOD = loop.REF_PERIOD
+from filar.plan import REF_HZ, REF_PERIOD
 
 # Pump pattern: slots of ref and fb edges, the last one a whole reference period in phase
 # The pump leaks a few tens of nA between pulses, so the net charge is taken over a whole
@@ -160,7 +159,7 @@ def pump(run_dir, vdd, levels):
 
 def pump_levels(vdd, extra=()):
     """Both ends and the middle of the control window, with any extra control voltages."""
-    low, high = loop.control_window(vdd)
+    low, high = plan.control_window(vdd)
     levels = [round(float(level), 4) for level in np.linspace(low, high, 3)]
 
     # Skip an extra level within 5 mV of one already run, which would cost a chain for nothing
@@ -303,7 +302,7 @@ def delay_deck(vdd, nsel, vctrl):
     edge = 0.26 * period
     width = period / 2 - edge
     ref_high = REF_PERIOD / 2 - 50e-12
-    codes, net = loop.code_sources(vdd, 4, loop.TRIM_NOMINAL, nsel, 0)
+    codes, net = plan.code_sources(vdd, 4, plan.TRIM_NOMINAL, nsel, 0)
     tap = lambda start, first, second: (
         f"pulse({first:.4f} {second:.4f} {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})")
     return f"""* edge delays of the reference and feedback paths
@@ -311,7 +310,7 @@ def delay_deck(vdd, nsel, vctrl):
 .include cells.spice
 .include load.spice
 .options method=trap
-{loop.supplies(vdd)}
+{plan.supplies(vdd)}
 {codes}
 * ring taps, X leading Y by a quarter period
 vxp sxp 0 {tap(0, low, high)}
@@ -329,12 +328,12 @@ cyn yn 0 {TAP_CAPACITOR:g}
 * buffers from the vco's own bias, doubler, driver and divider
 vctrl vctrl 0 {vctrl:.4f}
 xbias vctrl vbn vbp vbn_buffer vdd 0 vco_bias
-xbufx xp xn {loop.pins(net, "trim0 trim1 trim2 trim3")} vbn_buffer x xb vdd 0 vco_buffer
+xbufx xp xn {plan.pins(net, "trim0 trim1 trim2 trim3")} vbn_buffer x xb vdd 0 vco_buffer
 xbufy yp yn 0 0 0 vdd vbn_buffer y yb vdd 0 vco_buffer
 xdoubler x xb y yb clk2x clk1x vdd 0 vco_doubler
 xdrv clk2x clk_out vddo 0 drv
 xload clk_out 0 bump_line_load
-xdiv clk1x {loop.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
+xdiv clk1x {plan.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
 * reference through its kit buffer; the loop's PFD and a second one on a lagging reference
 vref src_ref 0 pulse(0 {vdd} {REF_PERIOD / 4:.4e} 50p 50p {ref_high:.4e} {REF_PERIOD:.4e})
 xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
@@ -499,7 +498,7 @@ def trim_deck(vdd, nsel, vctrl):
     low, high = vdd - TAP_LOW_BELOW_VDD, vdd + TAP_HIGH_ABOVE_VDD
     edge = 0.26 * period
     width = period / 2 - edge
-    codes, net = loop.code_sources(vdd, 4, loop.TRIM_NOMINAL, nsel, 0)
+    codes, net = plan.code_sources(vdd, 4, plan.TRIM_NOMINAL, nsel, 0)
     tap = lambda start, first, second: (
         f"pulse({first:.4f} {second:.4f} {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})")
 
@@ -519,7 +518,7 @@ def trim_deck(vdd, nsel, vctrl):
 .include cells.spice
 .include load.spice
 .options method=trap
-{loop.supplies(vdd)}
+{plan.supplies(vdd)}
 {codes}
 {bit_lines}
 * ring taps, X leading Y by a quarter period
@@ -543,7 +542,7 @@ xdoubler x xb y yb clk2x clk1x vdd 0 vco_doubler
 xdrv clk2x clk_out vddo 0 drv
 xload clk_out 0 bump_line_load
 xdcd clk_out {net["comp_clk"]} comp_out vdd vddo 0 dcd
-xdiv clk1x {loop.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
+xdiv clk1x {plan.pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
 xwx x 0 cparasitic C=4f
 xwxb xb 0 cparasitic C=4f
 xwy y 0 cparasitic C=4f
@@ -713,17 +712,17 @@ def ring_search(run_dir, vdd, hold, ratios, log=print):
     curve's for a parabola. A band visited only at the hold voltage gets a second point on the
     relative slope of the nearest chosen band, so that its curve has a slope at all.
     """
-    low, high = loop.control_window(vdd)
+    low, high = plan.control_window(vdd)
     measured = {}
 
     def ring(band, vctrl, slowest=None):
         key = (band, round(float(vctrl), 4))
         if key not in measured:
-            measured[key] = loop.ring_frequency(run_dir, vdd, band, key[1], RING_NSEL, slowest=slowest)
+            measured[key] = ringtime.ring_frequency(run_dir, vdd, band, key[1], RING_NSEL, slowest=slowest)
             log(f"  ring band {band} at {key[1]:.3f} V: {measured[key] / 1e6:.2f} MHz")
         return measured[key]
 
-    bands = {ndiv: loop.choose_band(lambda band: ring(band, hold), ndiv) for ndiv in ratios}
+    bands = {ndiv: plan.choose_band(lambda band: ring(band, hold), ndiv) for ndiv in ratios}
     log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
 
     relative = None

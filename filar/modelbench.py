@@ -5,7 +5,7 @@ import dataclasses
 import resource
 import sys
 
-from filar import edges, fit, loop, model, ngspice, noise, sequence
+from filar import edges, fit, model, ngspice, noise, plan, ringtime, sequence
 
 RATIOS = (9, 10, 11)
 JITTER_CORNERS = ("slow",)
@@ -57,7 +57,7 @@ def measure(run_dir, vdd, ndiv, log=print):
     nsel = ndiv - 9
 
     # Hold voltage
-    hold = loop.hold_voltage(run_dir, vdd)
+    hold = ringtime.hold_voltage(run_dir, vdd)
     log(f"model: hold voltage {hold:.3f} V")
 
     # Filter first, as it is the shortest run
@@ -91,7 +91,7 @@ def measure(run_dir, vdd, ndiv, log=print):
     at_corner = pump.at(lock)
     loop_fit = model.LoopFit(
         icp_up=at_corner.up, icp_dn=at_corner.dn, resistor=resistor, c1=c1, c2=c2,
-        curves=ring.curves, hold_voltage=hold, window=loop.control_window(vdd), edge_delay=delay,
+        curves=ring.curves, hold_voltage=hold, window=plan.control_window(vdd), edge_delay=delay,
         reset_pulse=pump.reset_pulse, vco_pole_hz=pole, duty_by_code=list(crossing),
         duty_threshold=threshold)
     return loop_fit, ring, pump

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filar import edges, loop, model, ngspice
+from filar import edges, model, ngspice, plan, ringtime
 
 BOLTZMANN = 1.380649e-23
 BAND = (10e3, 25e6)
@@ -299,7 +299,7 @@ def split_contributions(names, data):
 
 def isf_deck(vdd, band, vctrl, nsel, kicks, stop, step):
     """Ring deck of the loop bench with charge kicks into one ring node, saving every ring node."""
-    deck = loop.ring_deck(vdd, band, vctrl, nsel, stop)
+    deck = ringtime.ring_deck(vdd, band, vctrl, nsel, stop)
     points = ["0 0"]
     for time, charge in kicks:
         level = charge / (KICK_WIDTH - KICK_EDGE)
@@ -335,7 +335,7 @@ def kick_plan(period, start):
 def measure_isf(run_dir, vdd, band, vctrl, nsel, ring_hz):
     """Run the kicked ring; return the ISF function (rad/C), its samples, and the waveform."""
     period = 1 / ring_hz
-    first = loop.RING_SETTLE + 4 * period
+    first = ringtime.RING_SETTLE + 4 * period
     kicks = kick_plan(period, first)
     stop = kicks[-1][0] + (PERIODS_PER_KICK + 1) * period
     step = period / STEPS_PER_CYCLE
@@ -346,7 +346,7 @@ def measure_isf(run_dir, vdd, band, vctrl, nsel, ring_hz):
     time = wave["time"]
     differential = wave["v(xvco.x_p)"] - wave["v(xvco.x_n)"]
     rising = edges.crossings(time, differential, 0.0, "rising")
-    rising = rising[rising > loop.RING_SETTLE]
+    rising = rising[rising > ringtime.RING_SETTLE]
     times = np.array([kick[0] for kick in kicks])
     charges = np.array([kick[1] for kick in kicks])
     phases, sensitivity = kick_response(rising, times, charges)
@@ -387,17 +387,17 @@ def frozen_ring_deck(vdd, band, vctrl, held, weights):
     The divider has no operating point that ngspice can find, so the doubler's outputs carry only
     their wire loads here. The ring's nodes do not see that load.
     """
-    codes, net = loop.code_sources(vdd, band, loop.TRIM_NOMINAL, 0, 0)
+    codes, net = plan.code_sources(vdd, band, plan.TRIM_NOMINAL, 0, 0)
     lines = [
         "* vco frozen at one point of its cycle",
         ".include header.spice",
         ".include cells.spice",
         "* ngspice's KLU solver breaks .noise, so the noise decks use the sparse solver",
         ".options sparse",
-        loop.supplies(vdd, ramp=False),
+        plan.supplies(vdd, ramp=False),
         codes,
         f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
-        f"xvco vctrl {loop.pins(net, 'band0 band1 band2 trim0 trim1 trim2 trim3')} clk2x clk1x vdd 0 vco",
+        f"xvco vctrl {plan.pins(net, 'band0 band1 band2 trim0 trim1 trim2 trim3')} clk2x clk1x vdd 0 vco",
         "xwclk2x clk2x 0 cparasitic C=12f",
         "xwclk1x clk1x 0 cparasitic C=6f",
         "* ring nodes held by the bench",
@@ -486,7 +486,7 @@ def pump_deck(vdd, vctrl):
 .include cells.spice
 * ngspice's KLU solver breaks .noise, so the noise decks use the sparse solver
 .options sparse
-{loop.supplies(vdd, ramp=False)}
+{plan.supplies(vdd, ramp=False)}
 vhigh src_high 0 {vdd}
 xbuf_up up src_high vbench 0 sg13g2_buf_1
 xbuf_dn dn src_high vbench 0 sg13g2_buf_1

@@ -6,7 +6,7 @@ import resource
 import sys
 from pathlib import Path
 
-from filar import edges, loop, ngspice
+from filar import edges, ngspice, plan, ringtime
 
 BANDS = range(8)
 LOADS = ("div", "drv", "cp", "lpf")
@@ -60,9 +60,9 @@ def drift_margins(frequency, holds, window, ratios=RATIOS, ends=TEMPERATURE_ENDS
     low, high = window
     rows = []
     for ndiv in ratios:
-        target = ndiv * loop.REF_HZ
+        target = ndiv * plan.REF_HZ
         for start, end in ((ends[0], ends[1]), (ends[1], ends[0])):
-            band = loop.choose_band(lambda b: frequency(start, b, holds[start]), ndiv)
+            band = plan.choose_band(lambda b: frequency(start, b, holds[start]), ndiv)
             at_hold = frequency(end, band, holds[end])
             edge = low if at_hold < target else high
             lock = lock_estimate(holds[end], at_hold, edge, frequency(end, band, edge), target)
@@ -125,7 +125,7 @@ def main(argv=None):
         ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
                         extra=[ngspice.NETLIST_DIR / f"{name}.spice" for name in LOADS])
 
-    low, high = loop.control_window(vdd)
+    low, high = plan.control_window(vdd)
     nsel = LOAD_RATIO - 9
     fastest, slowest = [], []
     measured = {}
@@ -134,9 +134,9 @@ def main(argv=None):
         own = header_temperature(run_dir)
         for band in BANDS:
             bound = NEXT_BAND * fastest[-1] if fastest else None
-            fastest.append(loop.ring_frequency(run_dir, vdd, band, low, nsel, slowest=bound,
+            fastest.append(ringtime.ring_frequency(run_dir, vdd, band, low, nsel, slowest=bound,
                                                periods=PERIODS))
-            slowest.append(loop.ring_frequency(run_dir, vdd, band, high, nsel,
+            slowest.append(ringtime.ring_frequency(run_dir, vdd, band, high, nsel,
                                                slowest=BAND_SPAN * fastest[-1], periods=PERIODS))
             measured[(own, band, round(low, 4))] = fastest[-1]
             measured[(own, band, round(high, 4))] = slowest[-1]
@@ -147,7 +147,7 @@ def main(argv=None):
         folders, holds = {}, {}
         for temp in TEMPERATURE_ENDS:
             folders[temp] = run_dir if temp == own else temperature_folder(run_dir, temp)
-            holds[temp] = loop.hold_voltage(folders[temp], vdd)
+            holds[temp] = ringtime.hold_voltage(folders[temp], vdd)
             print(f"ring: hold voltage {holds[temp]:.3f} V at {temp:g} C", flush=True)
 
         def frequency(temp, band, vctrl):
@@ -156,7 +156,7 @@ def main(argv=None):
                 # A point of this band at a higher vctrl is slower, so it bounds this one
                 slower = [f for (t, b, v), f in measured.items() if t == temp and b == band and v >= key[2]]
                 bound = max(slower) if slower else OTHER_TEMPERATURE * slowest[band]
-                measured[key] = loop.ring_frequency(folders[temp], vdd, band, vctrl, nsel,
+                measured[key] = ringtime.ring_frequency(folders[temp], vdd, band, vctrl, nsel,
                                                     slowest=bound, periods=PERIODS)
                 print(f"ring: {temp:g} C, band {band}: {measured[key] / 1e6:.1f} MHz at {vctrl:.3f} V",
                       flush=True)

@@ -248,7 +248,7 @@ def test_ring_search_finds_each_ratio_on_linear_bands(monkeypatch, tmp_path):
     def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
         return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
 
-    monkeypatch.setattr(fit.loop, "ring_frequency", ring_frequency)
+    monkeypatch.setattr(fit.ringtime, "ring_frequency", ring_frequency)
     ring = fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
     for ndiv in (9, 10, 11):
         band = ring.bands[ndiv]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from filar import edges, fit, loop, ngspice
+from filar import edges, fit, loop, ngspice, plan, ringtime
 from filar.model import LoopFit
 
 VDD = 1.2
@@ -25,43 +25,43 @@ class ring:
 def test_band_search_keeps_the_nearer_of_the_last_fast_band_and_the_next():
     # Band 1 is 4.3 counts fast over 64 cycles, band 2 is 4.7 counts slow
     at_hold = ring([640, 587, 510, 470, 425, 390, 360, 330])
-    assert loop.choose_band(at_hold, 11) == 1
+    assert plan.choose_band(at_hold, 11) == 1
 
     # Band 1 is 5.8 counts fast, band 2 is 0.6 counts slow
     at_hold = ring([640, 600, 545, 470, 425, 390, 360, 330])
-    assert loop.choose_band(at_hold, 11) == 2
+    assert plan.choose_band(at_hold, 11) == 2
 
 
 def test_band_search_asks_only_for_the_bands_it_visits():
     # Bits 4 and 2 are dropped, bit 1 kept; then band 1 and band 2 are counted
     at_hold = ring([640, 587, 510, 470, 425, 390, 360, 330])
-    loop.choose_band(at_hold, 11)
+    plan.choose_band(at_hold, 11)
     assert at_hold.asked == {1, 2, 4}
 
     # Every band too slow: the three bits and band 0
     at_hold = ring([500, 480, 460, 440, 420, 400, 380, 360])
-    loop.choose_band(at_hold, 11)
+    plan.choose_band(at_hold, 11)
     assert at_hold.asked == {0, 1, 2, 4}
 
 
 def test_band_search_at_the_ends():
     print("every band too fast, then every band too slow")
-    assert loop.choose_band(ring([900, 860, 820, 780, 740, 700, 660, 620]), 11) == 7
-    assert loop.choose_band(ring([500, 480, 460, 440, 420, 400, 380, 360]), 11) == 0
+    assert plan.choose_band(ring([900, 860, 820, 780, 740, 700, 660, 620]), 11) == 7
+    assert plan.choose_band(ring([500, 480, 460, 440, 420, 400, 380, 360]), 11) == 0
 
 
 def test_band_search_follows_the_ratio():
     at_hold = ring([587, 519, 466, 422, 388, 357, 331, 308])
-    assert loop.choose_band(at_hold, 11) == 1
-    assert loop.choose_band(at_hold, 9) == 2
+    assert plan.choose_band(at_hold, 11) == 1
+    assert plan.choose_band(at_hold, 9) == 2
 
 
 def test_a_band_run_ends_by_the_nearest_slower_band():
     known = {4: 394e6, 2: 472e6}
-    assert loop.slower_band(known, 1) == 472e6
-    assert loop.slower_band(known, 3) == 394e6
-    assert loop.slower_band(known, 4) is None
-    assert loop.slower_band({}, 4) is None
+    assert ringtime.slower_band(known, 1) == 472e6
+    assert ringtime.slower_band(known, 3) == 394e6
+    assert ringtime.slower_band(known, 4) is None
+    assert ringtime.slower_band({}, 4) is None
 
 
 class curve:
@@ -79,8 +79,8 @@ class curve:
 def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
     # 540 MHz at 0.5 V falling 340 MHz/V: 550 MHz lies at 0.4706 V, on the low side
     ring_curve = curve(540, 340)
-    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
-    vctrl, _ = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    monkeypatch.setattr(ringtime, "ring_frequency", ring_curve)
+    vctrl, _ = ringtime.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
     assert vctrl == pytest.approx(0.5 - 10 / 340, abs=1e-4)
     assert ring_curve.runs[1][0] == 0.3
     # The runs end early, bounded by the bracket's slower end
@@ -88,8 +88,8 @@ def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
 
     # 560 MHz at 0.5 V: 550 MHz lies at 0.5294 V, on the high side
     ring_curve = curve(560, 340)
-    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
-    vctrl, _ = loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
+    monkeypatch.setattr(ringtime, "ring_frequency", ring_curve)
+    vctrl, _ = ringtime.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
     assert vctrl == pytest.approx(0.5 + 10 / 340, abs=1e-4)
     assert ring_curve.runs[1] == (pytest.approx(VDD - 0.4), None)
 
@@ -97,14 +97,14 @@ def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
 def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
     # 500 MHz at 0.5 V falling 100 MHz/V reaches only 520 MHz at the window's low end, 0.3 V
     ring_curve = curve(500, 100)
-    monkeypatch.setattr(loop, "ring_frequency", ring_curve)
+    monkeypatch.setattr(ringtime, "ring_frequency", ring_curve)
     with pytest.raises(ngspice.SimulationError, match="does not reach"):
-        loop.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 500e6))
+        ringtime.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 500e6))
 
 
 def test_bias_presets_follow_the_rail_of_each_bypass_capacitor():
     bias = {"vbn": 0.356, "vbcn": 0.618, "ota_out": 0.646, "vbp": 0.730, "vbcp": 0.394}
-    terms = loop.bias_presets(bias, VDD)
+    terms = ringtime.bias_presets(bias, VDD)
     print(" ".join(terms))
     assert "v(xdut.xcp.vbn)=0.3560" in terms
     assert "v(xdut.xcp.vbp)=-0.4700" in terms
@@ -146,7 +146,7 @@ def write_loop_data(path, ref_edges, fb_edges, i_vdd, i_vddo, stop=loop.STOP, st
 
 
 def test_judge_reads_the_largest_error_of_the_last_cycles_and_the_power(tmp_path):
-    ref = np.arange(1e-9, loop.STOP - 10e-9, loop.REF_PERIOD)
+    ref = np.arange(1e-9, loop.STOP - 10e-9, plan.REF_PERIOD)
     lag = np.zeros_like(ref)
     lag[-loop.JUDGED_CYCLES:] = 37e-12
     lag[-3] = -52e-12
@@ -160,7 +160,7 @@ def test_judge_reads_the_largest_error_of_the_last_cycles_and_the_power(tmp_path
 
 
 def test_judge_sees_an_early_divider_as_large_as_a_late_one(tmp_path):
-    ref = np.arange(1e-9, loop.STOP - 10e-9, loop.REF_PERIOD)
+    ref = np.arange(1e-9, loop.STOP - 10e-9, plan.REF_PERIOD)
     lag = np.full_like(ref, 10e-12)
     lag[-5] = -70e-12
     write_loop_data(tmp_path / "loop.dat", ref, ref + lag, i_vdd=-1e-3, i_vddo=-2e-3)
@@ -170,7 +170,7 @@ def test_judge_sees_an_early_divider_as_large_as_a_late_one(tmp_path):
 
 
 def test_judge_fails_on_a_short_run(tmp_path):
-    ref = np.arange(1e-9, 200e-9, loop.REF_PERIOD)
+    ref = np.arange(1e-9, 200e-9, plan.REF_PERIOD)
     write_loop_data(tmp_path / "loop.dat", ref, ref, i_vdd=-1e-3, i_vddo=-1e-3, stop=220e-9)
     with pytest.raises(ngspice.SimulationError):
         loop.judge(tmp_path, VDD)
@@ -197,7 +197,7 @@ def decaying(cycles, amplitude, final, tau=3.0):
 
 
 def test_agreement_is_the_largest_difference_over_the_step_in_either_order():
-    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     model = decaying(45, 0.9e-9, -5e-12)
     share = loop.agreement(ref, run, ref, model)
@@ -209,19 +209,19 @@ def test_agreement_is_the_largest_difference_over_the_step_in_either_order():
 
 
 def test_agreement_sees_a_swapped_sign():
-    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     model = decaying(45, -1e-9, 18e-12)
     assert loop.agreement(ref, run, ref, model) == pytest.approx(2.0, abs=0.01)
 
 
 def test_agreement_fails_on_missing_or_misaligned_responses():
-    ref = 45e-9 + loop.REF_PERIOD * np.arange(45)
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     with pytest.raises(edges.WaveformError, match="reference cycles"):
         loop.agreement(ref, run, ref[:-3], run[:-3])
     with pytest.raises(edges.WaveformError, match="miss"):
-        loop.agreement(ref, run, ref + loop.REF_PERIOD, run)
+        loop.agreement(ref, run, ref + plan.REF_PERIOD, run)
     with pytest.raises(edges.WaveformError, match="one error"):
         loop.agreement(ref, run[:-1], ref, run)
     with pytest.raises(edges.WaveformError, match="only"):
@@ -244,7 +244,7 @@ def typed_fit(icp=19e-6):
 def test_model_response_starts_on_the_runs_edge_with_its_error():
     edges_at, errors = loop.model_response(typed_fit(), 1, 11, 45e-9, 1e-9, 0.455, 0.455, 30)
     assert edges_at[0] == pytest.approx(45e-9, abs=1e-12)
-    assert np.diff(edges_at) == pytest.approx(np.full(edges_at.size - 1, loop.REF_PERIOD), abs=1e-12)
+    assert np.diff(edges_at) == pytest.approx(np.full(edges_at.size - 1, plan.REF_PERIOD), abs=1e-12)
     assert errors[0] == pytest.approx(1e-9, abs=5e-12)
 
     # A reference that leads lowers vctrl, so the ring speeds up and the error falls

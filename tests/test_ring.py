@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from filar import loop, ngspice, ring
+from filar import ngspice, ring, ringtime
 
 
 def test_range_figures_from_the_window_ends():
@@ -42,27 +42,27 @@ def edges(first, second, last):
 
 
 def test_periods_are_counted_from_the_first_period():
-    periods, span = loop.timed_periods(edges(40e-9, 42e-9, 72.02e-9), 73e-9, "here")
+    periods, span = ringtime.timed_periods(edges(40e-9, 42e-9, 72.02e-9), 73e-9, "here")
     assert periods == 16
     assert span == pytest.approx(32.02e-9)
 
 
 def test_a_slow_ring_gives_few_periods_not_many():
     print("a 4 ns ring in a run that stops at 73 ns")
-    periods, _ = loop.timed_periods(edges(40e-9, 44e-9, 72e-9), 73e-9, "here")
+    periods, _ = ringtime.timed_periods(edges(40e-9, 44e-9, 72e-9), 73e-9, "here")
     assert periods == 8
 
 
 def test_a_ring_that_stops_fails_plainly():
     with pytest.raises(ngspice.SimulationError, match="stopped"):
-        loop.timed_periods(edges(40e-9, 42e-9, 50e-9), 110e-9, "at band 7")
+        ringtime.timed_periods(edges(40e-9, 42e-9, 50e-9), 110e-9, "at band 7")
 
 
 def test_edges_out_of_order_or_missing_fail():
     with pytest.raises(ngspice.SimulationError, match="order"):
-        loop.timed_periods(edges(42e-9, 40e-9, 72e-9), 73e-9, "here")
+        ringtime.timed_periods(edges(42e-9, 40e-9, 72e-9), 73e-9, "here")
     with pytest.raises(ngspice.SimulationError, match="t_last"):
-        loop.timed_periods({"t_first": 40e-9, "t_second": 42e-9}, 73e-9, "here")
+        ringtime.timed_periods({"t_first": 40e-9, "t_second": 42e-9}, 73e-9, "here")
 
 
 def fake_ring(period, runs, tmp_path):
@@ -81,7 +81,7 @@ def fake_ring(period, runs, tmp_path):
 def test_a_ring_too_slow_for_the_stop_time_is_run_again_longer(monkeypatch, tmp_path):
     runs = []
     monkeypatch.setattr(ngspice, "run", fake_ring(5e-9, runs, tmp_path))
-    frequency = loop.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
+    frequency = ringtime.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
     print(f"stop times {runs}")
     assert len(runs) == 2
     assert runs[1] > runs[0]
@@ -91,8 +91,8 @@ def test_a_ring_too_slow_for_the_stop_time_is_run_again_longer(monkeypatch, tmp_
 def test_a_fast_ring_takes_one_run(monkeypatch, tmp_path):
     runs = []
     monkeypatch.setattr(ngspice, "run", fake_ring(1e-9, runs, tmp_path))
-    assert loop.ring_frequency(tmp_path, 1.2, 0, 0.3, 2) == pytest.approx(1e9)
-    assert runs == [loop.RING_STOP]
+    assert ringtime.ring_frequency(tmp_path, 1.2, 0, 0.3, 2) == pytest.approx(1e9)
+    assert runs == [ringtime.RING_STOP]
 
 
 def test_a_ring_with_no_edge_after_settling_fails_plainly(monkeypatch, tmp_path):
@@ -101,7 +101,7 @@ def test_a_ring_with_no_edge_after_settling_fails_plainly(monkeypatch, tmp_path)
         raise ngspice.SimulationError("ngspice reported an error")
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError, match="the ring stopped"):
-        loop.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
+        ringtime.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
 
 
 def linear_band(temp, band, vctrl, drift=0.0):
