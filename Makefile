@@ -122,15 +122,32 @@ duty-supplies: netlist venv
 duty-closed: netlist venv
 	$(PY) -m filar.duty --corner $(CORNER) --closed
 
-# Every test
+# Every test: pytest and each configuration side by side, each with its own log
+# The drawn vco's configuration runs at a lower priority, so that it takes the cores that the
+# whole design's queue leaves idle and does not hold back that queue's longest runs.
+CHECK_LOGS := build/check
 check: netlist venv layout
-	$(PY) -m pytest -q tests
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
+	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS)"
+	@parts=""; \
+	$(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  priority=0; [ $$name = vco ] && priority=10; \
+	  nice -n $$priority signoff run $$config > $(CHECK_LOGS)/$$name.log 2>&1 & parts="$$parts $$name:$$!"; \
+	done; \
+	failed=""; \
+	for part in $$parts; do \
+	  name=$${part%%:*}; \
+	  if wait $${part##*:}; then echo "== $$name passed at $$(date +%T)"; \
+	  else echo "== $$name failed at $$(date +%T)"; failed="$$failed $$name"; fi; \
+	done; \
+	for part in $$parts; do \
+	  name=$${part%%:*}; \
+	  echo "== $$name"; cat $(CHECK_LOGS)/$$name.log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
