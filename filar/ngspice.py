@@ -149,6 +149,26 @@ def bench_run(name, corner=None, suffix="", extra=()):
             os.environ.get("SIGNOFF_CORNER", ""))
 
 
+def single_pass(deck_text):
+    """Return the deck with its control block ending in quit.
+
+    In batch mode ngspice runs the netlist's analysis again after a control block that ran it,
+    whenever the deck holds an .op or a .meas line, unless the block quits: such a deck costs
+    twice its simulation time and prints every measure twice. A block that runs no analysis
+    leaves the run to batch mode and is kept as it is.
+    """
+    blocks = list(re.finditer(r"^\.control\b.*?^\.endc\b", deck_text, re.I | re.M | re.S))
+    if not blocks:
+        return deck_text
+    last = blocks[-1]
+    if re.search(r"^\s*(quit|exit)\b", last.group(0), re.I | re.M):
+        return deck_text
+    if not any(re.search(r"^\s*(run|tran|ac|op|dc|noise)\b", block.group(0), re.I | re.M) for block in blocks):
+        return deck_text
+    end = last.end() - len(".endc")
+    return deck_text[:end] + "quit\n" + deck_text[end:]
+
+
 def run(deck_text, run_dir, name="deck"):
     """Run one deck in batch mode and return its log; raise on any ngspice error.
 
@@ -158,7 +178,7 @@ def run(deck_text, run_dir, name="deck"):
     """
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.spice"
-    deck.write_text(deck_text)
+    deck.write_text(single_pass(deck_text))
 
     # Add the kit cells that the deck or the cells use
     cells_file = run_dir / "cells.spice"

@@ -76,3 +76,28 @@ def test_garbled_crossing_fields_fail():
     for item in ("res", "res=", "=bcs", "vdd=high"):
         with pytest.raises(ValueError):
             corners.parse_overrides([item])
+
+
+def test_a_control_block_that_runs_the_analysis_quits():
+    deck = "* probe\nv1 a 0 1\n.op\n.meas op va find v(a)\n.control\nrun\nprint v(a)\n.endc\n.end\n"
+    text = ngspice.single_pass(deck)
+    assert text.count("quit") == 1
+    assert text.index("print v(a)") < text.index("quit") < text.index(".endc")
+    assert ngspice.single_pass(text) == text
+
+
+def test_a_control_block_that_leaves_the_run_to_batch_mode_is_kept():
+    deck = "* probe\nv1 a 0 1\n.tran 1n 10n\n.control\nset wr_singlescale\n.endc\n.end\n"
+    assert ngspice.single_pass(deck) == deck
+    plain = "* probe\nv1 a 0 1\n.op\n.end\n"
+    assert ngspice.single_pass(plain) == plain
+
+
+def test_a_deck_runs_its_analysis_once(tmp_path):
+    print("a transient with a measure and a control run: ngspice must report one analysis")
+    (tmp_path / "cells.spice").write_text("")
+    deck = ("* single pass\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nr2 b 0 1k\n.tran 10p 2n\n"
+            ".meas tran vb find v(b) at=1.5n\n.control\nrun\n.endc\n.end\n")
+    log = ngspice.run(deck, tmp_path, name="once")
+    assert log.count("Doing analysis") == 1
+    assert ngspice.measures(log)["vb"] == pytest.approx(0.5, abs=1e-6)
