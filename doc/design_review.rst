@@ -75,7 +75,9 @@ Findings on the plan
      - serious
      - C1 15 pF, C2 0.20 pF; replica bias faster than 100 MHz at slow; Icp from an rppd reference;
        the model fits edge delay and the vctrl-to-frequency response.
-     - lpf and cp schematics carry these values. The model bench fits the edge delay (1.2 to 1.6 ns)
+     - The lpf and cp schematics carry C1, the rppd reference and a C2 of 0.15 pF; with the vco's
+       vctrl load the model bench's fit reads C2 as 0.28 to 0.37 pF over the corners (datasheet,
+       Loop model), not the planned 0.20 pF. The model bench fits the edge delay (1.2 to 1.6 ns)
        and the pole (161 to 333 MHz) and prints the phase margin at every corner.
    * - R8
      - A search ending on an end code sets band_fail unmeasured, and a ring out of range leaves LOCK
@@ -101,7 +103,10 @@ Findings on the plan
      - The filter resistor's noise at 125 C adds 2.0 ps that the jitter budget left out.
      - minor
      - Budget 2.7 ps; the noise model carries the resistor and the pump.
-     - The jitter estimate (filar/noise.py) carries both: 1.99 ps from the resistor and 2.24 ps from the pump at slow, plotted by source in doc/phase_noise.png. The model bench does not call it yet.
+     - The jitter estimate (filar/noise.py) carries both, and the model bench calls it with its own
+       fit at slow. Their parts of the first estimate, on the first ring bias, are in
+       doc/attempts.md (jitter, run 0). doc/phase_noise.png plots that first estimate by source and
+       has not been redrawn on the present bias.
    * - R12
      - A one-slope model of the curved f(vctrl) differs from the loop by 11 % of a 2 ns step.
      - minor
@@ -223,3 +228,226 @@ Findings on the first closed loop
        that the layout will take, and ring_drift misses there by 0.159 V. At ss with bcs passives
        band 7 tops at 460.0 MHz, so divide by 9 finds no band there (ring-passive-crossing.md).
        Listed under corner-crossings.
+
+Findings on the landed design
+-----------------------------
+
+The landed design, with its CI run on commit 00f0fbe, was read again part by part: the jitter
+estimate, the duty path, the model, the logic, the drawn vco, the circuits, and CI with its
+configuration. Where a row below says "not built yet", the covering test belongs to a later step
+and is not part of the design yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The jitter row reads 117.8 ps at slow against 15 ps, and the estimate holds up. The bias
+       reaches every cell at once through vbp and vbn, its replica load M14 gives about half of
+       the ring's noise (mostly flicker), and the control V-to-I alone gives 14 ps. No sizing or
+       bias-line filter inside the present bias topology closes the gap.
+     - fatal
+     - Split the tail current into a fixed share from a large, matched reference behind a 10 to
+       30 kHz filter with a precharge switch, and a control share under 55 nV/√Hz at vctrl; make
+       the cells about 6 dB quieter; budget 10 ps.
+     - Not built yet (the rebuilt ring bias). The jitter row at slow, with phase noise split into
+       the bias, the control path and the cells, is listed under filar_twin:spec:jitter in
+       signoff/pending.
+   * - R20
+     - At a fixed band and vctrl the ring moves by -14.9 to +14.0 % over eight mismatch samples at
+       tt. The diode M9 behind all four tails gives 4 % sigma of every cell's current alone, so a
+       slow sample of the drawn ring can miss ring_high or fail to reach 550 MHz.
+     - serious
+     - The fixed share's diode and tails at 16 times the area in a common-centroid pattern, the
+       replica and amplifier pairs 4 to 9 times larger, and a sigma under 2.5 % at a fixed band and
+       vctrl.
+     - Not built yet (the rebuilt ring bias). The duty bench's print of each sample's ring
+       frequency and ring_high on the extracted vco with 3σ in hand are listed under
+       ring-mismatch-spread in signoff/pending.
+   * - R21
+     - The switch nodes of the band bank float when their bit is off, so a band's frequency
+       depends on the bits switched before it. After a bit turns off, bands 2, 4, 5 and 6 read
+       0.14 to 0.74 % low, while every bench measures bands from power-up and the search toggles
+       bits.
+     - serious
+     - A pull-up on every switch node of vco_bank, gated by the inverse of its bit, so that an off
+       switch node sits at a defined level.
+     - The band-switch run (bench/band_switch.spice) steps the bits as the search does and
+       compares each band with its run from power-up; it is reported in the datasheet's section
+       Band switching. The ring rows at every corner cover the bank with the pull-ups in place.
+   * - R22
+     - The drawn ring at ff, 1.26 V and -40 C with wcs passives reaches only 484.7 MHz in band 0,
+       so divide-by-10 and divide-by-11 find no band. The layout took 23 to 28 % against the 20 %
+       allowed, and the fixed 8 fF stand-in for wiring in vco_bank is still drawn.
+     - serious
+     - No stand-in, the buffer inputs placed under their pins, and a wider bank span, so that the
+       drawn ring covers 430 to 570 MHz at every corner, at the four crossings and for a 3σ
+       sample.
+     - Not built yet (the rebuilt ring bias and bank). The vco ring rows in CI and the extracted
+       ring at the four crossings are listed under vco-layout-in-benches and corner-crossings in
+       signoff/pending.
+   * - R23
+     - The trim moves both X edges, and the detector sees only the mean of the two output cycles,
+       so nothing corrects Y's own duty error, which splits the even and odd cycles. Sigma of that
+       split is 1.3 to 2.0 % over the corners, and all eight samples of a corner pass with a
+       chance of only 2 to 19 %.
+     - fatal
+     - A complementary split trim in the Y buffer, observed in split mode by a matched pair of
+       flip-flops on clk_out's falling edges, searched before the mean.
+     - Not built yet (the duty split). The duty row over 8 samples with the split printed before
+       and after its search, and logic bench cases for the split search, are listed under
+       filar_twin:spec:duty in signoff/pending.
+   * - R24
+     - A ring railed 0.1 to 0.4 % short of its target at an end band passes lock qualification and
+       then trips lost_lock in RUN. With auto_relock it relocks for ever, and without it the
+       sequence ends with neither lock_fail nor band_fail.
+     - serious
+     - lost_lock soon after RUN at an end band sets lock_fail (and band_fail) and ends the
+       sequence; auto_relock gives up after two short locks in the same band. Finding R36 below
+       replaces the time rule.
+     - Not built yet (the logic's repairs). The logic bench cases of rings railed short at an end
+       band are not built, and no line of signoff/pending names them yet.
+   * - R25
+     - Of ten plausible slips planted in a copy of the logic, the logic bench caught one. Its
+       harness never samples near a transition, the model's comparator answers at once, and the
+       reset test never reaches TRIM or RUN.
+     - serious
+     - The harness predicts lost_lock from its own ±1 count; a structural check of the synthesised
+       netlist (every flop reset, each synchroniser's first flop fed from its own domain); state
+       lengths and strobe spacing checked; the comparator modelled with its two RC sections; the
+       reset test carried through TRIM and RUN.
+     - Not built yet (the logic's repairs). The ten slips as deliberate-test-bug patches, each
+       applied to a copy by a pytest case, are not built, and no line of signoff/pending names
+       them yet.
+   * - R26
+     - The model pulls a phase step in 1.4 to 2.7 times more slowly than the transistors. Its PFD
+       clears both flip-flops one reset pulse after the later update rather than after the later
+       edge, so every error smaller than the edge delay gets only one reset pulse of up current. The model also
+       starts before the state it reads, and no fit carries the ring's 3.5 ns lag behind vctrl.
+     - serious
+     - The model's PFD clears after the later edge; the model starts where its state is read,
+       after the biases settle; the ring's delay and pole are fitted from a vctrl step.
+     - A model test of the reset on a late divider in tests/test_model.py, and the
+       model_agreement row at every corner (filar_twin:spec:model_agreement in signoff/pending
+       while it misses).
+   * - R27
+     - CI took 116 min 21 s of its hard 120 on a clean clone. pytest ran alone, the two
+       configurations ran one after the other, the band fault reran the ring bench at three
+       corners, the drift replay ran where no row judges it, the model bench's ring runs ignored
+       their bounds, and most of every ring run was its 40 ns start. Neither the flow nor the loop
+       on the drawn vco would fit on top.
+     - serious
+     - make check runs pytest and the two configurations side by side; drift is a bench of its
+       own; each band's curve comes from one run; the bias starts from presets, checked against a
+       run of half the length; the model bench's ring runs keep their bounds.
+     - The CI wall time and each bench's CPU time, recorded in the README after the next CI run.
+   * - R28
+     - The drawing script of the replica bias assigns tracks, checks clashes and nudges devices
+       until they fit, which makes it a placer and router rather than a short hand-placed script,
+       and its matched pairs only abut as mirror images.
+     - serious
+     - Hand-placed rows with their reasons, and interdigitated or common-centroid pairs with
+       dummies.
+     - Not built yet (the rebuilt ring bias is drawn anew). Reading at the next review, with DRC
+       and LVS; no line of signoff/pending names it yet.
+   * - R29
+     - The quadrature spacing and the split on the drawn vco, which are why it is drawn, are never
+       measured: the vco configuration judges the ring rows alone, and the duty bench runs the
+       schematic, where the extracted doubler inputs carry 13 fF against a 2 fF estimate.
+     - serious
+     - The duty bench on the extracted vco.
+     - Not built yet (the layout in the loop). The duty row on the extracted vco at every corner
+       is listed under vco-layout-in-benches in signoff/pending.
+   * - R30
+     - At ff, 1.14 V and 125 C the pump's up and down currents differ by 2.8 to 8.5 %, because
+       both reference cascodes sit in triode, and the doubler's X-to-Y offset is 8.9 ps.
+     - minor
+     - Cascode biases of the mirrors' own type and length, or a replica that holds up equal to
+       down; an sb path of equal depth merged into the doubler's output.
+     - Not built yet. The pfd_cp and doubler benches at the crossings are listed under
+       corner-crossings in signoff/pending.
+   * - R31
+     - The records lag the design: three jitter figures for one row, pending lines that cite
+       older runs, attempt counts that include runs with no change, and comments that give a
+       stale bank unit, C2 and ring run counts.
+     - minor
+     - Every current figure from the last CI run, named with its commit; attempts counted only
+       where something changed and was run; plots redrawn by a make target from a bench's own
+       run.
+     - Reading at the next review. The jitter row has one figure, 117.8 ps at slow, from the model
+       bench in the CI run on commit 4c601c9. Redrawing doc/phase_noise.png from a bench's own run
+       is not built yet.
+
+Findings on the revision
+------------------------
+
+The revised plan was read once more against the specification and the landed design, by hand.
+Every fix below belongs to a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - Filtering only the tail reference removes about 1 dB, because the replica's own noise on
+       vbp is the larger part and the swing divider alone gives -96.7 dBc/Hz at 125 C. Holding vbp
+       while vctrl moves only the tail would reverse Kvco above the filter's corner, and vctrl now
+       enters through the very node that the split would filter.
+     - fatal
+     - The slow part holds the reference, the replica's correction and the swing reference behind
+       one filter; the fast part holds the swing by itself and never passes a filtered node; Kvco
+       at DC and at 1 to 10 MHz has the same sign within a stated ratio, measured and carried by
+       the model.
+     - Not built yet (the rebuilt ring bias). A vctrl step or AC bench at every corner, and the
+       jitter row with the bias split into reference, replica, swing reference and control, are
+       listed under filar_twin:spec:jitter in signoff/pending.
+   * - R33
+     - A 4-bit Y split trim cannot give both a step under 0.3 % and a range of ±6.5 %, so slow
+       samples whose split is near 3 % run out of range, and a coarser step truncates to more
+       than the budget allows.
+     - serious
+     - Six bits of 0.21 % with a half-step offset in split mode, or fewer bits only where larger
+       buffer devices bring the split's sigma down so that the bits still cover 3.5σ; 0.35 % of
+       split residual in the budget.
+     - Not built yet (the duty split). The duty bench's print of each sample's code and split
+       after the search is listed under filar_twin:spec:duty in signoff/pending.
+   * - R34
+     - clk1x is high only for a quarter period just after the Y edge that clocks the pair, so a
+       flip-flop pair sampling it on clk_out's falling edges reads a constant and the search runs
+       to an end code. The fit's AND delay is probably off by a quarter period too.
+     - serious
+     - The pair samples y and yb, each high for half a period; x and xb carry identical dummy
+       loads; the dcd bench prints setup and hold slack at every corner, crossing, ratio and
+       driver supply; the AND delay is fitted from the Y edge that causes it.
+     - Not built yet (the duty split). The dcd bench's slack figures and a fit test on a
+       quarter-period case are listed under filar_twin:spec:duty in signoff/pending.
+   * - R35
+     - The duty bench on the drawn vco with a second staircase would take about 13 minutes a
+       sample, 5.2 CPU hours for 24 samples, and CI 80 to 90 minutes.
+     - serious
+     - Both staircases in one transient from a preset operating point, shorter dwells, and drift
+       only at the temperature end that a corner does not already cover.
+     - Not built yet (the duty split and the layout in the loop). The CI wall time and each
+       bench's CPU time in the README; no line of signoff/pending names it yet.
+   * - R36
+     - A lost_lock soon after RUN catches a ring railed 0.1 % short only about a fifth of the
+       time, because it slips only after 1/ε to 3/ε cycles, so the relock loop of R24 survives. A
+       bias filter not precharged within 0.2 % by the end of BIAS would make a good part slip
+       early and fail under the same rule.
+     - serious
+     - A slip is judged by its sign at an end band whenever it comes; auto_relock gives up after
+       two lost_locks in the same band with the same sign; the precharge is within 0.2 % at the
+       end of BIAS.
+     - Not built yet (the logic's repairs). Logic bench cases railed 0.05, 0.1, 0.15, 0.3 and
+       1 % short from several starting phases are not built, and no line of signoff/pending names
+       them yet.
