@@ -105,7 +105,7 @@ Findings on the plan
      - Budget 2.7 ps; the noise model carries the resistor and the pump.
      - The jitter estimate (filar/noise.py) carries both, and the model bench calls it with its own
        fit at slow. Their parts of the first estimate, on the first ring bias, are in
-       doc/attempts.md (jitter, run 0). doc/phase_noise.png plots that first estimate by source and
+       doc/attempts.md (jitter, row 0). doc/phase_noise.png plots that first estimate by source and
        has not been redrawn on the present bias.
    * - R12
      - A one-slope model of the curved f(vctrl) differs from the loop by 11 % of a 2 ns step.

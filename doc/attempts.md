@@ -1,6 +1,6 @@
 # Attempts at missed limits
 
-Each attempt at a limit that a run missed, with what changed, the figure and the run that gave it. The lock row was met at every corner on the second attempt, and the loop bench came back within 30 minutes a corner on its second attempt. The attempts at the model's agreement and at 20 minutes a corner follow.
+Each attempt at a limit that a run missed, with what changed, the figure and the run that gave it. Only a change that was run counts as an attempt. A row numbered 0 gives the figure before the first attempt, and a row marked "no change" is a run that changed nothing aimed at the row; neither is counted. The lock row was met at every corner on the second attempt, and the loop bench came back within 30 minutes a corner on its second attempt. The attempts at the model's agreement and at 20 minutes a corner follow.
 
 ## lock (every corner), loop bench
 
@@ -9,7 +9,7 @@ Each attempt at a limit that a run missed, with what changed, the figure and the
 | 1 | reworked buffers, tapered AND, pump start-ups; ring timed 8 to 25 ns after power-up | 252.9 ps | 506.9 ps | 133.7 ps | loop bench at each corner, 2026-12-21 |
 | 2 | ring timed over 16 periods from 40 ns, after its bias has settled (loop-ring-timing.md) | 15.9 ps | 41.5 ps | 35.7 ps | loop bench at each corner, 2026-12-21 |
 
-The lock figures now read 18.1, 33.8 and 34.6 ps (CI on commit 7bf5c66, 2026-12-22): the bench presets vctrl within 0.05 % of the target frequency where the figures above came from a preset within 0.2 % (loop-bench-cost.md); the circuits did not change.
+In CI on commit 7bf5c66 (2026-12-22) the lock figures read 18.1, 33.8 and 34.6 ps, because the bench by then preset vctrl within 0.05 % of the target frequency where the figures above came from a preset within 0.2 % (loop-bench-cost.md); the circuits did not change. The row's figures in the last CI run, on commit 4c601c9 (2026-12-23), are 8.97, 44.09 and 30.43 ps (README).
 
 ## Loop bench within 30 minutes a corner (review finding R6, the specification's closed-loop paragraph)
 
@@ -23,28 +23,28 @@ The CPU times are ngspice's on one thread as the bench prints them; "in CI" mean
 
 ## jitter (slow), model estimate
 
-Every figure is the schematic estimate of `python -m filar.noise --corner slow --fit FIT` (ISF and .noise, never a noisy transient), made on 2026-12-22 on the commit named. The ring range is at slow, over all eight bands at both ends of the control window, from the range part of `python -m filar.ring --corner slow` (its sixteen ring runs, by a probe script for attempts 4 and 5, the whole bench on commit 5ab6eaa for attempt 2). Each fit from attempt 2 on is the datasheet's slow fit with the band's curve replaced by a line through two ring runs of the loop bench's ring deck near 550 MHz, because the lock band and voltage moved. The ring's gain at the lock point was 372 MHz/V within 2 %, except for attempt 4 on the merged bias.
+Every figure is the schematic estimate of `python -m filar.noise --corner slow --fit FIT` (ISF and .noise, never a noisy transient), made on 2026-12-22 on the commit named. The ring range is at slow, over all eight bands at both ends of the control window, from the range part of `python -m filar.ring --corner slow` (its sixteen ring runs, by a probe script for attempts 3 and 4, the whole bench on commit 5ab6eaa for attempt 1). Each fit from attempt 1 on is the datasheet's slow fit with the band's curve replaced by a line through two ring runs of the loop bench's ring deck near 550 MHz, because the lock band and voltage moved. The ring's gain at the lock point was 372 MHz/V within 2 %, except for attempt 5.
 
 | Attempt | Change | Estimate | Ring at 1 MHz | Ring range at slow | Run |
 |---|---|---|---|---|---|
-| 0 | the estimate as first built, on the first bias; no change to the design | 134.1 ps (ring thermal 73.8 ps alone, flicker bound 111.9 ps alone) | −67.9 dBc/Hz | not run here | fit tests/cases/fit_slow_datasheet.json, commit eb5800b |
-| 2 | the temperature-stable bias (supply-ratio tail reference on rppd), no change of the noise work; band 1 at 0.594 V | 109.4 ps (thermal 59.5, flicker 91.8) | −68.0 dBc/Hz | 269.6 to 771.2 MHz, overlap 68.9 MHz | fit tests/cases/fit_slow_bias.json, commit 5914dfb (bias of 9105de8) |
-| 3 | replica loads M13 and M14 at 12/0.52 um, replica tail M11 at 8/0.52 um and pair M12 at 8/0.26 um, each at its old W/L | none: the ring stops at slow | none | none: the ring stops in band 0 at 0.30 V | commit fd6f4d1 |
-| 4 | cell loads M4 to M7 at 12/0.26 um and replica loads M13 and M14 at 6/0.26 um, each at its old W/L; band 0 at 0.456 V | 75.7 ps (thermal 53.3, flicker 53.6) | −71.7 dBc/Hz | 233.6 to 610.7 MHz, overlap 67.7 MHz | fit tests/cases/fit_slow_loads.json as first typed, commit a4752b7 (design of 1e326ec) |
-| 4, merged | attempt 4 on the bias with the constant-gm share M8 at 8.5 um (512e7a7), after attempt 5 was reverted; band 1 at 0.432 V, 343 MHz/V | 82.7 ps (thermal 56.2, flicker 60.6) | −71.3 dBc/Hz | 265.9 to 673.5 MHz, overlap 67.5 MHz | fit tests/cases/fit_slow_loads.json, commit c77f9ba |
-| 5 | attempt 4, then the tail reference diode M9, the replica tail M11, the amplifier tail M15, the buffer copy M20 and the cells' tails M1 at 0.52 um with their old W, so gm/I falls; band 0 at 0.586 V | 77.1 ps (thermal 58.2, flicker 50.4) | −71.8 dBc/Hz | 257.6 to 658.7 MHz, overlap 67.9 MHz | fit tests/cases/fit_slow_tails.json, commit 2a7000a (with the constant-gm share M8 at 8.5 um from 512e7a7) |
+| 0 | the estimate as first built, on the first bias; no change to the design | 134.1 ps (ring thermal 73.8 ps, flicker bound 111.9 ps, pump 2.24 ps, filter resistor 1.99 ps, reference 0.03 ps, each alone) | −67.9 dBc/Hz | not run here | fit tests/cases/fit_slow_datasheet.json, commit eb5800b; doc/phase_noise.png was drawn by this run |
+| 1 | the temperature-stable bias (supply-ratio tail reference on rppd), no change of the noise work; band 1 at 0.594 V | 109.4 ps (thermal 59.5, flicker 91.8) | −68.0 dBc/Hz | 269.6 to 771.2 MHz, overlap 68.9 MHz | fit tests/cases/fit_slow_bias.json, commit 5914dfb (bias of 9105de8) |
+| 2 | replica loads M13 and M14 at 12/0.52 um, replica tail M11 at 8/0.52 um and pair M12 at 8/0.26 um, each at its old W/L | none: the ring stops at slow | none | none: the ring stops in band 0 at 0.30 V | commit fd6f4d1 |
+| 3 | cell loads M4 to M7 at 12/0.26 um and replica loads M13 and M14 at 6/0.26 um, each at its old W/L; band 0 at 0.456 V | 75.7 ps (thermal 53.3, flicker 53.6) | −71.7 dBc/Hz | 233.6 to 610.7 MHz, overlap 67.7 MHz | fit tests/cases/fit_slow_loads.json as first typed, commit a4752b7 (design of 1e326ec) |
+| 4 | attempt 3, then the tail reference diode M9, the replica tail M11, the amplifier tail M15, the buffer copy M20 and the cells' tails M1 at 0.52 um with their old W, so gm/I falls; band 0 at 0.586 V | 77.1 ps (thermal 58.2, flicker 50.4) | −71.8 dBc/Hz | 257.6 to 658.7 MHz, overlap 67.9 MHz | fit tests/cases/fit_slow_tails.json, commit 2a7000a (with the constant-gm share M8 at 8.5 um from 512e7a7) |
+| 5 | attempt 3's loads on the bias with the constant-gm share M8 at 8.5 um (512e7a7), after attempt 4 was reverted; band 1 at 0.432 V, 343 MHz/V | 82.7 ps (thermal 56.2, flicker 60.6) | −71.3 dBc/Hz | 265.9 to 673.5 MHz, overlap 67.5 MHz | fit tests/cases/fit_slow_loads.json, commit c77f9ba |
 
-Attempt 1 made no change and no estimate. The devices that set the noise were read from the estimate's split by device, and the changes of vco-bias-noise.md were prepared from it.
+Before attempt 1 the devices that set the noise were read from the first estimate's split by device, and the changes of vco-bias-noise.md were prepared from it; that reading changed nothing and made no estimate, so it is not counted.
 
-In attempt 3 the replica no longer copies the cells. Its 0.52 um loads need about 60 mV more gate drive than the cells' 0.13 um loads at equal W/L, so the amplifier lowers vbp to 0.416 V and the cells' low level rises to 0.889 V against the replica's 0.636 V (operating point of the bias and four cells at slow, vctrl 0.55 V). The swing falls to about 0.25 V and the ring stops. The change was reverted in d8fbea5. The replica's loads can be lengthened only together with the cells' loads, which attempt 4 does.
+In attempt 2 the replica no longer copies the cells. Its 0.52 um loads need about 60 mV more gate drive than the cells' 0.13 um loads at equal W/L, so the amplifier lowers vbp to 0.416 V and the cells' low level rises to 0.889 V against the replica's 0.636 V (operating point of the bias and four cells at slow, vctrl 0.55 V). The swing falls to about 0.25 V and the ring stops. The change was reverted in d8fbea5. The replica's loads can be lengthened only together with the cells' loads, which attempt 3 does.
 
-Attempt 4 cuts the estimate by 3.2 dB. The ring node's capacitance rises from 72 to 105 fF, so the ring at band 0 and 0.30 V falls from 771 to 611 MHz, just above the 610 MHz that the schematic must reach. The current drawn by the bias and four cells stays at 826 uA (slow, vctrl 0.55 V), so power does not change. The replica bias still follows vctrl to 115 MHz on vbp (bench/ring_bias_ac.spice at slow, by hand). The longer loads add about 40 um² of gate area in the cells and the replica.
+Attempt 3 cuts the estimate by 3.2 dB. The ring node's capacitance rises from 72 to 105 fF, so the ring at band 0 and 0.30 V falls from 771 to 611 MHz, just above the 610 MHz that the schematic must reach. The current drawn by the bias and four cells stays at 826 uA (slow, vctrl 0.55 V), so power does not change. The replica bias still follows vctrl to 115 MHz on vbp (bench/ring_bias_ac.spice at slow, by hand). The longer loads add about 40 um² of gate area in the cells and the replica.
 
-Attempt 5 gives no gain. The noise of M9 and M11 falls, but the constant-gm core (M3 and M4, 19 % of the ring's noise at 1 MHz) now leads, with the larger constant-gm share merged from the bias work. The bias and four cells draw 883 uA, 7 % more, and vbp still follows vctrl to 111 MHz. The change was reverted in 5c77896.
+Attempt 4 gives no gain. The noise of M9 and M11 falls, but the constant-gm core (M3 and M4, 19 % of the ring's noise at 1 MHz) now leads, with the larger constant-gm share merged from the bias work. The bias and four cells draw 883 uA, 7 % more, and vbp still follows vctrl to 111 MHz. The change was reverted in 5c77896.
 
-A cap_cmim filter on the fixed part of the tail reference was not run. The core's gate node (gate_p, which drives M8) and the supply-ratio mirror's gate (ratio, which drives M31) carry no control signal, so a filter there leaves the response from vctrl intact. To cut noise from 3 to 25 MHz the filter's corner must lie near 1 MHz, a time constant of about 160 ns, and every ring, noise and loop bench times the ring 40 ns after the supply ramp, so none would give a true figure without a start-up precharge of the filter. The filter would remove at most the core's and the supply-ratio path's share, about 20 % of the ring's noise at 1 MHz in attempt 5, which is 1 dB.
+A cap_cmim filter on the fixed part of the tail reference was not run. The core's gate node (gate_p, which drives M8) and the supply-ratio mirror's gate (ratio, which drives M31) carry no control signal, so a filter there leaves the response from vctrl intact. To cut noise from 3 to 25 MHz the filter's corner must lie near 1 MHz, a time constant of about 160 ns, and every ring, noise and loop bench times the ring 40 ns after the supply ramp, so none would give a true figure without a start-up precharge of the filter. The filter would remove at most the core's and the supply-ratio path's share, about 20 % of the ring's noise at 1 MHz in attempt 4, which is 1 dB.
 
-On the bias as it now stands, with the larger constant-gm share, the longer loads give 82.7 ps, and band 0 at slow reaches 673.5 MHz, so the cost in range is smaller there. The row stays unmet. The best estimate is 75.7 ps (attempt 4), five times the specification's 15 ps. Even the ring's thermal part alone gives 53 ps, and most of it is white noise of the replica bias that reaches all four cells at once through vbp and vbn, so no further lengthening of devices can close the gap (vco-bias-noise.md).
+On the bias as it now stands, with the larger constant-gm share, the longer loads give 82.7 ps (attempt 5), and band 0 at slow reaches 673.5 MHz, so the cost in range is smaller there. The row stays unmet after five attempts. The best estimate is 75.7 ps (attempt 3), five times the specification's 15 ps, and none of the five was taken into the schematic. The row's figure on the schematic as it stands is 117.8 ps at slow, the model bench's estimate with its own fit in CI on commit 4c601c9 (2026-12-23), the same figure as in CI on commit f39eb65. Even the ring's thermal part alone gives 53 ps, and most of it is white noise of the replica bias that reaches all four cells at once through vbp and vbn, so no further lengthening of devices can close the gap (vco-bias-noise.md).
 
 ## Model agreement, loop bench (review findings R12 and R16)
 
@@ -56,7 +56,7 @@ agreement_pct is the largest difference of the model's and the transistors' phas
 | 2 | pump bias preset at its operating point (loop-pump-bias-start.md), comparison from the first reference edge after 30 ns, same typed figures | 15.69 % | | | `python -m filar.loop --corner tt` on commit 7b44fbe, 0.9 us run, 2026-12-22 |
 | 3 | pump, filter and edge delay from the block fits at the lock voltage, filter preset corrected for the supply ramp's kick | 24.20 % (step 535 ps) | 23.16 % (0.9 us run), 25.39 % (1.2 us run, step 900 ps) | 43.53 % (step 794 ps) | 0.9 us at slow: `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22; the rest: `signoff sim signoff/filar_twin.toml loop` on commit f9183fe, 1.2 us run, 2026-12-22 |
 
-In attempt 1 the pump's up current was missing for the first 200 ns, so the run was no step response at all. At slow in attempt 3 the transistors pull the error in faster than the model in the first periods: from 900 ps at 46.9 ns to 573, 297 and 115 ps, where the model gives 729, 532 and 344 ps. Both then undershoot to about -180 ps (transistors) and -132 ps (model) and meet again within 2 ps after 0.8 us. In the tt run of attempt 1 the ring followed the curve of its own ring runs within 0.15 % in every divider period from the second on, and the model with these fits corrects 235 ps of a 1 ns step in its first period, which matches Icp·R·Kvco of the fits. The transistors correct about 1.5 times as much (1.4 times at tt), so the loop's proportional gain on transistors is larger than the product of the block fits. Whether the pump delivers more charge in a short pulse than its mid-pulse current says, or the ring answers a fast vctrl step more strongly than its static curve, has not been measured yet.
+In attempt 1 the pump's up current was missing for the first 200 ns, so the run was no step response at all. At slow in attempt 3 the transistors pull the error in faster than the model in the first periods: from 900 ps at 46.9 ns to 573, 297 and 115 ps, where the model gives 729, 532 and 344 ps. Both then undershoot to about -180 ps (transistors) and -132 ps (model) and meet again within 2 ps after 0.8 us. In the tt run of attempt 1 the ring followed the curve of its own ring runs within 0.15 % in every divider period from the second on, and the model with these fits corrects 235 ps of a 1 ns step in its first period, which matches Icp·R·Kvco of the fits. The transistors correct about 1.5 times as much (1.4 times at tt), so the loop's proportional gain on transistors is larger than the product of the block fits. Whether the pump delivers more charge in a short pulse than its mid-pulse current says, or the ring answers a fast vctrl step more strongly than its static curve, has not been measured yet. Review finding R26 traces the gap to the model itself: its PFD clears both flip-flops one reset pulse after the later update rather than after the later edge, so every error smaller than the edge delay gets only one reset pulse of up current. In the last CI run, on commit 4c601c9 (2026-12-23), the row reads 28.85, 27.99 and 45.01 % at tt, slow and fast (README), after three attempts.
 
 ## Loop bench within 20 minutes a corner with its fit (review finding R17)
 
@@ -116,27 +116,26 @@ Each row is the frequency's half-spread over -40, 27 and 125 C at a fixed band a
 | 3 | supply-ratio part with a constant-gm share of about a third, no swing correction | ±4.1 to ±6.4 % | ±5.4 to ±6.7 % | ±9.6 to ±24.1 % |
 | 4 | attempt 3 at 20 % less current | ±3.8 to ±6.7 % | ±6.6 to ±7.5 % | ±12 %, and ±44 % at 0.86 V, where the replica lost the swing at 125 C |
 | 5 | attempt 3 with the swing reference at 0.37 vdd instead of 0.42 vdd | ±5.0 to ±7.0 % | | ±2.2 to ±10.0 %, but 1.2 to 1.3 GHz in band 0 |
-
 | 6 | attempt 3 with the bank re-centred (unit 11.8 fF, fixed 8 fF) and the constant-gm share raised from 7 to 8.5 um; ring bench, move at the hold voltage | +1.3 to +2.9 %, drift margin 0.123 V | -4.9 to -5.0 %, drift margin 0.051 V (-0.013 V with 7 um) | +32 %, drift margin -0.645 V |
 
-Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet; the datasheet gives the final schematic's drift from the ring bench.
+Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet after six attempts. In the last CI run, on commit 4c601c9 (2026-12-23), the ring bench's drift margin reads 0.123 V at tt, 0.051 V at slow and -0.645 V at fast (README).
 
 ## period_step (stretch row), duty bench
 
 | Attempt | Change | Figures (tt unless named) | Run |
 |---|---|---|---|
-| 1 | none: the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
-| 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 51.1 to 84.2 ps (2 samples); slow 69.5 to 79.7 ps; fast 37.8 to 81.3 ps | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
-| 3 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 2.8 to 61.9 ps, 5 of 8 samples over 20 ps | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
+| no change | the first duty bench on the tap buffers before their resizing for offset | 25.7 to 66.5 ps over 4 samples | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+| no change | the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 51.1 to 84.2 ps (2 samples); slow 69.5 to 79.7 ps; fast 37.8 to 81.3 ps | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
+| 1 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 2.8 to 61.9 ps, 5 of 8 samples over 20 ps | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
 
-Attempts 1 and 2 change no circuit. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the resized buffer of attempt 3 leaves five samples of eight over the row.
+The two runs marked "no change" change no circuit aimed at the row, so the row has had one attempt. The step comes from the tap buffers' mismatch, which the trim cannot reach (duty-tap-mismatch.md), and the resized buffer of attempt 1 leaves five samples of eight over the row. In the last CI run, on commit 4c601c9 (2026-12-23), the step reads 29.4 to 91.2 ps at tt, 38.5 to 119.8 ps at slow and 21.1 to 83.0 ps at fast (README).
 
 ## duty, duty bench
 
 | Attempt | Change | Figures (tt unless named) | Run |
 |---|---|---|---|
-| 1 | none: the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
-| 2 | none: the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 48.08 / 52.66 % (sample 2 of 2); slow 48.28 / 52.67 % (sample 2 of 2); fast 52.33 / 48.60 % (sample 2 of 2) | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
-| 3 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 48.572 to 52.048 % (sample 2 misses), even and odd cycles up to 2.78 % apart | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
+| no change | the first duty bench on the tap buffers before their resizing for offset | worst cycle 47.989 % (sample 4), 4 of 8 samples run | `signoff sim signoff/filar_twin.toml duty --corner tt -j 1` on commit 99ef4f4, 2026-12-22 |
+| no change | the bench on the temperature-stable ring bias with the first buffer, its lock point found by two ring staircases | 48.08 / 52.66 % (sample 2 of 2); slow 48.28 / 52.67 % (sample 2 of 2); fast 52.33 / 48.60 % (sample 2 of 2) | `signoff sim signoff/filar_twin.toml duty --corner C --samples 2` on commit 31a8d31, 2026-12-22 |
+| 1 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 48.572 to 52.048 % (sample 2 misses), even and odd cycles up to 2.78 % apart | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
 
-The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in attempt 2, which the trim cannot reach (duty-tap-mismatch.md). Attempt 2 changes no circuit: it is the bench's first run at slow and fast, after the ring's bias rework. Attempt 3 cuts the split by a quarter and still misses at tt, and it was not taken for the reasons given under the tap duty sigma. Sizing the buffer cannot bring a tap under the 0.2 % that the row needs (buffer-offset.md), so the row stays open until the Y tap gets an offset trim or the ring a larger swing.
+The even and odd cycles split by up to 3.66 % of duty in the first run and 4.58 % in the second, which the trim cannot reach (duty-tap-mismatch.md). Neither run changes a circuit aimed at the row: the first is the bench's first run, and the second its first run at slow and fast after the ring's bias rework. The row has therefore had one attempt. Attempt 1 cuts the split by a quarter and still misses at tt, and it was not taken for the reasons given under the tap duty sigma. In the last CI run, on commit 4c601c9 (2026-12-23), the even and odd cycles read 47.714 to 52.749 % at tt, 47.065 to 53.674 % at slow and 48.233 to 52.322 % at fast (README). Sizing the buffer cannot bring a tap under the 0.2 % that the row needs (buffer-offset.md), so the row stays open until the Y tap gets an offset trim or the ring a larger swing.
