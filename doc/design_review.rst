@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below is a failing case that they worked through by hand, with the fix taken into the
-plan and the test or run that covers it. "Not yet built" means that the covering test belongs to a
+The plan was reviewed before design work by reviewers who had only the requirements and the plan,
+and the design was reviewed again after its first closed loop, after it landed, and once more
+after the plan's revision. Each finding below is a failing case that a reviewer worked through,
+by hand or with short runs of their own, with the fix taken into the plan and the test or run
+that covers it. "Not yet built" means that the covering test belongs to a
 part that is still on the pending list (signoff/pending), where the same item is listed.
 
 Findings on the plan

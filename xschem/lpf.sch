@@ -41,7 +41,7 @@ T {C1 quarter} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=cshunt model=cap_cmim w=10u l=9.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=vctrl}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=vss}
-T {C2: 0.15 pF, the ring's 0.05 pF vctrl load makes up 0.20 pF} 840 -20 0 0 0.2 0.2 {}
+T {C2: 0.15 pF; the vco's vctrl load and wiring add the rest of the fitted shunt} 840 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 120 0 0 {name=cvctrl model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 800 90 0 0 {name=l19 lab=vctrl}
 C {lab_pin.sym} 800 150 0 0 {name=l20 lab=vss}

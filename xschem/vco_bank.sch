@@ -19,7 +19,7 @@ C {lab_pin.sym} 540 70 0 0 {name=l3 lab=switch0_p}
 C {lab_pin.sym} 500 100 0 0 {name=l4 lab=band0}
 C {lab_pin.sym} 540 130 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 540 100 0 0 {name=l6 lab=vss}
-T {bit 0 switch: 1.5 um a unit, Ron C well under the stage delay} 580 80 0 0 0.2 0.2 {}
+T {bit 0 switch: 2.4 um a unit, Ron C well under the stage delay} 580 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 100 0 0 {name=C0n model=cap_cmim w=2.805e-6 l=2.805e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 70 0 0 {name=l7 lab=n}
 C {lab_pin.sym} 940 130 0 0 {name=l8 lab=switch0_n}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 1380 70 0 0 {name=l9 lab=switch0_n}
 C {lab_pin.sym} 1340 100 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 1380 130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1380 100 0 0 {name=l12 lab=vss}
-T {bit 0 switch: 1.5 um a unit, Ron C well under the stage delay} 1420 80 0 0 0.2 0.2 {}
+T {bit 0 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 280 0 0 {name=C1p model=cap_cmim w=3.966e-6 l=3.966e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 250 0 0 {name=l13 lab=p}
 C {lab_pin.sym} 100 310 0 0 {name=l14 lab=switch1_p}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 540 250 0 0 {name=l15 lab=switch1_p}
 C {lab_pin.sym} 500 280 0 0 {name=l16 lab=band1}
 C {lab_pin.sym} 540 310 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 540 280 0 0 {name=l18 lab=vss}
-T {bit 1 switch: 1.5 um a unit, Ron C well under the stage delay} 580 260 0 0 0.2 0.2 {}
+T {bit 1 switch: 2.4 um a unit, Ron C well under the stage delay} 580 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 280 0 0 {name=C1n model=cap_cmim w=3.966e-6 l=3.966e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 250 0 0 {name=l19 lab=n}
 C {lab_pin.sym} 940 310 0 0 {name=l20 lab=switch1_n}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1380 250 0 0 {name=l21 lab=switch1_n}
 C {lab_pin.sym} 1340 280 0 0 {name=l22 lab=band1}
 C {lab_pin.sym} 1380 310 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1380 280 0 0 {name=l24 lab=vss}
-T {bit 1 switch: 1.5 um a unit, Ron C well under the stage delay} 1420 260 0 0 0.2 0.2 {}
+T {bit 1 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=C2p model=cap_cmim w=5.61e-6 l=5.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 430 0 0 {name=l25 lab=p}
 C {lab_pin.sym} 100 490 0 0 {name=l26 lab=switch2_p}
@@ -93,7 +93,7 @@ T {wire load: band code line} 160 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 820 0 0 {name=C11 model=cap_cmim w=2.309e-6 l=2.309e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 790 0 0 {name=l47 lab=p}
 C {lab_pin.sym} 520 850 0 0 {name=l48 lab=vss}
-T {fixed load: 8 fF holds band 0 near 740 MHz at typical, for the 20 % that layout will take} 580 800 0 0 0.2 0.2 {}
+T {fixed load: 8 fF sets band 0 near 840 MHz at typical, above the 713 MHz that leaves the layout its 20 %} 580 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 820 0 0 {name=C12 model=cap_cmim w=2.309e-6 l=2.309e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 790 0 0 {name=l49 lab=n}
 C {lab_pin.sym} 940 850 0 0 {name=l50 lab=vss}

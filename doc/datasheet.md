@@ -74,10 +74,9 @@ Runs: `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22,
 | Phase margin at ÷9, ÷10, ÷11 (°) | 59.0, 59.2, 58.9 | 59.3, 59.3, 59.2 | 59.4, 59.4, 59.4 | at least 50 |
 | Reference spur at the ring, worst ratio (dBc) | −53.9 | −57.9 | −48.2 | at most −35 |
 | Lock time from reset (us), corner's ratio | 13.54 (÷11) | 12.26 (÷11) | 12.26 (÷9) | at most 30 |
-| Random jitter, estimate (ps rms) | | 112.9 | | at most 15 (slow) |
 | ngspice CPU time of the bench (s) | 601 | 730 | 699 | |
 
-Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's bandwidth is 2.80 MHz, 40 % above its 2 MHz limit, so it is not close to it. The jitter estimate misses its limit by a factor of 7.5 (vco-bias-noise.md), and that row stays open. The tap-to-AND delay reads 465 ps at fast against 151 ps at tt and 267 ps at slow; the cause has not been traced, and it is carried into the fit as measured. At slow the trim run started at 8 ns, before the bias had settled, and code 0 read 46.06 % where codes 1 to 15 rise from 44.87 %; the later runs start the trim at 16 ns. The slow corner's bench took 730 s of ngspice CPU, 10 s over the 12 minutes planned for it. That includes the jitter estimate, whose own runs took 187 and 254 s (section Jitter estimate). A pump level within 5 mV of the window's middle has since been dropped, which saves one pump chain.
+Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's bandwidth is 2.80 MHz, 40 % above its 2 MHz limit, so it is not close to it. The jitter row is made by the same bench at slow. Its figure is 117.8 ps rms, from the model bench in CI on commit 4c601c9 (2026-12-23), against at most 15 ps, so the row stays open (vco-bias-noise.md). The tap-to-AND delay reads 465 ps at fast against 151 ps at tt and 267 ps at slow; the cause has not been traced, and it is carried into the fit as measured. At slow the trim run started at 8 ns, before the bias had settled, and code 0 read 46.06 % where codes 1 to 15 rise from 44.87 %; the later runs start the trim at 16 ns. The slow corner's bench took 730 s of ngspice CPU, 10 s over the 12 minutes planned for it. That includes the jitter estimate, whose own runs took 187 and 254 s (section Jitter estimate). A pump level within 5 mV of the window's middle has since been dropped, which saves one pump chain.
 
 The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. On a patched copy of commit 602c0e8 at tt (`signoff sim signoff/filar_twin.toml model --corner tt`, 2026-12-22) the fit read C1 as 3.73 pF, and the phase margin fell to 43.4° at ÷11 (43.4 to 43.5° over the ratios) against 58.9° unpatched, while the bandwidth stayed within its limits at 3.41 to 3.47 MHz. The bench took 496 s of ngspice CPU there.
 
@@ -94,9 +93,9 @@ It is made in four steps, all at the corner's lock point.
 3. Ring phase noise. The white part is the cycle mean of the weighted density over (2πf)², which is Hajimiri's Γ_rms term. The flicker part takes, for each device, the cycle mean of its weighted amplitude, which is Hajimiri's Γ_dc term. .noise gives no sign, so the mean of the magnitude is used, and the flicker part is an upper bound. It is exact for a device whose weighted amplitude never falls near zero over the cycle, because such an amplitude keeps its sign, and the run prints the share of the bound that comes from such devices.
 4. Loop. The pump's output noise comes from .noise with up and dn both on at the lock voltage, gated by the reset pulse's share of the reference period (the white density times the share, the flicker density times its square). The filter resistor's 4kTR at the corner's temperature enters as a current at the pump output. The reference is the kit buffer that drives ref_in, held at its trip point, with its noise referred to its input and divided by the slope of the bench's 50 ps edge. Each source is shaped by the phase-domain model's noise transfers, the ring's by 1/(1 + L), and the sum is integrated from 10 kHz to 25 MHz. The output's time jitter equals the ring's.
 
-The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit (112.9 ps at slow, section Loop model). The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
+The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit, and that is the row's figure: 117.8 ps rms at slow in CI on commit 4c601c9 (2026-12-23). The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
 
-Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third.
+The table below describes the ring's impulse sensitivity from the first run of the command above, on the first ring bias: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third. That run's jitter and its parts by source are row 0 of the jitter table in doc/attempts.md, and the bias has changed since.
 
 | Figure (slow, band 2, vctrl 0.518 V, divide by 11) | Estimate |
 |---|---|
@@ -104,13 +103,11 @@ Run: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.j
 | Ring node capacitance, swing, swing charge | 61.4 fF, 0.371 V, 22.8 fC |
 | Γ_rms, Γ_dc of a ring node | 0.490, +0.183 |
 | Free-running ring at 1 MHz, at the ring (dBc/Hz) | −67.9 (thermal −74.4, flicker bound −69.0) |
-| Random jitter at the output, 10 kHz to 25 MHz (ps rms) | 134.1 |
-| Ring thermal, ring flicker, pump, filter resistor, reference, each alone (ps rms) | 73.8, 111.9, 2.24, 1.99, 0.03 |
 | Share of the flicker bound whose sign is certain, at 1 MHz | 90 % |
 
 Outside the estimate's own run, a second transient with kicks of ±1 fC gave Γ_rms 0.491 and Γ_dc +0.184, and 8 or 32 bias points in place of 16 moved the ring's thermal and flicker figures at 1 MHz by under 0.3 dB (probe scripts at slow, 2026-12-22).
 
-The estimate misses the specification's 15 ps by a factor of nine, and the row stays open. Even the ring's thermal noise alone, which needs no bound, gives 74 ps. Most of the ring's noise comes from its bias. The replica bias (M11, M13, M14) and the core (M3, M4, M9) of vco_bias give about 76 % of the free-running ring's noise at 1 MHz, because their noise reaches all four tails at once (vco-bias-noise.md). The filter resistor's 2.0 ps matches the plan's budget for it, and the pump adds 2.2 ps. phase_noise.png shows each source at the output (6 dB above the ring) with the free-running ring.
+The row's 117.8 ps misses the specification's 15 ps by a factor of almost eight. Most of the ring's noise comes from its bias, whose noise reaches all four tails at once through vbp and vbn, and review finding R19 found that no sizing or filter inside the present bias topology closes the gap (vco-bias-noise.md). In the first run the filter resistor and the pump stay within the plan's budget for them (doc/attempts.md, jitter, row 0). phase_noise.png shows each source of that first run at the output (6 dB above the ring) with the free-running ring. It has not been redrawn on the present bias, so it does not show the row's 117.8 ps.
 
 ## Duty cycle after trim
 
@@ -238,7 +235,7 @@ The reset pulse is longer than the 150 to 250 ps of the plan's budget at every c
 
 ### lpf
 
-R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 um (15.0 pF) and C2 one cap_cmim of 10 × 9.9 um (0.15 pF), which with the ring's vctrl load and wiring makes the planned 0.20 pF.
+R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 um (15.0 pF) and C2 one cap_cmim of 10 × 9.9 um (0.15 pF). With the vco's vctrl load and the wiring, the model bench's fit reads C2 as 0.297, 0.369 and 0.277 pF at tt, slow and fast (section Loop model), above the planned 0.20 pF.
 
 ### vco
 
@@ -398,7 +395,7 @@ Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI on commit f39eb65. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI on commit f39eb65. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
 
 ## Open items
 

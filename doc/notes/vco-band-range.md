@@ -10,4 +10,4 @@ The constant-gm reference gives more current when hot, and the ring runs about 2
 
 ## Fix
 
-The unit was raised to 7.8 fF with a 1.6 um switch per unit, so that band 7 carries about twice the capacitance of band 0. The ring bench now spans 274 to 691 MHz at tt, 327 to 786 MHz at slow and 267 to 670 MHz at fast, with steps between bands of 7% to 12%.
+The unit was raised to 7.8 fF with a 1.6 um switch per unit, so that band 7 carries about twice the capacitance of band 0. The ring bench then spanned 274 to 691 MHz at tt, 327 to 786 MHz at slow and 267 to 670 MHz at fast, with steps between bands of 7% to 12%. The bank was re-centred again for the temperature-stable bias, with a unit of 11.8 fF and a 2.4 um switch (vco-bias-temperature.md).
