@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 and the design was reviewed again after its first closed loop, after it landed, and once more
 after the plan's revision. Each finding below is a failing case that a reviewer worked through,
 by hand or with short runs of their own, with the fix taken into the plan and the test or run
-that covers it. "Not yet built" means that the covering test belongs to a
-part that is still on the pending list (signoff/pending), where the same item is listed.
+that covers it. "Not built yet" in a row means that its covering test belongs to a part that
+is still to be built, and the row names the line of the pending list (signoff/pending) that
+carries it, or says that no line does yet.
 
 Findings on the plan
 --------------------
@@ -236,8 +237,7 @@ Findings on the landed design
 
 The landed design, with its CI run on commit 00f0fbe, was read again part by part: the jitter
 estimate, the duty path, the model, the logic, the drawn vco, the circuits, and CI with its
-configuration. Where a row below says "not built yet", the covering test belongs to a later step
-and is not part of the design yet.
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,8 @@ and is not part of the design yet.
      - Fix
      - Covered by
    * - R19
-     - The jitter row reads 117.8 ps at slow against 15 ps, and the estimate holds up. The bias
+     - The jitter row reads 117.8 ps at slow against 15 ps (model bench, CI on commit 4c601c9),
+       and the estimate holds up under a separate reckoning of the bias as frequency noise. The bias
        reaches every cell at once through vbp and vbn, its replica load M14 gives about half of
        the ring's noise (mostly flicker), and the control V-to-I alone gives 14 ps. No sizing or
        bias-line filter inside the present bias topology closes the gap.
@@ -262,7 +263,7 @@ and is not part of the design yet.
        signoff/pending.
    * - R20
      - At a fixed band and vctrl the ring moves by -14.9 to +14.0 % over eight mismatch samples at
-       tt. The diode M9 behind all four tails gives 4 % sigma of every cell's current alone, so a
+       tt (duty bench staircase, CI on commit f39eb65). The diode M9 behind all four tails gives 4 % sigma of every cell's current alone, so a
        slow sample of the drawn ring can miss ring_high or fail to reach 550 MHz.
      - serious
      - The fixed share's diode and tails at 16 times the area in a common-centroid pattern, the
@@ -273,8 +274,8 @@ and is not part of the design yet.
        ring-mismatch-spread in signoff/pending.
    * - R21
      - The switch nodes of the band bank float when their bit is off, so a band's frequency
-       depends on the bits switched before it. After a bit turns off, bands 2, 4, 5 and 6 read
-       0.14 to 0.74 % low, while every bench measures bands from power-up and the search toggles
+       depends on the bits switched before it. In the review's staircase through bands 0 to 7,
+       bands 2, 4, 5 and 6 read 0.14 to 0.74 % low after a bit turned off, while every bench measures bands from power-up and the search toggles
        bits.
      - serious
      - A pull-up on every switch node of vco_bank, gated by the inverse of its bit, so that an off
@@ -283,7 +284,8 @@ and is not part of the design yet.
        compares each band with its run from power-up; it is reported in the datasheet's section
        Band switching. The ring rows at every corner cover the bank with the pull-ups in place.
    * - R22
-     - The drawn ring at ff, 1.26 V and -40 C with wcs passives reaches only 484.7 MHz in band 0,
+     - In the review's run of the extracted ring at ff, 1.26 V and -40 C with wcs passives, band 0
+       reaches only 484.7 MHz at the window's low end,
        so divide-by-10 and divide-by-11 find no band. The layout took 23 to 28 % against the 20 %
        allowed, and the fixed 8 fF stand-in for wiring in vco_bank is still drawn.
      - serious
@@ -371,7 +373,8 @@ and is not part of the design yet.
      - minor
      - Cascode biases of the mirrors' own type and length, or a replica that holds up equal to
        down; an sb path of equal depth merged into the doubler's output.
-     - Not built yet. The pfd_cp and doubler benches at the crossings are listed under
+     - Not built yet (the pump's cascode biases and the doubler's sb path). The pfd_cp and
+       doubler benches at the crossings are listed under
        corner-crossings in signoff/pending.
    * - R31
      - The records lag the design: three jitter figures for one row, pending lines that cite
