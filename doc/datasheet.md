@@ -95,7 +95,7 @@ It is made in four steps, all at the corner's lock point.
 
 The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit, and that is the row's figure: 117.8 ps rms at slow in CI on commit 4c601c9 (2026-12-23). The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
 
-The table below describes the ring's impulse sensitivity from the first run of the command above, on the first ring bias: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third. That run's jitter and its parts by source are row 0 of the jitter table in doc/attempts.md, and the bias has changed since.
+The table below gives the ring's impulse sensitivity and noise from the first run of the command above, on the first ring bias: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third. That run's jitter and its parts by source are row 0 of the jitter table in doc/attempts.md, and the bias has changed since.
 
 | Figure (slow, band 2, vctrl 0.518 V, divide by 11) | Estimate |
 |---|---|
