@@ -27,7 +27,7 @@ class RailedLoop(model.TimeDomainLoop):
     The model's filter has no rails, so a ring that cannot reach its target would lock
     anywhere along its extended curve. The pump cannot take vctrl past ground or vdd, so
     both filter nodes are clamped there after every substep of the pump; a clamp once a
-    period is not enough, since one period of pump current moves C2 by about 2 V.
+    period is not enough, since one period of pump current moves C2 by more than a volt.
     """
 
     def _pump(self, begin, end):
