@@ -315,7 +315,7 @@ configuration.
        sequence; auto_relock gives up after two short locks in the same band. Finding R36 below
        replaces the time rule.
      - Not built yet (the logic's repairs). The logic bench cases of rings railed short at an end
-       band are not built, and no line of signoff/pending names them yet.
+       band are not built, and are listed under logic-end-band-slips in signoff/pending.
    * - R25
      - Of ten plausible slips planted in a copy of the logic, the logic bench caught one. Its
        harness never samples near a transition, the model's comparator answers at once, and the
@@ -326,8 +326,8 @@ configuration.
        lengths and strobe spacing checked; the comparator modelled with its two RC sections; the
        reset test carried through TRIM and RUN.
      - Not built yet (the logic's repairs). The ten slips as deliberate-test-bug patches, each
-       applied to a copy by a pytest case, are not built, and no line of signoff/pending names
-       them yet.
+       applied to a copy by a pytest case, are not built, and are listed under logic-bench-slips
+       in signoff/pending.
    * - R26
      - The model pulls a phase step in 1.4 to 2.7 times more slowly than the transistors. Its PFD
        clears both flip-flops one reset pulse after the later update rather than after the later
@@ -358,7 +358,7 @@ configuration.
      - Hand-placed rows with their reasons, and interdigitated or common-centroid pairs with
        dummies.
      - Not built yet (the rebuilt ring bias is drawn anew). Reading at the next review, with DRC
-       and LVS; no line of signoff/pending names it yet.
+       and LVS; listed under bias-layout-by-hand in signoff/pending.
    * - R29
      - The quadrature spacing and the split on the drawn vco, which are why it is drawn, are never
        measured: the vco configuration judges the ring rows alone, and the duty bench runs the
@@ -443,7 +443,7 @@ Every fix below belongs to a part that is not built yet.
      - Both staircases in one transient from a preset operating point, shorter dwells, and drift
        only at the temperature end that a corner does not already cover.
      - Not built yet (the duty split and the layout in the loop). The CI wall time and each
-       bench's CPU time in the README; no line of signoff/pending names it yet.
+       bench's CPU time in the README; listed under duty-bench-drawn-cost in signoff/pending.
    * - R36
      - A lost_lock soon after RUN catches a ring railed 0.1 % short only about a fifth of the
        time, because it slips only after 1/ε to 3/ε cycles, so the relock loop of R24 survives. A
@@ -454,5 +454,5 @@ Every fix below belongs to a part that is not built yet.
        two lost_locks in the same band with the same sign; the precharge is within 0.2 % at the
        end of BIAS.
      - Not built yet (the logic's repairs). Logic bench cases railed 0.05, 0.1, 0.15, 0.3 and
-       1 % short from several starting phases are not built, and no line of signoff/pending names
-       them yet.
+       1 % short from several starting phases are not built, and are listed under
+       logic-end-band-slips in signoff/pending.
