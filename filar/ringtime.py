@@ -1,9 +1,10 @@
 """Ring timing at one band and control voltage, and the pump's hold point it starts from"""
 
-import re
 from pathlib import Path
 
-from filar import ngspice
+import numpy as np
+
+from filar import edges, ngspice
 from filar.plan import code_sources, control_window, pins, supplies, TRIM_NOMINAL
 
 # Ring timing after power-up
@@ -13,6 +14,17 @@ RING_SETTLE = 40e-9
 RING_PERIODS = 16
 RING_STOP = 110e-9
 RING_MARGIN = 1.1
+
+# Levels of one run
+# Each level is timed in two halves, which must agree within 0.05 %, so a start or a settle
+# too short fails the run rather than moving its figure. From 40 ns the ring still drifts by
+# about 0.1 % in 15 ns (band 3 at tt reads halves 0.063 % apart), so the first level starts
+# at 55 ns. After a step of vctrl across the window the ring first runs up to 13 % the wrong
+# way and settles in about 30 ns (band 0 at tt, 0.3 to 0.8 V).
+RING_START = 55e-9
+LEVEL_SETTLE = 40e-9
+HALVES_TOLERANCE = 5e-4
+CONTROL_EDGE = 50e-12
 
 # Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
 # Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
@@ -29,9 +41,28 @@ WINDOW_HEADROOM = 0.4
 PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp": "vdd"}
 
 
-def ring_deck(vdd, band, vctrl, nsel, stop):
-    """Ring with its buffers, doubler, divider and driver, vctrl from the bench."""
+def ring_deck(vdd, band, vctrl, nsel, stop, wave=None):
+    """Ring with its buffers, doubler, divider and driver, vctrl from the bench.
+
+    vctrl is a level, or a pwl text that steps it. With a wave file the deck writes clk1x there
+    and measures nothing; without one it measures the edges after RING_SETTLE.
+    """
     codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)
+    source = vctrl if isinstance(vctrl, str) else f"{vctrl}"
+    if wave is None:
+        timing = f""".tran 20p {stop} 0 20p
+.meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={RING_SETTLE:.3e}
+.meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={RING_SETTLE:.3e}
+.meas tran t_last when v(clk1x)={vdd / 2} rise=last"""
+    else:
+        timing = f""".save v(clk1x)
+.tran 20p {stop:.6e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {wave} v(clk1x)
+.endc"""
     return f"""* ring frequency at one band and control voltage
 .include header.spice
 .include cells.spice
@@ -39,76 +70,142 @@ def ring_deck(vdd, band, vctrl, nsel, stop):
 .options method=trap
 {supplies(vdd)}
 {codes}
-vctrl vctrl 0 {vctrl}
+vctrl vctrl 0 {source}
 xvco vctrl {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3")} clk2x clk1x vdd 0 vco
 xdiv clk1x {pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
 xdrv clk2x clk_out vddo 0 drv
 xload clk_out 0 bump_line_load
 xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
-.tran 20p {stop} 0 20p
-.meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={RING_SETTLE:.3e}
-.meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={RING_SETTLE:.3e}
-.meas tran t_last when v(clk1x)={vdd / 2} rise=last
+{timing}
 .end
 """
 
 
-def timed_periods(values, stop, where):
-    """Return the whole periods between the first and last timed edges, and their span.
+def timed_level(rises, start, end, periods, where, tolerance=HALVES_TOLERANCE):
+    """Time the ring over the rising edges between start and end, in two halves.
 
-    The first two edges after the settling time give the period, which counts the periods up
-    to the run's last edge. A last edge more than three periods before the stop time means
-    that the ring stopped.
+    Returns the frequency, or None with the first period when the window holds fewer than the
+    given number of periods. The even number of whole periods in the window is split in two,
+    and halves that differ by more than the tolerance show a ring still settling. A last edge
+    more than three periods before the window's end means that the ring stopped.
     """
-    for name in ("t_first", "t_second", "t_last"):
-        if name not in values:
-            raise ngspice.SimulationError(f"ring {where}: no {name} measured")
-    period = values["t_second"] - values["t_first"]
-    span = values["t_last"] - values["t_first"]
-    if period <= 0 or span < period:
-        raise ngspice.SimulationError(f"ring {where}: edges out of order")
-    if stop - values["t_last"] > 3 * period:
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[(rises >= start) & (rises <= end)]
+    if rises.size < 2:
         raise ngspice.SimulationError(
-            f"ring {where}: the ring stopped, its last edge is at {values['t_last'] * 1e9:.1f} ns "
-            f"of {stop * 1e9:.1f} ns")
-    return round(span / period), span
+            f"ring {where}: the ring stopped, fewer than two edges from {start * 1e9:.1f} to "
+            f"{end * 1e9:.1f} ns")
+    first = rises[1] - rises[0]
+    if end - rises[-1] > 3 * first:
+        raise ngspice.SimulationError(
+            f"ring {where}: the ring stopped, its last edge is at {rises[-1] * 1e9:.1f} ns "
+            f"of {end * 1e9:.1f} ns")
+    counted = 2 * ((rises.size - 1) // 2)
+    if counted < periods:
+        return None, first
+    half = counted // 2
+    early = half / (rises[half] - rises[0])
+    late = half / (rises[counted] - rises[half])
+    if abs(early - late) > tolerance * late:
+        raise ngspice.SimulationError(
+            f"ring {where}: not settled, its two halves read {early / 1e6:.3f} and "
+            f"{late / 1e6:.3f} MHz")
+    return counted / (rises[counted] - rises[0]), first
+
+
+def level_schedule(durations):
+    """Return each level's step time and timing window, and the stop time.
+
+    The first level is timed from RING_START after power-up, each later one from LEVEL_SETTLE
+    after its step; a level's duration is its timing window.
+    """
+    steps, windows = [], []
+    time = 0.0
+    for index, duration in enumerate(durations):
+        steps.append(time)
+        begin = time + (RING_START if index == 0 else LEVEL_SETTLE)
+        windows.append((begin, begin + duration))
+        time = begin + duration
+    return steps, windows, time
+
+
+def control_steps(levels, steps):
+    """Return vctrl as a pwl that holds each level from its step time, with 50 ps edges."""
+    points = [f"0 {levels[0]:.6f}"]
+    for level, time in zip(levels[1:], steps[1:]):
+        points.append(f"{time:.6e} {points[-1].split()[1]}")
+        points.append(f"{time + CONTROL_EDGE:.6e} {level:.6f}")
+    return f"pwl({' '.join(points)})"
+
+
+def level_duration(bound, periods):
+    """Return the timing window that a ring no slower than bound needs for the periods."""
+    if bound is None:
+        return RING_STOP - RING_SETTLE
+    return (periods + 1) / (0.9 * bound)
+
+
+def printed_values(log):
+    """Return the node voltages that a .control print wrote to the log."""
+    values = {}
+    for line in log.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 2 and fields[0].lower().startswith("v("):
+            try:
+                values[fields[0].lower()[2:-1]] = float(fields[1])
+            except ValueError:
+                raise ngspice.SimulationError(f"garbled operating point line: {line.strip()}") from None
+    return values
+
+
+def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIODS, name=None):
+    """Time the ring at each vctrl level in one run from power-up, in the order given.
+
+    The first level is timed from RING_START. vctrl then steps from one level to the next with
+    a 50 ps edge, and each later level is timed from LEVEL_SETTLE after its step, in two
+    halves. bounds gives, for each level, a frequency that the ring is known not to fall below
+    (or None), which ends that level where a ring 10 % slower than that would give its last
+    timed edge. A level too slow for its window is run again, for as long as its first period
+    shows it needs.
+    """
+    levels = list(levels)
+    bounds = [None] * len(levels) if bounds is None else list(bounds)
+    if not levels or len(bounds) != len(levels):
+        raise ValueError("need one bound for each vctrl level")
+    where = f"at band {band}"
+    durations = [level_duration(bound, periods) for bound in bounds]
+    name = name or f"ring_b{band}_" + "_".join(f"{level:.3f}" for level in levels)
+    for _ in range(2):
+        steps, windows, stop = level_schedule(durations)
+        source = control_steps(levels, steps) if len(levels) > 1 else levels[0]
+        wave = f"{name}.dat"
+        ngspice.run(ring_deck(vdd, band, source, nsel, stop, wave=wave), run_dir, name=name)
+        data = edges.read_wrdata(Path(run_dir) / wave)
+        rises = edges.crossings(data["time"], data["v(clk1x)"], vdd / 2)
+        frequencies, short = [], False
+        for index, (level, (begin, end)) in enumerate(zip(levels, windows)):
+            frequency, first = timed_level(rises, begin, end, periods, f"{where}, vctrl {level:.3f} V")
+            frequencies.append(frequency)
+
+            # Lengthen a level that was too slow for its window
+            if frequency is None:
+                durations[index] = (periods + 2) * first * RING_MARGIN
+                short = True
+        if not short:
+            return frequencies
+    raise ngspice.SimulationError(f"ring {where}: too few periods in {stop * 1e9:.1f} ns")
 
 
 def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS):
-    """Time the ring over at least the given number of periods after its bias settles.
+    """Time the ring at one vctrl over at least the given number of periods.
 
     slowest, a frequency that the ring is known not to fall below, ends the run where a ring 10 %
-    slower than that would give its last timed edge. Such a run times the ring within a few parts
-    in 100,000 of a full run (550.79 against 550.77 MHz at tt in band 1 at 0.453 V, where the
-    shorter run took 38 s of CPU time and the full one about 45 s); ngspice's steps depend a
-    little on the stop time. A ring too slow to give those periods before the stop time is run
-    again, for as long as its first period shows it needs.
+    slower than that would give its last timed edge. A ring too slow to give those periods
+    before the stop time is run again, for as long as its first period shows it needs.
     """
-    where = f"at band {band}, vctrl {vctrl:.3f} V"
-    stop = RING_STOP
-    if slowest is not None:
-        stop = min(stop, RING_SETTLE + (periods + 1) / (0.9 * slowest))
-    for _ in range(2):
-        name = f"ring_b{band}_{vctrl:.3f}"
-        try:
-            log = ngspice.run(ring_deck(vdd, band, vctrl, nsel, stop), run_dir, name=name)
-        except ngspice.SimulationError:
-            log = (Path(run_dir) / f"{name}.log").read_text()
-            if re.search(r"measure\s+t_(first|second)\b", log):
-                raise ngspice.SimulationError(
-                    f"ring {where}: the ring stopped, fewer than two edges after "
-                    f"{RING_SETTLE * 1e9:.0f} ns") from None
-            raise
-        values = ngspice.measures(log)
-        counted, span = timed_periods(values, stop, where)
-        if counted >= periods:
-            return counted / span
-
-        # Rerun long enough for the periods that the first period asks for
-        period = values["t_second"] - values["t_first"]
-        stop = RING_SETTLE + (periods + 2) * period * RING_MARGIN
-    raise ngspice.SimulationError(f"ring {where}: only {counted} periods before {stop * 1e9:.1f} ns")
+    return ring_curve(run_dir, vdd, band, [vctrl], nsel, bounds=[slowest], periods=periods,
+                      name=f"ring_b{band}_{vctrl:.3f}")[0]
 
 
 def pump_operating_point(run_dir, vdd):
@@ -131,12 +228,7 @@ print v(vctrl) {nodes}
 .endc
 .end
 """
-    log = ngspice.run(deck, run_dir, name="hold")
-    values = {}
-    for line in log.splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) == 2 and fields[0].lower().startswith("v("):
-            values[fields[0].lower()[2:-1]] = float(fields[1])
+    values = printed_values(ngspice.run(deck, run_dir, name="hold"))
     if "vctrl" not in values:
         raise ngspice.SimulationError("hold voltage: v(vctrl) was not printed")
     bias = {}

@@ -2,9 +2,10 @@
 
 import re
 
+import numpy as np
 import pytest
 
-from filar import ngspice, ring, ringtime
+from filar import edges, ngspice, ring, ringtime
 
 
 def test_range_figures_from_the_window_ends():
@@ -37,130 +38,153 @@ def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
     fails_without_signoff_inputs(ring.main, {"SIGNOFF_VDD": "1.2"})
 
 
-def edges(first, second, last):
-    return {"t_first": first, "t_second": second, "t_last": last}
+def steady(period, start=40e-9, count=17):
+    return [start + period * index for index in range(count)]
 
 
-def test_periods_are_counted_from_the_first_period():
-    periods, span = ringtime.timed_periods(edges(40e-9, 42e-9, 72.02e-9), 73e-9, "here")
-    assert periods == 16
-    assert span == pytest.approx(32.02e-9)
+def test_a_settled_ring_is_timed_over_whole_periods():
+    print("17 edges of a 2 ns ring give 16 periods, 15 give 14")
+    frequency, _ = ringtime.timed_level(steady(2e-9), 40e-9, 73e-9, 16, "here")
+    assert frequency == pytest.approx(500e6)
+    frequency, _ = ringtime.timed_level(steady(2e-9, count=15), 40e-9, 69e-9, 14, "here")
+    assert frequency == pytest.approx(500e6)
 
 
-def test_a_slow_ring_gives_few_periods_not_many():
-    print("a 4 ns ring in a run that stops at 73 ns")
-    periods, _ = ringtime.timed_periods(edges(40e-9, 44e-9, 72e-9), 73e-9, "here")
-    assert periods == 8
+def test_edges_outside_the_window_are_not_counted():
+    rises = steady(1e-9, start=20e-9, count=20) + steady(2e-9, start=40e-9)
+    frequency, _ = ringtime.timed_level(sorted(set(rises)), 40e-9, 73e-9, 16, "here")
+    assert frequency == pytest.approx(500e6)
+
+
+def test_a_ring_still_settling_fails_its_halves():
+    print("each period 0.02 % longer than the one before: the halves differ by 0.16 %")
+    rises = [40e-9]
+    for index in range(16):
+        rises.append(rises[-1] + 2e-9 * 1.0002 ** index)
+    with pytest.raises(ngspice.SimulationError, match="not settled"):
+        ringtime.timed_level(rises, 40e-9, 73e-9, 16, "here")
+
+    print("the same drift in the other direction")
+    with pytest.raises(ngspice.SimulationError, match="not settled"):
+        ringtime.timed_level([rises[0] + rises[-1] - time for time in reversed(rises)], 40e-9, 73e-9, 16,
+                             "here")
+
+
+def test_a_settled_ring_with_a_little_timing_noise_passes():
+    rises = [time + (1e-13 if index % 2 else -1e-13) for index, time in enumerate(steady(2e-9))]
+    frequency, _ = ringtime.timed_level(rises, 39e-9, 73e-9, 16, "here")
+    assert frequency == pytest.approx(500e6, rel=1e-4)
+
+
+def test_a_slow_ring_asks_for_a_longer_window_with_its_period():
+    print("a 4 ns ring in a 33 ns window")
+    frequency, first = ringtime.timed_level(steady(4e-9, count=9), 40e-9, 73e-9, 16, "here")
+    assert frequency is None
+    assert first == pytest.approx(4e-9)
 
 
 def test_a_ring_that_stops_fails_plainly():
     with pytest.raises(ngspice.SimulationError, match="stopped"):
-        ringtime.timed_periods(edges(40e-9, 42e-9, 50e-9), 110e-9, "at band 7")
+        ringtime.timed_level(steady(2e-9, count=6), 40e-9, 110e-9, 16, "at band 7")
+    with pytest.raises(ngspice.SimulationError, match="stopped"):
+        ringtime.timed_level([41e-9], 40e-9, 110e-9, 16, "at band 7")
 
 
-def test_edges_out_of_order_or_missing_fail():
-    with pytest.raises(ngspice.SimulationError, match="order"):
-        ringtime.timed_periods(edges(42e-9, 40e-9, 72e-9), 73e-9, "here")
-    with pytest.raises(ngspice.SimulationError, match="t_last"):
-        ringtime.timed_periods({"t_first": 40e-9, "t_second": 42e-9}, 73e-9, "here")
+def test_the_level_schedule_and_the_control_steps():
+    steps, windows, stop = ringtime.level_schedule([20e-9, 30e-9])
+    assert steps == [0.0, pytest.approx(75e-9)]
+    assert windows[0] == (pytest.approx(55e-9), pytest.approx(75e-9))
+    assert windows[1] == (pytest.approx(115e-9), pytest.approx(145e-9))
+    assert stop == pytest.approx(145e-9)
+    source = ringtime.control_steps([0.3, 0.8], steps)
+    assert source == "pwl(0 0.300000 7.500000e-08 0.300000 7.505000e-08 0.800000)"
 
 
-def fake_ring(period, runs, tmp_path):
-    """Return a stand-in for ngspice.run: a ring of this period from 40 ns to each run's stop."""
+def fake_ring(curve, runs, tmp_path):
+    """Return a stand-in for ngspice.run: a ring whose frequency follows vctrl, written as a wave.
+
+    curve(vctrl) gives the frequency. The ring starts at 5 ns 20 % fast and settles by 30 ns.
+    """
     def run(deck, run_dir, name="deck"):
         stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
-        runs.append(stop)
-        first = 40e-9 + period / 4
-        last = first + period * ((stop - first) // period)
-        log = f"t_first = {first:e}\nt_second = {first + period:e}\nt_last = {last:e}\n"
-        (tmp_path / f"{name}.log").write_text(log)
-        return log
+        source = re.search(r"^vctrl vctrl 0 (.*)$", deck, re.M).group(1)
+        wave = re.search(r"^wrdata (\S+) v\(clk1x\)$", deck, re.M).group(1)
+        runs.append((stop, source))
+        time = np.arange(0, stop, 10e-12)
+        if source.startswith("pwl("):
+            values = [float(field) for field in source[4:-1].split()]
+            vctrl = np.interp(time, values[0::2], values[1::2])
+        else:
+            vctrl = np.full_like(time, float(source))
+        frequency = curve(vctrl) * (1 + 0.2 * np.clip((30e-9 - time) / 25e-9, 0, 1))
+        frequency[time < 5e-9] = 0
+        phase = np.cumsum(frequency) * 10e-12 + 0.123
+        clock = 0.6 - 0.6 * np.cos(2 * np.pi * phase)
+        rows = "\n".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, clock))
+        (tmp_path / wave).write_text(f"time v(clk1x)\n{rows}\n")
+        return ""
     return run
 
 
-def test_a_ring_too_slow_for_the_stop_time_is_run_again_longer(monkeypatch, tmp_path):
+def falling_curve(vctrl):
+    """900 MHz at 0.3 V falling 600 MHz/V"""
+    return 900e6 - 600e6 * (np.asarray(vctrl) - 0.3)
+
+
+def test_one_run_times_both_ends_of_the_window(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(ngspice, "run", fake_ring(5e-9, runs, tmp_path))
-    frequency = ringtime.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
-    print(f"stop times {runs}")
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path))
+    at_low, at_high = ringtime.ring_curve(tmp_path, 1.2, 0, [0.3, 0.8], 2, bounds=[800e6, 500e6],
+                                          periods=8)
+    print(f"{at_low / 1e6:.2f} and {at_high / 1e6:.2f} MHz in runs {runs}")
+    assert len(runs) == 1
+    assert at_low == pytest.approx(900e6, rel=1e-4)
+    assert at_high == pytest.approx(600e6, rel=1e-4)
+
+
+def test_a_level_too_slow_for_its_bound_is_run_again_longer(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path))
+    at_low, at_high = ringtime.ring_curve(tmp_path, 1.2, 0, [0.3, 0.8], 2, bounds=[800e6, 900e6],
+                                          periods=8)
+    print(f"stop times {[stop for stop, _ in runs]}")
     assert len(runs) == 2
-    assert runs[1] > runs[0]
-    assert frequency == pytest.approx(200e6)
+    assert runs[1][0] > runs[0][0]
+    assert at_high == pytest.approx(600e6, rel=1e-4)
 
 
-def test_a_fast_ring_takes_one_run(monkeypatch, tmp_path):
+def test_a_start_too_short_for_the_ring_fails_its_halves(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(ngspice, "run", fake_ring(1e-9, runs, tmp_path))
-    assert ringtime.ring_frequency(tmp_path, 1.2, 0, 0.3, 2) == pytest.approx(1e9)
-    assert runs == [ringtime.RING_STOP]
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path))
+    monkeypatch.setattr(ringtime, "RING_START", 10e-9)
+    with pytest.raises(ngspice.SimulationError, match="not settled"):
+        ringtime.ring_curve(tmp_path, 1.2, 0, [0.3, 0.8], 2, bounds=[800e6, 500e6], periods=8)
 
 
-def test_a_ring_with_no_edge_after_settling_fails_plainly(monkeypatch, tmp_path):
-    def run(deck, run_dir, name="deck"):
-        (tmp_path / f"{name}.log").write_text("Error: measure  t_first  when(WHEN) : out of interval\n")
-        raise ngspice.SimulationError("ngspice reported an error")
-    monkeypatch.setattr(ngspice, "run", run)
+def test_one_level_keeps_the_old_call_form(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path))
+    assert ringtime.ring_frequency(tmp_path, 1.2, 0, 0.5, 2, slowest=700e6) == pytest.approx(780e6, rel=1e-4)
+    assert runs[0][1] == "0.5"
+
+
+def test_a_garbled_or_missing_wave_fails(monkeypatch, tmp_path):
+    def garbled(deck, run_dir, name="deck"):
+        (tmp_path / f"{name}.dat").write_text("time v(clk1x)\n0 0.1\n1e-11 high\n")
+        return ""
+    monkeypatch.setattr(ngspice, "run", garbled)
+    with pytest.raises(edges.WaveformError, match="not a number"):
+        ringtime.ring_frequency(tmp_path, 1.2, 0, 0.5, 2)
+    monkeypatch.setattr(ngspice, "run", lambda deck, run_dir, name="deck": "")
+    with pytest.raises(edges.WaveformError, match="no such"):
+        ringtime.ring_frequency(tmp_path, 1.2, 1, 0.5, 2)
+
+
+def test_a_ring_with_no_edge_in_its_window_fails_plainly(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_ring(lambda vctrl: 0 * vctrl, runs, tmp_path))
     with pytest.raises(ngspice.SimulationError, match="the ring stopped"):
         ringtime.ring_frequency(tmp_path, 1.2, 7, 0.8, 2)
-
-
-def linear_band(temp, band, vctrl, drift=0.0):
-    """A ring that falls 300 MHz/V from 700 MHz at 0.3 V, 9 % slower in each higher band."""
-    scale = (1 + drift * (temp - 27) / 165) * 0.91 ** band
-    return (700e6 - 300e6 * (vctrl - 0.3)) * scale
-
-
-def test_lock_estimate_on_a_line_and_beyond_it():
-    assert ring.lock_estimate(0.5, 640e6, 0.3, 700e6, 670e6) == pytest.approx(0.4)
-    print("a target past the edge lies beyond the window")
-    assert ring.lock_estimate(0.5, 640e6, 0.3, 700e6, 730e6) == pytest.approx(0.2)
-    with pytest.raises(ngspice.SimulationError):
-        ring.lock_estimate(0.5, 640e6, 0.3, 640e6, 650e6)
-
-
-def test_a_ring_without_drift_keeps_every_band_inside_the_window():
-    holds = {-40.0: 0.5, 125.0: 0.5}
-    rows = ring.drift_margins(linear_band, holds, (0.3, 0.8))
-    assert len(rows) == 6
-    for ndiv, start, end, band, lock, margin in rows:
-        assert linear_band(end, band, lock) == pytest.approx(ndiv * 50e6)
-        assert margin > 0
-    # Divide by 11: band 1 runs 582 MHz at hold and band 2 530 MHz, and 530 is nearer 550
-    assert {row[3] for row in rows if row[0] == 11} == {2}
-
-
-def test_drift_moves_the_lock_voltage_the_right_way():
-    holds = {-40.0: 0.5, 125.0: 0.5}
-    fixed = {row[:2]: row[4] for row in ring.drift_margins(linear_band, holds, (0.3, 0.8))}
-    rows = ring.drift_margins(lambda t, b, v: linear_band(t, b, v, drift=0.1), holds, (0.3, 0.8))
-    for ndiv, start, end, band, lock, margin in rows:
-        print(f"divide by {ndiv}, {start} C to {end} C: band {band}, {lock:.3f} V")
-        # A hotter ring runs faster here, so it needs a higher vctrl
-        if end > start:
-            assert lock > fixed[(ndiv, start)] - 0.05
-    hot = [row for row in rows if row[2] == 125.0]
-    cold = [row for row in rows if row[2] == -40.0]
-    assert min(r[4] for r in hot) > max(r[4] for r in cold) - 0.3
-
-
-def test_a_band_that_misses_the_target_gives_a_negative_margin():
-    holds = {-40.0: 0.5, 125.0: 0.5}
-    rows = ring.drift_margins(lambda t, b, v: linear_band(t, b, v, drift=0.6), holds, (0.3, 0.8))
-    print("least margin", min(row[5] for row in rows))
-    assert min(row[5] for row in rows) < 0
-
-
-def test_the_temperature_is_replaced_in_a_copy(tmp_path):
-    for name in (".spiceinit", "cells.spice", "load.spice"):
-        (tmp_path / name).write_text("* " + name)
-    (tmp_path / "header.spice").write_text("* corner tt\n.temp 27\n.param vdd=1.2\n")
-    folder = ring.temperature_folder(tmp_path, -40)
-    assert ".temp -40\n" in (folder / "header.spice").read_text()
-    assert ring.header_temperature(tmp_path) == 27
-    assert ring.header_temperature(folder) == -40
-    (tmp_path / "header.spice").write_text("* no temperature\n")
-    with pytest.raises(ngspice.SimulationError):
-        ring.temperature_folder(tmp_path, 125)
 
 
 def test_crossing_fields_need_a_plain_corner():
