@@ -140,3 +140,15 @@ Attempts 1 and 2 change no circuit. The step comes from the tap buffers' mismatc
 | 3 | the tap buffer resized for offset, with the ring re-centred for its load (tap duty sigma, attempt 10; not taken) | 48.572 to 52.048 % (sample 2 misses), even and odd cycles up to 2.78 % apart | `signoff sim signoff/filar_twin.toml duty --corner tt -j 2` on commit 7400e38, 2026-12-23 |
 
 The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in attempt 2, which the trim cannot reach (duty-tap-mismatch.md). Attempt 2 changes no circuit: it is the bench's first run at slow and fast, after the ring's bias rework. Attempt 3 cuts the split by a quarter and still misses at tt, and it was not taken for the reasons given under the tap duty sigma. Sizing the buffer cannot bring a tap under the 0.2 % that the row needs (buffer-offset.md), so the row stays open until the Y tap gets an offset trim or the ring a larger swing.
+
+## Ring and drift CPU toward CI under 60 minutes (review finding R27)
+
+The figures are ngspice's CPU time on one thread as each bench prints it. doc/notes/ring-one-run-curves.md has the runs and the range and drift figures, which stayed within 0.03 % (range) and 1 mV (drift at tt).
+
+| Attempt | Change | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| 0 | the ring bench as it was: 16 runs from a 40 ns start, then the drift replay | 1208 s | 964 s | 1139 s | CI on a fresh clone of commit 4c601c9, 2026-12-23 |
+| 1 | the vco's bias preset at its operating point | no shorter start: within 0.1 % from about 42 to 52 ns against 40 ns cold | | | probe runs at tt, band 0, 0.3 V, 2026-12-23 (not taken) |
+| 2 | one run a band with a 55 ns start and a 40 ns settle after the vctrl step, every level checked in two halves; drift as its own bench | ring 531 s, drift 614 s | ring 469 s, drift 499 s | ring 636 s | `signoff sim signoff/filar_twin.toml ring` and `drift --corner C` on commit b5a979e, 2026-12-23 |
+
+Attempt 2 halves the ring bench, which the vco configuration and the band fault rerun, and the drift replay now runs only once a corner, in the whole design's configuration. The range runs themselves are barely cheaper (531 s at tt against 544 s for separate runs with the same start), because the start grew from 40 to 55 ns to pass the halves check and the ring takes about 30 ns to settle after a vctrl step.
