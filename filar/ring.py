@@ -13,9 +13,9 @@ LOAD_RATIO = 11
 
 # Early stop for levels whose frequency a neighbour bounds
 # A ring below its bound is run again for longer, so a bound costs time, not accuracy. The next
-# band is at least 0.8 of this one at the same vctrl, and no band at any corner falls below
-# 250 MHz inside the window (the slowest, band 7 at slow, reads 305.6 MHz). Eight periods give
-# the range and drift figures within 0.1 %.
+# band is at least 0.8 of this one at the same vctrl, and the slowest point of the three
+# corners (band 7 at slow) reads 305.6 MHz, so 250 MHz bounds a band with no neighbour run yet.
+# Eight periods give the range and drift figures within 0.1 %.
 NEXT_BAND = 0.8
 SLOWEST_RING = 250e6
 PERIODS = 8

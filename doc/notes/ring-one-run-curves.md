@@ -42,6 +42,6 @@ The same bench run the old way, two separate runs a band with the same 55 ns sta
 | Corner | f_low (MHz) | f_high (MHz) | overlap (MHz) | CPU (s) | One run: CPU (s) |
 |---|---|---|---|---|---|
 | tt | 287.60 | 838.36 | 92.66 | 544 | 531 |
-| slow | SEP_SLOW |
+| slow | 305.61 | 841.47 | 64.88 | 535 | 469 |
 
-Each one-run figure agrees with its separate runs within 0.01 %, and with the old bench within 0.03 %. The one-run bench saves 2 % of the range runs' CPU at tt. Most of the ring bench's saving comes from moving the drift replay to its own bench.
+Each one-run figure agrees with its separate runs within 0.01 %, and with the old bench within 0.03 %. The one-run bench saves 2 % of the range runs' CPU at tt and 12 % at slow. Most of the ring bench's saving comes from moving the drift replay to its own bench.
