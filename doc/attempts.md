@@ -143,12 +143,12 @@ The even and odd cycles split by up to 3.66 % of duty in attempt 1 and 4.58 % in
 
 ## Ring and drift CPU toward CI under 60 minutes (review finding R27)
 
-The figures are ngspice's CPU time on one thread as each bench prints it. doc/notes/ring-one-run-curves.md has the runs and the range and drift figures, which stayed within 0.03 % (range) and 1 mV (drift at tt).
+The figures are ngspice's CPU time on one thread as each bench prints it. doc/notes/ring-one-run-curves.md has the runs and the range and drift figures, which stayed within 0.03 % (range) and 1.3 mV (drift).
 
 | Attempt | Change | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | 0 | the ring bench as it was: 16 runs from a 40 ns start, then the drift replay | 1208 s | 964 s | 1139 s | CI on a fresh clone of commit 4c601c9, 2026-12-23 |
 | 1 | the vco's bias preset at its operating point | no shorter start: within 0.1 % from about 42 to 52 ns against 40 ns cold | | | probe runs at tt, band 0, 0.3 V, 2026-12-23 (not taken) |
-| 2 | one run a band with a 55 ns start and a 40 ns settle after the vctrl step, every level checked in two halves; drift as its own bench | ring 531 s, drift 614 s | ring 469 s, drift 499 s | ring 636 s | `signoff sim signoff/filar_twin.toml ring` and `drift --corner C` on commit b5a979e, 2026-12-23 |
+| 2 | one run a band with a 55 ns start and a 40 ns settle after the vctrl step, every level checked in two halves; drift as its own bench | ring 531 s, drift 614 s | ring 469 s, drift 499 s | ring 636 s, drift 700 s | `signoff sim signoff/filar_twin.toml ring` and `drift --corner C` on commit b5a979e, 2026-12-23 |
 
 Attempt 2 halves the ring bench, which the vco configuration and the band fault rerun, and the drift replay now runs only once a corner, in the whole design's configuration. The range runs themselves are barely cheaper (531 s at tt against 544 s for separate runs with the same start), because the start grew from 40 to 55 ns to pass the halves check and the ring takes about 30 ns to settle after a vctrl step.

@@ -35,13 +35,14 @@ Every figure below is from the schematic. The one-run figures come from `signoff
 | slow, old | 305.6 | 841.4 | 64.9 | 964 with drift | 0.051 | in the ring's |
 | slow, one run | 305.62 | 841.46 | 64.87 | 469 | 0.0510 (16 runs) | 499 |
 | fast, old | 295.7 | 830.3 | 103.0 | 1139 with drift | −0.645 | in the ring's |
-| fast, one run | 295.72 | 830.26 | 103.00 | 636 | not run | not run |
+| fast, one run | 295.72 | 830.26 | 103.00 | 636 | −0.6437 (18 runs) | 700 |
 
-The same bench run the old way, two separate runs a band with the same 55 ns start, bounds and halves check (`ringtime.ring_frequency` for each end of each band, from a script under build/run/probe that is not committed, on commit b5a979e, 2026-12-23), gave:
+The same bench run the old way, two separate runs a band with the same 55 ns start, bounds and halves check (`ringtime.ring_frequency` for each end of each band, from a script under build/run/probe that is not committed, on commit b5a979e, 2026-12-23, alongside other runs on the shared machine), gave:
 
 | Corner | f_low (MHz) | f_high (MHz) | overlap (MHz) | CPU (s) | One run: CPU (s) |
 |---|---|---|---|---|---|
 | tt | 287.60 | 838.36 | 92.66 | 544 | 531 |
 | slow | 305.61 | 841.47 | 64.88 | 535 | 469 |
+| fast | 295.73 | 830.25 | 103.00 | 692 | 636 |
 
-Each one-run figure agrees with its separate runs within 0.01 %, and with the old bench within 0.03 %. The one-run bench saves 2 % of the range runs' CPU at tt and 12 % at slow. Most of the ring bench's saving comes from moving the drift replay to its own bench.
+Each one-run figure agrees with its separate runs within 0.01 %, and with the old bench within 0.03 %. The one-run bench saves 2 % of the range runs' CPU at tt, 12 % at slow and 8 % at fast. Most of the ring bench's saving comes from moving the drift replay to its own bench.
