@@ -12,10 +12,10 @@ xstage3 s2_p s2_n y_p y_n vbn vbp vdd vss vco_stage
 xstage4 y_p y_n s4_p s4_n vbn vbp vdd vss vco_stage
 
 * band banks
-xbank1 x_p x_n band0 band1 band2 vss vco_bank
-xbank2 s2_p s2_n band0 band1 band2 vss vco_bank
-xbank3 y_p y_n band0 band1 band2 vss vco_bank
-xbank4 s4_p s4_n band0 band1 band2 vss vco_bank
+xbank1 x_p x_n band0 band1 band2 vss vdd vco_bank
+xbank2 s2_p s2_n band0 band1 band2 vss vdd vco_bank
+xbank3 y_p y_n band0 band1 band2 vss vdd vco_bank
+xbank4 s4_p s4_n band0 band1 band2 vss vdd vco_bank
 
 * quadrature buffers
 * The buffers take their bias from a copy of vbn, because their long tail devices

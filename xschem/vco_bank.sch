@@ -98,3 +98,40 @@ C {sg13g2_pr/cap_cmim.sym} 940 820 0 0 {name=C12 model=cap_cmim w=2.309e-6 l=2.3
 C {lab_pin.sym} 940 790 0 0 {name=l49 lab=n}
 C {lab_pin.sym} 940 850 0 0 {name=l50 lab=vss}
 T {fixed load: same as C11} 1000 800 0 0 0.2 0.2 {}
+C {iopin.sym} -200 340 0 0 {name=p7 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M0pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l51 lab=switch0_p}
+C {lab_pin.sym} 500 1000 0 0 {name=l52 lab=band0}
+C {lab_pin.sym} 540 970 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 540 1000 0 0 {name=l54 lab=vdd}
+T {bit 0 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=M0nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1030 0 0 {name=l55 lab=switch0_n}
+C {lab_pin.sym} 1340 1000 0 0 {name=l56 lab=band0}
+C {lab_pin.sym} 1380 970 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l58 lab=vdd}
+T {bit 0 pull-up: same as M0pup} 1420 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M1pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1210 0 0 {name=l59 lab=switch1_p}
+C {lab_pin.sym} 500 1180 0 0 {name=l60 lab=band1}
+C {lab_pin.sym} 540 1150 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 540 1180 0 0 {name=l62 lab=vdd}
+T {bit 1 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1180 0 0 {name=M1nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1210 0 0 {name=l63 lab=switch1_n}
+C {lab_pin.sym} 1340 1180 0 0 {name=l64 lab=band1}
+C {lab_pin.sym} 1380 1150 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 1380 1180 0 0 {name=l66 lab=vdd}
+T {bit 1 pull-up: same as M1pup} 1420 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M2pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1390 0 0 {name=l67 lab=switch2_p}
+C {lab_pin.sym} 500 1360 0 0 {name=l68 lab=band2}
+C {lab_pin.sym} 540 1330 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 540 1360 0 0 {name=l70 lab=vdd}
+T {bit 2 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1360 0 0 {name=M2nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1390 0 0 {name=l71 lab=switch2_n}
+C {lab_pin.sym} 1340 1360 0 0 {name=l72 lab=band2}
+C {lab_pin.sym} 1380 1330 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1380 1360 0 0 {name=l74 lab=vdd}
+T {bit 2 pull-up: same as M2pup} 1420 1340 0 0 0.2 0.2 {}
