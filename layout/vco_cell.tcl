@@ -13,6 +13,13 @@ proc ringcell::fet {type name x y wf l nf {viadrn 100} {viasrc 100}} {
     return [filar::fet $type $name $x $y $wf $l $nf 1 viasrc $viasrc viadrn $viadrn viagate 100]
 }
 
+# Place a band pull-up: one finger, gate bar below only, no vias on the stripes; the
+# generator then draws the diffusion 0.095 um above the centre
+proc ringcell::fet_up {name x y} {
+    return [filar::fet sg13_lv_pmos $name $x $y 0.3 2.0 1 1 viasrc 0 viadrn 0 viagate 100 \
+        topc 0 botc 1]
+}
+
 # Mirror an x coordinate about the cell's centre line
 proc ringcell::mx {x} {
     variable width
@@ -205,6 +212,44 @@ namespace eval ringcell {
         gate [X 7.205] $yband0 [dict get $sw0 gbot] 0.15
         filar::via 2 [X 7.205] $yband0
         cap_bar [X 7.205] [dict get $sw0 gtop]
+
+        # pull-ups stacked in one column under c1, sharing their ring sides and n-well; the
+        # column's well meets the next cell's at the edge, since a gap under 0.62 um fails
+        # NW.b. Each drain leaves on Metal2 over the ring, from a via above its stripe that
+        # keeps 0.21 um from the gate bar's Metal2.
+        set xup [X 2.16]
+        set xexit [X 0.34]
+        foreach bit {2 1 0} y {13.65 14.94 16.23} xline {5.1 5.75 6.4} {
+            set up [fet_up up${bit}_$side $xup $y]
+            filar::rect metal1 [X 3.35] [expr {$y + 0.015}] [X 3.86] [expr {$y + 0.175}]
+            set ydrain [expr {$y + 0.225}]
+            filar::rect metal1 [X 0.84] [expr {$y + 0.015}] [X 1.10] [expr {$y + 0.37}]
+            filar::rect via1 [X 0.84] [expr {$ydrain - 0.13}] [X 1.10] [expr {$ydrain + 0.13}]
+            filar::rect metal2 [X 0.825] [expr {$y + 0.08}] [X 1.115] [expr {$y + 0.37}]
+            filar::track metal2 0.29 [X 0.97] $ydrain $xexit $ydrain
+
+            # gate: across on Metal2 to a riser clear of the other gates, down on Metal4 to its line
+            set ybar [expr {$y - 0.275}]
+            filar::track metal2 0.29 $xup $ybar [X $xline] $ybar
+            filar::track metal2 0.3 [X $xline] $ybar [X $xline] 12.6
+            filar::riser 2 4 [X $xline] 12.6
+            filar::track metal4 0.3 [X $xline] 12.6 [X $xline] [set yband$bit]
+            filar::via 3 [X $xline] [set yband$bit]
+            set exit($bit) $ydrain
+        }
+
+        # drains: bit 2 down into c2's plate, bit 1 up into c1's, bit 0 over on Metal4 to c0's stack
+        filar::track metal2 0.3 $xexit $exit(2) $xexit 11.3
+        filar::riser 2 5 $xexit 11.3
+        filar::riser 2 5 $xexit $exit(1)
+        filar::riser 2 4 $xexit $exit(0)
+        set ydrain0 17.3
+        filar::track metal4 0.3 $xexit $exit(0) $xexit $ydrain0
+        filar::track metal4 0.3 $xexit $ydrain0 [X 7.9] $ydrain0
+        filar::track metal4 0.3 [X 7.9] $ydrain0 [X 7.9] $ylow
+
+        # column ring to vdd
+        tie $xup [expr {16.23 + 0.645}] $yvdd
 
         # capacitors: switched ones over their switches, the fixed one over vss
         set plates [list \
