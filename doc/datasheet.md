@@ -256,6 +256,22 @@ The ring's range, Kvco and the vco's power come from the tuning bench (`python -
 
 The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one. At a fixed band and the hold voltage the ring moves +1.3 to +2.9 % from -40 to 125 C at tt and -4.9 to -5.0 % at slow, but 32 % at fast, where the band drift row stays open (vco-bias-temperature.md).
 
+### Band switching
+
+Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch pulls the switch node to vss while the bit is high. While the bit is low a pmos pull-up (0.3 um by 2 um), gated by the same bit, holds the switch node at vdd, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md).
+
+The band-switching bench (`python -m filar.bench bench/band_switch.spice --corner CORNER`) runs the vco with its buffers, doubler, divider on clk1x and the driver with its bump-and-line load on clk2x, vctrl at the hold voltage that the pump's own divider gives, and the band code through kit buffers. In one transient it steps the code through 0, 4, 2, 3, 4, 6, 5, 7, 1 every 85 ns and times eight ring periods 50 ns after each step. It then times every band from power-up in a run of its own, at the same 50 ns, and prints both frequencies of every step and the largest difference. The search steps every 32 reference periods (640 ns), so the bench's 50 ns is the harder case.
+
+| Figure (schematic) | tt | slow | fast |
+|---|---|---|---|
+| Largest difference, floating off nodes (%) | 1.80 | 1.94 | 1.73 |
+| Least difference after a bit turned off, floating off nodes (%) | 0.19 | 0.19 | 0.18 |
+| Band 4 after band 3, floating off nodes (MHz, against power-up) | 442.03 (444.97) | 453.89 (457.05) | 453.49 (456.49) |
+| Largest difference, gated pull-ups (%) | 0.015 | 0.033 | 0.013 |
+| Band 4 after band 3, gated pull-ups (MHz, against power-up) | 447.32 (447.37) | 459.24 (459.19) | 448.68 (448.74) |
+
+With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 (the bench on the bank before the pull-ups) and those with the pull-ups on the schematic of commit d58313f, on 2026-12-23. At slow the staircase runs 0.009 % fast even at band 7, where no bit is off, so about a third of the slow figure is the power-up run's own settling at 50 ns, not the bank.
+
 ### Buffers and doubler
 
 Each buffer is two mirror-image differential-to-single-ended halves on a fixed tail from the ring's bias, giving true and complement outputs. The trim legs are binary capacitor steps on the X buffer's mirror node; a higher code removes capacitance and moves both X edges earlier. The doubler's XOR and XNOR halves take X and Y edges through mirror-image devices. Runs: `bench doubler CORNER`, ring-like taps at 550 MHz with the ring's own bias.
@@ -305,14 +321,16 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
 
+The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. On commit 03208f8 (2026-12-23), `signoff run signoff/vco.toml --only drc,lvs,pex` gave LVS matched and the extraction done, but DRC failed with 24 pSD.i errors, one at each pull-up: with the gate bar drawn below only, the generator leaves 0.22 um of pSD above the gate where 0.30 um is needed. The extracted ring figures below are from the drawn vco before the pull-ups and were not rerun.
+
 | Cell | Size (um) | Devices |
 |---|---|---|
-| vco_cell (stage and band bank) | 26.0 x 20.45 | 21 |
-| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 84 |
+| vco_cell (stage and band bank) | 26.0 x 20.45 | 27 |
+| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 108 |
 | vco_bias | 70.2 x 57.9 | 54 |
 | vco_buffer | 19.2 x 16.3 | 30 |
 | vco_doubler | 25.64 x 20.3 | 48 |
-| vco | 19400 um² | 306 |
+| vco | 19400 um² | 330 |
 
 signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring's highest frequency (band 0 at the window's low end) falls to 0.72 to 0.73 of the schematic's, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
 
