@@ -59,7 +59,7 @@ C {lab_pin.sym} 540 430 0 0 {name=l27 lab=switch2_p}
 C {lab_pin.sym} 500 460 0 0 {name=l28 lab=band2}
 C {lab_pin.sym} 540 490 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 540 460 0 0 {name=l30 lab=vss}
-T {bit 2 switch: 1.5 um a unit, Ron C well under the stage delay} 580 440 0 0 0.2 0.2 {}
+T {bit 2 switch: 2.4 um a unit, Ron C well under the stage delay} 580 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 460 0 0 {name=C2n model=cap_cmim w=5.61e-6 l=5.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 430 0 0 {name=l31 lab=n}
 C {lab_pin.sym} 940 490 0 0 {name=l32 lab=switch2_n}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1380 430 0 0 {name=l33 lab=switch2_n}
 C {lab_pin.sym} 1340 460 0 0 {name=l34 lab=band2}
 C {lab_pin.sym} 1380 490 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1380 460 0 0 {name=l36 lab=vss}
-T {bit 2 switch: 1.5 um a unit, Ron C well under the stage delay} 1420 440 0 0 0.2 0.2 {}
+T {bit 2 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 640 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 610 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 100 670 0 0 {name=l38 lab=vss}
