@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -476,6 +477,115 @@ def vco_pole(run_dir, vdd, vctrl):
     return fit_pole(POLE_FREQUENCIES, [values[name] for name in names])
 
 
+# Dead time and pole from a vctrl step
+
+# The step lowers vctrl by STEP_SIZE around the lock voltage, as an up pulse does, once the
+# ring's bias has settled from the supply ramp; crossings from STEP_FIT_FROM on are fitted.
+STEP_SIZE = 0.04
+STEP_AT = 48e-9
+STEP_STOP = 64e-9
+STEP_FIT_FROM = 36e-9
+STEP_EDGE = 50e-12
+STEP_LEAST = 8
+STEP_SMALLEST = 2e-3
+STEP_RESIDUAL = 0.01
+STEP_DELAYS = np.arange(0.0, 6.01e-9, 0.1e-9)
+STEP_TAUS = np.geomspace(1e-12, 4e-9, 40)
+
+
+def step_deck(vdd, band, vctrl, nsel):
+    """The ring deck of the ring runs, its vctrl source stepped down by STEP_SIZE."""
+    high, low = vctrl + STEP_SIZE / 2, vctrl - STEP_SIZE / 2
+    deck = ringtime.ring_deck(vdd, band, high, nsel, STEP_STOP)
+    source = f"vctrl vctrl 0 {high}\n"
+    if source not in deck:
+        raise FitError("the ring deck has no vctrl source to step")
+    step = (f"vctrl vctrl 0 pwl(0 {high:.4f} {STEP_AT:.4e} {high:.4f} "
+            f"{STEP_AT + STEP_EDGE:.4e} {low:.4f})\n")
+    lines = [line for line in deck.replace(source, step).splitlines() if not line.startswith(".meas")]
+    body = "\n".join(line for line in lines if line != ".end")
+    return body + """
+.save v(xvco.x_p) v(xvco.x_n)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(xvco.x_p) v(xvco.x_n)
+.endc
+.end
+"""
+
+
+def step_phase(time, step_at, delay, tau):
+    """Excess phase of a unit frequency step after a dead time and through a pole, in seconds."""
+    late = np.maximum(np.asarray(time, dtype=float) - step_at - delay, 0.0)
+    return late - tau * -np.expm1(-late / tau)
+
+
+def fit_step(crossings, step_at, fit_from=0.0):
+    """Fit a dead time and a pole to the ring's response to a frequency step.
+
+    crossings are the times of successive zero crossings of the ring's differential output,
+    half a cycle apart. Return (dead time, pole in Hz, frequency before, frequency step).
+    """
+    times = np.asarray(crossings, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise FitError("the step's crossings hold a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise FitError("the step's crossings are out of order")
+    times = times[times >= fit_from]
+    before = np.count_nonzero(times < step_at)
+    after = np.count_nonzero(times > step_at + STEP_DELAYS[-1])
+    if before < STEP_LEAST or after < STEP_LEAST:
+        raise FitError(f"the step needs {STEP_LEAST} crossings before it and after the longest dead time, "
+                       f"found {before} and {after}")
+    phase = 0.5 * np.arange(times.size)
+
+    # Solve the phase offset, frequency and step for each dead time and pole
+    def solve(delay, tau):
+        basis = np.column_stack([np.ones_like(times), times, step_phase(times, step_at, delay, tau)])
+        values, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+        return values, phase - basis @ values
+
+    def cost(delay, tau):
+        return float(np.sum(solve(delay, tau)[1] ** 2))
+
+    grid = [(cost(delay, tau), delay, tau) for delay in STEP_DELAYS for tau in STEP_TAUS]
+    _, delay, tau = min(grid)
+
+    # Refine from the best point of the grid
+    bounds = ([STEP_DELAYS[0] * 1e9 - 0.5, math.log(STEP_TAUS[0] / 10)],
+              [STEP_DELAYS[-1] * 1e9 + 0.5, math.log(STEP_TAUS[-1] * 2)])
+    result = optimize.least_squares(lambda x: solve(x[0] * 1e-9, math.exp(x[1]))[1],
+                                    [delay * 1e9, math.log(tau)], bounds=bounds)
+    delay, tau = result.x[0] * 1e-9, math.exp(result.x[1])
+    values, residual = solve(delay, tau)
+    _, frequency, jump = values
+    if abs(jump) < STEP_SMALLEST * frequency:
+        raise FitError(f"the ring moved by {jump / frequency:.2%} at the step, too little to fit")
+    if not STEP_DELAYS[0] - 0.2e-9 <= delay <= STEP_DELAYS[-1] or tau > STEP_TAUS[-1]:
+        raise FitError(f"dead time {delay * 1e9:.2f} ns and time constant {tau * 1e9:.2f} ns lie outside "
+                       "the fitted ranges")
+    worst = float(np.max(np.abs(residual)))
+    if worst > STEP_RESIDUAL:
+        raise FitError(f"a dead time and a pole miss the ring's phase by {worst:.3f} cycles")
+    return max(delay, 0.0), 1 / (2 * math.pi * tau), float(frequency), float(jump)
+
+
+def ring_step(run_dir, vdd, band, vctrl, nsel, log=None):
+    """Step vctrl down around a control voltage; return the ring's dead time and pole (s, Hz)."""
+    ngspice.run(step_deck(vdd, band, vctrl, nsel), run_dir, name=f"fit_step_b{band}")
+    wave = edges.read_wrdata(Path(run_dir) / "step.dat")
+    crossings = edges.crossings(wave["time"], wave["v(xvco.x_p)"] - wave["v(xvco.x_n)"], 0.0, "both")
+    delay, pole, frequency, jump = fit_step(crossings, STEP_AT + STEP_EDGE / 2, STEP_FIT_FROM)
+    if jump <= 0:
+        raise FitError(f"the ring slowed by {-jump / 1e6:.2f} MHz when vctrl fell")
+    if log is not None:
+        log(f"  vctrl step at band {band}, {vctrl:.3f} V: {frequency / 1e6:.2f} MHz, "
+            f"{jump / 1e6:+.2f} MHz, dead time {delay * 1e9:.2f} ns, pole {pole / 1e6:.0f} MHz")
+    return delay, pole
+
+
 # Duty trim and detector
 
 # Each code dwells 2.25 ring periods: 0.75 to settle, then three output cycles to read, of
@@ -722,7 +832,12 @@ def ring_search(run_dir, vdd, hold, ratios, log=print):
             log(f"  ring band {band} at {key[1]:.3f} V: {measured[key] / 1e6:.2f} MHz")
         return measured[key]
 
-    bands = {ndiv: plan.choose_band(lambda band: ring(band, hold), ndiv) for ndiv in ratios}
+    # End each band's run at the hold voltage by the nearest slower band already timed
+    def at_hold(band):
+        known = {b: frequency for (b, vctrl), frequency in measured.items() if vctrl == round(float(hold), 4)}
+        return ring(band, hold, slowest=ringtime.slower_band(known, band))
+
+    bands = {ndiv: plan.choose_band(at_hold, ndiv) for ndiv in ratios}
     log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
 
     relative = None

@@ -1,6 +1,7 @@
 """Closed-loop bench of the transistor PLL"""
 
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -18,10 +19,11 @@ STOP = 1.2e-6
 JUDGED_CYCLES = 20
 PHASE_STEP = 1e-9
 
-# Comparison with the model
-# It starts at the first reference edge after COMPARISON_START, when the pump's and the ring's
-# biases have settled, and the initial step there must be at least MIN_STEP.
-COMPARISON_START = 30e-9
+# Phase step and comparison with the model
+# The reference starts in phase with the divider and leads it by the phase step from its first
+# edge after STEP_AT on, when the pump's and the ring's biases have settled. The model starts
+# from the run's state half a period before that edge, and the step must be at least MIN_STEP.
+STEP_AT = 200e-9
 MIN_STEP = 200e-12
 
 # Filter impedance for the model, 10 kHz to twice the reference
@@ -44,12 +46,34 @@ def cpu_time():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None, bias=None):
+def reference_source(vdd, first, stop, step=None):
+    """Return the reference's source: edges every period from first, and with step (time, lead)
+    each edge from the first at or after that time lead early."""
+    high = REF_PERIOD / 2 - 50e-12
+    if step is None:
+        return f"vref src_ref 0 pulse(0 {vdd} {first:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})"
+    at, lead = step
+    points = ["0 0"]
+    edge = first
+    while edge < stop:
+        shifted = edge - lead if edge >= at else edge
+        points.append(f"{shifted:.6e} 0 {shifted + 50e-12:.6e} {vdd} {shifted + 50e-12 + high:.6e} {vdd} "
+                      f"{shifted + 100e-12 + high:.6e} 0")
+        edge += REF_PERIOD
+    return "vref src_ref 0 pwl(" + "\n+ ".join(points) + ")"
+
+
+def stepped_edge(first, step):
+    """Return the time of the first reference edge that leads by the step."""
+    at, lead = step
+    return first + max(math.ceil((at - first) / REF_PERIOD - 1e-9), 0) * REF_PERIOD - lead
+
+
+def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None, bias=None, step=None):
     presets = [f"v({node})={vctrl:.4f}" for node in VCTRL_NODES]
     if bias:
         presets += bias_presets(bias, vdd) + [f"v(xdut.xcp.vdump)={vctrl:.4f}"]
-    step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
-    high = REF_PERIOD / 2 - 50e-12
+    time_step = 1 / (2 * (nsel + 9) * REF_HZ) / 50
     codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0, release)
     return f"""* FILAR-TWIN closed loop
 .include header.spice
@@ -58,7 +82,7 @@ def loop_deck(vdd, band, nsel, vctrl, ref_delay, stop, release=None, bias=None):
 .options method=trap
 {supplies(vdd)}
 * reference through a kit buffer
-vref src_ref 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {high:.6e} {REF_PERIOD:.6e})
+{reference_source(vdd, ref_delay, stop, step)}
 xbuf_ref ref_in src_ref vbench 0 sg13g2_buf_1
 {codes}
 xdut ref_in {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3 nsel0 nsel1 vc_hold comp_clk")}
@@ -71,7 +95,7 @@ xcount count_load fb_clk vbench 0 sg13g2_inv_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 .ic {' '.join(presets)}
 .save v(ref_in) v(fb_clk) v(xdut.vctrl) v(xdut.xlpf.c1_top) v(xdut.up) v(xdut.dn) i(vdd) i(vddo)
-.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}
 .control
 run
 set wr_singlescale
@@ -149,8 +173,9 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
     """Return the model's parameters at the lock voltage.
 
     The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
-    currents and the PFD's reset pulse, the filter with its vctrl load, and the edge delay come
-    from the block fits, each a short run at the lock voltage.
+    currents and the PFD's reset pulse, the filter with its vctrl load, the edge delay and the
+    ring's dead time and pole from a vctrl step come from the block fits, each a short run at
+    the lock voltage.
     """
     points = sorted(curve)
     if len(points) < 2:
@@ -164,23 +189,27 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
         currents = pump.at(lock)
         resistor, c1, c2 = filter_fit(run_dir, vdd, lock)
         delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
+        vco_delay, vco_pole = blocks.ring_step(run_dir, vdd, band, lock, nsel)
     except blocks.FitError as error:
         raise ngspice.SimulationError(f"block fit: {error}") from None
     print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
           f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
-          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps; ring "
+          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, vctrl to ring dead time "
+          f"{vco_delay * 1e9:.2f} ns and pole {vco_pole / 1e6:.0f} MHz; ring "
           + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
           flush=True)
     return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
                    curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
-                   edge_delay=delay, reset_pulse=pump.reset_pulse, ref_hz=REF_HZ)
+                   edge_delay=delay, reset_pulse=pump.reset_pulse, vco_pole_hz=vco_pole, vco_delay=vco_delay,
+                   ref_hz=REF_HZ)
 
 
-def compare(run_dir, vdd, fit, band, ndiv, start=COMPARISON_START):
-    """Start the model from the run's state at the first reference edge after start.
+def compare(run_dir, vdd, fit, band, ndiv, start):
+    """Start the model from the run's state half a period before the first reference edge
+    after start, where the pump is idle; return the agreement and both responses.
 
-    Return the agreement and both responses. The filter state is read half a reference period
-    before that edge, where the pump is idle.
+    The model gets the run's vctrl before its start too, which the ring still answers through
+    its dead time and pole.
     """
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]
@@ -192,17 +221,19 @@ def compare(run_dir, vdd, fit, band, ndiv, start=COMPARISON_START):
     if ref.size == 0:
         raise edges.WaveformError(f"no reference edge after {start * 1e9:.0f} ns")
     errors = edges.phase_errors(ref, feedback)
-    vctrl, vc1 = filter_state(time, wave["v(xdut.vctrl)"], wave["v(xdut.xlpf.c1_top)"],
-                              ref[0] - fit.ref_period / 2)
+    vctrl_wave = wave["v(xdut.vctrl)"]
+    vctrl, vc1 = filter_state(time, vctrl_wave, wave["v(xdut.xlpf.c1_top)"], ref[0] - fit.ref_period / 2)
     print(f"loop: comparison from the reference edge at {ref[0] * 1e9:.2f} ns, the first after "
-          f"{start * 1e9:.0f} ns: error {errors[0] * 1e12:.0f} ps, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V",
-          flush=True)
+          f"{start * 1e9:.1f} ns: error {errors[0] * 1e12:.0f} ps, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V "
+          f"{fit.ref_period / 2 * 1e9:.0f} ns before it", flush=True)
 
     # Step the model over the same reference edges
-    model_edges, model_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1, ref.size + 1)
+    history = lambda at: float(np.interp(at, time, vctrl_wave))
+    model_edges, model_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1, ref.size + 1,
+                                               history)
     model_edges, model_errors = model_edges[: ref.size], model_errors[: ref.size]
     share = agreement(ref, errors, model_edges, model_errors)
-    return share, {"time": time, "vctrl": wave["v(xdut.vctrl)"], "vc1": wave["v(xdut.xlpf.c1_top)"],
+    return share, {"time": time, "vctrl": vctrl_wave, "vc1": wave["v(xdut.xlpf.c1_top)"],
                    "ref": ref, "errors": errors, "model_errors": model_errors,
                    "all_ref": all_ref, "all_errors": all_errors}
 
@@ -222,29 +253,32 @@ def answered_edges(ref_edges, fb_edges, ref_period):
     return ref_edges[ref_edges <= fb_edges[-1] + ref_period / 2]
 
 
-def model_response(fit, band, ndiv, first_edge, phase_error, vctrl, vc1, periods):
+def model_response(fit, band, ndiv, first_edge, phase_error, vctrl, vc1, periods, history=None):
     """Step the time-domain model from a state; return its reference edges and phase errors.
 
-    The model is started one reference period before first_edge, so that its reference edges
-    fall on the run's, and its divider is set so that the feedback edge meets first_edge with
-    the given phase error.
+    The model starts half a reference period before first_edge, at the instant whose filter
+    state it is given, so that its reference edges fall on the run's, and its divider is set so
+    that the feedback edge meets first_edge with the given phase error.
     """
-    def started(divider_phase):
-        model = TimeDomainLoop(fit, band=band, ndiv=ndiv, vctrl=vctrl, vc1=vc1, phase_error=divider_phase)
-        model.time = first_edge - fit.ref_period
-        return model
+    half = fit.ref_period / 2
 
-    # Correct the divider's phase for the pump pulse before the first feedback edge
-    # The model places that edge as if the ring ran at the start's frequency throughout, but a
-    # leading reference turns the pump on first and the ring speeds up (24 ps of 1 ns at tt).
+    def started(divider_phase):
+        return TimeDomainLoop(fit, band=band, ndiv=ndiv, vctrl=vctrl, vc1=vc1, phase_error=divider_phase,
+                              start=first_edge - half, lead=half, history=history)
+
+    # Correct the divider's phase for the ring's own motion before the first feedback edge
+    # The model places that edge as if the ring ran at the start's frequency throughout, but the
+    # ring still answers the last pump pulse, and a leading reference turns the pump on first.
     divider_phase = phase_error
     for _ in range(3):
         trial = started(divider_phase)
-        trial.run(2)
+        trial.advance(duration=half)
+        trial.advance()
         divider_phase += phase_error - trial.phase_errors()[0]
 
     model = started(divider_phase)
-    for _ in range(periods):
+    model.advance(duration=half)
+    for _ in range(periods - 1):
         model.advance()
     errors = model.phase_errors()
     return np.asarray(model.reference_edges[: len(errors)]), np.asarray(errors)
@@ -310,7 +344,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="plain run at this corner, outside signoff")
     parser.add_argument("--plot", type=Path, help="write the lock transient plot here, not in the run folder")
     parser.add_argument("--lead", type=float, default=PHASE_STEP,
-                        help="reference lead over the first divider edge, in seconds")
+                        help="phase step of the reference over the divider, in seconds")
     parser.add_argument("--from-hold", action="store_true",
                         help="preset vctrl at the hold voltage, as at the release of vc_hold")
     parser.add_argument("--band", type=int, choices=range(8), help="use this band, not the search's")
@@ -377,11 +411,18 @@ def main(argv=None):
                 fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
                 print(f"loop: ngspice CPU time {cpu_time():.0f} s after the block fits", flush=True)
 
-            # Start the reference ahead of the divider
+            # Start the reference in phase with the divider, and step it ahead once the biases settle
+            # A run from the hold voltage keeps its lead from the first edge on.
             first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
-            ref_delay = first - args.lead
-            print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at {ref_delay * 1e9:.3f} ns",
-                  flush=True)
+            if args.from_hold:
+                ref_delay, step = first - args.lead, None
+                print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at "
+                      f"{ref_delay * 1e9:.3f} ns", flush=True)
+            else:
+                ref_delay, step = first, (STEP_AT, args.lead)
+                print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference from there, "
+                      f"{args.lead * 1e12:.0f} ps ahead from {stepped_edge(first, step) * 1e9:.3f} ns on",
+                      flush=True)
 
             # Take the supply ramp's kick out of the filter's preset
             # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,
@@ -394,7 +435,8 @@ def main(argv=None):
                 print(f"loop: the supply ramp moved the filter by {kick * 1e3:+.2f} mV in the start run; "
                       f"filter preset at {preset:.4f} V", flush=True)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
-            ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias), run_dir, name="loop")
+            ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias, step=step), run_dir,
+                        name="loop")
         lock_error, power = judge(run_dir, vdd)
         print(f"lock_error_ps = {lock_error * 1e12:.2f}")
         print(f"power_mw = {power * 1e3:.3f}", flush=True)
@@ -403,7 +445,7 @@ def main(argv=None):
         if args.from_hold or args.release:
             print("loop: no comparison with the model in a run from the hold voltage", flush=True)
         else:
-            share, response = compare(run_dir, vdd, fit, band, ndiv)
+            share, response = compare(run_dir, vdd, fit, band, ndiv, stepped_edge(ref_delay, step) - REF_PERIOD / 4)
             plot_lock(args.plot or run_dir / "lock_transient.png", response, corner_name)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s on one thread", flush=True)
             print(f"agreement_pct = {share * 100:.2f}")

@@ -32,6 +32,7 @@ class LoopFit:
     edge_delay: float = 0.0
     reset_pulse: float = 0.0
     vco_pole_hz: float = math.inf
+    vco_delay: float = 0.0
     duty_by_code: list = field(default_factory=list)
     duty_threshold: float = 50.0
     ref_hz: float = REF_HZ
@@ -98,14 +99,14 @@ def filter_impedance(s, fit):
 
 
 def open_loop(f_hz, fit, kvco, ndiv):
-    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + td)) / (1 + s/wp)
+    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + te + td)) / (1 + s/wp)
 
     Kvco in Hz/V, so Icp/(2π) · 2π Kvco needs no 2π. The exponential is the PFD's sampling
-    delay with the edge delay of the reference and feedback paths; wp is the pole from vctrl
-    to the ring's frequency.
+    delay with the edge delay te of the reference and feedback paths and the dead time td from
+    vctrl to the ring's frequency; wp is the pole on that path.
     """
     s = 2j * math.pi * np.asarray(f_hz, dtype=float)
-    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay))
+    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.vco_delay))
     pole = 1 / (1 + s / (2 * math.pi * fit.vco_pole_hz))
     return fit.icp * filter_impedance(s, fit) * (kvco / ndiv) / s * delay * pole
 
@@ -155,50 +156,85 @@ def noise_transfers(f_hz, fit, kvco, ndiv):
 class TimeDomainLoop:
     """The loop stepped one reference period at a time.
 
-    Inside a period the filter and the ring are integrated in substeps. The tristate PFD sets
-    up at the reference edge and dn at the feedback edge, and clears both reset_pulse after the
-    later of the two. With vc_hold asserted the pump is open and both filter nodes sit at the
-    hold voltage. Phase error is the feedback edge less the reference edge, positive when the
-    feedback is late.
+    Inside a period the filter and the ring are integrated in substeps. Each edge sets its
+    flip-flop of the tristate PFD at its own time, the feedback edge after the edge delay, and
+    both clear reset_pulse after the later of the two edges. The ring follows vctrl after the
+    fitted dead time and through the fitted pole. With vc_hold asserted the pump is open and
+    both filter nodes sit at the hold voltage. Phase error is the feedback edge less the
+    reference edge, positive when the feedback is late.
+
+    start is the model's first instant and lead the time from it to the first reference edge,
+    a whole period unless given. history, a function of time, gives vctrl before start, which
+    the ring still answers through its dead time and pole; vctrl is held there unless given.
     """
 
     SUBSTEPS = 400
 
-    def __init__(self, fit, band=0, ndiv=10, vctrl=None, vc1=None, phase_error=0.0):
+    def __init__(self, fit, band=0, ndiv=10, vctrl=None, vc1=None, phase_error=0.0, start=0.0, lead=None,
+                 history=None):
         self.fit = fit
         self.band = band
         self.ndiv = ndiv
         self.vctrl = fit.hold_voltage if vctrl is None else vctrl
         self.vc1 = self.vctrl if vc1 is None else vc1
-        self.vring = self.vctrl
-        self.time = 0.0
+        self.time = start
+        self.step = fit.ref_period / self.SUBSTEPS
+        lead = fit.ref_period if lead is None else lead
+        self.next_reference = start + lead
         self.up = self.dn = False
+        self.up_since = self.dn_since = None
         self.reset_at = None
+        if history is None:
+            history = lambda at: self.vctrl
+
+        # Fill the dead time's delay line, one vctrl sample a substep up to start
+        length = int(math.ceil(fit.vco_delay / self.step)) + 2
+        self.delay_line = [float(history(start - self.step * back)) for back in range(length - 1, -1, -1)]
+
+        # Run the pole over the history that the ring still answers
+        self.vring = self._delayed()
+        pole = 2 * math.pi * fit.vco_pole_hz
+        if not math.isinf(pole):
+            seen = start - fit.vco_delay
+            at = seen - 5 / pole
+            self.vring = float(history(at))
+            while at < seen:
+                at += self.step
+                self.vring += (float(history(at)) - self.vring) * (1 - math.exp(-pole * self.step))
 
         # Count ring cycles since the last divider edge, so that the first feedback edge
-        # reaches the PFD phase_error after the first reference edge, at the period's end
-        period = 1 / fit.frequency(band, self.vctrl)
-        self.cycles = ndiv - (fit.ref_period + phase_error - fit.edge_delay) / period
+        # reaches the PFD phase_error after the first reference edge
+        period = 1 / self.frequency()
+        self.cycles = ndiv - (lead + phase_error - fit.edge_delay) / period
         self.reference_edges = []
         self.feedback_edges = []
 
     def frequency(self):
         return self.fit.frequency(self.band, self.vring)
 
-    def advance(self, band=None, ndiv=None, vc_hold=False):
-        """Run one reference period; return the feedback edges inside it, from its start."""
+    def _delayed(self):
+        """vctrl one dead time ago, interpolated on the delay line."""
+        back = self.fit.vco_delay / self.step
+        whole = int(back)
+        share = back - whole
+        newer = self.delay_line[-1 - whole]
+        older = self.delay_line[-2 - whole]
+        return newer + (older - newer) * share
+
+    def advance(self, band=None, ndiv=None, vc_hold=False, duration=None):
+        """Run one reference period, or duration; return the feedback edges inside it, from its start."""
         if band is not None:
             self.band = band
         if ndiv is not None:
             self.ndiv = ndiv
         fit = self.fit
         start = self.time
-        step = fit.ref_period / self.SUBSTEPS
-        reference_edge = start + fit.ref_period
+        step = self.step
+        substeps = self.SUBSTEPS if duration is None else max(int(round(duration / step)), 1)
         pole = 2 * math.pi * fit.vco_pole_hz
         feedback = []
 
-        for index in range(self.SUBSTEPS):
+        for index in range(substeps):
             begin = start + index * step
             end = begin + step
 
@@ -213,10 +249,12 @@ class TimeDomainLoop:
                 if not vc_hold:
                     self._set("dn", at)
 
-            # Reference edge at the end of the period
-            if index == self.SUBSTEPS - 1 and not vc_hold:
-                self._set("up", reference_edge)
-                self.reference_edges.append(reference_edge)
+            # Reference edge
+            if self.next_reference <= end + 1e-6 * step:
+                if not vc_hold:
+                    self._set("up", self.next_reference)
+                    self.reference_edges.append(self.next_reference)
+                self.next_reference += fit.ref_period
 
             # Pump charge over the substep
             if vc_hold:
@@ -226,20 +264,26 @@ class TimeDomainLoop:
             else:
                 self._pump(begin, end)
 
-            # Pole from vctrl to the ring
+            # Dead time and pole from vctrl to the ring
+            self.delay_line.append(self.vctrl)
+            del self.delay_line[0]
+            seen = self._delayed()
             if math.isinf(pole):
-                self.vring = self.vctrl
+                self.vring = seen
             else:
-                self.vring += (self.vctrl - self.vring) * (1 - math.exp(-pole * step))
+                self.vring += (seen - self.vring) * (1 - math.exp(-pole * step))
 
-        self.time = start + fit.ref_period
+        self.time = start + substeps * step
         return feedback
 
     def _set(self, which, at):
+        """Set a flip-flop at an edge; once both are set, clear them reset_pulse after the later edge."""
+        if getattr(self, which):
+            return
         setattr(self, which, True)
         setattr(self, f"{which}_since", at)
         if self.up and self.dn and self.reset_at is None:
-            self.reset_at = at + self.fit.reset_pulse
+            self.reset_at = max(self.up_since, self.dn_since) + self.fit.reset_pulse
 
     def _pump(self, begin, end):
         """Integrate the filter over [begin, end] with the pump's state, clearing it on reset."""

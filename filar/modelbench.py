@@ -53,7 +53,8 @@ def worst_figures(figures):
 
 
 def measure(run_dir, vdd, ndiv, log=print):
-    """Run every block fit at the corner and return the loop fit, the ring search and the pump fit."""
+    """Run every block fit at the corner; return the loop fit, the ring search, the pump fit and
+    the pole of vbp from vctrl."""
     nsel = ndiv - 9
 
     # Hold voltage
@@ -78,8 +79,13 @@ def measure(run_dir, vdd, ndiv, log=print):
     # Delay and pole
     delay, parts = fit.edge_delay(run_dir, vdd, nsel, lock)
     log(f"  edge delay {delay * 1e12:.0f} ps: " + ", ".join(f"{name} {value * 1e12:.0f}" for name, value in parts.items()))
-    pole = min(fit.vco_pole(run_dir, vdd, voltage) for voltage in ring.locks.values())
-    log(f"  vctrl to ring pole {pole / 1e6:.0f} MHz (lowest over the lock voltages)")
+    vbp_pole = min(fit.vco_pole(run_dir, vdd, voltage) for voltage in ring.locks.values())
+    log(f"  vctrl to vbp pole {vbp_pole / 1e6:.0f} MHz (lowest over the lock voltages)")
+
+    # Dead time and pole of the ring itself, from a vctrl step at the lock point
+    # The control follower in the vco's bias delays the ring by a few nanoseconds, which vbp
+    # does not show, so the model takes both from the step.
+    vco_delay, pole = fit.ring_step(run_dir, vdd, ring.bands[ndiv], lock, nsel, log)
 
     # Trim curve and detector threshold
     crossing, mean = fit.trim_curve(run_dir, vdd, nsel, lock)
@@ -92,9 +98,9 @@ def measure(run_dir, vdd, ndiv, log=print):
     loop_fit = model.LoopFit(
         icp_up=at_corner.up, icp_dn=at_corner.dn, resistor=resistor, c1=c1, c2=c2,
         curves=ring.curves, hold_voltage=hold, window=plan.control_window(vdd), edge_delay=delay,
-        reset_pulse=pump.reset_pulse, vco_pole_hz=pole, duty_by_code=list(crossing),
+        reset_pulse=pump.reset_pulse, vco_pole_hz=pole, vco_delay=vco_delay, duty_by_code=list(crossing),
         duty_threshold=threshold)
-    return loop_fit, ring, pump
+    return loop_fit, ring, pump, vbp_pole
 
 
 def main(argv=None):
@@ -111,7 +117,7 @@ def main(argv=None):
     log = lambda text: print(text, flush=True)
     log(f"model: corner {name}, vdd {vdd} V, fit at divide by {ndiv}, in {run_dir}")
     try:
-        loop_fit, ring, pump = measure(run_dir, vdd, ndiv, log)
+        loop_fit, ring, pump, vbp_pole = measure(run_dir, vdd, ndiv, log)
         model.save_fit(loop_fit, run_dir / "fit.json")
         log(f"model: fit written to {run_dir / 'fit.json'}")
         figures = ratio_figures(loop_fit, ring, pump)
@@ -147,6 +153,8 @@ def main(argv=None):
     print(f"fit_edge_delay_ps = {loop_fit.edge_delay * 1e12:.1f}")
     print(f"fit_reset_pulse_ps = {loop_fit.reset_pulse * 1e12:.1f}")
     print(f"fit_vco_pole_mhz = {loop_fit.vco_pole_hz / 1e6:.1f}")
+    print(f"fit_vco_delay_ns = {loop_fit.vco_delay * 1e9:.3f}")
+    print(f"fit_vbp_pole_mhz = {vbp_pole / 1e6:.1f}")
     print(f"pump_mismatch_pct = {pump.worst_mismatch() * 100:.3f}")
     for ndiv in RATIOS:
         print(f"band_n{ndiv} = {ring.bands[ndiv]}")

@@ -259,3 +259,84 @@ def test_ring_search_finds_each_ratio_on_linear_bands(monkeypatch, tmp_path):
     assert ring.bands[9] > ring.bands[10] > ring.bands[11]
     for band, (volts, hertz) in ring.curves.items():
         assert len(volts) >= 2 and np.all(np.diff(hertz) < 0)
+
+
+def step_crossings(frequency, jump, delay, tau, step_at=44e-9, stop=64e-9, offset=0.13):
+    """Zero crossings, half a cycle apart, of a ring whose frequency steps after a dead time
+    and through a pole."""
+    time = np.linspace(2e-9, stop, 400001)
+    phase = offset + frequency * time + jump * fit.step_phase(time, step_at, delay, tau)
+    halves = np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1) / 2
+    return np.interp(halves, phase, time)
+
+
+@pytest.mark.parametrize("delay, pole", [(3.5e-9, 160e6), (1.0e-9, 400e6), (5.0e-9, 80e6)])
+def test_step_fit_returns_its_dead_time_and_pole(delay, pole):
+    tau = 1 / (2 * math.pi * pole)
+    crossings = step_crossings(450e6, 12e6, delay, tau)
+    found_delay, found_pole, frequency, jump = fit.fit_step(crossings, 44e-9, 30e-9)
+    print(f"dead time {delay * 1e9:.1f} ns, pole {pole / 1e6:.0f} MHz: found {found_delay * 1e9:.3f} ns, "
+          f"{found_pole / 1e6:.1f} MHz")
+    assert found_delay == pytest.approx(delay, rel=0.03)
+    assert found_pole == pytest.approx(pole, rel=0.03)
+    assert frequency == pytest.approx(450e6, rel=1e-4)
+    assert jump == pytest.approx(12e6, rel=0.03)
+
+
+def test_step_fit_keeps_the_sign_of_a_slowing_ring():
+    crossings = step_crossings(550e6, -15e6, 3.5e-9, 1e-9)
+    delay, _, _, jump = fit.fit_step(crossings, 44e-9, 30e-9)
+    assert jump == pytest.approx(-15e6, rel=0.03)
+    assert delay == pytest.approx(3.5e-9, rel=0.03)
+
+
+def test_step_fit_refuses_garbled_or_missing_steps():
+    crossings = step_crossings(450e6, 12e6, 3.5e-9, 1e-9)
+    shuffled = crossings.copy()
+    shuffled[[20, 21]] = shuffled[[21, 20]]
+    with pytest.raises(fit.FitError, match="out of order"):
+        fit.fit_step(shuffled, 44e-9, 30e-9)
+    holed = crossings.copy()
+    holed[25] = np.nan
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.fit_step(holed, 44e-9, 30e-9)
+    with pytest.raises(fit.FitError, match="crossings before"):
+        fit.fit_step(crossings[crossings < 50e-9], 44e-9, 30e-9)
+    with pytest.raises(fit.FitError, match="too little"):
+        fit.fit_step(step_crossings(450e6, 0.0, 3.5e-9, 1e-9), 44e-9, 30e-9)
+
+    # A ring whose frequency ramps on is no dead time and pole
+    time = np.linspace(2e-9, 64e-9, 400001)
+    phase = 450e6 * time + 0.5 * 2e15 * np.maximum(time - 44e-9, 0.0) ** 2
+    ramp = np.interp(np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1) / 2, phase, time)
+    with pytest.raises(fit.FitError):
+        fit.fit_step(ramp, 44e-9, 30e-9)
+
+
+def test_step_deck_steps_the_ring_runs_vctrl_source():
+    deck = fit.step_deck(1.2, 2, 0.53, 2)
+    assert "vctrl vctrl 0 pwl(0 0.5500 4.8000e-08 0.5500 4.8050e-08 0.5100)" in deck
+    assert ".meas" not in deck and "wrdata step.dat" in deck
+    assert deck.count("xvco ") == 1 and deck.rstrip().endswith(".end")
+
+
+def test_ring_search_ends_the_band_runs_by_the_slower_bands(monkeypatch, tmp_path):
+    asked = {}
+
+    def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
+        asked[(band, round(vctrl, 4))] = slowest
+        return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
+
+    monkeypatch.setattr(fit.ringtime, "ring_frequency", ring_frequency)
+    fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
+    at_hold = {band: slowest for (band, vctrl), slowest in asked.items() if vctrl == 0.5}
+    print("bound of each band's run at the hold voltage: " + ", ".join(
+        f"band {band} {'none' if bound is None else f'{bound / 1e6:.1f} MHz'}" for band, bound in sorted(at_hold.items())))
+    assert at_hold[4] is None
+    assert any(bound is not None for bound in at_hold.values())
+    for band, bound in at_hold.items():
+        slower = [ring_frequency(None, 1.2, other, 0.5, 2) for other in at_hold if other > band
+                  and (other, 0.5) in asked]
+        if bound is not None:
+            assert bound <= ring_frequency(None, 1.2, band, 0.5, 2)
+            assert bound in slower

@@ -251,6 +251,31 @@ def test_model_response_starts_on_the_runs_edge_with_its_error():
     assert abs(errors[-1]) < 0.1 * errors[0]
 
 
+def test_model_response_with_the_rings_dead_time_starts_on_its_error():
+    # The ring still answers a vctrl 20 mV low before the start, so its divider phase is corrected
+    slowed = typed_fit()
+    slowed.vco_delay, slowed.vco_pole_hz = 3.5e-9, 150e6
+    history = lambda at: 0.435 if at < 34e-9 else 0.455
+    edges_at, errors = loop.model_response(slowed, 1, 11, 45e-9, 1e-9, 0.455, 0.455, 30, history)
+    assert edges_at[0] == pytest.approx(45e-9, abs=1e-12)
+    assert errors[0] == pytest.approx(1e-9, abs=5e-12)
+    assert abs(errors[-1]) < 0.1 * errors[0]
+
+
+def test_reference_steps_ahead_from_its_first_edge_after_the_step_time():
+    source = loop.reference_source(VDD, 40e-9, 190e-9, (100e-9, 1e-9))
+    points = [float(value) for value in source.split("pwl(")[1].rstrip(")").replace("+", " ").split()]
+    times, levels = points[0::2], points[1::2]
+    rises = [at for at, level, before in zip(times[1:], levels[1:], levels) if level > before]
+    starts = np.array(rises) - 50e-12
+    expected = [40e-9, 60e-9, 80e-9, 99e-9, 119e-9, 139e-9, 159e-9, 179e-9]
+    assert starts == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+    assert loop.stepped_edge(40e-9, (100e-9, 1e-9)) == pytest.approx(99e-9, abs=1e-15)
+    assert loop.stepped_edge(40e-9, (101e-9, 1e-9)) == pytest.approx(119e-9, abs=1e-15)
+    assert "pulse(" in loop.reference_source(VDD, 40e-9, 200e-9)
+
+
 def model_run_file(path, fit, start_error, vctrl, vc1):
     """Write a run whose edges after 40 ns are the model's own, from a state at 45 ns."""
     model_edges, model_errors = loop.model_response(fit, 1, 11, 45e-9, start_error, vctrl, vc1, 46)
@@ -263,13 +288,13 @@ def model_run_file(path, fit, start_error, vctrl, vc1):
 def test_compare_finds_its_own_model_and_catches_a_doubled_current(tmp_path):
     # The run is the model itself from a 1 ns step with C1 20 mV high
     model_run_file(tmp_path, typed_fit(), 1e-9, 0.475, 0.475)
-    share, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11)
+    share, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
     print(f"model against itself: {share * 100:.2f} %")
     assert share < 0.01
     assert response["ref"][0] == pytest.approx(45e-9, abs=1e-12)
     assert response["errors"][0] == pytest.approx(1e-9, abs=5e-12)
 
-    share = loop.compare(tmp_path, VDD, typed_fit(icp=38e-6), 1, 11)[0]
+    share = loop.compare(tmp_path, VDD, typed_fit(icp=38e-6), 1, 11, 40e-9)[0]
     print(f"model with twice the pump current: {share * 100:.2f} %")
     assert share > 0.3
 
@@ -279,7 +304,7 @@ def test_compare_catches_a_pump_of_the_wrong_sign(tmp_path):
 
     # The reversed loop runs away, so its edges may even slip a cycle, which fails the comparison
     try:
-        share = loop.compare(tmp_path, VDD, typed_fit(icp=-19e-6), 1, 11)[0]
+        share = loop.compare(tmp_path, VDD, typed_fit(icp=-19e-6), 1, 11, 40e-9)[0]
     except edges.WaveformError as error:
         print(f"model with the pump reversed: {error}")
         return
@@ -293,7 +318,7 @@ def test_compare_fails_without_the_filter_node(tmp_path):
     lines = data.read_text().splitlines()
     data.write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:]) for line in lines) + "\n")
     with pytest.raises(KeyError):
-        loop.compare(tmp_path, VDD, typed_fit(), 1, 11)
+        loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
 
 
 class blocks:
@@ -315,24 +340,29 @@ class blocks:
         self.asked.append(("delay", vctrl))
         return 0.62e-9, {}
 
+    def ring_step(self, run_dir, vdd, band, vctrl, nsel):
+        self.asked.append(("step", band, vctrl))
+        return 3.5e-9, 150e6
+
 
 def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_voltage(monkeypatch):
     fake = blocks()
-    for name in ("pump", "edge_delay"):
+    for name in ("pump", "edge_delay", "ring_step"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
     monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
     result = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
-    assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455)]
+    assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455), ("step", 1, 0.455)]
     assert list(result.curves[1][0]) == [0.3, 0.455, 0.532]
     assert result.frequency(1, 0.455) == pytest.approx(550e6)
     assert (result.icp_up, result.icp_dn) == (19.1e-6, 18.9e-6)
     assert (result.resistor, result.c1, result.c2) == (31.0e3, 15.0e-12, 0.2e-12)
     assert (result.edge_delay, result.reset_pulse) == (0.62e-9, 426e-12)
+    assert (result.vco_delay, result.vco_pole_hz) == (3.5e-9, 150e6)
 
 
 def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):
     fake = blocks()
-    for name in ("pump", "edge_delay"):
+    for name in ("pump", "edge_delay", "ring_step"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
     monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
     with pytest.raises(ngspice.SimulationError, match="two needed"):

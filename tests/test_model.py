@@ -126,3 +126,84 @@ def test_spur_grows_6_db_with_twice_the_charge_and_falls_behind_the_pole():
     assert model.reference_spur_dbc(plan_fit(), 330e6, -1.0e-15) - single == pytest.approx(6.02, abs=0.01)
     behind = model.reference_spur_dbc(plan_fit(vco_pole_hz=50e6), 330e6, 0.5e-15)
     assert single - behind == pytest.approx(3.01, abs=0.01)
+
+
+def pfd_fit():
+    """A ring that vctrl cannot move, so that each period's charge is the PFD's alone."""
+    volts = np.array([0.0, 1.2])
+    return plan_fit(icp_up=20e-6, icp_dn=15e-6, curves={0: (volts, np.array([550e6, 550e6]))},
+                    edge_delay=1.2e-9, reset_pulse=0.43e-9)
+
+
+def charge_a_period(fit, phase_error, periods=4):
+    """Net charge into the filter a reference period in fC, counted between the reference edges."""
+    half = fit.ref_period / 2
+    loop = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5, phase_error=phase_error, lead=half)
+    loop.advance(duration=half)
+    stored = lambda: fit.c1 * loop.vc1 + fit.c2 * loop.vctrl
+    loop.advance()
+    before = stored()
+    for _ in range(periods):
+        loop.advance()
+    assert loop.phase_errors()[-1] == pytest.approx(phase_error, abs=1e-12)
+    return (stored() - before) / periods * 1e15
+
+
+@pytest.mark.parametrize("phase_error", [0.8e-9, 0.2e-9, 1.6e-9])
+def test_late_divider_gets_up_current_for_the_error_and_one_reset_pulse(phase_error):
+    fit = pfd_fit()
+    charge = charge_a_period(fit, phase_error)
+    expected = (fit.icp_dn * fit.reset_pulse - fit.icp_up * (phase_error + fit.reset_pulse)) * 1e15
+    print(f"divider {phase_error * 1e9:.1f} ns late: {charge:+.2f} fC a period, {expected:+.2f} fC expected")
+    assert charge == pytest.approx(expected, rel=0.01)
+    assert charge < 0
+
+
+@pytest.mark.parametrize("phase_error", [-0.8e-9, -0.2e-9, -1.6e-9])
+def test_late_reference_gets_down_current_for_the_error_and_one_reset_pulse(phase_error):
+    fit = pfd_fit()
+    charge = charge_a_period(fit, phase_error)
+    expected = (fit.icp_dn * (-phase_error + fit.reset_pulse) - fit.icp_up * fit.reset_pulse) * 1e15
+    print(f"reference {-phase_error * 1e9:.1f} ns late: {charge:+.2f} fC a period, {expected:+.2f} fC expected")
+    assert charge == pytest.approx(expected, rel=0.01)
+    assert charge > 0
+
+
+def test_error_under_the_edge_delay_is_not_cut_to_one_reset_pulse():
+    print("a divider 0.8 ns late, under the 1.2 ns edge delay, pulls in twice as hard as one 0.4 ns late")
+    fit = pfd_fit()
+    late = charge_a_period(fit, 0.8e-9) - charge_a_period(fit, 0.0)
+    less = charge_a_period(fit, 0.4e-9) - charge_a_period(fit, 0.0)
+    assert late == pytest.approx(2 * less, rel=0.01)
+    assert late == pytest.approx(-fit.icp_up * 0.8e-9 * 1e15, rel=0.01)
+
+
+def test_ring_answers_vctrl_after_its_dead_time():
+    fit = plan_fit(vco_delay=3e-9)
+    history = lambda at: 0.6 if at < -2e-9 else 0.5
+    loop = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5, history=history)
+    assert loop.frequency() == pytest.approx(fit.frequency(0, 0.6))
+    loop.advance(duration=0.5e-9)
+    assert loop.frequency() == pytest.approx(fit.frequency(0, 0.6))
+    loop.advance(duration=1e-9)
+    assert loop.frequency() == pytest.approx(fit.frequency(0, 0.5))
+
+
+def test_ring_pole_starts_from_the_history_it_answers():
+    fit = plan_fit(vco_delay=1e-9, vco_pole_hz=100e6)
+    settled = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5)
+    assert settled.vring == pytest.approx(0.5)
+    # A step 1 ns before the start reaches the ring at the start, through the pole
+    stepped = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5, history=lambda at: 0.6 if at < -1e-9 else 0.5)
+    assert stepped.vring == pytest.approx(0.6, abs=0.01)
+    stepped.advance(duration=2e-9)
+    assert stepped.vring - 0.5 == pytest.approx(0.1 * math.exp(-2 * math.pi * 100e6 * 2e-9), rel=0.05)
+
+
+def test_open_loop_carries_the_dead_time_and_pole():
+    bare = model.open_loop(3e6, plan_fit(), 330e6, 11)
+    slowed = model.open_loop(3e6, plan_fit(vco_delay=3.5e-9, vco_pole_hz=150e6), 330e6, 11)
+    lag = math.degrees(np.angle(bare / slowed))
+    expected = 360 * 3e6 * 3.5e-9 + math.degrees(math.atan(3e6 / 150e6))
+    assert lag == pytest.approx(expected, abs=0.01)
+    assert abs(slowed) == pytest.approx(abs(bare) / math.hypot(1, 3e6 / 150e6), rel=1e-6)
