@@ -531,9 +531,11 @@ def fit_step(crossings, step_at, fit_from=0.0):
     times = np.asarray(crossings, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
         raise FitError("the step's crossings hold a value that is not finite")
+
+    # Judge the order from fit_from on, as the supply ramp can leave a doubled crossing
+    times = times[times >= fit_from]
     if np.any(np.diff(times) <= 0):
         raise FitError("the step's crossings are out of order")
-    times = times[times >= fit_from]
     before = np.count_nonzero(times < step_at)
     after = np.count_nonzero(times > step_at + STEP_DELAYS[-1])
     if before < STEP_LEAST or after < STEP_LEAST:

@@ -293,13 +293,15 @@ def test_step_fit_keeps_the_sign_of_a_slowing_ring():
 def test_step_fit_refuses_garbled_or_missing_steps():
     crossings = step_crossings(450e6, 12e6, 3.5e-9, 1e-9)
     shuffled = crossings.copy()
-    shuffled[[20, 21]] = shuffled[[21, 20]]
+    shuffled[[-20, -19]] = shuffled[[-19, -20]]
     with pytest.raises(fit.FitError, match="out of order"):
         fit.fit_step(shuffled, 44e-9, 30e-9)
     holed = crossings.copy()
     holed[25] = np.nan
     with pytest.raises(fit.FitError, match="not finite"):
         fit.fit_step(holed, 44e-9, 30e-9)
+    doubled = np.concatenate([[1.5e-9, 1.5e-9], crossings])
+    assert fit.fit_step(doubled, 44e-9, 30e-9)[0] == pytest.approx(3.5e-9, rel=0.03)
     with pytest.raises(fit.FitError, match="crossings before"):
         fit.fit_step(crossings[crossings < 50e-9], 44e-9, 30e-9)
     with pytest.raises(fit.FitError, match="too little"):
