@@ -482,14 +482,14 @@ def vco_pole(run_dir, vdd, vctrl):
 # The step lowers vctrl by STEP_SIZE around the lock voltage, as an up pulse does, once the
 # ring's bias has settled from the supply ramp; crossings from STEP_FIT_FROM on are fitted.
 STEP_SIZE = 0.04
-STEP_AT = 48e-9
-STEP_STOP = 64e-9
-STEP_FIT_FROM = 36e-9
+STEP_AT = 42e-9
+STEP_STOP = 55e-9
+STEP_FIT_FROM = 32e-9
 STEP_EDGE = 50e-12
-STEP_LEAST = 8
+STEP_LEAST = 6
 STEP_SMALLEST = 2e-3
 STEP_RESIDUAL = 0.01
-STEP_DELAYS = np.arange(0.0, 6.01e-9, 0.1e-9)
+STEP_DELAYS = np.arange(0.0, 5.01e-9, 0.1e-9)
 STEP_TAUS = np.geomspace(1e-12, 4e-9, 40)
 
 

@@ -32,8 +32,9 @@ MIN_STEP = 200e-12
 FILTER_BAND = np.logspace(4, 8, 21)
 
 # Start run without the reference
-# At fast the divider gave no edge within 36 ns of power-up, so the run keeps its 60 ns.
-START_RUN = 60e-9
+# The first divider edge came at 21.6, 29.4 and 38.4 ns at tt, slow and fast (2026-12-23), and
+# none within 36 ns at fast before, so the run lasts 48 ns.
+START_RUN = 48e-9
 
 # Filter nets preset at the lock voltage
 VCTRL_NODES = ("xdut.vctrl", "xdut.xlpf.c1_top")

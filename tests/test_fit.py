@@ -317,7 +317,7 @@ def test_step_fit_refuses_garbled_or_missing_steps():
 
 def test_step_deck_steps_the_ring_runs_vctrl_source():
     deck = fit.step_deck(1.2, 2, 0.53, 2)
-    assert "vctrl vctrl 0 pwl(0 0.5500 4.8000e-08 0.5500 4.8050e-08 0.5100)" in deck
+    assert "vctrl vctrl 0 pwl(0 0.5500 4.2000e-08 0.5500 4.2050e-08 0.5100)" in deck
     assert ".meas" not in deck and "wrdata step.dat" in deck
     assert deck.count("xvco ") == 1 and deck.rstrip().endswith(".end")
 
