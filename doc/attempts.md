@@ -55,6 +55,9 @@ agreement_pct is the largest difference of the model's and the transistors' phas
 | 1 | model from the run's state at the first reference edge after 40 ns, pump, filter and reset pulse typed from the datasheet | 231 % | | | `python -m filar.loop --corner tt`, 1.0 us run, 2026-12-22; the comparison of commit ad44bd7 applied afterwards to that run's data |
 | 2 | pump bias preset at its operating point (loop-pump-bias-start.md), comparison from the first reference edge after 30 ns, same typed figures | 15.69 % | | | `python -m filar.loop --corner tt` on commit 7b44fbe, 0.9 us run, 2026-12-22 |
 | 3 | pump, filter and edge delay from the block fits at the lock voltage, filter preset corrected for the supply ramp's kick | 24.20 % (step 535 ps) | 23.16 % (0.9 us run), 25.39 % (1.2 us run, step 900 ps) | 43.53 % (step 794 ps) | 0.9 us at slow: `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22; the rest: `signoff sim signoff/filar_twin.toml loop` on commit f9183fe, 1.2 us run, 2026-12-22 |
+| 4 | model's PFD cleared after the later edge, not the later update; ring's dead time and pole fitted from a vctrl step; reference stepped 1 ns ahead at its first edge after 200 ns and the model started where its state is read (model-pfd-reset.md) | 2.57 % (step 1017 ps) | 6.73 % (step 948 ps) | 6.29 % (step 1058 ps) | `signoff sim signoff/filar_twin.toml loop --corner CORNER`, 1.2 us run, 2026-12-23, on commit 4952f4d at tt and fast and 17320b0 at slow (17320b0 changes only the step fit's order check) |
+
+Attempt 4 meets the row at every corner. The transistors' faster pull-in of attempts 1 to 3 came from the model's PFD, which gave every error between the reset pulse and the edge delay one reset pulse of up current (review finding R26).
 
 In attempt 1 the pump's up current was missing for the first 200 ns, so the run was no step response at all. At slow in attempt 3 the transistors pull the error in faster than the model in the first periods: from 900 ps at 46.9 ns to 573, 297 and 115 ps, where the model gives 729, 532 and 344 ps. Both then undershoot to about -180 ps (transistors) and -132 ps (model) and meet again within 2 ps after 0.8 us. In the tt run of attempt 1 the ring followed the curve of its own ring runs within 0.15 % in every divider period from the second on, and the model with these fits corrects 235 ps of a 1 ns step in its first period, which matches Icp·R·Kvco of the fits. The transistors correct about 1.5 times as much (1.4 times at tt), so the loop's proportional gain on transistors is larger than the product of the block fits. Whether the pump delivers more charge in a short pulse than its mid-pulse current says, or the ring answers a fast vctrl step more strongly than its static curve, has not been measured yet.
 
@@ -67,7 +70,10 @@ In attempt 1 the pump's up current was missing for the first 200 ns, so the run 
 | 5 | block fits added, filter preset corrected for the kick | | 863 s (lock error 125.18 ps) | | `python -m filar.loop --corner slow` on commit 7f83883, 2026-12-22 |
 | 6 | main run 1.2 us (tt and slow with the 36 ns start run; fast failed with it, its figure is with the 61 ns start run of commit 4094290) | 1153 s (lock error 12.42 ps) | 1133 s (lock error 65.83 ps) | 1208 s (lock error 31.41 ps) | see the results in loop.md |
 
-The machine was shared with other designers' runs during all of these. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow and leaves 47 s of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
+| 7 | vctrl step fit added to the block fits, reference stepped at its first edge after 200 ns (main run still 1.2 us) | 1208 s (lock error 13.44 ps) | 1046 s (lock error 57.79 ps) | 1253 s (lock error 25.74 ps) | `signoff sim signoff/filar_twin.toml loop --corner CORNER`, 2026-12-23, commit 4952f4d at tt and fast, 17320b0 at slow |
+| 8 | step run 55 ns instead of 64, start run 49 ns instead of 61 | | | 1214 s (lock error 25.74 ps) | `signoff sim signoff/filar_twin.toml loop --corner fast` on commit b268d0e, 2026-12-23 |
+
+The machine was shared with other designers' runs during all of these. In attempt 7 the unchanged ring runs at tt took 220 s against 168 s in the CI run on commit f39eb65 (loop.md), and in attempt 8 the block fits at fast took 88 s against 73 s with the longer step run, so the load moved these figures by more than the changes did. Attempts 4 and 5 show the limit that the run's length sets. A 1 ns phase step leaves charge on C1, and the error's tail decays with R·C1 (0.47 us at tt, 0.57 us at slow), so at slow the error is still -125 ps at 0.5 us and -58 ps at 0.87 us. With 0.9 us the lock row fails at slow. The main run is therefore 1.2 us, which reads 65.83 ps at slow and leaves 47 s of the 20 minutes at tt. The earlier runs read lower lock errors (13.10 ps in attempt 3, 18.1 to 34.6 ps in CI with 1.5 us) from a different start: the pump's missing up current let the error grow to 2.5 ns first, and at tt the error stayed within 15 ps of zero from 0.55 us on.
 
 ## Tap duty sigma over mismatch (the duty budget's 0.2 % a tap)
 

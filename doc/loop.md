@@ -5,10 +5,10 @@ The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim`
 1. One operating point gives the pump's hold voltage and the voltages of its bias nodes.
 2. The band search is replayed at the hold voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is timed only in the bands that the search visits, three to five of the eight. A higher band is never faster than a lower one, so a band's run ends where the nearest slower band already timed says its last edge must have come.
 3. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side. Secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
-4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), and the edge delay of the reference and feedback paths.
-5. A 61 ns run without the reference gives the first divider edge and the filter's state there.
-6. The main run lasts 1.2 us. It starts the reference 1 ns ahead of that divider edge, with the filter preset at the lock voltage less the supply ramp's kick and the pump's bias nodes at their operating point.
-7. The model is started from the run's state at the first reference edge after 30 ns and stepped to the run's end.
+4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), the edge delay of the reference and feedback paths, and the ring's dead time and pole from a 40 mV step of vctrl in the ring deck.
+5. A 49 ns run without the reference gives the first divider edge and the filter's state there.
+6. The main run lasts 1.2 us. It starts the reference in phase with that divider edge, with the filter preset at the lock voltage less the supply ramp's kick and the pump's bias nodes at their operating point, and steps the reference 1 ns ahead at its first edge after 200 ns.
+7. The model is started from the run's state half a reference period before the stepped edge and stepped to the run's end.
 
 The IP's supplies ramp from zero over 1 ns, because the TSPC divider has no operating point that ngspice can find with the supply already up (loop-operating-point.md). On that ramp the pump's bias takes 300 to 600 ns to settle through its bypass capacitors, and the up current is missing for the first 200 ns (loop-pump-bias-start.md). The bench therefore presets vbn, vbcn and the OTA output at their operating points, and vbp and vbcp, whose bypass capacitors return to vdd, at their operating points less vdd, since the ramp carries them up. The dump node is preset at the lock voltage. The pump's start-up still lifts vctrl to about 0.7 V for a few nanoseconds and leaves the filter some millivolts high (+6.8 mV at tt, +6.1 mV at slow). Each millivolt left on C1 would add a tail of about 34 ps to the response, which decays with R·C1 (0.47 us), so the bench reads the kick from the filter's charge at the start run's first divider edge and presets vctrl and C1 that much lower.
 
@@ -26,9 +26,9 @@ It also prints the time and the error at which the comparison starts, the fitted
 
 ## Comparison with the model
 
-The comparison starts at the first reference edge after 30 ns. By then the ring's bias has settled (it settles within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on). The preset step is then one reference period old. The first reference edge led by 0.82 ns at tt and 0.79 ns at slow (the kick correction moves the first divider edge a little), and at the comparison's start the error is 0.54 ns at tt and 0.90 ns at slow. A later start would compare a step that the loop has already mostly removed, and an earlier one a ring whose bias is still settling.
+The comparison starts at the stepped reference edge, the first after 200 ns. By then the ring's bias has settled (within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on, within 2 mV by 300 ns), and the loop has held the reference in phase since its first edge. The step therefore meets a loop at rest, and the error at the stepped edge is 1.02 ns at tt and 1.06 ns at fast.
 
-The model (TimeDomainLoop) takes the run's phase error at that edge and vctrl and the C1 voltage half a reference period before it, where the pump is idle. It is started one reference period before the edge, so that its reference edges fall on the run's, and its divider is placed so that its first error equals the run's. The placement is corrected for the pump pulse that precedes the first feedback edge, which speeds the ring up (about 24 ps of a 1 ns error with the tt figures). The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter and edge delay come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value.
+The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl after its fitted dead time and through its pole, so the model's delay line and pole are filled from the run's own vctrl before the start. The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's dead time and pole come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
 
 ## Results
 
@@ -52,6 +52,23 @@ The loop bench as `signoff run signoff/filar_twin.toml` ran it in `bash .ci/run`
 | ngspice CPU time, one thread (s) | 1060 | 995 | 1102 |
 
 CPU time at tt: 168 s for the hold point and the ring runs, 36 s for the block fits, 38 s for the start run and 818 s for the 1.2 us main run.
+
+The runs after the model's PFD fix and the step at 200 ns, `signoff sim signoff/filar_twin.toml loop --corner CORNER` on 2026-12-23, on the schematic, three at a time with other designers' runs on the machine:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Commit | 4952f4d | 17320b0 | 4952f4d |
+| Fitted ring dead time (ns), pole (MHz) | 2.88, 445 | 3.39, 125 | 2.14, 5259 |
+| First divider edge (ns) | 21.61 | 29.36 | 38.40 |
+| Stepped reference edge (ns), error there (ps) | 200.72, 1017 | 208.50, 948 | 217.49, 1058 |
+| lock_error_ps | 13.44 | 57.79 | 25.74 |
+| power_mw | 4.299 | 3.760 | 4.588 |
+| agreement_pct (limit 20) | 2.57 | 6.73 | 6.29 |
+| ngspice CPU time, one thread (s) | 1208 | 1046 | 1253 |
+
+CPU time at tt: 220 s for the hold point and the ring runs, 87 s for the block fits with the vctrl step, 49 s for the start run and 852 s for the main run. The same parts of the CI run above took 168, 36, 38 and 818 s, so the ring runs, which are unchanged, took 31 % more CPU time on the shared machine that day.
+
+Commit b268d0e shortened the vctrl step run from 64 to 55 ns and the start run from 61 to 49 ns. At fast it read the same lock error and power, 6.30 % of agreement, a dead time of 2.13 ns with a pole of 2751 MHz, and 1214 s of CPU time (`signoff sim signoff/filar_twin.toml loop --corner fast`, 2026-12-23, with two other runs of this bench's kind and other designers' runs on the machine). The block fits took 88 s there against 73 s in the longer run, so the machine's load, not the decks, set most of the difference, and the 20 minutes are not shown to hold at fast on this day's machine.
 
 ## Moving the loop to transistors
 

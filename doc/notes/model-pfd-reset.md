@@ -20,6 +20,8 @@ The loop run now starts its reference in phase with the first divider edge and s
 |---|---|---|---|
 | Ring dead time (ns) | 2.88 | 3.39 | 2.14 |
 | Ring pole (MHz) | 445 | 125 | 5259 |
-| agreement_pct (limit 20) | 2.57 | SLOW_AGREE | 6.29 |
+| agreement_pct (limit 20) | 2.57 | 6.73 | 6.29 |
 
 These come from `signoff sim signoff/filar_twin.toml loop --corner CORNER` on commit 4952f4d (tt and fast) and 17320b0 (slow), 2026-12-23. The pole at fast lies far above the loop, so the ring's answer there is a dead time alone.
+
+The dead time costs phase margin. The model bench at tt (`signoff sim signoff/filar_twin.toml model --corner tt`, schematic, 2026-12-23) read a margin of 56.94° with a dead time of 2.88 ns and a pole of 447 MHz on commit 17320b0, against 60.00° with the 307 MHz pole of |vbp| alone on commit 094e473. Bandwidth (3.144 to 3.189 MHz), spur (−53.90 dBc) and lock time (12.26 us) stayed within 0.01 MHz, 0.1 dB and 0.01 us. The bench's band runs at the hold voltage now end by the nearest slower band, as the loop bench's do. Its CPU time was 570 s against 496 s, with the step run added and the machine more loaded, as the unchanged ring runs took 4 to 27 % longer than before while the two bounded ones took 36 and 42 s against 47 and 48 s.
