@@ -43,12 +43,12 @@ The phase-domain model (filar/model.py) is fitted at each corner from block benc
 | Icp up and down | PFD and pump at both ends and the middle of the control window and at each lock voltage, vctrl held by a source that reads the current, in the middle of 4 ns up and dn pulses |
 | Net charge in phase, reset pulse | the same run, ref and fb in phase, the pump current integrated over one reference period (cp-charge-tail.md) and the up pulse's width |
 | R, C1, C2 | AC current into vctrl of the lpf cell loaded by the pump and the vco's bias cell, Z(s) fitted from 10 kHz to 50 MHz (model-filter-fit.md) |
-| Ring curve f(vctrl) | loop.ring_frequency at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
+| Ring curve f(vctrl) | ringtime.ring_frequency at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
 | Edge delay | ref source to ref_in, ref_in to up and fb to dn in the PFD, ring tap to clk1x through the buffer and AND, clk1x to fb_clk, from ring-like taps at the corner's ratio |
-| Pole from vctrl to the ring | AC response of vbp to vctrl at each lock voltage, the lowest −3 dB frequency |
+| Dead time and pole from vctrl to the ring | a 40 mV step of vctrl in the ring deck at the chosen band and lock voltage, the zero crossings of the ring's differential output fitted to a frequency step through a dead time and a pole (model-pfd-reset.md); the AC response of vbp is printed as well and used nowhere |
 | Duty by trim code, detector threshold | buffers, doubler, driver, load and detector behind ring-like taps, the trim stepped through its 16 codes in one transient; the threshold is the output duty at which the mean of clk_out meets the detector's reference divider |
 
-Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td)) / (1 + s/ωp), read with the pump currents at the lock voltage. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
+Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)) / (1 + s/ωp), read with the pump currents at the lock voltage, where td is the edge delay and tr and ωp are the ring's dead time and pole behind vctrl. The ring answers vctrl after 2.9, 3.4 and 2.1 ns at tt, slow and fast, from the control follower in the vco's bias (loop bench runs of model-pfd-reset.md). The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
 
 Runs: `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22, schematic, with the reworked ring bias. slow ran on commit cea789e, tt on a6984cf and fast on 602c0e8. These commits differ only in where the trim steps start and which pump levels are run. The figures come from the model, fitted from the schematic.
 
