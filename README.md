@@ -56,7 +56,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists, the layout, pytest, `signoff run` on each configuration in signoff/, and the pending list:
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The target fails if any part fails. The drawn vco's configuration runs at a lower priority, so that it uses the cores that the whole design's configuration leaves idle.
 
     make check
 
