@@ -13,11 +13,20 @@ proc ringcell::fet {type name x y wf l nf {viadrn 100} {viasrc 100}} {
     return [filar::fet $type $name $x $y $wf $l $nf 1 viasrc $viasrc viadrn $viadrn viagate 100]
 }
 
-# Place a band pull-up: one finger, gate bar below only, no vias on the stripes; the
-# generator then draws the diffusion 0.095 um above the centre
-proc ringcell::fet_up {name x y} {
-    return [filar::fet sg13_lv_pmos $name $x $y 0.3 2.0 1 1 viasrc 0 viadrn 0 viagate 100 \
-        topc 0 botc 1]
+# Place a band pull-up: one finger with a gate bar at each end and the generator's
+# via on the outer stripe, which is the drain. With a bar at one end only, the ring
+# comes so close to the gate that pSD covers it by 0.22 um (pSD.i wants 0.30). The bars
+# are kept short and unjoined to the stripes so that the drain via clears them on
+# Metal1 and Metal2. The generator does not mirror, so the outer stripe is its left
+# one (D) on the n side and its right one (S) on the p side.
+proc ringcell::fet_up {name x y side} {
+    if {$side eq "n"} {
+        set vias {viadrn 100 viasrc 0}
+    } else {
+        set vias {viadrn 0 viasrc 100}
+    }
+    return [filar::fet sg13_lv_pmos $name $x $y 0.3 2.0 1 1 {*}$vias \
+        viagate 40 polycov 50 conn_gates 0 topc 1 botc 1]
 }
 
 # Mirror an x coordinate about the cell's centre line
@@ -215,17 +224,16 @@ namespace eval ringcell {
 
         # pull-ups stacked in one column under c1, sharing their ring sides and n-well; the
         # column's well meets the next cell's at the edge, since a gap under 0.62 um fails
-        # NW.b. Each drain leaves on Metal2 over the ring, from a via above its stripe that
-        # keeps 0.21 um from the gate bar's Metal2.
+        # NW.b. The rows are 1.48 um apart (the ring's 1.78 um less one shared side), and
+        # the lowest keeps its ring where it was, clear of the switches below. Each drain
+        # leaves on Metal2 over the ring, level with its stripe.
         set xup [X 2.16]
         set xexit [X 0.34]
-        foreach bit {2 1 0} y {13.65 14.94 16.23} xline {5.1 5.75 6.4} {
-            set up [fet_up up${bit}_$side $xup $y]
-            filar::rect metal1 [X 3.35] [expr {$y + 0.015}] [X 3.86] [expr {$y + 0.175}]
-            set ydrain [expr {$y + 0.225}]
-            filar::rect metal1 [X 0.84] [expr {$y + 0.015}] [X 1.10] [expr {$y + 0.37}]
-            filar::rect via1 [X 0.84] [expr {$ydrain - 0.13}] [X 1.10] [expr {$ydrain + 0.13}]
-            filar::rect metal2 [X 0.825] [expr {$y + 0.08}] [X 1.115] [expr {$y + 0.37}]
+        foreach bit {2 1 0} y {13.745 15.225 16.705} xline {5.1 5.75 6.4} {
+            set up [fet_up up${bit}_$side $xup $y $side]
+            filar::rect metal1 [X 3.35] [expr {$y - 0.08}] [X 3.86] [expr {$y + 0.08}]
+            set ydrain $y
+            filar::rect metal1 [X 0.82] [expr {$y - 0.17}] [X 1.12] [expr {$y + 0.17}]
             filar::track metal2 0.29 [X 0.97] $ydrain $xexit $ydrain
 
             # gate: across on Metal2 to a riser clear of the other gates, down on Metal4 to its line
@@ -248,8 +256,8 @@ namespace eval ringcell {
         filar::track metal4 0.3 $xexit $ydrain0 [X 7.9] $ydrain0
         filar::track metal4 0.3 [X 7.9] $ydrain0 [X 7.9] $ylow
 
-        # column ring to vdd
-        tie $xup [expr {16.23 + 0.645}] $yvdd
+        # column ring to vdd, off to the side of the top gate bar
+        tie [X 3.16] [expr {16.705 + 0.74}] $yvdd
 
         # capacitors: switched ones over their switches, the fixed one over vss
         set plates [list \
