@@ -231,7 +231,11 @@ namespace eval ringcell {
         set xexit [X 0.34]
         foreach bit {2 1 0} y {13.745 15.225 16.705} xline {5.1 5.75 6.4} {
             set up [fet_up up${bit}_$side $xup $y $side]
+
+            # source to the ring side on Metal1
             filar::rect metal1 [X 3.35] [expr {$y - 0.08}] [X 3.86] [expr {$y + 0.08}]
+
+            # drain out over the ring; its Metal1 is widened to the minimum area
             set ydrain $y
             filar::rect metal1 [X 0.82] [expr {$y - 0.17}] [X 1.12] [expr {$y + 0.17}]
             filar::track metal2 0.29 [X 0.97] $ydrain $xexit $ydrain

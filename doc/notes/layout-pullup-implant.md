@@ -16,3 +16,5 @@ Each pull-up now has a gate bar at both ends, so the ring is 0.44 um from the ga
 The Metal1 under the drain via is widened to 0.30 um by 0.34 um for the Metal1 minimum area (M1.d). A column is now 0.57 um taller (1.48 um from row to row); its lowest ring stays where it was, and the vdd tie moves 1 um inward, clear of the top gate bar's via.
 
 With this, the same commands give zero DRC errors, an LVS match of 330 devices and 12 ports, and 1416.7 fF of wiring capacitance from the extraction (2026-12-23, commit ede9e40). The transistor sizes, and therefore the schematic, are unchanged.
+
+The ring bench on that extracted vco (`signoff sim signoff/vco.toml ring --corner tt`, commit ede9e40, 2026-12-23, 1145 s of ngspice CPU time) gives 257.47 MHz in the lowest band, 599.73 MHz in the highest and 85.42 MHz of overlap between neighbouring bands.
