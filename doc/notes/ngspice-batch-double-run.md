@@ -17,7 +17,7 @@ One log of each kind of deck was read for its count of "Doing analysis" lines, f
 | fit_pump, fit_filter, fit_delay, fit_step, fit_pole, fit_trim, fit_detector | 1 | 1 (pump, filter, delay and step rerun without quit) |
 | isf | 1 | not rerun |
 | frozen ring noise, pump noise | 2 (an .op and a .noise, both asked for) | not rerun |
-| reference noise | 3 (an .op and a .noise at each asked trip level) | not rerun |
+| reference noise | 3 (a dc sweep to find the trip point, an .op there and a .noise, each asked for) | not rerun |
 | duty chain, threshold and hold decks | 1 | not rerun |
 
 Only the hold deck ran twice. It is a single operating point, so the fix saves little time, but it also keeps every later deck with an .op or a .meas line from doing the same.
