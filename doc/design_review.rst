@@ -347,9 +347,12 @@ configuration.
        on the drawn vco would fit on top.
      - serious
      - make check runs pytest and the two configurations side by side; drift is a bench of its
-       own; each band's curve comes from one run; the bias starts from presets, checked against a
-       run of half the length; the model bench's ring runs keep their bounds.
-     - The CI wall time and each bench's CPU time, recorded in the README after the next CI run.
+       own; each band's curve comes from one run, every timed level checked in two halves; the
+       model bench's ring runs keep their bounds; decks no longer simulate twice in batch mode.
+       Presets of the present bias did not shorten the start, and are not used
+       (ring-one-run-curves.md).
+     - The CI wall time and each bench's CPU time in the README; the comparison of one-run curves
+       with separate runs in ring-one-run-curves.md; tests/test_ngspice.py for the single run.
    * - R28
      - The drawing script of the replica bias assigns tracks, checks clashes and nudges devices
        until they fit, which makes it a placer and router rather than a short hand-placed script,
