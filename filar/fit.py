@@ -817,7 +817,8 @@ class RingFit:
 def ring_search(run_dir, vdd, hold, ratios, log=print):
     """Replay the band search at each divide ratio, then find each lock point and the slope there.
 
-    The ring is timed at the hold voltage in every band that the searches visit. The first
+    The ring is timed at the hold voltage in every band that the searches can visit with their
+    counts read one off, which the logic's search around the model may reach. The first
     chosen band is also timed at the window's end beyond its target, which gives the curve's
     relative slope; every chosen band is then timed once more, at the point that puts its
     predicted lock voltage midway from the hold voltage, where the chord's slope equals the
@@ -839,6 +840,9 @@ def ring_search(run_dir, vdd, hold, ratios, log=print):
         known = {b: frequency for (b, vctrl), frequency in measured.items() if vctrl == round(float(hold), 4)}
         return ring(band, hold, slowest=ringtime.slower_band(known, band))
 
+    # Time every band that the logic's search can reach, since its counts are exact to ±1 only
+    for ndiv in ratios:
+        plan.reachable_bands(at_hold, ndiv)
     bands = {ndiv: plan.choose_band(at_hold, ndiv) for ndiv in ratios}
     log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
 

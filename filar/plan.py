@@ -103,3 +103,34 @@ def choose_band(frequency_at_hold, ndiv):
         return band
     errors = [abs(count(candidate, FINAL_WINDOW) - FINAL_WINDOW) for candidate in (band, band + 1)]
     return band if errors[0] <= errors[1] else band + 1
+
+
+def reachable_bands(frequency_at_hold, ndiv, slack=1):
+    """Return every band that the search can visit when each of its counts reads up to slack off.
+
+    The logic's count of fb_clk is exact to ±1, so a band whose count lies within slack of the
+    search window can send the search down either branch. Every band of either branch is asked
+    for, the last band of a branch and the next slower one included.
+    """
+    def count(band):
+        return frequency_at_hold(band) / ndiv * SEARCH_WINDOW * REF_PERIOD
+
+    visited = set()
+
+    def descend(band, bits):
+        if not bits:
+            visited.add(band)
+            if band < 7 and count(band) > SEARCH_WINDOW - slack:
+                visited.add(band + 1)
+                frequency_at_hold(band + 1)
+            return
+        trial = band | bits[0]
+        visited.add(trial)
+        counted = count(trial)
+        if counted > SEARCH_WINDOW - slack:
+            descend(trial, bits[1:])
+        if counted <= SEARCH_WINDOW + slack:
+            descend(band, bits[1:])
+
+    descend(0, (4, 2, 1))
+    return visited
