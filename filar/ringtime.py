@@ -26,6 +26,11 @@ LEVEL_SETTLE = 40e-9
 HALVES_TOLERANCE = 5e-4
 CONTROL_EDGE = 50e-12
 
+# A level still settling is run again with a longer lead-in, at most twice
+# The extracted ring at slow read band 0's halves 0.23 % apart from 55 ns.
+SETTLE_EXTENSION = 40e-9
+RERUNS = 2
+
 # Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
 # Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
 # read 22.3 ps of lock error, where 0.453 V with the ring 0.14 % fast had read 15.9 ps.
@@ -82,6 +87,10 @@ xwclk1x clk1x 0 cparasitic C=6f
 """
 
 
+class NotSettled(ngspice.SimulationError):
+    pass
+
+
 def timed_level(rises, start, end, periods, where, tolerance=HALVES_TOLERANCE):
     """Time the ring over the rising edges between start and end, in two halves.
 
@@ -108,23 +117,24 @@ def timed_level(rises, start, end, periods, where, tolerance=HALVES_TOLERANCE):
     early = half / (rises[half] - rises[0])
     late = half / (rises[counted] - rises[half])
     if abs(early - late) > tolerance * late:
-        raise ngspice.SimulationError(
+        raise NotSettled(
             f"ring {where}: not settled, its two halves read {early / 1e6:.3f} and "
             f"{late / 1e6:.3f} MHz")
     return counted / (rises[counted] - rises[0]), first
 
 
-def level_schedule(durations):
+def level_schedule(durations, extra=None):
     """Return each level's step time and timing window, and the stop time.
 
     The first level is timed from RING_START after power-up, each later one from LEVEL_SETTLE
-    after its step; a level's duration is its timing window.
+    after its step, each lengthened by its share of extra; a level's duration is its timing window.
     """
+    extra = extra or [0.0] * len(durations)
     steps, windows = [], []
     time = 0.0
     for index, duration in enumerate(durations):
         steps.append(time)
-        begin = time + (RING_START if index == 0 else LEVEL_SETTLE)
+        begin = time + (RING_START if index == 0 else LEVEL_SETTLE) + extra[index]
         windows.append((begin, begin + duration))
         time = begin + duration
     return steps, windows, time
@@ -166,7 +176,8 @@ def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIO
     a 50 ps edge, and each later level is timed from LEVEL_SETTLE after its step, in two
     halves. bounds gives, for each level, a frequency that the ring is known not to fall below
     (or None), which ends that level where a ring 10 % slower than that would give its last
-    timed edge. A level too slow for its window is run again, for as long as its first period
+    timed edge. A level whose halves disagree is run again with a lead-in longer by
+    SETTLE_EXTENSION, at most RERUNS times. A level too slow for its window is run again, for as long as its first period
     shows it needs.
     """
     levels = list(levels)
@@ -176,23 +187,33 @@ def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIO
     where = f"at band {band}"
     durations = [level_duration(bound, periods) for bound in bounds]
     name = name or f"ring_b{band}_" + "_".join(f"{level:.3f}" for level in levels)
-    for _ in range(2):
-        steps, windows, stop = level_schedule(durations)
+    extra = [0.0] * len(levels)
+    for attempt in range(RERUNS + 1):
+        steps, windows, stop = level_schedule(durations, extra)
         source = control_steps(levels, steps) if len(levels) > 1 else levels[0]
         wave = f"{name}.dat"
         ngspice.run(ring_deck(vdd, band, source, nsel, stop, wave=wave), run_dir, name=name)
         data = edges.read_wrdata(Path(run_dir) / wave)
         rises = edges.crossings(data["time"], data["v(clk1x)"], vdd / 2)
-        frequencies, short = [], False
+        frequencies, again = [], False
         for index, (level, (begin, end)) in enumerate(zip(levels, windows)):
-            frequency, first = timed_level(rises, begin, end, periods, f"{where}, vctrl {level:.3f} V")
+            try:
+                frequency, first = timed_level(rises, begin, end, periods, f"{where}, vctrl {level:.3f} V")
+            except NotSettled:
+                # Wait longer before a level that is still settling, a bounded number of times
+                if attempt == RERUNS:
+                    raise
+                extra[index] += SETTLE_EXTENSION
+                frequencies.append(None)
+                again = True
+                continue
             frequencies.append(frequency)
 
             # Lengthen a level that was too slow for its window
             if frequency is None:
                 durations[index] = (periods + 2) * first * RING_MARGIN
-                short = True
-        if not short:
+                again = True
+        if not again:
             return frequencies
     raise ngspice.SimulationError(f"ring {where}: too few periods in {stop * 1e9:.1f} ns")
 

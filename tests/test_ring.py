@@ -100,10 +100,10 @@ def test_the_level_schedule_and_the_control_steps():
     assert source == "pwl(0 0.300000 7.500000e-08 0.300000 7.505000e-08 0.800000)"
 
 
-def fake_ring(curve, runs, tmp_path):
+def fake_ring(curve, runs, tmp_path, settled=30e-9):
     """Return a stand-in for ngspice.run: a ring whose frequency follows vctrl, written as a wave.
 
-    curve(vctrl) gives the frequency. The ring starts at 5 ns 20 % fast and settles by 30 ns.
+    curve(vctrl) gives the frequency. The ring starts at 5 ns 20 % fast and settles by settled.
     """
     def run(deck, run_dir, name="deck"):
         stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
@@ -116,7 +116,7 @@ def fake_ring(curve, runs, tmp_path):
             vctrl = np.interp(time, values[0::2], values[1::2])
         else:
             vctrl = np.full_like(time, float(source))
-        frequency = curve(vctrl) * (1 + 0.2 * np.clip((30e-9 - time) / 25e-9, 0, 1))
+        frequency = curve(vctrl) * (1 + 0.2 * np.clip((settled - time) / (settled - 5e-9), 0, 1))
         frequency[time < 5e-9] = 0
         phase = np.cumsum(frequency) * 10e-12 + 0.123
         clock = 0.6 - 0.6 * np.cos(2 * np.pi * phase)
@@ -157,6 +157,7 @@ def test_a_start_too_short_for_the_ring_fails_its_halves(monkeypatch, tmp_path):
     runs = []
     monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path))
     monkeypatch.setattr(ringtime, "RING_START", 10e-9)
+    monkeypatch.setattr(ringtime, "RERUNS", 0)
     with pytest.raises(ngspice.SimulationError, match="not settled"):
         ringtime.ring_curve(tmp_path, 1.2, 0, [0.3, 0.8], 2, bounds=[800e6, 500e6], periods=8)
 
@@ -197,3 +198,21 @@ def test_crossing_fields_need_a_plain_corner():
 
 def test_crossing_with_an_unknown_field_fails_before_any_run():
     assert ring.main(["--corner", "slow", "--at", "voltage=1.0"]) == 2
+
+
+def test_a_level_still_settling_is_run_again_with_a_longer_lead_in(monkeypatch, tmp_path):
+    print("a ring that settles only by 80 ns: the 55 ns start fails its halves, 95 ns passes")
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path, settled=80e-9))
+    frequency = ringtime.ring_frequency(tmp_path, 1.2, 0, 0.3, 2, slowest=800e6, periods=8)
+    assert frequency == pytest.approx(900e6, rel=2e-4)
+    assert len(runs) == 2
+    assert runs[1][0] == pytest.approx(runs[0][0] + ringtime.SETTLE_EXTENSION)
+
+
+def test_a_level_that_never_settles_fails_after_its_reruns(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_ring(falling_curve, runs, tmp_path, settled=400e-9))
+    with pytest.raises(ngspice.SimulationError, match="not settled"):
+        ringtime.ring_frequency(tmp_path, 1.2, 0, 0.3, 2, slowest=800e6, periods=8)
+    assert len(runs) == ringtime.RERUNS + 1
