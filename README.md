@@ -16,28 +16,41 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (transistor loop) | 8.97 ps | 44.09 ps | 30.43 ps | 100 ps | loop CORNER |
-| Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.30 mW | | | 16 mW (stretch 10) | loop tt |
-| Phase-step agreement of model and transistors (open) | 28.85 % | 27.99 % | 45.01 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1161 s | 1048 s | 1135 s | 20 min planned | loop CORNER |
-| Ring range, lowest to highest | 287.7 to 838.5 MHz | 305.6 to 841.4 MHz | 295.7 to 830.3 MHz | 430 to 570 MHz | ring CORNER |
-| Least band overlap | 92.7 MHz | 64.9 MHz | 103.0 MHz | 20 MHz | ring CORNER |
-| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.123 V | 0.051 V | -0.645 V | 0 V | ring CORNER |
-| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.14 to 3.20 MHz | 2.49 to 2.50 MHz | 3.09 to 3.11 MHz | 2 to 4.5 MHz | model CORNER |
-| Phase margin, worst ratio (model) | 60.0° | 61.3° | 60.5° | at least 50° | model CORNER |
-| Reference spur at the ring, worst ratio (model) | −53.9 dBc | −59.3 dBc | −48.8 dBc | −35 dBc | model CORNER |
+| Lock error, last 20 reference cycles (transistor loop) | 13.86 ps | 77.02 ps | 27.69 ps | 100 ps | loop CORNER |
+| Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.298 mW | | | 16 mW (stretch 10) | loop tt |
+| Phase-step agreement of model and transistors | 4.36 % | 4.88 % | 4.07 % | 20 % | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1338 s | 1224 s | 1285 s | 20 min planned | loop CORNER |
+| Ring range, lowest to highest | 287.6 to 829.6 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER |
+| Least band overlap | 93.6 MHz | 63.8 MHz | 107.4 MHz | 20 MHz | ring CORNER |
+| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.053 V | -0.726 V | 0 V | drift CORNER |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.18 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
+| Phase margin, worst ratio (model) | 56.9° | 58.2° | 58.4° | at least 50° | model CORNER |
+| Reference spur at the ring, worst ratio (model) | −54.8 dBc | −61.3 dBc | −48.5 dBc | −35 dBc | model CORNER |
 | Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
-| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 117.8 ps | | 15 ps | model slow |
-| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 47.714 to 52.749 % | 47.065 to 53.674 % | 48.233 to 52.322 % | 48 to 52 % | duty CORNER |
-| Period step after trim, 8 mismatch samples (stretch, open) | 29.4 to 91.2 ps | 38.5 to 119.8 ps | 21.1 to 83.0 ps | 20 ps | duty CORNER |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.4 ps | | 15 ps | model slow |
+| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 47.002 to 53.927 % | 46.693 to 54.023 % | 47.466 to 53.067 % | 48 to 52 % | duty CORNER |
+| Period step after trim, 8 mismatch samples (stretch, open) | 32.6 to 126.0 ps | 31.9 to 133.5 ps | 33.9 to 122.7 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
-| Drawn vco: ring range, lowest to highest (extracted) | 258.5 to 609.6 MHz | 273.4 to 601.8 MHz | 263.7 to 606.5 MHz | 430 to 570 MHz | vco ring CORNER |
-| Drawn vco: least band overlap (extracted) | 84.8 MHz | 60.4 MHz | 92.7 MHz | 20 MHz | vco ring CORNER |
-| Drawn vco: area, DRC, LVS | 19400 um², no violation, 306 devices and 12 ports match | | | zero errors, match | vco |
+| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | VCO_SLOW_RANGE | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
+| Drawn vco: least band overlap (extracted) | 85.4 MHz | VCO_SLOW_OVERLAP | 95.2 MHz | 20 MHz | vco ring CORNER |
+| Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
 
-Runs "loop CORNER", "ring CORNER", "model CORNER" and "duty CORNER" are the loop, ring, model and duty benches of signoff/filar_twin.toml (`python -m filar.loop`, `python -m filar.ring`, `python -m filar.modelbench`, `python -m filar.duty`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 4c601c9 with an empty HOME, on 2026-12-23. That run passed pytest (226 cases), and its spec check read 12 of 19 items passed, every other item on signoff/pending, in 2819 s; its three faults were caught in 1515 s, and the verdict was SIGNOFF OPEN. The whole of `bash .ci/run` took about 117 minutes on the machine's 8 cores, and it failed at its last configuration, signoff/vco.toml, as the next paragraph says. The ring bench took 1208, 964 and 1139 s of ngspice at tt, slow and fast, the model bench 518, 747 and 639 s, and the duty bench 338 to 463 s a mismatch sample. The model bench fits the model from block benches at the corner, and the datasheet's section Loop model describes the fits (its tables there come from earlier runs on the same bias, named with their commits). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim lists every sample. Run "logic" is the logic bench (`python -m filar.logic`), the RTL in Icarus around the model with fits typed from the datasheet. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate).
+Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 5ba424a with an empty HOME, on 2026-12-23, except the model bench at tt, whose figures come from `signoff sim signoff/filar_twin.toml model --corner tt,slow,fast` on commit 5581be5 (slow and fast gave the CI run's figures again). In that CI run the model bench failed at tt: the logic's band search around the model reached band 1, which the fit had not timed, because band 2 counted 32.08 against the window of 32 and the logic's count is exact to ±1 only. Commit 5581be5 times every band that the search can reach with its counts one off (filar/plan.py, reachable_bands). The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. In that run DRC found no violation, LVS matched 306 devices and 12 ports and the layout fault was caught, but the ring rows failed, because the ring bench listed the divider, driver, pump and filter, which have no layout, so signoff did not judge them on the extracted vco. Commit 123d067 gives the bench the vco alone and lets the ring bench take those blocks from their schematics. On a fresh clone of 123d067 with an empty HOME, pytest passed (226 cases) and `signoff run signoff/vco.toml` gave SIGNOFF PASS, with the ring rows above on the extracted vco (1800, 1446 and 1742 s of ngspice at tt, slow and fast). A whole `bash .ci/run` on 123d067 was not run; the filar_twin figures are from the run on 4c601c9, whose inputs 123d067 changes only in filar/ring.py, where the added blocks are skipped when the netlist already holds them. The whole design's benches still run the vco's schematic (signoff/pending, vco-layout-in-benches).
+Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at tt and fast, but at slow band 0's first level failed its two-halves check (602.6 against 604.0 MHz): the extracted ring at slow settles more slowly than the schematic. Commit ce06456 runs such a level again with a 40 ns longer lead-in, at most twice. VCO_SLOW_RUN
+
+### CI time and CPU
+
+`bash .ci/run` on the fresh clone of 5ba424a took CI_WALL of wall time on the machine's 8 cores, against 116 min 21 s on commit 00f0fbe: 2 minutes of set-up, then pytest (259 cases, 608 s), signoff/filar_twin.toml and signoff/vco.toml side by side. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| ring (schematic, 8 runs) | 685 s | 613 s | 779 s |
+| drift (16 to 18 runs) | 624 s | 586 s | 764 s |
+| duty, a mismatch sample | 444 to 485 s | 390 to 441 s | 400 to 435 s |
+| model | 699 s (commit 5581be5) | 890 s | 642 s |
+| loop | 1338 s | 1224 s | 1285 s |
+| vco ring (extracted, 8 runs) | 1168 s | VCO_SLOW_CPU | 1276 s |
 
 Block figures at each corner, and the drawn vco, are in the datasheet (doc/datasheet.md).
 
