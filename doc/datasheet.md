@@ -25,14 +25,15 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage and the reference 1 ns ahead of the divider, for 1.2 us (loop.md). Runs: `loop CORNER`, in CI on commit 4c601c9 (2026-12-23).
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge and steps 1 ns ahead at its first edge after 200 ns, once the pump's and the ring's biases have settled, and the run lasts 1.2 us (loop.md). The model is compared from that edge (model-pfd-reset.md). Runs: `loop CORNER`, in CI on commit 5ba424a (2026-12-23), schematic.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
-| Band chosen, lock voltage (V) | 2, 0.5285 | 2, 0.5622 | 4, 0.5810 |
-| Largest phase error, last 20 reference cycles (ps) | 8.97 | 44.09 | 30.43 |
-| Power of vdd and vddo (mW) | 4.299 | 3.760 | 4.588 |
+| Band chosen, lock voltage (V) | 2, 0.5357 | 2, 0.5656 | 4, 0.5541 |
+| Largest phase error, last 20 reference cycles (ps) | 13.86 | 77.02 | 27.69 |
+| Phase-step agreement of model and transistors (%) | 4.36 | 4.88 | 4.07 |
+| Power of vdd and vddo (mW) | 4.298 | 3.763 | 4.629 |
 
 ## Loop model
 
