@@ -41,7 +41,7 @@ Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extract
 
 ### CI time and CPU
 
-`bash .ci/run` on the fresh clone of 5ba424a took CI_WALL of wall time on the machine's 8 cores, against 116 min 21 s on commit 00f0fbe: 2 minutes of set-up, then pytest (259 cases, 608 s), signoff/filar_twin.toml and signoff/vco.toml side by side. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+`bash .ci/run` on the fresh clone of 5ba424a took 80 min 40 s of wall time on the machine's 8 cores, against 116 min 21 s on commit 00f0fbe: 2 minutes of set-up, then pytest (259 cases, 608 s), signoff/filar_twin.toml (spec check 3142 s, faults 1665 s) and signoff/vco.toml (spec check 3420 s) side by side. Both configurations ended with SIGNOFF FAIL, on the two faults described above, and the filter fault was not judged, since the model bench's failure at tt left phase_margin failing without it. The model bench at three corners and the drawn vco's ring bench at slow, run outside CI to check the two fixes, shared the machine with its last 20 minutes. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|

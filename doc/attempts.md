@@ -165,6 +165,6 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | Attempt | Change | Wall time | Run |
 |---|---|---|---|
 | 0 | pytest, signoff/filar_twin.toml and signoff/vco.toml one after another; 16 ring runs and the drift replay in the ring bench of both configurations | 116 min 21 s | CI on a fresh clone of commit 00f0fbe, 2026-12-23 |
-| 1 | the three parts side by side in make check, the drawn vco's configuration at a lower priority; drift a bench of its own; one ring run a band; bounded band runs in the model bench; the hold deck no longer simulated twice | CI_WALL | `bash .ci/run` on a fresh clone of commit 5ba424a, 2026-12-23 |
+| 1 | the three parts side by side in make check, the drawn vco's configuration at a lower priority; drift a bench of its own; one ring run a band; bounded band runs in the model bench; the hold deck no longer simulated twice | 80 min 40 s | `bash .ci/run` on a fresh clone of commit 5ba424a, 2026-12-23 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
