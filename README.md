@@ -31,13 +31,13 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 | Duty after trim, even and odd cycles over 8 mismatch samples (open) | 47.002 to 53.927 % | 46.693 to 54.023 % | 47.466 to 53.067 % | 48 to 52 % | duty CORNER |
 | Period step after trim, 8 mismatch samples (stretch, open) | 32.6 to 126.0 ps | 31.9 to 133.5 ps | 33.9 to 122.7 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
-| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | VCO_SLOW_RANGE | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
-| Drawn vco: least band overlap (extracted) | 85.4 MHz | VCO_SLOW_OVERLAP | 95.2 MHz | 20 MHz | vco ring CORNER |
+| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
+| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.2 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
 | Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
 
 Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 5ba424a with an empty HOME, on 2026-12-23, except the model bench at tt, whose figures come from `signoff sim signoff/filar_twin.toml model --corner tt,slow,fast` on commit 5581be5 (slow and fast gave the CI run's figures again). In that CI run the model bench failed at tt: the logic's band search around the model reached band 1, which the fit had not timed, because band 2 counted 32.08 against the window of 32 and the logic's count is exact to ±1 only. Commit 5581be5 times every band that the search can reach with its counts one off (filar/plan.py, reachable_bands). The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at tt and fast, but at slow band 0's first level failed its two-halves check (602.6 against 604.0 MHz): the extracted ring at slow settles more slowly than the schematic. Commit ce06456 runs such a level again with a 40 ns longer lead-in, at most twice. VCO_SLOW_RUN
+Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at tt and fast, but at slow band 0's first level failed its two-halves check (602.6 against 604.0 MHz): the extracted ring at slow settles more slowly than the schematic. Commit ce06456 runs such a level again with a 40 ns longer lead-in, at most twice. The slow figures in the table come from `signoff sim signoff/vco.toml ring --corner slow` on commit ce06456 (2026-12-23), where every band's first level needed one longer lead-in (band 0 two) and the bench took 2044 s of ngspice CPU, against 1446 s for the 16 runs of the old bench at slow. The rerun in that run and on 5581be5 leaves the configuration's other figures as the CI run gave them; a whole `bash .ci/run` on the last commit was not run in the session.
 
 ### CI time and CPU
 
@@ -50,7 +50,7 @@ Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extract
 | duty, a mismatch sample | 444 to 485 s | 390 to 441 s | 400 to 435 s |
 | model | 699 s (commit 5581be5) | 890 s | 642 s |
 | loop | 1338 s | 1224 s | 1285 s |
-| vco ring (extracted, 8 runs) | 1168 s | VCO_SLOW_CPU | 1276 s |
+| vco ring (extracted, 8 runs) | 1168 s | 2044 s (commit ce06456) | 1276 s |
 
 Block figures at each corner, and the drawn vco, are in the datasheet (doc/datasheet.md).
 
