@@ -37,7 +37,7 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 
 Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 5ba424a with an empty HOME, on 2026-12-23, except the model bench at tt, whose figures come from `signoff sim signoff/filar_twin.toml model --corner tt,slow,fast` on commit 5581be5 (slow and fast gave the CI run's figures again). In that CI run the model bench failed at tt: the logic's band search around the model reached band 1, which the fit had not timed, because band 2 counted 32.08 against the window of 32 and the logic's count is exact to ±1 only. Commit 5581be5 times every band that the search can reach with its counts one off (filar/plan.py, reachable_bands). The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at tt and fast, but at slow band 0's first level failed its two-halves check (602.6 against 604.0 MHz): the extracted ring at slow settles more slowly than the schematic. Commit ce06456 runs such a level again with a 40 ns longer lead-in, at most twice. The slow figures in the table come from `signoff sim signoff/vco.toml ring --corner slow` on commit ce06456 (2026-12-23), where every band's first level needed one longer lead-in (band 0 two) and the bench took 2044 s of ngspice CPU, against 1446 s for the 16 runs of the old bench at slow. The rerun in that run and on 5581be5 leaves the configuration's other figures as the CI run gave them; a whole `bash .ci/run` on the last commit was not run in the session.
+Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at tt and fast, but at slow band 0's first level failed its two-halves check (602.6 against 604.0 MHz): the extracted ring at slow settles more slowly than the schematic. Commit ce06456 runs such a level again with a 40 ns longer lead-in, at most twice. The slow figures in the table come from `signoff sim signoff/vco.toml ring --corner slow` on commit ce06456 (2026-12-23), where every band's first level needed one longer lead-in (band 0 two) and the bench took 2044 s of ngspice CPU, against 1446 s for the 16 runs of the old bench at slow. Every other figure of both configurations is the CI run's on 5ba424a; a whole `bash .ci/run` on the last commit was not run in the session.
 
 ### CI time and CPU
 
