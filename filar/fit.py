@@ -502,8 +502,7 @@ def step_deck(vdd, band, vctrl, nsel):
         raise FitError("the ring deck has no vctrl source to step")
     step = (f"vctrl vctrl 0 pwl(0 {high:.4f} {STEP_AT:.4e} {high:.4f} "
             f"{STEP_AT + STEP_EDGE:.4e} {low:.4f})\n")
-    lines = [line for line in deck.replace(source, step).splitlines() if not line.startswith(".meas")]
-    body = "\n".join(line for line in lines if line != ".end")
+    body = "\n".join(line for line in deck.replace(source, step).splitlines() if line != ".end")
     return body + """
 .save v(xvco.x_p) v(xvco.x_n)
 .control

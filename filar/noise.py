@@ -307,7 +307,7 @@ def isf_deck(vdd, band, vctrl, nsel, kicks, stop, step):
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {level:.6e}",
                    f"{start + KICK_WIDTH - KICK_EDGE:.6e} {level:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
     saved = " ".join(f"v(xvco.{node})" for node in RING_NODES)
-    lines = [line for line in deck.splitlines() if not line.startswith((".meas", ".tran", ".end"))]
+    lines = [line for line in deck.splitlines() if not line.startswith((".tran", ".end"))]
     lines += [
         "* charge kicks into one ring node, a bench stimulus",
         f"ikick 0 xvco.{KICKED_NODE} pwl({' '.join(points)})",

@@ -49,16 +49,13 @@ PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp"
 def ring_deck(vdd, band, vctrl, nsel, stop, wave=None):
     """Ring with its buffers, doubler, divider and driver, vctrl from the bench.
 
-    vctrl is a level, or a pwl text that steps it. With a wave file the deck writes clk1x there
-    and measures nothing; without one it measures the edges after RING_SETTLE.
+    vctrl is a level, or a pwl text that steps it. With a wave file the deck writes clk1x there;
+    without one it holds the transient alone, for a caller that adds its own output.
     """
     codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)
     source = vctrl if isinstance(vctrl, str) else f"{vctrl}"
     if wave is None:
-        timing = f""".tran 20p {stop} 0 20p
-.meas tran t_first when v(clk1x)={vdd / 2} rise=1 td={RING_SETTLE:.3e}
-.meas tran t_second when v(clk1x)={vdd / 2} rise=2 td={RING_SETTLE:.3e}
-.meas tran t_last when v(clk1x)={vdd / 2} rise=last"""
+        timing = f".tran 20p {stop} 0 20p"
     else:
         timing = f""".save v(clk1x)
 .tran 20p {stop:.6e} 0 20p
