@@ -10,6 +10,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from filar import edges, ngspice, plan, ringtime
+from filar.plan import code_pins, pwl
 
 BITS = 4
 CODES = 1 << BITS
@@ -176,33 +177,11 @@ def bisect_threshold(decide, low, high, steps):
 
 # Decks
 
-def pwl(points, low, high):
-    """Return a PWL source of logic levels from (time, bit) changes with 50 ps edges."""
-    level = high if points[0][1] else low
-    text = [f"0 {level}"]
-    for time, bit in points[1:]:
-        new = high if bit else low
-        if new != level:
-            text.append(f"{time:.6e} {level} {time + EDGE:.6e} {new}")
-            level = new
-    return "pwl(" + " ".join(text) + ")"
-
-
 def strobe_pwl(vdd, times, width=10e-9):
     points = [(0.0, 0)]
     for time in times:
         points += [(time, 1), (time + width, 0)]
     return pwl(points, 0, vdd)
-
-
-def code_pins(vdd, name, bits, schedule):
-    """Return kit buffers on the pins name0, name1 ..., driven from PWL sources that follow (time, code)."""
-    lines = [f"* {name} code through kit buffers"]
-    for bit in range(bits):
-        points = [(time, (code >> bit) & 1) for time, code in schedule]
-        lines.append(f"v{name}{bit} src_{name}{bit} 0 {pwl(points, 0, vdd)}")
-        lines.append(f"xbuf_{name}{bit} {name}{bit} src_{name}{bit} vbench 0 sg13g2_buf_1")
-    return "\n".join(lines)
 
 
 def trim_sources(vdd, schedule):

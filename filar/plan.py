@@ -13,6 +13,7 @@ WINDOW_LOW = 0.3
 WINDOW_HEADROOM = 0.4
 
 POWER_RAMP = 1e-9
+CODE_EDGE = 50e-12
 
 
 def bits(value, width):
@@ -63,6 +64,28 @@ def code_sources(vdd, band, trim, nsel, vc_hold, release=None):
 def pins(nets, names):
     """Return the nets that drive the named code pins, in order."""
     return " ".join(nets[name] for name in names.split())
+
+
+def pwl(points, low, high):
+    """Return a PWL source of logic levels from (time, bit) changes with 50 ps edges."""
+    level = high if points[0][1] else low
+    text = [f"0 {level}"]
+    for time, bit in points[1:]:
+        new = high if bit else low
+        if new != level:
+            text.append(f"{time:.6e} {level} {time + CODE_EDGE:.6e} {new}")
+            level = new
+    return "pwl(" + " ".join(text) + ")"
+
+
+def code_pins(vdd, name, width, schedule):
+    """Return kit buffers on the pins name0, name1 ..., driven from PWL sources that follow (time, code)."""
+    lines = [f"* {name} code through kit buffers"]
+    for bit in range(width):
+        points = [(time, (code >> bit) & 1) for time, code in schedule]
+        lines.append(f"v{name}{bit} src_{name}{bit} 0 {pwl(points, 0, vdd)}")
+        lines.append(f"xbuf_{name}{bit} {name}{bit} src_{name}{bit} vbench 0 sg13g2_buf_1")
+    return "\n".join(lines)
 
 
 def supplies(vdd, ramp=True, vddo=None):

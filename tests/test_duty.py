@@ -211,11 +211,6 @@ def test_threshold_search_fails_outside_the_bracket():
 
 # Stimulus
 
-def test_pwl_steps_only_where_the_bit_changes():
-    text = duty.pwl([(0.0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0)], 0, 1.2)
-    assert text == "pwl(0 0 1.000000e-08 0 1.005000e-08 1.2 3.000000e-08 1.2 3.005000e-08 0)"
-
-
 def test_trim_sources_follow_the_code():
     text = duty.trim_sources(1.2, [(0.0, 0), (10e-9, 5)])
     lines = {line.split()[0]: line for line in text.splitlines()}
@@ -223,15 +218,6 @@ def test_trim_sources_follow_the_code():
     assert lines["vtrim1"].endswith("pwl(0 0)")
     assert "1.005000e-08 1.2" in lines["vtrim2"]
     assert lines["vtrim3"].endswith("pwl(0 0)")
-
-
-def test_band_pins_follow_their_own_name_and_width():
-    text = duty.code_pins(1.2, "band", 3, [(0.0, 6), (10e-9, 1)])
-    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
-    assert set(lines) == {"vband0", "xbuf_band0", "vband1", "xbuf_band1", "vband2", "xbuf_band2"}
-    assert lines["vband0"].startswith("vband0 src_band0 0 pwl(0 0 1.000000e-08 0 1.005000e-08 1.2")
-    assert lines["vband2"].endswith("pwl(0 1.2 1.000000e-08 1.2 1.005000e-08 0)")
-    assert lines["xbuf_band1"] == "xbuf_band1 band1 src_band1 vbench 0 sg13g2_buf_1"
 
 
 def test_control_source_steps_between_levels():

@@ -52,3 +52,19 @@ def test_reachable_bands_asks_for_each_band_it_returns():
 def test_a_missing_band_fails():
     with pytest.raises(KeyError):
         plan.reachable_bands(asked({4: 447.36})[1], 11)
+
+
+# Code pins
+
+def test_pwl_steps_only_where_the_bit_changes():
+    text = plan.pwl([(0.0, 0), (10e-9, 1), (20e-9, 1), (30e-9, 0)], 0, 1.2)
+    assert text == "pwl(0 0 1.000000e-08 0 1.005000e-08 1.2 3.000000e-08 1.2 3.005000e-08 0)"
+
+
+def test_band_pins_follow_their_own_name_and_width():
+    text = plan.code_pins(1.2, "band", 3, [(0.0, 6), (10e-9, 1)])
+    lines = {line.split()[0]: line for line in text.splitlines() if not line.startswith("*")}
+    assert set(lines) == {"vband0", "xbuf_band0", "vband1", "xbuf_band1", "vband2", "xbuf_band2"}
+    assert lines["vband0"].startswith("vband0 src_band0 0 pwl(0 0 1.000000e-08 0 1.005000e-08 1.2")
+    assert lines["vband2"].endswith("pwl(0 1.2 1.000000e-08 1.2 1.005000e-08 0)")
+    assert lines["xbuf_band1"] == "xbuf_band1 band1 src_band1 vbench 0 sg13g2_buf_1"
