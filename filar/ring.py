@@ -13,12 +13,30 @@ LOAD_RATIO = 11
 
 # Early stop for levels whose frequency a neighbour bounds
 # A ring below its bound is run again for longer, so a bound costs time, not accuracy. The next
-# band is at least 0.8 of this one at the same vctrl, and the slowest point of the three
-# corners (band 7 at slow) reads 305.6 MHz, so 250 MHz bounds a band with no neighbour run yet.
-# Eight periods give the range and drift figures within 0.1 %.
+# band is at least 0.8 of this one at the same vctrl, and the slowest point of the corners
+# (band 7 at the high end, 257.5 MHz on the extracted vco at tt) is above 250 MHz, so 250 MHz
+# bounds a band with no neighbour run yet. Eight periods give the range and drift figures
+# within 0.1 %.
 NEXT_BAND = 0.8
 SLOWEST_RING = 250e6
 PERIODS = 8
+
+# Bounds fixed before the one run
+# Every window is laid out before the run, so no level can take its bound from a neighbour.
+# Each bank unit adds the same capacitance, so the period grows by a fixed step a band. Band 0
+# runs 1.91 to 2.13 times as fast as band 7 at the high end on the schematic, and the drawn
+# ring's wiring (band 0 at 0.73 and band 7 at 0.9 of the schematic's) leaves about 1.7, so
+# BAND_SPAN is 1.5. The low end runs 1.27 to 1.42 times as fast as the high end, so
+# WINDOW_SPAN is 1.2.
+BAND_SPAN = 1.5
+WINDOW_SPAN = 1.2
+
+# Order of the one run
+# A switch that turns a bit off waits for that bit's node to rise through its pull-up, and bit 2's
+# four units take over 55 ns at slow. The bands without bit 2 are therefore timed at both ends
+# of the window before the bands with it, so bit 2 never turns off, and each group of four
+# turns one bit off at each end. vctrl steps up once and down once.
+RUN_ORDER = (("low", (0, 1, 3, 2)), ("high", (2, 3, 1, 0, 4, 5, 7, 6)), ("low", (6, 4, 5, 7)))
 
 
 def range_figures(fastest, slowest):
@@ -32,6 +50,35 @@ def range_figures(fastest, slowest):
         raise ValueError("need both window ends of at least two bands")
     overlaps = [fastest[band + 1] - slowest[band] for band in range(len(fastest) - 1)]
     return min(slowest), max(fastest), min(overlaps)
+
+
+def band_bound(band, at_low_end):
+    """Return the frequency that the band's ring cannot fall below at one end of the window."""
+    last = BANDS[-1]
+    bound = SLOWEST_RING * BAND_SPAN / (1 + (BAND_SPAN - 1) * band / last)
+    return bound * WINDOW_SPAN if at_low_end else bound
+
+
+def schedule(low, high):
+    """Return the (band, vctrl) levels of the one run, in RUN_ORDER, and each level's bound."""
+    levels = [(band, low if end == "low" else high) for end, bands in RUN_ORDER for band in bands]
+    bounds = [band_bound(band, vctrl == low) for band, vctrl in levels]
+    return levels, bounds
+
+
+def curves(levels, frequencies, low, high):
+    """Sort the one run's frequencies into each band's at the low and the high end of the window."""
+    if len(levels) != len(frequencies):
+        raise ValueError("need one frequency for each level")
+    found = {}
+    for (band, vctrl), frequency in zip(levels, frequencies):
+        if vctrl not in (low, high) or (band, vctrl) in found:
+            raise ValueError(f"level band {band} at {vctrl:.3f} V is not a new window end")
+        found[band, vctrl] = frequency
+    try:
+        return [found[band, low] for band in BANDS], [found[band, high] for band in BANDS]
+    except KeyError as missing:
+        raise ValueError(f"no level for band {missing.args[0][0]} at {missing.args[0][1]:.3f} V") from None
 
 
 def bench_folder(argv, description, name, plain):
@@ -85,22 +132,19 @@ def main(argv=None):
 
     low, high = plan.control_window(vdd)
     nsel = LOAD_RATIO - 9
-    fastest, slowest = [], []
+    levels, bounds = schedule(low, high)
     try:
-        # Each band's curve in one run, the low end of the window first
-        for band in BANDS:
-            bounds = [SLOWEST_RING, SLOWEST_RING]
-            if fastest:
-                bounds = [max(NEXT_BAND * fastest[-1], SLOWEST_RING), max(NEXT_BAND * slowest[-1], SLOWEST_RING)]
-            at_low, at_high = ringtime.ring_curve(run_dir, vdd, band, [low, high], nsel, bounds=bounds,
-                                                  periods=PERIODS)
-            fastest.append(at_low)
-            slowest.append(at_high)
-            print(f"ring: band {band}: {at_low / 1e6:.1f} MHz at {low:.2f} V, "
-                  f"{at_high / 1e6:.1f} MHz at {high:.2f} V", flush=True)
+        # Every band at both window ends in one run
+        print(f"ring: {len(levels)} levels in one run, every band at {low:.2f} and {high:.2f} V", flush=True)
+        frequencies = ringtime.ring_levels(run_dir, vdd, levels, nsel, bounds=bounds, periods=PERIODS,
+                                           name="ring_bands")
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    fastest, slowest = curves(levels, frequencies, low, high)
+    for band in BANDS:
+        print(f"ring: band {band}: {fastest[band] / 1e6:.1f} MHz at {low:.2f} V, "
+              f"{slowest[band] / 1e6:.1f} MHz at {high:.2f} V", flush=True)
 
     f_low, f_high, overlap = range_figures(fastest, slowest)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from filar import edges, ngspice
-from filar.plan import code_sources, control_window, pins, supplies, TRIM_NOMINAL
+from filar.plan import code_pins, code_sources, control_window, pins, supplies, TRIM_NOMINAL
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
@@ -25,6 +25,13 @@ RING_START = 55e-9
 LEVEL_SETTLE = 40e-9
 HALVES_TOLERANCE = 5e-4
 CONTROL_EDGE = 50e-12
+
+# Band switches within one run
+# A switch that only turns bits on settles to 0.1 % within 10 ns at slow. One that turns a bit
+# off waits for that bit's node to rise through its pull-up, 21 ns for bit 0 and 27 ns for bit
+# 1 at slow, and over 55 ns for bit 2's four units (tt is faster and fast faster still).
+BAND_SETTLE = 12e-9
+RELEASE_SETTLE = (22e-9, 30e-9, 80e-9)
 
 # A level still settling is run again with a longer lead-in, at most twice
 # The extracted ring at slow read band 0's halves 0.23 % apart from 55 ns.
@@ -49,10 +56,16 @@ PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp"
 def ring_deck(vdd, band, vctrl, nsel, stop, wave=None):
     """Ring with its buffers, doubler, divider and driver, vctrl from the bench.
 
-    vctrl is a level, or a pwl text that steps it. With a wave file the deck writes clk1x there;
-    without one it holds the transient alone, for a caller that adds its own output.
+    band is a band, or a list of (time, band) that switches the band pins through kit buffers of
+    their own. vctrl is a level, or a pwl text that steps it. With a wave file the deck writes
+    clk1x there; without one it holds the transient alone, for a caller that adds its own output.
     """
-    codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)
+    if isinstance(band, (list, tuple)):
+        codes, net = code_sources(vdd, 0, TRIM_NOMINAL, nsel, 0)
+        codes += "\n" + code_pins(vdd, "band", 3, band)
+        net.update({pin: pin for pin in ("band0", "band1", "band2")})
+    else:
+        codes, net = code_sources(vdd, band, TRIM_NOMINAL, nsel, 0)
     source = vctrl if isinstance(vctrl, str) else f"{vctrl}"
     if wave is None:
         timing = f".tran 20p {stop} 0 20p"
@@ -120,18 +133,43 @@ def timed_level(rises, start, end, periods, where, tolerance=HALVES_TOLERANCE):
     return counted / (rises[counted] - rises[0]), first
 
 
-def level_schedule(durations, extra=None):
+def lead_ins(levels):
+    """Return the wait before each (band, vctrl) level is timed.
+
+    The first level waits RING_START after power-up and a level that steps vctrl LEVEL_SETTLE.
+    A band switch waits BAND_SETTLE when it only turns bits on, and otherwise the RELEASE_SETTLE
+    of the heaviest bit that it turns off.
+    """
+    waits = []
+    for index, (band, vctrl) in enumerate(levels):
+        if index == 0:
+            waits.append(RING_START)
+            continue
+        last_band, last_vctrl = levels[index - 1]
+        if vctrl != last_vctrl:
+            waits.append(LEVEL_SETTLE)
+        elif band != last_band:
+            released = last_band & ~band
+            waits.append(RELEASE_SETTLE[released.bit_length() - 1] if released else BAND_SETTLE)
+        else:
+            raise ValueError(f"level {index} repeats band {band} at {vctrl:.3f} V")
+    return waits
+
+
+def level_schedule(durations, waits, extra=None):
     """Return each level's step time and timing window, and the stop time.
 
-    The first level is timed from RING_START after power-up, each later one from LEVEL_SETTLE
-    after its step, each lengthened by its share of extra; a level's duration is its timing window.
+    Each level is timed from its wait after its step, lengthened by its share of extra; a level's
+    duration is its timing window.
     """
+    if len(waits) != len(durations):
+        raise ValueError("need one wait for each level")
     extra = extra or [0.0] * len(durations)
     steps, windows = [], []
     time = 0.0
-    for index, duration in enumerate(durations):
+    for duration, wait, more in zip(durations, waits, extra):
         steps.append(time)
-        begin = time + (RING_START if index == 0 else LEVEL_SETTLE) + extra[index]
+        begin = time + wait + more
         windows.append((begin, begin + duration))
         time = begin + duration
     return steps, windows, time
@@ -166,53 +204,76 @@ def printed_values(log):
     return values
 
 
-def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIODS, name=None):
-    """Time the ring at each vctrl level in one run from power-up, in the order given.
+def ring_levels(run_dir, vdd, levels, nsel, bounds=None, periods=RING_PERIODS, name="ring_levels"):
+    """Time the ring at each (band, vctrl) level in one run from power-up, in the order given.
 
-    The first level is timed from RING_START. vctrl then steps from one level to the next with
-    a 50 ps edge, and each later level is timed from LEVEL_SETTLE after its step, in two
-    halves. bounds gives, for each level, a frequency that the ring is known not to fall below
-    (or None), which ends that level where a ring 10 % slower than that would give its last
-    timed edge. A level whose halves disagree is run again with a lead-in longer by
-    SETTLE_EXTENSION, at most RERUNS times. A level too slow for its window is run again, for as long as its first period
-    shows it needs.
+    The first level is timed from RING_START. Each later level starts with a 50 ps step of vctrl
+    or a switch of the band code, and is timed from its wait (lead_ins), in two halves. bounds
+    gives, for each level, a frequency that the ring is known not to fall below (or None), which
+    ends that level where a ring 10 % slower than that would give its last timed edge.
+
+    A level that fails is timed again in a new run that holds only the levels still without a
+    figure, in their order. A level whose halves disagree waits SETTLE_EXTENSION longer there,
+    at most RERUNS times, and a level too slow for its window is given as long as its first
+    period shows it needs.
     """
-    levels = list(levels)
+    levels = [(band, vctrl) for band, vctrl in levels]
     bounds = [None] * len(levels) if bounds is None else list(bounds)
     if not levels or len(bounds) != len(levels):
-        raise ValueError("need one bound for each vctrl level")
-    where = f"at band {band}"
+        raise ValueError("need one bound for each level")
+    lead_ins(levels)
     durations = [level_duration(bound, periods) for bound in bounds]
-    name = name or f"ring_b{band}_" + "_".join(f"{level:.3f}" for level in levels)
     extra = [0.0] * len(levels)
+    frequencies = [None] * len(levels)
+    pending = list(range(len(levels)))
     for attempt in range(RERUNS + 1):
-        steps, windows, stop = level_schedule(durations, extra)
-        source = control_steps(levels, steps) if len(levels) > 1 else levels[0]
+        # Run the levels still without a figure
+        run = [levels[index] for index in pending]
+        waits = [wait + extra[index] for wait, index in zip(lead_ins(run), pending)]
+        steps, windows, stop = level_schedule([durations[index] for index in pending], waits)
+        vctrls = [vctrl for _, vctrl in run]
+        source = control_steps(vctrls, steps) if len(set(vctrls)) > 1 else vctrls[0]
+        bands = [band for band, _ in run]
+        band_code = bands[0] if len(set(bands)) == 1 else list(zip(steps, bands))
         wave = f"{name}.dat"
-        ngspice.run(ring_deck(vdd, band, source, nsel, stop, wave=wave), run_dir, name=name)
+        ngspice.run(ring_deck(vdd, band_code, source, nsel, stop, wave=wave), run_dir, name=name)
         data = edges.read_wrdata(Path(run_dir) / wave)
         rises = edges.crossings(data["time"], data["v(clk1x)"], vdd / 2)
-        frequencies, again = [], False
-        for index, (level, (begin, end)) in enumerate(zip(levels, windows)):
+
+        # Time each level, and mark those to run again
+        again = []
+        for index, (band, vctrl), (begin, end) in zip(pending, run, windows):
             try:
-                frequency, first = timed_level(rises, begin, end, periods, f"{where}, vctrl {level:.3f} V")
+                frequency, first = timed_level(rises, begin, end, periods,
+                                               f"at band {band}, vctrl {vctrl:.3f} V")
             except NotSettled:
-                # Wait longer before a level that is still settling, a bounded number of times
                 if attempt == RERUNS:
                     raise
                 extra[index] += SETTLE_EXTENSION
-                frequencies.append(None)
-                again = True
+                again.append(index)
                 continue
-            frequencies.append(frequency)
-
-            # Lengthen a level that was too slow for its window
             if frequency is None:
                 durations[index] = (periods + 2) * first * RING_MARGIN
-                again = True
+                again.append(index)
+                continue
+            frequencies[index] = frequency
         if not again:
             return frequencies
-    raise ngspice.SimulationError(f"ring {where}: too few periods in {stop * 1e9:.1f} ns")
+        print(f"ring: {len(again)} of {len(run)} levels timed again", flush=True)
+        pending = again
+    raise ngspice.SimulationError(f"ring {name}: too few periods in {stop * 1e9:.1f} ns")
+
+
+def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIODS, name=None):
+    """Time the ring of one band at each vctrl level in one run from power-up, in the order given.
+
+    vctrl steps from one level to the next, as ring_levels describes, with LEVEL_SETTLE before
+    each later level.
+    """
+    levels = list(levels)
+    name = name or f"ring_b{band}_" + "_".join(f"{level:.3f}" for level in levels)
+    return ring_levels(run_dir, vdd, [(band, level) for level in levels], nsel, bounds=bounds,
+                       periods=periods, name=name)
 
 
 def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=RING_PERIODS):

@@ -91,7 +91,7 @@ def test_a_ring_that_stops_fails_plainly():
 
 
 def test_the_level_schedule_and_the_control_steps():
-    steps, windows, stop = ringtime.level_schedule([20e-9, 30e-9])
+    steps, windows, stop = ringtime.level_schedule([20e-9, 30e-9], [55e-9, 40e-9])
     assert steps == [0.0, pytest.approx(75e-9)]
     assert windows[0] == (pytest.approx(55e-9), pytest.approx(75e-9))
     assert windows[1] == (pytest.approx(115e-9), pytest.approx(145e-9))
@@ -149,7 +149,9 @@ def test_a_level_too_slow_for_its_bound_is_run_again_longer(monkeypatch, tmp_pat
                                           periods=8)
     print(f"stop times {[stop for stop, _ in runs]}")
     assert len(runs) == 2
-    assert runs[1][0] > runs[0][0]
+    print("the second run holds the slow level alone")
+    assert runs[1][1] == "0.8"
+    assert at_low == pytest.approx(900e6, rel=1e-4)
     assert at_high == pytest.approx(600e6, rel=1e-4)
 
 
@@ -216,3 +218,170 @@ def test_a_level_that_never_settles_fails_after_its_reruns(monkeypatch, tmp_path
     with pytest.raises(ngspice.SimulationError, match="not settled"):
         ringtime.ring_frequency(tmp_path, 1.2, 0, 0.3, 2, slowest=800e6, periods=8)
     assert len(runs) == ringtime.RERUNS + 1
+
+
+def test_each_level_waits_for_what_changed_before_it():
+    levels = [(0, 0.3), (1, 0.3), (1, 0.8), (0, 0.8)]
+    waits = ringtime.lead_ins(levels)
+    assert waits == [ringtime.RING_START, ringtime.BAND_SETTLE, ringtime.LEVEL_SETTLE, ringtime.RELEASE_SETTLE[0]]
+    steps, windows, stop = ringtime.level_schedule([10e-9] * 4, waits)
+    assert windows[1][0] == pytest.approx(65e-9 + ringtime.BAND_SETTLE)
+    assert stop == pytest.approx(55e-9 + 40e-9 + ringtime.BAND_SETTLE + ringtime.RELEASE_SETTLE[0] + 40e-9)
+
+
+def test_a_switch_that_turns_a_bit_off_waits_for_the_heaviest_one():
+    print("3 to 4 turns bits 0 and 1 off, 4 to 3 bit 2, 3 to 7 none, 7 to 5 bit 1")
+    waits = ringtime.lead_ins([(3, 0.3), (4, 0.3), (3, 0.3), (7, 0.3), (5, 0.3)])
+    assert waits[1:] == [ringtime.RELEASE_SETTLE[1], ringtime.RELEASE_SETTLE[2], ringtime.BAND_SETTLE,
+                         ringtime.RELEASE_SETTLE[1]]
+    assert ringtime.BAND_SETTLE < ringtime.RELEASE_SETTLE[0] < ringtime.RELEASE_SETTLE[1] < ringtime.RELEASE_SETTLE[2]
+
+
+def test_a_level_that_changes_nothing_or_a_missing_wait_fails():
+    with pytest.raises(ValueError, match="repeats"):
+        ringtime.lead_ins([(0, 0.3), (0, 0.3)])
+    with pytest.raises(ValueError):
+        ringtime.level_schedule([10e-9, 10e-9], [55e-9])
+
+
+def test_the_one_run_visits_every_band_at_both_ends():
+    levels, bounds = ring.schedule(0.3, 0.8)
+    assert sorted(levels) == sorted((band, vctrl) for band in range(8) for vctrl in (0.3, 0.8))
+    assert levels[0] == (0, 0.3)
+    print("bit 2 never turns off, and vctrl steps twice")
+    assert all(not (before & 4 and not after & 4) for (before, _), (after, _) in zip(levels, levels[1:]))
+    assert sum(a[1] != b[1] for a, b in zip(levels, levels[1:])) == 2
+    bound = dict(zip(levels, bounds))
+    print("band 7 at the high end is the slowest point, band 0 at the low end the fastest")
+    assert bound[7, 0.8] == min(bounds) == ring.SLOWEST_RING
+    assert bound[0, 0.3] == max(bounds) == pytest.approx(ring.SLOWEST_RING * ring.BAND_SPAN * ring.WINDOW_SPAN)
+    assert bound[7, 0.3] == pytest.approx(ring.SLOWEST_RING * ring.WINDOW_SPAN)
+    assert bound[0, 0.8] == pytest.approx(ring.SLOWEST_RING * ring.BAND_SPAN)
+
+
+def test_the_one_run_is_sorted_into_curves_in_either_order():
+    frequencies = {(band, vctrl): (900e6 if vctrl == 0.3 else 600e6) / (1 + 0.1 * band)
+                   for band in range(8) for vctrl in (0.3, 0.8)}
+    levels, _ = ring.schedule(0.3, 0.8)
+    for order in (levels, list(reversed(levels))):
+        fastest, slowest = ring.curves(order, [frequencies[level] for level in order], 0.3, 0.8)
+        assert fastest == [frequencies[band, 0.3] for band in range(8)]
+        assert slowest == [frequencies[band, 0.8] for band in range(8)]
+
+
+def test_a_one_run_with_a_missing_or_stray_level_fails():
+    levels, _ = ring.schedule(0.3, 0.8)
+    values = [500e6] * len(levels)
+    with pytest.raises(ValueError, match="one frequency"):
+        ring.curves(levels, values[:-1], 0.3, 0.8)
+    with pytest.raises(ValueError, match="no level for band 7 at 0.300 V"):
+        ring.curves(levels[:-1], values[:-1], 0.3, 0.8)
+    with pytest.raises(ValueError, match="not a new window end"):
+        ring.curves(levels[:-1] + [(1, 0.8)], values, 0.3, 0.8)
+    with pytest.raises(ValueError, match="not a new window end"):
+        ring.curves(levels[:-1] + [(0, 0.5)], values, 0.3, 0.8)
+
+
+def deck_band(deck, time):
+    """Return the band code that a deck drives at each time, from its band pins' sources."""
+    pins = re.search(r"^xvco vctrl (\S+) (\S+) (\S+) ", deck, re.M).groups()
+    code = np.zeros_like(time)
+    for bit, net in enumerate(pins):
+        source = re.search(rf"^v{net} src_{net} 0 pwl\((.*)\)$", deck, re.M)
+        if source:
+            values = [float(field) for field in source.group(1).split()]
+            level = np.interp(time, values[0::2], values[1::2]) > 0.6
+        else:
+            level = np.full(time.shape, net == "code_high")
+        code = code + (level << bit)
+    return code
+
+
+def fake_bank_ring(curve, runs, tmp_path, settled=30e-9, switch_settle=3e-9):
+    """Return a stand-in for ngspice.run: a ring whose frequency follows vctrl and the band code.
+
+    curve(vctrl, band) gives the frequency. The ring starts at 5 ns 20 % fast and settles by
+    settled. After each band switch it runs 2 % slow and recovers by switch_settle.
+    """
+    def run(deck, run_dir, name="deck"):
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+        source = re.search(r"^vctrl vctrl 0 (.*)$", deck, re.M).group(1)
+        wave = re.search(r"^wrdata (\S+) v\(clk1x\)$", deck, re.M).group(1)
+        runs.append((stop, deck))
+        time = np.arange(0, stop, 10e-12)
+        if source.startswith("pwl("):
+            values = [float(field) for field in source[4:-1].split()]
+            vctrl = np.interp(time, values[0::2], values[1::2])
+        else:
+            vctrl = np.full_like(time, float(source))
+        band = deck_band(deck, time)
+        since = np.full_like(time, np.inf)
+        for switch in time[1:][np.diff(band) != 0]:
+            since[time >= switch] = time[time >= switch] - switch
+        frequency = curve(vctrl, band) * (1 + 0.2 * np.clip((settled - time) / (settled - 5e-9), 0, 1))
+        frequency *= 1 - 0.02 * np.clip(1 - since / switch_settle, 0, 1)
+        frequency[time < 5e-9] = 0
+        phase = np.cumsum(frequency) * 10e-12 + 0.123
+        clock = 0.6 - 0.6 * np.cos(2 * np.pi * phase)
+        rows = "\n".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, clock))
+        (tmp_path / wave).write_text(f"time v(clk1x)\n{rows}\n")
+        return ""
+    return run
+
+
+def bank_curve(vctrl, band):
+    """900 MHz at 0.3 V falling 600 MHz/V, each band's period 10 % of band 0's longer"""
+    return falling_curve(vctrl) / (1 + 0.1 * np.asarray(band))
+
+
+def test_one_run_times_every_band_in_either_order(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_bank_ring(bank_curve, runs, tmp_path))
+    ascending = [(0, 0.3), (1, 0.3), (2, 0.3), (2, 0.8), (1, 0.8), (0, 0.8)]
+    for levels in (ascending, list(reversed(ascending))):
+        frequencies = ringtime.ring_levels(tmp_path, 1.2, levels, 2, bounds=[400e6] * 6, periods=8)
+        print(", ".join(f"band {band} {value / 1e6:.2f} MHz" for (band, _), value in zip(levels, frequencies)))
+        for (band, vctrl), frequency in zip(levels, frequencies):
+            assert frequency == pytest.approx(bank_curve(vctrl, band), rel=2e-4)
+    assert len(runs) == 2
+    deck = runs[0][1]
+    assert "xbuf_band2 band2 src_band2 vbench 0 sg13g2_buf_1" in deck
+    assert re.search(r"^xvco vctrl band0 band1 band2 ", deck, re.M)
+
+
+def test_a_band_switch_still_settling_gets_a_longer_lead_in(monkeypatch, tmp_path):
+    print("a switch that settles in 15 ns against a 10 ns wait: the level is run again alone, 40 ns later")
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_bank_ring(bank_curve, runs, tmp_path, switch_settle=15e-9))
+    monkeypatch.setattr(ringtime, "BAND_SETTLE", 10e-9)
+    levels = [(0, 0.3), (1, 0.3)]
+    frequencies = ringtime.ring_levels(tmp_path, 1.2, levels, 2, bounds=[700e6, 700e6], periods=8)
+    assert len(runs) == 2
+    window = ringtime.level_duration(700e6, 8)
+    assert runs[1][0] == pytest.approx(ringtime.RING_START + ringtime.SETTLE_EXTENSION + window)
+    assert "xbuf_band0" not in runs[1][1]
+    assert frequencies[0] == pytest.approx(bank_curve(0.3, 0), rel=2e-4)
+    assert frequencies[1] == pytest.approx(bank_curve(0.3, 1), rel=2e-4)
+
+
+def test_a_one_run_level_too_slow_for_its_bound_is_run_again_longer(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_bank_ring(bank_curve, runs, tmp_path))
+    levels = [(0, 0.3), (7, 0.3)]
+    frequencies = ringtime.ring_levels(tmp_path, 1.2, levels, 2, bounds=[800e6, 800e6], periods=8)
+    assert len(runs) == 2
+    assert frequencies[1] == pytest.approx(bank_curve(0.3, 7), rel=2e-4)
+
+
+def test_the_bench_reports_figures_from_one_run(monkeypatch, tmp_path, capsys):
+    runs = []
+    monkeypatch.setattr(ngspice, "run", fake_bank_ring(bank_curve, runs, tmp_path))
+    monkeypatch.setattr(ring, "bench_folder", lambda argv, description, name, plain: (tmp_path, 1.2))
+    assert ring.main([]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert len(runs) == 1
+    print(figures)
+    assert float(figures["f_high_mhz"]) == pytest.approx(900.0, rel=2e-4)
+    assert float(figures["f_low_mhz"]) == pytest.approx(600.0 / 1.7, rel=2e-4)
+    # Least overlap between bands 6 and 7: 900 / 1.7 - 600 / 1.6
+    assert float(figures["overlap_mhz"]) == pytest.approx(900 / 1.7 - 600 / 1.6, rel=2e-3)
