@@ -33,9 +33,9 @@ WINDOW_SPAN = 1.2
 
 # Order of the one run
 # A switch that turns a bit off waits for that bit's node to rise through its pull-up, and bit 2's
-# four units take over 55 ns at slow. The bands without bit 2 are therefore timed at both ends
-# of the window before the bands with it, so bit 2 never turns off, and each group of four
-# turns one bit off at each end. vctrl steps up once and down once.
+# four units take 51 ns at slow, longer than a step of vctrl. The bands without bit 2 are
+# therefore timed at both ends of the window before the bands with it, so bit 2 never turns off,
+# and each group of four turns one bit off at each end. vctrl steps up once and down once.
 RUN_ORDER = (("low", (0, 1, 3, 2)), ("high", (2, 3, 1, 0, 4, 5, 7, 6)), ("low", (6, 4, 5, 7)))
 
 

@@ -28,10 +28,10 @@ CONTROL_EDGE = 50e-12
 
 # Band switches within one run
 # A switch that only turns bits on settles to 0.1 % within 10 ns at slow. One that turns a bit
-# off waits for that bit's node to rise through its pull-up, 21 ns for bit 0 and 27 ns for bit
-# 1 at slow, and over 55 ns for bit 2's four units (tt is faster and fast faster still).
+# off waits for that bit's node to rise through its pull-up: 21 ns for bit 0, 29 ns for bit 1
+# and 51 ns for bit 2's four units at slow, to within 0.05 % (tt is faster and fast faster still).
 BAND_SETTLE = 12e-9
-RELEASE_SETTLE = (22e-9, 30e-9, 80e-9)
+RELEASE_SETTLE = (22e-9, 30e-9, 60e-9)
 
 # A level still settling is run again with a longer lead-in, at most twice
 # The extracted ring at slow read band 0's halves 0.23 % apart from 55 ns.
