@@ -259,7 +259,8 @@ def ring_levels(run_dir, vdd, levels, nsel, bounds=None, periods=RING_PERIODS, n
             frequencies[index] = frequency
         if not again:
             return frequencies
-        print(f"ring: {len(again)} of {len(run)} levels timed again", flush=True)
+        print("ring: timed again: " + ", ".join(
+            f"band {levels[index][0]} at {levels[index][1]:.3f} V" for index in again), flush=True)
         pending = again
     raise ngspice.SimulationError(f"ring {name}: too few periods in {stop * 1e9:.1f} ns")
 
