@@ -155,8 +155,11 @@ The figures are ngspice's CPU time on one thread as each bench prints it. doc/no
 | 0 | the ring bench as it was: 16 runs from a 40 ns start, then the drift replay | 1208 s | 964 s | 1139 s | CI on a fresh clone of commit 4c601c9, 2026-12-23 |
 | 1 | the vco's bias preset at its operating point | no shorter start: within 0.1 % from about 42 to 52 ns against 40 ns cold | | | probe runs at tt, band 0, 0.3 V, 2026-12-23 (not taken) |
 | 2 | one run a band with a 55 ns start and a 40 ns settle after the vctrl step, every level checked in two halves; drift as its own bench | ring 531 s, drift 614 s | ring 469 s, drift 499 s | ring 636 s, drift 700 s | `signoff sim signoff/filar_twin.toml ring` and `drift --corner C` on commit b5a979e, 2026-12-23 |
+| 3 | every band at both window ends in one run a corner, the band code switched within the run, each switch's wait set by the heaviest bit it turns off, windows from bounds fixed before the run | ring 365 s | ring 327 s | ring 412 s | `signoff sim signoff/filar_twin.toml ring --corner C` on commit 402c7d7, 2026-12-24 |
 
 Attempt 2 halves the ring bench, which the vco configuration and the band fault rerun, and the drift replay now runs only once a corner, in the whole design's configuration. The range runs themselves are barely cheaper (531 s at tt against 544 s for separate runs with the same start), because the start grew from 40 to 55 ns to pass the halves check and the ring takes about 30 ns to settle after a vctrl step.
+
+Attempt 3 saves 27 % at every corner against attempt 2's bench run on the same day and machine (501, 450 and 565 s at tt, slow and fast, commit 4668aa9), with every figure within 0.05 %. On the extracted vco at slow it took 670 s, against 2044 s on commit ce06456, because only band 0's first level needs a longer lead-in there, and that rerun holds the one level alone.
 
 ## CI within an hour (review finding R27)
 

@@ -240,7 +240,7 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times each band in one run from power-up, the low end of the window from 55 ns and the high end 40 ns after a step of vctrl, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.01 % with separate runs of each window end. It gave the same lowest frequencies as the tuning bench and highest frequencies 1.9 to 2.0 % above these in the CI run on commit 4c601c9, before the band bank's pull-ups; the README gives its present figures. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on the same commit and day.
+The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times every band at both ends of the window in one run a corner from power-up, with the band code switched through kit buffers within the run, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.05 % with the earlier bench's eight runs a corner. It gave the same lowest frequencies as the tuning bench and highest frequencies 1.9 to 2.0 % above these in the CI run on commit 4c601c9, before the band bank's pull-ups; the README gives its present figures. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on the same commit and day.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
