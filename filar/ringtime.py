@@ -247,11 +247,14 @@ def ring_levels(run_dir, vdd, levels, nsel, bounds=None, periods=RING_PERIODS, n
                 frequency, first = timed_level(rises, begin, end, periods,
                                                f"at band {band}, vctrl {vctrl:.3f} V")
             except NotSettled:
+                # Wait longer before a level that is still settling, a bounded number of times
                 if attempt == RERUNS:
                     raise
                 extra[index] += SETTLE_EXTENSION
                 again.append(index)
                 continue
+
+            # Lengthen a level that was too slow for its window
             if frequency is None:
                 durations[index] = (periods + 2) * first * RING_MARGIN
                 again.append(index)
