@@ -25,9 +25,8 @@ PERIODS = 8
 # Every window is laid out before the run, so no level can take its bound from a neighbour.
 # Each bank unit adds the same capacitance, so the period grows by a fixed step a band. Band 0
 # runs 1.91 to 2.13 times as fast as band 7 at the high end on the schematic, and the drawn
-# ring's wiring (band 0 at 0.73 and band 7 at 0.9 of the schematic's) leaves about 1.7, so
-# BAND_SPAN is 1.5. The low end runs 1.27 to 1.42 times as fast as the high end, so
-# WINDOW_SPAN is 1.2.
+# ring's wiring leaves 1.59 to 1.73 on the extracted vco, so BAND_SPAN is 1.5. The low end runs
+# 1.27 to 1.43 times as fast as the high end on both, so WINDOW_SPAN is 1.2.
 BAND_SPAN = 1.5
 WINDOW_SPAN = 1.2
 

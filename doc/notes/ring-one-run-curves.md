@@ -25,7 +25,7 @@ At slow, band 3 at the high end after band 4, timed from 25 ns, read halves of 4
 
 ## Windows
 
-Every window is fixed before the run, so no level can take its bound from a neighbour, as the separate runs did. Each level is given the window that nine periods of a ring 10 % slower than its bound would fill. The bound of band b is 250 MHz × 1.5 / (1 + 0.5 b / 7) at the high end, and 1.2 times that at the low end (filar/ring.py). Band 7 at the high end is the slowest point (257.5 MHz on the extracted vco at tt in CI on 5ba424a), the bank's equal units make the period grow by a fixed step a band, and band 0 runs 1.91 to 2.13 times as fast as band 7 at the high end on the schematic. The low end runs 1.27 to 1.42 times as fast as the high end. A ring slower than its bound is timed again, for as long as its first period shows it needs, so a bound costs time and never moves a figure.
+Every window is fixed before the run, so no level can take its bound from a neighbour, as the separate runs did. Each level is given the window that nine periods of a ring 10 % slower than its bound would fill. The bound of band b is 250 MHz × 1.5 / (1 + 0.5 b / 7) at the high end, and 1.2 times that at the low end (filar/ring.py). Band 7 at the high end is the slowest point (257.5 MHz on the extracted vco at tt in CI on 5ba424a), the bank's equal units make the period grow by a fixed step a band, and band 0 runs 1.91 to 2.13 times as fast as band 7 at the high end on the schematic. The low end runs 1.27 to 1.43 times as fast as the high end. A ring slower than its bound is timed again, for as long as its first period shows it needs, so a bound costs time and never moves a figure. In the runs below, the level nearest its bound ran 3 % above it (band 7 at the high end on the extracted vco at tt), and on the schematic every level ran at least 10 % above its bound.
 
 ## Start and settle times
 
@@ -93,8 +93,12 @@ On the extracted vco, `signoff sim signoff/vco.toml ring --corner slow` on commi
 |---|---|---|---|---|---|---|
 | slow | eight runs | 275.31 | 604.19 | 61.15 | 2044 | `signoff sim signoff/vco.toml ring --corner slow`, commit ce06456, 2026-12-23 |
 | slow | one run | 275.34 | 604.19 | 61.12 | 670 | |
+| tt | eight runs | 257.5 | 599.7 | 85.4 | 1168 | CI on a fresh clone of commit 5ba424a, 2026-12-23 |
+| tt | one run | 257.48 | 599.73 | 85.39 | 608 | |
+| fast | eight runs | 262.6 | 585.2 | 95.2 | 1276 | CI on a fresh clone of commit 5ba424a, 2026-12-23 |
+| fast | one run | 262.61 | 585.22 | 95.17 | 667 | |
 
-The extracted ring's band 0 runs 1.73 times as fast as band 7 at the high end, and the low end 1.27 to 1.29 times as fast as the high end, inside the bounds' 1.5 and 1.2.
+The tt and fast one-run figures come from `signoff sim signoff/vco.toml ring --corner C` on commit 402c7d7 (2026-12-24), run beside two other benches of this work, where no level was timed again. The eight-run CPU times at tt and fast are from a fully loaded machine, so they overstate the saving there. On the extracted vco band 0 runs 1.59 (fast) to 1.73 (slow) times as fast as band 7 at the high end, and the low end 1.27 to 1.41 times as fast as the high end, inside the bounds' 1.5 and 1.2.
 
 The band fault (tests/faults/band_bit_swapped.patch on a copy, `signoff sim signoff/filar_twin.toml ring --corner tt`, commit 402c7d7) read −117.18 MHz of least overlap, so band_overlap fails as the fault requires. Two levels whose switches there move five units (band 2 at the low end and band 0 at the high end) were timed again with longer lead-ins, and the bench took 461 s.
 
