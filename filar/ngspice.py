@@ -169,6 +169,29 @@ def single_pass(deck_text):
     return deck_text[:end] + "quit\n" + deck_text[end:]
 
 
+ERROR_PATTERNS = (r"^\s*Error\b", r"error on line", r"could not find", r"timestep too small",
+                  r"simulation\(s\) aborted")
+
+
+def add_kit_cells(run_dir, deck_text):
+    """Append to the run folder's cells the kit cells that the deck or the cells use."""
+    cells_file = Path(run_dir) / "cells.spice"
+    cells = cells_file.read_text()
+    missing = kit_cells(cells + "\n" + deck_text)
+    if missing:
+        cells_file.write_text(cells + "\n" + missing)
+
+
+def check_log(text, deck):
+    """Raise on the first ngspice error in a log."""
+    # A singular matrix that gmin stepping resolves is only a warning
+    for pattern in ERROR_PATTERNS:
+        match = re.search(pattern, text, re.I | re.M)
+        if match:
+            line = text[max(0, match.start() - 200): match.end() + 200].strip()
+            raise SimulationError(f"{deck}: ngspice reported an error: {line}")
+
+
 def run(deck_text, run_dir, name="deck"):
     """Run one deck in batch mode and return its log; raise on any ngspice error.
 
@@ -179,13 +202,7 @@ def run(deck_text, run_dir, name="deck"):
     run_dir = Path(run_dir)
     deck = run_dir / f"{name}.spice"
     deck.write_text(single_pass(deck_text))
-
-    # Add the kit cells that the deck or the cells use
-    cells_file = run_dir / "cells.spice"
-    cells = cells_file.read_text()
-    missing = kit_cells(cells + "\n" + deck_text)
-    if missing:
-        cells_file.write_text(cells + "\n" + missing)
+    add_kit_cells(run_dir, deck_text)
     log = run_dir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(
@@ -195,14 +212,97 @@ def run(deck_text, run_dir, name="deck"):
     log.write_text(text)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
-    # A singular matrix that gmin stepping resolves is only a warning
-    for pattern in (r"^\s*Error\b", r"error on line", r"could not find", r"timestep too small",
-                    r"simulation\(s\) aborted"):
-        match = re.search(pattern, text, re.I | re.M)
-        if match:
-            line = text[max(0, match.start() - 200): match.end() + 200].strip()
-            raise SimulationError(f"{deck}: ngspice reported an error: {line}")
+    check_log(text, deck)
     return text
+
+
+class Session:
+    """One transient in ngspice's pipe mode, paused between phases so that sources can change.
+
+    The deck holds its .tran line and no control block. Each advance runs the transient on to
+    just past a time and writes the record so far; between advances a PWL source can be given
+    a longer list of points. Every answer of ngspice is checked as a batch log is, and the
+    whole log is kept in the run folder.
+    """
+
+    MARK = "session-mark"
+
+    def __init__(self, deck_text, run_dir, name):
+        self.run_dir = Path(run_dir)
+        self.deck = self.run_dir / f"{name}.spice"
+        self.deck.write_text(deck_text)
+        add_kit_cells(self.run_dir, deck_text)
+        self.log = self.run_dir / f"{name}.log"
+        self.log.write_text("")
+        self.started = False
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", self.deck.name], cwd=self.run_dir, env=env, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("set wr_singlescale", "set wr_vecnames")
+
+    def command(self, *lines):
+        """Send lines, wait until ngspice has handled them and return its answer."""
+        self.process.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        answer = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            answer.append(line)
+        else:
+            self.process.wait()
+            self._keep(answer)
+            raise SimulationError(f"{self.deck}: ngspice ended with {self.process.returncode} "
+                                  f"during {lines[0]!r}; see {self.log}")
+        self._keep(answer)
+        check_log("".join(answer), self.deck)
+        return "".join(answer)
+
+    def _keep(self, answer):
+        with self.log.open("a") as handle:
+            handle.write("".join(answer))
+
+    def advance(self, until, data, vectors):
+        """Run on to the first time point past until; write the record so far to data."""
+        text = self.command(f"stop when time > {until:.6e}", "resume" if self.started else "run",
+                            "delete all", f"wrdata {data} {' '.join(vectors)}")
+        if "condition met" not in text:
+            raise SimulationError(f"{self.deck}: the transient ended before {until:.4g} s; see {self.log}")
+        self.started = True
+        return text
+
+    def close(self):
+        """End ngspice and check its last words and exit status."""
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self._keep([rest])
+        self.process.wait()
+        check_log(rest, self.deck)
+        if self.process.returncode != 0:
+            raise SimulationError(f"{self.deck}: ngspice exited {self.process.returncode}; see {self.log}")
+
+    def set_pwl(self, source, points):
+        """Give a PWL source a new list of (time, value) points from time zero."""
+        values = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+        self.command(f"alter @{source}[pwl] = [ {values} ]")
+
+    def __enter__(self):
+        return self
+
+    def kill(self):
+        """Stop ngspice if it still runs, as after an error."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            if not stream.closed:
+                stream.close()
+
+    def __exit__(self, kind, error, trace):
+        self.kill()
+        return False
 
 
 def measures(log_text):

@@ -1,8 +1,9 @@
 """ngspice runner: log parsing, kit and corners"""
 
+import numpy as np
 import pytest
 
-from filar import corners, ngspice
+from filar import corners, edges, ngspice
 
 
 def test_measures_reads_values_and_skips_statistics():
@@ -101,3 +102,37 @@ def test_a_deck_runs_its_analysis_once(tmp_path):
     log = ngspice.run(deck, tmp_path, name="once")
     assert log.count("Doing analysis") == 1
     assert ngspice.measures(log)["vb"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_a_paused_run_takes_a_changed_source_from_the_pause_on(tmp_path):
+    print("an RC follows a source that the run changes from 1 V to 0.5 V at 12 ns, after a pause at 10 ns")
+    (tmp_path / "cells.spice").write_text("")
+    deck = "* paused\nvsource a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n 0 10p\n.end\n"
+    with ngspice.Session(deck, tmp_path, "paused") as session:
+        session.advance(10e-9, "part.dat", ["v(b)"])
+        part = edges.read_wrdata(tmp_path / "part.dat")
+        assert 10e-9 < part["time"][-1] < 10.02e-9
+        session.set_pwl("vsource", [(0.0, 0.0), (1e-9, 1.0), (12e-9, 1.0), (12.05e-9, 0.5)])
+        session.advance(19e-9, "whole.dat", ["v(b)"])
+        session.close()
+    whole = edges.read_wrdata(tmp_path / "whole.dat")
+    assert whole["time"][0] == 0.0
+    assert np.interp(11.9e-9, whole["time"], whole["v(b)"]) == pytest.approx(1.0, abs=1e-3)
+    # One time constant after the step the RC has come 63 % of the way down
+    assert np.interp(13.05e-9, whole["time"], whole["v(b)"]) == pytest.approx(0.5 + 0.5 / np.e, abs=5e-3)
+
+
+def test_a_paused_run_that_ends_before_its_pause_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    deck = "* short\nvsource a 0 1\nr1 a 0 1k\n.tran 10p 2n\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="ended before"):
+        with ngspice.Session(deck, tmp_path, "short") as session:
+            session.advance(5e-9, "part.dat", ["v(a)"])
+
+
+def test_a_paused_run_reports_an_ngspice_error(tmp_path):
+    (tmp_path / "cells.spice").write_text("")
+    deck = "* broken\nvsource a 0 1\nr1 a 0 1k\n.tran 10p 2n\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="error"):
+        with ngspice.Session(deck, tmp_path, "broken") as session:
+            session.command("alter @nosuch[pwl] = [ 0 1 ]")
