@@ -17,9 +17,11 @@ START_CODE = 8
 EDGE = 50e-12
 
 # Trim steps
-# Each code holds for 7.5 ns and its duty is taken from the last 5 ns: at tt the output's
-# duty settles within 0.02 % in the second cycle after a leg switches.
-CODE_HOLD = 7.5e-9
+# Each code holds for 6 ns and its duty is taken from the last 3.5 ns, which hold two whole
+# cycles down to 860 MHz. The output's duty settles in the second cycle after a leg switches.
+# From 2.5 ns on, each cycle of a 7.5 ns hold lies within 0.015 % (slow) to 0.07 % (fast) of the
+# last one of its kind, and that spread does not shrink in the later cycles.
+CODE_HOLD = 6e-9
 CODE_SETTLE = 2.5e-9
 FINAL_CYCLES = 24
 
@@ -37,16 +39,44 @@ CALIBRATION_STOP = 30e-9
 REFERENCE_RATIO = 98.06 / (96.5 + 98.06)
 
 # Ring staircases
-# One run holds the hold voltage in each band in turn and a second steps vctrl in the chosen
-# band. Each level is timed over the whole periods of the rest of its hold after it settles,
-# 11 and 10 ns, at least two periods of a ring at 200 MHz. A band switch settles within two
-# periods, but a step of vctrl takes about 10 ns through the bias's amplifier at tt (the ring
-# is 1.5 % off 3 ns after a 0.1 V step).
+# Each level is timed over the whole periods of the rest of its hold after its settle, 11 ns
+# for a band and 10 ns for a control level, at least two periods of a ring at 200 MHz. A step
+# of vctrl takes about 10 ns through the bias's amplifier (halves 0.07 to 0.15 % apart 7 ns
+# after a 0.04 V step, under 0.03 % after 10 ns). The ring is still moving 3 ns after a band
+# switch, and band holds of 11 ns in place of 14 ns moved band 4 at slow by 1.5 %, so the
+# band replay keeps its 14 ns holds.
 BAND_HOLD = 14e-9
 BAND_SETTLE = 3e-9
 CONTROL_HOLD = 20e-9
 CONTROL_SETTLE = 10e-9
 CONTROL_LEVELS = 6
+
+# Bracket levels
+# Two control levels 0.08 V apart are centred on the lock voltage expected from the chosen
+# band's frequency at the hold voltage. Near the lock point the ring's frequency falls by 0.57
+# to 0.65 of itself a volt (slow sample 4, tt sample 1, fast sample 3), and the expected voltage
+# came within 5 mV of the lock voltage. The curve bends by under 0.01 % of frequency across the
+# pair. When the pair misses the target, the six levels across the control window follow in
+# the same run. Each level's two halves must agree within the ring bench's tolerance.
+RELATIVE_GAIN = 0.6
+BRACKET_STEP = 0.04
+HALVES_TOLERANCE = ringtime.HALVES_TOLERANCE
+
+# The first control level is timed from 55 ns, as in the ring bench: from 50 ns, fast sample 3
+# read halves 0.079 % apart.
+CONTROL_START = ringtime.RING_START - CONTROL_SETTLE
+
+# Paused runs
+# The band run pauses after each band from band 4, the search's first, until the bands timed
+# decide the search. A band switch takes over 30 ns to settle after the bands (the ring 6 %
+# fast 20 ns after band 1 followed band 4 at slow), so the chosen band gets a run of its own
+# from power-up. That run pauses after the control levels and after the trim steps, and each
+# phase's changes come 0.1 ns after a pause, beyond the largest time step. vctrl steps by
+# about 0.04 V to the lock voltage, and the code by several legs for the last phase.
+FIRST_DECISION = 4
+LOCK_SETTLE = 10e-9
+FINAL_SETTLE = 2.5e-9
+SWITCH_GAP = 0.1e-9
 
 # Closed search timing, in reference cycles
 SETTLE_CYCLES = 16
@@ -54,6 +84,10 @@ READ_CYCLES = 2
 
 
 class DutyError(ValueError):
+    pass
+
+
+class Unbracketed(DutyError):
     pass
 
 
@@ -111,7 +145,8 @@ def output_figures(time, signal, supply, start):
 
     The worst duty of a kind is the cycle farthest from 50 %, and the period step is the
     largest difference of adjacent periods, rising edge to rising edge or falling to falling,
-    both from start on. The two taps' errors show in different edges, so both are taken.
+    both from start on. The two taps' errors show in different edges, so both are taken. The
+    frequency comes from an even number of periods.
     """
     part_time, part_signal = window(time, signal, start, np.inf)
     level = supply / 2
@@ -122,7 +157,10 @@ def output_figures(time, signal, supply, start):
     falls = edges.crossings(part_time, part_signal, level, "falling")
     step = max(edges.largest_magnitude(edges.period_steps(rises)),
                edges.largest_magnitude(edges.period_steps(falls)))
-    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+
+    # Time whole pairs of periods, since the taps' errors alternate the periods
+    count = (rises.size - 1) // 2 * 2
+    frequency = count / (rises[count] - rises[0])
     return edges.farthest(even, 50.0), edges.farthest(odd, 50.0), step, frequency
 
 
@@ -217,15 +255,23 @@ def control_source(levels):
     return "vctrl vctrl 0 pwl(" + " ".join(text) + ")"
 
 
-def chain_deck(vdd, vddo, nsel, stop, sources, strobes=(), presets=""):
+def chain_deck(vdd, vddo, nsel, stop, sources, strobes=(), presets="", batch=True):
     """Ring, divider, driver and detector, with the band, trim and vctrl sources given.
 
     The kit draws each device's mismatch in netlist order, so the IP's blocks come first and
     draw alike in every run of a sample. The detector follows them, so its draw here is not the
     one of the threshold deck, where it stands alone. Its offset is taken from that deck, and
-    in the chain it only loads clk_out.
+    in the chain it only loads clk_out. Without batch the deck has no control block, for a run
+    that the bench leads through its phases.
     """
     step = 1 / (2 * (nsel + 9) * plan.REF_HZ) / 50
+    control = """.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
+.endc
+""" if batch else ""
     return f"""* duty chain: ring, divider, driver and detector
 .include header.spice
 .include cells.spice
@@ -252,13 +298,7 @@ xwfb fb_clk 0 cparasitic C=8f
 {presets}
 .save v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata chain.dat v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
-.endc
-.end
+{control}.end
 """
 
 
@@ -362,23 +402,60 @@ def level_frequencies(time, signal, level, windows):
     return result
 
 
-def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle):
+def level_halves(time, signal, level, windows):
+    """Return how far apart, as a share, the two halves of each window's whole periods time the signal."""
+    result = []
+    for start, stop in windows:
+        rises = edges.crossings(*window(time, signal, start, stop), level, "rising")
+        counted = 2 * ((rises.size - 1) // 2)
+        if counted < 2:
+            raise DutyError(f"fewer than two whole periods from {start * 1e9:.1f} to {stop * 1e9:.1f} ns "
+                            "to time in halves")
+        half = counted // 2
+        early = half / (rises[half] - rises[0])
+        late = half / (rises[counted] - rises[half])
+        result.append(abs(early - late) / late)
+    return result
+
+
+def settled_levels(time, signal, level, windows, tolerance=HALVES_TOLERANCE):
+    """Return the frequency of each window and the spread of its halves; fail on a level still settling."""
+    frequencies = level_frequencies(time, signal, level, windows)
+    spreads = level_halves(time, signal, level, windows)
+    for (start, stop), spread in zip(windows, spreads):
+        if spread > tolerance:
+            raise DutyError(f"the level timed from {start * 1e9:.1f} to {stop * 1e9:.1f} ns is not settled: "
+                            f"its halves lie {100 * spread:.3f} % apart")
+    return frequencies, spreads
+
+
+def level_times(begin, count, hold, settle, from_start=False):
+    """Return the switch time and the timing window of each of count levels held in turn from begin.
+
+    From the start of a run, the first level switches at zero and also holds until begin.
+    """
+    switches = [begin + index * hold for index in range(count)]
+    windows = [(time + settle, time + hold) for time in switches]
+    if from_start:
+        switches[0] = 0.0
+    return switches, windows
+
+
+def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle, begin=ringtime.RING_SETTLE):
     """Run the chain through (band, vctrl) levels in one transient; return the ring's frequency at each.
 
-    Each level lasts hold and is timed after settle. The first level also holds while the bias
-    settles after power-up.
+    Each level lasts hold and is timed after settle, and its two halves must agree. The first
+    level also holds while the bias settles after power-up.
     """
-    switches = [0.0] + [ringtime.RING_SETTLE + index * hold for index in range(1, len(levels))]
-    stop = ringtime.RING_SETTLE + len(levels) * hold
+    switches, windows = level_times(begin, len(levels), hold, settle, from_start=True)
+    stop = windows[-1][1]
     sources = "\n".join([
         code_pins(vdd, "band", 3, [(time, band) for time, (band, _) in zip(switches, levels)]),
         control_source([(time, vctrl) for time, (_, vctrl) in zip(switches, levels)]),
         trim_sources(vdd, [(0.0, START_CODE)]),
     ])
     wave = run_chain(run_dir, name, vdd, vddo, nsel, stop, sources)
-    windows = [(max(time, ringtime.RING_SETTLE) + settle, ringtime.RING_SETTLE + (index + 1) * hold)
-               for index, time in enumerate(switches)]
-    return level_frequencies(wave["time"], wave["v(clk1x)"], vdd / 2, windows)
+    return settled_levels(wave["time"], wave["v(clk1x)"], vdd / 2, windows)[0]
 
 
 def crossing_voltage(controls, frequencies, target):
@@ -395,8 +472,8 @@ def crossing_voltage(controls, frequencies, target):
         raise DutyError("the ring does not slow at every step of vctrl: "
                         + ", ".join(f"{value / 1e6:.1f}" for value in frequencies) + " MHz")
     if not frequencies[-1] <= target <= frequencies[0]:
-        raise DutyError(f"the band runs {frequencies[-1] / 1e6:.1f} to {frequencies[0] / 1e6:.1f} MHz "
-                        f"inside the control window and misses {target / 1e6:.1f} MHz")
+        raise Unbracketed(f"the ring runs {frequencies[-1] / 1e6:.1f} to {frequencies[0] / 1e6:.1f} MHz "
+                          f"from {controls[0]:.3f} to {controls[-1]:.3f} V and misses {target / 1e6:.1f} MHz")
     curve = interpolate.PchipInterpolator(controls, frequencies)
     segment = np.searchsorted(-frequencies, -target)
     segment = min(max(segment, 1), controls.size - 1)
@@ -404,26 +481,46 @@ def crossing_voltage(controls, frequencies, target):
                                  controls[segment - 1], controls[segment]))
 
 
-def step_codes(run_dir, vdd, vddo, band, vctrl, nsel):
-    """Step the trim through every code in one run; return each code's even, odd and average duty, and the frequency."""
-    schedule = [(0.0, 0)] + [(ringtime.RING_SETTLE + code * CODE_HOLD, code) for code in range(CODES)]
-    stop = ringtime.RING_SETTLE + CODES * CODE_HOLD
-    sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, schedule)])
-    wave = run_chain(run_dir, "steps", vdd, vddo, nsel, stop, sources)
-    time, clock = wave["time"], wave["v(clk_out)"]
+def bracket_levels(vdd, hold, at_hold, target):
+    """Return control levels around the lock voltage expected from the band's frequency at the hold voltage."""
+    low, high = plan.control_window(vdd)
+    expected = hold + (at_hold / target - 1) / RELATIVE_GAIN
+    centre = min(max(expected, low + BRACKET_STEP), high - BRACKET_STEP)
+    return [centre - BRACKET_STEP, centre + BRACKET_STEP]
 
+
+def wide_levels(vdd):
+    return list(np.linspace(*plan.control_window(vdd), CONTROL_LEVELS))
+
+
+def code_table(time, clock, vddo, begin):
+    """Return each code's even, odd and average duty, the frequency and the first rising edge,
+    with the codes stepped from begin."""
     # Label every code's cycles from one edge, so that even cycles come from the same tap edges
     rises = edges.crossings(time, clock, vddo / 2, "rising")
-    rises = rises[rises > ringtime.RING_SETTLE]
+    rises = rises[(rises > begin) & (rises <= begin + CODES * CODE_HOLD)]
     if rises.size < 2:
-        raise DutyError("trim steps: the output never ran after the bias settled")
+        raise DutyError("trim steps: the output never ran while the trim stepped")
     table = []
     for code in range(CODES):
-        start = ringtime.RING_SETTLE + code * CODE_HOLD
+        start = begin + code * CODE_HOLD
         table.append(segment_duty(time, clock, vddo, start + CODE_SETTLE, start + CODE_HOLD,
                                   origin=rises[0]))
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
-    return table, frequency
+    return table, frequency, rises[0]
+
+
+def cycle_start(time, signal, supply, origin, after):
+    """Return a time just before the first rising edge after after that lies an even number of
+    rising edges from origin, so that cycles counted from there keep origin's labels."""
+    rises = edges.crossings(time, signal, supply / 2, "rising")
+    later = np.flatnonzero(rises > after)
+    if later.size == 0:
+        raise DutyError(f"no rising edge after {after * 1e9:.2f} ns")
+    first = later[0] + np.count_nonzero((rises >= origin - 1e-13) & (rises < rises[later[0]] - 1e-13)) % 2
+    if first >= rises.size or first == 0:
+        raise DutyError(f"no rising edge after {after * 1e9:.2f} ns to count from")
+    return rises[first - 1] + 0.75 * (rises[first] - rises[first - 1])
 
 
 def detector_threshold(run_dir, vdd, vddo, frequency):
@@ -453,11 +550,182 @@ def detector_threshold(run_dir, vdd, vddo, frequency):
     return bisect_threshold(decide, low, high, THRESHOLD_STEPS)
 
 
-def final_run(run_dir, vdd, vddo, band, vctrl, nsel, code, frequency):
-    stop = ringtime.RING_SETTLE + (FINAL_CYCLES + 2) / frequency
-    sources = "\n".join([fixed_sources(vdd, band, vctrl), trim_sources(vdd, [(0.0, code)])])
-    wave = run_chain(run_dir, "final", vdd, vddo, nsel, stop, sources)
-    return output_figures(wave["time"], wave["v(clk_out)"], vddo, ringtime.RING_SETTLE)
+class Chain:
+    """The chain in one transient that pauses between phases, with the band, vctrl and the trim
+    from PWL sources.
+
+    Each phase appends to the sources' schedules from a time just after the pause, so the
+    record keeps one time axis. A change that was due at the pause itself, such as the next
+    band of a staircase cut short, gives way to the new ones.
+    """
+
+    VECTORS = ("v(clk_out)", "v(clk1x)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)")
+
+    def __init__(self, run_dir, vdd, vddo, nsel, bands, control, code, stop, name="chain"):
+        self.run_dir, self.vdd = Path(run_dir), vdd
+        self.bands, self.controls, self.codes = list(bands), [(0.0, control)], [(0.0, code)]
+        self.until = None
+        sources = "\n".join([code_pins(vdd, "band", 3, self.bands), control_source(self.controls),
+                             trim_sources(vdd, self.codes)])
+        deck = chain_deck(vdd, vddo, nsel, stop, sources, batch=False)
+        self.session = ngspice.Session(deck, run_dir, name)
+
+    def advance(self, until):
+        """Run on to until and return the record so far; the next change may come from now."""
+        self.session.advance(until, "chain.dat", self.VECTORS)
+        wave = edges.read_wrdata(self.run_dir / "chain.dat")
+        self.until, self.now = until, wave["time"][-1] + SWITCH_GAP
+        return wave
+
+    def finish(self, until):
+        """Run on to until, end ngspice and return the whole record."""
+        wave = self.advance(until)
+        self.session.close()
+        return wave
+
+    def set_control(self, levels):
+        """Append (time, volts) levels to vctrl's staircase, each with a 50 ps step."""
+        for time, volts in levels:
+            self.controls += [(time, self.controls[-1][1]), (time + EDGE, volts)]
+        self.session.set_pwl("vctrl", self.controls)
+
+    def set_pins(self, name, bits, schedule, changes):
+        """Put (time, code) changes in a code's schedule in place of those due from the last
+        pause on, and give each pin's source its bit."""
+        if self.until is not None:
+            schedule[:] = [entry for entry in schedule if entry[0] < self.until]
+        schedule += list(changes)
+        for bit in range(bits):
+            points = [(time, (code >> bit) & 1) for time, code in schedule]
+            steps, level = [(0.0, points[0][1])], points[0][1]
+            for time, value in points[1:]:
+                if value != level:
+                    steps += [(time, level), (time + EDGE, value)]
+                    level = value
+            self.session.set_pwl(f"v{name}{bit}", [(time, self.vdd * value) for time, value in steps])
+
+    def set_band(self, changes):
+        self.set_pins("band", 3, self.bands, changes)
+
+    def set_code(self, changes):
+        self.set_pins("trim", BITS, self.codes, changes)
+
+    def close(self):
+        """Stop ngspice if it still runs, as after an error."""
+        self.session.kill()
+
+
+def control_levels(chain, begin, levels, band, from_start=False):
+    """Hold the levels in turn from begin and return the ring's frequency at each."""
+    switches, windows = level_times(begin, len(levels), CONTROL_HOLD, CONTROL_SETTLE, from_start)
+    chain.set_control(list(zip(switches, levels))[1 if from_start else 0:])
+    wave = chain.advance(windows[-1][1])
+    frequencies, spreads = settled_levels(wave["time"], wave["v(clk1x)"], chain.vdd / 2, windows)
+    print(f"duty: band {band}, " + ", ".join(
+        f"{value / 1e6:.2f} MHz at {volts:.3f} V (halves {100 * spread:.3f} % apart)"
+        for volts, value, spread in zip(levels, frequencies, spreads)), flush=True)
+    return frequencies
+
+
+class Untimed(LookupError):
+    pass
+
+
+def band_search(at_hold, ndiv):
+    """Replay the band search on the bands timed so far, from band 0 up; return None while it
+    asks for one not yet timed."""
+    def frequency(band):
+        if band >= len(at_hold):
+            raise Untimed(band)
+        return at_hold[band]
+
+    try:
+        return plan.choose_band(frequency, ndiv)
+    except Untimed:
+        return None
+
+
+def print_bands(hold, at_hold):
+    print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
+        f"band {b} {value / 1e6:.1f}" for b, value in enumerate(at_hold)) + " MHz", flush=True)
+
+
+def band_run(run_dir, vdd, vddo, ndiv, hold):
+    """Replay the band search on the ring at the hold voltage in each band in turn; return the
+    band and the frequencies of the bands timed.
+
+    The bands are held from band 0 up, and from band 4, the search's first, the run pauses
+    after each until the bands timed so far decide the search.
+    """
+    switches, windows = level_times(ringtime.RING_SETTLE, 8, BAND_HOLD, BAND_SETTLE, from_start=True)
+    chain = Chain(run_dir, vdd, vddo, ndiv - 9, list(zip(switches, range(8))), hold, START_CODE,
+                  windows[-1][1] + 1e-9, name="bands")
+    try:
+        for last in range(FIRST_DECISION, 8):
+            wave = chain.advance(windows[last][1])
+            at_hold = level_frequencies(wave["time"], wave["v(clk1x)"], vdd / 2, windows[:last + 1])
+            band = band_search(at_hold, ndiv)
+            if band is not None:
+                break
+        chain.session.close()
+    finally:
+        chain.close()
+    print_bands(hold, at_hold)
+    return band, at_hold
+
+
+def locked_trim(run_dir, vdd, vddo, ndiv, threshold, band, lock=None, guess=None):
+    """Find the lock voltage unless given, step the trim and run at the chosen code, all in one
+    transient in the band.
+
+    Without a lock voltage the run starts with the bracket levels, then the wide staircase if
+    they miss the target, and vctrl then steps to the lock voltage read from the levels. With
+    one it starts there. Returns the lock voltage, whether the wide staircase ran, the code
+    table with its frequency, the search's code and codes tried, and the output figures at that
+    code.
+    """
+    target = ndiv * plan.REF_HZ
+    output = 2 * target
+    stop = (CONTROL_START + (CONTROL_LEVELS + 2) * CONTROL_HOLD + LOCK_SETTLE
+            + CODES * CODE_HOLD + FINAL_SETTLE + (FINAL_CYCLES + 3) / output + 1e-9)
+    wide = False
+    chain = Chain(run_dir, vdd, vddo, ndiv - 9, [(0.0, band)], guess[0] if lock is None else lock,
+                  START_CODE if lock is None else 0, stop)
+    try:
+        if lock is None:
+            # Time the bracket levels, then the wide staircase if they miss
+            curve = control_levels(chain, CONTROL_START, guess, band, from_start=True)
+            try:
+                lock = crossing_voltage(guess, curve, target)
+            except Unbracketed as error:
+                print(f"duty: bracket levels: {error}; wide staircase follows", flush=True)
+                wide = True
+                levels = wide_levels(vdd)
+                curve = control_levels(chain, chain.now, levels, band)
+                lock = crossing_voltage(levels, curve, target)
+            print(f"duty: band {band}, lock voltage {lock:.3f} V for {target / 1e6:.0f} MHz", flush=True)
+
+            # Step vctrl to the lock voltage and let the ring settle
+            chain.set_control([(chain.now, lock)])
+            begin, first = chain.now + LOCK_SETTLE, [(chain.now, 0)]
+        else:
+            begin, first = ringtime.RING_SETTLE, []
+
+        # Step the trim through its codes
+        chain.set_code(first + [(begin + code * CODE_HOLD, code) for code in range(1, CODES)])
+        wave = chain.advance(begin + CODES * CODE_HOLD)
+        table, running, origin = code_table(wave["time"], wave["v(clk_out)"], vddo, begin)
+        code, tried = search([average for _, _, average in table], threshold)
+
+        # Run at the chosen code, its cycles labelled as the steps' are
+        settled = chain.now + FINAL_SETTLE
+        chain.set_code([(chain.now, code)])
+        wave = chain.finish(settled + (FINAL_CYCLES + 3) / output)
+        start = cycle_start(wave["time"], wave["v(clk_out)"], vddo, origin, settled)
+        figures = output_figures(wave["time"], wave["v(clk_out)"], vddo, start)
+    finally:
+        chain.close()
+    return lock, wide, table, running, code, tried, figures
 
 
 def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
@@ -482,63 +750,52 @@ def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
     return code, decided, output_figures(time, wave["v(clk_out)"], vddo, measure_from)
 
 
-def lock_point(run_dir, vdd, vddo, ndiv):
-    """Replay the band search at the hold voltage and find the lock voltage of the chosen band.
-
-    One staircase holds the hold voltage in every band, and the search's choice is replayed on
-    those frequencies. A second steps vctrl across the control window in the chosen band, and
-    the lock voltage is read from the curve through its levels.
-    """
+def control_run(run_dir, vdd, vddo, band, ndiv, guess):
+    """Find the lock voltage of the band from a staircase of the bracket levels, or else of the wide levels."""
     nsel = ndiv - 9
     target = ndiv * plan.REF_HZ
-    hold = ringtime.hold_voltage(run_dir, vdd)
-    at_hold = staircase(run_dir, "bands", vdd, vddo, nsel, [(band, hold) for band in range(8)],
-                        BAND_HOLD, BAND_SETTLE)
-    band = plan.choose_band(lambda band: at_hold[band], ndiv)
-    print(f"duty: hold voltage {hold:.3f} V; " + ", ".join(
-        f"band {b} {value / 1e6:.1f}" for b, value in enumerate(at_hold)) + " MHz", flush=True)
-
-    controls = np.linspace(*plan.control_window(vdd), CONTROL_LEVELS)
-    curve = staircase(run_dir, "control", vdd, vddo, nsel, [(band, volts) for volts in controls],
-                      CONTROL_HOLD, CONTROL_SETTLE)
-    print(f"duty: band {band}, " + ", ".join(
-        f"{value / 1e6:.1f} MHz at {volts:.2f} V" for volts, value in zip(controls, curve)), flush=True)
-    vctrl = crossing_voltage(controls, curve, target)
-    print(f"duty: band {band}, lock voltage {vctrl:.3f} V for {target / 1e6:.0f} MHz", flush=True)
-    return band, vctrl
+    for name, levels in (("control", guess), ("control_wide", wide_levels(vdd))):
+        curve = staircase(run_dir, name, vdd, vddo, nsel, [(band, volts) for volts in levels],
+                          CONTROL_HOLD, CONTROL_SETTLE, CONTROL_START)
+        print(f"duty: band {band}, " + ", ".join(
+            f"{value / 1e6:.2f} MHz at {volts:.3f} V" for volts, value in zip(levels, curve)), flush=True)
+        try:
+            return crossing_voltage(levels, curve, target), name != "control"
+        except Unbracketed as error:
+            if name != "control":
+                raise
+            print(f"duty: bracket levels: {error}; wide staircase follows", flush=True)
 
 
-def trimmed(run_dir, vdd, vddo, band, vctrl, ndiv):
-    """Step the trim, measure the threshold, replay the search and run at the chosen code.
+def trimmed(run_dir, vdd, vddo, ndiv, band, lock=None, guess=None):
+    """Measure the threshold, then find the lock voltage unless given, step the trim, replay
+    the search and run at the chosen code in one transient.
 
-    Returns the figures of one supply case, each a list of values.
+    Returns the lock voltage, whether the wide staircase ran and the figures of one supply
+    case, each a list of values.
     """
-    nsel = ndiv - 9
-
-    # Step the trim through its codes
-    table, running = step_codes(run_dir, vdd, vddo, band, vctrl, nsel)
     target = 2 * ndiv * plan.REF_HZ
+
+    # Measure the detector's threshold
+    threshold = detector_threshold(run_dir, vdd, vddo, target)
+    print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
+
+    # Lock, step the trim and run at the chosen code
+    lock, wide, table, running, code, tried, figures = locked_trim(
+        run_dir, vdd, vddo, ndiv, threshold, band, lock, guess)
     print(f"duty: output {running / 1e6:.1f} MHz while the trim steps, "
           f"{100 * (running / target - 1):+.2f} % from the target", flush=True)
     print("duty: code, even and odd cycles' duty, average duty (%)", flush=True)
     for index, (even, odd, average) in enumerate(table):
         print(f"  {index:2d}  {even:7.3f}  {odd:7.3f}  {average:7.3f}", flush=True)
-
-    # Measure the detector's threshold and replay the search
-    threshold = detector_threshold(run_dir, vdd, vddo, 2 * ndiv * plan.REF_HZ)
-    print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
-    code, tried = search([average for _, _, average in table], threshold)
     print(f"duty: search tried codes {' '.join(map(str, tried))}, ended at code {code}", flush=True)
     if code in (0, CODES - 1):
         print(f"duty: search ended at code {code}, the end of the trim range", flush=True)
     mean = [(even + odd) / 2 for even, odd, _ in table]
     largest_step, room_up, room_down = trim_figures(mean, code)
-
-    # Run at the chosen code
-    even, odd, step, frequency = final_run(run_dir, vdd, vddo, band, vctrl, nsel, code,
-                                           2 * ndiv * plan.REF_HZ)
+    even, odd, step, frequency = figures
     print(f"duty: output {frequency / 1e6:.1f} MHz at code {code}", flush=True)
-    return {
+    return lock, wide, {
         "trim_code": [code], "threshold_pct": [threshold], "trim_step_max_pct": [largest_step],
         "trim_room_up_pct": [room_up], "trim_room_down_pct": [room_down],
         "output_mhz": [frequency / 1e6], "duty_pct": [even, odd], "period_step_ps": [step * 1e12],
@@ -574,9 +831,13 @@ def main(argv=None):
 
     figures = {}
     try:
-        band, vctrl = lock_point(run_dir, vdd, vdd * scales[0], ndiv)
+        hold = ringtime.hold_voltage(run_dir, vdd)
+        band, at_hold = band_run(run_dir, vdd, vdd * scales[0], ndiv, hold)
+        guess = bracket_levels(vdd, hold, at_hold[band], ndiv * plan.REF_HZ)
 
         if args.closed:
+            vctrl, wide = control_run(run_dir, vdd, vdd * scales[0], band, ndiv, guess)
+            print(f"duty: band {band}, lock voltage {vctrl:.3f} V", flush=True)
             code, decided, (even, odd, step, frequency) = closed_run(
                 run_dir, vdd, vdd * scales[0], band, vctrl, ndiv - 9)
             print("duty: closed search, comp_out at each decision from the top bit: "
@@ -584,10 +845,12 @@ def main(argv=None):
             print(f"duty: closed search ended at code {code}, output {frequency / 1e6:.1f} MHz", flush=True)
             figures[""] = {"trim_code": [code], "duty_pct": [even, odd], "period_step_ps": [step * 1e12]}
         else:
+            vctrl = wide = None
             for scale in scales:
                 print(f"duty: vddo {vdd * scale:.3f} V ({scale:g} x vdd)", flush=True)
                 name = "" if len(scales) == 1 else "_vddo_" + f"{scale:g}".replace(".", "p")
-                figures[name] = trimmed(run_dir, vdd, vdd * scale, band, vctrl, ndiv)
+                vctrl, wide_here, figures[name] = trimmed(run_dir, vdd, vdd * scale, ndiv, band, vctrl, guess)
+                wide = wide_here if wide is None else wide
     except (ngspice.SimulationError, edges.WaveformError, DutyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -598,6 +861,7 @@ def main(argv=None):
         for name, values in case.items():
             for value in values:
                 print(f"{name}{suffix} = {value:.6g}")
+    print(f"control_wide = {int(wide)}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

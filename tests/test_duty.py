@@ -127,6 +127,30 @@ def test_output_figures_pick_the_cycle_farthest_from_half_in_either_order():
         assert odd == pytest.approx(49.0, abs=1e-6)
 
 
+def test_output_frequency_takes_whole_pairs_of_periods():
+    print("periods of 1.1 and 0.9 ns alternate; a window from an odd edge holds an odd count of them")
+    time, signal = split_clock(50.0, 50.0, 21, period_even=1.1e-9, period_odd=0.9e-9)
+    for start in (0.0, 0.5e-9, 1.5e-9):
+        assert duty.output_figures(time, signal, SUPPLY, start)[3] == pytest.approx(1e9, rel=1e-4)
+
+
+def test_cycle_start_keeps_the_labels_of_its_origin():
+    time, signal = split_clock(52.0, 47.0, 20)
+    origin = 0.2e-9
+    for after, first in ((3.0e-9, 4.2e-9), (4.0e-9, 4.2e-9), (4.3e-9, 6.2e-9)):
+        print(f"counting from after {after * 1e9:.1f} ns starts at the even edge {first * 1e9:.1f} ns")
+        start = duty.cycle_start(time, signal, SUPPLY, origin, after)
+        assert first - 1e-9 < start < first
+        even, odd, _, _ = duty.output_figures(time, signal, SUPPLY, start)
+        assert (even, odd) == pytest.approx((52.0, 47.0), abs=1e-6)
+
+
+def test_cycle_start_fails_past_the_record():
+    time, signal = split_clock(52.0, 47.0, 6)
+    with pytest.raises(duty.DutyError):
+        duty.cycle_start(time, signal, SUPPLY, 0.2e-9, time[-1])
+
+
 def test_output_figures_fail_on_a_flat_output():
     time = np.linspace(0.0, 20e-9, 2001)
     with pytest.raises(edges.WaveformError):
@@ -310,3 +334,151 @@ def test_a_supply_scale_under_signoff_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     assert duty.main(["--vddo-scale", "1.05"]) == 2
     assert "plain runs" in capsys.readouterr().err
+
+
+# Bracket levels and settle
+
+def test_bracket_levels_centre_on_the_expected_lock_voltage():
+    print("a band 2 % slow at 0.5 V moves the centre down by 0.02 / 0.6 V")
+    levels = duty.bracket_levels(1.2, 0.5, 539e6, 550e6)
+    centre = 0.5 + (539 / 550 - 1) / duty.RELATIVE_GAIN
+    assert levels == pytest.approx([centre - duty.BRACKET_STEP, centre + duty.BRACKET_STEP])
+    fast = duty.bracket_levels(1.2, 0.5, 561e6, 550e6)
+    assert sum(fast) / 2 > 0.5 > sum(levels) / 2
+
+
+def test_bracket_levels_stay_inside_the_control_window():
+    low, high = duty.plan.control_window(1.2)
+    assert duty.bracket_levels(1.2, 0.35, 400e6, 550e6)[0] == pytest.approx(low)
+    assert duty.bracket_levels(1.2, 0.75, 700e6, 550e6)[-1] == pytest.approx(high)
+
+
+def test_level_times_from_the_start_and_within_a_run():
+    switches, windows = duty.level_times(40e-9, 3, 20e-9, 10e-9, from_start=True)
+    assert switches == pytest.approx([0.0, 60e-9, 80e-9])
+    assert np.ravel(windows) == pytest.approx([50e-9, 60e-9, 70e-9, 80e-9, 90e-9, 100e-9])
+    switches, windows = duty.level_times(123e-9, 2, 14e-9, 7e-9)
+    assert switches == pytest.approx([123e-9, 137e-9])
+    assert list(windows[1]) == pytest.approx([144e-9, 151e-9])
+
+
+def test_settled_levels_pass_a_steady_ring():
+    # A fine step keeps the hard edges' timing error well under the tolerance
+    time, signal = square([550e6, 520e6], 20e-9, step=0.1e-12)
+    frequencies, spreads = duty.settled_levels(time, signal, SUPPLY / 2, [(10e-9, 20e-9), (30e-9, 40e-9)])
+    assert frequencies == pytest.approx([550e6, 520e6], rel=2e-3)
+    assert max(spreads) < duty.HALVES_TOLERANCE
+
+
+def test_settled_levels_fail_on_a_level_still_moving():
+    print("a window that takes in the step from 550 to 540 MHz")
+    time, signal = square([550e6, 540e6], 20e-9, step=0.1e-12)
+    with pytest.raises(duty.DutyError, match="not settled"):
+        duty.settled_levels(time, signal, SUPPLY / 2, [(15e-9, 25e-9)])
+
+
+def test_crossing_voltage_outside_the_levels_says_unbracketed():
+    with pytest.raises(duty.Unbracketed):
+        duty.crossing_voltage([0.46, 0.54], [560e6, 552e6], 550e6)
+    with pytest.raises(duty.Unbracketed):
+        duty.crossing_voltage([0.46, 0.54], [560e6, 552e6], 561e6)
+    print("a pair that brackets the target gives the straight line's crossing")
+    assert duty.crossing_voltage([0.46, 0.54], [560e6, 552e6], 555e6) == pytest.approx(0.51, abs=1e-9)
+
+
+# Trim table
+
+def staircase_clock(duty_by_code, begin, hold, period=0.9e-9):
+    """Return a clock that holds each code's duty from begin + code * hold, code 0 also before."""
+    highs, lows, time = [], [], 0.2e-9
+    while time < begin + len(duty_by_code) * hold + 2 * period:
+        code = min(max(int((time - begin) // hold), 0), len(duty_by_code) - 1)
+        highs.append(period * duty_by_code[code] / 100)
+        lows.append(period - highs[-1])
+        time += period
+    return clock(highs, lows)
+
+
+def test_code_table_reads_each_code_from_its_own_window():
+    print("duty 45 % at code 0, rising 0.6 % a code, codes stepped from 12.3 ns")
+    table = [45.0 + 0.6 * code for code in range(duty.CODES)]
+    time, signal = staircase_clock(table, 12.3e-9, duty.CODE_HOLD)
+    found, frequency, origin = duty.code_table(time, signal, SUPPLY, 12.3e-9)
+    assert 12.3e-9 < origin < 12.3e-9 + 0.9e-9
+    assert [average for _, _, average in found] == pytest.approx(table, abs=1e-3)
+    assert [even for even, _, _ in found] == pytest.approx(table, abs=1e-6)
+    assert frequency == pytest.approx(1 / 0.9e-9, rel=1e-3)
+
+
+def test_code_table_fails_without_the_steps():
+    time, signal = staircase_clock([50.0] * duty.CODES, 12.3e-9, duty.CODE_HOLD)
+    with pytest.raises(duty.DutyError):
+        duty.code_table(time, signal, SUPPLY, time[-1] + 1e-9)
+
+
+# Trim schedule of the paused run
+
+class recorder:
+    def __init__(self):
+        self.sources = {}
+
+    def set_pwl(self, source, points):
+        self.sources[source] = list(np.ravel(points))
+
+
+def test_chain_steps_each_trim_pin_only_where_its_bit_changes():
+    chain = object.__new__(duty.Chain)
+    chain.vdd, chain.codes, chain.session, chain.until = 1.2, [(0.0, 8)], recorder(), 5e-9
+    chain.set_code([(10e-9, 0), (20e-9, 5)])
+    sources = chain.session.sources
+    assert sources["vtrim3"] == pytest.approx([0.0, 1.2, 10e-9, 1.2, 10e-9 + duty.EDGE, 0.0])
+    assert sources["vtrim0"] == pytest.approx([0.0, 0.0, 20e-9, 0.0, 20e-9 + duty.EDGE, 1.2])
+    assert sources["vtrim1"] == pytest.approx([0.0, 0.0])
+    assert sources["vtrim2"] == pytest.approx([0.0, 0.0, 20e-9, 0.0, 20e-9 + duty.EDGE, 1.2])
+
+
+def test_chain_appends_control_levels_with_their_edges():
+    chain = object.__new__(duty.Chain)
+    chain.controls, chain.session = [(0.0, 0.46)], recorder()
+    chain.set_control([(60e-9, 0.50), (80e-9, 0.54)])
+    assert chain.session.sources["vctrl"] == pytest.approx(
+        [0.0, 0.46, 60e-9, 0.46, 60e-9 + duty.EDGE, 0.50, 80e-9, 0.50, 80e-9 + duty.EDGE, 0.54])
+
+
+def test_chain_replaces_the_rest_of_a_staircase():
+    print("a band staircase cut short after band 4 by band 1 from 110.1 ns")
+    chain = object.__new__(duty.Chain)
+    chain.vdd, chain.session = 1.2, recorder()
+    chain.bands = [(0.0, 0)] + [(40e-9 + 14e-9 * band, band) for band in range(1, 8)]
+    chain.until = 40e-9 + 14e-9 * 5
+    chain.set_band([(110.1e-9, 1)])
+    assert [band for _, band in chain.bands] == [0, 1, 2, 3, 4, 1]
+    # band2 rose at 96 ns and falls again with the pin that band 1 leaves low
+    assert chain.session.sources["vband2"] == pytest.approx(
+        [0.0, 0.0, 96e-9, 0.0, 96e-9 + duty.EDGE, 1.2, 110.1e-9, 1.2, 110.1e-9 + duty.EDGE, 0.0])
+
+
+# Band search on the bands timed so far
+
+def test_band_search_waits_for_the_bands_it_asks_for():
+    hold = [784.6e6, 686.3e6, 612.6e6, 543.5e6, 510.0e6, 448.2e6, 414.9e6, 378.4e6]
+    for ndiv in (9, 11):
+        chosen = duty.plan.choose_band(lambda band: hold[band], ndiv)
+        answers = [duty.band_search(hold[:count], ndiv) for count in range(1, 9)]
+        print(f"divide by {ndiv}: band {chosen}, answers {answers}")
+        assert answers[-1] == chosen
+        assert all(answer in (None, chosen) for answer in answers)
+        assert answers[:4] == [None] * 4
+    # 550 MHz lies between bands 3 and 4, so band 5 is never needed
+    assert duty.band_search(hold[:5], 11) == 3
+    # 450 MHz lies at band 5, and band 6 is needed to rule it out
+    assert duty.band_search(hold[:6], 9) is None
+    assert duty.band_search(hold[:7], 9) == 5
+
+
+def test_chain_keeps_every_change_given_before_its_first_pause():
+    chain = object.__new__(duty.Chain)
+    chain.vdd, chain.codes, chain.session, chain.until = 1.2, [(0.0, 0)], recorder(), None
+    chain.set_code([(40e-9 + 6e-9 * code, code) for code in range(1, 16)])
+    assert [code for _, code in chain.codes] == list(range(16))
+    assert len(chain.session.sources["vtrim0"]) == 2 + 4 * 15

@@ -114,15 +114,18 @@ The row's 117.8 ps misses the specification's 15 ps by a factor of almost eight.
 
 The duty bench (filar/duty.py) measures the duty row and the period_step stretch row on the ring with its buffers and doubler, the divider, the driver into the bump-and-line load and the detector, one mismatch sample a run. Each sample gets the kit's mismatch models and its own fixed seed, and runs these steps:
 
-1. One transient holds vctrl at the pump's hold voltage and steps the band from 0 to 7, 14 ns a band after the bias has settled, and times the ring over the whole periods of the last 11 ns of each. The band search is replayed on those frequencies. A second transient steps vctrl in six levels across the control window in the chosen band, 20 ns a level timed over the last 10 ns, and the lock voltage is read from a monotone cubic through the levels. vctrl then comes from a bench source.
-2. One transient steps the trim from code 0 to 15, 7.5 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
-3. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 200 ns after its filters start. A short run calibrates the buffer's shift of the average, and five runs then bisect the average duty at which comp_out turns to 1.
-4. The four-bit search is replayed on the average duty of each code against that threshold. From code 8 and the top bit down, a bit is kept when the average lies below the threshold.
-5. A run at the chosen code prints the worst even and the worst odd cycle, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
+1. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 200 ns after its filters start. A short run calibrates the buffer's shift of the average, and five runs then bisect the average duty at which comp_out turns to 1.
+2. One transient of the chain holds vctrl at the pump's hold voltage and steps the band from 0 up, 14 ns a band after the bias has settled, and times the ring over the whole periods of the last 11 ns of each. From band 4 on, the run pauses after each band and replays the band search on the bands timed so far, and it times the next band only when the search asks for it.
+3. A second transient starts from power-up in the chosen band and takes two vctrl levels 0.08 V apart, centred on the lock voltage that the band's frequency at the hold voltage and a relative gain of 0.6 per volt predict. Each is held 20 ns and timed over the last 10 ns in two halves that must agree within 0.05 %. The lock voltage is read from the straight line through the pair. When the pair misses the target, six levels across the control window follow in the same transient, the lock voltage is read from a monotone cubic through them, and the bench prints control_wide = 1.
+4. In the same transient vctrl steps to the lock voltage, and 10 ns later the trim steps from code 0 to 15, 6 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 3.5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
+5. The four-bit search is replayed on the average duty of each code against the threshold. From code 8 and the top bit down, a bit is kept when the average lies below the threshold.
+6. The transient runs on at the chosen code, and from 2.5 ns after the change the bench prints the worst even and the worst odd cycle of 24, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
+
+The bench leads both transients through ngspice's pipe mode. It stops a run after each phase, reads the record and gives the PWL sources of vctrl and the trim their next changes, 0.1 ns after the stop.
 
 The kit draws each device's mismatch in netlist order, so the ring, divider and driver are the first instances of every chain deck and keep one draw through the runs of a sample. The detector is the first instance of the threshold deck, and its offset is taken from there (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
 
-The lock voltage read from the staircase puts the output within 0.2 % of the target (1098.2 to 1101.6 MHz against 1100 MHz at tt and slow, 899.4 to 900.7 MHz against 900 MHz at fast, in the CI run below), which the bench prints. The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
+The lock voltage read from the six-level staircase that the bench used before put the output within 0.2 % of the target (1098.2 to 1101.6 MHz against 1100 MHz at tt and slow, 899.4 to 900.7 MHz against 900 MHz at fast, in the CI run below), which the bench prints. The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
 
 ### Results
 
