@@ -63,8 +63,10 @@ BRACKET_STEP = 0.04
 HALVES_TOLERANCE = ringtime.HALVES_TOLERANCE
 
 # The first control level is timed from 55 ns, as in the ring bench: from 50 ns, fast sample 3
-# read halves 0.079 % apart.
+# read halves 0.079 % apart. Fast sample 6 still read 0.104 % from 55 ns, so a level still
+# settling is timed again over the next 10 ns, at most twice.
 CONTROL_START = ringtime.RING_START - CONTROL_SETTLE
+RETIMES = 2
 
 # Paused runs
 # The band run pauses after each band from band 4, the search's first, until the bands timed
@@ -418,17 +420,6 @@ def level_halves(time, signal, level, windows):
     return result
 
 
-def settled_levels(time, signal, level, windows, tolerance=HALVES_TOLERANCE):
-    """Return the frequency of each window and the spread of its halves; fail on a level still settling."""
-    frequencies = level_frequencies(time, signal, level, windows)
-    spreads = level_halves(time, signal, level, windows)
-    for (start, stop), spread in zip(windows, spreads):
-        if spread > tolerance:
-            raise DutyError(f"the level timed from {start * 1e9:.1f} to {stop * 1e9:.1f} ns is not settled: "
-                            f"its halves lie {100 * spread:.3f} % apart")
-    return frequencies, spreads
-
-
 def level_times(begin, count, hold, settle, from_start=False):
     """Return the switch time and the timing window of each of count levels held in turn from begin.
 
@@ -444,8 +435,8 @@ def level_times(begin, count, hold, settle, from_start=False):
 def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle, begin=ringtime.RING_SETTLE):
     """Run the chain through (band, vctrl) levels in one transient; return the ring's frequency at each.
 
-    Each level lasts hold and is timed after settle, and its two halves must agree. The first
-    level also holds while the bias settles after power-up.
+    Each level lasts hold and is timed after settle. The first level also holds while the bias
+    settles after power-up.
     """
     switches, windows = level_times(begin, len(levels), hold, settle, from_start=True)
     stop = windows[-1][1]
@@ -455,7 +446,7 @@ def staircase(run_dir, name, vdd, vddo, nsel, levels, hold, settle, begin=ringti
         trim_sources(vdd, [(0.0, START_CODE)]),
     ])
     wave = run_chain(run_dir, name, vdd, vddo, nsel, stop, sources)
-    return settled_levels(wave["time"], wave["v(clk1x)"], vdd / 2, windows)[0]
+    return level_frequencies(wave["time"], wave["v(clk1x)"], vdd / 2, windows)
 
 
 def crossing_voltage(controls, frequencies, target):
@@ -615,16 +606,39 @@ class Chain:
         self.session.kill()
 
 
-def control_levels(chain, begin, levels, band, from_start=False):
-    """Hold the levels in turn from begin and return the ring's frequency at each."""
-    switches, windows = level_times(begin, len(levels), CONTROL_HOLD, CONTROL_SETTLE, from_start)
-    chain.set_control(list(zip(switches, levels))[1 if from_start else 0:])
-    wave = chain.advance(windows[-1][1])
-    frequencies, spreads = settled_levels(wave["time"], wave["v(clk1x)"], chain.vdd / 2, windows)
+def control_levels(chain, levels, band, from_start=False):
+    """Hold the levels in turn and return the ring's frequency at each and how many windows
+    were timed again.
+
+    Each level is timed over the last 10 ns of its hold in two halves. A level still settling
+    is held for another 10 ns and timed again there, at most RETIMES times, and then fails.
+    """
+    frequencies, spreads, retimed = [], [], 0
+    for index, volts in enumerate(levels):
+        if from_start and index == 0:
+            start = CONTROL_START
+        else:
+            start = chain.now
+            chain.set_control([(start, volts)])
+        span = (start + CONTROL_SETTLE, start + CONTROL_HOLD)
+        for attempt in range(RETIMES + 1):
+            wave = chain.advance(span[1])
+            spread = level_halves(wave["time"], wave["v(clk1x)"], chain.vdd / 2, [span])[0]
+            if spread <= HALVES_TOLERANCE:
+                break
+            if attempt == RETIMES:
+                raise DutyError(f"the level at {volts:.3f} V timed from {span[0] * 1e9:.1f} to "
+                                f"{span[1] * 1e9:.1f} ns is not settled: its halves lie {100 * spread:.3f} % apart")
+            print(f"duty: the level at {volts:.3f} V is still settling from {span[0] * 1e9:.1f} ns "
+                  f"(halves {100 * spread:.3f} % apart), timed again over the next 10 ns", flush=True)
+            retimed += 1
+            span = (span[1], span[1] + CONTROL_HOLD - CONTROL_SETTLE)
+        frequencies += level_frequencies(wave["time"], wave["v(clk1x)"], chain.vdd / 2, [span])
+        spreads.append(spread)
     print(f"duty: band {band}, " + ", ".join(
         f"{value / 1e6:.2f} MHz at {volts:.3f} V (halves {100 * spread:.3f} % apart)"
         for volts, value, spread in zip(levels, frequencies, spreads)), flush=True)
-    return frequencies
+    return frequencies, retimed
 
 
 class Untimed(LookupError):
@@ -680,28 +694,29 @@ def locked_trim(run_dir, vdd, vddo, ndiv, threshold, band, lock=None, guess=None
 
     Without a lock voltage the run starts with the bracket levels, then the wide staircase if
     they miss the target, and vctrl then steps to the lock voltage read from the levels. With
-    one it starts there. Returns the lock voltage, whether the wide staircase ran, the code
-    table with its frequency, the search's code and codes tried, and the output figures at that
+    one it starts there. Returns the lock voltage, whether the wide staircase ran with how many
+    control windows were timed again, the code table with its frequency, the search's code and codes tried, and the output figures at that
     code.
     """
     target = ndiv * plan.REF_HZ
     output = 2 * target
-    stop = (CONTROL_START + (CONTROL_LEVELS + 2) * CONTROL_HOLD + LOCK_SETTLE
+    stop = (CONTROL_START + (CONTROL_LEVELS + 2) * (CONTROL_HOLD + RETIMES * CONTROL_SETTLE) + LOCK_SETTLE
             + CODES * CODE_HOLD + FINAL_SETTLE + (FINAL_CYCLES + 3) / output + 1e-9)
-    wide = False
+    wide, retimed = False, 0
     chain = Chain(run_dir, vdd, vddo, ndiv - 9, [(0.0, band)], guess[0] if lock is None else lock,
                   START_CODE if lock is None else 0, stop)
     try:
         if lock is None:
             # Time the bracket levels, then the wide staircase if they miss
-            curve = control_levels(chain, CONTROL_START, guess, band, from_start=True)
+            curve, retimed = control_levels(chain, guess, band, from_start=True)
             try:
                 lock = crossing_voltage(guess, curve, target)
             except Unbracketed as error:
                 print(f"duty: bracket levels: {error}; wide staircase follows", flush=True)
                 wide = True
                 levels = wide_levels(vdd)
-                curve = control_levels(chain, chain.now, levels, band)
+                curve, again = control_levels(chain, levels, band)
+                retimed += again
                 lock = crossing_voltage(levels, curve, target)
             print(f"duty: band {band}, lock voltage {lock:.3f} V for {target / 1e6:.0f} MHz", flush=True)
 
@@ -725,7 +740,7 @@ def locked_trim(run_dir, vdd, vddo, ndiv, threshold, band, lock=None, guess=None
         figures = output_figures(wave["time"], wave["v(clk_out)"], vddo, start)
     finally:
         chain.close()
-    return lock, wide, table, running, code, tried, figures
+    return lock, (wide, retimed), table, running, code, tried, figures
 
 
 def closed_run(run_dir, vdd, vddo, band, vctrl, nsel):
@@ -771,8 +786,8 @@ def trimmed(run_dir, vdd, vddo, ndiv, band, lock=None, guess=None):
     """Measure the threshold, then find the lock voltage unless given, step the trim, replay
     the search and run at the chosen code in one transient.
 
-    Returns the lock voltage, whether the wide staircase ran and the figures of one supply
-    case, each a list of values.
+    Returns the lock voltage, whether the wide staircase ran with how many control windows were
+    timed again, and the figures of one supply case, each a list of values.
     """
     target = 2 * ndiv * plan.REF_HZ
 
@@ -781,7 +796,7 @@ def trimmed(run_dir, vdd, vddo, ndiv, band, lock=None, guess=None):
     print(f"duty: detector threshold {threshold:.3f} % of vddo", flush=True)
 
     # Lock, step the trim and run at the chosen code
-    lock, wide, table, running, code, tried, figures = locked_trim(
+    lock, control, table, running, code, tried, figures = locked_trim(
         run_dir, vdd, vddo, ndiv, threshold, band, lock, guess)
     print(f"duty: output {running / 1e6:.1f} MHz while the trim steps, "
           f"{100 * (running / target - 1):+.2f} % from the target", flush=True)
@@ -795,7 +810,7 @@ def trimmed(run_dir, vdd, vddo, ndiv, band, lock=None, guess=None):
     largest_step, room_up, room_down = trim_figures(mean, code)
     even, odd, step, frequency = figures
     print(f"duty: output {frequency / 1e6:.1f} MHz at code {code}", flush=True)
-    return lock, wide, {
+    return lock, control, {
         "trim_code": [code], "threshold_pct": [threshold], "trim_step_max_pct": [largest_step],
         "trim_room_up_pct": [room_up], "trim_room_down_pct": [room_down],
         "output_mhz": [frequency / 1e6], "duty_pct": [even, odd], "period_step_ps": [step * 1e12],
@@ -837,6 +852,7 @@ def main(argv=None):
 
         if args.closed:
             vctrl, wide = control_run(run_dir, vdd, vdd * scales[0], band, ndiv, guess)
+            retimed = 0
             print(f"duty: band {band}, lock voltage {vctrl:.3f} V", flush=True)
             code, decided, (even, odd, step, frequency) = closed_run(
                 run_dir, vdd, vdd * scales[0], band, vctrl, ndiv - 9)
@@ -849,8 +865,8 @@ def main(argv=None):
             for scale in scales:
                 print(f"duty: vddo {vdd * scale:.3f} V ({scale:g} x vdd)", flush=True)
                 name = "" if len(scales) == 1 else "_vddo_" + f"{scale:g}".replace(".", "p")
-                vctrl, wide_here, figures[name] = trimmed(run_dir, vdd, vdd * scale, ndiv, band, vctrl, guess)
-                wide = wide_here if wide is None else wide
+                vctrl, control, figures[name] = trimmed(run_dir, vdd, vdd * scale, ndiv, band, vctrl, guess)
+                wide, retimed = control if wide is None else (wide, retimed)
     except (ngspice.SimulationError, edges.WaveformError, DutyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -862,6 +878,7 @@ def main(argv=None):
             for value in values:
                 print(f"{name}{suffix} = {value:.6g}")
     print(f"control_wide = {int(wide)}")
+    print(f"control_retimed = {retimed}")
     print(f"cpu_s = {cpu:.0f}")
     return 0
 

@@ -362,19 +362,45 @@ def test_level_times_from_the_start_and_within_a_run():
     assert list(windows[1]) == pytest.approx([144e-9, 151e-9])
 
 
-def test_settled_levels_pass_a_steady_ring():
-    # A fine step keeps the hard edges' timing error well under the tolerance
-    time, signal = square([550e6, 520e6], 20e-9, step=0.1e-12)
-    frequencies, spreads = duty.settled_levels(time, signal, SUPPLY / 2, [(10e-9, 20e-9), (30e-9, 40e-9)])
-    assert frequencies == pytest.approx([550e6, 520e6], rel=2e-3)
-    assert max(spreads) < duty.HALVES_TOLERANCE
+class ring_record:
+    """Stands in for the paused chain: the ring runs at a frequency for each 5 ns block from zero."""
+
+    def __init__(self, blocks):
+        self.vdd, self.now, self.controls = SUPPLY, 0.0, []
+        self.time, self.signal = square(blocks, 5e-9, step=0.1e-12)
+
+    def set_control(self, levels):
+        self.controls += levels
+
+    def advance(self, until):
+        if until > self.time[-1]:
+            raise AssertionError("the record ends before the pause")
+        self.now = until + duty.SWITCH_GAP
+        return {"time": self.time, "v(clk1x)": self.signal}
 
 
-def test_settled_levels_fail_on_a_level_still_moving():
-    print("a window that takes in the step from 550 to 540 MHz")
-    time, signal = square([550e6, 540e6], 20e-9, step=0.1e-12)
+def test_control_levels_time_a_steady_pair():
+    print("560 MHz until 65 ns and 540 MHz after, the second level set at 65.1 ns")
+    chain = ring_record([560e6] * 13 + [540e6] * 6)
+    frequencies, retimed = duty.control_levels(chain, [0.46, 0.54], 1, from_start=True)
+    assert frequencies == pytest.approx([560e6, 540e6], rel=2e-3)
+    assert retimed == 0
+    assert [time for time, _ in chain.controls] == pytest.approx([65.1e-9])
+
+
+def test_control_levels_time_a_settling_level_again():
+    print("the first level moves by 0.5 % while its first window is timed, then holds")
+    blocks = [560e6] * 11 + [562.8e6] + [560e6] * 9
+    chain = ring_record(blocks)
+    frequencies, retimed = duty.control_levels(chain, [0.46], 1, from_start=True)
+    assert retimed == 1
+    assert frequencies == pytest.approx([560e6], rel=2e-3)
+
+
+def test_control_levels_fail_on_a_level_that_never_settles():
+    blocks = [560e6 + 1e6 * index for index in range(30)]
     with pytest.raises(duty.DutyError, match="not settled"):
-        duty.settled_levels(time, signal, SUPPLY / 2, [(15e-9, 25e-9)])
+        duty.control_levels(ring_record(blocks), [0.46], 1, from_start=True)
 
 
 def test_crossing_voltage_outside_the_levels_says_unbracketed():

@@ -16,7 +16,7 @@ Each control level is now timed in two halves, which must agree within the ring 
 | First level from 55 ns after power-up (all three samples) | 0.005 to 0.015 % |
 | 10 ns after band 4 switched to band 1 (slow sample 4) | 0.428 % |
 
-The control levels therefore keep their 10 ns settle, and the first is timed from 55 ns as in the ring bench. A band switch takes over 30 ns to settle: 20 ns after band 4 changed to band 1 at slow the ring still ran 6 % fast. The chosen band therefore gets a run of its own from power-up, in place of following the band staircase in the same run.
+The control levels therefore keep their 10 ns settle, and the first is timed from 55 ns as in the ring bench. Fast sample 3 passed from 55 ns, but fast sample 6 still read its halves 0.104 % apart there, so a level still settling is now held for another 10 ns and timed again over that window, at most twice, and the bench prints the count as control_retimed. A band switch takes over 30 ns to settle: 20 ns after band 4 changed to band 1 at slow the ring still ran 6 % fast. The chosen band therefore gets a run of its own from power-up, in place of following the band staircase in the same run.
 
 The band staircase itself times each band from 3 ns after its switch, while the ring is still moving. Holds of 11 ns in place of 14 ns moved band 4 at slow from 400.2 to 406.3 MHz, so the band replay's frequencies depend on the hold, and the holds were left at 14 ns.
 
