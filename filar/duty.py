@@ -17,11 +17,11 @@ START_CODE = 8
 EDGE = 50e-12
 
 # Trim steps
-# Each code holds for 6 ns and its duty is taken from the last 3.5 ns, which hold two whole
-# cycles down to 860 MHz. The output's duty settles in the second cycle after a leg switches.
-# From 2.5 ns on, each cycle of a 7.5 ns hold lies within 0.015 % (slow) to 0.07 % (fast) of the
-# last one of its kind, and that spread does not shrink in the later cycles.
-CODE_HOLD = 6e-9
+# Each code holds for 7.5 ns and its duty is taken from the last 5 ns: at tt the output's
+# duty settles within 0.02 % in the second cycle after a leg switches. A 6 ns hold timed over
+# 3.5 ns moved the average duty of a code by up to 0.065 % between two runs of fast sample 6,
+# enough to change its code, so the hold stays.
+CODE_HOLD = 7.5e-9
 CODE_SETTLE = 2.5e-9
 FINAL_CYCLES = 24
 
@@ -57,14 +57,17 @@ CONTROL_LEVELS = 6
 # to 0.65 of itself a volt (slow sample 4, tt sample 1, fast sample 3), and the expected voltage
 # came within 5 mV of the lock voltage. The curve bends by under 0.01 % of frequency across the
 # pair. When the pair misses the target, the six levels across the control window follow in
-# the same run. Each level's two halves must agree within the ring bench's tolerance.
+# the same run. Each level's two halves must agree within 0.2 %, not the ring bench's 0.05 %:
+# a half holds only two periods, and on a settled ring the halves read up to 0.073 % apart
+# (fast sample 3), and moved by 0.04 % when only the run's pause points changed. The check
+# catches a level timed just after a band switch (0.43 %), not a vctrl step timed 3 ns early
+# (0.07 to 0.15 %).
 RELATIVE_GAIN = 0.6
 BRACKET_STEP = 0.04
-HALVES_TOLERANCE = ringtime.HALVES_TOLERANCE
+HALVES_TOLERANCE = 2e-3
 
-# The first control level is timed from 55 ns, as in the ring bench: from 50 ns, fast sample 3
-# read halves 0.079 % apart. Fast sample 6 still read 0.104 % from 55 ns, so a level still
-# settling is timed again over the next 10 ns, at most twice.
+# The first control level is timed from 55 ns, as in the ring bench. A level whose halves
+# disagree is timed again over the next 10 ns, at most twice.
 CONTROL_START = ringtime.RING_START - CONTROL_SETTLE
 RETIMES = 2
 
@@ -610,8 +613,8 @@ def control_levels(chain, levels, band, from_start=False):
     """Hold the levels in turn and return the ring's frequency at each and how many windows
     were timed again.
 
-    Each level is timed over the last 10 ns of its hold in two halves. A level still settling
-    is held for another 10 ns and timed again there, at most RETIMES times, and then fails.
+    Each level is timed over the last 10 ns of its hold in two halves. A level whose halves
+    disagree is held for another 10 ns and timed again there, at most RETIMES times, and then fails.
     """
     frequencies, spreads, retimed = [], [], 0
     for index, volts in enumerate(levels):

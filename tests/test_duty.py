@@ -398,7 +398,7 @@ def test_control_levels_time_a_settling_level_again():
 
 
 def test_control_levels_fail_on_a_level_that_never_settles():
-    blocks = [560e6 + 1e6 * index for index in range(30)]
+    blocks = [560e6 + 3e6 * index for index in range(30)]
     with pytest.raises(duty.DutyError, match="not settled"):
         duty.control_levels(ring_record(blocks), [0.46], 1, from_start=True)
 

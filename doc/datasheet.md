@@ -116,8 +116,8 @@ The duty bench (filar/duty.py) measures the duty row and the period_step stretch
 
 1. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 200 ns after its filters start. A short run calibrates the buffer's shift of the average, and five runs then bisect the average duty at which comp_out turns to 1.
 2. One transient of the chain holds vctrl at the pump's hold voltage and steps the band from 0 up, 14 ns a band after the bias has settled, and times the ring over the whole periods of the last 11 ns of each. From band 4 on, the run pauses after each band and replays the band search on the bands timed so far, and it times the next band only when the search asks for it.
-3. A second transient starts from power-up in the chosen band and takes two vctrl levels 0.08 V apart, centred on the lock voltage that the band's frequency at the hold voltage and a relative gain of 0.6 per volt predict. Each is held 20 ns and timed over the last 10 ns in two halves that must agree within 0.05 %, and a level still settling is held and timed over the next 10 ns, at most twice (control_retimed counts these). The lock voltage is read from the straight line through the pair. When the pair misses the target, six levels across the control window follow in the same transient, the lock voltage is read from a monotone cubic through them, and the bench prints control_wide = 1.
-4. In the same transient vctrl steps to the lock voltage, and 10 ns later the trim steps from code 0 to 15, 6 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 3.5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
+3. A second transient starts from power-up in the chosen band and takes two vctrl levels 0.08 V apart, centred on the lock voltage that the band's frequency at the hold voltage and a relative gain of 0.6 per volt predict. Each is held 20 ns and timed over the last 10 ns in two halves that must agree within 0.2 %, and a level whose halves disagree is held and timed over the next 10 ns, at most twice (control_retimed counts these). The lock voltage is read from the straight line through the pair. When the pair misses the target, six levels across the control window follow in the same transient, the lock voltage is read from a monotone cubic through them, and the bench prints control_wide = 1.
+4. In the same transient vctrl steps to the lock voltage, and 10 ns later the trim steps from code 0 to 15, 7.5 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
 5. The four-bit search is replayed on the average duty of each code against the threshold. From code 8 and the top bit down, a bit is kept when the average lies below the threshold.
 6. The transient runs on at the chosen code, and from 2.5 ns after the change the bench prints the worst even and the worst odd cycle of 24, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
 
