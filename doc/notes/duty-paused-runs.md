@@ -12,6 +12,7 @@ Each control level is now timed in two halves of its 10 ns window, as the ring b
 |---|---|
 | 7 ns after a 0.04 V step of vctrl (slow sample 4, tt sample 1) | 0.148 %, 0.074 % |
 | 10 ns after a 0.04 V or 0.08 V step (slow sample 4, tt sample 1, fast sample 3) | 0.007 to 0.025 % |
+| 10 ns after a 0.08 V step (fast sample 6) | 0.097 % |
 | First level from 50 ns after power-up (fast sample 3) | 0.079 % |
 | First level from 55 ns after power-up (slow sample 4, tt sample 1, fast sample 3) | 0.005 to 0.015 % |
 | The same first level of fast sample 3, with the run paused at 65 ns | 0.052 %, then 0.073 % over the next 10 ns |
