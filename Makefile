@@ -125,7 +125,10 @@ duty-closed: netlist venv
 # Every test: pytest and each configuration side by side, each with its own log
 # The drawn vco's configuration runs at a lower priority, so that it takes the cores that the
 # whole design's queue leaves idle and does not hold back that queue's longest runs.
+# Signoff shares its cores among the faults, so the whole design's configuration gets nine, one
+# for each corner of its three faults; its rows then run nine at a time on the eight cores.
 CHECK_LOGS := build/check
+CHECK_CORES := filar_twin=9 vco=8
 check: netlist venv layout
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS)"
@@ -134,7 +137,8 @@ check: netlist venv layout
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  priority=0; [ $$name = vco ] && priority=10; \
-	  nice -n $$priority signoff run $$config > $(CHECK_LOGS)/$$name.log 2>&1 & parts="$$parts $$name:$$!"; \
+	  cores=$$(echo $(CHECK_CORES) | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	  nice -n $$priority signoff run -j $${cores:?no cores for $$name} $$config > $(CHECK_LOGS)/$$name.log 2>&1 & parts="$$parts $$name:$$!"; \
 	done; \
 	failed=""; \
 	for part in $$parts; do \
