@@ -104,24 +104,14 @@ def fake_ring(curve, runs, tmp_path, settled=30e-9):
     """Return a stand-in for ngspice.run: a ring whose frequency follows vctrl, written as a wave.
 
     curve(vctrl) gives the frequency. The ring starts at 5 ns 20 % fast and settles by settled.
+    Each run is kept as its stop time and vctrl source.
     """
+    decks = []
+    bank = fake_bank_ring(lambda vctrl, band: curve(vctrl), decks, tmp_path, settled=settled)
+
     def run(deck, run_dir, name="deck"):
-        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
-        source = re.search(r"^vctrl vctrl 0 (.*)$", deck, re.M).group(1)
-        wave = re.search(r"^wrdata (\S+) v\(clk1x\)$", deck, re.M).group(1)
-        runs.append((stop, source))
-        time = np.arange(0, stop, 10e-12)
-        if source.startswith("pwl("):
-            values = [float(field) for field in source[4:-1].split()]
-            vctrl = np.interp(time, values[0::2], values[1::2])
-        else:
-            vctrl = np.full_like(time, float(source))
-        frequency = curve(vctrl) * (1 + 0.2 * np.clip((settled - time) / (settled - 5e-9), 0, 1))
-        frequency[time < 5e-9] = 0
-        phase = np.cumsum(frequency) * 10e-12 + 0.123
-        clock = 0.6 - 0.6 * np.cos(2 * np.pi * phase)
-        rows = "\n".join(f"{t:.6e} {v:.6f}" for t, v in zip(time, clock))
-        (tmp_path / wave).write_text(f"time v(clk1x)\n{rows}\n")
+        bank(deck, run_dir, name)
+        runs.append((decks[-1][0], re.search(r"^vctrl vctrl 0 (.*)$", deck, re.M).group(1)))
         return ""
     return run
 
