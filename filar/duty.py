@@ -10,7 +10,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from filar import edges, ngspice, plan, ringtime
-from filar.plan import code_pins, pwl
+from filar.plan import bit_steps, code_pins, pwl
 
 BITS = 4
 CODES = 1 << BITS
@@ -570,12 +570,7 @@ class Chain:
         schedule += list(changes)
         for bit in range(bits):
             points = [(time, (code >> bit) & 1) for time, code in schedule]
-            steps, level = [(0.0, points[0][1])], points[0][1]
-            for time, value in points[1:]:
-                if value != level:
-                    steps += [(time, level), (time + EDGE, value)]
-                    level = value
-            self.session.set_pwl(f"v{name}{bit}", [(time, self.vdd * value) for time, value in steps])
+            self.session.set_pwl(f"v{name}{bit}", bit_steps(points, 0, self.vdd))
 
     def set_band(self, changes):
         self.set_pins("band", 3, self.bands, changes)

@@ -66,16 +66,23 @@ def pins(nets, names):
     return " ".join(nets[name] for name in names.split())
 
 
-def pwl(points, low, high):
-    """Return a PWL source of logic levels from (time, bit) changes with 50 ps edges."""
+def bit_steps(points, low, high):
+    """Return the (time, volts) corners of a logic level that follows (time, bit) changes with
+    50 ps edges."""
     level = high if points[0][1] else low
-    text = [f"0 {level}"]
+    corners = [(0.0, level)]
     for time, bit in points[1:]:
         new = high if bit else low
         if new != level:
-            text.append(f"{time:.6e} {level} {time + CODE_EDGE:.6e} {new}")
+            corners += [(time, level), (time + CODE_EDGE, new)]
             level = new
-    return "pwl(" + " ".join(text) + ")"
+    return corners
+
+
+def pwl(points, low, high):
+    """Return a PWL source of logic levels from (time, bit) changes with 50 ps edges."""
+    corners = bit_steps(points, low, high)
+    return "pwl(" + " ".join([f"0 {corners[0][1]}"] + [f"{time:.6e} {level}" for time, level in corners[1:]]) + ")"
 
 
 def code_pins(vdd, name, width, schedule):

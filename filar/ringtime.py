@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from filar import edges, ngspice
-from filar.plan import code_pins, code_sources, control_window, pins, supplies, TRIM_NOMINAL
+from filar.plan import bit_steps, code_pins, code_sources, control_window, pins, supplies, TRIM_NOMINAL
 
 # Ring timing after power-up
 # The ring's bias settles within about 25 ns of the supply ramp, and the ring runs up to 6 %
@@ -37,6 +37,9 @@ RELEASE_SETTLE = (22e-9, 30e-9, 60e-9)
 # The extracted ring at slow read band 0's halves 0.23 % apart from 55 ns.
 SETTLE_EXTENSION = 40e-9
 RERUNS = 2
+
+# A paused run of the ring ends at the latest here
+SESSION_STOP = 5e-6
 
 # Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
 # Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
@@ -156,6 +159,21 @@ def lead_ins(levels):
     return waits
 
 
+def switch_wait(last, level):
+    """Return the wait before a level timed after another in the same run.
+
+    A step of vctrl waits LEVEL_SETTLE, a band switch its lead-in as lead_ins gives it, and a
+    change of both the longer of the two. The same level again is timed on at once.
+    """
+    (last_band, last_vctrl), (band, vctrl) = last, level
+    waits = [0.0]
+    if vctrl != last_vctrl:
+        waits.append(LEVEL_SETTLE)
+    if band != last_band:
+        waits.append(lead_ins([(last_band, vctrl), (band, vctrl)])[1])
+    return max(waits)
+
+
 def level_schedule(durations, waits, extra=None):
     """Return each level's step time and timing window, and the stop time.
 
@@ -266,6 +284,95 @@ def ring_levels(run_dir, vdd, levels, nsel, bounds=None, periods=RING_PERIODS, n
             f"band {levels[index][0]} at {levels[index][1]:.3f} V" for index in again), flush=True)
         pending = again
     raise ngspice.SimulationError(f"ring {name}: too few periods in {stop * 1e9:.1f} ns")
+
+
+class RingSession:
+    """The ring in one transient from power-up, paused after each level, so that a search can
+    choose its next level from the figures so far.
+
+    Each level is timed as ring_levels times it: the first from RING_START, a later one after
+    its lead-in (lead_ins) from a step of vctrl or a switch of the band code, over two halves.
+    A level still settling is timed again SETTLE_EXTENSION later in the same run, at most
+    RERUNS times, and a level too slow for its window is timed on for as long as its first
+    period shows it needs. The band pins are driven through kit buffers, as in ring_deck.
+    """
+
+    GAP = 0.1e-9
+
+    def __init__(self, run_dir, vdd, nsel, name="ring_session", periods=RING_PERIODS):
+        self.run_dir, self.vdd, self.periods, self.name = Path(run_dir), vdd, periods, name
+        self.levels, self.bands, self.controls = [], [], []
+        self.session = None
+        self.nsel = nsel
+        self.now = 0.0
+
+    def _start(self, band, vctrl):
+        self.bands, self.controls = [(0.0, band)], [(0.0, vctrl)]
+        deck = ring_deck(self.vdd, self.bands, f"pwl(0 {vctrl:.6f})", self.nsel, SESSION_STOP)
+        deck = deck.replace(".tran ", ".save v(clk1x)\n.tran ", 1)
+        self.session = ngspice.Session(deck, self.run_dir, self.name)
+
+    def _switch(self, band, vctrl):
+        if band != self.bands[-1][1]:
+            self.bands.append((self.now, band))
+            for bit in range(3):
+                points = [(time, (code >> bit) & 1) for time, code in self.bands]
+                self.session.set_pwl(f"vband{bit}", bit_steps(points, 0, self.vdd))
+        if vctrl != self.controls[-1][1]:
+            self.controls += [(self.now, self.controls[-1][1]), (self.now + CONTROL_EDGE, vctrl)]
+            self.session.set_pwl("vctrl", self.controls)
+
+    def _timed(self, begin, end, where):
+        self.session.advance(end, f"{self.name}.dat", ["v(clk1x)"])
+        data = edges.read_wrdata(self.run_dir / f"{self.name}.dat")
+        self.now = float(data["time"][-1]) + self.GAP
+        rises = edges.crossings(data["time"], data["v(clk1x)"], self.vdd / 2)
+        return timed_level(rises, begin, end, self.periods, where)
+
+    def frequency(self, band, vctrl, slowest=None):
+        """Time the ring at band and vctrl from now on; slowest bounds the ring from below."""
+        level = (band, round(float(vctrl), 6))
+        if self.session is None:
+            self._start(*level)
+            wait = RING_START
+        else:
+            wait = switch_wait(self.levels[-1], level)
+            self._switch(*level)
+        where = f"at band {band}, vctrl {level[1]:.3f} V"
+        begin = self.now + wait
+        duration = level_duration(slowest, self.periods)
+        retimed = 0
+        for _ in range(RERUNS + 3):
+            try:
+                frequency, first = self._timed(begin, begin + duration, where)
+            except NotSettled:
+                # Time a level still settling again later, a bounded number of times
+                if retimed == RERUNS:
+                    raise
+                retimed += 1
+                print(f"ring: {where} still settling, timed again {SETTLE_EXTENSION * 1e9:.0f} ns later",
+                      flush=True)
+                begin += SETTLE_EXTENSION
+                continue
+            if frequency is None:
+                duration = (self.periods + 2) * first * RING_MARGIN
+                continue
+            self.levels.append(level)
+            return frequency
+        raise ngspice.SimulationError(f"ring {self.name}: {where} was not timed")
+
+    def close(self):
+        """End ngspice, checking its last words."""
+        if self.session is not None:
+            self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if self.session is not None:
+            self.session.kill()
+        return False
 
 
 def ring_curve(run_dir, vdd, band, levels, nsel, bounds=None, periods=RING_PERIODS, name=None):

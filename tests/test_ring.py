@@ -375,3 +375,100 @@ def test_the_bench_reports_figures_from_one_run(monkeypatch, tmp_path, capsys):
     assert float(figures["f_low_mhz"]) == pytest.approx(600.0 / 1.7, rel=2e-4)
     # Least overlap between bands 6 and 7: 900 / 1.7 - 600 / 1.6
     assert float(figures["overlap_mhz"]) == pytest.approx(900 / 1.7 - 600 / 1.6, rel=2e-3)
+
+
+class FakeSession:
+    """A stand-in for ngspice.Session on the ring deck: each advance writes the wave of
+    fake_bank_ring from time zero up to the pause, with the sources as last set."""
+
+    def __init__(self, curve, sessions, tmp_path, settled=30e-9):
+        self.runs = []
+        self.bank = fake_bank_ring(curve, self.runs, tmp_path, settled=settled)
+        self.sessions = sessions
+
+    def __call__(self, deck, run_dir, name):
+        self.deck, self.until = deck, []
+        self.sessions.append(self)
+        return self
+
+    def set_pwl(self, source, points):
+        text = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+        line = re.compile(rf"^({source} \S+ 0 )pwl\(.*\)$", re.M)
+        assert line.search(self.deck), f"no pwl source {source}"
+        self.deck = line.sub(lambda match: f"{match.group(1)}pwl({text})", self.deck)
+
+    def advance(self, until, data, vectors):
+        self.until.append(until)
+        deck = re.sub(r"^\.tran (\S+) \S+", rf".tran \g<1> {until + 0.05e-9:.6e}", self.deck, flags=re.M)
+        self.bank(deck + f"\nwrdata {data} v(clk1x)\n", None)
+
+    def close(self):
+        self.closed = True
+
+    def kill(self):
+        pass
+
+
+def test_a_paused_run_times_the_levels_that_a_search_asks_for(monkeypatch, tmp_path):
+    print("one paused run: band 4 at 0.5 V, then band 2, band 3, band 2 at 0.8 V, as a search asks")
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(bank_curve, sessions, tmp_path))
+    levels = [(4, 0.5), (2, 0.5), (3, 0.5), (2, 0.8), (2, 0.8)]
+    with ringtime.RingSession(tmp_path, 1.2, 2) as session:
+        frequencies = [session.frequency(band, vctrl, slowest=300e6) for band, vctrl in levels]
+        session.close()
+    for (band, vctrl), frequency in zip(levels, frequencies):
+        assert frequency == pytest.approx(bank_curve(vctrl, band), rel=2e-4)
+    assert len(sessions) == 1 and sessions[0].closed
+    # Each level starts after the last one's pause: 55 ns from power-up, 60 ns for a switch
+    # that turns band 4's bit off, 12 ns for one that turns bits on, 40 ns for a vctrl step
+    pauses = sessions[0].until
+    window = ringtime.level_duration(300e6, ringtime.RING_PERIODS)
+    assert pauses[0] == pytest.approx(55e-9 + window)
+    assert pauses[1] - pauses[0] == pytest.approx(60e-9 + window, abs=0.2e-9)
+    assert pauses[2] - pauses[1] == pytest.approx(12e-9 + window, abs=0.2e-9)
+    assert pauses[3] - pauses[2] == pytest.approx(40e-9 + window, abs=0.2e-9)
+    assert pauses[4] - pauses[3] == pytest.approx(window, abs=0.2e-9)
+
+
+def test_a_paused_level_still_settling_is_timed_again_later_in_the_same_run(monkeypatch, tmp_path):
+    print("a ring that settles only by 80 ns: timed from 55 ns it fails its halves, from 95 ns it passes")
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(falling_curve_bank, sessions, tmp_path, settled=80e-9))
+    with ringtime.RingSession(tmp_path, 1.2, 2, periods=8) as session:
+        assert session.frequency(0, 0.3, slowest=800e6) == pytest.approx(900e6, rel=2e-4)
+    window = ringtime.level_duration(800e6, 8)
+    assert sessions[0].until == pytest.approx([55e-9 + window, 95e-9 + window])
+
+
+def falling_curve_bank(vctrl, band):
+    return falling_curve(vctrl) + 0 * np.asarray(band)
+
+
+def test_a_paused_level_that_never_settles_fails_after_its_retimes(monkeypatch, tmp_path):
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(falling_curve_bank, sessions, tmp_path, settled=400e-9))
+    with pytest.raises(ngspice.SimulationError, match="not settled"):
+        with ringtime.RingSession(tmp_path, 1.2, 2, periods=8) as session:
+            session.frequency(0, 0.3, slowest=800e6)
+    assert len(sessions[0].until) == ringtime.RERUNS + 1
+
+
+def test_a_paused_level_too_slow_for_its_bound_is_timed_on_longer(monkeypatch, tmp_path):
+    print("a ring at 300 MHz timed with a bound of 800 MHz: its window is lengthened by its first period")
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(lambda vctrl, band: 300e6 + 0 * vctrl, sessions, tmp_path))
+    with ringtime.RingSession(tmp_path, 1.2, 2, periods=8) as session:
+        assert session.frequency(0, 0.3, slowest=800e6) == pytest.approx(300e6, rel=2e-4)
+    assert len(sessions[0].until) == 2
+    assert sessions[0].until[1] - 55e-9 == pytest.approx(10 / 300e6 * ringtime.RING_MARGIN, rel=0.02)
+
+
+def test_a_paused_run_with_a_garbled_wave_fails(monkeypatch, tmp_path):
+    class Garbled(FakeSession):
+        def advance(self, until, data, vectors):
+            (tmp_path / data).write_text("time v(clk1x)\n0 x\n")
+    monkeypatch.setattr(ngspice, "Session", Garbled(bank_curve, [], tmp_path))
+    with pytest.raises(ValueError):
+        with ringtime.RingSession(tmp_path, 1.2, 2) as session:
+            session.frequency(0, 0.3)
