@@ -346,13 +346,17 @@ configuration.
        their bounds, and most of every ring run was its 40 ns start. Neither the flow nor the loop
        on the drawn vco would fit on top.
      - serious
-     - make check runs pytest and the two configurations side by side; drift is a bench of its
-       own; each band's curve comes from one run, every timed level checked in two halves; the
-       model bench's ring runs keep their bounds; decks no longer simulate twice in batch mode.
-       Presets of the present bias did not shorten the start, and are not used
-       (ring-one-run-curves.md).
+     - make check runs pytest and the two configurations side by side, the whole design's with
+       nine jobs; drift is a bench of its own; the ring bench times every band at both window
+       ends in one run a corner, every timed level checked in two halves; the duty bench runs its
+       chosen band in one paused transient; the model bench's ring runs keep their bounds; decks
+       no longer simulate twice in batch mode. Presets of the present bias did not shorten the
+       start, and are not used (ring-one-run-curves.md). CI took 62 min 43 s on commit 8baab94,
+       still over the hour (doc/attempts.md, CI within an hour).
      - The CI wall time and each bench's CPU time in the README; the comparison of one-run curves
-       with separate runs in ring-one-run-curves.md; tests/test_ngspice.py for the single run.
+       with separate runs in ring-one-run-curves.md and of the duty bench's paused runs in
+       duty-paused-runs.md; tests/test_ngspice.py for the single run and the paused run;
+       tests/test_ring.py for the one run and the ring's paused run.
    * - R28
      - The drawing script of the replica bias assigns tracks, checks clashes and nudges devices
        until they fit, which makes it a placer and router rather than a short hand-placed script,
