@@ -123,8 +123,8 @@ duty-closed: netlist venv
 	$(PY) -m filar.duty --corner $(CORNER) --closed
 
 # Every test: pytest and each configuration side by side, each with its own log
-# The drawn vco's configuration runs at a lower priority, so that it takes the cores that the
-# whole design's queue leaves idle and does not hold back that queue's longest runs.
+# pytest and the drawn vco's configuration run at a lower priority, so that they take the cores
+# that the whole design's queue leaves idle and do not hold back that queue's longest runs.
 # Signoff shares its cores among the faults, so the whole design's configuration gets nine, one
 # for each corner of its three faults; its rows then run nine at a time on the eight cores.
 CHECK_LOGS := build/check
@@ -133,7 +133,7 @@ check: netlist venv layout
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS)"
 	@parts=""; \
-	$(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
+	nice -n 10 $(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  priority=0; [ $$name = vco ] && priority=10; \

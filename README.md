@@ -71,7 +71,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration runs nine jobs at a time on the eight cores (`signoff run -j 9`), so that each of its three faults gets one job a corner. The target fails if any part fails. The drawn vco's configuration runs at a lower priority, so that it uses the cores that the whole design's configuration leaves idle.
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration runs nine jobs at a time on the eight cores (`signoff run -j 9`), so that each of its three faults gets one job a corner. The target fails if any part fails. pytest and the drawn vco's configuration run at a lower priority, so that they use the cores that the whole design's configuration leaves idle.
 
     make check
 
