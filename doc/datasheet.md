@@ -2,7 +2,7 @@
 
 FILAR-TWIN multiplies a 50 MHz reference by 9, 10 or 11 in a four-stage differential ring and forwards twice the ring rate, 0.9 to 1.1 GHz, to a bump. The doubled clock is the exclusive-OR of the ring's quadrature taps X and Y, each taken through a duty-cycle-balanced differential-to-single-ended buffer. The AND of the same taps clocks the divider, so both taps carry equal loads. A duty-cycle detector compares the RC average of the output with a reference on the driver's own supply, and a four-bit trim in the X buffer sets the output duty cycle after lock.
 
-All figures in this sheet come from the schematic: kit transistors, kit resistors and capacitors, with estimated wire loads (cparasitic) on the nets between cells. None comes from an extracted layout yet. Each figure names the run that made it. A run named `bench NAME CORNER` is `make bench BENCH=NAME CORNER=CORNER`, and `loop CORNER` is the loop bench of signoff/filar_twin.toml at that corner.
+All figures in this sheet come from the schematic: kit transistors, kit resistors and capacitors, with estimated wire loads (cparasitic) on the nets between cells. The exceptions are the drawn vco's ring figures in the section Layout of the vco, which come from its extracted layout. Each figure names the run that made it. A run named `bench NAME CORNER` is `make bench BENCH=NAME CORNER=CORNER`. `loop CORNER`, `model CORNER`, `ring CORNER`, `drift CORNER` and `duty CORNER` are those benches of signoff/filar_twin.toml at that corner, and `vco ring CORNER` is the ring bench of signoff/vco.toml.
 
 ## Operation
 
@@ -25,7 +25,7 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge and steps 1 ns ahead at its first edge after 200 ns, once the pump's and the ring's biases have settled, and the run lasts 1.2 us (loop.md). The model is compared from that edge (model-pfd-reset.md). Runs: `loop CORNER`, in CI on commit 5ba424a (2026-12-23), schematic.
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge and steps 1 ns ahead at its first edge after 200 ns, once the pump's and the ring's biases have settled, and the run lasts 1.2 us (loop.md). The model is compared from that edge (model-pfd-reset.md). Run: `loop CORNER` in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. Every figure but the CPU time is the same as in the CI run on commit 5ba424a (2026-12-23).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -34,6 +34,7 @@ The loop bench runs the whole deck on transistors at a corner from the band that
 | Largest phase error, last 20 reference cycles (ps) | 13.86 | 77.02 | 27.69 |
 | Phase-step agreement of model and transistors (%) | 4.36 | 4.88 | 4.07 |
 | Power of vdd and vddo (mW) | 4.298 | 3.763 | 4.629 |
+| ngspice CPU time of the bench (s) | 1489 | 1414 | 1493 |
 
 ## Loop model
 
@@ -49,37 +50,53 @@ The phase-domain model (filar/model.py) is fitted at each corner from block benc
 | Dead time and pole from vctrl to the ring | a 40 mV step of vctrl in the ring deck at the chosen band and lock voltage, the zero crossings of the ring's differential output fitted to a frequency step through a dead time and a pole (model-pfd-reset.md); the AC response of vbp is printed as well and used nowhere |
 | Duty by trim code, detector threshold | buffers, doubler, driver, load and detector behind ring-like taps, the trim stepped through its 16 codes in one transient; the threshold is the output duty at which the mean of clk_out meets the detector's reference divider |
 
-Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)) / (1 + s/ωp), read with the pump currents at the lock voltage, where td is the edge delay and tr and ωp are the ring's dead time and pole behind vctrl. The ring answers vctrl after 2.9, 3.4 and 2.1 ns at tt, slow and fast, from the control follower in the vco's bias (loop bench runs of model-pfd-reset.md). The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
+Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)) / (1 + s/ωp), read with the pump currents at the lock voltage, where td is the edge delay and tr and ωp are the ring's dead time and pole behind vctrl. The ring answers vctrl after a dead time, from the control follower in the vco's bias (model-pfd-reset.md). The fits below read it as 2.82, 2.19 and 2.15 ns at tt, slow and fast, where the loop bench runs of 2026-12-23 in that note read 2.88, 3.39 and 2.14 ns. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
 
-Runs: `signoff sim signoff/filar_twin.toml model --corner CORNER` on 2026-12-22, schematic, with the reworked ring bias. slow ran on commit cea789e, tt on a6984cf and fast on 602c0e8. These commits differ only in where the trim steps start and which pump levels are run. The figures come from the model, fitted from the schematic.
+Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. The figures come from the model, fitted from the schematic.
 
 | Fitted parameter | tt | slow | fast |
 |---|---|---|---|
-| Icp up / dn at the lock voltage of the corner's ratio (uA) | 19.11 / 18.78 (÷11) | 16.24 / 15.72 (÷11) | 22.53 / 22.07 (÷9) |
+| Icp up / dn at the lock voltage of the corner's ratio (uA) | 19.08 / 18.79 (÷11) | 16.20 / 15.71 (÷11) | 22.48 / 22.10 (÷9) |
 | Worst up/down mismatch over the window (%) | +3.02 | +4.25 | +3.28 |
 | R, C1, C2 (kOhm, pF, pF) | 31.71, 14.94, 0.297 | 34.52, 16.45, 0.369 | 28.42, 13.43, 0.277 |
 | Z(s) against the measured impedance, largest error to 50 MHz (%) | 5.8 | 4.1 | 7.3 |
 | Hold voltage (V) | 0.532 | 0.507 | 0.558 |
-| Edge delay (ps): total; reference buffer, PFD, divider, tap to AND | 1202; 105, 253, 693, 151 | 1553; 148, 358, 780, 267 | 1446; 75, 178, 728, 465 |
+| Edge delay (ps): total; reference buffer, PFD, divider, tap to AND | 1186; 105, 254, 691, 137 | 1605; 148, 358, 777, 322 | 1436; 75, 178, 727, 456 |
 | Reset pulse (ps) | 426 | 609 | 306 |
-| Pole from vctrl to the ring (MHz) | 273 | 161 | 333 |
-| Output duty at trim code 0, 8, 15 (%) | 45.29, 49.81, 53.83 | 46.06, 50.10, 54.01 | 46.59, 49.64, 53.28 |
+| Dead time (ns) and pole (MHz) from vctrl to the ring | 2.82, 314 | 2.19, 63 | 2.15, 13857 |
+| Pole of vbp from its AC response, lowest over the lock voltages, printed only (MHz) | 303 | 177 | 394 |
+| Output duty at trim code 0, 8, 15 (%) | 45.73, 49.84, 53.54 | 46.01, 50.14, 53.71 | 46.87, 50.11, 53.05 |
 | Detector threshold in output duty (%) | 50.52 | 50.57 | 50.42 |
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Band, lock voltage (V), Kvco (MHz/V) at ÷9 | 3, 0.525, 327 | 3, 0.523, 299 | 3, 0.612, 305 | |
-| Band, lock voltage (V), Kvco (MHz/V) at ÷10 | 2, 0.535, 359 | 2, 0.542, 333 | 2, 0.611, 338 | |
-| Band, lock voltage (V), Kvco (MHz/V) at ÷11 | 1, 0.575, 402 | 1, 0.596, 368 | 1, 0.639, 374 | |
-| Bandwidth at ÷9, ÷10, ÷11 (MHz) | 3.36, 3.32, 3.38 | 2.80, 2.80, 2.82 | 3.33, 3.33, 3.34 | 2 to 4.5 |
-| Phase margin at ÷9, ÷10, ÷11 (°) | 59.0, 59.2, 58.9 | 59.3, 59.3, 59.2 | 59.4, 59.4, 59.4 | at least 50 |
-| Reference spur at the ring, worst ratio (dBc) | −53.9 | −57.9 | −48.2 | at most −35 |
-| Lock time from reset (us), corner's ratio | 13.54 (÷11) | 12.26 (÷11) | 12.26 (÷9) | at most 30 |
-| ngspice CPU time of the bench (s) | 601 | 730 | 699 | |
+| Band, lock voltage (V), Kvco (MHz/V) at ÷9 | 4, 0.523, 309 | 4, 0.542, 261 | 4, 0.554, 287 | |
+| Band, lock voltage (V), Kvco (MHz/V) at ÷10 | 3, 0.516, 340 | 3, 0.536, 290 | 3, 0.554, 314 | |
+| Band, lock voltage (V), Kvco (MHz/V) at ÷11 | 2, 0.535, 372 | 2, 0.566, 316 | 2, 0.546, 347 | |
+| Bandwidth at ÷9, ÷10, ÷11 (MHz) | 3.18, 3.15, 3.13 | 2.46, 2.45, 2.44 | 3.14, 3.09, 3.11 | 2 to 4.5 |
+| Phase margin at ÷9, ÷10, ÷11 (°) | 56.9, 57.1, 57.2 | 58.2, 58.2, 58.3 | 58.4, 58.7, 58.6 | at least 50 |
+| Reference spur at the ring, worst ratio (dBc) | −54.2 | −61.3 | −48.5 | at most −35 |
+| Lock time from reset (us), corner's ratio | 12.26 (÷11) | 12.26 (÷11) | 12.26 (÷9) | at most 30 |
+| Random jitter, 10 kHz to 25 MHz, estimate (ps rms) | | 124.391 | | at most 15 |
+| ngspice CPU time of the bench (s) | 802 | 977 | 836 | |
 
-Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's bandwidth is 2.80 MHz, 40 % above its 2 MHz limit, so it is not close to it. The jitter row is made by the same bench at slow. Its figure is 117.8 ps rms, from the model bench in CI on commit 4c601c9 (2026-12-23), against at most 15 ps, so the row stays open (vco-bias-noise.md). The tap-to-AND delay reads 465 ps at fast against 151 ps at tt and 267 ps at slow; the cause has not been traced, and it is carried into the fit as measured. At slow the trim run started at 8 ns, before the bias had settled, and code 0 read 46.06 % where codes 1 to 15 rise from 44.87 %; the later runs start the trim at 16 ns. The slow corner's bench took 730 s of ngspice CPU, 10 s over the 12 minutes planned for it. That includes the jitter estimate, whose own runs took 187 and 254 s (section Jitter estimate). A pump level within 5 mV of the window's middle has since been dropped, which saves one pump chain.
+Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's lowest bandwidth is 2.44 MHz at ÷11, 22 % above its 2 MHz limit. The jitter row is made by the same bench at slow. Its figure is 124.391 ps rms against at most 15 ps, so the row stays open (vco-bias-noise.md). The tap-to-AND delay reads 456 ps at fast against 137 ps at tt and 322 ps at slow, and it is carried into the fit as measured, since its cause has not been traced. At fast the fit puts the ring's pole at 13.9 GHz, far above the loop, so the ring's answer there is the dead time alone. At slow the duty steps by 0.77 % from code 0 to 1 and by 0.37 % from code 1 to 2, where its other steps lie between 0.45 and 0.53 %.
 
-The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. On a patched copy of commit 602c0e8 at tt (`signoff sim signoff/filar_twin.toml model --corner tt`, 2026-12-22) the fit read C1 as 3.73 pF, and the phase margin fell to 43.4° at ÷11 (43.4 to 43.5° over the ratios) against 58.9° unpatched, while the bandwidth stayed within its limits at 3.41 to 3.47 MHz. The bench took 496 s of ngspice CPU there.
+The runs of 2026-12-22 that these tables replace (commits cea789e, a6984cf and 602c0e8) fitted no dead time. Since then the fit has carried it, which costs phase margin (model-pfd-reset.md), and the band bank has gained its pull-ups (vco-bank-off-state.md). Against those runs, the search picks a band one code higher at every ratio and corner. The lowest bandwidth fell from 3.32, 2.80 and 3.33 MHz to 3.13, 2.44 and 3.09 MHz at tt, slow and fast, the lowest phase margin from 58.9, 59.2 and 59.4° to 56.9, 58.2 and 58.4°, and the lock time at tt from 13.54 to 12.26 us. The jitter estimate read 117.8 ps in the CI run on commit 4c601c9 (2026-12-23).
+
+The bench took 802, 977 and 836 s of ngspice CPU at tt, slow and fast, over the 12 minutes planned for it at every corner, in a CI run whose benches ran side by side on the machine's eight cores. The slow corner's time includes the jitter estimate, and the log does not give the estimate's own share.
+
+The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. In the same CI run signoff applied it to a copy of commit 8baab94 and ran the model bench at every corner, and its fault check passed all three faults. The phase margin fell to 38.6 to 40.8°, under its 50° limit at every corner, while the bandwidth stayed within its limits.
+
+| Figure, model bench under lpf_c1_quarter | tt | slow | fast |
+|---|---|---|---|
+| Fitted C1 (pF), unpatched in brackets | 3.73 (14.94) | 4.12 (16.45) | 3.34 (13.43) |
+| Phase margin at ÷9, ÷10, ÷11 (°) | 40.5, 40.5, 40.6 | 40.8, 40.8, 40.8 | 38.6, 38.7, 38.6 |
+| Bandwidth, lowest to highest (MHz) | 3.24 to 3.29 | 2.48 to 2.50 | 3.30 to 3.34 |
+| Reference spur at the ring, worst ratio (dBc) | −54.3 | −61.3 | −48.7 |
+| ngspice CPU time of the bench (s) | 728 | 914 | 758 |
+
+The slow run under the fault also made the jitter estimate, 124.269 ps rms.
 
 ## Jitter estimate
 
@@ -94,7 +111,7 @@ It is made in four steps, all at the corner's lock point.
 3. Ring phase noise. The white part is the cycle mean of the weighted density over (2πf)², which is Hajimiri's Γ_rms term. The flicker part takes, for each device, the cycle mean of its weighted amplitude, which is Hajimiri's Γ_dc term. .noise gives no sign, so the mean of the magnitude is used, and the flicker part is an upper bound. It is exact for a device whose weighted amplitude never falls near zero over the cycle, because such an amplitude keeps its sign, and the run prints the share of the bound that comes from such devices.
 4. Loop. The pump's output noise comes from .noise with up and dn both on at the lock voltage, gated by the reset pulse's share of the reference period (the white density times the share, the flicker density times its square). The filter resistor's 4kTR at the corner's temperature enters as a current at the pump output. The reference is the kit buffer that drives ref_in, held at its trip point, with its noise referred to its input and divided by the slope of the bench's 50 ps edge. Each source is shaped by the phase-domain model's noise transfers, the ring's by 1/(1 + L), and the sum is integrated from 10 kHz to 25 MHz. The output's time jitter equals the ring's.
 
-The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit, and that is the row's figure: 117.8 ps rms at slow in CI on commit 4c601c9 (2026-12-23). The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
+The estimate leaves out the noise of the divider, the PFD, the tap buffers, the doubler and the driver, supply noise, and the off-chip source behind the reference buffer. The model bench makes the estimate with its own fit, and that is the row's figure: 124.391 ps rms at slow, at divide by 11, from the model bench in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. The command-line run above uses tests/cases/fit_slow_datasheet.json, typed from the slow column of an earlier version of this sheet: the pump currents at 0.55 V, the reset pulse, the hold voltage, band 2 as a straight line through its lock voltage of 0.518 V at 284 MHz/V, and R, C1 and C2 at their nominal values from the lpf section, with no edge delay and no pole from vctrl to the ring.
 
 The table below gives the ring's impulse sensitivity and noise from the first run of the command above, on the first ring bias: `python -m filar.noise --corner slow --fit tests/cases/fit_slow_datasheet.json --plot doc/phase_noise.png`, schematic, on commit eb5800b (2026-12-22). It took 254 s of ngspice CPU on one thread and 291 s in all. An earlier run on commit 12c6630 that day gave the same figures in 187 s of ngspice CPU, so the machine's load moves the CPU time by about a third. That run's jitter and its parts by source are row 0 of the jitter table in doc/attempts.md, and the bias has changed since.
 
@@ -108,7 +125,9 @@ The table below gives the ring's impulse sensitivity and noise from the first ru
 
 Outside the estimate's own run, a second transient with kicks of ±1 fC gave Γ_rms 0.491 and Γ_dc +0.184, and 8 or 32 bias points in place of 16 moved the ring's thermal and flicker figures at 1 MHz by under 0.3 dB (probe scripts at slow, 2026-12-22).
 
-The row's 117.8 ps misses the specification's 15 ps by a factor of almost eight. Most of the ring's noise comes from its bias, whose noise reaches all four tails at once through vbp and vbn, and review finding R19 found that no sizing or filter inside the present bias topology closes the gap (vco-bias-noise.md). In the first run the filter resistor and the pump stay within the plan's budget for them (doc/attempts.md, jitter, row 0). phase_noise.png shows each source of that first run at the output (6 dB above the ring) with the free-running ring. It has not been redrawn on the present bias, so it does not show the row's 117.8 ps.
+In the CI run on commit 8baab94 the model bench's own estimate read the ring at 549.9 MHz, a ring node of 82.3 fF with a swing of 0.326 V, Γ_rms 0.521 and Γ_dc +0.188, and the free-running ring at −68.3 dBc/Hz at 1 MHz (thermal −75.8, flicker bound −69.2), with 90 % of the flicker bound from devices whose sign is certain. Devices of the bias gave the six largest shares of the ring's noise at 1 MHz, M14 alone 50 %.
+
+The row's 124.391 ps misses the specification's 15 ps by a factor of 8.3. Most of the ring's noise comes from its bias, whose noise reaches all four tails at once through vbp and vbn, and review finding R19 found that no sizing or filter inside the present bias topology closes the gap (vco-bias-noise.md). In the first run the filter resistor and the pump stay within the plan's budget for them (doc/attempts.md, jitter, row 0). phase_noise.png shows each source of that first run at the output (6 dB above the ring) with the free-running ring. It has not been redrawn on the present bias, so it does not show the row's 124.391 ps.
 
 ## Duty cycle after trim
 
@@ -125,40 +144,42 @@ The bench leads both transients through ngspice's pipe mode. It stops a run afte
 
 The kit draws each device's mismatch in netlist order, so the ring, divider and driver are the first instances of every chain deck and keep one draw through the runs of a sample. The detector is the first instance of the threshold deck, and its offset is taken from there (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
 
-The lock voltage read from the six-level staircase that the bench used before put the output within 0.2 % of the target (1098.2 to 1101.6 MHz against 1100 MHz at tt and slow, 899.4 to 900.7 MHz against 900 MHz at fast, in the CI run below), which the bench prints. The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
+In the CI run below, the lock voltage read from the pair put the output within 0.10 % of the target while the trim steps (1100.1 to 1101.1 MHz against 1100 MHz at tt and slow, 900.2 to 900.6 MHz against 900 MHz at fast), which the bench prints. No sample needed the six levels or timed a level again (control_wide and control_retimed read 0 in all 24 samples). The six-level staircase that the bench used before gave 1098.2 to 1101.6 MHz and 899.4 to 900.7 MHz in the CI run on commit f39eb65 (2026-12-23). The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
 
 ### Results
 
-Run: the duty bench of signoff/filar_twin.toml in `bash .ci/run` on a fresh clone of commit f39eb65 with an empty HOME (2026-12-23), eight samples (seeds 1 to 8) at each corner, schematic.
+Run: the duty bench of signoff/filar_twin.toml (`duty CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), eight samples (seeds 1 to 8) at each corner, schematic. The output is the one at the chosen code, taken over an even number of periods.
 
 | Corner, sample | Band, lock voltage (V) | Output (MHz) | Threshold (% of vddo) | Code | Even / odd duty (%) | Period step (ps) | Largest trim step (%) | Range left up / down (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 3, 0.501 | 1101.5 | 50.191 | 7 | 49.751 / 49.856 | 51.1 | 0.503 | 3.80 / 3.32 | 368 |
-| tt 2 | 2, 0.494 | 1100.6 | 50.543 | 5 | 48.060 / 52.638 | 83.1 | 0.533 | 4.83 / 2.44 | 361 |
-| tt 3 | 3, 0.460 | 1100.0 | 50.437 | 11 | 52.160 / 48.855 | 60.0 | 0.548 | 1.98 / 5.39 | 368 |
-| tt 4 | 1, 0.479 | 1100.0 | 50.339 | 3 | 47.714 / 52.749 | 91.2 | 0.645 | 6.62 / 1.61 | 360 |
-| tt 5 | 1, 0.522 | 1100.4 | 50.491 | 8 | 51.065 / 49.008 | 37.2 | 0.650 | 3.83 / 4.51 | 366 |
-| tt 6 | 1, 0.476 | 1101.5 | 50.387 | 8 | 52.151 / 47.980 | 75.1 | 0.622 | 3.91 / 4.40 | 354 |
-| tt 7 | 3, 0.555 | 1100.0 | 50.337 | 5 | 50.998 / 49.367 | 29.4 | 0.480 | 4.45 / 2.17 | 360 |
-| tt 8 | 1, 0.597 | 1100.1 | 50.434 | 7 | 48.773 / 51.690 | 52.5 | 0.590 | 4.39 / 3.81 | 355 |
-| slow 1 | 3, 0.511 | 1098.2 | 50.212 | 7 | 49.564 / 50.843 | 69.5 | 0.467 | 3.64 / 2.99 | 318 |
-| slow 2 | 2, 0.487 | 1100.2 | 50.574 | 4 | 48.260 / 52.664 | 79.9 | 0.496 | 5.05 / 1.82 | 325 |
-| slow 3 | 3, 0.421 | 1100.3 | 50.449 | 13 | 48.468 / 51.720 | 59.1 | 0.506 | 0.98 / 5.99 | 326 |
-| slow 4 | 1, 0.508 | 1100.7 | 50.331 | 2 | 53.674 / 47.065 | 119.8 | 0.595 | 6.58 / 1.00 | 325 |
-| slow 5 | 1, 0.538 | 1099.5 | 50.550 | 8 | 48.965 / 51.647 | 48.7 | 0.630 | 3.71 / 4.18 | 320 |
-| slow 6 | 1, 0.558 | 1101.6 | 50.402 | 7 | 53.384 / 47.484 | 106.5 | 0.593 | 4.40 / 3.68 | 323 |
-| slow 7 | 3, 0.529 | 1099.3 | 50.359 | 4 | 51.369 / 49.257 | 38.5 | 0.445 | 4.54 / 1.50 | 318 |
-| slow 8 | 1, 0.584 | 1100.4 | 50.461 | 7 | 51.685 / 48.943 | 49.8 | 0.546 | 4.11 / 3.41 | 306 |
-| fast 1 | 5, 0.520 | 899.4 | 50.178 | 8 | 50.215 / 49.657 | 37.8 | 0.425 | 2.67 / 2.95 | 346 |
-| fast 2 | 4, 0.620 | 900.1 | 50.529 | 5 | 52.327 / 48.601 | 81.3 | 0.474 | 4.06 / 1.98 | 356 |
-| fast 3 | 5, 0.564 | 900.1 | 50.418 | 9 | 51.883 / 48.809 | 66.5 | 0.438 | 2.43 / 3.44 | 344 |
-| fast 4 | 3, 0.538 | 899.9 | 50.348 | 3 | 48.197 / 51.978 | 83.0 | 0.509 | 5.46 / 1.32 | 341 |
-| fast 5 | 3, 0.609 | 900.0 | 50.478 | 8 | 51.471 / 49.371 | 46.2 | 0.607 | 3.15 / 3.68 | 343 |
-| fast 6 | 2, 0.616 | 900.7 | 50.370 | 8 | 51.340 / 48.528 | 60.9 | 0.530 | 3.25 / 3.65 | 342 |
-| fast 7 | 5, 0.593 | 899.8 | 50.325 | 3 | 50.600 / 49.570 | 21.1 | 0.396 | 4.22 / 1.05 | 348 |
-| fast 8 | 4, 0.530 | 899.6 | 50.425 | 8 | 48.932 / 51.805 | 62.6 | 0.471 | 2.93 / 3.20 | 340 |
+| tt 1 | 3, 0.517 | 1099.7 | 50.191 | 9 | 48.144 / 51.643 | 63.5 | 0.513 | 2.95 / 4.43 | 293 |
+| tt 2 | 2, 0.493 | 1100.0 | 50.543 | 3 | 53.923 / 46.991 | 126.0 | 0.534 | 5.78 / 1.45 | 301 |
+| tt 3 | 3, 0.471 | 1099.7 | 50.437 | 8 | 49.106 / 51.540 | 43.6 | 0.522 | 3.45 / 3.91 | 303 |
+| tt 4 | 1, 0.478 | 1099.5 | 50.339 | 10 | 48.555 / 51.272 | 74.5 | 0.651 | 3.09 / 5.95 | 294 |
+| tt 5 | 1, 0.515 | 1099.4 | 50.491 | 11 | 49.382 / 51.531 | 40.0 | 0.619 | 2.28 / 6.03 | 292 |
+| tt 6 | 1, 0.488 | 1099.9 | 50.387 | 3 | 48.435 / 51.812 | 60.9 | 0.648 | 6.61 / 1.58 | 292 |
+| tt 7 | 3, 0.571 | 1099.5 | 50.337 | 9 | 48.507 / 52.242 | 67.3 | 0.609 | 3.05 / 4.21 | 299 |
+| tt 8 | 1, 0.599 | 1099.4 | 50.434 | 11 | 49.554 / 50.686 | 32.6 | 0.621 | 2.31 / 6.32 | 302 |
+| slow 1 | 3, 0.522 | 1099.9 | 50.212 | 9 | 52.045 / 48.030 | 72.5 | 0.492 | 2.86 / 3.99 | 278 |
+| slow 2 | 2, 0.487 | 1100.4 | 50.574 | 1 | 46.713 / 54.050 | 133.5 | 0.501 | 6.26 / 0.47 | 278 |
+| slow 3 | 3, 0.428 | 1100.0 | 50.449 | 8 | 51.272 / 49.362 | 34.7 | 0.508 | 3.33 / 3.55 | 277 |
+| slow 4 | 1, 0.508 | 1099.6 | 50.331 | 11 | 51.786 / 48.865 | 94.0 | 0.591 | 2.28 / 5.86 | 277 |
+| slow 5 | 1, 0.535 | 1099.7 | 50.550 | 11 | 48.490 / 52.133 | 65.9 | 0.545 | 2.14 / 5.52 | 261 |
+| slow 6 | 1, 0.565 | 1100.3 | 50.402 | 1 | 48.690 / 52.066 | 61.4 | 0.642 | 7.39 / 0.48 | 257 |
+| slow 7 | 3, 0.539 | 1100.0 | 50.359 | 8 | 47.255 / 53.228 | 108.6 | 0.552 | 3.37 / 3.50 | 259 |
+| slow 8 | 1, 0.586 | 1099.3 | 50.461 | 12 | 49.614 / 50.647 | 32.5 | 0.562 | 1.62 / 6.13 | 272 |
+| fast 1 | 5, 0.516 | 899.6 | 50.178 | 10 | 51.350 / 48.830 | 55.7 | 0.441 | 1.96 / 3.86 | 304 |
+| fast 2 | 4, 0.590 | 899.9 | 50.529 | 2 | 53.068 / 47.481 | 123.0 | 0.463 | 5.23 / 0.81 | 314 |
+| fast 3 | 5, 0.555 | 899.9 | 50.418 | 7 | 49.043 / 51.236 | 48.0 | 0.521 | 3.24 / 2.70 | 312 |
+| fast 4 | 3, 0.538 | 899.6 | 50.348 | 10 | 51.477 / 49.143 | 77.5 | 0.530 | 2.50 / 4.85 | 293 |
+| fast 5 | 3, 0.608 | 899.8 | 50.478 | 10 | 51.361 / 49.469 | 41.6 | 0.549 | 2.38 / 4.41 | 299 |
+| fast 6 | 2, 0.595 | 900.0 | 50.370 | 5 | 49.114 / 51.578 | 54.1 | 0.560 | 4.61 / 2.30 | 288 |
+| fast 7 | 5, 0.587 | 899.8 | 50.325 | 7 | 49.206 / 51.067 | 40.4 | 0.490 | 3.01 / 2.66 | 331 |
+| fast 8 | 4, 0.504 | 899.6 | 50.425 | 11 | 49.599 / 50.970 | 33.8 | 0.473 | 1.74 / 4.75 | 295 |
 
-The duty row fails at every corner. Six of the sixteen cycles at tt, five at slow and one at fast lie outside 48 to 52 %, and the worst is 53.674 % (slow sample 4, whose odd cycles read 47.065 %). Every search ends where it should on its figures, and each sample's mean of even and odd cycles lies within 0.51 % of 50 %. The even and odd cycles are split by up to 6.6 % of duty, from the tap buffers' input offset, which the trim cannot reach (duty-tap-mismatch.md), and the period step reads 21.1 to 119.8 ps against the 20 ps stretch row. The detector's threshold lies between 50.178 and 50.574 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator. The largest step between adjacent codes is 0.396 to 0.650 %, under the 0.8 % to which the detector's half-step offset turns truncation into rounding. The range left on the far side of the chosen code falls to 0.98 % (slow sample 3, code 13) and 1.00 % (slow sample 4, code 2), so a sample with a larger offset would reach the end of the trim. A sample costs 306 to 368 s of one-thread ngspice, against the plan's 2.5 minutes. The chosen band moves from 1 to 3 between samples at tt because the ring's frequency itself moves by up to 15 % over mismatch (vco-mismatch-spread.md).
+The duty row fails at every corner. Three of the sixteen cycles at tt, seven at slow and two at fast lie outside 48 to 52 %, and the worst is 54.050 % (slow sample 2, whose even cycles read 46.713 %). Every search ends where it should on its figures, and each sample's mean of even and odd cycles lies within 0.46 % of 50 %. The even and odd cycles are split by up to 7.3 % of duty, from the tap buffers' input offset, which the trim cannot reach (duty-tap-mismatch.md), and the period step reads 32.5 to 133.5 ps against the 20 ps stretch row. The detector's threshold lies between 50.178 and 50.574 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator. The largest step between adjacent codes is 0.441 to 0.651 %, under the 0.8 % to which the detector's half-step offset turns truncation into rounding. The range left on the far side of the chosen code falls to 0.47 % (slow sample 2, code 1) and 0.48 % (slow sample 6, code 1), so a sample with a larger offset would reach the end of the trim. A sample costs 257 to 331 s of one-thread ngspice, against the plan's 6 minutes. The chosen band moves from 1 to 3 between samples at tt because the ring's frequency itself moves by up to 15 % over mismatch (vco-mismatch-spread.md).
+
+Against the CI run on commit f39eb65 (2026-12-23), every sample kept its detector threshold and chose another trim code. The worst cycle moved from 53.674 to 54.050 %, the period step's range from 21.1 to 119.8 ps then to 32.5 to 133.5 ps now, and a sample's CPU time from 306 to 368 s then to 257 to 331 s now.
 
 ### Driver supply apart from vdd
 
@@ -243,7 +264,7 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times every band at both ends of the window in one run a corner from power-up, with the band code switched through kit buffers within the run, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.05 % with the earlier bench's eight runs a corner. It gave the same lowest frequencies as the tuning bench and highest frequencies 1.9 to 2.0 % above these in the CI run on commit 4c601c9, before the band bank's pull-ups; the README gives its present figures. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on the same commit and day.
+The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times every band at both ends of the window in one run a corner from power-up, with the band code switched through kit buffers within the run, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.05 % with the earlier bench's eight runs a corner. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other. The second table gives both benches' figures. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on commit 6853909 on 2026-12-22.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -255,7 +276,22 @@ The ring's range, Kvco and the vco's power come from the tuning bench (`python -
 | Kvco in the lock region over its centre value | 0.94 to 1.00 | 0.96 to 1.03 | 1.00 to 1.05 |
 | vco power, band 4 at 0.5 V (mW) | 2.47 | 2.16 | 3.05 |
 
-The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one. At a fixed band and the hold voltage the ring moves +1.3 to +2.9 % from -40 to 125 C at tt and -4.9 to -5.0 % at slow, but 32 % at fast, where the band drift row stays open (vco-bias-temperature.md).
+The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one.
+
+Run: the ring and drift benches of signoff/filar_twin.toml (`ring CORNER`, `drift CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic, with the band bank's pull-ups.
+
+| Figure, ring and drift benches | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 287.6 | 305.6 | 295.7 | at most 430 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 829.6 | 823.7 | 802.6 | at least 570 |
+| Least overlap of adjacent bands (MHz) | 93.6 | 63.8 | 107.4 | at least 20 |
+| Band drift margin, band chosen at -40 C or 125 C, locked at the other (V) | 0.122 | 0.053 | -0.726 | at least 0 |
+| Ring at 125 C against -40 C, each band the drift bench timed at both, at the hold voltage (%) | -2.9 to +1.4 | -6.1 to -5.3 | +31.6 to +33.6 | |
+| ngspice CPU time, ring / drift (s) | 472 / 705 | 417 / 653 | 531 / 869 | |
+
+The ring bench gives the tuning bench's lowest frequencies to 0.1 MHz, and highest frequencies 0.8 % above the tuning bench's at tt, 0.2 % below at slow and 1.4 % below at fast. The band drift row holds at tt and slow and stays open at fast. There the ring runs 32 to 34 % faster at 125 C than at -40 C, and the band chosen cold at divide by 9 locks hot at 1.586 V, 0.726 V beyond the window (vco-bias-temperature.md gives the cause). At tt and slow that note's own runs gave +1.3 to +2.9 % and -4.9 to -5.0 % from -40 to 125 C, where the drift bench's bands now read -2.9 to +1.4 % and -6.1 to -5.3 %.
+
+Under the planted fault tests/faults/band_bit_swapped.patch, which drives the bank's bit 2 switches from the band0 code line, the same ring bench read the least overlap as -117.2, -181.4 and -80.5 MHz at tt, slow and fast, so band_overlap fails as the fault's [[fault]] entry expects. The bench took 540, 505 and 481 s of ngspice CPU under the fault.
 
 ### Band switching
 
@@ -322,7 +358,7 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
 
-The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. On commit 03208f8 (2026-12-23), `signoff run signoff/vco.toml --only drc,lvs,pex` gave LVS matched and the extraction done, but DRC failed with 24 pSD.i errors, one at each pull-up: with the gate bar drawn below only, the generator leaves 0.22 um of pSD above the gate where 0.30 um is needed. The extracted ring figures below are from the drawn vco before the pull-ups and were not rerun.
+The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. Their first drawing, with the gate bar below only, failed DRC with 24 pSD.i errors, one at each pull-up, and each pull-up now has a gate bar at both ends (layout-pullup-implant.md). The figures below include the pull-ups.
 
 | Cell | Size (um) | Devices |
 |---|---|---|
@@ -337,12 +373,13 @@ signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitanc
 
 | Figure, drawn vco (extracted) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (MHz) | 258.5 | 273.4 | 263.7 | at most 430 |
-| Highest frequency (MHz) | 609.6 | 601.8 | 606.5 | at least 570 |
-| Least band overlap (MHz) | 84.8 | 60.4 | 92.7 | at least 20 |
-| Highest frequency over the schematic's | 0.727 | 0.715 | 0.730 | |
+| Lowest frequency (MHz) | 257.5 | 275.3 | 262.6 | at most 430 |
+| Highest frequency (MHz) | 599.7 | 604.2 | 585.2 | at least 570 |
+| Least band overlap (MHz) | 85.4 | 61.1 | 95.2 | at least 20 |
+| Highest frequency over the schematic's | 0.723 | 0.734 | 0.729 | |
+| ngspice CPU time of the ring bench (s) | 849 | 903 | 912 | |
 
-The figures come from `signoff run signoff/vco.toml` on a fresh clone of commit 123d067 (2026-12-23), which gave SIGNOFF PASS; the ring bench took 1800, 1446 and 1742 s of ngspice CPU at tt, slow and fast, about 1.5 times its schematic's. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
 
 ## Start-up sequence
 
@@ -411,9 +448,9 @@ The logic bench (`make logic`, or bench logic of signoff/filar_twin.toml, `pytho
 | reset_in_every_state, nsel_write_in_every_state | rst_n asserted, or nsel written, in each of the five states | every output at its reset value (nsel as written), locked after the last |
 | overrides | band 1 and trim 5 forced | both searches skipped, locked, registers read back |
 
-At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there (the loop bench on transistors chose band 1). Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 4679969), and `python -m filar.logic` on the same commit took 45 s of CPU. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
+At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, within one count of each other, so the bench accepts either there. The loop bench on transistors chose band 1 in earlier runs and chooses band 2 in the section Closed loop. Each case also checks that the settled phase error stays under 0.5 ns (4 to 15 ps here) and that no output was unknown. Every case passes, and the reset test finds no unknown output bit (failures = 0, unknown_outputs = 0). The run was `signoff sim signoff/filar_twin.toml logic --corner tt` on 2026-12-22 (commit 4679969), and `python -m filar.logic` on the same commit took 45 s of CPU. The logic bench in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24) passed every case with the lock times above, and its reset test found no unknown output bit. The lock times come from the model with these typed fits, not from the model bench's fits, which give the lock-time row.
 
-Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 with a bug planted for it (2026-12-22): the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22).
+Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 with a bug planted for it (2026-12-22): the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22, and the fault check of the same CI run on commit 8baab94).
 
 ## Plots
 
