@@ -85,9 +85,9 @@ def level_bound(measured, temp, band, vctrl):
 class RingPoints:
     """The ring's frequency at each temperature, band and vctrl that the replay asks for.
 
-    Each point is one run, made the first time the replay asks for it. A merged run of several
-    levels would cost the same, since a level after a step of vctrl waits as long as the start,
-    and would time levels that the replay never asks for.
+    Each temperature end has one paused run (ringtime.RingSession) in its own folder, which
+    times each point the first time the replay asks for it, in the replay's order. Only one of
+    the two runs simulates at a time, and the other waits paused.
     """
 
     def __init__(self, folders, vdd, nsel):
@@ -95,16 +95,35 @@ class RingPoints:
         self.vdd = vdd
         self.nsel = nsel
         self.measured = {}
+        self.sessions = {}
 
     def __call__(self, temp, band, vctrl):
         key = (temp, band, round(vctrl, 4))
         if key not in self.measured:
             bound = level_bound(self.measured, *key)
-            self.measured[key] = ringtime.ring_frequency(self.folders[temp], self.vdd, band, vctrl,
-                                                         self.nsel, slowest=bound, periods=PERIODS)
+            self.measured[key] = self.session(temp).frequency(band, vctrl, slowest=bound)
             print(f"drift: {temp:g} C, band {band}: {self.measured[key] / 1e6:.1f} MHz at {vctrl:.3f} V",
                   flush=True)
         return self.measured[key]
+
+    def session(self, temp):
+        if temp not in self.sessions:
+            self.sessions[temp] = ringtime.RingSession(self.folders[temp], self.vdd, self.nsel,
+                                                       name="ring_drift", periods=PERIODS)
+        return self.sessions[temp]
+
+    def close(self):
+        """End both paused runs, checking the last words of each."""
+        for session in self.sessions.values():
+            session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        for session in self.sessions.values():
+            session.__exit__(kind, error, trace)
+        return False
 
 
 def worst_margin(rows):
@@ -131,8 +150,9 @@ def main(argv=None):
             print(f"drift: hold voltage {holds[temp]:.3f} V at {temp:g} C", flush=True)
 
         # Replay the band search at each end and hold its band at the other
-        points = RingPoints(folders, vdd, LOAD_RATIO - 9)
-        rows = drift_margins(points, holds, window)
+        with RingPoints(folders, vdd, LOAD_RATIO - 9) as points:
+            rows = drift_margins(points, holds, window)
+            points.close()
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -141,7 +161,8 @@ def main(argv=None):
         print(f"drift: divide by {ndiv}, band {band} chosen at {start:g} C locks at {lock:.3f} V "
               f"at {end:g} C, {margin * 1e3:.0f} mV inside the window", flush=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"drift: {len(points.measured)} ring runs, ngspice CPU time {cpu:.0f} s on one thread", flush=True)
+    print(f"drift: {len(points.measured)} levels in {len(points.sessions)} paused runs, ngspice CPU time "
+          f"{cpu:.0f} s on one thread", flush=True)
     print(f"drift_margin_v = {worst_margin(rows)[5]:.4f}")
     print(f"cpu_s = {cpu:.0f}")
     return 0

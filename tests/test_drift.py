@@ -1,8 +1,11 @@
 """Band drift figures"""
 
-import pytest
+from pathlib import Path
 
-from filar import drift, ngspice
+import pytest
+from test_ring import FakeSession, bank_curve
+
+from filar import drift, ngspice, ringtime
 
 
 def linear_band(temp, band, vctrl, drift=0.0):
@@ -71,13 +74,24 @@ def test_drift_one_way_only_gives_the_worst_row_that_way():
         assert all(worst[5] <= row[5] for row in rows)
 
 
+class RecordedSession:
+    """A stand-in for ringtime.RingSession that gives linear_band at its folder's temperature."""
+
+    def __init__(self, calls, temperatures):
+        self.calls, self.temperatures = calls, temperatures
+
+    def __call__(self, run_dir, vdd, nsel, name="ring_session", periods=16):
+        self.temp, self.periods = self.temperatures[run_dir], periods
+        return self
+
+    def frequency(self, band, vctrl, slowest=None):
+        self.calls.append((self.temp, band, vctrl, slowest))
+        return linear_band(self.temp, band, vctrl)
+
+
 def test_a_point_is_bounded_by_its_neighbours_and_run_once(monkeypatch, tmp_path):
     calls = []
-
-    def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None, periods=16):
-        calls.append((band, vctrl, slowest))
-        return linear_band(27, band, vctrl)
-    monkeypatch.setattr(drift.ringtime, "ring_frequency", ring_frequency)
+    monkeypatch.setattr(drift.ringtime, "RingSession", RecordedSession(calls, {tmp_path: 27.0}))
     points = drift.RingPoints({27.0: tmp_path}, 1.2, 2)
     points(27.0, 2, 0.5)
     points(27.0, 2, 0.5)
@@ -85,10 +99,63 @@ def test_a_point_is_bounded_by_its_neighbours_and_run_once(monkeypatch, tmp_path
     points(27.0, 3, 0.3)
     print(calls)
     assert len(calls) == 3
-    assert calls[0][2] == drift.SLOWEST_RING
+    assert calls[0][3] == drift.SLOWEST_RING
     # Band 3 at 0.5 V is bounded by band 2 there, band 3 at 0.3 V by itself at 0.5 V
-    assert calls[1][2] == pytest.approx(0.8 * linear_band(27, 2, 0.5))
-    assert calls[2][2] == pytest.approx(linear_band(27, 3, 0.5))
+    assert calls[1][3] == pytest.approx(0.8 * linear_band(27, 2, 0.5))
+    assert calls[2][3] == pytest.approx(linear_band(27, 3, 0.5))
+
+
+def test_each_temperature_end_is_timed_in_its_own_paused_run(monkeypatch, tmp_path):
+    print("-40 C and 125 C asked alternately: two paused runs, a point asked twice timed once")
+    folders = {temp: tmp_path / f"temp{temp:+.0f}" for temp in drift.TEMPERATURE_ENDS}
+    sessions = []
+
+    # Start a fake paused run whose ring runs 10 % faster at 125 C than at -40 C
+    def start(deck, run_dir, name):
+        temp = next(temp for temp, folder in folders.items() if folder == Path(run_dir))
+        curve = lambda vctrl, band: linear_band(temp, band, vctrl, drift=0.1)
+        return FakeSession(curve, sessions, Path(run_dir))(deck, run_dir, name)
+    for folder in folders.values():
+        folder.mkdir()
+    monkeypatch.setattr(ngspice, "Session", start)
+
+    asked = [(-40.0, 2, 0.5), (125.0, 2, 0.5), (-40.0, 2, 0.5), (-40.0, 3, 0.5), (125.0, 2, 0.3)]
+    with drift.RingPoints(folders, 1.2, 2) as points:
+        figures = [points(*point) for point in asked]
+        points.close()
+    for (temp, band, vctrl), figure in zip(asked, figures):
+        assert figure == pytest.approx(linear_band(temp, band, vctrl, drift=0.1), rel=2e-4)
+    assert len(sessions) == 2 and all(session.closed for session in sessions)
+
+    # Time band 2 at -40 C once, then band 3 after a 12 ns switch, bounded by 0.8 of band 2
+    cold = sessions[0].until
+    assert len(cold) == 2
+    assert cold[0] == pytest.approx(55e-9 + ringtime.level_duration(drift.SLOWEST_RING, drift.PERIODS))
+    bound = 0.8 * linear_band(-40.0, 2, 0.5, drift=0.1)
+    assert cold[1] - cold[0] == pytest.approx(12e-9 + ringtime.level_duration(bound, drift.PERIODS),
+                                              abs=0.2e-9)
+    assert len(sessions[1].until) == 2
+
+
+def test_a_failed_point_kills_both_paused_runs(monkeypatch, tmp_path):
+    killed = []
+
+    class Failing(FakeSession):
+        def advance(self, until, data, vectors):
+            if len(self.sessions) == 2:
+                raise ngspice.SimulationError("ngspice ended")
+            super().advance(until, data, vectors)
+
+        def kill(self):
+            killed.append(self)
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session",
+                        lambda deck, run_dir, name: Failing(bank_curve, sessions, tmp_path)(deck, run_dir, name))
+    with pytest.raises(ngspice.SimulationError):
+        with drift.RingPoints({-40.0: tmp_path, 125.0: tmp_path}, 1.2, 2) as points:
+            points(-40.0, 2, 0.5)
+            points(125.0, 2, 0.5)
+    assert len(sessions) == 2 and killed == sessions
 
 
 def test_the_temperature_is_replaced_in_a_copy(tmp_path):
