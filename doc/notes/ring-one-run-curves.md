@@ -33,7 +33,7 @@ The first one-run bench, one run a band, timed the low end from 40 ns, as the se
 
 After a step of vctrl from 0.3 to 0.8 V (band 0 at tt), the ring first runs up to 13 % fast (952 MHz against 839 MHz before the step) and then falls to 598.4 MHz within about 30 ns. The control path therefore takes about as long to settle as the start, and a later level in the same run costs about as much as a new run. The one-run curve saves only the second start's extra 15 ns, together with the second supply ramp and the process start.
 
-The drift bench keeps one run for each point that the band-search replay asks for. Merging a band's hold voltage and window ends into one run would save nothing, for the reason above, and it would also time levels that the replay never uses.
+The drift bench times the points that the band-search replay asks for in one paused run a temperature end, in the replay's order, so it times no level that the replay does not use (drift-paused-run.md). A point there saves the start less its wait, which is small after a step of vctrl for the reason above.
 
 ## Bias presets
 
