@@ -827,64 +827,68 @@ def ring_search(run_dir, vdd, hold, ratios, log=print):
     low, high = plan.control_window(vdd)
     measured = {}
 
-    def ring(band, vctrl, slowest=None):
-        key = (band, round(float(vctrl), 4))
-        if key not in measured:
-            measured[key] = ringtime.ring_frequency(run_dir, vdd, band, key[1], RING_NSEL, slowest=slowest)
-            log(f"  ring band {band} at {key[1]:.3f} V: {measured[key] / 1e6:.2f} MHz")
-        return measured[key]
+    # Time every level in one paused run, in the order that the search asks for them
+    with ringtime.RingSession(run_dir, vdd, RING_NSEL, name="ring_search") as session:
 
-    # End each band's run at the hold voltage by the nearest slower band already timed
-    def at_hold(band):
-        known = {b: frequency for (b, vctrl), frequency in measured.items() if vctrl == round(float(hold), 4)}
-        return ring(band, hold, slowest=ringtime.slower_band(known, band))
+        def ring(band, vctrl, slowest=None):
+            key = (band, round(float(vctrl), 4))
+            if key not in measured:
+                measured[key] = session.frequency(band, key[1], slowest=slowest)
+                log(f"  ring band {band} at {key[1]:.3f} V: {measured[key] / 1e6:.2f} MHz")
+            return measured[key]
 
-    # Time every band that the logic's search can reach, since its counts are exact to ±1 only
-    for ndiv in ratios:
-        plan.reachable_bands(at_hold, ndiv)
-    bands = {ndiv: plan.choose_band(at_hold, ndiv) for ndiv in ratios}
-    log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
+        # End each band's run at the hold voltage by the nearest slower band already timed
+        def at_hold(band):
+            known = {b: frequency for (b, vctrl), frequency in measured.items() if vctrl == round(float(hold), 4)}
+            return ring(band, hold, slowest=ringtime.slower_band(known, band))
 
-    relative = None
-    locks, kvco = {}, {}
-    for ndiv in ratios:
-        band = bands[ndiv]
-        target = ndiv * REF_HZ
-        at_hold = ring(band, hold)
+        # Time every band that the logic's search can reach, since its counts are exact to ±1 only
+        for ndiv in ratios:
+            plan.reachable_bands(at_hold, ndiv)
+        bands = {ndiv: plan.choose_band(at_hold, ndiv) for ndiv in ratios}
+        log("  bands chosen: " + ", ".join(f"divide by {ndiv} band {band}" for ndiv, band in bands.items()))
 
-        # Relative slope from the window's end beyond the target
-        if relative is None:
-            end = low if at_hold < target else high
-            at_end = ring(band, end, slowest=at_hold if end == low else None)
-            if not min(at_hold, at_end) <= target <= max(at_hold, at_end):
-                raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the control window")
-            relative = (at_end - at_hold) / (end - hold) / at_hold
+        relative = None
+        locks, kvco = {}, {}
+        for ndiv in ratios:
+            band = bands[ndiv]
+            target = ndiv * REF_HZ
+            at_hold = ring(band, hold)
 
-        # Second point with the predicted lock voltage midway
-        guess = hold + (target / at_hold - 1) / relative
-        offset = 2 * (guess - hold)
-        if abs(offset) < SLOPE_SPAN:
-            offset = math.copysign(SLOPE_SPAN, offset)
-        second = min(max(hold + offset, low), high)
-        ring(band, second, slowest=at_hold if second < hold else None)
+            # Relative slope from the window's end beyond the target
+            if relative is None:
+                end = low if at_hold < target else high
+                at_end = ring(band, end, slowest=at_hold if end == low else None)
+                if not min(at_hold, at_end) <= target <= max(at_hold, at_end):
+                    raise FitError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the control window")
+                relative = (at_end - at_hold) / (end - hold) / at_hold
 
-        points = [(vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band]
-        locks[ndiv], kvco[ndiv] = lock_point(points, target)
-        if not low <= locks[ndiv] <= high:
-            raise FitError(f"band {band} meets {target / 1e6:.1f} MHz at {locks[ndiv]:.3f} V, "
-                           "outside the control window")
-        log(f"  divide by {ndiv}: band {band}, lock at {locks[ndiv]:.3f} V, "
-            f"Kvco {kvco[ndiv] / 1e6:.1f} MHz/V")
+            # Second point with the predicted lock voltage midway
+            guess = hold + (target / at_hold - 1) / relative
+            offset = 2 * (guess - hold)
+            if abs(offset) < SLOPE_SPAN:
+                offset = math.copysign(SLOPE_SPAN, offset)
+            second = min(max(hold + offset, low), high)
+            ring(band, second, slowest=at_hold if second < hold else None)
 
-    # Curves, with a borrowed slope for bands timed at the hold voltage alone
-    curves = {}
-    chosen = sorted(set(bands.values()))
-    for band in sorted({b for b, _ in measured}):
-        points = sorted((vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band)
-        if len(points) == 1:
-            nearest = min(chosen, key=lambda other: abs(other - band))
-            near = sorted((v, f) for (b, v), f in measured.items() if b == nearest)
-            share = (near[-1][1] - near[0][1]) / (near[-1][0] - near[0][0]) / ring(nearest, hold)
-            points.append((hold + SLOPE_SPAN, points[0][1] * (1 + share * SLOPE_SPAN)))
-        curves[band] = (np.array([v for v, _ in points]), np.array([f for _, f in points]))
+            points = [(vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band]
+            locks[ndiv], kvco[ndiv] = lock_point(points, target)
+            if not low <= locks[ndiv] <= high:
+                raise FitError(f"band {band} meets {target / 1e6:.1f} MHz at {locks[ndiv]:.3f} V, "
+                               "outside the control window")
+            log(f"  divide by {ndiv}: band {band}, lock at {locks[ndiv]:.3f} V, "
+                f"Kvco {kvco[ndiv] / 1e6:.1f} MHz/V")
+
+        # Curves, with a borrowed slope for bands timed at the hold voltage alone
+        curves = {}
+        chosen = sorted(set(bands.values()))
+        for band in sorted({b for b, _ in measured}):
+            points = sorted((vctrl, frequency) for (b, vctrl), frequency in measured.items() if b == band)
+            if len(points) == 1:
+                nearest = min(chosen, key=lambda other: abs(other - band))
+                near = sorted((v, f) for (b, v), f in measured.items() if b == nearest)
+                share = (near[-1][1] - near[0][1]) / (near[-1][0] - near[0][0]) / ring(nearest, hold)
+                points.append((hold + SLOPE_SPAN, points[0][1] * (1 + share * SLOPE_SPAN)))
+            curves[band] = (np.array([v for v, _ in points]), np.array([f for _, f in points]))
+        session.close()
     return RingFit(curves, bands, locks, kvco, dict(measured))

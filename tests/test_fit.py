@@ -243,19 +243,47 @@ def test_lock_point_on_a_chord_and_its_limits():
         fit.lock_point([(0.4, 500e6)], 500e6)
 
 
+class CurveSession:
+    """A stand-in for the ring's paused run that reads each level off a curve and keeps what
+    was asked, with its bound."""
+
+    def __init__(self, curve):
+        self.curve, self.asked, self.opened, self.closed = curve, [], 0, False
+
+    def __call__(self, run_dir, vdd, nsel, name="ring_session"):
+        self.opened += 1
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        return False
+
+    def frequency(self, band, vctrl, slowest=None):
+        self.asked.append((band, vctrl, slowest))
+        return self.curve(band, vctrl)
+
+    def close(self):
+        self.closed = True
+
+
+def linear_bands(band, vctrl):
+    return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
+
+
 def test_ring_search_finds_each_ratio_on_linear_bands(monkeypatch, tmp_path):
     print("eight linear bands 9 % apart, 330 MHz/V at band 0; each ratio lands on its nearest band")
-    def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
-        return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
-
-    monkeypatch.setattr(fit.ringtime, "ring_frequency", ring_frequency)
+    session = CurveSession(linear_bands)
+    monkeypatch.setattr(fit.ringtime, "RingSession", session)
     ring = fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
+    assert session.opened == 1 and session.closed
     for ndiv in (9, 10, 11):
         band = ring.bands[ndiv]
         exact = 0.5 + (640e6 - ndiv * 50e6 * 1.09 ** band) / 330e6
         assert ring.locks[ndiv] == pytest.approx(exact, abs=1e-4)
         assert ring.kvco[ndiv] == pytest.approx(330e6 / 1.09 ** band, rel=1e-3)
-        assert abs(ring_frequency(None, 1.2, band, 0.5, 2) / (ndiv * 50e6) - 1) < 0.09
+        assert abs(linear_bands(band, 0.5) / (ndiv * 50e6) - 1) < 0.09
     assert ring.bands[9] > ring.bands[10] > ring.bands[11]
     for band, (volts, hertz) in ring.curves.items():
         assert len(volts) >= 2 and np.all(np.diff(hertz) < 0)
@@ -323,22 +351,18 @@ def test_step_deck_steps_the_ring_runs_vctrl_source():
 
 
 def test_ring_search_ends_the_band_runs_by_the_slower_bands(monkeypatch, tmp_path):
-    asked = {}
-
-    def ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=None):
-        asked[(band, round(vctrl, 4))] = slowest
-        return (640e6 - 330e6 * (vctrl - 0.5)) / 1.09 ** band
-
-    monkeypatch.setattr(fit.ringtime, "ring_frequency", ring_frequency)
+    session = CurveSession(linear_bands)
+    monkeypatch.setattr(fit.ringtime, "RingSession", session)
     fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
+    asked = {(band, round(vctrl, 4)): slowest for band, vctrl, slowest in session.asked}
     at_hold = {band: slowest for (band, vctrl), slowest in asked.items() if vctrl == 0.5}
     print("bound of each band's run at the hold voltage: " + ", ".join(
         f"band {band} {'none' if bound is None else f'{bound / 1e6:.1f} MHz'}" for band, bound in sorted(at_hold.items())))
     assert at_hold[4] is None
     assert any(bound is not None for bound in at_hold.values())
     for band, bound in at_hold.items():
-        slower = [ring_frequency(None, 1.2, other, 0.5, 2) for other in at_hold if other > band
+        slower = [linear_bands(other, 0.5) for other in at_hold if other > band
                   and (other, 0.5) in asked]
         if bound is not None:
-            assert bound <= ring_frequency(None, 1.2, band, 0.5, 2)
+            assert bound <= linear_bands(band, 0.5)
             assert bound in slower

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from filar import edges, ngspice, ring, ringtime
+from filar import edges, fit, ngspice, ring, ringtime
 
 
 def test_range_figures_from_the_window_ends():
@@ -439,6 +439,33 @@ def test_a_paused_level_still_settling_is_timed_again_later_in_the_same_run(monk
         assert session.frequency(0, 0.3, slowest=800e6) == pytest.approx(900e6, rel=2e-4)
     window = ringtime.level_duration(800e6, 8)
     assert sessions[0].until == pytest.approx([55e-9 + window, 95e-9 + window])
+
+
+def linear_bank(vctrl, band):
+    """640 MHz at 0.5 V falling 330 MHz/V, each band 9 % slower than the one below"""
+    return (640e6 - 330e6 * (np.asarray(vctrl) - 0.5)) / 1.09 ** np.asarray(band)
+
+
+def test_the_model_ring_search_times_its_levels_in_one_paused_run(monkeypatch, tmp_path):
+    print("ring search on linear bands: ten levels in one run, in the search's order, band 4 at the hold voltage once")
+    fakes, opened = [], []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(linear_bank, fakes, tmp_path))
+
+    class Recorded(ringtime.RingSession):
+        def __init__(self, *args, **kwargs):
+            super().__init__(*args, **kwargs)
+            opened.append(self)
+
+    monkeypatch.setattr(ringtime, "RingSession", Recorded)
+    search = fit.ring_search(tmp_path, 1.2, 0.5, (9, 10, 11), log=lambda text: None)
+    order = [(4, 0.5), (6, 0.5), (5, 0.5), (2, 0.5), (3, 0.5), (1, 0.5), (4, 0.8), (4, 0.54), (3, 0.4545),
+             (2, 0.4185)]
+    assert len(fakes) == 1 and fakes[0].closed
+    assert len(opened) == 1 and opened[0].levels == order
+    assert len(fakes[0].until) == len(order)
+    assert search.bands == {9: 4, 10: 3, 11: 2}
+    for (band, vctrl), frequency in search.measured.items():
+        assert frequency == pytest.approx(linear_bank(vctrl, band), rel=2e-4)
 
 
 def falling_curve_bank(vctrl, band):
