@@ -822,7 +822,9 @@ def ring_search(run_dir, vdd, hold, ratios, log=print):
     relative slope; every chosen band is then timed once more, at the point that puts its
     predicted lock voltage midway from the hold voltage, where the chord's slope equals the
     curve's for a parabola. A band visited only at the hold voltage gets a second point on the
-    relative slope of the nearest chosen band, so that its curve has a slope at all.
+    relative slope of the nearest chosen band, so that its curve has a slope at all. Every level
+    is timed in one paused run of the ring, in the order asked for, and a level asked for again
+    is not timed again.
     """
     low, high = plan.control_window(vdd)
     measured = {}
