@@ -34,7 +34,7 @@ Before is the last CI run (fresh clone of commit 8baab94, 2026-12-24, machine fu
 | Random jitter estimate (ps rms) | 124.391 | 124.360 |
 | ngspice CPU time (s) | 977 | 891 |
 
-Every ring level lies within 0.008 % of its separate run, every lock voltage within 0.1 mV and every Kvco within 0.10 %. The largest change in a printed figure is the bandwidth at divide by 10, 0.12 % lower, which follows its Kvco. The filter, pump, delay, pole, step, trim and detector fits print the same figures as before. The jitter row misses its limit at slow in both runs, as the schematic stands.
+Every ring level lies within 0.008 % of its separate run, every lock voltage within 0.1 mV and every Kvco within 0.10 %. The largest change in a printed figure is the bandwidth at divide by 10, 0.12 % lower, which follows its Kvco. The filter, pump, delay, pole, step, trim and detector fits print the same figures as before, apart from the pump's net charge at the divide-by-9 lock voltage, -0.179 against -0.180 fC, which follows that voltage. The jitter row misses its limit at slow in both runs, as the schematic stands.
 
 The session ran from 04:30:14 to 04:37:56, 462 s of wall time for the nine levels, against about 590 s of CPU for the nine separate runs in CI. The two runs were made under different loads, so you should read the bench's saving of 86 s of CPU as a rough figure. The lead-ins alone account for 166 ns less transient, about 16 % of the ring's part.
 
