@@ -156,6 +156,7 @@ The figures are ngspice's CPU time on one thread as each bench prints it. doc/no
 | 1 | the vco's bias preset at its operating point | no shorter start: within 0.1 % from about 42 to 52 ns against 40 ns cold | | | probe runs at tt, band 0, 0.3 V, 2026-12-23 (not taken) |
 | 2 | one run a band with a 55 ns start and a 40 ns settle after the vctrl step, every level checked in two halves; drift as its own bench | ring 531 s, drift 614 s | ring 469 s, drift 499 s | ring 636 s, drift 700 s | `signoff sim signoff/filar_twin.toml ring` and `drift --corner C` on commit b5a979e, 2026-12-23 |
 | 3 | every band at both window ends in one run a corner, the band code switched within the run, each switch's wait set by the heaviest bit it turns off, windows from bounds fixed before the run | ring 365 s | ring 327 s | ring 412 s | `signoff sim signoff/filar_twin.toml ring --corner C` on commit 402c7d7, 2026-12-24 |
+| 4 | drift in one paused run a temperature end, each point timed when the replay asks for it | drift 560 s | drift 523 s | | `signoff sim signoff/filar_twin.toml drift --corner C -j 1` on commit e653b6e, 2026-12-24 |
 
 Attempt 2 halves the ring bench, which the vco configuration and the band fault rerun, and the drift replay now runs only once a corner, in the whole design's configuration. The range runs themselves are barely cheaper (531 s at tt against 544 s for separate runs with the same start), because the start grew from 40 to 55 ns to pass the halves check and the ring takes about 30 ns to settle after a vctrl step.
 
@@ -176,4 +177,4 @@ In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1
 
 The duty bench was cut next, on the schematic (commits fab709a to f372e06). Its detector runs come first, the band run times the hold voltage from band 0 up only until the band search is decided, and one run in the chosen band, led through ngspice's pipe mode, times two control levels 0.08 V apart around the expected lock voltage, steps vctrl to the lock voltage and the trim through its codes, and runs on at the chosen code (duty-paused-runs.md). Each sample was run alone with its signoff header and netlist (`python -m filar.duty` with the SIGNOFF_ settings, up to three at once, 2026-12-24), on commit 4668aa9 before and f372e06 after. Slow sample 4 took 307 s before and 215 s after, tt sample 1 343 and 234 s, fast sample 3 337 and 254 s, and fast sample 6 342 and 231 s, so the bench saves 25 to 32 %, short of the 35 % aimed at. Every sample chose the same band and code, and the threshold is unchanged. The duty pair moved by at most 0.03 % at slow sample 4, tt sample 1 and fast sample 3 and the period step by under 1 ps, but fast sample 6 read 51.578 / 49.114 % against 51.725 / 49.137 % and 54.1 against 57.1 ps, which has not been explained. The output frequency now comes from an even number of periods, because over an odd number the alternating periods put up to 0.2 % into it (slow sample 4 read 1101.97 MHz before and 1099.68 MHz from the same record over even periods, 1099.64 MHz after). Even and odd now keep the trim table's labels, which came out the other way round at fast samples 3 and 6, with the same two values. A 6 ns trim hold saved a further 12 s but changed fast sample 6's code, 11 ns band holds moved band 4 at slow by 1.5 %, and a 7 ns control settle left the halves 0.15 % apart, so none of them was taken. With the 6 ns hold, slow sample 3 (309 s before, 202 s after) and tt sample 5 (338 and 218 s) kept their codes 8 and 11.
 
-Attempt 2 kept no per-bench breakdown. In attempt 3 the whole design's check took 2765 s for its rows and 972 s for its faults, and the drawn vco's check 2835 s beside it at a lower priority. The ring bench and the 24 duty samples (257 to 331 s each) held the whole design's cores for 18.5 minutes before its three loop runs started. The loop runs (1414 to 1493 s of CPU each) then took 26.5 minutes, and the faults 16 minutes, where the model bench under the filter fault (728 to 914 s) is the longest run. Those three steps are the critical path, and the CPU of every bench in that run is in the README. The next step is the ring's paused run (ringtime.RingSession), which times the levels that a search asks for in one transient, each as ring_levels times it. It serves the ring runs of the model, loop and drift benches, which are 590 s of the model bench and about 280 s of the loop bench before its main run in attempt 3.
+Attempt 2 kept no per-bench breakdown. In attempt 3 the whole design's check took 2765 s for its rows and 972 s for its faults, and the drawn vco's check 2835 s beside it at a lower priority. The ring bench and the 24 duty samples (257 to 331 s each) held the whole design's cores for 18.5 minutes before its three loop runs started. The loop runs (1414 to 1493 s of CPU each) then took 26.5 minutes, and the faults 16 minutes, where the model bench under the filter fault (728 to 914 s) is the longest run. Those three steps are the critical path, and the CPU of every bench in that run is in the README. The ring's paused run (ringtime.RingSession) came next. It times the levels that a search asks for in one transient, each as ring_levels times it, with a band switch or a vctrl step in place of a new start. The model bench's ring search now runs in one such run, and took 891 s at slow and 756 s at tt against 977 and 802 s in attempt 3, with every ring frequency within 0.008 % (model-paused-ring.md). The drift bench runs one a temperature end, and took 560 s at tt and 523 s at slow against 705 and 653 s, with its margins within 1 mV (drift-paused-run.md). Both were run with `signoff sim signoff/filar_twin.toml BENCH --corner C -j 1` on the schematic, 2026-12-24, with up to three other runs on the machine. The loop bench's band search and lock voltage in one paused run saved only 20 s of the 295 s before its main run at tt, because its first band switch turns bit 2 off and waits 60 ns, longer than the start that it replaces. Its lock error moved from 13.86 to 14.62 ps with a lock voltage 0.07 mV lower, so it was not taken. pytest now runs at the lower priority beside the drawn vco's configuration, so that the 24 duty samples have the cores first.
