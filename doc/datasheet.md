@@ -45,7 +45,7 @@ The phase-domain model (filar/model.py) is fitted at each corner from block benc
 | Icp up and down | PFD and pump at both ends and the middle of the control window and at each lock voltage, vctrl held by a source that reads the current, in the middle of 4 ns up and dn pulses |
 | Net charge in phase, reset pulse | the same run, ref and fb in phase, the pump current integrated over one reference period (cp-charge-tail.md) and the up pulse's width |
 | R, C1, C2 | AC current into vctrl of the lpf cell loaded by the pump and the vco's bias cell, Z(s) fitted from 10 kHz to 50 MHz (model-filter-fit.md) |
-| Ring curve f(vctrl) | ringtime.ring_frequency at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
+| Ring curve f(vctrl) | the ring timed in one paused transient (ringtime.RingSession), each level as the ring bench times it: at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
 | Edge delay | ref source to ref_in, ref_in to up and fb to dn in the PFD, ring tap to clk1x through the buffer and AND, clk1x to fb_clk, from ring-like taps at the corner's ratio |
 | Dead time and pole from vctrl to the ring | a 40 mV step of vctrl in the ring deck at the chosen band and lock voltage, the zero crossings of the ring's differential output fitted to a frequency step through a dead time and a pole (model-pfd-reset.md); the AC response of vbp is printed as well and used nowhere |
 | Duty by trim code, detector threshold | buffers, doubler, driver, load and detector behind ring-like taps, the trim stepped through its 16 codes in one transient; the threshold is the output duty at which the mean of clk_out meets the detector's reference divider |
@@ -264,7 +264,7 @@ R is four rppd strips of 1 × 29.9 um (31.0 kOhm), C1 four cap_cmim of 50 × 50 
 
 ### vco
 
-The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times every band at both ends of the window in one run a corner from power-up, with the band code switched through kit buffers within the run, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.05 % with the earlier bench's eight runs a corner. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other. The second table gives both benches' figures. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on commit 6853909 on 2026-12-22.
+The ring's range, Kvco and the vco's power come from the tuning bench (`python -m filar.tuning --corner CORNER`, bench/ring.spice), which times every band at six control voltages with the buffers, doubler, divider and driver as loads. The table's runs were made on the schematic at commit 6853909 on 2026-12-22 and took 706, 633 and 728 s of ngspice CPU at tt, slow and fast. Their tables made tuning_curves.png. The ring bench of the configuration (`ring CORNER`) times every band at both ends of the window in one run a corner from power-up, with the band code switched through kit buffers within the run, and every timed level in two halves that must agree within 0.05 % (ring-one-run-curves.md). Its figures agree within 0.05 % with the earlier bench's eight runs a corner. Band drift is a bench of its own (`drift CORNER`, filar/drift.py), which replays the band search at one temperature end and holds its band at the other, timing each point in one paused transient a temperature end (drift-paused-run.md). The second table gives both benches' figures. The fastest the ring can run, band 0 with vctrl at ground, comes from `make acquisition CORNER=CORNER` (bench/acquisition.spice) on commit 6853909 on 2026-12-22.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
