@@ -351,7 +351,8 @@ configuration.
        ends in one run a corner, every timed level checked in two halves; the duty bench runs its
        chosen band in one paused transient; the model bench's ring runs keep their bounds; decks
        no longer simulate twice in batch mode. Presets of the present bias did not shorten the
-       start, and are not used (ring-one-run-curves.md). CI took 62 min 43 s on commit 8baab94,
+       start, and are not used (ring-one-run-curves.md). The model and drift benches time the
+       ring in paused runs. CI took 62 min 43 s on commit 8baab94 and 66 min 38 s on 1fce412,
        still over the hour (doc/attempts.md, CI within an hour).
      - The CI wall time and each bench's CPU time in the README; the comparison of one-run curves
        with separate runs in ring-one-run-curves.md and of the duty bench's paused runs in

@@ -19,12 +19,12 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 | Lock error, last 20 reference cycles (transistor loop) | 13.86 ps | 77.02 ps | 27.69 ps | 100 ps | loop CORNER |
 | Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.298 mW | | | 16 mW (stretch 10) | loop tt |
 | Phase-step agreement of model and transistors | 4.36 % | 4.88 % | 4.07 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1489 s | 1414 s | 1493 s | 20 min planned | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1542 s | 1438 s | 1480 s | 20 min planned | loop CORNER |
 | Ring range, lowest to highest | 287.6 to 829.6 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER |
 | Least band overlap | 93.6 MHz | 63.8 MHz | 107.4 MHz | 20 MHz | ring CORNER |
 | Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.053 V | -0.726 V | 0 V | drift CORNER |
-| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.18 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
-| Phase margin, worst ratio (model) | 56.9° | 58.2° | 58.4° | at least 50° | model CORNER |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.14 to 3.19 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
+| Phase margin, worst ratio (model) | 56.8° | 58.2° | 58.4° | at least 50° | model CORNER |
 | Reference spur at the ring, worst ratio (model) | −54.2 dBc | −61.3 dBc | −48.5 dBc | −35 dBc | model CORNER |
 | Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
 | Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.4 ps | | 15 ps | model slow |
@@ -35,24 +35,24 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 | Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.2 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
 | Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
 
-Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
+Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 1fce412 with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
 Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
 ### CI time and CPU
 
-`bash .ci/run` on the fresh clone of 8baab94 took 62 min 43 s of wall time on the machine's 8 cores, against 116 min 21 s on commit 00f0fbe: 25 s of set-up and the netlists and layout, then pytest (295 cases, 637 s), signoff/filar_twin.toml (spec check 2765 s, faults 972 s) and signoff/vco.toml (spec check 2835 s at a lower priority) side by side. filar_twin.toml ended with SIGNOFF OPEN, every failure on the pending list, and vco.toml with SIGNOFF PASS. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). The whole design's check spent 18.5 minutes on the ring bench and the 24 duty samples before its three loop runs could start, 26.5 minutes on the loop runs, and 16 minutes on its faults, where the model bench under the filter fault is the longest run. CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+`bash .ci/run` on the fresh clone of 1fce412 took 66 min 38 s of wall time on the machine's 8 cores, against 62 min 43 s on commit 8baab94 earlier the same day and 116 min 21 s on commit 00f0fbe: 25 s of set-up and the netlists and layout, then pytest (303 cases, 2606 s at the lower priority), signoff/filar_twin.toml (spec check 2953 s, faults 1018 s) and signoff/vco.toml (spec check 3014 s at the lower priority) side by side. filar_twin.toml ended with SIGNOFF OPEN, every failure on the pending list, and vco.toml with SIGNOFF PASS. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). The whole design's check spent 21.5 minutes on the ring bench and the 24 duty samples before its three loop runs could start, 27.5 minutes on the loop runs, and 17 minutes on its faults, where the model bench at slow under the filter fault is the longest run. The ring bench and the duty samples, whose code did not change, took 11 to 29 % more CPU than on 8baab94 (a duty sample 312 to 395 s against 257 to 331 s), while the loop runs and the drawn vco's ring bench took within 4 % of their CPU there. pytest ran at the lower priority in this run, which left those first 20 minutes to nine ngspice runs at once; whether that or the shared machine made each run slower has not been measured. CPU time of each bench, ngspice on one thread, with the machine fully loaded:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring (schematic, one run) | 472 s | 417 s | 531 s |
-| drift | 705 s | 653 s | 869 s |
-| duty, a mismatch sample | 292 to 303 s | 257 to 278 s | 288 to 331 s |
-| model | 802 s | 977 s | 836 s |
-| loop | 1489 s | 1414 s | 1493 s |
-| vco ring (extracted, one run) | 849 s | 903 s | 912 s |
-| ring under the band fault | 540 s | 505 s | 481 s |
-| model under the filter fault | 728 s | 914 s | 758 s |
+| ring (schematic, one run) | 523 s | 479 s | 610 s |
+| drift (two paused runs) | 629 s | 631 s | 809 s |
+| duty, a mismatch sample | 325 to 386 s | 341 to 371 s | 312 to 395 s |
+| model | 765 s | 990 s | 804 s |
+| loop | 1542 s | 1438 s | 1480 s |
+| vco ring (extracted, one run) | 848 s | 904 s | 931 s |
+| ring under the band fault | 634 s | 567 s | 560 s |
+| model under the filter fault | 763 s | 959 s | 774 s |
 
 Block figures at each corner, and the drawn vco, are in the datasheet (doc/datasheet.md).
 

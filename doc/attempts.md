@@ -172,9 +172,14 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | 1 | the three parts side by side in make check, the drawn vco's configuration at a lower priority; drift a bench of its own; one ring run a band; bounded band runs in the model bench; the hold deck no longer simulated twice | 80 min 40 s | `bash .ci/run` on a fresh clone of commit 5ba424a, 2026-12-23 |
 | 2 | the model bench timing every band that the search can reach, extracted ring levels still settling run again with a longer lead-in, and the ring deck's edge measures dropped | 69 min 36 s | `bash .ci/run` on a fresh clone of commit 4668aa9, 2026-12-23 |
 | 3 | the ring bench in one run a corner; the duty bench's detector runs first and its chosen band in one paused run; nine jobs for the whole design's configuration | 62 min 43 s | `bash .ci/run` on a fresh clone of commit 8baab94, 2026-12-24 |
+| 4 | the ring search of the model bench and the drift points in paused runs of the ring; pytest at the lower priority | 66 min 38 s | `bash .ci/run` on a fresh clone of commit 1fce412, 2026-12-24 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
 
 The duty bench was cut next, on the schematic (commits fab709a to f372e06). Its detector runs come first, the band run times the hold voltage from band 0 up only until the band search is decided, and one run in the chosen band, led through ngspice's pipe mode, times two control levels 0.08 V apart around the expected lock voltage, steps vctrl to the lock voltage and the trim through its codes, and runs on at the chosen code (duty-paused-runs.md). Each sample was run alone with its signoff header and netlist (`python -m filar.duty` with the SIGNOFF_ settings, up to three at once, 2026-12-24), on commit 4668aa9 before and f372e06 after. Slow sample 4 took 307 s before and 215 s after, tt sample 1 343 and 234 s, fast sample 3 337 and 254 s, and fast sample 6 342 and 231 s, so the bench saves 25 to 32 %, short of the 35 % aimed at. Every sample chose the same band and code, and the threshold is unchanged. The duty pair moved by at most 0.03 % at slow sample 4, tt sample 1 and fast sample 3 and the period step by under 1 ps, but fast sample 6 read 51.578 / 49.114 % against 51.725 / 49.137 % and 54.1 against 57.1 ps, which has not been explained. The output frequency now comes from an even number of periods, because over an odd number the alternating periods put up to 0.2 % into it (slow sample 4 read 1101.97 MHz before and 1099.68 MHz from the same record over even periods, 1099.64 MHz after). Even and odd now keep the trim table's labels, which came out the other way round at fast samples 3 and 6, with the same two values. A 6 ns trim hold saved a further 12 s but changed fast sample 6's code, 11 ns band holds moved band 4 at slow by 1.5 %, and a 7 ns control settle left the halves 0.15 % apart, so none of them was taken. With the 6 ns hold, slow sample 3 (309 s before, 202 s after) and tt sample 5 (338 and 218 s) kept their codes 8 and 11.
 
-Attempt 2 kept no per-bench breakdown. In attempt 3 the whole design's check took 2765 s for its rows and 972 s for its faults, and the drawn vco's check 2835 s beside it at a lower priority. The ring bench and the 24 duty samples (257 to 331 s each) held the whole design's cores for 18.5 minutes before its three loop runs started. The loop runs (1414 to 1493 s of CPU each) then took 26.5 minutes, and the faults 16 minutes, where the model bench under the filter fault (728 to 914 s) is the longest run. Those three steps are the critical path, and the CPU of every bench in that run is in the README. The ring's paused run (ringtime.RingSession) came next. It times the levels that a search asks for in one transient, each as ring_levels times it, with a band switch or a vctrl step in place of a new start. The model bench's ring search now runs in one such run, and took 891 s at slow and 756 s at tt against 977 and 802 s in attempt 3, with every ring frequency within 0.008 % (model-paused-ring.md). The drift bench runs one a temperature end, and took 560 s at tt and 523 s at slow against 705 and 653 s, with its margins within 1 mV (drift-paused-run.md). Both were run with `signoff sim signoff/filar_twin.toml BENCH --corner C -j 1` on the schematic, 2026-12-24, with up to three other runs on the machine. The loop bench's band search and lock voltage in one paused run saved only 20 s of the 295 s before its main run at tt, because its first band switch turns bit 2 off and waits 60 ns, longer than the start that it replaces. Its lock error moved from 13.86 to 14.62 ps with a lock voltage 0.07 mV lower, so it was not taken. pytest now runs at the lower priority beside the drawn vco's configuration, so that the 24 duty samples have the cores first.
+Attempt 2 kept no per-bench breakdown. In attempt 3 the whole design's check took 2765 s for its rows and 972 s for its faults, and the drawn vco's check 2835 s beside it at a lower priority. The ring bench and the 24 duty samples (257 to 331 s each) held the whole design's cores for 18.5 minutes before its three loop runs started. The loop runs (1414 to 1493 s of CPU each) then took 26.5 minutes, and the faults 16 minutes, where the model bench under the filter fault (728 to 914 s) is the longest run. Those three steps are the critical path, and the CPU of every bench in that run is in the README.
+
+The ring's paused run (ringtime.RingSession) came next. It times the levels that a search asks for in one transient, each as ring_levels times it, with a band switch or a vctrl step in place of a new start. The model bench's ring search now runs in one such run, and took 891 s at slow and 756 s at tt against 977 and 802 s in attempt 3, with every ring frequency within 0.008 % (model-paused-ring.md). The drift bench runs one a temperature end, and took 560 s at tt and 523 s at slow against 705 and 653 s, with its margins within 1 mV (drift-paused-run.md). Both were run with `signoff sim signoff/filar_twin.toml BENCH --corner C -j 1` on the schematic, 2026-12-24, with up to three other runs on the machine. The loop bench's band search and lock voltage in one paused run saved only 20 s of the 295 s before its main run at tt, because its first band switch turns bit 2 off and waits 60 ns, longer than the start that it replaces. Its lock error moved from 13.86 to 14.62 ps with a lock voltage 0.07 mV lower, so it was not taken. pytest now runs at the lower priority beside the drawn vco's configuration, so that the 24 duty samples have the cores first.
+
+Attempt 4 took four minutes longer than attempt 3. Its loop runs started 21.5 minutes into the check against 18.5, its faults took 17 minutes against 16, and the ring bench and the duty samples, whose code had not changed, took 11 to 29 % more CPU (a duty sample 312 to 395 s against 257 to 331 s), while the loop runs and the drawn vco's ring bench took within 4 % of their CPU in attempt 3. The model bench at slow took 990 s against 977 s, so the saving of its paused run did not show in CI. Whether pytest's lower priority, which left the first 20 minutes to nine ngspice runs at once, or the shared machine slowed those runs has not been measured. The critical path stays the duty samples ahead of the loop runs in the check's queue, the loop runs themselves (the main transient at tt takes 69392 time points, at the 18 ps step cap nearly everywhere; a coarser cap was not tried, because the driver's 60 ps edges already read 2 to 4 ps off at that step, drv-edge-step.md), and the model bench under the filter fault. The bench CPU times are in the README.
