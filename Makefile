@@ -123,17 +123,20 @@ duty-closed: netlist venv
 	$(PY) -m filar.duty --corner $(CORNER) --closed
 
 # Every test: pytest and each configuration side by side, each with its own log
-# pytest and the drawn vco's configuration run at a lower priority, so that they take the cores
-# that the whole design's queue leaves idle and do not hold back that queue's longest runs.
-# Signoff shares its cores among the faults, so the whole design's configuration gets nine, one
-# for each corner of its three faults; its rows then run nine at a time on the eight cores.
+# Signoff starts a configuration's benches in the order of its rows, so with fewer jobs than
+# runs the three loop runs, the longest, would wait behind the 24 duty samples. The whole
+# design's configuration therefore gets a job for each of its 37 runs, and they all start at
+# once; the bench commands in signoff/filar_twin.toml set their own priorities, the loop and
+# model benches highest and the duty samples lowest, so that the eight cores go first to the
+# longest runs. The drawn vco's configuration and pytest run below all of them, on the cores
+# that the whole design leaves idle, most of all while its faults run.
 CHECK_LOGS := build/check
-CHECK_CORES := filar_twin=9 vco=8
+CHECK_CORES := filar_twin=37 vco=8
 check: netlist venv layout
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS)"
 	@parts=""; \
-	nice -n 10 $(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
+	nice -n 15 $(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  priority=0; [ $$name = vco ] && priority=10; \

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from filar import edges, ngspice, plan, ringtime
-from filar.ring import LOAD_RATIO, NEXT_BAND, PERIODS, SLOWEST_RING, bench_folder
+from filar.ring import LOAD_RATIO, PERIODS, SLOWEST_RING, bench_folder
 
 RATIOS = (9, 10, 11)
 TEMPERATURE_ENDS = (-40.0, 125.0)
@@ -64,30 +64,13 @@ def header_temperature(run_dir):
     return float(match.group(1))
 
 
-def level_bound(measured, temp, band, vctrl):
-    """Return a bound below the ring's frequency at this point, from the points already run.
-
-    A slower band (a higher one) at the same temperature and vctrl bounds it directly, a faster
-    one by NEXT_BAND a band between them, and a higher vctrl in the same band directly. No band
-    falls below SLOWEST_RING.
-    """
-    known = [SLOWEST_RING]
-    for (other_temp, other, level), frequency in measured.items():
-        if other_temp != temp:
-            continue
-        if level == vctrl and other != band:
-            known.append(frequency if other > band else frequency * NEXT_BAND ** (band - other))
-        elif other == band and level > vctrl:
-            known.append(frequency)
-    return max(known)
-
-
 class RingPoints:
     """The ring's frequency at each temperature, band and vctrl that the replay asks for.
 
     Each temperature end has one paused run (ringtime.RingSession) in its own folder, which
     times each point the first time the replay asks for it, in the replay's order. Only one of
-    the two runs simulates at a time, and the other waits paused.
+    the two runs simulates at a time, and the other waits paused. No ring falls below
+    SLOWEST_RING, which bounds each run's first window; the run sets the later ones.
     """
 
     def __init__(self, folders, vdd, nsel):
@@ -100,8 +83,7 @@ class RingPoints:
     def __call__(self, temp, band, vctrl):
         key = (temp, band, round(vctrl, 4))
         if key not in self.measured:
-            bound = level_bound(self.measured, *key)
-            self.measured[key] = self.session(temp).frequency(band, vctrl, slowest=bound)
+            self.measured[key] = self.session(temp).frequency(band, vctrl, slowest=SLOWEST_RING)
             print(f"drift: {temp:g} C, band {band}: {self.measured[key] / 1e6:.1f} MHz at {vctrl:.3f} V",
                   flush=True)
         return self.measured[key]

@@ -11,22 +11,22 @@ BANDS = range(8)
 LOADS = ("div", "drv", "cp", "lpf")
 LOAD_RATIO = 11
 
-# Early stop for levels whose frequency a neighbour bounds
-# A ring below its bound is run again for longer, so a bound costs time, not accuracy. The next
-# band is at least 0.8 of this one at the same vctrl, and the slowest point of the corners
-# (band 7 at the high end, 257.5 MHz on the extracted vco at tt) is above 250 MHz, so 250 MHz
-# bounds a band with no neighbour run yet. Eight periods give the range and drift figures
-# within 0.1 %.
-NEXT_BAND = 0.8
+# Slowest ring
+# A ring below its bound is timed on for longer, so a bound costs time, not accuracy. The
+# slowest point of the corners (band 7 at the high end, 257.5 MHz on the extracted vco at tt)
+# is above 250 MHz. Eight periods give the range and drift figures within 0.1 %.
 SLOWEST_RING = 250e6
 PERIODS = 8
 
-# Bounds fixed before the one run
-# Every window is laid out before the run, so no level can take its bound from a neighbour.
-# Each bank unit adds the same capacitance, so the period grows by a fixed step a band. Band 0
-# runs 1.91 to 2.13 times as fast as band 7 at the high end on the schematic, and the drawn
-# ring's wiring leaves 1.59 to 1.73 on the extracted vco, so BAND_SPAN is 1.5. The low end runs
-# 1.27 to 1.43 times as fast as the high end on both, so WINDOW_SPAN is 1.2.
+# Bounds of the one run
+# The run pauses after each level (ringtime.RingSession): the first level's window comes from
+# its bound, and each later level's from the fastest ring timed so far, timed on from the pause
+# where that holds too few periods. The bounds below are laid out before the run from the
+# band plan alone. Each bank unit adds the same capacitance, so the period grows by a fixed
+# step a band. Band 0 runs 1.91 to 2.13 times as fast as band 7 at the high end on the
+# schematic, and the drawn ring's wiring leaves 1.59 to 1.73 on the extracted vco, so
+# BAND_SPAN is 1.5. The low end runs 1.27 to 1.43 times as fast as the high end on both, so
+# WINDOW_SPAN is 1.2.
 BAND_SPAN = 1.5
 WINDOW_SPAN = 1.2
 
@@ -135,8 +135,10 @@ def main(argv=None):
     try:
         # Every band at both window ends in one run
         print(f"ring: {len(levels)} levels in one run, every band at {low:.2f} and {high:.2f} V", flush=True)
-        frequencies = ringtime.ring_levels(run_dir, vdd, levels, nsel, bounds=bounds, periods=PERIODS,
-                                           name="ring_bands")
+        with ringtime.RingSession(run_dir, vdd, nsel, name="ring_bands", periods=PERIODS) as session:
+            frequencies = [session.frequency(band, vctrl, slowest=bound)
+                           for (band, vctrl), bound in zip(levels, bounds)]
+            session.close()
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

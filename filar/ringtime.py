@@ -41,6 +41,13 @@ RERUNS = 2
 # A paused run of the ring ends at the latest here
 SESSION_STOP = 5e-6
 
+# Windows of a paused run
+# A paused run can time a level on from where it paused, so a window that holds too few periods
+# costs one more pause and no more simulated time. A level after the first therefore starts with
+# a window of the periods at the fastest ring timed so far in the run, and one too short is timed
+# on to its periods and a half at its first period, with 2 % to spare.
+SESSION_MARGIN = 1.02
+
 # Lock voltage: the ring within 0.05 % of the target (0.3 MHz at 550 MHz, under 1 mV of vctrl)
 # Within 0.2 %, the loop bench at tt (2026-12-22) preset 0.458 V with the ring 0.14 % slow and
 # read 22.3 ps of lock error, where 0.453 V with the ring 0.14 % fast had read 15.9 ps.
@@ -293,15 +300,17 @@ class RingSession:
     Each level is timed as ring_levels times it: the first from RING_START, a later one after
     its lead-in (lead_ins) from a step of vctrl or a switch of the band code, over two halves.
     A level still settling is timed again SETTLE_EXTENSION later in the same run, at most
-    RERUNS times, and a level too slow for its window is timed on for as long as its first
-    period shows it needs. The band pins are driven through kit buffers, as in ring_deck.
+    RERUNS times. The first level's window comes from its bound, as in ring_levels; a later
+    level's from the fastest ring timed so far, and a level too slow for its window is timed on
+    from the pause for as long as its first period shows it needs. The band pins are driven
+    through kit buffers, as in ring_deck.
     """
 
     GAP = 0.1e-9
 
     def __init__(self, run_dir, vdd, nsel, name="ring_session", periods=RING_PERIODS):
         self.run_dir, self.vdd, self.periods, self.name = Path(run_dir), vdd, periods, name
-        self.levels, self.bands, self.controls = [], [], []
+        self.levels, self.timed, self.windows, self.bands, self.controls = [], [], [], [], []
         self.session = None
         self.nsel = nsel
         self.now = 0.0
@@ -330,7 +339,8 @@ class RingSession:
         return timed_level(rises, begin, end, self.periods, where)
 
     def frequency(self, band, vctrl, slowest=None):
-        """Time the ring at band and vctrl from now on; slowest bounds the ring from below."""
+        """Time the ring at band and vctrl from now on; slowest bounds the first level's ring
+        from below."""
         level = (band, round(float(vctrl), 6))
         if self.session is None:
             self._start(*level)
@@ -340,7 +350,10 @@ class RingSession:
             self._switch(*level)
         where = f"at band {band}, vctrl {level[1]:.3f} V"
         begin = self.now + wait
-        duration = level_duration(slowest, self.periods)
+        if self.timed:
+            duration = (self.periods + 1) / max(self.timed)
+        else:
+            duration = level_duration(slowest, self.periods)
         retimed = 0
         for _ in range(RERUNS + 3):
             try:
@@ -355,9 +368,11 @@ class RingSession:
                 begin += SETTLE_EXTENSION
                 continue
             if frequency is None:
-                duration = (self.periods + 2) * first * RING_MARGIN
+                duration = (self.periods + 1.5) * first * SESSION_MARGIN
                 continue
             self.levels.append(level)
+            self.timed.append(frequency)
+            self.windows.append((begin, begin + duration))
             return frequency
         raise ngspice.SimulationError(f"ring {self.name}: {where} was not timed")
 

@@ -89,7 +89,7 @@ class RecordedSession:
         return linear_band(self.temp, band, vctrl)
 
 
-def test_a_point_is_bounded_by_its_neighbours_and_run_once(monkeypatch, tmp_path):
+def test_a_point_asked_twice_is_run_once_and_every_point_bounded_by_the_slowest_ring(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(drift.ringtime, "RingSession", RecordedSession(calls, {tmp_path: 27.0}))
     points = drift.RingPoints({27.0: tmp_path}, 1.2, 2)
@@ -98,11 +98,8 @@ def test_a_point_is_bounded_by_its_neighbours_and_run_once(monkeypatch, tmp_path
     points(27.0, 3, 0.5)
     points(27.0, 3, 0.3)
     print(calls)
-    assert len(calls) == 3
-    assert calls[0][3] == drift.SLOWEST_RING
-    # Band 3 at 0.5 V is bounded by band 2 there, band 3 at 0.3 V by itself at 0.5 V
-    assert calls[1][3] == pytest.approx(0.8 * linear_band(27, 2, 0.5))
-    assert calls[2][3] == pytest.approx(linear_band(27, 3, 0.5))
+    assert [call[:3] for call in calls] == [(27.0, 2, 0.5), (27.0, 3, 0.5), (27.0, 3, 0.3)]
+    assert all(call[3] == drift.SLOWEST_RING for call in calls)
 
 
 def test_each_temperature_end_is_timed_in_its_own_paused_run(monkeypatch, tmp_path):
@@ -127,13 +124,15 @@ def test_each_temperature_end_is_timed_in_its_own_paused_run(monkeypatch, tmp_pa
         assert figure == pytest.approx(linear_band(temp, band, vctrl, drift=0.1), rel=2e-4)
     assert len(sessions) == 2 and all(session.closed for session in sessions)
 
-    # Time band 2 at -40 C once, then band 3 after a 12 ns switch, bounded by 0.8 of band 2
-    cold = sessions[0].until
-    assert len(cold) == 2
-    assert cold[0] == pytest.approx(55e-9 + ringtime.level_duration(drift.SLOWEST_RING, drift.PERIODS))
-    bound = 0.8 * linear_band(-40.0, 2, 0.5, drift=0.1)
-    assert cold[1] - cold[0] == pytest.approx(12e-9 + ringtime.level_duration(bound, drift.PERIODS),
-                                              abs=0.2e-9)
+    # Time band 2 at -40 C once, then band 3 after a 12 ns switch, timed on from the window of
+    # band 2's periods to its own periods and a half
+    cold = points.sessions[-40.0].windows
+    assert cold[0] == pytest.approx((55e-9, 55e-9 + ringtime.level_duration(drift.SLOWEST_RING, drift.PERIODS)))
+    assert cold[1][0] - cold[0][1] == pytest.approx(12e-9, abs=0.2e-9)
+    assert cold[1][1] - cold[1][0] == pytest.approx(
+        (drift.PERIODS + 1.5) * ringtime.SESSION_MARGIN / linear_band(-40.0, 3, 0.5, drift=0.1), rel=0.01)
+    assert len(sessions[0].until) == 3
+    # At 125 C band 2 at 0.3 V is faster than at 0.5 V, so the first window holds its periods
     assert len(sessions[1].until) == 2
 
 

@@ -364,12 +364,12 @@ def test_a_one_run_level_too_slow_for_its_bound_is_run_again_longer(monkeypatch,
 
 
 def test_the_bench_reports_figures_from_one_run(monkeypatch, tmp_path, capsys):
-    runs = []
-    monkeypatch.setattr(ngspice, "run", fake_bank_ring(bank_curve, runs, tmp_path))
+    sessions = []
+    monkeypatch.setattr(ngspice, "Session", FakeSession(bank_curve, sessions, tmp_path))
     monkeypatch.setattr(ring, "bench_folder", lambda argv, description, name, plain: (tmp_path, 1.2))
     assert ring.main([]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert len(runs) == 1
+    assert len(sessions) == 1 and sessions[0].closed
     print(figures)
     assert float(figures["f_high_mhz"]) == pytest.approx(900.0, rel=2e-4)
     assert float(figures["f_low_mhz"]) == pytest.approx(600.0 / 1.7, rel=2e-4)
@@ -409,6 +409,18 @@ class FakeSession:
         pass
 
 
+def windows_follow_the_session_rule(session, periods):
+    """Check that each level's window holds its periods, and that a later level's is no longer
+    than the periods at the fastest ring before it or its periods and a half at its own, within
+    3 % for the first period that sets it."""
+    for index, ((begin, end), frequency) in enumerate(zip(session.windows, session.timed)):
+        assert (end - begin) * frequency >= periods
+        if index:
+            longest = max((periods + 1) / max(session.timed[:index]),
+                          (periods + 1.5) * ringtime.SESSION_MARGIN / frequency * 1.03)
+            assert end - begin <= longest * (1 + 1e-9)
+
+
 def test_a_paused_run_times_the_levels_that_a_search_asks_for(monkeypatch, tmp_path):
     print("one paused run: band 4 at 0.5 V, then band 2, band 3, band 2 at 0.8 V, as a search asks")
     sessions = []
@@ -422,13 +434,18 @@ def test_a_paused_run_times_the_levels_that_a_search_asks_for(monkeypatch, tmp_p
     assert len(sessions) == 1 and sessions[0].closed
     # Each level starts after the last one's pause: 55 ns from power-up, 60 ns for a switch
     # that turns band 4's bit off, 12 ns for one that turns bits on, 40 ns for a vctrl step
-    pauses = sessions[0].until
-    window = ringtime.level_duration(300e6, ringtime.RING_PERIODS)
-    assert pauses[0] == pytest.approx(55e-9 + window)
-    assert pauses[1] - pauses[0] == pytest.approx(60e-9 + window, abs=0.2e-9)
-    assert pauses[2] - pauses[1] == pytest.approx(12e-9 + window, abs=0.2e-9)
-    assert pauses[3] - pauses[2] == pytest.approx(40e-9 + window, abs=0.2e-9)
-    assert pauses[4] - pauses[3] == pytest.approx(window, abs=0.2e-9)
+    windows = session.windows
+    assert windows[0] == pytest.approx((55e-9, 55e-9 + ringtime.level_duration(300e6, ringtime.RING_PERIODS)))
+    for (_, last), (begin, _), wait in zip(windows, windows[1:], (60e-9, 12e-9, 40e-9, 0.0)):
+        assert begin - last == pytest.approx(wait, abs=0.2e-9)
+    # Band 2 (650 MHz) has the window of 17 periods at band 4 (557 MHz); band 3 (600 MHz) and
+    # band 2 at 0.8 V (500 MHz), slower than band 2 before them, are timed on to 17.5 of theirs
+    lengths = [end - begin for begin, end in windows]
+    periods = ringtime.RING_PERIODS
+    assert lengths[1] == pytest.approx((periods + 1) / bank_curve(0.5, 4), rel=1e-3)
+    assert lengths[2] == pytest.approx((periods + 1.5) * ringtime.SESSION_MARGIN / bank_curve(0.5, 3), rel=0.01)
+    assert lengths[3] == pytest.approx((periods + 1.5) * ringtime.SESSION_MARGIN / bank_curve(0.8, 2), rel=0.01)
+    windows_follow_the_session_rule(session, periods)
 
 
 def test_a_paused_level_still_settling_is_timed_again_later_in_the_same_run(monkeypatch, tmp_path):
@@ -462,7 +479,8 @@ def test_the_model_ring_search_times_its_levels_in_one_paused_run(monkeypatch, t
              (2, 0.4185)]
     assert len(fakes) == 1 and fakes[0].closed
     assert len(opened) == 1 and opened[0].levels == order
-    assert len(fakes[0].until) == len(order)
+    assert len(fakes[0].until) >= len(order)
+    windows_follow_the_session_rule(opened[0], ringtime.RING_PERIODS)
     assert search.bands == {9: 4, 10: 3, 11: 2}
     for (band, vctrl), frequency in search.measured.items():
         assert frequency == pytest.approx(linear_bank(vctrl, band), rel=2e-4)
@@ -488,7 +506,7 @@ def test_a_paused_level_too_slow_for_its_bound_is_timed_on_longer(monkeypatch, t
     with ringtime.RingSession(tmp_path, 1.2, 2, periods=8) as session:
         assert session.frequency(0, 0.3, slowest=800e6) == pytest.approx(300e6, rel=2e-4)
     assert len(sessions[0].until) == 2
-    assert sessions[0].until[1] - 55e-9 == pytest.approx(10 / 300e6 * ringtime.RING_MARGIN, rel=0.02)
+    assert sessions[0].until[1] - 55e-9 == pytest.approx(9.5 / 300e6 * ringtime.SESSION_MARGIN, rel=0.02)
 
 
 def test_a_paused_run_with_a_garbled_wave_fails(monkeypatch, tmp_path):
