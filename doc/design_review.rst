@@ -347,17 +347,19 @@ configuration.
        on the drawn vco would fit on top.
      - serious
      - make check runs pytest and the two configurations side by side, the whole design's with
-       nine jobs; drift is a bench of its own; the ring bench times every band at both window
-       ends in one run a corner, every timed level checked in two halves; the duty bench runs its
-       chosen band in one paused transient; the model bench's ring runs keep their bounds; decks
-       no longer simulate twice in batch mode. Presets of the present bias did not shorten the
-       start, and are not used (ring-one-run-curves.md). The model and drift benches time the
-       ring in paused runs. CI took 62 min 43 s on commit 8baab94 and 66 min 38 s on 1fce412,
-       still over the hour (doc/attempts.md, CI within an hour).
+       a job for each of its 37 runs under bench priorities (loop and model highest, duty samples
+       lowest); drift is a bench of its own; the ring bench times every band at both window
+       ends in one paused run a corner, every timed level checked in two halves; the duty bench
+       runs its chosen band in one paused transient; decks no longer simulate twice in batch
+       mode. Presets of the present bias did not shorten the start, and are not used
+       (ring-one-run-curves.md). The model and drift benches time the ring in paused runs, whose
+       later windows come from the run itself (ring-session-windows.md). CI took 62 min 43 s on
+       commit 8baab94, 66 min 38 s on 1fce412 and 56 min 31 s on b61e8fd (doc/attempts.md, CI
+       within an hour).
      - The CI wall time and each bench's CPU time in the README; the comparison of one-run curves
        with separate runs in ring-one-run-curves.md and of the duty bench's paused runs in
        duty-paused-runs.md; tests/test_ngspice.py for the single run and the paused run;
-       tests/test_ring.py for the one run and the ring's paused run.
+       tests/test_ring.py for the one run and the ring's paused run and its windows.
    * - R28
      - The drawing script of the replica bias assigns tracks, checks clashes and nudges devices
        until they fit, which makes it a placer and router rather than a short hand-placed script,

@@ -19,40 +19,40 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 | Lock error, last 20 reference cycles (transistor loop) | 13.86 ps | 77.02 ps | 27.69 ps | 100 ps | loop CORNER |
 | Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.298 mW | | | 16 mW (stretch 10) | loop tt |
 | Phase-step agreement of model and transistors | 4.36 % | 4.88 % | 4.07 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1542 s | 1438 s | 1480 s | 20 min planned | loop CORNER |
+| Loop bench CPU time, ngspice on one thread | 1493 s | 1374 s | 1448 s | 20 min planned | loop CORNER |
 | Ring range, lowest to highest | 287.6 to 829.6 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER |
-| Least band overlap | 93.6 MHz | 63.8 MHz | 107.4 MHz | 20 MHz | ring CORNER |
-| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.053 V | -0.726 V | 0 V | drift CORNER |
-| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.14 to 3.19 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
+| Least band overlap | 93.6 MHz | 63.8 MHz | 107.5 MHz | 20 MHz | ring CORNER |
+| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.052 V | -0.726 V | 0 V | drift CORNER |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.19 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
 | Phase margin, worst ratio (model) | 56.8° | 58.2° | 58.4° | at least 50° | model CORNER |
 | Reference spur at the ring, worst ratio (model) | −54.2 dBc | −61.3 dBc | −48.5 dBc | −35 dBc | model CORNER |
 | Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
-| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.4 ps | | 15 ps | model slow |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.3 ps | | 15 ps | model slow |
 | Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.991 to 53.923 % | 46.713 to 54.050 % | 47.481 to 53.068 % | 48 to 52 % | duty CORNER |
 | Period step after trim, 8 mismatch samples (stretch, open) | 32.6 to 126.0 ps | 32.5 to 133.5 ps | 33.8 to 123.0 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
 | Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
-| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.2 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
+| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.1 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
 | Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
 
-Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 1fce412 with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
+Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit b61e8fd with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
 Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
 ### CI time and CPU
 
-`bash .ci/run` on the fresh clone of 1fce412 took 66 min 38 s of wall time on the machine's 8 cores, against 62 min 43 s on commit 8baab94 earlier the same day and 116 min 21 s on commit 00f0fbe: 25 s of set-up and the netlists and layout, then pytest (303 cases, 2606 s at the lower priority), signoff/filar_twin.toml (spec check 2953 s, faults 1018 s) and signoff/vco.toml (spec check 3014 s at the lower priority) side by side. filar_twin.toml ended with SIGNOFF OPEN, every failure on the pending list, and vco.toml with SIGNOFF PASS. It did not come under the 60 minutes aimed at (doc/attempts.md, CI within an hour). The whole design's check spent 21.5 minutes on the ring bench and the 24 duty samples before its three loop runs could start, 27.5 minutes on the loop runs, and 17 minutes on its faults, where the model bench at slow under the filter fault is the longest run. The ring bench and the duty samples, whose code did not change, took 11 to 29 % more CPU than on 8baab94 (a duty sample 312 to 395 s against 257 to 331 s), while the loop runs and the drawn vco's ring bench took within 4 % of their CPU there. pytest ran at the lower priority in this run, which left those first 20 minutes to nine ngspice runs at once; whether that or the shared machine made each run slower has not been measured. CPU time of each bench, ngspice on one thread, with the machine fully loaded:
+`bash .ci/run` on the fresh clone of b61e8fd took 56 min 31 s of wall time on the machine's 8 cores, under the 60 minutes aimed at, against 66 min 38 s on commit 1fce412 earlier the same day and 116 min 21 s on commit 00f0fbe: about 30 s of set-up and the netlists and layout, then pytest (303 cases, 3186 s at the lowest priority), signoff/filar_twin.toml (spec check 2455 s, faults 904 s) and signoff/vco.toml (spec check 3197 s at a low priority) side by side. filar_twin.toml ended with SIGNOFF OPEN, every failure on the pending list, and vco.toml with SIGNOFF PASS. Every run of the whole design's check started at once under the bench priorities (Use, make check): the model bench ended 17 to 21 minutes in, the ring bench 25 to 29, the loop runs 29 to 31, the drift bench 33 to 37 and the 24 duty samples 40 to 41.5 minutes in; the faults then took 15 minutes, where the model bench at slow under the filter fault is the longest run, and the drawn vco's ring bench ended beside them, 52 to 54 minutes in. The ring runs' windows now come from the runs themselves (doc/notes/ring-session-windows.md), which cut the ring bench's CPU by 15 to 22 % and the model bench's by 6 to 14 % against attempt 4, with every figure within the digits in the table above but those marked in doc/attempts.md (CI within an hour). CPU time of each bench, ngspice on one thread, with the machine fully loaded:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| ring (schematic, one run) | 523 s | 479 s | 610 s |
-| drift (two paused runs) | 629 s | 631 s | 809 s |
-| duty, a mismatch sample | 325 to 386 s | 341 to 371 s | 312 to 395 s |
-| model | 765 s | 990 s | 804 s |
-| loop | 1542 s | 1438 s | 1480 s |
-| vco ring (extracted, one run) | 848 s | 904 s | 931 s |
-| ring under the band fault | 634 s | 567 s | 560 s |
-| model under the filter fault | 763 s | 959 s | 774 s |
+| ring (schematic, one paused run) | 434 s | 394 s | 477 s |
+| drift (two paused runs) | 589 s | 591 s | 771 s |
+| duty, a mismatch sample | 342 to 349 s | 320 to 324 s | 335 to 364 s |
+| model | 690 s | 861 s | 709 s |
+| loop | 1493 s | 1374 s | 1448 s |
+| vco ring (extracted, one paused run) | 844 s | 805 s | 922 s |
+| ring under the band fault | 448 s | 398 s | 445 s |
+| model under the filter fault | 665 s | 845 s | 700 s |
 
 Block figures at each corner, and the drawn vco, are in the datasheet (doc/datasheet.md).
 
@@ -71,7 +71,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration runs nine jobs at a time on the eight cores (`signoff run -j 9`), so that each of its three faults gets one job a corner. The target fails if any part fails. pytest and the drawn vco's configuration run at a lower priority, so that they use the cores that the whole design's configuration leaves idle.
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration gets a job for each of its 37 runs (`signoff run -j 37`), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples; the bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift and logic benches nice 5 and the duty samples nice 10. The target fails if any part fails. The drawn vco's configuration (nice 10) and pytest (nice 15) use the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes.
 
     make check
 

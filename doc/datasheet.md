@@ -52,7 +52,7 @@ The phase-domain model (filar/model.py) is fitted at each corner from block benc
 
 Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)) / (1 + s/ωp), read with the pump currents at the lock voltage, where td is the edge delay and tr and ωp are the ring's dead time and pole behind vctrl. The ring answers vctrl after a dead time, from the control follower in the vco's bias (model-pfd-reset.md). The fits below read it as 2.82, 2.19 and 2.15 ns at tt, slow and fast, where the loop bench runs of 2026-12-23 in that note read 2.88, 3.39 and 2.14 ns. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
 
-Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. The figures come from the model, fitted from the schematic. That run still timed the ring in separate runs. In the CI run on commit 1fce412 (2026-12-24), with the ring search in one paused transient, the figures moved by at most 0.2 % (Kvco at tt), the worst phase margin at tt read 56.84° against 56.88°, and the jitter 124.36 against 124.39 ps (model-paused-ring.md).
+Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. The figures come from the model, fitted from the schematic. That run still timed the ring in separate runs. In the CI run on commit 1fce412 (2026-12-24), with the ring search in one paused transient, the figures moved by at most 0.2 % (Kvco at tt), the worst phase margin at tt read 56.84° against 56.88°, and the jitter 124.36 against 124.39 ps (model-paused-ring.md). In the CI run on commit b61e8fd (2026-12-24), whose paused runs take their later windows from the run itself (ring-session-windows.md), the bandwidths moved by at most 0.004 MHz, the phase margins by at most 0.02° (56.83° at tt), the spur at fast to −48.54 dBc and the jitter to 124.33 ps.
 
 | Fitted parameter | tt | slow | fast |
 |---|---|---|---|
@@ -278,7 +278,7 @@ The ring's range, Kvco and the vco's power come from the tuning bench (`python -
 
 The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one.
 
-Run: the ring and drift benches of signoff/filar_twin.toml (`ring CORNER`, `drift CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic, with the band bank's pull-ups. In the CI run on commit 1fce412 (2026-12-24), with the drift points timed in paused runs, the drift margins read 0.1224, 0.0521 and −0.7261 V.
+Run: the ring and drift benches of signoff/filar_twin.toml (`ring CORNER`, `drift CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic, with the band bank's pull-ups. In the CI run on commit 1fce412 (2026-12-24), with the drift points timed in paused runs, the drift margins read 0.1224, 0.0521 and −0.7261 V. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run and every paused run's later windows taken from the run itself (ring-session-windows.md), the ring's least overlap read 93.55 MHz at tt and 107.47 MHz at fast, f_low 287.59 MHz at tt, every other range figure as here, and the drift margin at slow 0.0520 V.
 
 | Figure, ring and drift benches | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -379,7 +379,7 @@ signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitanc
 | Highest frequency over the schematic's | 0.723 | 0.734 | 0.729 | |
 | ngspice CPU time of the ring bench (s) | 849 | 903 | 912 | |
 
-Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run (ring-session-windows.md), the extracted ring read the same figures but f_high at slow, 604.21 MHz against 604.19. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
 
 ## Start-up sequence
 

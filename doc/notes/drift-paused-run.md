@@ -1,6 +1,6 @@
 # Drift bench in two paused runs
 
-The drift bench used to start a ring run from power-up for every point that the band-search replay asks for, 16 to 19 runs a corner. It now keeps one paused ring run (ringtime.RingSession) for each temperature end, in that temperature's folder, and times each point there the first time the replay asks for it. The replay is unchanged: it asks for the same points in the same order, each point keeps the bound that level_bound gives it, and a point asked for again is taken from the figures already timed. The two runs are used alternately, and the one that is not asked waits paused, so only one simulates at a time. Both are closed when the replay ends and killed when a point fails. Each run writes ring_drift.spice, ring_drift.log and ring_drift.dat in its temperature's folder, where you can read the record of every point.
+The drift bench used to start a ring run from power-up for every point that the band-search replay asks for, 16 to 19 runs a corner. It now keeps one paused ring run (ringtime.RingSession) for each temperature end, in that temperature's folder, and times each point there the first time the replay asks for it. The replay is unchanged: it asks for the same points in the same order, and a point asked for again is taken from the figures already timed. Each point first kept the bound that level_bound gave it; since commit b61e8fd the run sets the windows of its later points itself, and level_bound is gone (ring-session-windows.md). The two runs are used alternately, and the one that is not asked waits paused, so only one simulates at a time. Both are closed when the replay ends and killed when a point fails. Each run writes ring_drift.spice, ring_drift.log and ring_drift.dat in its temperature's folder, where you can read the record of every point.
 
 A point waits as the ring bench's one run waits: 40 ns after a step of vctrl, 12 ns after a band switch that only turns bits on, 22, 30 or 60 ns after one that turns bit 0, 1 or 2 off, and the longer of the two when both change. The saving per point is the 55 ns start less that wait, together with the supply ramp and the process start.
 

@@ -76,3 +76,5 @@ The session ran from 04:46:02 to 04:54:33, 511 s of wall time for the ten levels
 ## Not run
 
 The fast corner and the three corners under the filter fault were not run with this change, and neither was the rest of CI.
+
+Since commit b61e8fd the later levels of the search take their windows from the run itself, and the nine levels at slow take 736 ns (ring-session-windows.md).

@@ -102,3 +102,6 @@ The tt and fast one-run figures come from `signoff sim signoff/vco.toml ring --c
 
 The band fault (tests/faults/band_bit_swapped.patch on a copy, `signoff sim signoff/filar_twin.toml ring --corner tt`, commit 402c7d7) read −117.18 MHz of least overlap, so band_overlap fails as the fault requires. Two levels whose switches there move five units (band 2 at the low end and band 0 at the high end) were timed again with longer lead-ins, and the bench took 461 s.
 
+## Paused since commit b61e8fd
+
+The one run is now a paused run (ringtime.RingSession) in the same order with the same waits. Only its first level takes its window from the bounds above; each later level's window comes from the fastest ring timed so far, and a level that needs more is timed on from its pause. At tt the run takes 710 ns against 846 ns, with every band within 0.1 MHz (ring-session-windows.md).
