@@ -273,9 +273,7 @@ vstrobe src_strobe 0 {strobe_pwl(vdd, strobes)}
 xbuf_strobe comp_clk src_strobe vbench 0 sg13g2_buf_1
 * loads: bump and line, the logic's counter and comparator input, wires
 xload clk_out 0 bump_line_load
-* An inverter stands in for the counter's flip-flop, as in the loop bench: its input is 2.87 fF
-* against the clock pin's 2.80 fF (typical liberty), with 2 transistors instead of 34.
-xcount count_load fb_clk vbench 0 sg13g2_inv_1
+xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
