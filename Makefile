@@ -125,33 +125,34 @@ duty-closed: netlist venv
 # Every test: pytest and each configuration side by side, each with its own log
 # Signoff starts a configuration's benches in the order of its rows, so with fewer jobs than
 # runs the three loop runs, the longest, would wait behind the 24 duty samples. The whole
-# design's configuration therefore gets a job for each of its 37 runs, and they all start at
+# design's configuration therefore gets a job for each of its runs, and they all start at
 # once; the bench commands in signoff/filar_twin.toml set their own priorities, the loop and
 # model benches highest and the duty samples lowest, so that the eight cores go first to the
-# longest runs. The drawn vco's configuration and pytest run below all of them, on the cores
-# that the whole design leaves idle, most of all while its faults run.
+# longest runs. The drawn vco's configuration runs below all of them, on the cores that the
+# whole design leaves idle, most of all while its faults run, and pytest between the two.
+# Each part's log is printed as soon as that part ends, so that a run stopped by a time-out
+# still shows the parts that finished.
 CHECK_LOGS := build/check
-CHECK_CORES := filar_twin=37 vco=8
+CHECK_CORES := filar_twin=38 vco=8
+CHECK_NICE := pytest=8 filar_twin=0 vco=10
 check: netlist venv layout
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
-	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS)"
-	@parts=""; \
-	nice -n 15 $(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts="$$parts pytest:$$!"; \
+	@echo "== pytest and signoff run on $(notdir $(CONFIGS)) side by side, logs in $(CHECK_LOGS), started at $$(date +%T)"
+	@declare -A parts; \
+	priority() { echo $(CHECK_NICE) | tr ' ' '\n' | sed -n "s/^$$1=//p"; }; \
+	nice -n $$(priority pytest) $(PY) -m pytest -q tests > $(CHECK_LOGS)/pytest.log 2>&1 & parts[$$!]=pytest; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  priority=0; [ $$name = vco ] && priority=10; \
 	  cores=$$(echo $(CHECK_CORES) | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
-	  nice -n $$priority signoff run -j $${cores:?no cores for $$name} $$config > $(CHECK_LOGS)/$$name.log 2>&1 & parts="$$parts $$name:$$!"; \
+	  nice -n $$(priority $$name) signoff run -j $${cores:?no cores for $$name} $$config > $(CHECK_LOGS)/$$name.log 2>&1 & parts[$$!]=$$name; \
 	done; \
 	failed=""; \
-	for part in $$parts; do \
-	  name=$${part%%:*}; \
-	  if wait $${part##*:}; then echo "== $$name passed at $$(date +%T)"; \
-	  else echo "== $$name failed at $$(date +%T)"; failed="$$failed $$name"; fi; \
-	done; \
-	for part in $$parts; do \
-	  name=$${part%%:*}; \
-	  echo "== $$name"; cat $(CHECK_LOGS)/$$name.log; \
+	while [ $${#parts[@]} -gt 0 ]; do \
+	  wait -n -p ended; status=$$?; \
+	  name=$${parts[$$ended]:?wait returned no part}; unset "parts[$$ended]"; \
+	  if [ $$status -eq 0 ]; then echo "== $$name passed at $$(date +%T)"; \
+	  else echo "== $$name failed with status $$status at $$(date +%T)"; failed="$$failed $$name"; fi; \
+	  cat $(CHECK_LOGS)/$$name.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi

@@ -337,8 +337,8 @@ configuration.
      - The model's PFD clears after the later edge; the model starts where its state is read,
        after the biases settle; the ring's delay and pole are fitted from a vctrl step.
      - A model test of the reset on a late divider in tests/test_model.py, and the
-       model_agreement row at every corner (filar_twin:spec:model_agreement in signoff/pending
-       while it misses).
+       model_agreement row at every corner, met in CI on commit b61e8fd (4.36, 4.88 and 4.07 %
+       at tt, slow and fast) and no longer pending.
    * - R27
      - CI took 116 min 21 s of its hard 120 on a clean clone. pytest ran alone, the two
        configurations ran one after the other, the band fault reran the ring bench at three
