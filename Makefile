@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ring
 CORNER ?= tt
 
-.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean layout layout-plot
+.PHONY: all netlist sim plots check venv bench swaps acquisition synth logic duty duty-supplies duty-closed clean layout layout-plot flow flow-plot
 
 all: netlist
 
@@ -110,6 +110,16 @@ synth: $(RTL)
 logic: venv
 	$(PY) -m filar.logic
 
+# Sequencer logic through the kit's OpenROAD flow on two cores, timed at the slow and fast
+# Liberty corners; every file it writes lies under build/flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/filar_logic/base/6_final.gds
+flow:
+	nice -n 5 env NUM_CORES=2 bash flow/run.sh
+
+# Committed picture of the routed logic, from the GDS that make flow wrote
+flow-plot:
+	$(PYTHON_EXE) layout/plot.py --width 560 $(FLOW_GDS) doc/flow_layout.png
+
 # Duty bench, one nominal sample at a corner
 duty: netlist venv
 	$(PY) -m filar.duty --corner $(CORNER)
@@ -133,7 +143,7 @@ duty-closed: netlist venv
 # Each part's log is printed as soon as that part ends, so that a run stopped by a time-out
 # still shows the parts that finished.
 CHECK_LOGS := build/check
-CHECK_CORES := filar_twin=38 vco=8
+CHECK_CORES := filar_twin=39 vco=8
 CHECK_NICE := pytest=8 filar_twin=0 vco=10
 check: netlist venv layout
 	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)

@@ -15,7 +15,7 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args(argv)
     if not args.gds.is_file():
-        print(f"error: {args.gds} is missing; run make layout", file=sys.stderr)
+        print(f"error: {args.gds} is missing; run make layout or make flow first", file=sys.stderr)
         return 1
     layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if not layers.is_file():
