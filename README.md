@@ -58,7 +58,7 @@ Block figures at each corner, and the drawn vco, are in the datasheet (doc/datas
 
 ## Use
 
-You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45, Magic 8.3, a Python with the klayout module (PYTHON_EXE, default /opt/eda/bin/python3), Icarus Verilog 13 and `signoff`, the project's sign-off command, and Yosys with read_slang for `make synth`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45, Magic 8.3, a Python with the klayout module (PYTHON_EXE, default /opt/eda/bin/python3), Icarus Verilog 13 and `signoff`, the project's sign-off command, Yosys with read_slang for `make synth`, and the OpenROAD flow scripts (FLOW_HOME, default /opt/orfs/flow), OpenSTA and KLayout for `make flow`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps, power_mw and agreement_pct, and writes its plot to build/run/lock_transient.png:
 
@@ -71,7 +71,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration gets a job for each of its 37 runs (`signoff run -j 37`), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples; the bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift and logic benches nice 5 and the duty samples nice 10. The target fails if any part fails. The drawn vco's configuration (nice 10) and pytest (nice 15) use the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes.
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration gets a job for each of its 39 runs (`signoff run -j 39`), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples; the bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift, logic and flow benches nice 5 and the duty samples nice 10. The target fails if any part fails. The drawn vco's configuration (nice 10) and pytest (nice 15) use the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes.
 
     make check
 
@@ -79,6 +79,11 @@ Run the logic bench (the reset test and the cocotb cases around the model), or m
 
     make logic
     make synth
+
+Run the logic through the kit's OpenROAD flow on two cores, from the RTL to a routed GDS checked with the platform's KLayout deck, and time it in OpenSTA at the slow and fast Liberty corners (everything is written under build/flow). `make flow-plot` then redraws the committed doc/flow_layout.png from its GDS:
+
+    make flow
+    make flow-plot
 
 Run the duty bench's nominal sample at a corner, with the driver's supply 5 % above and below vdd, or with the trim search closed on transistors:
 
@@ -98,6 +103,7 @@ Block benches run one at a time, for example `make bench BENCH=div CORNER=slow`,
 | bench/ | ngspice decks, the bump-and-line load, the behavioural stand-ins |
 | filar/ | Python: ngspice runs, edge measurement, the loop bench, tuning curves, the model, the logic bench |
 | rtl/ | the sequencer logic in SystemVerilog |
+| flow/ | the logic's configuration for the kit's OpenROAD flow, its constraints and the timing script |
 | tb/ | the reset test and the cocotb bench of the logic |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | pytest cases, their inputs (tests/cases) and the planted faults (tests/faults) |

@@ -452,6 +452,31 @@ At tt and divide-by-11, bands 0 and 1 count 67.8 and 60.4 at the hold voltage, w
 
 Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 with a bug planted for it (2026-12-22): the pair comparison left out (band_edge), the running difference cleared every 64 cycles in RUN (slow_slip_sets_lost_lock), no limit on LOCK (ring_too_slow), no extra strobe at code 0 (trim_cannot_converge), no trim_fail at 15 (trim_final_code_15), no restart on an nsel write, lost_lock cleared on relock (auto_relock), the band bit kept on the wrong sense (lock_tt_ratio_10), enable ignored, and the overrides ignored. Each named case failed on its copy. The fault of signoff/filar_twin.toml keeps the trim bit on the wrong sense, and 16 of the 20 cases fail on it (`python -m filar.logic` on a patched copy of commit 4679969, 2026-12-22, and the fault check of the same CI run on commit 8baab94).
 
+### Routed logic
+
+`make flow` takes the RTL through the kit's OpenROAD flow on two cores, platform ihp-sg13g2: synthesis with the slang front end, floor plan, placement, clock tree, routing and the final GDS, all under build/flow. The flow repairs timing at the slow and fast Liberty corners together. The final GDS is then checked with the platform's KLayout deck, and an OpenSTA script (flow/timing.tcl) times the routed netlist with its extracted parasitics at one Liberty corner at a time, slow_1p08V_125C and then fast_1p32V_m40C, with propagated clocks and a 5 % derate early and late. The flow bench of signoff/filar_twin.toml runs the same script and prints route_violations, setup_slack_ns and hold_slack_ns, each the worst of the two corners.
+
+The constraints are in flow/filar_logic.sdc. ref_in is clocked at 50 MHz. fb_clk is clocked at the ring's highest band-0 frequency at any corner, 829.6 MHz at tt in the ring bench of the CI run on commit b61e8fd, divided by 9, which gives a period of 10.849 ns. comp_clk leaves as a register output of the ref_in domain, so the comparator's strobe needs no clock of its own. The register interface and the outputs have 4 ns of external delay on ref_in. Three crossings are declared, and nothing else is cut. These crossings are the Gray count into fb_sync's first stage (bounded to one fb_clk period), comp_out into comp_sync_stage's first stage, and rst_n into the two registers of each reset synchroniser (both bounded to 5 ns). Only their hold checks are removed. The timing script fails a corner if any other endpoint lacks a check or if check_setup warns.
+
+| Figure | Value |
+|---|---|
+| Standard cells | 1083 (116 flip-flops, 22 clock buffers, 16 clock inverters, 89 timing-repair buffers) |
+| Cell area | 15778 um² |
+| Core and die | 41062 um² core, 57706 um² die (about 240 um square) |
+| Utilisation | 38.4 % of the core |
+| Routing violations | 0 after the detailed router's fourth pass (405, 114, 83, 0) |
+| Antenna violations | 0 nets |
+| KLayout DRC, density rules left out | 0 |
+
+| Corner | Setup slack | Worst setup path | Hold slack | Worst hold path |
+|---|---|---|---|---|
+| slow_1p08V_125C | 4.542 ns | rst_n to fb_counter's reset synchroniser, against its 5 ns bound | 0.242 ns | write_data[4] to band_override |
+| fast_1p32V_m40C | 4.812 ns | the same path | 0.085 ns | fb_sync.out[7] to sequencer.fb_previous[7] |
+
+Within the clock domains at the slow corner, the worst setup path of fb_clk is the counter's carry from count[0] to count[7] (8.903 ns of slack), and that of ref_in runs from address[0] to read_data[4] (10.616 ns). The worst hold path of fb_clk, from count[1] to gray[0], has 0.353 ns of slack at slow and 0.117 ns at fast. The deck's density rules are left out because a block this small cannot meet them on its own (design note "Density rules on the routed logic alone"). Run by hand on the same GDS with them, the deck reports one error for each of its 15 density rules and nothing else.
+
+These figures come from flow/run.sh, the script of `make flow`, as run by the flow bench (`signoff sim signoff/filar_twin.toml flow`) on commit 53835e8 (2026-12-24). That run met the rows flow_route, flow_setup and flow_hold and took 691 s of CPU and 8 min 48 s of wall time on two cores, most of it in detailed routing, with the machine shared by other runs. flow_layout.png shows the routed block. It was drawn from that run's GDS by `make flow-plot` (layout/plot.py, the klayout module under PYTHON_EXE).
+
 ## Plots
 
 The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI on commit f39eb65. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
