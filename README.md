@@ -71,7 +71,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check and printed when all have ended, and the pending list. The whole design's configuration gets a job for each of its 39 runs (`signoff run -j 39`), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples; the bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift, logic and flow benches nice 5 and the duty samples nice 10. The target fails if any part fails. The drawn vco's configuration (nice 10) and pytest (nice 15) use the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes.
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check. Each part's log is printed as soon as that part ends, with the time and whether it passed, so a run stopped by a time-out still shows the parts that finished; the pending list comes last. The whole design's configuration gets a job for each of its runs (CHECK_CORES in the Makefile), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples. The bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift, logic and flow benches nice 5 and the duty samples nice 10. pytest runs at nice 8 and the drawn vco's configuration at nice 10 (CHECK_NICE), on the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes. The target fails if any part fails.
 
     make check
 
