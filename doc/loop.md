@@ -26,7 +26,9 @@ It also prints the time and the error at which the comparison starts, the fitted
 
 ## Comparison with the model
 
-The comparison starts at the stepped reference edge, the first after 200 ns. By then the ring's bias has settled (within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on, within 2 mV by 300 ns), and the loop has held the reference in phase since its first edge. The step therefore meets a loop at rest, and the error at the stepped edge is 1.02 ns at tt and 1.06 ns at fast.
+The comparison starts at the stepped reference edge, the first after 200 ns. By then the ring's bias has settled (within about 25 ns of the ramp, loop-ring-timing.md), but the preset pump bias is only within 20 mV of its operating point (within 2 mV by 300 ns), and vctrl, lifted by the supply ramp, is not yet back on C1. The loop is therefore not at rest when the step comes: in CI on commit 5642c3e the error at slow still moved from 224 to −52 ps over the reference edges before the step. The model starts from the run's state, so it carries that motion too, and the error at the stepped edge is 1.02 ns at tt and 1.06 ns at fast.
+
+The lock row is judged over the last 20 reference cycles of the 1.2 us run, 0.6 to 1.0 us after the step, where the step's tail, which decays with the filter's R·C1 (568 ns at slow), has not yet died out. At slow a fit to the CI run on 5642c3e gives −183 ps·exp(−t/603 ns) − 10 ps, so most of the 77 ps that the row reads there is that tail. A run that judges lock where the tail left is under 5 ps has been tried and is not yet taken (loop-settled-window.md).
 
 The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl after its fitted dead time and through its pole, so the model's delay line and pole are filled from the run's own vctrl before the start. The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's dead time and pole come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
 
