@@ -477,24 +477,30 @@ def vco_pole(run_dir, vdd, vctrl):
     return fit_pole(POLE_FREQUENCIES, [values[name] for name in names])
 
 
-# Dead time and pole from a vctrl step
+# Total lag from a vctrl step
 
-# The step lowers vctrl by STEP_SIZE around the lock voltage, as an up pulse does, once the
-# ring's bias has settled from the supply ramp; crossings from STEP_FIT_FROM on are fitted.
+# The step lowers vctrl by STEP_SIZE around the lock voltage, as an up pulse does. The ring's
+# bias takes about 55 ns from the supply ramp to settle, so the fit starts there and the step
+# comes STEP_AT later; the record then runs on until the ring has held its new frequency for
+# STEP_SETTLED past the longest lag.
 STEP_SIZE = 0.04
-STEP_AT = 42e-9
-STEP_STOP = 55e-9
-STEP_FIT_FROM = 32e-9
+STEP_FIT_FROM = 55e-9
+STEP_AT = 65e-9
 STEP_EDGE = 50e-12
+STEP_LONGEST = 10e-9
+STEP_SETTLED = 20e-9
+STEP_STOP = STEP_AT + STEP_LONGEST + STEP_SETTLED + 2e-9
 STEP_LEAST = 6
 STEP_SMALLEST = 2e-3
-STEP_RESIDUAL = 0.01
-STEP_DELAYS = np.arange(0.0, 5.01e-9, 0.1e-9)
-STEP_TAUS = np.geomspace(1e-12, 4e-9, 40)
+STEP_DRIFT = 0.1
+STEP_RESIDUAL = 0.005
 
 
-def step_deck(vdd, band, vctrl, nsel):
-    """The ring deck of the ring runs, its vctrl source stepped down by STEP_SIZE."""
+def step_deck(vdd, band, vctrl, nsel, probes=()):
+    """The ring deck of the ring runs, its vctrl source stepped down by STEP_SIZE.
+
+    probes names further nodes whose voltages go into step.dat after the ring's outputs.
+    """
     high, low = vctrl + STEP_SIZE / 2, vctrl - STEP_SIZE / 2
     deck = ringtime.ring_deck(vdd, band, high, nsel, STEP_STOP)
     source = f"vctrl vctrl 0 {high}\n"
@@ -503,29 +509,37 @@ def step_deck(vdd, band, vctrl, nsel):
     step = (f"vctrl vctrl 0 pwl(0 {high:.4f} {STEP_AT:.4e} {high:.4f} "
             f"{STEP_AT + STEP_EDGE:.4e} {low:.4f})\n")
     body = "\n".join(line for line in deck.replace(source, step).splitlines() if line != ".end")
-    return body + """
-.save v(xvco.x_p) v(xvco.x_n)
+    vectors = " ".join(f"v({node})" for node in ("xvco.x_p", "xvco.x_n", *probes))
+    return body + f"""
+.save {vectors}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(xvco.x_p) v(xvco.x_n)
+wrdata step.dat {vectors}
 .endc
 .end
 """
 
 
-def step_phase(time, step_at, delay, tau):
-    """Excess phase of a unit frequency step after a dead time and through a pole, in seconds."""
-    late = np.maximum(np.asarray(time, dtype=float) - step_at - delay, 0.0)
-    return late - tau * -np.expm1(-late / tau)
+def half_drift(times, where):
+    """Frequency of the later half of a run of crossings less that of the earlier half, in Hz."""
+    middle = times.size // 2
+    early, late = times[:middle + 1], times[middle:]
+    if early.size < 3 or late.size < 3:
+        raise FitError(f"the step has too few crossings {where} to judge its settling")
+    rate = lambda part: 0.5 * (part.size - 1) / (part[-1] - part[0])
+    return rate(late) - rate(early)
 
 
 def fit_step(crossings, step_at, fit_from=0.0):
-    """Fit a dead time and a pole to the ring's response to a frequency step.
+    """Fit one lag to the ring's response to a frequency step.
 
     crossings are the times of successive zero crossings of the ring's differential output,
-    half a cycle apart. Return (dead time, pole in Hz, frequency before, frequency step).
+    half a cycle apart. The ring's phase is fitted by a line before the step and by another
+    once it has settled, STEP_LONGEST after it; the lines meet one lag after the step, which is
+    the dead time plus 1/wp of any response that settles by then, wrong-way start included.
+    Return (lag, frequency before, frequency step).
     """
     times = np.asarray(crossings, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
@@ -535,56 +549,52 @@ def fit_step(crossings, step_at, fit_from=0.0):
     times = times[times >= fit_from]
     if np.any(np.diff(times) <= 0):
         raise FitError("the step's crossings are out of order")
-    before = np.count_nonzero(times < step_at)
-    after = np.count_nonzero(times > step_at + STEP_DELAYS[-1])
-    if before < STEP_LEAST or after < STEP_LEAST:
-        raise FitError(f"the step needs {STEP_LEAST} crossings before it and after the longest dead time, "
-                       f"found {before} and {after}")
     phase = 0.5 * np.arange(times.size)
+    early = times < step_at
+    late = times > step_at + STEP_LONGEST
+    if np.count_nonzero(early) < STEP_LEAST or np.count_nonzero(late) < STEP_LEAST:
+        raise FitError(f"the step needs {STEP_LEAST} crossings before it and after the longest lag, "
+                       f"found {np.count_nonzero(early)} and {np.count_nonzero(late)}")
+    if times[-1] < step_at + STEP_LONGEST + STEP_SETTLED:
+        raise FitError(f"the record ends {(times[-1] - step_at) * 1e9:.1f} ns after the step, short of "
+                       f"{(STEP_LONGEST + STEP_SETTLED) * 1e9:.0f} ns")
 
-    # Solve the phase offset, frequency and step for each dead time and pole
-    def solve(delay, tau):
-        basis = np.column_stack([np.ones_like(times), times, step_phase(times, step_at, delay, tau)])
-        values, *_ = np.linalg.lstsq(basis, phase, rcond=None)
-        return values, phase - basis @ values
-
-    def cost(delay, tau):
-        return float(np.sum(solve(delay, tau)[1] ** 2))
-
-    grid = [(cost(delay, tau), delay, tau) for delay in STEP_DELAYS for tau in STEP_TAUS]
-    _, delay, tau = min(grid)
-
-    # Refine from the best point of the grid
-    bounds = ([STEP_DELAYS[0] * 1e9 - 0.5, math.log(STEP_TAUS[0] / 10)],
-              [STEP_DELAYS[-1] * 1e9 + 0.5, math.log(STEP_TAUS[-1] * 2)])
-    result = optimize.least_squares(lambda x: solve(x[0] * 1e-9, math.exp(x[1]))[1],
-                                    [delay * 1e9, math.log(tau)], bounds=bounds)
-    delay, tau = result.x[0] * 1e-9, math.exp(result.x[1])
-    values, residual = solve(delay, tau)
-    _, frequency, jump = values
+    # Fit a line to the phase before the step and one to the settled phase
+    frequency, start = np.polyfit(times[early], phase[early], 1)
+    settled, offset = np.polyfit(times[late], phase[late], 1)
+    jump = settled - frequency
     if abs(jump) < STEP_SMALLEST * frequency:
         raise FitError(f"the ring moved by {jump / frequency:.2%} at the step, too little to fit")
-    if not STEP_DELAYS[0] - 0.2e-9 <= delay <= STEP_DELAYS[-1] or tau > STEP_TAUS[-1]:
-        raise FitError(f"dead time {delay * 1e9:.2f} ns and time constant {tau * 1e9:.2f} ns lie outside "
-                       "the fitted ranges")
+    lag = (offset - start) / (frequency - settled) - step_at
+    if not 0.0 <= lag < STEP_LONGEST:
+        raise FitError(f"the lag of {lag * 1e9:.2f} ns lies outside 0 to {STEP_LONGEST * 1e9:.0f} ns")
+
+    # The ring must hold its frequency on either side
+    for part, where in ((early, "before the step"), (late, "after the lag")):
+        drift = half_drift(times[part], where)
+        if abs(drift) > STEP_DRIFT * abs(jump):
+            raise FitError(f"the ring drifts by {drift / 1e6:+.2f} MHz {where}, "
+                           f"more than {STEP_DRIFT:.0%} of its step")
+    residual = np.concatenate([phase[early] - (start + frequency * times[early]),
+                               phase[late] - (offset + settled * times[late])])
     worst = float(np.max(np.abs(residual)))
     if worst > STEP_RESIDUAL:
-        raise FitError(f"a dead time and a pole miss the ring's phase by {worst:.3f} cycles")
-    return max(delay, 0.0), 1 / (2 * math.pi * tau), float(frequency), float(jump)
+        raise FitError(f"a line misses the ring's phase by {worst:.4f} cycles on one side of the step")
+    return float(lag), float(frequency), float(jump)
 
 
 def ring_step(run_dir, vdd, band, vctrl, nsel, log=None):
-    """Step vctrl down around a control voltage; return the ring's dead time and pole (s, Hz)."""
+    """Step vctrl down around a control voltage; return the ring's total lag behind it (s)."""
     ngspice.run(step_deck(vdd, band, vctrl, nsel), run_dir, name=f"fit_step_b{band}")
     wave = edges.read_wrdata(Path(run_dir) / "step.dat")
     crossings = edges.crossings(wave["time"], wave["v(xvco.x_p)"] - wave["v(xvco.x_n)"], 0.0, "both")
-    delay, pole, frequency, jump = fit_step(crossings, STEP_AT + STEP_EDGE / 2, STEP_FIT_FROM)
+    lag, frequency, jump = fit_step(crossings, STEP_AT + STEP_EDGE / 2, STEP_FIT_FROM)
     if jump <= 0:
         raise FitError(f"the ring slowed by {-jump / 1e6:.2f} MHz when vctrl fell")
     if log is not None:
         log(f"  vctrl step at band {band}, {vctrl:.3f} V: {frequency / 1e6:.2f} MHz, "
-            f"{jump / 1e6:+.2f} MHz, dead time {delay * 1e9:.2f} ns, pole {pole / 1e6:.0f} MHz")
-    return delay, pole
+            f"{jump / 1e6:+.2f} MHz, lag {lag * 1e9:.2f} ns")
+    return lag
 
 
 # Duty trim and detector

@@ -19,6 +19,9 @@ class LoopFit:
 
     curves[band] holds the ring's frequency (Hz) against vctrl (V), vctrl rising; the ring slows
     as vctrl rises. up discharges vctrl, so a reference that leads speeds the ring up.
+    ring_lag is the ring's one total lag behind vctrl, fitted from a vctrl step and carried as
+    a pure delay. vco_pole_hz is a pole on the same path that only the hand-typed plan fits
+    give; the benches leave it open, as a step fit cannot tell it from the lag.
     """
 
     icp_up: float
@@ -32,7 +35,7 @@ class LoopFit:
     edge_delay: float = 0.0
     reset_pulse: float = 0.0
     vco_pole_hz: float = math.inf
-    vco_delay: float = 0.0
+    ring_lag: float = 0.0
     duty_by_code: list = field(default_factory=list)
     duty_threshold: float = 50.0
     ref_hz: float = REF_HZ
@@ -99,14 +102,14 @@ def filter_impedance(s, fit):
 
 
 def open_loop(f_hz, fit, kvco, ndiv):
-    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + te + td)) / (1 + s/wp)
+    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + te + tr)) / (1 + s/wp)
 
     Kvco in Hz/V, so Icp/(2π) · 2π Kvco needs no 2π. The exponential is the PFD's sampling
-    delay with the edge delay te of the reference and feedback paths and the dead time td from
-    vctrl to the ring's frequency; wp is the pole on that path.
+    delay with the edge delay te of the reference and feedback paths and the ring's lag tr
+    behind vctrl; wp is the plan fits' pole on that path.
     """
     s = 2j * math.pi * np.asarray(f_hz, dtype=float)
-    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.vco_delay))
+    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.ring_lag))
     pole = 1 / (1 + s / (2 * math.pi * fit.vco_pole_hz))
     return fit.icp * filter_impedance(s, fit) * (kvco / ndiv) / s * delay * pole
 
@@ -158,14 +161,14 @@ class TimeDomainLoop:
 
     Inside a period the filter and the ring are integrated in substeps. Each edge sets its
     flip-flop of the tristate PFD at its own time, the feedback edge after the edge delay, and
-    both clear reset_pulse after the later of the two edges. The ring follows vctrl after the
-    fitted dead time and through the fitted pole. With vc_hold asserted the pump is open and
+    both clear reset_pulse after the later of the two edges. The ring follows vctrl one lag
+    late, and through the pole of a plan fit. With vc_hold asserted the pump is open and
     both filter nodes sit at the hold voltage. Phase error is the feedback edge less the
     reference edge, positive when the feedback is late.
 
     start is the model's first instant and lead the time from it to the first reference edge,
     a whole period unless given. history, a function of time, gives vctrl before start, which
-    the ring still answers through its dead time and pole; vctrl is held there unless given.
+    the ring still answers through its lag; vctrl is held there unless given.
     """
 
     SUBSTEPS = 400
@@ -187,15 +190,15 @@ class TimeDomainLoop:
         if history is None:
             history = lambda at: self.vctrl
 
-        # Fill the dead time's delay line, one vctrl sample a substep up to start
-        length = int(math.ceil(fit.vco_delay / self.step)) + 2
+        # Fill the lag's delay line, one vctrl sample a substep up to start
+        length = int(math.ceil(fit.ring_lag / self.step)) + 2
         self.delay_line = [float(history(start - self.step * back)) for back in range(length - 1, -1, -1)]
 
         # Run the pole over the history that the ring still answers
         self.vring = self._delayed()
         pole = 2 * math.pi * fit.vco_pole_hz
         if not math.isinf(pole):
-            seen = start - fit.vco_delay
+            seen = start - fit.ring_lag
             at = seen - 5 / pole
             self.vring = float(history(at))
             while at < seen:
@@ -213,8 +216,8 @@ class TimeDomainLoop:
         return self.fit.frequency(self.band, self.vring)
 
     def _delayed(self):
-        """vctrl one dead time ago, interpolated on the delay line."""
-        back = self.fit.vco_delay / self.step
+        """vctrl one lag ago, interpolated on the delay line."""
+        back = self.fit.ring_lag / self.step
         whole = int(back)
         share = back - whole
         newer = self.delay_line[-1 - whole]
@@ -264,7 +267,7 @@ class TimeDomainLoop:
             else:
                 self._pump(begin, end)
 
-            # Dead time and pole from vctrl to the ring
+            # Lag and pole from vctrl to the ring
             self.delay_line.append(self.vctrl)
             del self.delay_line[0]
             seen = self._delayed()

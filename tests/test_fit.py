@@ -289,64 +289,85 @@ def test_ring_search_finds_each_ratio_on_linear_bands(monkeypatch, tmp_path):
         assert len(volts) >= 2 and np.all(np.diff(hertz) < 0)
 
 
-def step_crossings(frequency, jump, delay, tau, step_at=44e-9, stop=64e-9, offset=0.13):
+def step_crossings(frequency, jump, lag, tau=0.0, step_at=65e-9, stop=97e-9, offset=0.13):
     """Zero crossings, half a cycle apart, of a ring whose frequency steps after a dead time
-    and through a pole."""
+    and through a pole, their lags adding to lag."""
     time = np.linspace(2e-9, stop, 400001)
-    phase = offset + frequency * time + jump * fit.step_phase(time, step_at, delay, tau)
+    late = np.maximum(time - step_at - (lag - tau), 0.0)
+    excess = late - (tau * -np.expm1(-late / tau) if tau > 0 else 0.0)
+    phase = offset + frequency * time + jump * excess
     halves = np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1) / 2
     return np.interp(halves, phase, time)
 
 
-@pytest.mark.parametrize("delay, pole", [(3.5e-9, 160e6), (1.0e-9, 400e6), (5.0e-9, 80e6)])
-def test_step_fit_returns_its_dead_time_and_pole(delay, pole):
-    tau = 1 / (2 * math.pi * pole)
-    crossings = step_crossings(450e6, 12e6, delay, tau)
-    found_delay, found_pole, frequency, jump = fit.fit_step(crossings, 44e-9, 30e-9)
-    print(f"dead time {delay * 1e9:.1f} ns, pole {pole / 1e6:.0f} MHz: found {found_delay * 1e9:.3f} ns, "
-          f"{found_pole / 1e6:.1f} MHz")
-    assert found_delay == pytest.approx(delay, rel=0.03)
-    assert found_pole == pytest.approx(pole, rel=0.03)
+@pytest.mark.parametrize("lag", [0.8e-9, 2.3e-9, 4.7e-9, 8.0e-9])
+def test_step_fit_returns_its_lag(lag):
+    crossings = step_crossings(450e6, 12e6, lag)
+    found, frequency, jump = fit.fit_step(crossings, 65e-9, 55e-9)
+    print(f"lag {lag * 1e9:.1f} ns: found {found * 1e9:.3f} ns")
+    assert found == pytest.approx(lag, abs=0.02e-9)
     assert frequency == pytest.approx(450e6, rel=1e-4)
-    assert jump == pytest.approx(12e6, rel=0.03)
+    assert jump == pytest.approx(12e6, rel=0.01)
 
 
-def test_step_fit_keeps_the_sign_of_a_slowing_ring():
-    crossings = step_crossings(550e6, -15e6, 3.5e-9, 1e-9)
-    delay, _, _, jump = fit.fit_step(crossings, 44e-9, 30e-9)
-    assert jump == pytest.approx(-15e6, rel=0.03)
-    assert delay == pytest.approx(3.5e-9, rel=0.03)
+@pytest.mark.parametrize("delay, tau", [(2.2e-9, 1.5e-9), (0.5e-9, 2.0e-9), (3.5e-9, 1.2e-9)])
+def test_step_fit_sums_a_dead_time_and_a_pole(delay, tau):
+    crossings = step_crossings(540e6, 15e6, delay + tau, tau)
+    found, _, jump = fit.fit_step(crossings, 65e-9, 55e-9)
+    print(f"dead time {delay * 1e9:.1f} ns and 1/wp {tau * 1e9:.1f} ns: lag {found * 1e9:.3f} ns")
+    assert found == pytest.approx(delay + tau, rel=0.02)
+    assert jump == pytest.approx(15e6, rel=0.01)
 
 
-def test_step_fit_refuses_garbled_or_missing_steps():
-    crossings = step_crossings(450e6, 12e6, 3.5e-9, 1e-9)
+def test_step_fit_tells_a_doubled_lag_and_keeps_a_slowing_ring():
+    short = fit.fit_step(step_crossings(450e6, 12e6, 2.35e-9), 65e-9, 55e-9)[0]
+    long = fit.fit_step(step_crossings(450e6, 12e6, 4.7e-9), 65e-9, 55e-9)[0]
+    assert long / short == pytest.approx(2.0, rel=0.02)
+    lag, _, jump = fit.fit_step(step_crossings(550e6, -15e6, 3.5e-9), 65e-9, 55e-9)
+    assert jump == pytest.approx(-15e6, rel=0.01)
+    assert lag == pytest.approx(3.5e-9, abs=0.02e-9)
+
+
+def test_step_fit_refuses_garbled_short_or_unsettled_steps():
+    crossings = step_crossings(450e6, 12e6, 3.5e-9)
     shuffled = crossings.copy()
     shuffled[[-20, -19]] = shuffled[[-19, -20]]
     with pytest.raises(fit.FitError, match="out of order"):
-        fit.fit_step(shuffled, 44e-9, 30e-9)
+        fit.fit_step(shuffled, 65e-9, 55e-9)
     holed = crossings.copy()
     holed[25] = np.nan
     with pytest.raises(fit.FitError, match="not finite"):
-        fit.fit_step(holed, 44e-9, 30e-9)
+        fit.fit_step(holed, 65e-9, 55e-9)
     doubled = np.concatenate([[1.5e-9, 1.5e-9], crossings])
-    assert fit.fit_step(doubled, 44e-9, 30e-9)[0] == pytest.approx(3.5e-9, rel=0.03)
+    assert fit.fit_step(doubled, 65e-9, 55e-9)[0] == pytest.approx(3.5e-9, abs=0.02e-9)
     with pytest.raises(fit.FitError, match="crossings before"):
-        fit.fit_step(crossings[crossings < 50e-9], 44e-9, 30e-9)
+        fit.fit_step(crossings[crossings < 72e-9], 65e-9, 55e-9)
+    with pytest.raises(fit.FitError, match="record ends"):
+        fit.fit_step(crossings[crossings < 85e-9], 65e-9, 55e-9)
     with pytest.raises(fit.FitError, match="too little"):
-        fit.fit_step(step_crossings(450e6, 0.0, 3.5e-9, 1e-9), 44e-9, 30e-9)
+        fit.fit_step(step_crossings(450e6, 0.0, 3.5e-9), 65e-9, 55e-9)
 
-    # A ring whose frequency ramps on is no dead time and pole
-    time = np.linspace(2e-9, 64e-9, 400001)
-    phase = 450e6 * time + 0.5 * 2e15 * np.maximum(time - 44e-9, 0.0) ** 2
+    # A ring still settling before the step, as at 32 ns at slow
+    time = np.linspace(2e-9, 97e-9, 400001)
+    settling = (450e6 * time + 12e6 * np.maximum(time - 68e-9, 0.0)
+                - 60e6 * 25e-9 * np.exp(-time / 25e-9))
+    drifting = np.interp(np.arange(math.ceil(2 * settling[0]), math.floor(2 * settling[-1]) + 1) / 2,
+                         settling, time)
+    with pytest.raises(fit.FitError, match="drifts"):
+        fit.fit_step(drifting, 65e-9, 55e-9)
+
+    # A ring whose frequency ramps on never settles after its step
+    phase = 450e6 * time + 0.5 * 1e15 * np.maximum(time - 65e-9, 0.0) ** 2
     ramp = np.interp(np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1) / 2, phase, time)
     with pytest.raises(fit.FitError):
-        fit.fit_step(ramp, 44e-9, 30e-9)
+        fit.fit_step(ramp, 65e-9, 55e-9)
 
 
 def test_step_deck_steps_the_ring_runs_vctrl_source():
-    deck = fit.step_deck(1.2, 2, 0.53, 2)
-    assert "vctrl vctrl 0 pwl(0 0.5500 4.2000e-08 0.5500 4.2050e-08 0.5100)" in deck
-    assert ".meas" not in deck and "wrdata step.dat" in deck
+    deck = fit.step_deck(1.2, 2, 0.53, 2, probes=("xvco.vbp",))
+    assert "vctrl vctrl 0 pwl(0 0.5500 6.5000e-08 0.5500 6.5050e-08 0.5100)" in deck
+    assert ".tran 20p 9.7e-08 0 20p" in deck or "9.7e-08" in deck
+    assert ".meas" not in deck and "wrdata step.dat v(xvco.x_p) v(xvco.x_n) v(xvco.vbp)" in deck
     assert deck.count("xvco ") == 1 and deck.rstrip().endswith(".end")
 
 
