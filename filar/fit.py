@@ -584,7 +584,8 @@ def fit_step(crossings, step_at, fit_from=0.0):
 
 
 def ring_step(run_dir, vdd, band, vctrl, nsel, log=None):
-    """Step vctrl down around a control voltage; return the ring's total lag behind it (s)."""
+    """Step vctrl down around a control voltage; return the ring's total lag behind it (s) and
+    the pole to carry with it, which is infinite, as the lag holds the whole response."""
     ngspice.run(step_deck(vdd, band, vctrl, nsel), run_dir, name=f"fit_step_b{band}")
     wave = edges.read_wrdata(Path(run_dir) / "step.dat")
     crossings = edges.crossings(wave["time"], wave["v(xvco.x_p)"] - wave["v(xvco.x_n)"], 0.0, "both")
@@ -594,7 +595,7 @@ def ring_step(run_dir, vdd, band, vctrl, nsel, log=None):
     if log is not None:
         log(f"  vctrl step at band {band}, {vctrl:.3f} V: {frequency / 1e6:.2f} MHz, "
             f"{jump / 1e6:+.2f} MHz, lag {lag * 1e9:.2f} ns")
-    return lag
+    return lag, math.inf
 
 
 # Duty trim and detector

@@ -175,7 +175,7 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
 
     The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
     currents and the PFD's reset pulse, the filter with its vctrl load, the edge delay and the
-    ring's lag from a vctrl step come from the block fits, each a short run at
+    ring's dead time and pole from a vctrl step come from the block fits, each a short run at
     the lock voltage.
     """
     points = sorted(curve)
@@ -190,18 +190,18 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
         currents = pump.at(lock)
         resistor, c1, c2 = filter_fit(run_dir, vdd, lock)
         delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
-        ring_lag = blocks.ring_step(run_dir, vdd, band, lock, nsel)
+        vco_delay, vco_pole = blocks.ring_step(run_dir, vdd, band, lock, nsel)
     except blocks.FitError as error:
         raise ngspice.SimulationError(f"block fit: {error}") from None
     print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
           f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
-          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, ring lag behind vctrl "
-          f"{ring_lag * 1e9:.2f} ns; ring "
+          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, vctrl to ring dead time "
+          f"{vco_delay * 1e9:.2f} ns and pole {vco_pole / 1e6:.0f} MHz; ring "
           + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
           flush=True)
     return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
                    curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
-                   edge_delay=delay, reset_pulse=pump.reset_pulse, ring_lag=ring_lag,
+                   edge_delay=delay, reset_pulse=pump.reset_pulse, vco_pole_hz=vco_pole, vco_delay=vco_delay,
                    ref_hz=REF_HZ)
 
 
@@ -210,7 +210,7 @@ def compare(run_dir, vdd, fit, band, ndiv, start):
     after start, where the pump is idle; return the agreement and both responses.
 
     The model gets the run's vctrl before its start too, which the ring still answers through
-    its lag.
+    its dead time and pole.
     """
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]

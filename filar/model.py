@@ -19,9 +19,9 @@ class LoopFit:
 
     curves[band] holds the ring's frequency (Hz) against vctrl (V), vctrl rising; the ring slows
     as vctrl rises. up discharges vctrl, so a reference that leads speeds the ring up.
-    ring_lag is the ring's one total lag behind vctrl, fitted from a vctrl step and carried as
-    a pure delay. vco_pole_hz is a pole on the same path that only the hand-typed plan fits
-    give; the benches leave it open, as a step fit cannot tell it from the lag.
+    vco_delay is the ring's whole lag behind vctrl, fitted from a vctrl step and carried as a
+    pure delay. vco_pole_hz is a pole on the same path that only the hand-typed plan fits give.
+    The block fits leave it infinite, as a step cannot tell a pole from a delay.
     """
 
     icp_up: float
@@ -35,7 +35,7 @@ class LoopFit:
     edge_delay: float = 0.0
     reset_pulse: float = 0.0
     vco_pole_hz: float = math.inf
-    ring_lag: float = 0.0
+    vco_delay: float = 0.0
     duty_by_code: list = field(default_factory=list)
     duty_threshold: float = 50.0
     ref_hz: float = REF_HZ
@@ -109,7 +109,7 @@ def open_loop(f_hz, fit, kvco, ndiv):
     behind vctrl; wp is the plan fits' pole on that path.
     """
     s = 2j * math.pi * np.asarray(f_hz, dtype=float)
-    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.ring_lag))
+    delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.vco_delay))
     pole = 1 / (1 + s / (2 * math.pi * fit.vco_pole_hz))
     return fit.icp * filter_impedance(s, fit) * (kvco / ndiv) / s * delay * pole
 
@@ -191,14 +191,14 @@ class TimeDomainLoop:
             history = lambda at: self.vctrl
 
         # Fill the lag's delay line, one vctrl sample a substep up to start
-        length = int(math.ceil(fit.ring_lag / self.step)) + 2
+        length = int(math.ceil(fit.vco_delay / self.step)) + 2
         self.delay_line = [float(history(start - self.step * back)) for back in range(length - 1, -1, -1)]
 
         # Run the pole over the history that the ring still answers
         self.vring = self._delayed()
         pole = 2 * math.pi * fit.vco_pole_hz
         if not math.isinf(pole):
-            seen = start - fit.ring_lag
+            seen = start - fit.vco_delay
             at = seen - 5 / pole
             self.vring = float(history(at))
             while at < seen:
@@ -217,7 +217,7 @@ class TimeDomainLoop:
 
     def _delayed(self):
         """vctrl one lag ago, interpolated on the delay line."""
-        back = self.fit.ring_lag / self.step
+        back = self.fit.vco_delay / self.step
         whole = int(back)
         share = back - whole
         newer = self.delay_line[-1 - whole]

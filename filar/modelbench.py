@@ -85,7 +85,7 @@ def measure(run_dir, vdd, ndiv, log=print):
     # Lag of the ring itself, from a vctrl step at the lock point
     # The control follower in the vco's bias delays the ring by a few nanoseconds, which vbp
     # does not show, so the model takes the whole lag from the step.
-    ring_lag = fit.ring_step(run_dir, vdd, ring.bands[ndiv], lock, nsel, log)
+    ring_lag, ring_pole = fit.ring_step(run_dir, vdd, ring.bands[ndiv], lock, nsel, log)
 
     # Trim curve and detector threshold
     crossing, mean = fit.trim_curve(run_dir, vdd, nsel, lock)
@@ -98,7 +98,7 @@ def measure(run_dir, vdd, ndiv, log=print):
     loop_fit = model.LoopFit(
         icp_up=at_corner.up, icp_dn=at_corner.dn, resistor=resistor, c1=c1, c2=c2,
         curves=ring.curves, hold_voltage=hold, window=plan.control_window(vdd), edge_delay=delay,
-        reset_pulse=pump.reset_pulse, ring_lag=ring_lag, duty_by_code=list(crossing),
+        reset_pulse=pump.reset_pulse, vco_pole_hz=ring_pole, vco_delay=ring_lag, duty_by_code=list(crossing),
         duty_threshold=threshold)
     return loop_fit, ring, pump, vbp_pole
 
@@ -152,7 +152,7 @@ def main(argv=None):
     print(f"fit_c2_pf = {loop_fit.c2 * 1e12:.4f}")
     print(f"fit_edge_delay_ps = {loop_fit.edge_delay * 1e12:.1f}")
     print(f"fit_reset_pulse_ps = {loop_fit.reset_pulse * 1e12:.1f}")
-    print(f"ring_lag_ns = {loop_fit.ring_lag * 1e9:.3f}")
+    print(f"fit_ring_lag_ns = {loop_fit.vco_delay * 1e9:.3f}")
     print(f"fit_vbp_pole_mhz = {vbp_pole / 1e6:.1f}")
     print(f"pump_mismatch_pct = {pump.worst_mismatch() * 100:.3f}")
     for ndiv in RATIOS:

@@ -590,7 +590,7 @@ def jitter_estimate(run_dir, vdd, fit, band, vctrl, ndiv, plot=None, title=""):
               corner's .temp, cells.spice with the vco, cp, pfd, div, drv and the load)
     vdd       the corner's supply (V)
     fit       model.LoopFit of the corner; icp_up, icp_dn, resistor, c1, c2, curves[band],
-              reset_pulse (must be above zero), edge_delay, ring_lag, vco_pole_hz and ref_hz are used
+              reset_pulse (must be above zero), edge_delay, vco_delay, vco_pole_hz and ref_hz are used
     band      the band in which the loop locks
     vctrl     the lock voltage in that band (V); the ring runs at ndiv·ref_hz there
     ndiv      the divide ratio (9, 10 or 11)

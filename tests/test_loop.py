@@ -1,7 +1,5 @@
 """Loop bench: band choice, lock and power figures, comparison with the model, inputs"""
 
-import math
-
 import numpy as np
 import pytest
 
@@ -253,10 +251,10 @@ def test_model_response_starts_on_the_runs_edge_with_its_error():
     assert abs(errors[-1]) < 0.1 * errors[0]
 
 
-def test_model_response_with_the_rings_lag_starts_on_its_error():
+def test_model_response_with_the_rings_dead_time_starts_on_its_error():
     # The ring still answers a vctrl 20 mV low before the start, so its divider phase is corrected
     slowed = typed_fit()
-    slowed.ring_lag = 4.6e-9
+    slowed.vco_delay, slowed.vco_pole_hz = 3.5e-9, 150e6
     history = lambda at: 0.435 if at < 34e-9 else 0.455
     edges_at, errors = loop.model_response(slowed, 1, 11, 45e-9, 1e-9, 0.455, 0.455, 30, history)
     assert edges_at[0] == pytest.approx(45e-9, abs=1e-12)
@@ -344,7 +342,7 @@ class blocks:
 
     def ring_step(self, run_dir, vdd, band, vctrl, nsel):
         self.asked.append(("step", band, vctrl))
-        return 4.6e-9
+        return 3.5e-9, 150e6
 
 
 def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_voltage(monkeypatch):
@@ -359,7 +357,7 @@ def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_volta
     assert (result.icp_up, result.icp_dn) == (19.1e-6, 18.9e-6)
     assert (result.resistor, result.c1, result.c2) == (31.0e3, 15.0e-12, 0.2e-12)
     assert (result.edge_delay, result.reset_pulse) == (0.62e-9, 426e-12)
-    assert (result.ring_lag, result.vco_pole_hz) == (4.6e-9, math.inf)
+    assert (result.vco_delay, result.vco_pole_hz) == (3.5e-9, 150e6)
 
 
 def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):

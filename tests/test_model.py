@@ -179,7 +179,7 @@ def test_error_under_the_edge_delay_is_not_cut_to_one_reset_pulse():
 
 
 def test_ring_answers_vctrl_after_its_lag():
-    fit = plan_fit(ring_lag=3e-9)
+    fit = plan_fit(vco_delay=3e-9)
     history = lambda at: 0.6 if at < -2e-9 else 0.5
     loop = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5, history=history)
     assert loop.frequency() == pytest.approx(fit.frequency(0, 0.6))
@@ -190,7 +190,7 @@ def test_ring_answers_vctrl_after_its_lag():
 
 
 def test_ring_pole_starts_from_the_history_it_answers():
-    fit = plan_fit(ring_lag=1e-9, vco_pole_hz=100e6)
+    fit = plan_fit(vco_delay=1e-9, vco_pole_hz=100e6)
     settled = model.TimeDomainLoop(fit, band=0, ndiv=11, vctrl=0.5)
     assert settled.vring == pytest.approx(0.5)
     # A step 1 ns before the start reaches the ring at the start, through the pole
@@ -202,13 +202,13 @@ def test_ring_pole_starts_from_the_history_it_answers():
 
 def test_open_loop_carries_the_lag_and_pole():
     bare = model.open_loop(3e6, plan_fit(), 330e6, 11)
-    late = model.open_loop(3e6, plan_fit(ring_lag=4.7e-9), 330e6, 11)
+    late = model.open_loop(3e6, plan_fit(vco_delay=4.7e-9), 330e6, 11)
     assert math.degrees(np.angle(bare / late)) == pytest.approx(360 * 3e6 * 4.7e-9, abs=0.01)
     assert abs(late) == pytest.approx(abs(bare), rel=1e-9)
     assert model.bandwidth_and_margin(plan_fit(), 330e6, 11)[1] - model.bandwidth_and_margin(
-        plan_fit(ring_lag=4.7e-9), 330e6, 11)[1] == pytest.approx(360 * 2.92e6 * 4.7e-9, rel=0.05)
+        plan_fit(vco_delay=4.7e-9), 330e6, 11)[1] == pytest.approx(360 * 2.92e6 * 4.7e-9, rel=0.05)
 
-    slowed = model.open_loop(3e6, plan_fit(ring_lag=3.5e-9, vco_pole_hz=150e6), 330e6, 11)
+    slowed = model.open_loop(3e6, plan_fit(vco_delay=3.5e-9, vco_pole_hz=150e6), 330e6, 11)
     expected = 360 * 3e6 * 3.5e-9 + math.degrees(math.atan(3e6 / 150e6))
     assert math.degrees(np.angle(bare / slowed)) == pytest.approx(expected, abs=0.01)
     assert abs(slowed) == pytest.approx(abs(bare) / math.hypot(1, 3e6 / 150e6), rel=1e-6)
