@@ -496,12 +496,13 @@ STEP_DRIFT = 0.1
 STEP_RESIDUAL = 0.005
 
 
-def step_deck(vdd, band, vctrl, nsel, probes=()):
-    """The ring deck of the ring runs, its vctrl source stepped down by STEP_SIZE.
+def step_deck(vdd, band, vctrl, nsel, probes=(), size=STEP_SIZE):
+    """The ring deck of the ring runs, its vctrl source stepped down by size around vctrl.
 
-    probes names further nodes whose voltages go into step.dat after the ring's outputs.
+    A negative size steps vctrl up. probes names further nodes whose voltages go into step.dat
+    after the ring's outputs.
     """
-    high, low = vctrl + STEP_SIZE / 2, vctrl - STEP_SIZE / 2
+    high, low = vctrl + size / 2, vctrl - size / 2
     deck = ringtime.ring_deck(vdd, band, high, nsel, STEP_STOP)
     source = f"vctrl vctrl 0 {high}\n"
     if source not in deck:
