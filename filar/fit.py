@@ -496,14 +496,14 @@ STEP_DRIFT = 0.1
 STEP_RESIDUAL = 0.005
 
 
-def step_deck(vdd, band, vctrl, nsel, probes=(), size=STEP_SIZE):
+def step_deck(vdd, band, vctrl, nsel, probes=(), size=STEP_SIZE, stop=STEP_STOP):
     """The ring deck of the ring runs, its vctrl source stepped down by size around vctrl.
 
     A negative size steps vctrl up. probes names further nodes whose voltages go into step.dat
     after the ring's outputs.
     """
     high, low = vctrl + size / 2, vctrl - size / 2
-    deck = ringtime.ring_deck(vdd, band, high, nsel, STEP_STOP)
+    deck = ringtime.ring_deck(vdd, band, high, nsel, stop)
     source = f"vctrl vctrl 0 {high}\n"
     if source not in deck:
         raise FitError("the ring deck has no vctrl source to step")
@@ -533,14 +533,12 @@ def half_drift(times, where):
     return rate(late) - rate(early)
 
 
-def fit_step(crossings, step_at, fit_from=0.0):
-    """Fit one lag to the ring's response to a frequency step.
+def step_lines(crossings, step_at, fit_from, settled_from):
+    """Fit the ring's phase by a line from fit_from to a step and by another from settled_from on.
 
     crossings are the times of successive zero crossings of the ring's differential output,
-    half a cycle apart. The ring's phase is fitted by a line before the step and by another
-    once it has settled, STEP_LONGEST after it; the lines meet one lag after the step, which is
-    the dead time plus 1/wp of any response that settles by then, wrong-way start included.
-    Return (lag, frequency before, frequency step).
+    half a cycle apart. Return the crossings from fit_from on, their phase in cycles, the masks
+    of the two lines' crossings and each line as (frequency, phase at zero time).
     """
     times = np.asarray(crossings, dtype=float)
     if times.ndim != 1 or not np.all(np.isfinite(times)):
@@ -552,21 +550,37 @@ def fit_step(crossings, step_at, fit_from=0.0):
         raise FitError("the step's crossings are out of order")
     phase = 0.5 * np.arange(times.size)
     early = times < step_at
-    late = times > step_at + STEP_LONGEST
+    late = times > settled_from
     if np.count_nonzero(early) < STEP_LEAST or np.count_nonzero(late) < STEP_LEAST:
-        raise FitError(f"the step needs {STEP_LEAST} crossings before it and after the longest lag, "
+        raise FitError(f"the step needs {STEP_LEAST} crossings before it and once settled, "
                        f"found {np.count_nonzero(early)} and {np.count_nonzero(late)}")
+    before = np.polyfit(times[early], phase[early], 1)
+    after = np.polyfit(times[late], phase[late], 1)
+    if abs(after[0] - before[0]) < STEP_SMALLEST * before[0]:
+        raise FitError(f"the ring moved by {(after[0] - before[0]) / before[0]:.2%} at the step, too little to fit")
+    return times, phase, early, late, before, after
+
+
+def lines_lag(before, after, step_at):
+    """Time from step_at to where the phase lines before and after a step meet."""
+    return float((after[1] - before[1]) / (before[0] - after[0]) - step_at)
+
+
+def fit_step(crossings, step_at, fit_from=0.0):
+    """Fit one lag to the ring's response to a frequency step.
+
+    The ring's phase is fitted by a line before the step and by another once it has settled,
+    STEP_LONGEST after it (step_lines); the lines meet one lag after the step, which is the
+    dead time plus 1/wp of any response that settles by then, wrong-way start included.
+    Return (lag, frequency before, frequency step).
+    """
+    times, phase, early, late, (frequency, start), (settled, offset) = step_lines(
+        crossings, step_at, fit_from, step_at + STEP_LONGEST)
     if times[-1] < step_at + STEP_LONGEST + STEP_SETTLED:
         raise FitError(f"the record ends {(times[-1] - step_at) * 1e9:.1f} ns after the step, short of "
                        f"{(STEP_LONGEST + STEP_SETTLED) * 1e9:.0f} ns")
-
-    # Fit a line to the phase before the step and one to the settled phase
-    frequency, start = np.polyfit(times[early], phase[early], 1)
-    settled, offset = np.polyfit(times[late], phase[late], 1)
     jump = settled - frequency
-    if abs(jump) < STEP_SMALLEST * frequency:
-        raise FitError(f"the ring moved by {jump / frequency:.2%} at the step, too little to fit")
-    lag = (offset - start) / (frequency - settled) - step_at
+    lag = lines_lag((frequency, start), (settled, offset), step_at)
     if not 0.0 <= lag < STEP_LONGEST:
         raise FitError(f"the lag of {lag * 1e9:.2f} ns lies outside 0 to {STEP_LONGEST * 1e9:.0f} ns")
 

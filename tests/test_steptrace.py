@@ -67,6 +67,46 @@ def test_node_lag_refuses_a_short_or_garbled_trace_and_skips_a_still_node():
     assert change == pytest.approx(0.0) and lag is None and wrong is None
 
 
+def test_node_lag_leaves_a_change_under_its_ripple_untimed():
+    # A wobble far below the ring's frequency survives the period's average
+    time, values = node(1.0e-9, 1.0e-9, change=-2e-3)
+    wobble = 1e-3 * np.sin(2 * math.pi * time / 7.3e-9)
+    change, lag, _ = steptrace.node_lag(time, values + wobble, STEP_AT, PERIOD, STEP_AT + 20e-9)
+    assert lag is None and abs(change) < 5e-3
+    _, lag, _ = steptrace.node_lag(time, values + 0.05 * wobble, STEP_AT, PERIOD, STEP_AT + 20e-9)
+    assert lag == pytest.approx(2.0e-9, abs=0.3e-9)
+
+
+def ring_crossings(frequency, jump, lag, stop=97e-9):
+    time = np.linspace(40e-9, stop, 400001)
+    phase = frequency * time + jump * np.maximum(time - STEP_AT - lag, 0.0)
+    return np.interp(np.arange(math.ceil(2 * phase[0]), math.floor(2 * phase[-1]) + 1) / 2, phase, time)
+
+
+@pytest.mark.parametrize("lag", [2.3e-9, 4.7e-9, 13.5e-9])
+def test_ring_lag_takes_a_lag_of_any_length(lag):
+    found, frequency, jump = steptrace.ring_lag(ring_crossings(543e6, -60e6, lag, 125e-9), STEP_AT, 55e-9, 115e-9)
+    print(f"lag {lag * 1e9:.1f} ns: found {found * 1e9:.3f} ns")
+    assert found == pytest.approx(lag, abs=0.02e-9)
+    assert (frequency, jump) == (pytest.approx(543e6, rel=1e-4), pytest.approx(-60e6, rel=0.01))
+
+
+def test_ring_lag_refuses_garbled_short_or_still_rings():
+    crossings = ring_crossings(543e6, 12.7e6, 4.7e-9)
+    shuffled = crossings.copy()
+    shuffled[[-5, -4]] = shuffled[[-4, -5]]
+    with pytest.raises(steptrace.fit.FitError, match="out of order"):
+        steptrace.ring_lag(shuffled, STEP_AT, 55e-9, 87e-9)
+    holed = crossings.copy()
+    holed[30] = np.inf
+    with pytest.raises(steptrace.fit.FitError, match="not finite"):
+        steptrace.ring_lag(holed, STEP_AT, 55e-9, 87e-9)
+    with pytest.raises(steptrace.fit.FitError, match="crossings before"):
+        steptrace.ring_lag(crossings[crossings < 88e-9], STEP_AT, 55e-9, 87e-9)
+    with pytest.raises(steptrace.fit.FitError, match="too little"):
+        steptrace.ring_lag(ring_crossings(543e6, 0.0, 4.7e-9), STEP_AT, 55e-9, 87e-9)
+
+
 def test_ring_wrong_way_reads_a_slower_first_period():
     frequency, jump = 543e6, 12.7e6
     time = np.linspace(40e-9, 97e-9, 200001)
@@ -108,13 +148,19 @@ def test_trace_times_every_node_of_a_run(monkeypatch, tmp_path):
         wrdata(tmp_path / "step.dat", ring_columns())
 
     monkeypatch.setattr(steptrace.ngspice, "run", run)
-    lag, figures = steptrace.trace(tmp_path, 1.2, 0, 0.55, 2, size=-0.5, log=lambda text: None)
+    lag, figures = steptrace.trace(tmp_path, 1.2, 0, 0.55, 2, size=-0.5, stop=97e-9, log=print)
     assert "pwl(0 0.3000" in written["deck"] and "0.8000)" in written["deck"]
+    assert ".tran 20p 9.7e-08" in written["deck"]
     assert lag == pytest.approx(3.0e-9, abs=0.05e-9)
     for number, name in enumerate(steptrace.BIAS_NODES):
         change, node_lag, wrong = figures[name]
         assert change == pytest.approx(0.01, rel=0.01)
         assert node_lag == pytest.approx(0.5e-9 * number + 0.5e-9, abs=0.03e-9)
+
+    # Read the same run again without ngspice
+    written.clear()
+    assert steptrace.trace(tmp_path, 1.2, 0, 0.55, 2, simulate=False, log=print)[0] == pytest.approx(lag)
+    assert not written
 
 
 def test_trace_fails_on_a_missing_run_or_node(monkeypatch, tmp_path):
