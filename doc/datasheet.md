@@ -47,10 +47,10 @@ The phase-domain model (filar/model.py) is fitted at each corner from block benc
 | R, C1, C2 | AC current into vctrl of the lpf cell loaded by the pump and the vco's bias cell, Z(s) fitted from 10 kHz to 50 MHz (model-filter-fit.md) |
 | Ring curve f(vctrl) | the ring timed in one paused transient (ringtime.RingSession), each level as the ring bench times it: at the hold voltage in every band that the searches visit, at the window's end for the first chosen band, and at one point per chosen band placed so that the chord's slope is the curve's slope at the lock voltage |
 | Edge delay | ref source to ref_in, ref_in to up and fb to dn in the PFD, ring tap to clk1x through the buffer and AND, clk1x to fb_clk, from ring-like taps at the corner's ratio |
-| Dead time and pole from vctrl to the ring | a 40 mV step of vctrl in the ring deck at the chosen band and lock voltage, the zero crossings of the ring's differential output fitted to a frequency step through a dead time and a pole (model-pfd-reset.md); the AC response of vbp is printed as well and used nowhere |
+| Lag of the ring behind vctrl | a 40 mV step of vctrl at 65 ns in the ring deck at the chosen band and lock voltage, the ring's phase (its zero crossings) fitted by one line before the step and one from 10 ns to 32 ns after it; the lag is where the lines meet (ring-lag-trace.md). The AC response of vbp is printed as well and used nowhere |
 | Duty by trim code, detector threshold | buffers, doubler, driver, load and detector behind ring-like taps, the trim stepped through its 16 codes in one transient; the threshold is the output duty at which the mean of clk_out meets the detector's reference divider |
 
-Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)) / (1 + s/ωp), read with the pump currents at the lock voltage, where td is the edge delay and tr and ωp are the ring's dead time and pole behind vctrl. The ring answers vctrl after a dead time, from the control follower in the vco's bias (model-pfd-reset.md). The fits below read it as 2.82, 2.19 and 2.15 ns at tt, slow and fast, where the loop bench runs of 2026-12-23 in that note read 2.88, 3.39 and 2.14 ns. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
+Bandwidth is the unity-gain frequency of L(s) = Icp Z(s) (Kvco/N)/s · exp(−s (Tref/2 + td + tr)), read with the pump currents at the lock voltage, where td is the edge delay and tr is the ring's lag behind vctrl. The ring answers vctrl late, mostly because of the control follower in the vco's bias, and its first periods after a step move the wrong way (ring-lag-trace.md). A step cannot tell a dead time from a pole, while their sum is stable, so the model carries one total lag as a pure delay. The fits in the tables below, made before this change, split it into a dead time and a pole. The lags and figures of the runs that carry it are given after the tables. The reference spur at the ring is 20 log10(Kvco q |Z(j2π fref)| / |1 + j fref/fp|), where q is the larger of the net charge in phase at the lock voltage and the charge that the worst up/down difference over the window leaves in one reset pulse. The lock time is the sequencer RTL in Icarus around the time-domain model with this fit, from reset to RUN at the corner's own ratio (filar/sequence.py). The jitter is the estimate of the section Jitter estimate, made with this fit at slow only.
 
 Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. The figures come from the model, fitted from the schematic. That run still timed the ring in separate runs. In the CI run on commit 1fce412 (2026-12-24), with the ring search in one paused transient, the figures moved by at most 0.2 % (Kvco at tt), the worst phase margin at tt read 56.84° against 56.88°, and the jitter 124.36 against 124.39 ps (model-paused-ring.md). In the CI run on commit b61e8fd (2026-12-24), whose paused runs take their later windows from the run itself (ring-session-windows.md), the bandwidths moved by at most 0.004 MHz, the phase margins by at most 0.02° (56.83° at tt), the spur at fast to −48.54 dBc and the jitter to 124.33 ps.
 
@@ -63,7 +63,7 @@ Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/ru
 | Hold voltage (V) | 0.532 | 0.507 | 0.558 |
 | Edge delay (ps): total; reference buffer, PFD, divider, tap to AND | 1186; 105, 254, 691, 137 | 1605; 148, 358, 777, 322 | 1436; 75, 178, 727, 456 |
 | Reset pulse (ps) | 426 | 609 | 306 |
-| Dead time (ns) and pole (MHz) from vctrl to the ring | 2.82, 314 | 2.19, 63 | 2.15, 13857 |
+| Dead time (ns) and pole (MHz) from vctrl to the ring, fitted before the total lag replaced them | 2.82, 314 | 2.19, 63 | 2.15, 13857 |
 | Pole of vbp from its AC response, lowest over the lock voltages, printed only (MHz) | 303 | 177 | 394 |
 | Output duty at trim code 0, 8, 15 (%) | 45.73, 49.84, 53.54 | 46.01, 50.14, 53.71 | 46.87, 50.11, 53.05 |
 | Detector threshold in output duty (%) | 50.52 | 50.57 | 50.42 |
@@ -80,11 +80,27 @@ Run: the model bench of signoff/filar_twin.toml (`model CORNER`) in `bash .ci/ru
 | Random jitter, 10 kHz to 25 MHz, estimate (ps rms) | | 124.391 | | at most 15 |
 | ngspice CPU time of the bench (s) | 802 | 977 | 836 | |
 
-Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's lowest bandwidth is 2.44 MHz at ÷11, 22 % above its 2 MHz limit. The jitter row is made by the same bench at slow. Its figure is 124.391 ps rms against at most 15 ps, so the row stays open (vco-bias-noise.md). The tap-to-AND delay reads 456 ps at fast against 137 ps at tt and 322 ps at slow, and it is carried into the fit as measured, since its cause has not been traced. At fast the fit puts the ring's pole at 13.9 GHz, far above the loop, so the ring's answer there is the dead time alone. At slow the duty steps by 0.77 % from code 0 to 1 and by 0.37 % from code 1 to 2, where its other steps lie between 0.45 and 0.53 %.
+Bandwidth, phase margin, spur and lock time meet their limits at every corner. The slow corner's lowest bandwidth is 2.44 MHz at ÷11, 22 % above its 2 MHz limit. The jitter row is made by the same bench at slow. Its figure is 124.391 ps rms against at most 15 ps, so the row stays open (vco-bias-noise.md). The tap-to-AND delay reads 456 ps at fast against 137 ps at tt and 322 ps at slow, and it is carried into the fit as measured, since its cause has not been traced. At slow the duty steps by 0.77 % from code 0 to 1 and by 0.37 % from code 1 to 2, where its other steps lie between 0.45 and 0.53 %.
 
 The runs of 2026-12-22 that these tables replace (commits cea789e, a6984cf and 602c0e8) fitted no dead time. Since then the fit has carried it, which costs phase margin (model-pfd-reset.md), and the band bank has gained its pull-ups (vco-bank-off-state.md). Against those runs, the search picks a band one code higher at every ratio and corner. The lowest bandwidth fell from 3.32, 2.80 and 3.33 MHz to 3.13, 2.44 and 3.09 MHz at tt, slow and fast, the lowest phase margin from 58.9, 59.2 and 59.4° to 56.9, 58.2 and 58.4°, and the lock time at tt from 13.54 to 12.26 us. The jitter estimate read 117.8 ps in the CI run on commit 4c601c9 (2026-12-23).
 
 The bench took 802, 977 and 836 s of ngspice CPU at tt, slow and fast, over the 12 minutes planned for it at every corner, in a CI run whose benches ran side by side on the machine's eight cores. The slow corner's time includes the jitter estimate, and the log does not give the estimate's own share.
+
+### Total lag of the ring
+
+The runs below carry the ring's total lag in place of the dead time and pole (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, one corner at a time on a machine shared with other runs, on commit 9a9d640 at tt and slow and 0558cae at fast, whose change to the step fit only moves code). The figures come from the model, fitted from the schematic.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Lag of the ring behind vctrl (ns) | 3.288 | 4.645 | 2.139 | |
+| Bandwidth at ÷9, ÷10, ÷11 (MHz) | 3.190, 3.153, 3.133 | 2.457, 2.451, 2.437 | 3.140, 3.092, 3.106 | 2 to 4.5 |
+| Phase margin at ÷9, ÷10, ÷11 (°) | 56.87, 57.11, 57.24 | 58.22, 58.27, 58.38 | 58.45, 58.70, 58.63 | at least 50 |
+| Reference spur at the ring, worst ratio (dBc) | −54.08 | −59.17 | −48.54 | at most −35 |
+| Lock time from reset (us), corner's ratio | 12.26 | 12.26 | 12.26 | at most 30 |
+| Random jitter, 10 kHz to 25 MHz, estimate (ps rms) | | 124.288 | | at most 15 |
+| ngspice CPU time of the bench (s) | 1461 | 1731 | 1537 | |
+
+The lag at slow is the 4.7 ns that the sum of the old dead time and 1/ωp gave. Against the tables above, the bandwidths moved by at most 0.01 MHz and the phase margins by at most 0.1°, since near 3 MHz a pure delay costs about the phase of a dead time and pole of the same sum. The spur at slow rose from −61.3 to −59.2 dBc, because the 63 MHz pole fitted there no longer filters the reference. The bench's CPU time was about twice the 690, 861 and 709 s of the CI run on commit b61e8fd. Only the step run changed, and it took 119, 131 and 144 s at tt, slow and fast. Its transient now runs to 97 ns against 55 ns, which at the same cost a nanosecond puts about 52, 57 and 62 s of each run on the change, about 4 % of the bench. This estimate was not checked by running the old step deck beside the new one. The other decks are the same as in the CI run, so the rest is put down to the machine's load, which these runs did not measure.
 
 The planted bug tests/faults/lpf_c1_quarter.patch draws C1 at a quarter of its size, and its [[fault]] entry expects the phase_margin row to fail. In the same CI run signoff applied it to a copy of commit 8baab94 and ran the model bench at every corner, and its fault check passed all three faults. The phase margin fell to 38.6 to 40.8°, under its 50° limit at every corner, while the bandwidth stayed within its limits.
 

@@ -5,7 +5,7 @@ The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim`
 1. One operating point gives the pump's hold voltage and the voltages of its bias nodes.
 2. The band search is replayed at the hold voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is timed only in the bands that the search visits, three to five of the eight. A higher band is never faster than a lower one, so a band's run ends where the nearest slower band already timed says its last edge must have come.
 3. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side. Secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
-4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), the edge delay of the reference and feedback paths, and the ring's dead time and pole from a 40 mV step of vctrl in the ring deck.
+4. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), the edge delay of the reference and feedback paths, and the ring's lag behind vctrl from a 40 mV step of vctrl in the ring deck.
 5. A 49 ns run without the reference gives the first divider edge and the filter's state there.
 6. The main run lasts 1.2 us. It starts the reference in phase with that divider edge, with the filter preset at the lock voltage less the supply ramp's kick and the pump's bias nodes at their operating point, and steps the reference 1 ns ahead at its first edge after 200 ns.
 7. The model is started from the run's state half a reference period before the stepped edge and stepped to the run's end.
@@ -28,7 +28,7 @@ It also prints the time and the error at which the comparison starts, the fitted
 
 The comparison starts at the stepped reference edge, the first after 200 ns. By then the ring's bias has settled (within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on, within 2 mV by 300 ns), and the loop has held the reference in phase since its first edge. The step therefore meets a loop at rest, and the error at the stepped edge is 1.02 ns at tt and 1.06 ns at fast.
 
-The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl after its fitted dead time and through its pole, so the model's delay line and pole are filled from the run's own vctrl before the start. The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's dead time and pole come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
+The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl one fitted lag late, so the model's delay line is filled from the run's own vctrl before the start. The lag is one pure delay, the time at which the ring's phase lines before the step and from 10 ns after it meet, because a step cannot tell a dead time from a pole while their sum is stable. The step comes at 65 ns, once the ring's bias has settled, and the record runs 32 ns past it. Most of the lag, and a wrong-way start of the ring after the step, come from the control follower of the vco's bias (ring-lag-trace.md). The model bench's step fit reads 3.29, 4.64 and 2.14 ns at tt, slow and fast (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, commit 9a9d640 at tt and slow and 0558cae at fast). The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's lag come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
 
 ## Results
 
