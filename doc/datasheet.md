@@ -88,7 +88,7 @@ The bench took 802, 977 and 836 s of ngspice CPU at tt, slow and fast, over the 
 
 ### Total lag of the ring
 
-The runs below carry the ring's total lag in place of the dead time and pole (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, one corner at a time on a machine shared with other runs, on commit 9a9d640 at tt and slow and 0558cae at fast, whose change to the step fit only moves code). The figures come from the model, fitted from the schematic.
+The runs below carry the ring's total lag in place of the dead time and pole (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, one corner at a time on a machine shared with other runs, on commit 9a9d640 at tt, e5294a6 at slow and 0558cae at fast, whose changes to the step fit only add options to its deck and move code). The figures come from the model, fitted from the schematic.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|

@@ -28,7 +28,7 @@ It also prints the time and the error at which the comparison starts, the fitted
 
 The comparison starts at the stepped reference edge, the first after 200 ns. By then the ring's bias has settled (within about 25 ns of the ramp, loop-ring-timing.md) and so has the preset pump bias (within 20 mV from 40 ns on, within 2 mV by 300 ns), and the loop has held the reference in phase since its first edge. The step therefore meets a loop at rest, and the error at the stepped edge is 1.02 ns at tt and 1.06 ns at fast.
 
-The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl one fitted lag late, so the model's delay line is filled from the run's own vctrl before the start. The lag is one pure delay, the time at which the ring's phase lines before the step and from 10 ns after it meet, because a step cannot tell a dead time from a pole while their sum is stable. The step comes at 65 ns, once the ring's bias has settled, and the record runs 32 ns past it. Most of the lag, and a wrong-way start of the ring after the step, come from the control follower of the vco's bias (ring-lag-trace.md). The model bench's step fit reads 3.29, 4.64 and 2.14 ns at tt, slow and fast (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, commit 9a9d640 at tt and slow and 0558cae at fast). The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's lag come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
+The model (TimeDomainLoop) takes vctrl and the C1 voltage half a reference period before that edge, where the pump is idle, and starts there, so that its reference edges fall on the run's. Its divider is placed so that its first error equals the run's. The ring answers vctrl one fitted lag late, so the model's delay line is filled from the run's own vctrl before the start. The lag is one pure delay, the time at which the ring's phase lines before the step and from 10 ns after it meet, because a step cannot tell a dead time from a pole while their sum is stable. The step comes at 65 ns, once the ring's bias has settled, and the record runs 32 ns past it. Most of the lag, and a wrong-way start of the ring after the step, come from the control follower of the vco's bias (ring-lag-trace.md). The model bench's step fit reads 3.29, 4.64 and 2.14 ns at tt, slow and fast (`signoff sim signoff/filar_twin.toml model --corner CORNER`, 2026-12-24, schematic, commit 9a9d640 at tt, e5294a6 at slow and 0558cae at fast). The placement is corrected for the ring's motion before the first feedback edge. The ring's curve f(vctrl) in the chosen band comes from the bench's own ring runs, the hold point, the window's end and the secant points. The pump, filter, edge delay and the ring's lag come from the block fits of step 4. The final value of each response is its mean over the last 20 reference cycles, and the step is the run's first error less the run's final value. The model's PFD sets each flip-flop at its own edge and clears both one reset pulse after the later edge (model-pfd-reset.md).
 
 ## Results
 
