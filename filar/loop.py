@@ -15,16 +15,21 @@ from filar.plan import REF_HZ, REF_PERIOD, TRIM_NOMINAL, choose_band, code_sourc
 from filar.ringtime import (RING_SETTLE, bias_presets, lock_voltage, pump_operating_point, ring_frequency,
                             slower_band)
 
-STOP = 1.2e-6
 JUDGED_CYCLES = 20
-PHASE_STEP = 1e-9
 
 # Phase step and comparison with the model
 # The reference starts in phase with the divider and leads it by the phase step from its first
-# edge after STEP_AT on, when the pump's and the ring's biases have settled. The model starts
-# from the run's state half a period before that edge, and the step must be at least MIN_STEP.
-STEP_AT = 200e-9
-MIN_STEP = 200e-12
+# edge after STEP_AT on, once the ring's bias has settled and the pump's is within 20 mV. The
+# step's tail decays with R C1 (0.57 us at slow), and in the last 20 cycles of a 1.6 us run the
+# model leaves about 3.6 ps of it at slow from a 0.2 ns step started this early, 18 ps from a
+# 1 ns step. That one would need a run of about 2.2 us, over the 30 minutes a corner may take.
+STOP = 1.6e-6
+STEP_AT = 40e-9
+PHASE_STEP = 200e-12
+MIN_STEP = 100e-12
+
+# Model run past the judged cycles, to read its own final value
+SETTLE_PERIODS = 400
 
 # Filter impedance for the model, 10 kHz to twice the reference
 # Above that the resistor's own capacitance bends Z away from the three-element form (5 % at
@@ -153,12 +158,13 @@ def judge(run_dir, vdd):
         raise ngspice.SimulationError(f"only {len(error)} reference cycles were compared")
     print(f"loop: first reference edge {error[0] * 1e12:.0f} ps ahead of the divider", flush=True)
     lock_error = edges.lock_error(ref, feedback, JUDGED_CYCLES)
+    judged = ref[-JUDGED_CYCLES:]
 
     window = time >= time[-1] - JUDGED_CYCLES * REF_PERIOD
     power = -(np.trapezoid(wave["i(vdd)"][window], time[window]) * vdd
               + np.trapezoid(wave["i(vddo)"][window], time[window]) * vdd)
     power /= time[window][-1] - time[window][0]
-    return lock_error, power
+    return lock_error, power, (float(judged[0]), float(judged[-1]))
 
 
 # Comparison with the model
@@ -205,9 +211,10 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
                    ref_hz=REF_HZ)
 
 
-def compare(run_dir, vdd, fit, band, ndiv, start):
+def compare(run_dir, vdd, fit, band, ndiv, start, window):
     """Start the model from the run's state half a period before the first reference edge
-    after start, where the pump is idle; return the agreement and both responses.
+    after start, where the pump is idle; return the agreement, the tail that the model leaves
+    in the judged window (first and last reference edge), and both responses.
 
     The model gets the run's vctrl before its start too, which the ring still answers through
     its dead time and pole.
@@ -222,19 +229,24 @@ def compare(run_dir, vdd, fit, band, ndiv, start):
     if ref.size == 0:
         raise edges.WaveformError(f"no reference edge after {start * 1e9:.0f} ns")
     errors = edges.phase_errors(ref, feedback)
+    before = all_errors[all_ref < ref[0]]
+    if before.size:
+        print(f"loop: error before the step from {before[0] * 1e12:.0f} ps, between {before.min() * 1e12:.0f} and "
+              f"{before.max() * 1e12:.0f} ps, to {before[-1] * 1e12:.0f} ps", flush=True)
     vctrl_wave = wave["v(xdut.vctrl)"]
     vctrl, vc1 = filter_state(time, vctrl_wave, wave["v(xdut.xlpf.c1_top)"], ref[0] - fit.ref_period / 2)
     print(f"loop: comparison from the reference edge at {ref[0] * 1e9:.2f} ns, the first after "
           f"{start * 1e9:.1f} ns: error {errors[0] * 1e12:.0f} ps, vctrl {vctrl:.4f} V, C1 {vc1:.4f} V "
           f"{fit.ref_period / 2 * 1e9:.0f} ns before it", flush=True)
 
-    # Step the model over the same reference edges
+    # Run the model on past the judged cycles to its own final value
     history = lambda at: float(np.interp(at, time, vctrl_wave))
-    model_edges, model_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1, ref.size + 1,
-                                               history)
-    model_edges, model_errors = model_edges[: ref.size], model_errors[: ref.size]
-    share = agreement(ref, errors, model_edges, model_errors)
-    return share, {"time": time, "vctrl": vctrl_wave, "vc1": wave["v(xdut.xlpf.c1_top)"],
+    long_edges, long_errors = model_response(fit, band, ndiv, ref[0], errors[0], vctrl, vc1,
+                                             ref.size + SETTLE_PERIODS, history)
+    tail = window_tail(long_edges, long_errors, window)
+    model_edges, model_errors = long_edges[: ref.size], long_errors[: ref.size]
+    share = agreement(ref, errors, model_edges, model_errors, window)
+    return share, tail, {"time": time, "vctrl": vctrl_wave, "vc1": wave["v(xdut.xlpf.c1_top)"],
                    "ref": ref, "errors": errors, "model_errors": model_errors,
                    "all_ref": all_ref, "all_errors": all_errors}
 
@@ -285,18 +297,31 @@ def model_response(fit, band, ndiv, first_edge, phase_error, vctrl, vc1, periods
     return np.asarray(model.reference_edges[: len(errors)]), np.asarray(errors)
 
 
-def agreement(ref_edges, errors, model_edges, model_errors, settled=JUDGED_CYCLES):
+def judged_cycles(edges_at, window):
+    """Return the indices of the edges from the first to the last edge of a window, which must
+    hold at least two of them."""
+    edges_at = np.asarray(edges_at, dtype=float)
+    first, last = window
+    if not first < last:
+        raise edges.WaveformError(f"the judged window from {first * 1e9:.1f} to {last * 1e9:.1f} ns is empty")
+    inside = np.flatnonzero((edges_at >= first - REF_PERIOD / 4) & (edges_at <= last + REF_PERIOD / 4))
+    if inside.size < 2:
+        raise edges.WaveformError(f"{inside.size} reference edge in the judged window")
+    return inside
+
+
+def agreement(ref_edges, errors, model_edges, model_errors, window):
     """Return the largest difference of two phase-error responses over the initial step.
 
-    Each response first loses its final value, the mean of its last settled cycles, and the
-    step is the run's first error less its final value. The model's edges must fall on the run's,
-    edge for edge.
+    Each response first loses its final value, its mean over the judged window, and the step is
+    the run's first error less its final value. The model's edges must fall on the run's, edge
+    for edge.
     """
     ref_edges, errors = np.asarray(ref_edges, dtype=float), np.asarray(errors, dtype=float)
     model_edges, model_errors = np.asarray(model_edges, dtype=float), np.asarray(model_errors, dtype=float)
     if ref_edges.size != errors.size or model_edges.size != model_errors.size:
         raise edges.WaveformError("each response needs one error for each reference edge")
-    if errors.size < settled + 2:
+    if errors.size < JUDGED_CYCLES + 2:
         raise edges.WaveformError(f"the run compares only {errors.size} reference cycles")
     if model_errors.size != errors.size:
         raise edges.WaveformError(
@@ -306,13 +331,33 @@ def agreement(ref_edges, errors, model_edges, model_errors, settled=JUDGED_CYCLE
         raise edges.WaveformError(f"the model's reference edges miss the run's by {slip * 1e9:.2f} ns")
 
     # Remove the final values
-    run_final = np.mean(errors[-settled:])
-    model_final = np.mean(model_errors[-settled:])
+    settled = judged_cycles(ref_edges, window)
+    run_final = np.mean(errors[settled])
+    model_final = np.mean(model_errors[settled])
     step = errors[0] - run_final
     if abs(step) < MIN_STEP:
         raise edges.WaveformError(f"the initial step of {step * 1e12:.1f} ps is too small to compare")
     difference = (errors - run_final) - (model_errors - model_final)
     return float(np.max(np.abs(difference)) / abs(step))
+
+
+def window_tail(model_edges, model_errors, window, settled=JUDGED_CYCLES):
+    """Return the largest distance of the model's error in the window from its final value.
+
+    The final value is the mean of the model's last settled cycles, which must lie after the
+    window and agree within half a picosecond.
+    """
+    model_edges, model_errors = np.asarray(model_edges, dtype=float), np.asarray(model_errors, dtype=float)
+    if model_edges.size != model_errors.size or not np.all(np.isfinite(model_errors)):
+        raise edges.WaveformError("the model's response needs one finite error for each reference edge")
+    inside = judged_cycles(model_edges, window)
+    if model_edges.size - settled <= inside[-1]:
+        raise edges.WaveformError("the model does not run past the judged window to a final value")
+    final_cycles = model_errors[-settled:]
+    if np.ptp(final_cycles) > 0.5e-12:
+        raise edges.WaveformError(
+            f"the model still moves {np.ptp(final_cycles) * 1e12:.2f} ps over its last {settled} cycles")
+    return float(np.max(np.abs(model_errors[inside] - np.mean(final_cycles))))
 
 
 def plot_lock(path, response, corner):
@@ -438,7 +483,7 @@ def main(argv=None):
             print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
             ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias, step=step), run_dir,
                         name="loop")
-        lock_error, power = judge(run_dir, vdd)
+        lock_error, power, window = judge(run_dir, vdd)
         print(f"lock_error_ps = {lock_error * 1e12:.2f}")
         print(f"power_mw = {power * 1e3:.3f}", flush=True)
 
@@ -446,9 +491,11 @@ def main(argv=None):
         if args.from_hold or args.release:
             print("loop: no comparison with the model in a run from the hold voltage", flush=True)
         else:
-            share, response = compare(run_dir, vdd, fit, band, ndiv, stepped_edge(ref_delay, step) - REF_PERIOD / 4)
+            share, tail, response = compare(run_dir, vdd, fit, band, ndiv,
+                                            stepped_edge(ref_delay, step) - REF_PERIOD / 4, window)
             plot_lock(args.plot or run_dir / "lock_transient.png", response, corner_name)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s on one thread", flush=True)
+            print(f"lock_tail_ps = {tail * 1e12:.2f}")
             print(f"agreement_pct = {share * 100:.2f}")
     except (ngspice.SimulationError, edges.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)

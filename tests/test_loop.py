@@ -153,10 +153,11 @@ def test_judge_reads_the_largest_error_of_the_last_cycles_and_the_power(tmp_path
     lag[-loop.JUDGED_CYCLES - 1] = 400e-12
     write_loop_data(tmp_path / "loop.dat", ref, ref + lag, i_vdd=-2e-3, i_vddo=-1e-3)
 
-    lock_error, power = loop.judge(tmp_path, VDD)
+    lock_error, power, window = loop.judge(tmp_path, VDD)
     print(f"lock error {lock_error * 1e12:.2f} ps, power {power * 1e3:.3f} mW")
     assert lock_error == pytest.approx(52e-12, abs=1e-12)
     assert power == pytest.approx(3.6e-3, rel=1e-3)
+    assert window == pytest.approx((ref[-loop.JUDGED_CYCLES], ref[-1]), abs=1e-12)
 
 
 def test_judge_sees_an_early_divider_as_large_as_a_late_one(tmp_path):
@@ -164,7 +165,7 @@ def test_judge_sees_an_early_divider_as_large_as_a_late_one(tmp_path):
     lag = np.full_like(ref, 10e-12)
     lag[-5] = -70e-12
     write_loop_data(tmp_path / "loop.dat", ref, ref + lag, i_vdd=-1e-3, i_vddo=-2e-3)
-    lock_error, power = loop.judge(tmp_path, VDD)
+    lock_error, power, _ = loop.judge(tmp_path, VDD)
     assert lock_error == pytest.approx(70e-12, abs=1e-12)
     assert power == pytest.approx(3.6e-3, rel=1e-3)
 
@@ -190,6 +191,10 @@ def test_signoff_run_without_its_files_fails(fails_without_signoff_inputs):
 
 # Comparison with the model
 
+# The last 20 of 45 reference edges from 45 ns
+WINDOW = (545e-9, 925e-9)
+
+
 def decaying(cycles, amplitude, final, tau=3.0):
     """A phase-error response ringing down to a final value."""
     index = np.arange(cycles)
@@ -200,37 +205,37 @@ def test_agreement_is_the_largest_difference_over_the_step_in_either_order():
     ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     model = decaying(45, 0.9e-9, -5e-12)
-    share = loop.agreement(ref, run, ref, model)
+    share = loop.agreement(ref, run, ref, model, WINDOW)
     print(f"run against a model 10 % low: {share * 100:.2f} %")
     assert share == pytest.approx(0.10, abs=2e-3)
 
     # The step is the run's, so the order matters
-    assert loop.agreement(ref, model, ref, run) == pytest.approx(0.1 / 0.9, abs=2e-3)
+    assert loop.agreement(ref, model, ref, run, WINDOW) == pytest.approx(0.1 / 0.9, abs=2e-3)
 
 
 def test_agreement_sees_a_swapped_sign():
     ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     model = decaying(45, -1e-9, 18e-12)
-    assert loop.agreement(ref, run, ref, model) == pytest.approx(2.0, abs=0.01)
+    assert loop.agreement(ref, run, ref, model, WINDOW) == pytest.approx(2.0, abs=0.01)
 
 
 def test_agreement_fails_on_missing_or_misaligned_responses():
     ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
     run = decaying(45, 1e-9, 18e-12)
     with pytest.raises(edges.WaveformError, match="reference cycles"):
-        loop.agreement(ref, run, ref[:-3], run[:-3])
+        loop.agreement(ref, run, ref[:-3], run[:-3], WINDOW)
     with pytest.raises(edges.WaveformError, match="miss"):
-        loop.agreement(ref, run, ref + plan.REF_PERIOD, run)
+        loop.agreement(ref, run, ref + plan.REF_PERIOD, run, WINDOW)
     with pytest.raises(edges.WaveformError, match="one error"):
-        loop.agreement(ref, run[:-1], ref, run)
+        loop.agreement(ref, run[:-1], ref, run, WINDOW)
     with pytest.raises(edges.WaveformError, match="only"):
-        loop.agreement(ref[:10], run[:10], ref[:10], run[:10])
+        loop.agreement(ref[:10], run[:10], ref[:10], run[:10], WINDOW)
 
     # A run already settled at the comparison's start holds no step to compare
     flat = np.full(45, 18e-12)
     with pytest.raises(edges.WaveformError, match="too small"):
-        loop.agreement(ref, flat, ref, flat)
+        loop.agreement(ref, flat, ref, flat, WINDOW)
 
 
 def typed_fit(icp=19e-6):
@@ -276,6 +281,10 @@ def test_reference_steps_ahead_from_its_first_edge_after_the_step_time():
     assert "pulse(" in loop.reference_source(VDD, 40e-9, 200e-9)
 
 
+# The last 20 of the model run's 46 reference edges from 45 ns
+MODEL_WINDOW = (565e-9, 945e-9)
+
+
 def model_run_file(path, fit, start_error, vctrl, vc1):
     """Write a run whose edges after 40 ns are the model's own, from a state at 45 ns."""
     model_edges, model_errors = loop.model_response(fit, 1, 11, 45e-9, start_error, vctrl, vc1, 46)
@@ -288,13 +297,13 @@ def model_run_file(path, fit, start_error, vctrl, vc1):
 def test_compare_finds_its_own_model_and_catches_a_doubled_current(tmp_path):
     # The run is the model itself from a 1 ns step with C1 20 mV high
     model_run_file(tmp_path, typed_fit(), 1e-9, 0.475, 0.475)
-    share, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
+    share, tail, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9, MODEL_WINDOW)
     print(f"model against itself: {share * 100:.2f} %")
     assert share < 0.01
     assert response["ref"][0] == pytest.approx(45e-9, abs=1e-12)
     assert response["errors"][0] == pytest.approx(1e-9, abs=5e-12)
 
-    share = loop.compare(tmp_path, VDD, typed_fit(icp=38e-6), 1, 11, 40e-9)[0]
+    share = loop.compare(tmp_path, VDD, typed_fit(icp=38e-6), 1, 11, 40e-9, MODEL_WINDOW)[0]
     print(f"model with twice the pump current: {share * 100:.2f} %")
     assert share > 0.3
 
@@ -304,7 +313,7 @@ def test_compare_catches_a_pump_of_the_wrong_sign(tmp_path):
 
     # The reversed loop runs away, so its edges may even slip a cycle, which fails the comparison
     try:
-        share = loop.compare(tmp_path, VDD, typed_fit(icp=-19e-6), 1, 11, 40e-9)[0]
+        share = loop.compare(tmp_path, VDD, typed_fit(icp=-19e-6), 1, 11, 40e-9, MODEL_WINDOW)[0]
     except edges.WaveformError as error:
         print(f"model with the pump reversed: {error}")
         return
@@ -318,7 +327,7 @@ def test_compare_fails_without_the_filter_node(tmp_path):
     lines = data.read_text().splitlines()
     data.write_text("\n".join(" ".join(line.split()[:4] + line.split()[5:]) for line in lines) + "\n")
     with pytest.raises(KeyError):
-        loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
+        loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9, MODEL_WINDOW)
 
 
 class blocks:
