@@ -240,6 +240,67 @@ def test_agreement_fails_on_missing_or_misaligned_responses():
         loop.agreement(ref, flat, ref, flat, WINDOW)
 
 
+def test_agreement_takes_each_final_value_from_the_judged_window():
+    # Both responses are flat in the window and step by 40 ps after it, the model's 60 ps low
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
+    window = (ref[20], ref[29])
+    run = np.concatenate([np.linspace(1e-9, 0.0, 20), np.zeros(10), np.full(15, 40e-12)]) + 18e-12
+    model = run - 60e-12
+    share = loop.agreement(ref, run, ref, model, window)
+    print(f"finals from cycles 20 to 29: {share * 100:.2f} %")
+    assert share == pytest.approx(0.0, abs=1e-9)
+
+    # Over the last 20 cycles the run would lose a different final value than in the window
+    model[-15:] += 20e-12
+    assert loop.agreement(ref, run, ref, model, window) == pytest.approx(20e-12 / 1e-9, rel=1e-6)
+
+
+def test_agreement_fails_on_an_empty_or_missed_window():
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
+    run = decaying(45, 1e-9, 18e-12)
+    with pytest.raises(edges.WaveformError, match="empty"):
+        loop.agreement(ref, run, ref, run, (WINDOW[1], WINDOW[0]))
+    with pytest.raises(edges.WaveformError, match="judged window"):
+        loop.agreement(ref, run, ref, run, (2e-6, 3e-6))
+
+
+def settling(edges_at, amplitude, final, start=0.0, tau=500e-9):
+    """A model response settling exponentially from start."""
+    return final + amplitude * np.exp(-(edges_at - start) / tau)
+
+
+def test_window_tail_is_the_models_distance_from_its_final_value():
+    # 400 cycles past the window: -183 ps e^(-t/500 ns) - 10 ps, judged from 1.0 to 1.38 us
+    at = plan.REF_PERIOD * np.arange(500)
+    window = (1.0e-6, 1.38e-6)
+    tail = loop.window_tail(at, settling(at, -183e-12, -10e-12), window)
+    print(f"tail in the window {tail * 1e12:.2f} ps")
+    assert tail == pytest.approx(183e-12 * np.exp(-2.0), rel=1e-6)
+
+    # A tail of the other sign, and a rising one whose worst is the window's last cycle
+    assert loop.window_tail(at, settling(at, 90e-12, 34e-12), window) == pytest.approx(
+        90e-12 * np.exp(-2.0), rel=1e-6)
+    rising = np.where(at <= 1.38e-6, -6e-12 * (at / 1.38e-6) ** 4, 0.0) + 20e-12
+    assert loop.window_tail(at, rising, window) == pytest.approx(6e-12, rel=1e-6)
+
+
+def test_window_tail_fails_on_a_model_short_of_its_final_value_or_garbled():
+    at = plan.REF_PERIOD * np.arange(500)
+    window = (1.0e-6, 1.38e-6)
+    with pytest.raises(edges.WaveformError, match="past the judged window"):
+        loop.window_tail(at[:80], settling(at[:80], -183e-12, -10e-12), window)
+    with pytest.raises(edges.WaveformError, match="still moves"):
+        loop.window_tail(at, settling(at, -183e-12, -10e-12, tau=5e-6), window)
+    garbled = settling(at, -183e-12, -10e-12)
+    garbled[60] = np.nan
+    with pytest.raises(edges.WaveformError, match="finite"):
+        loop.window_tail(at, garbled, window)
+    with pytest.raises(edges.WaveformError, match="finite"):
+        loop.window_tail(at[:-1], settling(at, -183e-12, -10e-12), window)
+    with pytest.raises(edges.WaveformError, match="empty"):
+        loop.window_tail(at, settling(at, -183e-12, -10e-12), (1.38e-6, 1.0e-6))
+
+
 def typed_fit(icp=19e-6):
     # Band 1 at tt: 550 MHz at 0.455 V, falling 325 MHz/V
     volts = np.array([0.3, 0.455, 0.532])
@@ -300,8 +361,14 @@ def test_compare_finds_its_own_model_and_catches_a_doubled_current(tmp_path):
     # The run is the model itself from a 1 ns step with C1 20 mV high
     model_run_file(tmp_path, typed_fit(), 1e-9, 0.475, 0.475)
     share, tail, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9, MODEL_WINDOW)
-    print(f"model against itself: {share * 100:.2f} %")
+    print(f"model against itself: {share * 100:.2f} %, tail left {tail * 1e12:.2f} ps")
     assert share < 0.01
+
+    # The tail is the model's distance from where it ends 4 us later, in the last 20 cycles
+    _, errors = loop.model_response(typed_fit(), 1, 11, 45e-9, 1e-9, 0.475, 0.475, 246)
+    assert abs(errors[-1] - errors[-2]) < 0.1e-12
+    assert tail == pytest.approx(np.max(np.abs(errors[26:46] - errors[-1])), abs=0.5e-12)
+    assert tail == pytest.approx(abs(errors[26] - errors[-1]), abs=0.5e-12)
     assert response["ref"][0] == pytest.approx(45e-9, abs=1e-12)
     assert response["errors"][0] == pytest.approx(1e-9, abs=5e-12)
 
