@@ -18,13 +18,14 @@ from filar.ringtime import (RING_SETTLE, bias_presets, lock_voltage, pump_operat
 JUDGED_CYCLES = 20
 
 # Phase step and comparison with the model
-# The reference starts in phase with the divider and leads it by the phase step from its first
-# edge after STEP_AT on, once the ring's bias has settled and the pump's is within 20 mV. The
-# step's tail decays with R C1 (0.57 us at slow), and in the last 20 cycles of a 1.6 us run the
-# model leaves about 3.6 ps of it at slow from a 0.2 ns step started this early, 18 ps from a
-# 1 ns step. That one would need a run of about 2.2 us, over the 30 minutes a corner may take.
+# The reference starts in phase with the divider at ref_in and leads it by the phase step from
+# its first edge after STEP_AT on. The supply ramp lifts vctrl to about 0.8 V, and vctrl still
+# sits 15 mV above C1 at 38 ns and 5 mV at 47 ns at slow, so a step at 40 ns met the ring still
+# slowed by it (425 ps at the stepped edge at slow, 85 ps at fast). By 100 ns vctrl has met C1.
+# The step's tail decays with R C1 (0.57 us at slow) and must leave under 5 ps in the last 20
+# cycles of the run.
 STOP = 1.6e-6
-STEP_AT = 40e-9
+STEP_AT = 100e-9
 PHASE_STEP = 200e-12
 MIN_STEP = 100e-12
 
@@ -177,7 +178,7 @@ def filter_fit(run_dir, vdd, vctrl):
 
 
 def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
-    """Return the model's parameters at the lock voltage.
+    """Return the model's parameters at the lock voltage and the reference buffer's delay.
 
     The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
     currents and the PFD's reset pulse, the filter with its vctrl load, the edge delay and the
@@ -195,20 +196,23 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
         pump = blocks.pump(run_dir, vdd, [lock])
         currents = pump.at(lock)
         resistor, c1, c2 = filter_fit(run_dir, vdd, lock)
-        delay, _ = blocks.edge_delay(run_dir, vdd, nsel, lock)
+        delay, parts = blocks.edge_delay(run_dir, vdd, nsel, lock)
         ring_lag = blocks.ring_step(run_dir, vdd, band, lock, nsel)
     except blocks.FitError as error:
         raise ngspice.SimulationError(f"block fit: {error}") from None
+    if "reference_buffer" not in parts:
+        raise ngspice.SimulationError("block fit: the edge-delay fit gave no delay of the reference buffer")
     print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
           f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
-          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, ring lag behind vctrl "
+          f"{delay * 1e12:.0f} ps (reference buffer {parts['reference_buffer'] * 1e12:.0f} ps), reset pulse {pump.reset_pulse * 1e12:.0f} ps, ring lag behind vctrl "
           f"{ring_lag * 1e9:.2f} ns; ring "
           + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
           flush=True)
-    return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
-                   curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
-                   edge_delay=delay, reset_pulse=pump.reset_pulse, ring_lag=ring_lag,
-                   ref_hz=REF_HZ)
+    fit = LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
+                  curves={band: (volts, hertz)}, hold_voltage=hold, window=control_window(vdd),
+                  edge_delay=delay, reset_pulse=pump.reset_pulse, ring_lag=ring_lag,
+                  ref_hz=REF_HZ)
+    return fit, parts["reference_buffer"]
 
 
 def compare(run_dir, vdd, fit, band, ndiv, start, window):
@@ -454,21 +458,22 @@ def main(argv=None):
         else:
             # Fit the blocks for the model at the lock voltage
             if not args.from_hold:
-                fit = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
+                fit, buffer_delay = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
                 print(f"loop: ngspice CPU time {cpu_time():.0f} s after the block fits", flush=True)
 
             # Start the reference in phase with the divider, and step it ahead once the biases settle
-            # A run from the hold voltage keeps its lead from the first edge on.
+            # The source starts one reference buffer's delay early, so that ref_in meets fb_clk. A
+            # run from the hold voltage keeps its lead from the first edge on.
             first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
             if args.from_hold:
                 ref_delay, step = first - args.lead, None
                 print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at "
                       f"{ref_delay * 1e9:.3f} ns", flush=True)
             else:
-                ref_delay, step = first, (STEP_AT, args.lead)
-                print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference from there, "
-                      f"{args.lead * 1e12:.0f} ps ahead from {stepped_edge(first, step) * 1e9:.3f} ns on",
-                      flush=True)
+                ref_delay, step = first - buffer_delay, (STEP_AT, args.lead)
+                print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference source from "
+                      f"{ref_delay * 1e9:.3f} ns, {args.lead * 1e12:.0f} ps ahead from "
+                      f"{stepped_edge(ref_delay, step) * 1e9:.3f} ns on", flush=True)
 
             # Take the supply ramp's kick out of the filter's preset
             # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,

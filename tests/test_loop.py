@@ -416,7 +416,7 @@ class blocks:
 
     def edge_delay(self, run_dir, vdd, nsel, vctrl):
         self.asked.append(("delay", vctrl))
-        return 0.62e-9, {}
+        return 0.62e-9, {"reference_buffer": 0.14e-9, "pfd": 0.48e-9}
 
     def ring_step(self, run_dir, vdd, band, vctrl, nsel):
         self.asked.append(("step", band, vctrl))
@@ -428,7 +428,8 @@ def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_volta
     for name in ("pump", "edge_delay", "ring_step"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
     monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
-    result = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
+    result, buffer = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
+    assert buffer == 0.14e-9
     assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455), ("step", 1, 0.455)]
     assert list(result.curves[1][0]) == [0.3, 0.455, 0.532]
     assert result.frequency(1, 0.455) == pytest.approx(550e6)
@@ -451,4 +452,10 @@ def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):
 
     monkeypatch.setattr(loop, "filter_fit", no_filter)
     with pytest.raises(ngspice.SimulationError, match="block fit"):
+        loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
+
+    # An edge-delay fit without the reference buffer's part
+    monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
+    monkeypatch.setattr(fit, "edge_delay", lambda run_dir, vdd, nsel, vctrl: (0.62e-9, {"pfd": 0.48e-9}))
+    with pytest.raises(ngspice.SimulationError, match="reference buffer"):
         loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
