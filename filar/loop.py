@@ -19,11 +19,11 @@ JUDGED_CYCLES = 20
 
 # Phase step and comparison with the model
 # The reference starts in phase with the divider at ref_in and leads it by the phase step from
-# its first edge after STEP_AT on. The supply ramp lifts vctrl to about 0.8 V, and vctrl still
-# sits 15 mV above C1 at 38 ns and 5 mV at 47 ns at slow, so a step at 40 ns met the ring still
-# slowed by it (425 ps at the stepped edge at slow, 85 ps at fast). By 100 ns vctrl has met C1.
-# The step's tail decays with R C1 (0.57 us at slow) and must leave under 5 ps in the last 20
-# cycles of the run.
+# its first edge after STEP_AT on. The supply ramp lifts vctrl to about 0.8 V, and at slow vctrl
+# is still 11 mV above C1 at 38 ns, so the ring runs slow and the error reaches about 330 ps at
+# the second reference edge before the loop pulls it in. A step at 40 ns landed on that edge,
+# so the step comes after the first few edges of that pull-in, which the run prints. The step's
+# tail decays with R C1 (0.57 us at slow) and must leave under 5 ps in the last 20 cycles.
 STOP = 1.6e-6
 STEP_AT = 100e-9
 PHASE_STEP = 200e-12
@@ -461,10 +461,30 @@ def main(argv=None):
                 fit, buffer_delay = loop_fit(run_dir, vdd, nsel, hold, band, curve, vctrl)
                 print(f"loop: ngspice CPU time {cpu_time():.0f} s after the block fits", flush=True)
 
+            # Take the supply ramp's kick out of the filter's preset
+            # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,
+            # which would add a frequency step, and a tail of 34 ps a millivolt that decays with
+            # R C1, to the phase step.
+            first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
+            preset = vctrl
+            if not args.from_hold:
+                kick = power_up_kick(vctrl, at_first, c1_at_first, fit.c1, fit.c2)
+                preset = vctrl - kick
+                print(f"loop: the supply ramp moved the filter by {kick * 1e3:+.2f} mV in the start run; "
+                      f"filter preset at {preset:.4f} V", flush=True)
+
+                # Find the first divider edge again from the lower preset
+                # The ring runs faster from it, and the edge came 50 ps earlier at slow and 116 ps
+                # at fast than in the first start run.
+                first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, preset, args.lead,
+                                                                   bias)
+                left = power_up_kick(vctrl, at_first, c1_at_first, fit.c1, fit.c2)
+                print(f"loop: from that preset the filter ends {left * 1e3:+.2f} mV from the lock voltage",
+                      flush=True)
+
             # Start the reference in phase with the divider, and step it ahead once the biases settle
             # The source starts one reference buffer's delay early, so that ref_in meets fb_clk. A
             # run from the hold voltage keeps its lead from the first edge on.
-            first, at_first, c1_at_first = first_feedback_edge(run_dir, vdd, band, nsel, vctrl, args.lead, bias)
             if args.from_hold:
                 ref_delay, step = first - args.lead, None
                 print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference at "
@@ -474,17 +494,6 @@ def main(argv=None):
                 print(f"loop: first divider edge at {first * 1e9:.3f} ns, reference source from "
                       f"{ref_delay * 1e9:.3f} ns, {args.lead * 1e12:.0f} ps ahead from "
                       f"{stepped_edge(ref_delay, step) * 1e9:.3f} ns on", flush=True)
-
-            # Take the supply ramp's kick out of the filter's preset
-            # The pump's start lifts vctrl for a few nanoseconds and leaves C1 some millivolts high,
-            # which would add a frequency step, and a tail of 34 ps a millivolt that decays with
-            # R C1, to the phase step.
-            preset = vctrl
-            if not args.from_hold:
-                kick = power_up_kick(vctrl, at_first, c1_at_first, fit.c1, fit.c2)
-                preset = vctrl - kick
-                print(f"loop: the supply ramp moved the filter by {kick * 1e3:+.2f} mV in the start run; "
-                      f"filter preset at {preset:.4f} V", flush=True)
             print(f"loop: ngspice CPU time {cpu_time():.0f} s before the main run", flush=True)
             ngspice.run(loop_deck(vdd, band, nsel, preset, ref_delay, STOP, bias=bias, step=step), run_dir,
                         name="loop")
