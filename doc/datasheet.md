@@ -25,7 +25,9 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge and steps 1 ns ahead at its first edge after 200 ns, once the pump's and the ring's biases have settled, and the run lasts 1.2 us (loop.md). The model is compared from that edge (model-pfd-reset.md). Run: `loop CORNER` in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. Every figure but the CPU time is the same as in the CI run on commit 5ba424a (2026-12-23).
+The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge at ref_in, steps 0.2 ns ahead at its first edge after 100 ns, and the run lasts 1.6 us. The step's tail that the model leaves in the last 20 reference cycles is printed as lock_tail_ps and must stay under 5 ps (loop.md). The model is compared from the stepped edge (model-pfd-reset.md). This bench has not been run at any corner yet. With the step at 40 ns and the reference source started at the divider edge (commit 3ae4261) it read 28.60 ps of lock error, a tail of 7.69 ps and 22.84 % of agreement at slow, and its comparison failed at fast (loop.md).
+
+The table comes from the earlier bench, whose reference stepped 1 ns ahead at its first edge after 200 ns in a 1.2 us run, so its 20 judged cycles at slow still read about 68 ps of the step's tail. Run: `loop CORNER` in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. Every figure but the CPU time is the same as in the CI run on commit 5ba424a (2026-12-23).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -454,7 +456,7 @@ Each case was also run once, outside CI, on a copy of the RTL of commit b8080e3 
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit 31a8d31 (2026-12-22), a run that read 9.78 ps of lock error, 4.299 mW and 28.73 % of agreement, as the loop bench at tt did in CI on commit f39eb65. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was last replaced in commit b268d0e (2026-12-23), by a run that is not recorded, and it shows the earlier bench's 1 ns step at 200 ns. It has not been redrawn for the present step. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 123d067.
 
 ## Open items
 
