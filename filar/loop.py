@@ -175,8 +175,8 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
 
     The ring's curve comes from this bench's own ring runs in the chosen band; the pump's
     currents and the PFD's reset pulse, the filter with its vctrl load, the edge delay and the
-    ring's dead time and pole from a vctrl step come from the block fits, each a short run at
-    the lock voltage.
+    ring's total lag behind a vctrl step come from the block fits, each a short run at the lock
+    voltage.
     """
     points = sorted(curve)
     if len(points) < 2:
@@ -195,8 +195,8 @@ def loop_fit(run_dir, vdd, nsel, hold, band, curve, lock):
         raise ngspice.SimulationError(f"block fit: {error}") from None
     print(f"loop: fit at {lock:.4f} V: up {currents.up * 1e6:.2f} uA, down {currents.dn * 1e6:.2f} uA, "
           f"R {resistor / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, edge delay "
-          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, vctrl to ring dead time "
-          f"{vco_delay * 1e9:.2f} ns and pole {vco_pole / 1e6:.0f} MHz; ring "
+          f"{delay * 1e12:.0f} ps, reset pulse {pump.reset_pulse * 1e12:.0f} ps, ring lag behind vctrl "
+          f"{vco_delay * 1e9:.2f} ns; ring "
           + ", ".join(f"{frequency / 1e6:.2f} MHz at {vctrl:.4f} V" for vctrl, frequency in points),
           flush=True)
     return LoopFit(icp_up=currents.up, icp_dn=currents.dn, resistor=resistor, c1=c1, c2=c2,
@@ -209,8 +209,8 @@ def compare(run_dir, vdd, fit, band, ndiv, start):
     """Start the model from the run's state half a period before the first reference edge
     after start, where the pump is idle; return the agreement and both responses.
 
-    The model gets the run's vctrl before its start too, which the ring still answers through
-    its dead time and pole.
+    The model gets the run's vctrl before its start too, which the ring still answers one lag
+    late.
     """
     wave = edges.read_wrdata(run_dir / "loop.dat")
     time = wave["time"]
