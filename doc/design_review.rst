@@ -466,3 +466,66 @@ Every fix below belongs to a part that is not built yet.
      - Not built yet (the logic's repairs). Logic bench cases railed 0.05, 0.1, 0.15, 0.3 and
        1 % short from several starting phases are not built, and are listed under
        logic-end-band-slips in signoff/pending.
+
+Findings of the review of CI within an hour
+-------------------------------------------
+
+The design landed up to commit 5642c3e was read again with its clean-clone CI run: the loop
+bench's lock window, the model's ring lag, the band bank's off state, CI's handling of a crash,
+and the records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The lock row at slow reads the phase step's tail, not the locked loop. The 20 judged
+       cycles lie 0.6 to 1.0 us after the 1 ns step, and a fit gives −183 ps·exp(−t/603 ns)
+       − 10 ps there, so 68 of the 77 ps are tail. At fast the error still rises at the end.
+       Before the step the error at slow still moves from 224 to −52 ps, so the step does not
+       meet a loop at rest.
+     - serious
+     - Judge lock where the model's own tail is under 5 ps, print the tail beside the row, and
+       take the agreement's final values from the same window.
+     - Not met yet. Two tries are recorded in loop-settled-window.md: a 0.2 ns step at 40 ns
+       with a 1.6 us run left 7.69 ps of tail and 22.84 % of agreement at slow, failed at fast,
+       and took over an hour of CPU a corner. The description of the run before the step is
+       corrected in doc/loop.md. Listed under lock-settled-window in signoff/pending.
+   * - R38
+     - The step fit cannot tell the ring's dead time from its pole, so the split moves from
+       run to run while the sum is stable, and the fit starts before the ring has settled.
+     - moderate
+     - One total lag fitted from a step at 65 ns with a record 32 ns past it, carried in the
+       model as a pure delay; the slow lag and the wrong-way start traced to their node.
+     - The model bench prints fit_ring_lag_ns at every corner (3.29, 4.64 and 2.14 ns at tt,
+       slow and fast), tests/test_fit.py and tests/test_steptrace.py, and the trace in
+       ring-lag-trace.md, which puts most of the lag on the bias's control follower.
+   * - R39
+     - R39_FINDING
+     - serious
+     - R39_FIX
+     - R39_COVER
+   * - R40
+     - A crash or time-out of the drift or duty bench passes CI, because every row they feed
+       is pending or a stretch row, and make check prints the parts' logs only when every
+       part has ended.
+     - serious
+     - ring_drift split into its met corners (tt and slow, binding) and the fast corner
+       (pending); the duty bench's trim step judged as a binding row that is met; each part
+       of make check printed as it ends.
+     - The rows ring_drift and trim_step in signoff/filar_twin.toml, and each part's log in
+       CI's output with its end time.
+   * - R41
+     - The records lag the last CI run: the pending list's ring-mismatch-spread cites an old
+       drawn f_high, the datasheet credits two plots to commits that did not draw the committed
+       copies, and R26's row still lists model_agreement as pending.
+     - minor
+     - Each record brought to the last CI run, and each plot named with the run that drew it.
+     - Reading at the next review. ring-mismatch-spread cites the drawn vco's lowest f_high in
+       its last run, the datasheet names the commits that drew lock_transient.png and
+       vco_layout.png, and R26's row cites model_agreement as met.
