@@ -99,39 +99,69 @@ C {lab_pin.sym} 940 790 0 0 {name=l49 lab=n}
 C {lab_pin.sym} 940 850 0 0 {name=l50 lab=vss}
 T {fixed load: same as C11} 1000 800 0 0 0.2 0.2 {}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M0pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 0 {name=l51 lab=switch0_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M0pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l51 lab=hold0_p}
 C {lab_pin.sym} 500 1000 0 0 {name=l52 lab=band0}
 C {lab_pin.sym} 540 970 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 540 1000 0 0 {name=l54 lab=vdd}
-T {bit 0 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=M0nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1030 0 0 {name=l55 lab=switch0_n}
-C {lab_pin.sym} 1340 1000 0 0 {name=l56 lab=band0}
-C {lab_pin.sym} 1380 970 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1380 1000 0 0 {name=l58 lab=vdd}
-T {bit 0 pull-up: same as M0pup} 1420 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M1pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1210 0 0 {name=l59 lab=switch1_p}
-C {lab_pin.sym} 500 1180 0 0 {name=l60 lab=band1}
-C {lab_pin.sym} 540 1150 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 540 1180 0 0 {name=l62 lab=vdd}
-T {bit 1 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1180 0 0 {name=M1nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1210 0 0 {name=l63 lab=switch1_n}
-C {lab_pin.sym} 1340 1180 0 0 {name=l64 lab=band1}
-C {lab_pin.sym} 1380 1150 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1380 1180 0 0 {name=l66 lab=vdd}
-T {bit 1 pull-up: same as M1pup} 1420 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M2pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1390 0 0 {name=l67 lab=switch2_p}
-C {lab_pin.sym} 500 1360 0 0 {name=l68 lab=band2}
-C {lab_pin.sym} 540 1330 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 540 1360 0 0 {name=l70 lab=vdd}
-T {bit 2 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1360 0 0 {name=M2nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1390 0 0 {name=l71 lab=switch2_n}
-C {lab_pin.sym} 1340 1360 0 0 {name=l72 lab=band2}
-C {lab_pin.sym} 1380 1330 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1380 1360 0 0 {name=l74 lab=vdd}
-T {bit 2 pull-up: same as M2pup} 1420 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M0pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1030 0 0 {name=l55 lab=switch0_p}
+C {lab_pin.sym} 700 1000 0 0 {name=l56 lab=switch0_p}
+C {lab_pin.sym} 740 970 0 0 {name=l57 lab=hold0_p}
+C {lab_pin.sym} 740 1000 0 0 {name=l58 lab=vdd}
+T {bit 0 hold: M0pg, on while the bit is low, feeds M0pd, a diode to the switch node. After the bit turns off the diode charges the node in a few ns, then carries only the switch's leakage in weak inversion, so the pair adds under 1 fF and a few uS to the ring node where the earlier 0.3/2 um pull-up added 6 to 8 fF and 18 to 30 uS. The ring's swing pumps the node to a level set by its top. M0pg blocks the diode's current while the bit is high. L is the least, and W of 0.4 um is the least that gives the shared stripe between them its minimum Metal1 area} 780 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=M0ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1030 0 0 {name=l59 lab=hold0_n}
+C {lab_pin.sym} 1340 1000 0 0 {name=l60 lab=band0}
+C {lab_pin.sym} 1380 970 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1000 0 0 {name=M0nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1030 0 0 {name=l63 lab=switch0_n}
+C {lab_pin.sym} 1540 1000 0 0 {name=l64 lab=switch0_n}
+C {lab_pin.sym} 1580 970 0 0 {name=l65 lab=hold0_n}
+C {lab_pin.sym} 1580 1000 0 0 {name=l66 lab=vdd}
+T {bit 0 hold: same as M0pg and M0pd} 1620 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M1pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1210 0 0 {name=l67 lab=hold1_p}
+C {lab_pin.sym} 500 1180 0 0 {name=l68 lab=band1}
+C {lab_pin.sym} 540 1150 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 540 1180 0 0 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1180 0 0 {name=M1pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1210 0 0 {name=l71 lab=switch1_p}
+C {lab_pin.sym} 700 1180 0 0 {name=l72 lab=switch1_p}
+C {lab_pin.sym} 740 1150 0 0 {name=l73 lab=hold1_p}
+C {lab_pin.sym} 740 1180 0 0 {name=l74 lab=vdd}
+T {bit 1 hold: same as M0pg and M0pd} 780 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1180 0 0 {name=M1ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1210 0 0 {name=l75 lab=hold1_n}
+C {lab_pin.sym} 1340 1180 0 0 {name=l76 lab=band1}
+C {lab_pin.sym} 1380 1150 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 1380 1180 0 0 {name=l78 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1180 0 0 {name=M1nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1210 0 0 {name=l79 lab=switch1_n}
+C {lab_pin.sym} 1540 1180 0 0 {name=l80 lab=switch1_n}
+C {lab_pin.sym} 1580 1150 0 0 {name=l81 lab=hold1_n}
+C {lab_pin.sym} 1580 1180 0 0 {name=l82 lab=vdd}
+T {bit 1 hold: same as M0pg and M0pd} 1620 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M2pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1390 0 0 {name=l83 lab=hold2_p}
+C {lab_pin.sym} 500 1360 0 0 {name=l84 lab=band2}
+C {lab_pin.sym} 540 1330 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 540 1360 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=M2pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1390 0 0 {name=l87 lab=switch2_p}
+C {lab_pin.sym} 700 1360 0 0 {name=l88 lab=switch2_p}
+C {lab_pin.sym} 740 1330 0 0 {name=l89 lab=hold2_p}
+C {lab_pin.sym} 740 1360 0 0 {name=l90 lab=vdd}
+T {bit 2 hold: same as M0pg and M0pd} 780 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1360 0 0 {name=M2ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1390 0 0 {name=l91 lab=hold2_n}
+C {lab_pin.sym} 1340 1360 0 0 {name=l92 lab=band2}
+C {lab_pin.sym} 1380 1330 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1380 1360 0 0 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1360 0 0 {name=M2nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1390 0 0 {name=l95 lab=switch2_n}
+C {lab_pin.sym} 1540 1360 0 0 {name=l96 lab=switch2_n}
+C {lab_pin.sym} 1580 1330 0 0 {name=l97 lab=hold2_n}
+C {lab_pin.sym} 1580 1360 0 0 {name=l98 lab=vdd}
+T {bit 2 hold: same as M0pg and M0pd} 1620 1340 0 0 0.2 0.2 {}
