@@ -295,7 +295,30 @@ Under the planted fault tests/faults/band_bit_swapped.patch, which drives the ba
 
 ### Band switching
 
-Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch pulls the switch node to vss while the bit is high. While the bit is low a pmos pull-up (0.3 um by 2 um), gated by the same bit, holds the switch node at vdd, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md).
+Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch pulls the switch node to vss while the bit is high. While the bit is low, a pmos gated by the same bit feeds a pmos diode to the switch node (each 0.4 um by 0.13 um), so the node is held near vdd less a threshold, and its level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md). The hold pairs replace 0.3/2 um pull-ups, whose gate loaded the ring (vco-bank-hold-load.md).
+
+The off bank's load bench (`make bench BENCH=bank_load CORNER=CORNER`, bench/bank_load.spice) drives both ring nodes of one bank in antiphase at 500 MHz, 0.2 V under vdd, with every bit low through kit buffers. It reads the bank's admittance into one ring node and that of a reference with the same capacitors, switches and wire load, whose switch nodes are held at the bank's own level through 1 H. The difference is the hold pairs' load. Each run covers -40 and 125 C.
+
+| Figure, schematic, -40 C / 125 C | tt | slow | fast |
+|---|---|---|---|
+| Capacitance the hold pairs add to a ring node (fF) | 0.87 / 0.88 | 0.89 / 0.91 | 0.84 / 0.87 |
+| Loss the hold pairs add to a ring node (uS) | 0.002 / 0.62 | 0.002 / 0.09 | 0.004 / 2.25 |
+| Off bank on a ring node, fixed load included (fF) | 24.16 / 24.38 | 25.76 / 25.96 | 22.55 / 22.79 |
+| Off bank's loss on a ring node (uS) | 0.23 / 0.94 | 0.27 / 0.43 | 0.21 / 2.61 |
+| Bit 2 switch node at DC (V) | 1.05 / 0.99 | 0.97 / 0.94 | 1.14 / 1.06 |
+
+Run: `make bench BENCH=bank_load CORNER=CORNER` on commit 4840395 (2026-12-24). The 0.3/2 um pull-ups had added 3.7 to 7.0 fF and 18 to 30 uS in an AC deck of the same kind. The DC level is the one without the ring's swing. In a probe of the running ring at tt the swing pumps the node of bit 0 to 1.08 V on average (vco-bank-hold-load.md).
+
+The ring bench of signoff/filar_twin.toml on the schematic with the hold pairs (`signoff sim signoff/filar_twin.toml ring --corner CORNER`, commit 4840395, 2026-12-24) gives the figures below. Against the pull-ups (vco section) band 0 is 0.3, 1.3 and 2.8 % faster at tt, slow and fast.
+
+| Figure, ring bench, schematic | tt | slow | fast |
+|---|---|---|---|
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 287.60 | 305.62 | 295.73 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 831.68 | 834.24 | 825.02 |
+| Least overlap of adjacent bands (MHz) | 93.03 | 65.33 | 103.53 |
+| ngspice CPU time (s) | 986 | 868 | 945 |
+
+The CPU times were taken with up to seven ngspice runs on the machine's eight cores. One level at tt and three at slow, after bit 0 or bit 1 turned off, were still settling after the bench's wait and were timed again 40 ns later.
 
 The band-switching bench (`python -m filar.bench bench/band_switch.spice --corner CORNER`) runs the vco with its buffers, doubler, divider on clk1x and the driver with its bump-and-line load on clk2x, vctrl at the hold voltage that the pump's own divider gives, and the band code through kit buffers. In one transient it steps the code through 0, 4, 2, 3, 4, 6, 5, 7, 1 every 85 ns and times eight ring periods 50 ns after each step. It then times every band from power-up in a run of its own, at the same 50 ns, and prints both frequencies of every step and the largest difference. The search steps every 32 reference periods (640 ns), so the bench's 50 ns is the harder case.
 
@@ -358,28 +381,32 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
 
-The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. Their first drawing, with the gate bar below only, failed DRC with 24 pSD.i errors, one at each pull-up, and each pull-up now has a gate bar at both ends (layout-pullup-implant.md). The figures below include the pull-ups.
+The band bank's hold pairs sit in one column under c1 in each half of the stage cell, where the pull-ups that they replace sat, so the area did not change. Each pair is one two-finger pmos diffusion, the outer finger the diode with both gate bars on the switch node and the inner one gated by its band line. Each finger keeps a gate bar at both ends, as the pull-ups did, so that pSD covers the gates (layout-pullup-implant.md). The figures below include the hold pairs.
 
 | Cell | Size (um) | Devices |
 |---|---|---|
-| vco_cell (stage and band bank) | 26.0 x 20.45 | 27 |
-| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 108 |
+| vco_cell (stage and band bank) | 26.0 x 20.45 | 33 |
+| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 132 |
 | vco_bias | 70.2 x 57.9 | 54 |
 | vco_buffer | 19.2 x 16.3 | 30 |
 | vco_doubler | 25.64 x 20.3 | 48 |
-| vco | 19400 um² | 330 |
+| vco | 19400 um² | 350 (LVS) |
 
-signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring's highest frequency (band 0 at the window's low end) falls to 0.72 to 0.73 of the schematic's, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
+signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring's highest frequency (band 0 at the window's low end) falls to 0.71 to 0.72 of the schematic's, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 34 fF on S2 and S4).
 
 | Figure, drawn vco (extracted) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (MHz) | 257.5 | 275.3 | 262.6 | at most 430 |
-| Highest frequency (MHz) | 599.7 | 604.2 | 585.2 | at least 570 |
-| Least band overlap (MHz) | 85.4 | 61.1 | 95.2 | at least 20 |
-| Highest frequency over the schematic's | 0.723 | 0.734 | 0.729 | |
-| ngspice CPU time of the ring bench (s) | 849 | 903 | 912 | |
+| Lowest frequency (MHz) | 257.7 | 275.5 | 262.8 | at most 430 |
+| Highest frequency (MHz) | 587.3 | 596.3 | 585.0 | at least 570 |
+| Least band overlap (MHz) | 86.2 | 62.9 | 94.2 | at least 20 |
+| Highest frequency over the schematic's | 0.706 | 0.715 | 0.709 | |
+| ngspice CPU time of the ring bench (s) | 1826 | 2064 | 1879 | |
 
-Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run (ring-session-windows.md), the extracted ring read the same figures but f_high at slow, 604.21 MHz against 604.19. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+Run: `signoff run -j 3 signoff/vco.toml` on commit 4840395 (2026-12-24), with the band bank's hold pairs, extracted. It ended with SIGNOFF PASS, its layout fault (tests/faults/layout_band_via.patch) caught by LVS. The ratio row divides by the highest frequencies of the schematic's ring bench on the same commit (band bank section). Five levels at slow and one at tt, each after bit 0 or bit 1 turned off, were still settling after the ring bench's waits and were timed again 40 ns later. The CPU times were taken with up to seven ngspice runs on the machine's eight cores.
+
+The hold pairs did not bring back the drawn ring's highest frequency. With the 0.3/2 um pull-ups the same bench read 599.7, 604.2 and 585.2 MHz at tt, slow and fast (CI on commit 8baab94, 2026-12-24), and before the pull-ups 609.6, 601.8 and 606.5 MHz (commit 123d067, 2026-12-23). On the schematic the hold pairs raised band 0 by 0.3 to 2.8 %, but on the extracted vco they lowered it by 2.1 % at tt and 1.3 % at slow, so band 0 stays under 600 MHz at every corner. A probe of the extracted vco at tt puts about 1.3 % of the loss on the redrawn column's wiring, whose cause is not found yet, and 0.8 % on the switch nodes' lower level (vco-bank-hold-load.md). The extraction puts 6.2 to 6.4, 6.9 to 7.7 and 11.0 to 12.0 fF of wiring on the switch nodes of bits 0, 1 and 2, about 0.5 fF more than with the pull-ups, and the ring nodes' wiring did not change. vco_layout.png was drawn by `make layout-plot` from that commit's `make layout`.
+
+The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
 
 ## Start-up sequence
 
