@@ -12,7 +12,7 @@ Each pull-up was a pmos of 0.3 um by 2 um, on while its bit is low. Its strongly
 
 Each switch node is now held through two pmos devices of 0.4 um by 0.13 um in series. The inner one is gated by the bit and is on while the bit is low. The outer one is a diode to the switch node, which pulls the node up after the bit turns off and then conducts only in weak inversion, so it presents almost no conductance or capacitance. While the bit is high the gated device blocks the diode's current.
 
-The off bank's load bench (`make bench BENCH=bank_load CORNER=C`, bench/bank_load.spice) compares the bank with a copy whose switch nodes are held at the same level through 1 H. At tt, slow and fast, each at -40 and 125 C, the hold pairs add 0.84 to 0.91 fF and at most 2.3 uS to each ring node at 500 MHz (commit 4840395, 2026-12-24). On the schematic the ring bench's band 0 rose by 0.3, 1.3 and 2.8 % at tt, slow and fast against the pull-ups.
+The off bank's load bench (`make bench BENCH=bank_load CORNER=C`, bench/bank_load.spice) compares the bank with a copy whose switch nodes are held at the same level through 1 H. At tt, slow and fast, each at -40 and 125 C, the hold pairs add 0.84 to 0.91 fF and at most 2.3 uS to each ring node at 500 MHz (commit 4840395, 2026-12-24). On the schematic the ring bench's band 0 rose by 0.3, 1.3 and 2.8 % at tt, slow and fast against the pull-ups. The drift bench's margin at fast went back from -0.726 to -0.640 V (`signoff sim signoff/filar_twin.toml drift --corner fast`, same commit), still short of the window (doc/attempts.md).
 
 ## What is left
 
