@@ -329,8 +329,12 @@ The band-switching bench (`python -m filar.bench bench/band_switch.spice --corne
 | Band 4 after band 3, floating off nodes (MHz, against power-up) | 442.03 (444.97) | 453.89 (457.05) | 453.49 (456.49) |
 | Largest difference, gated pull-ups (%) | 0.015 | 0.033 | 0.013 |
 | Band 4 after band 3, gated pull-ups (MHz, against power-up) | 447.32 (447.37) | 459.24 (459.19) | 448.68 (448.74) |
+| Largest difference, hold pairs (%) | not run | 0.339 | not run |
+| Band 4 after band 3, hold pairs (MHz, against power-up) | not run | 456.05 (455.38) | not run |
 
 With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 (the bench on the bank before the pull-ups) and those with the pull-ups on the schematic of commit d58313f, on 2026-12-23. At slow the staircase runs 0.009 % fast even at band 7, where no bit is off, so about a third of the slow figure is the power-up run's own settling at 50 ns, not the bank.
+
+The hold pairs were run at slow only (`python -m filar.bench bench/band_switch.spice --corner slow`, equivalently `make bench BENCH=band_switch CORNER=slow`, commit 4840395, 2026-12-24). Every step after a bit turned off ran fast, by 0.230 % for band 2 after band 4 (bit 2 off), 0.146 % for band 4 after band 3, 0.101 % for band 5 after band 6 and 0.339 % for band 1 after band 7, where two bits turned off at once, against at most 0.031 % where bits only turned on. The diode's switch node therefore has not settled to the pull-up's 0.033 % by 50 ns at slow. The band search waits four reference periods (80 ns) after each bit before it counts fb_clk over 32, and 0.34 % is about a tenth of one count there. The tt and fast runs were not made.
 
 ### Buffers and doubler
 

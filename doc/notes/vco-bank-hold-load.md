@@ -25,6 +25,6 @@ On the drawn vco the hold pairs lowered band 0 instead, to 587.3, 596.3 and 585.
 
 About 1.3 % comes with the redrawn column, since the pull-up devices on the new wiring give 592.0 MHz where the old drawing gave 599.7 MHz. The extraction shows about 0.5 fF more wiring on each switch node and no change on the ring nodes, so that alone does not explain it, and the cause is not found yet. The other 0.8 % comes from the hold's level. The diode leaves the switch node about 0.15 V lower than the pull-up did, and the switch's drain junction then carries more capacitance. On the schematic the same probe read 831.4 to 831.7 MHz with the hold pairs and 829.4 to 829.5 MHz with the pull-ups, with the switch node at 1.08 V against 1.20 V, so the level costs less there than the pull-up's gate did.
 
-The diode also settles more slowly than the pull-up after a bit turns off. The ring bench waits 22, 30 and 60 ns after bit 0, 1 and 2 turns off (filar/ringtime.py), which the pull-up met. Levels after bit 0 or bit 1 turned off were still settling after those waits, and were timed again 40 ns later: five at slow and one at tt on the drawn vco, three at slow and one at tt on the schematic, each within 0.05 % then. That is within the band search's own wait of four reference periods (80 ns) before each count, but it adds to the ring bench's CPU time.
+The diode also settles more slowly than the pull-up after a bit turns off. The ring bench waits 22, 30 and 60 ns after bit 0, 1 and 2 turns off (filar/ringtime.py), which the pull-up met. Levels after bit 0 or bit 1 turned off were still settling after those waits, and were timed again 40 ns later: five at slow and one at tt on the drawn vco, three at slow and one at tt on the schematic, each within 0.05 % then. The band-switching bench at slow (`make bench BENCH=band_switch CORNER=slow`, commit 4840395) reads the ring 0.10 to 0.34 % fast 50 ns after a bit turns off, where the pull-ups left at most 0.033 %. The band search waits four reference periods (80 ns) before each count, and 0.34 % is about a tenth of one count of 32, but the node is not settled as closely as it was, and the reruns add to the ring bench's CPU time.
 
 A hold that keeps the node near vdd without loading the ring, and the wiring of the redrawn column, are still to be found.
