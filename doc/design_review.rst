@@ -506,10 +506,17 @@ and the records.
        slow and fast), tests/test_fit.py and tests/test_steptrace.py, and the trace in
        ring-lag-trace.md, which puts most of the lag on the bias's control follower.
    * - R39
-     - R39_FINDING
+     - The band bank's off-state pull-ups (pmos 0.3/2 um, on while their bit is low) put their
+       gates on the switch nodes through their channels and load the ring: 3.7 to 7 fF and 18 to
+       30 uS on each ring node at 500 MHz. The drawn vco's f_high at fast fell from 606.5 to
+       585.2 MHz, and the drift at fast grew from −0.645 to −0.726 V.
      - serious
-     - R39_FIX
-     - R39_COVER
+     - Hold each off node through about 1 MOhm or more with under about 1 fF at the ring
+       frequency that still settles within the band search's wait; a bench of the off bank's
+       load at every corner and both temperature ends.
+     - Not met yet. A gated minimum pmos diode cut the load to under 1 fF and 2.3 uS, but
+       lowered the drawn vco's f_high and settled more slowly, so it was not taken
+       (vco-bank-hold-load.md). Listed under bank-off-state-load in signoff/pending.
    * - R40
      - A crash or time-out of the drift or duty bench passes CI, because every row they feed
        is pending or a stretch row, and make check prints the parts' logs only when every
