@@ -31,11 +31,15 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 | Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.991 to 53.923 % | 46.713 to 54.050 % | 47.481 to 53.068 % | 48 to 52 % | duty CORNER |
 | Period step after trim, 8 mismatch samples (stretch, open) | 32.6 to 126.0 ps | 32.5 to 133.5 ps | 33.8 to 123.0 ps | 20 ps | duty CORNER |
 | Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
+| Routed logic: routing and DRC violations; worst setup and hold slack of slow and fast | 0; 4.542 ns; 0.085 ns | | | 0; at least 0 ns; at least 0 ns | flow 53835e8 |
+| Ring's total lag behind a vctrl step (model fit) | 3.29 ns | 4.64 ns | 2.14 ns | | model CORNER lag |
 | Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
 | Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.1 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
 | Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
 
 Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit b61e8fd with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
+
+Run "flow 53835e8" is the flow bench (`signoff sim signoff/filar_twin.toml flow`, the script of `make flow`) on commit 53835e8, 2026-12-24, and the datasheet's section Routed logic gives its cells, area and paths. Runs "model CORNER lag" are the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`) on commits 9a9d640 (tt), e5294a6 (slow) and 0558cae (fast), 2026-12-24, which fit one total lag from a settled step (doc/notes/ring-lag-trace.md). The lock figures are judged 0.6 to 1.0 us after the loop bench's phase step, where its tail remains, most of all at slow; a window where the tail has settled is not built yet (doc/notes/loop-settled-window.md, signoff/pending).
 
 Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
