@@ -19,6 +19,9 @@ class LoopFit:
 
     curves[band] holds the ring's frequency (Hz) against vctrl (V), vctrl rising; the ring slows
     as vctrl rises. up discharges vctrl, so a reference that leads speeds the ring up.
+    vco_delay is the ring's whole lag behind vctrl, fitted from a vctrl step and carried as a
+    pure delay. vco_pole_hz is a pole on the same path that only the hand-typed plan fits give.
+    The block fits leave it infinite, as a step cannot tell a pole from a delay.
     """
 
     icp_up: float
@@ -99,11 +102,11 @@ def filter_impedance(s, fit):
 
 
 def open_loop(f_hz, fit, kvco, ndiv):
-    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + te + td)) / (1 + s/wp)
+    """L(s) = Icp Z(s) (Kvco/N) / s · exp(-s (Tref/2 + te + tr)) / (1 + s/wp)
 
     Kvco in Hz/V, so Icp/(2π) · 2π Kvco needs no 2π. The exponential is the PFD's sampling
-    delay with the edge delay te of the reference and feedback paths and the dead time td from
-    vctrl to the ring's frequency; wp is the pole on that path.
+    delay with the edge delay te of the reference and feedback paths and the ring's lag tr
+    behind vctrl; wp is the plan fits' pole on that path.
     """
     s = 2j * math.pi * np.asarray(f_hz, dtype=float)
     delay = np.exp(-s * (fit.ref_period / 2 + fit.edge_delay + fit.vco_delay))
@@ -158,14 +161,14 @@ class TimeDomainLoop:
 
     Inside a period the filter and the ring are integrated in substeps. Each edge sets its
     flip-flop of the tristate PFD at its own time, the feedback edge after the edge delay, and
-    both clear reset_pulse after the later of the two edges. The ring follows vctrl after the
-    fitted dead time and through the fitted pole. With vc_hold asserted the pump is open and
+    both clear reset_pulse after the later of the two edges. The ring follows vctrl one lag
+    late, and through the pole of a plan fit. With vc_hold asserted the pump is open and
     both filter nodes sit at the hold voltage. Phase error is the feedback edge less the
     reference edge, positive when the feedback is late.
 
     start is the model's first instant and lead the time from it to the first reference edge,
     a whole period unless given. history, a function of time, gives vctrl before start, which
-    the ring still answers through its dead time and pole; vctrl is held there unless given.
+    the ring still answers through its lag; vctrl is held there unless given.
     """
 
     SUBSTEPS = 400
@@ -187,7 +190,7 @@ class TimeDomainLoop:
         if history is None:
             history = lambda at: self.vctrl
 
-        # Fill the dead time's delay line, one vctrl sample a substep up to start
+        # Fill the lag's delay line, one vctrl sample a substep up to start
         length = int(math.ceil(fit.vco_delay / self.step)) + 2
         self.delay_line = [float(history(start - self.step * back)) for back in range(length - 1, -1, -1)]
 
@@ -213,7 +216,7 @@ class TimeDomainLoop:
         return self.fit.frequency(self.band, self.vring)
 
     def _delayed(self):
-        """vctrl one dead time ago, interpolated on the delay line."""
+        """vctrl one lag ago, interpolated on the delay line."""
         back = self.fit.vco_delay / self.step
         whole = int(back)
         share = back - whole
@@ -264,7 +267,7 @@ class TimeDomainLoop:
             else:
                 self._pump(begin, end)
 
-            # Dead time and pole from vctrl to the ring
+            # Lag and pole from vctrl to the ring
             self.delay_line.append(self.vctrl)
             del self.delay_line[0]
             seen = self._delayed()
