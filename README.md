@@ -45,6 +45,10 @@ Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extract
 
 ### CI time and CPU
 
+On the machine of 2026-12-24 evening, `bash .ci/run` on a fresh clone of commit a06bb7a (the flow added, the ring's total lag in the model) CI_WALL. That machine ran the same decks about twice as slowly as the one behind every other time in this section: the ring bench at tt on unchanged code took 880 s of CPU against 434 s, a duty sample about 707 s against 342 s, the model bench 1461 to 1731 s against 690 to 861 s, and the loop bench 3167 to 3488 s a corner against 1374 to 1493 s, over the specification's 30 minutes a corner. At that speed the check's CPU, about 55,000 s, does not fit in an hour on 8 cores, and the cuts that can bring it back (the closed loop's two-run fallback and the duty bench's single preset transient) are listed in signoff/pending. CI_VERDICTS
+
+The rest of this section is the run before it, on the faster machine.
+
 `bash .ci/run` on the fresh clone of b61e8fd took 56 min 31 s of wall time on the machine's 8 cores, under the 60 minutes aimed at, against 66 min 38 s on commit 1fce412 earlier the same day and 116 min 21 s on commit 00f0fbe: about 30 s of set-up and the netlists and layout, then pytest (303 cases, 3186 s at the lowest priority), signoff/filar_twin.toml (spec check 2455 s, faults 904 s) and signoff/vco.toml (spec check 3197 s at a low priority) side by side. filar_twin.toml ended with SIGNOFF OPEN, every failure on the pending list, and vco.toml with SIGNOFF PASS. Every run of the whole design's check started at once under the bench priorities (Use, make check): the model bench ended 17 to 21 minutes in, the ring bench 25 to 29, the loop runs 29 to 31, the drift bench 33 to 37 and the 24 duty samples 40 to 41.5 minutes in; the faults then took 15 minutes, where the model bench at slow under the filter fault is the longest run, and the drawn vco's ring bench ended beside them, 52 to 54 minutes in. The ring runs' windows now come from the runs themselves (doc/notes/ring-session-windows.md), which cut the ring bench's CPU by 15 to 22 % and the model bench's by 6 to 14 % against attempt 4, with every figure within the digits in the table above but those marked in doc/attempts.md (CI within an hour). CPU time of each bench, ngspice on one thread, with the machine fully loaded:
 
 | Bench | tt | slow | fast |
@@ -75,7 +79,7 @@ Draw the vco in Magic from the kit's device generators (layout/*.tcl) into build
     make layout
     make layout-plot
 
-Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check. Each part's log is printed as soon as that part ends, with the time and whether it passed, so a run stopped by a time-out still shows the parts that finished; the pending list comes last. The whole design's configuration gets a job for each of its runs (CHECK_CORES in the Makefile), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples. The bench commands in signoff/filar_twin.toml give the loop and model benches the normal priority, the ring, drift, logic and flow benches nice 5 and the duty samples nice 10. pytest runs at nice 8 and the drawn vco's configuration at nice 10 (CHECK_NICE), on the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes. The target fails if any part fails.
+Run every test: the netlists and the layout, then pytest and `signoff run` on each configuration in signoff/ side by side, each part's output kept in its own log under build/check. Each part's log is printed as soon as that part ends, with the time and whether it passed, so a run stopped by a time-out still shows the parts that finished; the pending list comes last. The whole design's configuration gets a job for each of its runs (CHECK_CORES in the Makefile), so that all of them start at once and its three loop runs, the longest, do not wait behind the 24 duty samples. The bench commands in signoff/filar_twin.toml give the loop, model and flow benches the normal priority, the ring, drift and logic benches nice 5 and the duty samples nice 10. pytest runs at nice 8 and the drawn vco's configuration at nice 10 (CHECK_NICE), on the cores that the whole design's configuration leaves idle, most of all while its faults run. A priority changes only when a run gets the CPU, never what it computes. The target fails if any part fails.
 
     make check
 
