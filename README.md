@@ -18,14 +18,14 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 |---|---|---|---|---|---|
 | Lock error, last 20 reference cycles (transistor loop) | 13.86 ps | 77.02 ps | 27.69 ps | 100 ps | loop CORNER |
 | Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.298 mW | | | 16 mW (stretch 10) | loop tt |
-| Phase-step agreement of model and transistors | 4.36 % | 4.88 % | 4.07 % | 20 % | loop CORNER |
-| Loop bench CPU time, ngspice on one thread | 1493 s | 1374 s | 1448 s | 20 min planned | loop CORNER |
+| Phase-step agreement of model and transistors | 4.34 % | 4.66 % | 4.05 % | 20 % | loop CORNER a06bb7a |
+| Loop bench CPU time, ngspice on one thread (open on the slower machine) | 3460 s | 3221 s | 3365 s | 30 min a corner | loop CORNER a06bb7a |
 | Ring range, lowest to highest | 287.6 to 829.6 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER |
 | Least band overlap | 93.6 MHz | 63.8 MHz | 107.5 MHz | 20 MHz | ring CORNER |
 | Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.052 V | -0.726 V | 0 V | drift CORNER |
 | Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.19 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
-| Phase margin, worst ratio (model) | 56.8° | 58.2° | 58.4° | at least 50° | model CORNER |
-| Reference spur at the ring, worst ratio (model) | −54.2 dBc | −61.3 dBc | −48.5 dBc | −35 dBc | model CORNER |
+| Phase margin, worst ratio (model) | 56.87° | 58.22° | 58.45° | at least 50° | model CORNER a06bb7a |
+| Reference spur at the ring, worst ratio (model) | −54.1 dBc | −59.2 dBc | −48.5 dBc | −35 dBc | model CORNER a06bb7a |
 | Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
 | Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.3 ps | | 15 ps | model slow |
 | Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.991 to 53.923 % | 46.713 to 54.050 % | 47.481 to 53.068 % | 48 to 52 % | duty CORNER |
@@ -39,13 +39,13 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 
 Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit b61e8fd with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-Run "flow 53835e8" is the flow bench (`signoff sim signoff/filar_twin.toml flow`, the script of `make flow`) on commit 53835e8, 2026-12-24, and the datasheet's section Routed logic gives its cells, area and paths. Runs "model CORNER lag" are the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`) on commits 9a9d640 (tt), e5294a6 (slow) and 0558cae (fast), 2026-12-24, which fit one total lag from a settled step (doc/notes/ring-lag-trace.md). The lock figures are judged 0.6 to 1.0 us after the loop bench's phase step, where its tail remains, most of all at slow; a window where the tail has settled is not built yet (doc/notes/loop-settled-window.md, signoff/pending).
+Runs marked a06bb7a are the same benches in `bash .ci/run` on a fresh clone of commit a06bb7a (2026-12-24), where the ring's total lag had entered the model; in that run every other figure of the table read the same to its printed digits, and the loop bench's CPU was that of a machine about twice as slow (CI time and CPU, below). Run "flow 53835e8" is the flow bench (`signoff sim signoff/filar_twin.toml flow`, the script of `make flow`) on commit 53835e8, 2026-12-24, and the datasheet's section Routed logic gives its cells, area and paths. Runs "model CORNER lag" are the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`) on commits 9a9d640 (tt), e5294a6 (slow) and 0558cae (fast), 2026-12-24, which fit one total lag from a settled step (doc/notes/ring-lag-trace.md). The lock figures are judged 0.6 to 1.0 us after the loop bench's phase step, where its tail remains, most of all at slow; a window where the tail has settled is not built yet (doc/notes/loop-settled-window.md, signoff/pending).
 
 Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
 ### CI time and CPU
 
-On the machine of 2026-12-24 evening, `bash .ci/run` on a fresh clone of commit a06bb7a (the flow added, the ring's total lag in the model) CI_WALL. That machine ran the same decks about twice as slowly as the one behind every other time in this section: the ring bench at tt on unchanged code took 880 s of CPU against 434 s, a duty sample about 707 s against 342 s, the model bench 1461 to 1731 s against 690 to 861 s, and the loop bench 3167 to 3488 s a corner against 1374 to 1493 s, over the specification's 30 minutes a corner. At that speed the check's CPU, about 55,000 s, does not fit in an hour on 8 cores, and the cuts that can bring it back (the closed loop's two-run fallback and the duty bench's single preset transient) are listed in signoff/pending. CI_VERDICTS
+On the machine of 2026-12-24 evening, `bash .ci/run` on a fresh clone of commit a06bb7a (the flow added, the ring's total lag in the model) took 120 min 58 s of wall time (7258 s) on 8 cores and failed. That machine ran the same decks about twice as slowly as the one behind every other time in this section: the ring bench at tt on unchanged code took 880 s of CPU against 434 s, a duty sample about 707 s against 342 s, the model bench 1461 to 1731 s against 690 to 861 s, and the loop bench 3167 to 3488 s a corner against 1374 to 1493 s, over the specification's 30 minutes a corner. At that speed the check's CPU, an estimated 55,000 s, does not fit in an hour on 8 cores, and the cuts that can bring it back (the closed loop's two-run fallback and the duty bench's single preset transient) are listed in signoff/pending. In that run pytest passed (349 cases, ending 96 minutes in), the drawn vco's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its ring rows at every corner and its layout fault), and the whole design's configuration ended SIGNOFF FAIL only because the flow bench, at nice 5 among every other run, was stopped by its 30-minute time-out while routing, so its three rows gave no value. Its other failures (duty, jitter, ring_drift_fast) are on the pending list, and its three faults were caught. The flow bench now runs at the normal priority with a 120-minute time-out, and alone on a fresh clone of commit 99bda12 it met its three rows in 6 min 34 s (515 s of CPU); the whole check has not been run again on that commit. Each bench's CPU in that run: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s and a duty sample 596 to 675 s.
 
 The rest of this section is the run before it, on the faster machine.
 

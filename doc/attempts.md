@@ -178,6 +178,7 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | 4 | the ring search of the model bench and the drift points in paused runs of the ring; pytest at the lower priority | 66 min 38 s | `bash .ci/run` on a fresh clone of commit 1fce412, 2026-12-24 |
 | 5 | every run of the whole design's check started at once (37 jobs) under bench priorities, loop and model highest and duty samples lowest, the drawn vco's check and pytest below them; the ring bench as one paused run, and every paused run's later windows from its own fastest ring | 56 min 31 s | `bash .ci/run` on a fresh clone of commit b61e8fd, 2026-12-24 |
 | 6 | attempt 5 with the duty chain's counter flip-flop replaced by an inverter; not kept, since the tt and fast duty figures moved (duty-counter-load.md) | 56 min 34 s | `bash .ci/run` on a fresh clone of commit 93f6197, 2026-12-24 |
+| 7 | the flow bench added and the ring's total lag in the model, on a machine that runs the same decks about twice as slowly; the flow bench at nice 5 with a 30-minute time-out | 120 min 58 s, and the whole design's configuration failed, since the time-out stopped the flow bench's routing | `bash .ci/run` on a fresh clone of commit a06bb7a, 2026-12-24 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
 
@@ -190,3 +191,5 @@ The ring's paused run (ringtime.RingSession) came next. It times the levels that
 Attempt 4 took four minutes longer than attempt 3. Its loop runs started 21.5 minutes into the check against 18.5, its faults took 17 minutes against 16, and the ring bench and the duty samples, whose code had not changed, took 11 to 29 % more CPU (a duty sample 312 to 395 s against 257 to 331 s), while the loop runs and the drawn vco's ring bench took within 4 % of their CPU in attempt 3. The model bench at slow took 990 s against 977 s, so the saving of its paused run did not show in CI. Whether pytest's lower priority, which left the first 20 minutes to nine ngspice runs at once, or the shared machine slowed those runs has not been measured. The critical path stays the duty samples ahead of the loop runs in the check's queue, the loop runs themselves (the main transient at tt takes 69392 time points, at the 18 ps step cap nearly everywhere; a coarser cap was not tried, because the driver's 60 ps edges already read 2 to 4 ps off at that step, drv-edge-step.md), and the model bench under the filter fault. The bench CPU times are in the README.
 
 Attempt 5 came in under the hour. The whole design's configuration gets a job for each of its 37 runs, so that all start at once, and its bench commands set their priorities: the loop and model benches normal, the ring, drift and logic benches nice 5, the duty samples nice 10; the drawn vco's configuration runs at nice 10 and pytest at nice 15. A model of the check's queue, each run's CPU from attempt 4 shared among the running jobs by their priority weights, had given 61.3 minutes for attempt 4's set-up and 55.8 for this one. In the run the model bench ended 17 to 21 minutes in, the loop runs 29 to 31 and the duty samples 40 to 41.5, and the faults took 15 minutes, still set by the model bench at slow under the filter fault (845 s). The paused ring runs' later windows now come from the fastest ring timed so far in the run, and the ring bench is one such run (ring-session-windows.md): the ring bench took 394 to 477 s against 479 to 610 s, the band fault's 398 to 448 s against 560 to 634 s, and the model bench 690 to 861 s against 765 to 990 s. The figures that moved: the ring's least overlap 93.57 to 93.55 MHz at tt and 107.44 to 107.47 MHz at fast, f_low 287.61 to 287.59 MHz at tt, the drawn ring's f_high at slow 604.19 to 604.21 MHz, the model's bandwidths by at most 0.004 MHz and phase margins by at most 0.02°, the spur at fast −48.53 to −48.54 dBc, the jitter estimate 124.36 to 124.33 ps and the drift margin at slow 0.0521 to 0.0520 V. The loop, duty and logic figures did not move. The margin is 3.5 minutes. Two further cuts were tried and not taken. The duty chain's counter flip-flop gave way to the loop bench's inverter on commit 93f6197: CI took 56 min 34 s, the duty samples 2 to 3 % less CPU, and the tt and fast samples' figures moved by up to 0.08 % of duty and 1.0 ps of period step with the same codes, so the chain keeps the flip-flop (duty-counter-load.md). A coarser step cap on the loop deck was probed on 300 ns copies of the tt loop deck, run side by side (2026-12-24, outside the project's benches): a cap of 18.2 ps gave 17331 time points in 245 s, 36.4 ps 11351 points in 214 s and 60.6 ps 10468 points in 216 s. Halving the cap saves a third of the points but only 13 % of the CPU, since each point then takes more Newton iterations, and it would coarsen the edge times (drv-edge-step.md), so the cap stays.
+
+Attempt 7 ran on the machine of 2026-12-24 evening, which took 880 s for the ring bench at tt that took 434 s in attempt 5 on unchanged code. Its benches' CPU in one-thread ngspice: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s, and a duty sample 596 to 675 s, about 38,000 s for the whole design's rows, with the faults and the drawn vco's ring bench on top. pytest (349 cases) passed after 96 minutes at nice 8. The flow bench, at nice 5 among every other run, was still routing when its 30-minute time-out stopped it, so its three rows were not measured and the check failed. It now runs at the normal priority with a 120-minute time-out (commit 99bda12). At this machine's speed the check does not fit in an hour, nor within the 120 minutes of CI's hard limit, until the closed loop's two-run fallback and the duty bench's single preset transient cut its CPU (signoff/pending).
