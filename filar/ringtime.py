@@ -64,7 +64,7 @@ PUMP_BIAS = {"vbn": "vss", "vbcn": "vss", "ota_out": "vss", "vbp": "vdd", "vbcp"
 
 
 def ring_deck(vdd, band, vctrl, nsel, stop, wave=None):
-    """Ring with its buffers, doubler, divider and driver, vctrl from the bench.
+    """Ring with its buffers, doubler, the divider's input and driver, vctrl from the bench.
 
     band is a band, or a list of (time, band) that switches the band pins through kit buffers of
     their own. vctrl is a level, or a pwl text that steps it. With a wave file the deck writes
@@ -97,7 +97,7 @@ wrdata {wave} v(clk1x)
 {codes}
 vctrl vctrl 0 {source}
 xvco vctrl {pins(net, "band0 band1 band2 trim0 trim1 trim2 trim3")} clk2x clk1x vdd 0 vco
-xdiv clk1x {pins(net, "nsel0 nsel1")} fb_clk vdd 0 div
+xdiv clk1x vdd 0 div_input
 xdrv clk2x clk_out vddo 0 drv
 xload clk_out 0 bump_line_load
 xwclk2x clk2x 0 cparasitic C=12f
