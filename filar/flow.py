@@ -13,7 +13,6 @@ WORK = ROOT / "build" / "flow"
 RUN = ROOT / "flow" / "run.sh"
 STAGE = Path("ihp-sg13g2") / "filar_logic" / "base"
 CORNERS = ("slow", "fast")
-RUN_STOP = 3600
 
 
 class FlowError(Exception):
@@ -141,10 +140,13 @@ def children_cpu():
 
 
 def main():
+    # Run the flow without a time-out of its own
+    # The bench's time-out in the sign-off configuration is the only one, so that a slower
+    # machine cannot stop the flow here before that limit.
     print("flow: running flow/run.sh", flush=True)
     try:
-        ran = subprocess.run(["bash", str(RUN)], cwd=ROOT, timeout=RUN_STOP)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        ran = subprocess.run(["bash", str(RUN)], cwd=ROOT)
+    except OSError as error:
         print(f"flow: the flow could not run: {error}", file=sys.stderr)
         return 1
     cpu = children_cpu()
