@@ -13,6 +13,8 @@ The ring bench at tt (`signoff sim signoff/filar_twin.toml ring --corner tt`, co
 
 The model bench at slow (`signoff sim signoff/filar_twin.toml model --corner slow`, commit b8e8e85, 2026-12-25) read the same bands, lock voltages and Kvco to their printed digits as CI on commit a06bb7a, the same bandwidth, phase margin, spur and lock time, and a ring lag of 4.647 ns against 4.645 ns, in 1112 s of CPU. The jitter estimate moved from 124.3 to 123.0 ps, because the ring's impulse sensitivity, taken from kicked runs of the same deck, read Gamma_rms 0.516 against 0.522. The counter's own switching on clk1x no longer enters those runs.
 
+The drift bench at slow (`signoff sim signoff/filar_twin.toml drift --corner slow`, commit fd6959f) read a margin of 0.052 V, as in CI on commit a06bb7a, in 676 s of CPU against 1228 s there.
+
 Note that the ring decks run without mismatch, so leaving the counter out moves no draw of the kit's mismatch. The duty chain runs mismatch samples and draws in netlist order, so it keeps its divider.
 
 A larger time step is no shortcut. The same ring with a 40 ps step in place of 20 ps ran 0.11 % slow (728.23 MHz) and took more CPU (203.6 s), since each point took more Newton iterations.
