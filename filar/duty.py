@@ -27,13 +27,18 @@ CODE_SETTLE = 2.5e-9
 FINAL_CYCLES = 24
 
 # Detector threshold
-# The strobe comes 200 ns after the filters start from their preset, as in the detector's
-# block bench. The bracket, in average duty, holds the threshold (50.4 % by design) with
-# 3 sigma of the reference divider's and the comparator's mismatch on either side. A short
-# calibration run first finds how far the clock buffer moves the average from the set duty.
+# The bracket, in average duty, holds the threshold (50.4 % by design) with 3 sigma of the
+# reference divider's and the comparator's mismatch on either side. A short calibration run
+# at 50 % finds how far the clock buffer moves the average from the set duty, and sets the
+# bracket. That shift changes with the set duty (by 0.26 % between 50 % and 53 % at slow
+# sample 2), and a filter preset that far off was still settling at a 200 ns strobe (its
+# slow mode is about 90 ns at slow). So a second short run reads the shift at the bracket's
+# middle, and each run presets the filters from the shift read at the nearest set duty so
+# far. The filters then hold within 0.002 % of duty from 20 to 200 ns, and the strobe
+# comes 80 ns after the start.
 THRESHOLD_BRACKET = (49.6, 51.2)
 THRESHOLD_STEPS = 5
-STROBE = 200e-9
+STROBE = 80e-9
 DECISION = STROBE + 12e-9
 AVERAGE_SPAN = 20e-9
 CALIBRATION_STOP = 30e-9
@@ -53,23 +58,33 @@ CONTROL_SETTLE = 10e-9
 CONTROL_LEVELS = 6
 
 # Bracket levels
-# Two control levels 0.08 V apart are centred on the lock voltage expected from the chosen
-# band's frequency at the hold voltage. Near the lock point the ring's frequency falls by 0.57
-# to 0.65 of itself a volt (slow sample 4, tt sample 1, fast sample 3), and the expected voltage
-# came within 5 mV of the lock voltage. The curve bends by under 0.01 % of frequency across the
-# pair. When the pair misses the target, the six levels across the control window follow in
-# the same run. Each level's two halves must agree within 0.2 %, not the ring bench's 0.05 %:
-# a half holds only two periods, and on a settled ring the halves read up to 0.073 % apart
-# (fast sample 3), and moved by 0.04 % when only the run's pause points changed. The check
-# catches a level timed just after a band switch (0.43 %), not a vctrl step timed 3 ns early
-# (0.07 to 0.15 %).
+# The bracket spans 0.04 V either side of the lock voltage expected from the chosen band's
+# frequency at the hold voltage, which came 4 to 24 mV from the lock voltage (tt samples 1
+# and 2, slow sample 2). The ring is timed once at the bracket's middle, and vctrl steps to
+# the voltage that this frequency and a relative gain of 0.6 a volt give. Near the lock point
+# the ring's frequency falls by 0.52 to 0.66 of itself a volt (slow sample 2, tt sample 1),
+# so that step lands within about 0.15 % of the target. There the trim steps should read
+# within about 0.01 % of duty of those at the lock voltage, since 1.2 % off moved them by up
+# to 0.09 % (slow sample 2). The output's frequency over the trim steps then corrects vctrl
+# once more for the run at the chosen code when it lies over 0.05 % off. When the first step
+# lies outside the bracket, the six levels across the control window follow in the same run.
+# Each level's two halves must agree within 0.2 %, not the ring bench's 0.05 %: a half
+# holds only two periods, and on a settled ring the halves read up to 0.073 % apart (fast
+# sample 3), and moved by 0.04 % when only the run's pause points changed. The check catches
+# a level timed just after a band switch (0.43 %), not a vctrl step timed 3 ns early (0.07
+# to 0.15 %).
 RELATIVE_GAIN = 0.6
 BRACKET_STEP = 0.04
 HALVES_TOLERANCE = 2e-3
 
-# The first control level is timed from 55 ns, as in the ring bench. A level whose halves
-# disagree is timed again over the next 10 ns, at most twice.
+# The first control level of the closed search's staircase is timed from 55 ns, as in the
+# ring bench. In the chain run it is timed from 45 ns: from 39 ns the ring in the chain held
+# within 0.01 % (slow sample 2, band 2), and band 0 at tt moved by 0.06 % from 39 to 44 ns
+# and by up to 0.03 % after that (tt sample 1), as the band bank's off switch nodes rise
+# through their pull-ups. A level whose halves disagree is timed again over the next 10 ns,
+# at most twice.
 CONTROL_START = ringtime.RING_START - CONTROL_SETTLE
+LEVEL_START = 35e-9
 RETIMES = 2
 
 # Paused runs
@@ -195,6 +210,13 @@ def trim_figures(duty_by_code, code):
         raise DutyError(f"need the duty of all {CODES} codes, found {duty.size}")
     steps = np.diff(duty)
     return float(np.max(np.abs(steps))), float(duty[-1] - duty[code]), float(duty[code] - duty[0])
+
+
+def nearest_shift(shifts, duty):
+    """Return the shift of the average, in percent, read at the set duty nearest to duty."""
+    if not shifts:
+        raise DutyError("no calibration of the clock buffer's shift")
+    return shifts[min(shifts, key=lambda known: abs(known - duty))]
 
 
 def bisect_threshold(decide, low, high, steps):
@@ -454,6 +476,14 @@ def crossing_voltage(controls, frequencies, target):
                                  controls[segment - 1], controls[segment]))
 
 
+def lock_estimate(control, frequency, target):
+    """Return the control voltage expected to put the ring at target, from its frequency at
+    control and the relative gain."""
+    if not (frequency > 0 and target > 0):
+        raise DutyError(f"no lock voltage from a ring at {frequency / 1e6:.1f} MHz")
+    return control + (frequency / target - 1) / RELATIVE_GAIN
+
+
 def bracket_levels(vdd, hold, at_hold, target):
     """Return control levels around the lock voltage expected from the band's frequency at the hold voltage."""
     low, high = plan.control_window(vdd)
@@ -506,20 +536,27 @@ def detector_threshold(run_dir, vdd, vddo, frequency):
             raise DutyError("threshold run: too few clock cycles before the strobe")
         return 100.0 * average_level(time, clock, rises[0], rises[-1]) / vddo, wave
 
-    # Calibrate the clock buffer's shift of the average
-    ngspice.run(threshold_deck(vdd, vddo, frequency, 0.5, 0.5, CALIBRATION_STOP), run_dir,
-                name="threshold_calibration")
-    shift = average_duty(CALIBRATION_STOP)[0] - 50.0
-    print(f"duty: clock buffer moves the average by {shift:+.3f} %", flush=True)
+    # Calibrate the clock buffer's shift of the average at 50 % and at the bracket's middle
+    def calibrate(duty):
+        name = f"threshold_calibration_{1e3 * duty:.3f}".replace(".", "p")
+        ngspice.run(threshold_deck(vdd, vddo, frequency, duty, duty, CALIBRATION_STOP), run_dir, name=name)
+        return average_duty(CALIBRATION_STOP)[0] - 100 * duty
+
+    shifts = {0.5: calibrate(0.5)}
+    low, high = ((bound - shifts[0.5]) / 100 for bound in THRESHOLD_BRACKET)
+    middle = (low + high) / 2
+    shifts[middle] = calibrate(middle)
+    print("duty: clock buffer moves the average by " + ", ".join(
+        f"{shift:+.3f} % at {100 * duty:.3f} %" for duty, shift in shifts.items()), flush=True)
 
     def decide(duty):
-        preset = duty + shift / 100
+        preset = duty + nearest_shift(shifts, duty) / 100
         name = f"threshold_{1e3 * duty:.3f}".replace(".", "p")
         ngspice.run(threshold_deck(vdd, vddo, frequency, duty, preset, DECISION), run_dir, name=name)
         average, wave = average_duty(STROBE)
+        shifts[duty] = average - 100 * duty
         return average, int(wave["v(comp_out)"][-1] > vdd / 2)
 
-    low, high = ((bound - shift) / 100 for bound in THRESHOLD_BRACKET)
     return bisect_threshold(decide, low, high, THRESHOLD_STEPS)
 
 
@@ -593,7 +630,7 @@ def control_levels(chain, levels, band, from_start=False):
     frequencies, spreads, retimed = [], [], 0
     for index, volts in enumerate(levels):
         if from_start and index == 0:
-            start = CONTROL_START
+            start = LEVEL_START
         else:
             start = chain.now
             chain.set_control([(start, volts)])
@@ -669,27 +706,30 @@ def locked_trim(run_dir, vdd, vddo, ndiv, threshold, band, lock=None, guess=None
     """Find the lock voltage unless given, step the trim and run at the chosen code, all in one
     transient in the band.
 
-    Without a lock voltage the run starts with the bracket levels, then the wide staircase if
-    they miss the target, and vctrl then steps to the lock voltage read from the levels. With
-    one it starts there. Returns the lock voltage, whether the wide staircase ran with how many
-    control windows were timed again, the code table with its frequency, the search's code and codes tried, and the output figures at that
-    code.
+    Without a lock voltage the run times one level at the middle of the bracket and steps
+    vctrl to the voltage that it and the relative gain give, or times the wide staircase when
+    that voltage lies outside the bracket. The output's frequency while the trim steps then
+    corrects vctrl for the run at the chosen code. With a lock voltage the run starts there.
+    Returns the lock voltage, whether the wide staircase ran with how many control windows
+    were timed again, the code table with its frequency, the search's code and codes tried,
+    and the output figures at that code.
     """
     target = ndiv * plan.REF_HZ
     output = 2 * target
-    stop = (CONTROL_START + (CONTROL_LEVELS + 2) * (CONTROL_HOLD + RETIMES * CONTROL_SETTLE) + LOCK_SETTLE
-            + CODES * CODE_HOLD + FINAL_SETTLE + (FINAL_CYCLES + 3) / output + 1e-9)
+    stop = (LEVEL_START + (CONTROL_LEVELS + 2) * (CONTROL_HOLD + RETIMES * CONTROL_SETTLE) + LOCK_SETTLE
+            + CODES * CODE_HOLD + LOCK_SETTLE + (FINAL_CYCLES + 3) / output + 1e-9)
     wide, retimed = False, 0
-    chain = Chain(run_dir, vdd, vddo, ndiv - 9, [(0.0, band)], guess[0] if lock is None else lock,
+    centre = sum(guess) / 2 if lock is None else lock
+    chain = Chain(run_dir, vdd, vddo, ndiv - 9, [(0.0, band)], centre,
                   START_CODE if lock is None else 0, stop)
     try:
         if lock is None:
-            # Time the bracket levels, then the wide staircase if they miss
-            curve, retimed = control_levels(chain, guess, band, from_start=True)
-            try:
-                lock = crossing_voltage(guess, curve, target)
-            except Unbracketed as error:
-                print(f"duty: bracket levels: {error}; wide staircase follows", flush=True)
+            # Time the bracket's middle, then the wide staircase if the lock lies outside the bracket
+            curve, retimed = control_levels(chain, [centre], band, from_start=True)
+            lock = lock_estimate(centre, curve[0], target)
+            if not guess[0] <= lock <= guess[1]:
+                print(f"duty: lock voltage {lock:.3f} V expected outside the bracket; wide staircase follows",
+                      flush=True)
                 wide = True
                 levels = wide_levels(vdd)
                 curve, again = control_levels(chain, levels, band)
@@ -709,8 +749,15 @@ def locked_trim(run_dir, vdd, vddo, ndiv, threshold, band, lock=None, guess=None
         table, running, origin = code_table(wave["time"], wave["v(clk_out)"], vddo, begin)
         code, tried = search([average for _, _, average in table], threshold)
 
-        # Run at the chosen code, its cycles labelled as the steps' are
+        # Correct vctrl from the output while the trim stepped
         settled = chain.now + FINAL_SETTLE
+        if abs(running / output - 1) > ringtime.LOCK_TOLERANCE:
+            lock = lock_estimate(lock, running / 2, target)
+            print(f"duty: lock voltage corrected to {lock:.3f} V", flush=True)
+            chain.set_control([(chain.now, lock)])
+            settled = chain.now + LOCK_SETTLE
+
+        # Run at the chosen code, its cycles labelled as the steps' are
         chain.set_code([(chain.now, code)])
         wave = chain.finish(settled + (FINAL_CYCLES + 3) / output)
         start = cycle_start(wave["time"], wave["v(clk_out)"], vddo, origin, settled)

@@ -1,5 +1,7 @@
 """Duty bench: cycle duty, period step, trim search replay, threshold search"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -226,6 +228,82 @@ def test_threshold_search_lands_within_its_resolution():
         assert found == pytest.approx(threshold, abs=1.6 / 32)
 
 
+def test_nearest_shift_takes_the_closest_set_duty():
+    print("shifts read at 50 %, 52.4 % and 52.8 % of set duty")
+    shifts = {0.5: -2.65, 0.524: -2.40, 0.528: -2.43}
+    assert duty.nearest_shift(shifts, 0.525) == pytest.approx(-2.40)
+    assert duty.nearest_shift(shifts, 0.527) == pytest.approx(-2.43)
+    assert duty.nearest_shift(shifts, 0.51) == pytest.approx(-2.65)
+    # The same readings given in the other order pick alike
+    assert duty.nearest_shift(dict(reversed(list(shifts.items()))), 0.525) == pytest.approx(-2.40)
+    assert duty.nearest_shift(dict(reversed(list(shifts.items()))), 0.527) == pytest.approx(-2.43)
+
+
+class detector_runs:
+    """Stands in for the detector's runs: the clock buffer's shift of the average changes with
+    the set duty, and comp_out reads 1 above the threshold."""
+
+    def __init__(self, threshold, flat=False):
+        self.threshold, self.flat, self.runs = threshold, flat, []
+
+    @staticmethod
+    def shift(set_duty):
+        return -2.65 + 8.5 * (set_duty - 0.5)
+
+    def run(self, deck, run_dir, name="deck"):
+        high, period = (float(value) for value in re.search(r"pulse\(\S+ \S+ \S+ \S+ \S+ (\S+) (\S+)\)", deck).groups())
+        preset = float(re.search(r"v\(xdcd\.avg\)=(\S+)", deck).group(1)) / SUPPLY
+        stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+        set_duty = (high + duty.EDGE) / period
+        self.runs.append((name, set_duty, preset, stop))
+
+    def read(self, path):
+        name, set_duty, preset, stop = self.runs[-1]
+        average = 100 * set_duty + self.shift(set_duty)
+        cycles = int(stop / PERIOD) + 2
+        if self.flat:
+            time = np.linspace(0.0, stop + 2e-9, 50)
+            signal = np.zeros_like(time)
+        else:
+            time, signal = clock([PERIOD * average / 100] * cycles, [PERIOD * (1 - average / 100)] * cycles)
+        comp = np.full_like(time, SUPPLY if average > self.threshold else 0.0)
+        return {"time": time, "v(clk_out)": signal, "v(comp_out)": comp}
+
+
+def test_detector_threshold_presets_the_filters_from_the_nearest_shift(monkeypatch, tmp_path):
+    print("threshold 50.55 %, the buffer's shift 0.26 % smaller at 53 % than at 50 %")
+    runs = detector_runs(50.55)
+    monkeypatch.setattr(duty.ngspice, "run", runs.run)
+    monkeypatch.setattr(duty.edges, "read_wrdata", runs.read)
+    found = duty.detector_threshold(tmp_path, SUPPLY, SUPPLY, 1 / PERIOD)
+    assert found == pytest.approx(50.55, abs=1.6 / 32)
+    calibrations = [run for run in runs.runs if "calibration" in run[0]]
+    searches = [run for run in runs.runs if "calibration" not in run[0]]
+    assert len(calibrations) == 2 and len(searches) == duty.THRESHOLD_STEPS
+    assert all(stop == pytest.approx(duty.DECISION) for _, _, _, stop in searches)
+    # The first search run sits at the second calibration's set duty and starts settled
+    assert searches[0][1] == pytest.approx(calibrations[1][1])
+    for _, set_duty, preset, _ in searches:
+        average = set_duty + runs.shift(set_duty) / 100
+        assert abs(preset - average) < 4e-4
+    # The shift read at 50 % alone would have missed the first run's average by 0.2 %
+    first = searches[0][1]
+    assert abs(runs.shift(first) - runs.shift(0.5)) > 0.2
+
+
+def test_detector_threshold_fails_on_a_flat_clock(monkeypatch, tmp_path):
+    runs = detector_runs(50.55, flat=True)
+    monkeypatch.setattr(duty.ngspice, "run", runs.run)
+    monkeypatch.setattr(duty.edges, "read_wrdata", runs.read)
+    with pytest.raises(duty.DutyError, match="too few clock cycles"):
+        duty.detector_threshold(tmp_path, SUPPLY, SUPPLY, 1 / PERIOD)
+
+
+def test_nearest_shift_fails_without_a_calibration():
+    with pytest.raises(duty.DutyError):
+        duty.nearest_shift({}, 0.52)
+
+
 def test_threshold_search_fails_outside_the_bracket():
     with pytest.raises(duty.DutyError):
         duty.bisect_threshold(comparator(52.5, 0.0), 0.496, 0.512, 5)
@@ -366,17 +444,17 @@ class ring_record:
 
 
 def test_control_levels_time_a_steady_pair():
-    print("560 MHz until 65 ns and 540 MHz after, the second level set at 65.1 ns")
-    chain = ring_record([560e6] * 13 + [540e6] * 6)
+    print("560 MHz until 55 ns and 540 MHz after, the second level set at 55.1 ns")
+    chain = ring_record([560e6] * 11 + [540e6] * 6)
     frequencies, retimed = duty.control_levels(chain, [0.46, 0.54], 1, from_start=True)
     assert frequencies == pytest.approx([560e6, 540e6], rel=2e-3)
     assert retimed == 0
-    assert [time for time, _ in chain.controls] == pytest.approx([65.1e-9])
+    assert [time for time, _ in chain.controls] == pytest.approx([55.1e-9])
 
 
 def test_control_levels_time_a_settling_level_again():
     print("the first level moves by 0.5 % while its first window is timed, then holds")
-    blocks = [560e6] * 11 + [562.8e6] + [560e6] * 9
+    blocks = [560e6] * 9 + [562.8e6] + [560e6] * 11
     chain = ring_record(blocks)
     frequencies, retimed = duty.control_levels(chain, [0.46], 1, from_start=True)
     assert retimed == 1
@@ -387,6 +465,19 @@ def test_control_levels_fail_on_a_level_that_never_settles():
     blocks = [560e6 + 3e6 * index for index in range(30)]
     with pytest.raises(duty.DutyError, match="not settled"):
         duty.control_levels(ring_record(blocks), [0.46], 1, from_start=True)
+
+
+def test_lock_estimate_follows_the_relative_gain():
+    print("a ring 1.2 % fast at 0.50 V wants 0.02 V more at 0.6 a volt; 1.2 % slow, 0.02 V less")
+    assert duty.lock_estimate(0.50, 556.6e6, 550e6) == pytest.approx(0.52, abs=1e-9)
+    assert duty.lock_estimate(0.50, 543.4e6, 550e6) == pytest.approx(0.48, abs=1e-9)
+    assert duty.lock_estimate(0.47, 550e6, 550e6) == pytest.approx(0.47, abs=1e-12)
+
+
+def test_lock_estimate_fails_without_a_frequency():
+    for frequency in (0.0, -550e6, float("nan")):
+        with pytest.raises(duty.DutyError):
+            duty.lock_estimate(0.50, frequency, 550e6)
 
 
 def test_crossing_voltage_outside_the_levels_says_unbracketed():
