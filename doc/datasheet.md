@@ -149,18 +149,18 @@ The row's 124.391 ps misses the specification's 15 ps by a factor of 8.3. Most o
 
 The duty bench (filar/duty.py) measures the duty row and the period_step stretch row on the ring with its buffers and doubler, the divider, the driver into the bump-and-line load and the detector, one mismatch sample a run. Each sample gets the kit's mismatch models and its own fixed seed, and runs these steps:
 
-1. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 200 ns after its filters start. A short run calibrates the buffer's shift of the average, and five runs then bisect the average duty at which comp_out turns to 1.
+1. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 80 ns after its filters start. A short run calibrates the buffer's shift of the average at 50 % and sets the bracket, a second one reads the shift at the bracket's middle, and five runs then bisect the average duty at which comp_out turns to 1. Each run presets the filters from the shift read at the nearest set duty so far, so that they start within about 0.01 % of their final level.
 2. One transient of the chain holds vctrl at the pump's hold voltage and steps the band from 0 up, 14 ns a band after the bias has settled, and times the ring over the whole periods of the last 11 ns of each. From band 4 on, the run pauses after each band and replays the band search on the bands timed so far, and it times the next band only when the search asks for it.
-3. A second transient starts from power-up in the chosen band and takes two vctrl levels 0.08 V apart, centred on the lock voltage that the band's frequency at the hold voltage and a relative gain of 0.6 per volt predict. Each is held 20 ns and timed over the last 10 ns in two halves that must agree within 0.2 %, and a level whose halves disagree is held and timed over the next 10 ns, at most twice (control_retimed counts these). The lock voltage is read from the straight line through the pair. When the pair misses the target, six levels across the control window follow in the same transient, the lock voltage is read from a monotone cubic through them, and the bench prints control_wide = 1.
-4. In the same transient vctrl steps to the lock voltage, and 10 ns later the trim steps from code 0 to 15, 7.5 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
+3. A second transient starts from power-up in the chosen band at the lock voltage that the band's frequency at the hold voltage and a relative gain of 0.6 per volt predict, and times the ring from 45 to 55 ns in two halves that must agree within 0.2 %. A level whose halves disagree is timed over the next 10 ns, at most twice (control_retimed counts these). When the lock voltage that this frequency and the same gain give lies more than 0.04 V from the predicted one, six levels across the control window follow in the same transient, the lock voltage is read from a monotone cubic through them, and the bench prints control_wide = 1.
+4. In the same transient vctrl steps to that lock voltage, and 10 ns later the trim steps from code 0 to 15, 7.5 ns a code, through kit buffers driven by PWL sources with 50 ps edges. The last 5 ns of each code give the mean duty of the even and the odd output cycles and the average duty, which is the mean level of clk_out over whole cycles as a share of vddo (what the detector's filter sees).
 5. The four-bit search is replayed on the average duty of each code against the threshold. From code 8 and the top bit down, a bit is kept when the average lies below the threshold.
-6. The transient runs on at the chosen code, and from 2.5 ns after the change the bench prints the worst even and the worst odd cycle of 24, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
+6. The transient runs on at the chosen code. When the output's frequency over the trim steps lies more than 0.05 % from the target, vctrl steps once more by the relative gain with the code, and the run waits 10 ns rather than 2.5 ns. From then on the bench prints the worst even and the worst odd cycle of 24, both as duty_pct, and the largest difference of adjacent output periods, rising edge to rising edge or falling to falling (period_step_ps).
 
 The bench leads both transients through ngspice's pipe mode. It stops a run after each phase, reads the record and gives the PWL sources of vctrl and the trim their next changes, 0.1 ns after the stop.
 
 The kit draws each device's mismatch in netlist order, so the ring, divider and driver are the first instances of every chain deck and keep one draw through the runs of a sample. The detector is the first instance of the threshold deck, and its offset is taken from there (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
 
-In the CI run below, the lock voltage read from the pair put the output within 0.10 % of the target while the trim steps (1100.1 to 1101.1 MHz against 1100 MHz at tt and slow, 900.2 to 900.6 MHz against 900 MHz at fast), which the bench prints. No sample needed the six levels or timed a level again (control_wide and control_retimed read 0 in all 24 samples). The six-level staircase that the bench used before gave 1098.2 to 1101.6 MHz and 899.4 to 900.7 MHz in the CI run on commit f39eb65 (2026-12-23). The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
+In the CI run below, made when the lock voltage came from a pair of levels, it put the output within 0.10 % of the target while the trim steps (1100.1 to 1101.1 MHz against 1100 MHz at tt and slow, 900.2 to 900.6 MHz against 900 MHz at fast), which the bench prints. No sample needed the six levels or timed a level again (control_wide and control_retimed read 0 in all 24 samples). The six-level staircase that the bench used before gave 1098.2 to 1101.6 MHz and 899.4 to 900.7 MHz in the CI run on commit f39eb65 (2026-12-23). The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
 
 ### Results
 
@@ -196,6 +196,8 @@ Run: the duty bench of signoff/filar_twin.toml (`duty CORNER`) in `bash .ci/run`
 The duty row fails at every corner. Three of the sixteen cycles at tt, seven at slow and two at fast lie outside 48 to 52 %, and the worst is 54.050 % (slow sample 2, whose even cycles read 46.713 %). Every search ends where it should on its figures, and each sample's mean of even and odd cycles lies within 0.46 % of 50 %. The even and odd cycles are split by up to 7.3 % of duty, from the tap buffers' input offset, which the trim cannot reach (duty-tap-mismatch.md), and the period step reads 32.5 to 133.5 ps against the 20 ps stretch row. The detector's threshold lies between 50.178 and 50.574 % of vddo, moved from its design value of 50.4 % by the mismatch of the reference divider and the comparator. The largest step between adjacent codes is 0.441 to 0.651 %, under the 0.8 % to which the detector's half-step offset turns truncation into rounding. The range left on the far side of the chosen code falls to 0.47 % (slow sample 2, code 1) and 0.48 % (slow sample 6, code 1), so a sample with a larger offset would reach the end of the trim. A sample costs 257 to 331 s of one-thread ngspice, against the plan's 6 minutes. The chosen band moves from 1 to 3 between samples at tt because the ring's frequency itself moves by up to 15 % over mismatch (vco-mismatch-spread.md).
 
 Against the CI run on commit f39eb65 (2026-12-23), every sample kept its detector threshold and chose another trim code. The worst cycle moved from 53.674 to 54.050 %, the period step's range from 21.1 to 119.8 ps then to 32.5 to 133.5 ps now, and a sample's CPU time from 306 to 368 s then to 257 to 331 s now.
+
+The table comes from the bench before its cost was cut. On the shared machine of 2026-12-25, tt samples 1 and 2 and slow sample 2 took 498, 509 and 466 s of one-thread ngspice on commit 34ea653 (`python -m filar.duty` with the settings that signoff gives each sample), against 650, 639 and 592 s on commit cad2644, and every figure agreed within its resolution but slow sample 2's threshold, which moved by one bisection step (50.573 to 50.519 %) with its code unchanged (the note The duty bench's cost a sample).
 
 ### Driver supply apart from vdd
 
