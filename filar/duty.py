@@ -285,7 +285,7 @@ wrdata chain.dat v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(tr
 .options method=trap
 {plan.supplies(vdd, vddo=vddo)}
 xvco vctrl band0 band1 band2 trim0 trim1 trim2 trim3 clk2x clk1x vdd 0 vco
-xdiv clk1x nsel0 nsel1 fb_clk vdd 0 div
+xdiv clk1x vdd 0 div_input
 xdrv clk2x clk_out vddo 0 drv
 xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
 {code_pins(vdd, "nsel", 2, [(0.0, nsel)])}
@@ -293,14 +293,12 @@ xdcd clk_out comp_clk comp_out vdd vddo 0 dcd
 * strobe from the logic
 vstrobe src_strobe 0 {strobe_pwl(vdd, strobes)}
 xbuf_strobe comp_clk src_strobe vbench 0 sg13g2_buf_1
-* loads: bump and line, the logic's counter and comparator input, wires
+* loads: bump and line, the comparator's input, wires
 xload clk_out 0 bump_line_load
-xcount count count_b fb_clk count_b vbench vbench 0 sg13g2_dfrbp_1
 xcomp comp_sync comp_out vbench 0 sg13g2_buf_1
 xwclk2x clk2x 0 cparasitic C=12f
 xwclk1x clk1x 0 cparasitic C=6f
 xwout clk_out 0 cparasitic C=15f
-xwfb fb_clk 0 cparasitic C=8f
 {presets}
 .save v(clk_out) v(clk1x) v(comp_out) v(trim0) v(trim1) v(trim2) v(trim3)
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}

@@ -147,7 +147,7 @@ The row's 124.391 ps misses the specification's 15 ps by a factor of 8.3. Most o
 
 ## Duty cycle after trim
 
-The duty bench (filar/duty.py) measures the duty row and the period_step stretch row on the ring with its buffers and doubler, the divider, the driver into the bump-and-line load and the detector, one mismatch sample a run. Each sample gets the kit's mismatch models and its own fixed seed, and runs these steps:
+The duty bench (filar/duty.py) measures the duty row and the period_step stretch row on the ring with its buffers and doubler, the divider's input stage (bench/load.spice), the driver into the bump-and-line load and the detector, one mismatch sample a run. Each sample gets the kit's mismatch models and its own fixed seed, and runs these steps:
 
 1. The detector runs alone on a clock of set duty from a kit buffer on vddo, strobed through a kit buffer 80 ns after its filters start. A short run calibrates the buffer's shift of the average at 50 % and sets the bracket, a second one reads the shift at the bracket's middle, and five runs then bisect the average duty at which comp_out turns to 1. Each run presets the filters from the shift read at the nearest set duty so far, so that they start within about 0.01 % of their final level.
 2. One transient of the chain holds vctrl at the pump's hold voltage and steps the band from 0 up, 14 ns a band after the bias has settled, and times the ring over the whole periods of the last 11 ns of each. From band 4 on, the run pauses after each band and replays the band search on the bands timed so far, and it times the next band only when the search asks for it.
@@ -158,7 +158,7 @@ The duty bench (filar/duty.py) measures the duty row and the period_step stretch
 
 The bench leads both transients through ngspice's pipe mode. It stops a run after each phase, reads the record and gives the PWL sources of vctrl and the trim their next changes, 0.1 ns after the stop.
 
-The kit draws each device's mismatch in netlist order, so the ring, divider and driver are the first instances of every chain deck and keep one draw through the runs of a sample. The detector is the first instance of the threshold deck, and its offset is taken from there (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
+The kit draws each device's mismatch in netlist order, so the ring, the divider's input stage and the driver are the first instances of every chain deck and keep one draw through the runs of a sample. The detector is the first instance of the threshold deck, and its offset is taken from there (duty-mismatch-draw-order.md). The bench also prints the largest step between adjacent codes, the duty range left above and below the chosen code, the output frequency and ngspice's CPU time. You can run one sample outside signoff with `python -m filar.duty --corner tt`, which uses the typical models without mismatch.
 
 In the CI run below, made when the lock voltage came from a pair of levels, it put the output within 0.10 % of the target while the trim steps (1100.1 to 1101.1 MHz against 1100 MHz at tt and slow, 900.2 to 900.6 MHz against 900 MHz at fast), which the bench prints. No sample needed the six levels or timed a level again (control_wide and control_retimed read 0 in all 24 samples). The six-level staircase that the bench used before gave 1098.2 to 1101.6 MHz and 899.4 to 900.7 MHz in the CI run on commit f39eb65 (2026-12-23). The duty error of a tap is a fixed share of the period, so such an offset moves the duty by under 0.01 %.
 

@@ -92,3 +92,15 @@ The step is what bounds the cost: at 25 points an output period the trapezoidal 
 ## A label of the run at the chosen code
 
 In a development run of slow sample 2 the change from code 15 to code 1 swallowed one low pulse of clk_out (the output stayed high from 205.5 to 206.9 ns). The run at the chosen code counts its cycles from an even number of rising edges after the trim steps' first, so the lost edge swaps its even and odd labels against the code table's. The two duty_pct figures are the same, and only their order changes, which is why the table above pairs them by value. The bench was left as it is, since the row judges both figures alike.
+
+## The divider's input stage in the chain
+
+The chain's divider drives only the counter flip-flop that stands for the logic, so the chain now carries the divider's input stage instead (the inverter and the 20 fF of its clock net, as in the ring-only decks, ring-divider-input-load.md), and the counter and its wire go with it. That leaves 169 of the chain's transistors out and cuts a sample by another 30 %.
+
+| Sample | Code | Threshold (%) | Bands at the hold voltage (MHz) | Even / odd duty (%) | Period step (ps) | Largest trim step (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt 1 | 9 | 50.191 | 784.6, 686.3, 612.5, 543.5, 511.4 | 48.233 / 51.764 | 63.75 | 0.542 | 348 to 363 |
+| tt 2 | 3 | 50.543 | 692.5, 607.7, 540.8, 483.1, 448.3 | 53.805 / 46.883 | 126.11 | 0.538 | 348 to 363 |
+| slow 2 | 1 | 50.519 | 708.5, 617.4, 551.1, 485.5, 456.5 | 46.536 / 53.857 | 133.27 | 0.505 | 326 to 345 |
+
+Runs: `signoff sim signoff/filar_twin.toml duty --corner C --samples 2 -j 2` at tt and slow on the commit of this section, 2026-12-25, on the shared machine. The thresholds, codes and bands read as in the table above (band 4 of tt sample 1 at 511.4 against 510.0 MHz, read 3 ns after its switch), so the ring's draws held. Both cycles of each sample moved together by 0.11 to 0.17 % of duty, with the split between them within 0.02 %, because the kit draws in netlist order and the driver, which follows the divider in the deck, now gets other draws. That is a new sample of the driver's mismatch, not a change of the bench's figures, and the rows are judged on it from this commit on.
