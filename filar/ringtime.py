@@ -473,21 +473,24 @@ def slower_band(known, band):
     return max(slower) if slower else None
 
 
-def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE):
+def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERANCE, ring=None):
     """Find vctrl at which the ring runs at the target, by a secant search on the curve.
 
     known is a (vctrl, frequency) point of this band already measured, at the hold voltage. The
     ring slows as vctrl rises, so the window's end on the target's side brackets the target with
     it, which also shows that the band reaches the target inside the window. Secant steps inside
     that bracket follow, each a run that ends early, as the ring is no slower than the bracket's
-    slower end. tolerance is the share of the target within which the search stops.
+    slower end. tolerance is the share of the target within which the search stops. ring, a
+    function of band, vctrl and slowest, times the ring in place of a run of its own a point.
     """
+    if ring is None:
+        ring = lambda band, vctrl, slowest=None: ring_frequency(run_dir, vdd, band, vctrl, nsel, slowest=slowest)
     low, high = control_window(vdd)
     start, at_start = known
     if abs(at_start - target) < tolerance * target:
         return start, [known]
     end = low if at_start < target else high
-    at_end = ring_frequency(run_dir, vdd, band, end, nsel, slowest=at_start if end == low else None)
+    at_end = ring(band, end, slowest=at_start if end == low else None)
     print(f"  band {band}: {at_start / 1e6:.1f} MHz at {start:.3f} V, {at_end / 1e6:.1f} MHz at "
           f"{end:.2f} V", flush=True)
     if not min(at_start, at_end) <= target <= max(at_start, at_end):
@@ -499,7 +502,7 @@ def lock_voltage(run_dir, vdd, band, nsel, target, known, tolerance=LOCK_TOLERAN
         (v1, f1), (v2, f2) = points[-2], points[-1]
         guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         guess = min(max(guess, min(start, end)), max(start, end))
-        points.append((guess, ring_frequency(run_dir, vdd, band, guess, nsel, slowest=slowest)))
+        points.append((guess, ring(band, guess, slowest=slowest)))
         print(f"  band {band}: {points[-1][1] / 1e6:.2f} MHz at {guess:.4f} V", flush=True)
         if abs(points[-1][1] - target) < tolerance * target:
             break

@@ -1,5 +1,7 @@
 """Loop bench: band choice, lock and power figures, comparison with the model, inputs"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -92,6 +94,20 @@ def test_lock_voltage_lands_on_the_target_from_either_side(monkeypatch):
     vctrl, _ = ringtime.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, ring_curve(None, VDD, 1, 0.5, 2)))
     assert vctrl == pytest.approx(0.5 + 10 / 340, abs=1e-4)
     assert ring_curve.runs[1] == (pytest.approx(VDD - 0.4), None)
+
+
+def test_lock_voltage_times_the_ring_in_a_given_session(monkeypatch):
+    # The bench's paused ring run stands in for a run a point, with the same bounds
+    def no_run(*args, **kwargs):
+        raise AssertionError("a ring run of its own was started")
+
+    monkeypatch.setattr(ringtime, "ring_frequency", no_run)
+    ring_curve = curve(540, 340)
+    session = lambda band, vctrl, slowest=None: ring_curve(None, VDD, band, vctrl, 2, slowest)
+    vctrl, points = ringtime.lock_voltage(None, VDD, 1, 2, TARGET_MHZ * 1e6, (0.5, 540e6), ring=session)
+    assert vctrl == pytest.approx(0.5 - 10 / 340, abs=1e-4)
+    assert ring_curve.runs[0] == (0.3, pytest.approx(540e6))
+    assert points[0] == (0.5, 540e6) and len(points) == len(ring_curve.runs) + 1
 
 
 def test_lock_voltage_fails_where_the_band_misses_the_target(monkeypatch):
@@ -288,8 +304,8 @@ def model_run_file(path, fit, start_error, vctrl, vc1):
 def test_compare_finds_its_own_model_and_catches_a_doubled_current(tmp_path):
     # The run is the model itself from a 1 ns step with C1 20 mV high
     model_run_file(tmp_path, typed_fit(), 1e-9, 0.475, 0.475)
-    share, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
-    print(f"model against itself: {share * 100:.2f} %")
+    share, tail, response = loop.compare(tmp_path, VDD, typed_fit(), 1, 11, 40e-9)
+    print(f"model against itself: {share * 100:.2f} %, tail {tail * 1e12:.2f} ps")
     assert share < 0.01
     assert response["ref"][0] == pytest.approx(45e-9, abs=1e-12)
     assert response["errors"][0] == pytest.approx(1e-9, abs=5e-12)
@@ -326,6 +342,7 @@ class blocks:
 
     def __init__(self, up=19.1e-6, dn=18.9e-6):
         self.up, self.dn, self.asked = up, dn, []
+        self.parts = {"reference_buffer": 60e-12, "pfd": 250e-12, "divider": 210e-12, "and": 100e-12}
 
     def pump(self, run_dir, vdd, levels):
         self.asked.append(("pump", tuple(levels)))
@@ -338,7 +355,7 @@ class blocks:
 
     def edge_delay(self, run_dir, vdd, nsel, vctrl):
         self.asked.append(("delay", vctrl))
-        return 0.62e-9, {}
+        return 0.62e-9, dict(self.parts)
 
     def ring_step(self, run_dir, vdd, band, vctrl, nsel):
         self.asked.append(("step", band, vctrl))
@@ -350,7 +367,8 @@ def test_fit_takes_the_curve_from_the_ring_runs_and_the_blocks_at_the_lock_volta
     for name in ("pump", "edge_delay", "ring_step"):
         monkeypatch.setattr(fit, name, getattr(fake, name))
     monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
-    result = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
+    result, parts = loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6), (0.455, 550e6)], 0.455)
+    assert parts == fake.parts
     assert fake.asked == [("pump", (0.455,)), ("filter", 0.455), ("delay", 0.455), ("step", 1, 0.455)]
     assert list(result.curves[1][0]) == [0.3, 0.455, 0.532]
     assert result.frequency(1, 0.455) == pytest.approx(550e6)
@@ -374,3 +392,179 @@ def test_fit_fails_on_one_point_of_the_curve_or_a_failed_block(monkeypatch):
     monkeypatch.setattr(loop, "filter_fit", no_filter)
     with pytest.raises(ngspice.SimulationError, match="block fit"):
         loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
+
+    # The stand-in needs the divider's own delay
+    monkeypatch.setattr(loop, "filter_fit", fake.loop_filter)
+    del fake.parts["divider"]
+    with pytest.raises(ngspice.SimulationError, match="no divider part"):
+        loop.loop_fit(None, VDD, 2, 0.532, 1, [(0.532, 525e6), (0.3, 600e6)], 0.455)
+
+
+# Judged window and the model's tail in it
+
+def test_agreement_takes_its_final_values_from_the_judged_window():
+    # The run settles to 18 ps by edge 20 and then drifts; the window of edges 20 to 29 sees 18 ps
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(45)
+    run = decaying(45, 1e-9, 18e-12)
+    run[30:] += 40e-12
+    model = decaying(45, 1e-9, 18e-12)
+    window = (ref[20], ref[29])
+    assert loop.agreement(ref, run, ref, model, window) == pytest.approx(0.04, abs=2e-3)
+    with pytest.raises(edges.WaveformError, match="empty"):
+        loop.agreement(ref, run, ref, model, (ref[29], ref[20]))
+
+
+def test_window_tail_is_the_models_distance_from_its_own_final_value():
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(200)
+    model = -10e-12 - 183e-12 * np.exp(-np.arange(200) / 30.0)
+    window = (ref[60], ref[79])
+    tail = loop.window_tail(ref, model, window)
+    assert tail == pytest.approx(183e-12 * np.exp(-2.0), rel=1e-3)
+
+    # Either sign of tail reads the same
+    assert loop.window_tail(ref, -model, window) == pytest.approx(tail, rel=1e-9)
+
+
+def test_window_tail_fails_on_a_model_still_moving_or_too_short():
+    ref = 45e-9 + plan.REF_PERIOD * np.arange(120)
+    slow = 183e-12 * np.exp(-np.arange(120) / 100.0)
+    with pytest.raises(edges.WaveformError, match="still moves"):
+        loop.window_tail(ref, slow, (ref[60], ref[79]))
+    flat = np.zeros(120)
+    with pytest.raises(edges.WaveformError, match="past the judged window"):
+        loop.window_tail(ref, flat, (ref[95], ref[110]))
+    garbled = flat.copy()
+    garbled[3] = np.nan
+    with pytest.raises(edges.WaveformError, match="finite"):
+        loop.window_tail(ref, garbled, (ref[20], ref[39]))
+
+
+# Ring and divider stand-in
+
+def test_stand_in_curve_keeps_the_measured_points_and_the_end_slopes():
+    volts = np.array([0.3, 0.5285, 0.532])
+    hertz = np.array([624.26e6, 550.0e6, 548.86e6])
+    curve_volts, curve_hertz = loop.stand_in_curve(volts, hertz)
+    assert curve_volts.size == curve_hertz.size == loop.CURVE_POINTS
+    assert np.all(np.diff(curve_volts) > 0)
+    for volt, frequency in zip(volts, hertz):
+        assert np.interp(volt, curve_volts, curve_hertz) == pytest.approx(frequency, rel=1e-12)
+
+    # Beyond the ends the curve goes on along the end slopes, as the model's does
+    model = typed_fit()
+    model.curves = {2: (volts, hertz)}
+    for volt in (0.1, 0.42, 0.53, 0.7, 0.9):
+        assert np.interp(volt, curve_volts, curve_hertz) == pytest.approx(model.frequency(2, volt), rel=1e-9)
+
+
+def test_stand_in_curve_fails_on_a_bad_curve():
+    with pytest.raises(ngspice.SimulationError, match="rising"):
+        loop.stand_in_curve([0.5, 0.3], [550e6, 600e6])
+    with pytest.raises(ngspice.SimulationError, match="two or more"):
+        loop.stand_in_curve([0.5], [550e6])
+    with pytest.raises(ngspice.SimulationError, match="not positive"):
+        loop.stand_in_curve([0.3, 0.5], [550e6, np.nan])
+    with pytest.raises(ngspice.SimulationError, match="takes"):
+        loop.stand_in_curve(np.linspace(0.3, 0.8, 7), np.linspace(600e6, 500e6, 7))
+
+
+def test_stand_in_edge_width_gives_the_edge_time():
+    # 10 to 90 % of tanh(x / w) spans 2 atanh(0.8) w of the cosine, which moves at
+    # sin(5 pi / 11) 2 pi 50 MHz at its rising crossing
+    width = loop.stand_in_width(11, 60e-12)
+    assert width == pytest.approx(60e-12 * np.sin(5 * np.pi / 11) * 2 * np.pi * 50e6 / 2.1972, rel=1e-4)
+    assert loop.stand_in_width(11, 120e-12) == pytest.approx(2 * width, rel=1e-12)
+
+
+def test_stand_in_line_enters_the_fit_as_parameters():
+    model = typed_fit()
+    line = loop.stand_in_line(model, 1, 11, 3.65e-9, 80e-15)
+    assert line.startswith("xring vctrl fb_clk vdd 0 ringdiv ndiv=11 lag=3.650000e-09 cin=8.000000e-14 ")
+    assert re.search(r" v(\d)=0\.300000 f\1=0\.600375000 ", line)
+    assert "f8=" in line and "f9=" not in line
+
+
+# Ten-cycle run
+
+def ring_and_divider(ndiv, ring_period=1 / 550e6, cycles=10, skip=None):
+    ring = 5e-9 + ring_period * np.arange(ndiv * cycles + 1)
+    feedback = ring[::ndiv] + 0.3e-9
+    if skip is not None:
+        feedback = np.delete(ring[::ndiv], skip) + 0.3e-9
+    return ring, feedback[:-1]
+
+
+def test_divider_counts_are_the_ring_cycles_of_each_divider_cycle():
+    ring, feedback = ring_and_divider(11)
+    assert loop.divider_counts(ring, feedback) == [11] * 9
+    assert loop.divide_ratio(ring, feedback) == pytest.approx(11.0, rel=1e-9)
+
+    # A divider that drops an edge counts 22 there
+    ring, feedback = ring_and_divider(11, skip=4)
+    assert loop.divider_counts(ring, feedback) == [11, 11, 11, 22, 11, 11, 11, 11]
+    assert loop.divide_ratio(ring, feedback) == pytest.approx(99 / 8, rel=1e-9)
+    ring, feedback = ring_and_divider(9)
+    assert loop.divider_counts(ring, feedback) == [9] * 9
+
+
+def test_divider_counts_fail_without_edges_to_count():
+    ring, feedback = ring_and_divider(11)
+    with pytest.raises(edges.WaveformError, match="two or more"):
+        loop.divider_counts(ring, feedback[:1])
+    with pytest.raises(edges.WaveformError, match="start before"):
+        loop.divider_counts(ring[20:], feedback)
+    with pytest.raises(edges.WaveformError, match="too few"):
+        loop.divide_ratio(ring[:1], feedback)
+
+
+def speeding_ring(step_at, before=550e6, after=556e6, stop=120e-9):
+    """Ring edges at one frequency, then at another from step_at; vctrl 30 mV lower after it."""
+    first = np.arange(0.0, step_at, 1 / before)
+    second = first[-1] + 1 / after * np.arange(1, int((stop - first[-1]) * after) + 1)
+    time = np.linspace(0.0, stop, 12001)
+    vctrl = np.where(time < step_at, 0.53, 0.50)
+    return time, vctrl, np.concatenate([first, second])
+
+
+def test_correction_reads_the_ring_and_vctrl_on_either_side_of_the_stepped_edge():
+    ref = 1e-9 + plan.REF_PERIOD * np.arange(6)
+    time, vctrl, ring = speeding_ring(ref[3])
+    (f_before, v_before), (f_after, v_after) = loop.correction(time, vctrl, ring, ref, 3)
+    assert f_before == pytest.approx(550e6, rel=1e-6)
+    assert f_after == pytest.approx(556e6, rel=1e-4)
+    assert v_before == pytest.approx(0.53, abs=1e-4)
+    assert v_after == pytest.approx(0.50, abs=1e-4)
+    with pytest.raises(edges.WaveformError, match="whole reference cycle"):
+        loop.correction(time, vctrl, ring, ref, 5)
+    with pytest.raises(edges.WaveformError, match="ring edges"):
+        loop.correction(time, vctrl, ring[:5], ref, 3)
+
+
+def good_ten_cycles(**changes):
+    result = {"counts": [11] * 9, "ratio": 11.0, "ring_shift": 0.011, "vctrl_shift": -0.03,
+              "error_at_step": 1.0e-9, "error_last": 0.3e-9, "power": 4.3e-3}
+    result.update(changes)
+    return result
+
+
+def test_correction_faults_catch_a_wrong_count_or_sign():
+    assert loop.correction_faults(good_ten_cycles(), 11) == []
+    assert "not 11" in loop.correction_faults(good_ten_cycles(counts=[11, 11, 10, 11]), 11)[0]
+    assert "speed up" in loop.correction_faults(good_ten_cycles(ring_shift=-0.011), 11)[0]
+    assert "discharge" in loop.correction_faults(good_ten_cycles(vctrl_shift=0.03), 11)[0]
+    assert "grew" in loop.correction_faults(good_ten_cycles(error_last=1.2e-9), 11)[0]
+
+    # Counts from a divide by 9 are wrong for a divide by 11, and the other way round
+    assert loop.correction_faults(good_ten_cycles(counts=[9] * 9), 11)
+    assert not loop.correction_faults(good_ten_cycles(counts=[9] * 9), 9)
+    assert loop.correction_faults(good_ten_cycles(counts=[11] * 9), 9)
+
+
+def test_cycle_power_averages_whole_reference_cycles():
+    time = np.linspace(0.0, 240e-9, 24001)
+    # 2 mA on vdd, with a 10 mA spike of 1 ns in every reference cycle, and 1 mA on vddo
+    spike = (np.mod(time, plan.REF_PERIOD) < 1e-9) * 10e-3
+    power = loop.cycle_power(time, [-(2e-3 + spike), np.full_like(time, -1e-3)], VDD, 230e-9, 8)
+    assert power == pytest.approx(VDD * (3e-3 + 10e-3 / 20), rel=2e-3)
+    with pytest.raises(edges.WaveformError, match="does not hold"):
+        loop.cycle_power(time, [np.zeros_like(time)], VDD, 150e-9, 8)
