@@ -1,6 +1,7 @@
 """Loop bench: band choice, lock and power figures, comparison with the model, inputs"""
 
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -568,3 +569,33 @@ def test_cycle_power_averages_whole_reference_cycles():
     assert power == pytest.approx(VDD * (3e-3 + 10e-3 / 20), rel=2e-3)
     with pytest.raises(edges.WaveformError, match="does not hold"):
         loop.cycle_power(time, [np.zeros_like(time)], VDD, 150e-9, 8)
+
+
+def test_stand_in_runs_its_divider_at_the_curves_frequency_over_the_ratio(tmp_path):
+    # Band 1 at 0.7 V: 550 - 325 x 0.245 = 470.375 MHz, on the curve's last fitted segment,
+    # so fb runs at a period of 11 / 470.375 MHz, with its first edge where the phase is preset
+    model = typed_fit()
+    shutil.copy(loop.STAND_IN, tmp_path / loop.STAND_IN.name)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    deck = f"""* stand-in at a fixed vctrl
+.include {loop.STAND_IN.name}
+vdd vdd 0 1.2
+vctrl vctrl 0 0.7
+{loop.stand_in_line(model, 1, 11, 3.65e-9, 80e-15)}
+.ic v(xring.phase)=-0.25
+.tran 50p 120n 0 50p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata fb.dat v(fb_clk)
+.endc
+.end
+"""
+    ngspice.run(deck, tmp_path, name="stand_in")
+    wave = edges.read_wrdata(tmp_path / "fb.dat")
+    rising = edges.crossings(wave["time"], wave["v(fb_clk)"], VDD / 2, "rising")
+    period = 11 / 470.375e6
+    print(f"stand-in divider edges {rising * 1e9} ns")
+    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, period), rel=1e-3)
+    assert rising[0] == pytest.approx(0.25 * period + 20e-12, abs=30e-12)
