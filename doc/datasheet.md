@@ -25,16 +25,20 @@ The loop locks the divided ring (fb_clk) to ref_in. The ring's frequency falls a
 
 ## Closed loop
 
-The loop bench runs the whole deck on transistors at a corner from the band that the search would choose, with vctrl preset at the lock voltage. The reference starts in phase with the first divider edge and steps 1 ns ahead at its first edge after 200 ns, once the pump's and the ring's biases have settled, and the run lasts 1.2 us (loop.md). The model is compared from that edge (model-pfd-reset.md). Run: `loop CORNER` in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic. Every figure but the CPU time is the same as in the CI run on commit 5ba424a (2026-12-23).
+The loop bench closes the loop at each corner in the specification's two runs (loop.md), because the whole transistor loop, run until its phase step has settled, takes over 30 minutes a corner. The settling run has the PFD, pump and filter on transistors and the ring with its divider as a behavioural stand-in fitted at the corner. It starts at the lock voltage, takes a 1 ns phase step at about 200 ns and runs 3.5 us. Lock and the model's agreement come from it. The ten-cycle run has every block on transistors and runs ten reference cycles from lock with the reference stepped 1 ns ahead at its fifth edge. The count, the correction's sign and power come from it. Run: `loop CORNER` on commit d7864d9 (2026-12-25), schematic, the three corners side by side.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Output frequency (GHz) | 1.1 | 1.1 | 0.9 |
-| Band chosen, lock voltage (V) | 2, 0.5357 | 2, 0.5656 | 4, 0.5541 |
-| Largest phase error, last 20 reference cycles (ps) | 13.86 | 77.02 | 27.69 |
-| Phase-step agreement of model and transistors (%) | 4.36 | 4.88 | 4.07 |
-| Power of vdd and vddo (mW) | 4.298 | 3.763 | 4.629 |
-| ngspice CPU time of the bench (s) | 1489 | 1414 | 1493 |
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| Output frequency (GHz) | | 1.1 | 1.1 | 0.9 |
+| Band chosen, lock voltage (V) | ring runs | 2, 0.5357 | 2, 0.5656 | 4, 0.5540 |
+| Largest phase error, last 20 reference cycles (ps) | settling | 11.52 | 5.49 | 13.71 |
+| Step's tail left in those cycles, from the model (ps) | settling | 0.15 | 0.53 | 0.03 |
+| Phase-step agreement of model and transistors (%) | settling | 1.53 | 4.29 | 1.80 |
+| Ring cycles in each divider cycle | ten-cycle | 11 | 11 | 9 |
+| Ring frequency change after a 1 ns reference lead (%) | ten-cycle | +1.801 | +1.086 | +2.110 |
+| vctrl change after a 1 ns reference lead (mV) | ten-cycle | −26.92 | −21.57 | −31.49 |
+| Power of vdd and vddo (mW) | ten-cycle | 4.330 | 3.794 | 4.657 |
+| ngspice CPU time of the bench (s) | all | 1339 | 1307 | 1421 |
 
 ## Loop model
 
