@@ -559,7 +559,7 @@ def cycle_power(time, currents, vdd, end, cycles, period=REF_PERIOD):
 
 
 def plot_lock(path, response, corner):
-    """Draw vctrl and C1, and the run's phase error with the model's from the comparison's start."""
+    """Draw the settling run's vctrl and C1, and its phase error with the model's from the comparison's start."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -570,14 +570,14 @@ def plot_lock(path, response, corner):
     top.plot(response["time"] * 1e6, response["vc1"], linewidth=0.8, label="C1")
     top.set_ylabel("voltage (V)")
     top.legend(fontsize=8)
-    bottom.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=0.8, label="transistors")
+    bottom.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=0.8, label="settling run")
     bottom.plot(response["ref"] * 1e6, response["model_errors"] * 1e12, marker="x", markersize=4,
                 linewidth=0.8, label="model from the run's state")
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=8)
-    top.set_title(f"Transistor loop at {corner}, schematic, and the model")
+    top.set_title(f"Settling run at {corner}, ring and divider behavioural, and the model")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

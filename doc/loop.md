@@ -1,6 +1,6 @@
 # Closed loop
 
-The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) closes the FILAR-TWIN loop at one corner in the two runs that the specification allows where the whole transistor loop, run until its phase step has settled, would take over 30 minutes a corner. On this machine each such run took 3167 to 3488 s of one-thread CPU (2026-12-24). The two runs are these:
+The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim` at tt) closes the FILAR-TWIN loop at one corner in the two runs that the specification allows where the whole transistor loop, run until its phase step has settled, would take over 30 minutes a corner. On this machine each such run took 3167 to 3488 s of one-thread CPU (`signoff sim signoff/filar_twin.toml loop --corner CORNER` on commit d6c9cc5, 2026-12-24). The two runs are these:
 
 - The settling run has the PFD, the pump and the filter on transistors, and the ring with its divider as a behavioural stand-in fitted at the corner. It starts from the preset codes and the lock voltage, takes a 1 ns phase step and runs for 3.5 us, until the step has settled. Lock and the model's agreement are judged on it.
 - The ten-cycle run has every block on transistors, as at the top level, and runs ten reference cycles from lock. It shows that the divider counts the ring's cycles correctly and that the loop corrects a phase step with the right sign. Power is taken from it.
@@ -45,6 +45,8 @@ The ten-cycle run is the whole deck on transistors in the chosen band, with the 
 - power_mw is the mean power of vdd and vddo over the last eight whole reference periods of the run.
 
 The bench prints an 'error:' line and exits non-zero when a count or a sign is wrong.
+
+With --from-hold or --release (`make acquisition`) the bench still runs the whole deck on transistors alone, from the hold voltage, and makes no comparison with the model.
 
 ## Figures
 
