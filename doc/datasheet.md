@@ -499,7 +499,7 @@ These figures come from flow/run.sh, the script of `make flow`, as run by the fl
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit b268d0e (2026-12-23), whose printed figures were not recorded. It shows the 1 ns step at 200 ns of the present bench. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit aba08cf.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. It shows the loop bench's settling run at tt (ring and divider behavioural, the PFD, pump and filter on transistors) with the model started from its state at the 1 ns step. The committed copy was drawn by `make plots` on commit 439dd95 (2026-12-25), which was stopped once the plot was written, during its ten-cycle run. The same settling run, by `make plots` on commit bfef43a, whose loop bench is that of 439dd95 apart from the plot's title and legend, printed 11.52 ps of lock error, 0.15 ps of tail and 1.53 % of agreement, as in the section Closed loop. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit aba08cf.
 
 ## Open items
 
