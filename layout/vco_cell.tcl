@@ -13,20 +13,15 @@ proc ringcell::fet {type name x y wf l nf {viadrn 100} {viasrc 100}} {
     return [filar::fet $type $name $x $y $wf $l $nf 1 viasrc $viasrc viadrn $viadrn viagate 100]
 }
 
-# Place a band pull-up: one finger with a gate bar at each end and the generator's
-# via on the outer stripe, which is the drain. With a bar at one end only, the ring
-# comes so close to the gate that pSD covers it by 0.22 um (pSD.i wants 0.30). The bars
-# are kept short and unjoined to the stripes so that the drain via clears them on
-# Metal1 and Metal2. The generator does not mirror, so the outer stripe is its left
-# one (D) on the n side and its right one (S) on the p side.
-proc ringcell::fet_up {name x y side} {
-    if {$side eq "n"} {
-        set vias {viadrn 100 viasrc 0}
-    } else {
-        set vias {viadrn 0 viasrc 100}
-    }
-    return [filar::fet sg13_lv_pmos $name $x $y 0.3 2.0 1 1 {*}$vias \
-        viagate 40 polycov 50 conn_gates 0 topc 1 botc 1]
+# Place a band hold pair: two fingers in series on one diffusion, the outer stripe
+# on the switch node, the inner one on vdd. The outer finger is the diode and the
+# inner one the gate device on its band line. Each finger has a bar at both ends, since
+# pSD must cover the gate by 0.30 um, and the bars stay unjoined (conn_gates 0). No
+# via comes from the generator, because its gate pads of neighbouring fingers sit
+# 0.08 um apart on Metal1.
+proc ringcell::fet_hold {name x y} {
+    return [filar::fet sg13_lv_pmos $name $x $y 0.4 0.13 2 1 viadrn 0 viasrc 0 \
+        viagate 0 polycov 50 conn_gates 0 topc 1 botc 1]
 }
 
 # Mirror an x coordinate about the cell's centre line
@@ -184,70 +179,108 @@ namespace eval ringcell {
         filar::via 2 $xb $yvbp
 
         # band switches, largest outside
-        set sw2 [fet sg13_lv_nmos sw2_$side [X 2.05] $yn 4.8 0.13 2]
-        set sw1 [fet sg13_lv_nmos sw1_$side [X 4.755] $yn 4.8 0.13 1]
-        set sw0 [fet sg13_lv_nmos sw0_$side [X 7.205] $yn 2.4 0.13 1]
+        set sw2 [fet sg13_lv_nmos sw2_$side [X 2.05] $yn 3.6 0.13 2]
+        set sw1 [fet sg13_lv_nmos sw1_$side [X 4.655] $yn 1.8 0.13 2 0 +60]
+        set sw0 [fet sg13_lv_nmos sw0_$side [X 7.255] $yn 0.9 0.13 2 0 100]
 
-        # switch 2: drains to its capacitor above, source to vss
+        # switch 2: the middle stripe is the drain, up to its capacitor, since two outer
+        # drains carried twice the junction and stripe coupling on the switch node
         lassign [dict get $sw2 sd] a b c
         set xdrain2 [X 1.54]
-        strap $yhigh $a $c [list $a $c]
+        strap $yhigh $b $xdrain2 [list $b]
         set outer [expr {$side eq "n" ? [dict get $sw2 ringleft] : [dict get $sw2 ringright]}]
-        strap $ylow $outer $b [list $b $outer]
+        if {$side eq "n"} {
+            set near $a
+            set far $c
+        } else {
+            set near $c
+            set far $a
+        }
+        strap $ylow $outer $far [list $far $outer]
+        filar::rect metal1 [expr {min($outer, $near)}] [expr {$yn - 0.18}] [expr {max($outer, $near)}] [expr {$yn + 0.18}]
         tie $outer $yn $yvss
         gate [X 2.05] $yband2 [dict get $sw2 gbot] 0.36
         filar::via 2 [X 2.05] $yband2
 
-        # switch 1: the stripe nearer the edge is the drain; the source is tied to the ring on Metal1
+        # switch 1: two fingers with the drain in the middle, up to its capacitor; each
+        # outer source is tied to the ring on Metal1. One finger of 4.8 um had put both
+        # of its stripes' junctions and a side of the ring beside the switch node.
+        lassign [dict get $sw1 sd] a b c
         set xdrain1 [X 4.5]
-        set xsource1 [X 5.01]
-        filar::via 2 $xdrain1 $yhigh
+        filar::via 2 $b $yn
         set ycap1 [expr {13.0 + $lift}]
-        filar::track metal3 0.36 $xdrain1 $yhigh $xdrain1 $ycap1
-        set inner [expr {$side eq "n" ? [dict get $sw1 ringright] : [dict get $sw1 ringleft]}]
-        filar::rect metal1 $xsource1 [expr {$yn - 0.18}] $inner [expr {$yn + 0.18}]
+        filar::track metal3 0.36 $b $yn $xdrain1 $yn
+        filar::track metal3 0.36 $xdrain1 $yn $xdrain1 $ycap1
+        set left [dict get $sw1 ringleft]
+        set right [dict get $sw1 ringright]
+        filar::rect metal1 $left [expr {$yn - 0.18}] $a [expr {$yn + 0.18}]
+        filar::rect metal1 $c [expr {$yn - 0.18}] $right [expr {$yn + 0.18}]
+        set inner [expr {$side eq "n" ? $right : $left}]
         tie $inner $yn $yvss
-        gate [X 4.755] $yband1 [dict get $sw1 gbot] 0.15
-        filar::via 2 [X 4.755] $yband1
-        cap_bar [X 4.755] [dict get $sw1 gtop]
+        gate [X 4.4] $yband1 [dict get $sw1 gbot] 0.15
+        filar::via 2 [X 4.4] $yband1
 
-        # switch 0: the stripe nearer the centre is the drain
-        set xdrain0 [X 7.46]
-        set xsource0 [X 6.95]
-        strap $ylow $xdrain0 [X 7.9] [list $xdrain0]
-        set outer [expr {$side eq "n" ? [dict get $sw0 ringleft] : [dict get $sw0 ringright]}]
-        filar::rect metal1 $outer [expr {$yn - 0.18}] $xsource0 [expr {$yn + 0.18}]
-        tie $outer $yn $yvss
-        gate [X 7.205] $yband0 [dict get $sw0 gbot] 0.15
-        filar::via 2 [X 7.205] $yband0
-        cap_bar [X 7.205] [dict get $sw0 gtop]
+        # switch 0: two fingers with the drain in the middle, across on Metal3 at mid
+        # height and down to c0's stack, since its stripe ends at ylow. Both sources and
+        # its ring join switch 1's ring and tie on Metal1, because a tie of its own would
+        # sit 0.2 um from switch 1's on Metal2.
+        lassign [dict get $sw0 sd] a b c
+        set xdrain0 $b
+        filar::via 2 $xdrain0 $yn
+        filar::track metal3 0.36 $xdrain0 $yn [X 7.9] $yn
+        filar::track metal3 0.36 [X 7.9] $yn [X 7.9] $ylow
+        if {$side eq "n"} {
+            set outer [dict get $sw1 ringright]
+            lassign [list $a [dict get $sw0 ringright] $c] near inner far
+        } else {
+            set outer [dict get $sw1 ringleft]
+            lassign [list $c [dict get $sw0 ringleft] $a] near inner far
+        }
+        filar::rect metal1 [expr {min($outer, $near)}] [expr {$yn - 0.18}] [expr {max($outer, $near)}] [expr {$yn + 0.18}]
+        filar::rect metal1 [expr {min($far, $inner)}] [expr {$yn - 0.18}] [expr {max($far, $inner)}] [expr {$yn + 0.18}]
+        gate [X 7.0] $yband0 [dict get $sw0 gbot] 0.15
+        filar::via 2 [X 7.0] $yband0
 
-        # pull-ups stacked in one column under c1, sharing their ring sides and n-well; the
-        # column's well meets the next cell's at the edge, since a gap under 0.62 um fails
-        # NW.b. The rows are 1.48 um apart (the ring's 1.78 um less one shared side), and
-        # the lowest keeps its ring where it was, clear of the switches below. Each drain
-        # leaves on Metal2 over the ring, level with its stripe.
-        set xup [X 2.16]
+        # hold pairs stacked in one column under c1, sharing their ring sides and n-well;
+        # the well meets the next cell's at the edge, since a gap under 0.62 um fails
+        # NW.b. The rows are 1.58 um apart (the ring's 1.88 um less one shared side),
+        # and the lowest keeps its ring where it was, clear of the switches below. The
+        # outer stripe stays where the drain of the earlier pull-up was, so each switch
+        # node leaves on Metal2 over the ring as before.
+        set xhold [X 1.48]
         set xexit [X 0.34]
-        foreach bit {2 1 0} y {13.745 15.225 16.705} xline {5.1 5.75 6.4} {
-            set up [fet_up up${bit}_$side $xup $y $side]
+        foreach bit {2 1 0} y {13.795 15.375 16.955} xline {5.1 5.75 6.4} {
+            set hold [fet_hold hold${bit}_$side $xhold $y]
+            set ytop [dict get $hold gtop]
+            set ybot [dict get $hold gbot]
 
-            # source to the ring side on Metal1
-            filar::rect metal1 [X 3.35] [expr {$y - 0.08}] [X 3.86] [expr {$y + 0.08}]
+            # inner stripe to the ring side on Metal1
+            filar::rect metal1 [X 1.99] [expr {$y - 0.08}] [X 2.50] [expr {$y + 0.08}]
 
-            # drain out over the ring; its Metal1 is widened to the minimum area
-            set ydrain $y
-            filar::rect metal1 [X 0.82] [expr {$y - 0.17}] [X 1.12] [expr {$y + 0.17}]
-            filar::track metal2 0.29 [X 0.97] $ydrain $xexit $ydrain
+            # shared stripe widened to the Metal1 minimum area
+            filar::rect metal1 [X 1.33] [expr {$y - 0.13}] [X 1.68] [expr {$y + 0.13}]
 
-            # gate: across on Metal2 to a riser clear of the other gates, down on Metal4 to its line
-            set ybar [expr {$y - 0.275}]
-            filar::track metal2 0.29 $xup $ybar [X $xline] $ybar
-            filar::track metal2 0.3 [X $xline] $ybar [X $xline] 12.6
+            # diode: both bars of the outer finger joined to the outer stripe on one
+            # Metal1 strip, with the switch node's via in its middle
+            filar::rect metal1 [X 0.79] [expr {$ybot - 0.08}] [X 1.15] [expr {$ytop + 0.08}]
+            filar::via 1 [X 0.97] $y
+            filar::track metal2 0.29 [X 0.97] $y $xexit $y
+
+            # gate device: Metal1 pads on both bars of the inner finger, widened inward to
+            # the minimum area; the lower one takes the via to the band line
+            set xgate [X 1.735]
+            foreach ybar [list $ybot $ytop] {
+                filar::rect metal1 [X 1.59] [expr {$ybar - 0.105}] [X 2.03] [expr {$ybar + 0.105}]
+            }
+            filar::rect via1 [expr {$xgate - 0.1}] [expr {$ybot - 0.1}] [expr {$xgate + 0.1}] [expr {$ybot + 0.1}]
+
+            # band line: across on Metal2 to a riser clear of the other gates, down on Metal4
+            filar::track metal2 0.29 $xgate $ybot [X $xline] $ybot
+            filar::track metal2 0.3 [X $xline] $ybot [X $xline] 12.6
             filar::riser 2 4 [X $xline] 12.6
             filar::track metal4 0.3 [X $xline] 12.6 [X $xline] [set yband$bit]
             filar::via 3 [X $xline] [set yband$bit]
-            set exit($bit) $ydrain
+            set exit($bit) $y
         }
 
         # drains: bit 2 down into c2's plate, bit 1 up into c1's, bit 0 over on Metal4 to c0's stack
@@ -255,13 +288,11 @@ namespace eval ringcell {
         filar::riser 2 5 $xexit 11.3
         filar::riser 2 5 $xexit $exit(1)
         filar::riser 2 4 $xexit $exit(0)
-        set ydrain0 17.3
-        filar::track metal4 0.3 $xexit $exit(0) $xexit $ydrain0
-        filar::track metal4 0.3 $xexit $ydrain0 [X 7.9] $ydrain0
-        filar::track metal4 0.3 [X 7.9] $ydrain0 [X 7.9] $ylow
+        filar::track metal4 0.3 $xexit $exit(0) [X 7.9] $exit(0)
+        filar::track metal4 0.3 [X 7.9] $exit(0) [X 7.9] $ylow
 
-        # column ring to vdd, off to the side of the top gate bar
-        tie [X 3.16] [expr {16.705 + 0.74}] $yvdd
+        # column ring to vdd at its top corner, clear of the top gate pads
+        tie [X 2.50] [expr {16.955 + 0.79}] $yvdd
 
         # capacitors: switched ones over their switches, the fixed one over vss
         set plates [list \

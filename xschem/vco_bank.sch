@@ -14,62 +14,62 @@ C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C0p model=cap_cmim w=2.805e-6 l=2.8
 C {lab_pin.sym} 100 70 0 0 {name=l1 lab=p}
 C {lab_pin.sym} 100 130 0 0 {name=l2 lab=switch0_p}
 T {bit 0 cap: 11.8 fF, 1 unit} 160 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M0p l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 100 0 0 {name=M0p l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 70 0 0 {name=l3 lab=switch0_p}
 C {lab_pin.sym} 500 100 0 0 {name=l4 lab=band0}
 C {lab_pin.sym} 540 130 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 540 100 0 0 {name=l6 lab=vss}
-T {bit 0 switch: 2.4 um a unit, Ron C well under the stage delay} 580 80 0 0 0.2 0.2 {}
+T {bit 0 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 580 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 100 0 0 {name=C0n model=cap_cmim w=2.805e-6 l=2.805e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 70 0 0 {name=l7 lab=n}
 C {lab_pin.sym} 940 130 0 0 {name=l8 lab=switch0_n}
 T {bit 0 cap: 11.8 fF, 1 unit} 1000 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M0n l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M0n l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 0 {name=l9 lab=switch0_n}
 C {lab_pin.sym} 1340 100 0 0 {name=l10 lab=band0}
 C {lab_pin.sym} 1380 130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1380 100 0 0 {name=l12 lab=vss}
-T {bit 0 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 80 0 0 0.2 0.2 {}
+T {bit 0 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 1420 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 280 0 0 {name=C1p model=cap_cmim w=3.966e-6 l=3.966e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 250 0 0 {name=l13 lab=p}
 C {lab_pin.sym} 100 310 0 0 {name=l14 lab=switch1_p}
 T {bit 1 cap: 23.6 fF, 2 units} 160 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 280 0 0 {name=M1p l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 280 0 0 {name=M1p l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 250 0 0 {name=l15 lab=switch1_p}
 C {lab_pin.sym} 500 280 0 0 {name=l16 lab=band1}
 C {lab_pin.sym} 540 310 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 540 280 0 0 {name=l18 lab=vss}
-T {bit 1 switch: 2.4 um a unit, Ron C well under the stage delay} 580 260 0 0 0.2 0.2 {}
+T {bit 1 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 580 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 280 0 0 {name=C1n model=cap_cmim w=3.966e-6 l=3.966e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 250 0 0 {name=l19 lab=n}
 C {lab_pin.sym} 940 310 0 0 {name=l20 lab=switch1_n}
 T {bit 1 cap: 23.6 fF, 2 units} 1000 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 280 0 0 {name=M1n l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 280 0 0 {name=M1n l=0.13u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 250 0 0 {name=l21 lab=switch1_n}
 C {lab_pin.sym} 1340 280 0 0 {name=l22 lab=band1}
 C {lab_pin.sym} 1380 310 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1380 280 0 0 {name=l24 lab=vss}
-T {bit 1 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 260 0 0 0.2 0.2 {}
+T {bit 1 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 1420 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=C2p model=cap_cmim w=5.61e-6 l=5.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 430 0 0 {name=l25 lab=p}
 C {lab_pin.sym} 100 490 0 0 {name=l26 lab=switch2_p}
 T {bit 2 cap: 47.2 fF, 4 units} 160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M2p l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 460 0 0 {name=M2p l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 430 0 0 {name=l27 lab=switch2_p}
 C {lab_pin.sym} 500 460 0 0 {name=l28 lab=band2}
 C {lab_pin.sym} 540 490 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 540 460 0 0 {name=l30 lab=vss}
-T {bit 2 switch: 2.4 um a unit, Ron C well under the stage delay} 580 440 0 0 0.2 0.2 {}
+T {bit 2 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 580 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 460 0 0 {name=C2n model=cap_cmim w=5.61e-6 l=5.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 430 0 0 {name=l31 lab=n}
 C {lab_pin.sym} 940 490 0 0 {name=l32 lab=switch2_n}
 T {bit 2 cap: 47.2 fF, 4 units} 1000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 460 0 0 {name=M2n l=0.13u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 460 0 0 {name=M2n l=0.13u w=7.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 430 0 0 {name=l33 lab=switch2_n}
 C {lab_pin.sym} 1340 460 0 0 {name=l34 lab=band2}
 C {lab_pin.sym} 1380 490 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1380 460 0 0 {name=l36 lab=vss}
-T {bit 2 switch: 2.4 um a unit, Ron C well under the stage delay} 1420 440 0 0 0.2 0.2 {}
+T {bit 2 switch: 1.8 um a unit in two fingers, the drain between them; Ron C stays far under the stage delay, and the off switch node carries a quarter less junction and overlap than at 2.4 um} 1420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 640 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 610 0 0 {name=l37 lab=p}
 C {lab_pin.sym} 100 670 0 0 {name=l38 lab=vss}
@@ -99,39 +99,69 @@ C {lab_pin.sym} 940 790 0 0 {name=l49 lab=n}
 C {lab_pin.sym} 940 850 0 0 {name=l50 lab=vss}
 T {fixed load: same as C11} 1000 800 0 0 0.2 0.2 {}
 C {iopin.sym} -200 340 0 0 {name=p7 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M0pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1030 0 0 {name=l51 lab=switch0_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M0pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 0 {name=l51 lab=hold0_p}
 C {lab_pin.sym} 500 1000 0 0 {name=l52 lab=band0}
 C {lab_pin.sym} 540 970 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 540 1000 0 0 {name=l54 lab=vdd}
-T {bit 0 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=M0nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1030 0 0 {name=l55 lab=switch0_n}
-C {lab_pin.sym} 1340 1000 0 0 {name=l56 lab=band0}
-C {lab_pin.sym} 1380 970 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1380 1000 0 0 {name=l58 lab=vdd}
-T {bit 0 pull-up: same as M0pup} 1420 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M1pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1210 0 0 {name=l59 lab=switch1_p}
-C {lab_pin.sym} 500 1180 0 0 {name=l60 lab=band1}
-C {lab_pin.sym} 540 1150 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 540 1180 0 0 {name=l62 lab=vdd}
-T {bit 1 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1180 0 0 {name=M1nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1210 0 0 {name=l63 lab=switch1_n}
-C {lab_pin.sym} 1340 1180 0 0 {name=l64 lab=band1}
-C {lab_pin.sym} 1380 1150 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 1380 1180 0 0 {name=l66 lab=vdd}
-T {bit 1 pull-up: same as M1pup} 1420 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M2pup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1390 0 0 {name=l67 lab=switch2_p}
-C {lab_pin.sym} 500 1360 0 0 {name=l68 lab=band2}
-C {lab_pin.sym} 540 1330 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 540 1360 0 0 {name=l70 lab=vdd}
-T {bit 2 pull-up: holds the off switch node at vdd; W of 0.3 um, the least that the generator draws clean, and L of 2 um keep it near 100 kOhm, which settles the node in tens of ns and, far above the ring node impedance through the capacitor, loads the ring little} 580 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1360 0 0 {name=M2nup l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1390 0 0 {name=l71 lab=switch2_n}
-C {lab_pin.sym} 1340 1360 0 0 {name=l72 lab=band2}
-C {lab_pin.sym} 1380 1330 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1380 1360 0 0 {name=l74 lab=vdd}
-T {bit 2 pull-up: same as M2pup} 1420 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M0pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1030 0 0 {name=l55 lab=switch0_p}
+C {lab_pin.sym} 700 1000 0 0 {name=l56 lab=switch0_p}
+C {lab_pin.sym} 740 970 0 0 {name=l57 lab=hold0_p}
+C {lab_pin.sym} 740 1000 0 0 {name=l58 lab=vdd}
+T {bit 0 hold: M0pg, on while the bit is low, feeds M0pd, a diode to the switch node, which pulls the node up after the bit turns off and then sits in weak inversion a threshold or less under vdd. With the bit high M0pg blocks the diode. Least L, and W of 0.4 um, the least that the drawn pair's Metal1 allows. The bank_load bench reads 0.97 to 1.04 fF and at most 1.6 uS added to each ring node by the three pairs at 500 MHz, at tt, slow and fast at -40 and 125 C} 780 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1000 0 0 {name=M0ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1030 0 0 {name=l59 lab=hold0_n}
+C {lab_pin.sym} 1340 1000 0 0 {name=l60 lab=band0}
+C {lab_pin.sym} 1380 970 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1000 0 0 {name=M0nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1030 0 0 {name=l63 lab=switch0_n}
+C {lab_pin.sym} 1540 1000 0 0 {name=l64 lab=switch0_n}
+C {lab_pin.sym} 1580 970 0 0 {name=l65 lab=hold0_n}
+C {lab_pin.sym} 1580 1000 0 0 {name=l66 lab=vdd}
+T {bit 0 hold: same as M0pg and M0pd} 1620 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1180 0 0 {name=M1pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1210 0 0 {name=l67 lab=hold1_p}
+C {lab_pin.sym} 500 1180 0 0 {name=l68 lab=band1}
+C {lab_pin.sym} 540 1150 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 540 1180 0 0 {name=l70 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1180 0 0 {name=M1pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1210 0 0 {name=l71 lab=switch1_p}
+C {lab_pin.sym} 700 1180 0 0 {name=l72 lab=switch1_p}
+C {lab_pin.sym} 740 1150 0 0 {name=l73 lab=hold1_p}
+C {lab_pin.sym} 740 1180 0 0 {name=l74 lab=vdd}
+T {bit 1 hold: same as M0pg and M0pd} 780 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1180 0 0 {name=M1ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1210 0 0 {name=l75 lab=hold1_n}
+C {lab_pin.sym} 1340 1180 0 0 {name=l76 lab=band1}
+C {lab_pin.sym} 1380 1150 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 1380 1180 0 0 {name=l78 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1180 0 0 {name=M1nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1210 0 0 {name=l79 lab=switch1_n}
+C {lab_pin.sym} 1540 1180 0 0 {name=l80 lab=switch1_n}
+C {lab_pin.sym} 1580 1150 0 0 {name=l81 lab=hold1_n}
+C {lab_pin.sym} 1580 1180 0 0 {name=l82 lab=vdd}
+T {bit 1 hold: same as M0pg and M0pd} 1620 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1360 0 0 {name=M2pg l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1390 0 0 {name=l83 lab=hold2_p}
+C {lab_pin.sym} 500 1360 0 0 {name=l84 lab=band2}
+C {lab_pin.sym} 540 1330 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 540 1360 0 0 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1360 0 0 {name=M2pd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1390 0 0 {name=l87 lab=switch2_p}
+C {lab_pin.sym} 700 1360 0 0 {name=l88 lab=switch2_p}
+C {lab_pin.sym} 740 1330 0 0 {name=l89 lab=hold2_p}
+C {lab_pin.sym} 740 1360 0 0 {name=l90 lab=vdd}
+T {bit 2 hold: same as M0pg and M0pd} 780 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 1360 0 0 {name=M2ng l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 1390 0 0 {name=l91 lab=hold2_n}
+C {lab_pin.sym} 1340 1360 0 0 {name=l92 lab=band2}
+C {lab_pin.sym} 1380 1330 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1380 1360 0 0 {name=l94 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1360 0 0 {name=M2nd l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1390 0 0 {name=l95 lab=switch2_n}
+C {lab_pin.sym} 1540 1360 0 0 {name=l96 lab=switch2_n}
+C {lab_pin.sym} 1580 1330 0 0 {name=l97 lab=hold2_n}
+C {lab_pin.sym} 1580 1360 0 0 {name=l98 lab=vdd}
+T {bit 2 hold: same as M0pg and M0pd} 1620 1340 0 0 0.2 0.2 {}
