@@ -311,19 +311,32 @@ Under the planted fault tests/faults/band_bit_swapped.patch, which drives the ba
 
 ### Band switching
 
-Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch pulls the switch node to vss while the bit is high. While the bit is low a pmos pull-up (0.3 um by 2 um), gated by the same bit, holds the switch node at vdd, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md).
+Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch (1.8 um a unit, in two fingers with the drain between them) pulls the switch node to vss while the bit is high. While the bit is low, a pmos gated by the same bit feeds a pmos diode to the switch node (each 0.4 um by 0.13 um). The diode pulls the node up after the bit turns off and then holds it in weak inversion, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md). The gated diodes replace 0.3/2 um pull-ups, whose gate loaded the ring (vco-bank-hold-load.md).
+
+The off bank's load bench (`make bench BENCH=bank_load CORNER=CORNER`, bench/bank_load.spice) drives both ring nodes of one bank in antiphase at 500 MHz, 0.2 V under vdd, with every bit low through kit buffers. It reads the bank's admittance into one ring node and that of a reference with the same capacitors, switches and wire load, whose switch nodes are held at the bank's own levels through 1 H, so the difference is the hold devices' load. Each run covers -40 and 125 C.
+
+| Figure, schematic, -40 C / 125 C | tt | slow | fast |
+|---|---|---|---|
+| Capacitance the three hold pairs add to a ring node (fF) | 0.99 / 1.01 | 1.01 / 1.04 | 0.97 / 0.99 |
+| Loss the hold pairs add to a ring node (uS) | 0.003 / 0.40 | 0.004 / 0.06 | 0.005 / 1.54 |
+| Off bank on a ring node, fixed load included (fF) | 19.29 / 19.39 | 20.61 / 20.69 | 17.96 / 18.08 |
+| Off bank's loss on a ring node (uS) | 0.10 / 0.54 | 0.12 / 0.20 | 0.09 / 1.71 |
+| Switch node of bit 0 at DC (V) | 1.12 / 1.10 | 1.02 / 1.05 | 1.21 / 1.18 |
+| Switch node of bit 2 at DC (V) | 1.07 / 1.02 | 0.98 / 0.97 | 1.16 / 1.10 |
+
+Run: `make bench BENCH=bank_load CORNER=CORNER` on commit 6ae46af (2026-12-25). The DC levels are without the ring's swing. The 0.3/2 um pull-ups had added 3.7 to 7.0 fF and 18 to 30 uS in an AC deck of the same kind, and the first gated diodes, with 2.4 um switches in one finger, left 22.55 to 25.96 fF of off bank on each ring node (commit 4840395).
 
 The band-switching bench (`python -m filar.bench bench/band_switch.spice --corner CORNER`) runs the vco with its buffers, doubler, divider on clk1x and the driver with its bump-and-line load on clk2x, vctrl at the hold voltage that the pump's own divider gives, and the band code through kit buffers. In one transient it steps the code through 0, 4, 2, 3, 4, 6, 5, 7, 1 every 85 ns and times eight ring periods 50 ns after each step. It then times every band from power-up in a run of its own, at the same 50 ns, and prints both frequencies of every step and the largest difference. The search steps every 32 reference periods (640 ns), so the bench's 50 ns is the harder case.
 
 | Figure (schematic) | tt | slow | fast |
 |---|---|---|---|
 | Largest difference, floating off nodes (%) | 1.80 | 1.94 | 1.73 |
-| Least difference after a bit turned off, floating off nodes (%) | 0.19 | 0.19 | 0.18 |
 | Band 4 after band 3, floating off nodes (MHz, against power-up) | 442.03 (444.97) | 453.89 (457.05) | 453.49 (456.49) |
 | Largest difference, gated pull-ups (%) | 0.015 | 0.033 | 0.013 |
 | Band 4 after band 3, gated pull-ups (MHz, against power-up) | 447.32 (447.37) | 459.24 (459.19) | 448.68 (448.74) |
+BANDSWITCH_ROWS
 
-With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 (the bench on the bank before the pull-ups) and those with the pull-ups on the schematic of commit d58313f, on 2026-12-23. At slow the staircase runs 0.009 % fast even at band 7, where no bit is off, so about a third of the slow figure is the power-up run's own settling at 50 ns, not the bank.
+With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 and those with the pull-ups on commit d58313f, on 2026-12-23. BANDSWITCH_TEXT
 
 ### Buffers and doubler
 
@@ -374,28 +387,29 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
 
-The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. Their first drawing, with the gate bar below only, failed DRC with 24 pSD.i errors, one at each pull-up, and each pull-up now has a gate bar at both ends (layout-pullup-implant.md). The figures below include the pull-ups.
+The band bank's hold pairs sit in one column under c1 in each half of the stage cell, where the pull-ups before them sat, so the area did not change. Each pair is one two-finger pmos diffusion, the outer finger the diode with both gate bars on the switch node and the inner one gated by its band line. Each finger keeps a gate bar at both ends so that pSD covers the gates (layout-pullup-implant.md). Every off switch node sits in series with its cap_cmim, and on the drawn ring 0.5 fF more on each of them costs 0.8 % of band 0 (vco-bank-hold-load.md). The switches are therefore drawn with the drain on the middle stripe of two fingers, at 1.8 um a unit, which takes 0.2, 0.9 and 2.1 fF of wiring off the switch nodes of bits 0, 1 and 2 against the drawing with pull-ups and halves their drain junctions. The figures below include the hold pairs.
 
 | Cell | Size (um) | Devices |
 |---|---|---|
-| vco_cell (stage and band bank) | 26.0 x 20.45 | 27 |
-| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 108 |
+| vco_cell (stage and band bank) | 26.0 x 20.45 | 33 |
+| vco_ring (four cells and the ring's wiring) | 104.0 x 31.85 | 132 |
 | vco_bias | 70.2 x 57.9 | 54 |
 | vco_buffer | 19.2 x 16.3 | 30 |
 | vco_doubler | 25.64 x 20.3 | 48 |
-| vco | 19400 um² | 330 |
+| vco | 19400 um² | 354 |
 
 signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitance only): DRC with no violation, LVS matched and the ring rows at every corner. The extracted ring's highest frequency (band 0 at the window's low end) falls to 0.72 to 0.73 of the schematic's, since every ring node carries about twice the schematic's estimate of its wiring (37 fF on X and Y, 33 fF on S2 and S4).
 
 | Figure, drawn vco (extracted) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (MHz) | 257.5 | 275.3 | 262.6 | at most 430 |
-| Highest frequency (MHz) | 599.7 | 604.2 | 585.2 | at least 570 |
-| Least band overlap (MHz) | 85.4 | 61.1 | 95.2 | at least 20 |
-| Highest frequency over the schematic's | 0.723 | 0.734 | 0.729 | |
-| ngspice CPU time of the ring bench (s) | 849 | 903 | 912 | |
+| Lowest frequency (MHz) | 257.9 | 276.2 | 262.9 | at most 430 |
+| Highest frequency (MHz) | 620.6 | 631.5 | 616.4 | at least 570 |
+| Least band overlap (MHz) | 85.7 | 61.3 | 93.5 | at least 20 |
+| ngspice CPU time of the ring bench (s) | 1615 | 1864 | 1703 | |
 
-Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run (ring-session-windows.md), the extracted ring read the same figures but f_high at slow, 604.21 MHz against 604.19. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+Run: `signoff run -j 2 signoff/vco.toml` on commit 6ae46af (2026-12-25), extracted, with the gated diodes and the 1.8 um switches. DRC, LVS, the extraction and the four ring rows passed. The run ended with SIGNOFF FAIL only because the layout fault's patch no longer applied to the redrawn stage cell. Commit fd759a2 brought the patch to the drawing, and `signoff run -j 1 signoff/vco.toml --only faults,drc,lvs,pex` on that commit passed with the fault caught by LVS. The ring rows were not run again there, since the patch changes no drawn shape. At slow, five levels were still settling after the ring bench's waits and were timed again 40 ns later: band 0 from power-up, as before the change, and four levels after bit 0 or bit 1 turned off (band 2 at 0.30 V, bands 1, 0 and 6 at 0.74 V). None was timed again at tt, and the fast run's log was not kept. The CPU times were taken on a shared and loaded machine, so they do not compare with CI's.
+
+With the 0.3/2 um pull-ups and 2.4 um switches the same bench read 257.5 to 599.7 MHz at tt, 275.3 to 604.2 MHz at slow and 262.6 to 585.2 MHz at fast (CI on commit 8baab94, 2026-12-24, and on b61e8fd with f_high at slow 604.21 MHz), with least overlaps of 85.4, 61.1 and 95.2 MHz and 849, 903 and 912 s of CPU. On commit 123d067 (2026-12-23), before the pull-ups, it read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. vco_layout.png was drawn by `make layout-plot` from `make layout` on commit 6ae46af. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
 
 ## Start-up sequence
 
@@ -495,7 +509,7 @@ These figures come from flow/run.sh, the script of `make flow`, as run by the fl
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit b268d0e (2026-12-23), whose printed figures were not recorded. It shows the 1 ns step at 200 ns of the present bench. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit aba08cf.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. The committed copy was drawn by `make plots` on commit b268d0e (2026-12-23), whose printed figures were not recorded. It shows the 1 ns step at 200 ns of the present bench. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit 6ae46af.
 
 ## Open items
 

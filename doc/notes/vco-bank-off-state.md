@@ -10,4 +10,4 @@ An off switch node had no DC path. From power-up it rose with the ring's common 
 
 ## Fix
 
-Each switch node gets a pmos pull-up to vdd, gated by its own bit, so it is on exactly while the switch is off. At 0.3 um by 2 um (the generator does not draw a 0.15 um finger clean) it is near 100 kOhm, far above the capacitor's impedance at the ring frequency, so it loads the ring little, and it settles the node well within the 50 ns that the bench allows. The same staircase now agrees with the power-up runs within 0.015 % at tt, 0.033 % at slow and 0.013 % at fast. About 0.01 % of the slow figure is common to band 7, which has no bit off.
+Each switch node gets a pmos pull-up to vdd, gated by its own bit, so it is on exactly while the switch is off. At 0.3 um by 2 um (the generator does not draw a 0.15 um finger clean) it is near 100 kOhm, and it settles the node well within the 50 ns that the bench allows. With the pull-ups the same staircase agreed with the power-up runs within 0.015 % at tt, 0.033 % at slow and 0.013 % at fast, and about 0.01 % of the slow figure is common to band 7, which has no bit off. Their gate, tied to the node through the channel, loads the ring by 3.7 to 7 fF, so a gated pmos diode holds the node now (vco-bank-hold-load.md).
