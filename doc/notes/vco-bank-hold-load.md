@@ -35,4 +35,4 @@ Probes of the same kind gave band 0 at 597.41 and 594.36 MHz at tt and fast with
 
 ## Settling after a bit turns off
 
-The diode charges the switch node fast up to about a threshold under vdd and then slowly in weak inversion, where its current meets the switch's leakage. Near that level its conductance is the leakage over n·kT/q, which is what keeps its load under a few uS, and also why it settles slowly. The band-switching run in the datasheet's Band switching shows how far the ring is from its power-up figure after the search's steps.
+The diode charges the switch node fast up to about a threshold under vdd and then slowly in weak inversion, where its current meets the switch's leakage. Near that level its conductance is the leakage over n·kT/q, which is what keeps its load under a few uS, and also why it settles slowly. This is not yet settled within the ring bench's waits. The band-switching bench at slow (`make bench BENCH=band_switch CORNER=slow`, commit 6ae46af) read the ring 0.125 to 0.385 % fast 50 ns after a bit turned off, against at most 0.033 % with the pull-ups, and the drawn vco's ring bench at slow timed four levels after bit 0 or bit 1 turned off again 40 ns later (none at tt). A settling time constant of a few ns needs a few uS of conductance at the hold level. Through the diode that takes 0.1 to 0.2 uA, which puts the node a threshold under vdd, and a linear element of a few hundred kOhm brings a gate or body of its own onto the switch node. A hold that settles within the waits without adding to the switch node is still to be found, and until then the ring bench's reruns and the search's 80 ns wait cover it.
