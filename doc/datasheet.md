@@ -337,7 +337,7 @@ The band-switching bench (`python -m filar.bench bench/band_switch.spice --corne
 | Largest difference, gated diodes and 1.8 um switches (%) | not run | 0.385 | not run |
 | Band 4 after band 3, gated diodes and 1.8 um switches (MHz, against power-up) | not run | 466.61 (465.79) | not run |
 
-With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 and those with the pull-ups on commit d58313f, on 2026-12-23. The gated diodes with the 1.8 um switches were run at slow only (`make bench BENCH=band_switch CORNER=slow` on commit 6ae46af, 2026-12-25, 29.5 min of wall time). Every step after a bit turned off ran fast: band 2 after band 4 (bit 2 off) by 0.277 %, band 4 after band 3 by 0.175 %, band 5 after band 6 by 0.125 % and band 1 after band 7 (bits 1 and 2 off) by 0.385 %, against at most 0.057 % where bits only turned on. The diode has therefore not settled the node 50 ns after a bit turns off at slow, where the pull-ups left at most 0.033 % and the first gated diodes 0.339 %. The ring bench of the drawn vco timed four such levels again 40 ns later at slow (Layout of the vco). The band search waits four reference periods (80 ns) after each bit before it counts fb_clk over 32, and 0.385 % is about an eighth of one count there.
+With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 and those with the pull-ups on commit d58313f, on 2026-12-23. The gated diodes with the 1.8 um switches were run at slow only (`make bench BENCH=band_switch CORNER=slow` on commit 6ae46af, 2026-12-25, 29.5 min of wall time). Every step after a bit turned off ran fast: band 2 after band 4 (bit 2 off) by 0.277 %, band 4 after band 3 by 0.175 %, band 5 after band 6 by 0.125 % and band 1 after band 7 (bits 1 and 2 off) by 0.385 %, against at most 0.057 % where bits only turned on. The diode has therefore not settled the node 50 ns after a bit turns off at slow, where the pull-ups left at most 0.033 % and the first gated diodes 0.339 %. The ring bench of the drawn vco timed four such levels again 40 ns later at slow (Layout of the vco). The band search waits four reference periods (80 ns) after each bit before it counts fb_clk over 32, and 0.385 % is about an eighth of one count there. The ring bench of the whole design on the schematic at fast (`signoff sim signoff/filar_twin.toml ring --corner fast` on commit 3a8bcaa, 2026-12-25, 866 s of CPU) read band 0 at 886.82 MHz at 0.3 V, band 7 at 295.86 MHz at the window's top and a least overlap of 102.01 MHz, against 802.6, 295.7 and 107.4 MHz with the pull-ups and 2.4 um switches (vco section). The schematic's band 0 at fast now runs 24 % above the 715 MHz that the plan keeps for it, and tt and slow were not run.
 
 ### Buffers and doubler
 
@@ -408,7 +408,7 @@ signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitanc
 | Least band overlap (MHz) | 85.7 | 61.3 | 93.5 | at least 20 |
 | ngspice CPU time of the ring bench (s) | 1615 | 1864 | 1703 | |
 
-Run: `signoff run -j 2 signoff/vco.toml` on commit 6ae46af (2026-12-25), extracted, with the gated diodes and the 1.8 um switches. DRC, LVS, the extraction and the four ring rows passed. The run ended with SIGNOFF FAIL only because the layout fault's patch no longer applied to the redrawn stage cell. Commit fd759a2 brought the patch to the drawing, and `signoff run -j 1 signoff/vco.toml --only faults,drc,lvs,pex` on that commit passed with the fault caught by LVS. The ring rows were not run again there, since the patch changes no drawn shape. At slow, five levels were still settling after the ring bench's waits and were timed again 40 ns later: band 0 from power-up, as before the change, and four levels after bit 0 or bit 1 turned off (band 2 at 0.30 V, bands 1, 0 and 6 at 0.74 V). None was timed again at tt, and the fast run's log was not kept. The CPU times were taken on a shared and loaded machine, so they do not compare with CI's.
+At fast the drawn ring's band 0 runs at 0.695 of the schematic's (Band switching). Run: `signoff run -j 2 signoff/vco.toml` on commit 6ae46af (2026-12-25), extracted, with the gated diodes and the 1.8 um switches. DRC, LVS, the extraction and the four ring rows passed. The run ended with SIGNOFF FAIL only because the layout fault's patch no longer applied to the redrawn stage cell. Commit fd759a2 brought the patch to the drawing, and `signoff run -j 1 signoff/vco.toml --only faults,drc,lvs,pex` on that commit passed with the fault caught by LVS. The ring rows were not run again there, since the patch changes no drawn shape. At slow, five levels were still settling after the ring bench's waits and were timed again 40 ns later: band 0 from power-up, as before the change, and four levels after bit 0 or bit 1 turned off (band 2 at 0.30 V, bands 1, 0 and 6 at 0.74 V). None was timed again at tt, and the fast run's log was not kept. The CPU times were taken on a shared and loaded machine, so they do not compare with CI's.
 
 With the 0.3/2 um pull-ups and 2.4 um switches the same bench read 257.5 to 599.7 MHz at tt, 275.3 to 604.2 MHz at slow and 262.6 to 585.2 MHz at fast (CI on commit 8baab94, 2026-12-24, and on b61e8fd with f_high at slow 604.21 MHz), with least overlaps of 85.4, 61.1 and 95.2 MHz and 849, 903 and 912 s of CPU. On commit 123d067 (2026-12-23), before the pull-ups, it read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. vco_layout.png was drawn by `make layout-plot` from `make layout` on commit 6ae46af. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
 
