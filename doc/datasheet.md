@@ -337,7 +337,7 @@ The band-switching bench (`python -m filar.bench bench/band_switch.spice --corne
 | Largest difference, gated diodes and 1.8 um switches (%) | not run | 0.385 | not run |
 | Band 4 after band 3, gated diodes and 1.8 um switches (MHz, against power-up) | not run | 466.61 (465.79) | not run |
 
-With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 and those with the pull-ups on commit d58313f, on 2026-12-23. The gated diodes with the 1.8 um switches were run at slow only (`make bench BENCH=band_switch CORNER=slow` on commit 6ae46af, 2026-12-25, 29.5 min of wall time). Every step after a bit turned off ran fast: band 2 after band 4 (bit 2 off) by 0.277 %, band 4 after band 3 by 0.175 %, band 5 after band 6 by 0.125 % and band 1 after band 7 (bits 1 and 2 off) by 0.385 %, against at most 0.057 % where bits only turned on. The diode has therefore not settled the node 50 ns after a bit turns off at slow, where the pull-ups left at most 0.033 % and the first gated diodes 0.339 %. The ring bench of the drawn vco timed four such levels again 40 ns later at slow (Layout of the vco). The band search waits four reference periods (80 ns) after each bit before it counts fb_clk over 32, and 0.385 % is about an eighth of one count there. The ring bench of the whole design on the schematic at fast (`signoff sim signoff/filar_twin.toml ring --corner fast` on commit 3a8bcaa, 2026-12-25, 866 s of CPU) read band 0 at 886.82 MHz at 0.3 V, band 7 at 295.86 MHz at the window's top and a least overlap of 102.01 MHz, against 802.6, 295.7 and 107.4 MHz with the pull-ups and 2.4 um switches (vco section). The schematic's band 0 at fast now runs 24 % above the 715 MHz that the plan keeps for it, and tt and slow were not run.
+With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 and those with the pull-ups on commit d58313f, on 2026-12-23. The gated diodes with the 1.8 um switches were run at slow only (`make bench BENCH=band_switch CORNER=slow` on commit 6ae46af, 2026-12-25, 29.5 min of wall time). Every step after a bit turned off ran fast: band 2 after band 4 (bit 2 off) by 0.277 %, band 4 after band 3 by 0.175 %, band 5 after band 6 by 0.125 % and band 1 after band 7 (bits 1 and 2 off) by 0.385 %, against at most 0.057 % where bits only turned on. The diode has therefore not settled the node 50 ns after a bit turns off at slow, where the pull-ups left at most 0.033 % and the first gated diodes 0.339 %. The ring bench of the drawn vco timed four such levels again 40 ns later at slow (Layout of the vco). The band search waits four reference periods (80 ns) after each bit before it counts fb_clk over 32, and 0.385 % is about an eighth of one count there. The ring bench of the whole design on the schematic at fast (`signoff sim signoff/filar_twin.toml ring --corner fast` on commit fd759a2, 2026-12-25, 866 s of CPU) read band 0 at 886.82 MHz at 0.3 V, band 7 at 295.86 MHz at the window's top and a least overlap of 102.01 MHz, against 802.6, 295.7 and 107.4 MHz with the pull-ups and 2.4 um switches (vco section). The schematic's band 0 at fast now runs 24 % above the 715 MHz that the plan keeps for it, and tt and slow were not run.
 
 ### Buffers and doubler
 
