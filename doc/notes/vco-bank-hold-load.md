@@ -1,30 +1,43 @@
-# Band bank pull-ups loading the ring
+# Band bank hold and its load on the ring
 
 ## What was seen
 
-With the gated pull-ups of vco-bank-off-state.md in the band bank, the ring's highest frequency fell by 1.1, 2.1 and 3.3 % on the schematic at tt, slow and fast, and the drawn vco's band 0 at fast fell from 606.5 to 585.2 MHz, 15.2 MHz above the 570 MHz of ring_high. The band drift margin at fast moved from -0.645 to -0.726 V.
+With the gated 0.3/2 um pull-ups of vco-bank-off-state.md in the band bank, the ring's highest frequency fell by 1.1, 2.1 and 3.3 % on the schematic at tt, slow and fast, and the drawn vco's band 0 at fast fell from 606.5 to 585.2 MHz, 15.2 MHz above the 570 MHz of ring_high. Each pull-up's strongly inverted channel ties its 0.6 um² gate to the switch node, and an AC deck at 500 MHz read 3.7 to 7.0 fF and 18 to 30 uS more on each ring node than an ideal 10¹¹ Ohm bias.
 
-## Cause
+A first hold (commit 4840395, 2026-12-24) put two 0.4/0.13 um pmos devices in series on each switch node, a gate device on the band line and a diode to the node, in a redrawn column. On the schematic band 0 rose by 0.3 to 2.8 %, but the drawn vco's band 0 fell to 587.3, 596.3 and 585.0 MHz at tt, slow and fast, against 599.7, 604.2 and 585.2 MHz with the pull-ups, and it was not taken.
 
-Each pull-up was a pmos of 0.3 um by 2 um, on while its bit is low. Its strongly inverted channel ties its 0.6 um² gate to the switch node, and that node sees the ring node through the bank's cap_cmim. An AC deck at 500 MHz read 3.7 to 7.0 fF and 18 to 30 uS more on each ring node than an ideal 10¹¹ Ohm bias did. The earlier note's claim that the pull-up loads the ring little was wrong.
+## Cause of the drawn loss
 
-## Tried fix, not taken
+The extracted netlists of both drawings were compared net by net (`signoff extract signoff/vco.toml vco` on main's drawing, commit cad2644, and on the first hold's, commit 4840395). The ring nodes lost 0.11 fF. Every switch node gained 0.39 to 0.57 fF, of which 0.33 to 0.38 fF is to vdd (the diode's gate bars and its Metal1 strip lie inside the column's n-tap ring), 0.07 fF to its band line and 0.08 fF to the pair's middle node. The cap_cmim plates, the switches' source and drain areas and perimeters and the ring wiring were the same in both. The band lines lost 4.4 to 4.8 fF to vdd, which does not matter since they are driven.
 
-In the tried fix each switch node is held through two pmos devices of 0.4 um by 0.13 um in series. The inner one is gated by the bit and is on while the bit is low. The outer one is a diode to the switch node, which pulls the node up after the bit turns off and then conducts only in weak inversion, so it presents almost no conductance or capacitance. While the bit is high the gated device blocks the diode's current.
+Band 0 at the window's low end, timed from power-up as the ring bench's first level, was then run by hand on each netlist and on netlists that mix the two (filar.ringtime.ring_frequency at tt with the divider, driver, pump and filter from their schematics, 2026-12-25, not kept):
 
-The off bank's load bench (`make bench BENCH=bank_load CORNER=C`, bench/bank_load.spice) compares the bank with a copy whose switch nodes are held at the same level through 1 H. At tt, slow and fast, each at -40 and 125 C, the hold pairs add 0.84 to 0.91 fF and at most 2.3 uS to each ring node at 500 MHz (commit 4840395, 2026-12-24). On the schematic the ring bench's band 0 rose by 0.3, 1.3 and 2.8 % at tt, slow and fast against the pull-ups. The drift bench's margin at fast went back from -0.726 to -0.640 V (`signoff sim signoff/filar_twin.toml drift --corner fast`, same commit), still short of the window (doc/attempts.md).
+| Extracted netlist at tt | Band 0 (MHz) |
+|---|---|
+| Main's drawing, pull-ups | 599.72 |
+| First hold's drawing | 587.25 |
+| Main's devices on the first hold's wiring capacitance | 596.08 |
+| First hold's devices on main's wiring capacitance | 591.59 |
+| First hold's drawing, each diode replaced by a 0.3/2 um pull-up behind its gate device | 591.96 |
+| Main's drawing with 0.5 fF more from each of the 24 switch nodes to vdd | 594.96 |
 
-## Why it was not taken
+The redrawn column costs 0.6 % through its wiring, and the 0.5 fF probe shows why so little capacitance matters: each off switch node sits in series with its cap_cmim, and the drawn switch nodes already carried 6 to 11 fF of wiring, so 0.5 fF on every switch node costs 0.8 % of band 0. The hold pairs themselves cost 1.4 %, since each diode puts its drain junction and gate on the switch node, which on the drawn ring weighs more than the pull-up's gate did. The earlier split (1.3 % for the column and 0.8 % for the diode's lower level) came from the pull-up substitution in the last row, which reads 0.7 % under main's devices on the same wiring. That part was not traced further.
 
-On the drawn vco the hold pairs lowered band 0 instead, to 587.3, 596.3 and 585.0 MHz at tt, slow and fast (`signoff run -j 3 signoff/vco.toml`, commit 4840395), against 599.7, 604.2 and 585.2 MHz with the pull-ups. Two probe runs of the extracted vco at tt, band 0 from power-up with vctrl at 0.3 V (run by hand with ngspice on 2026-12-24, not kept), split the loss:
+## Second try, not taken
 
-| Extracted vco at tt | Band 0, 50 to 180 ns (MHz) | Switch node of bit 0, average and least (V) |
-|---|---|---|
-| Hold pairs as drawn | 587.3 to 587.1 | 1.05, 0.90 |
-| The same netlist with each diode replaced by a 0.3/2 um pull-up | 592.0 to 591.9 | 1.20, 1.08 |
+A second try (commits 6ae46af and fd759a2 on 2026-12-25) keeps the gated diode (0.4/0.13 um, the least width that the drawn pair's Metal1 allows) and takes capacitance off every switch node instead:
 
-About 1.3 % comes with the redrawn column, since the pull-up devices on the new wiring give 592.0 MHz where the old drawing gave 599.7 MHz. The extraction shows about 0.5 fF more wiring on each switch node and no change on the ring nodes, so that alone does not explain it, and the cause is not found yet. The other 0.8 % comes from the hold's level. The diode leaves the switch node about 0.15 V lower than the pull-up did, and the switch's drain junction then carries more capacitance. On the schematic the same probe read 831.4 to 831.7 MHz with the hold pairs and 829.4 to 829.5 MHz with the pull-ups, with the switch node at 1.08 V against 1.20 V, so the level costs less there than the pull-up's gate did.
+- switch 2's drain moved from the two outer stripes to the middle one;
+- switches 1 and 0 drawn in two fingers with the drain between them, where one finger had put both junctions and a side of the ring beside the node;
+- every switch narrowed from 2.4 to 1.8 um a unit; its Ron C, estimated from the on resistance and not simulated, stays a few ps.
 
-The diode also settles more slowly than the pull-up after a bit turns off. The ring bench waits 22, 30 and 60 ns after bit 0, 1 and 2 turns off (filar/ringtime.py), which the pull-up met. Levels after bit 0 or bit 1 turned off were still settling after those waits, and were timed again 40 ns later: five at slow and one at tt on the drawn vco, three at slow and one at tt on the schematic, each within 0.05 % then. The band-switching bench at slow (`make bench BENCH=band_switch CORNER=slow`, commit 4840395) reads the ring 0.10 to 0.34 % fast 50 ns after a bit turns off, where the pull-ups left at most 0.033 %. The band search waits four reference periods (80 ns) before each count, and 0.34 % is about a tenth of one count of 32, but the node is not settled as closely as it was, and the reruns add to the ring bench's CPU time.
+Probes of the same kind gave band 0 at 597.41 and 594.36 MHz at tt and fast with the first change alone, 601.96 and 598.51 MHz with the second, 599.76 MHz at fast with the third, and 616.35 MHz at fast and 631.50 MHz at slow with the narrower switches. On the extracted netlist of the last, the switch nodes carry 5.8, 6.0 and 9.3 fF of wiring for bits 0, 1 and 2 (main's drawing 6.0, 6.9 and 11.4 fF), and bit 2's drain junction is 0.68 um² and 3.98 um against 1.63 um² and 10.28 um. The ring bench of signoff/vco.toml on commit 6ae46af then read band 0 at 620.6, 631.5 and 616.4 MHz at tt, slow and fast (datasheet, Layout of the vco).
 
-A hold that keeps the node near vdd without loading the ring, and the cause of the redrawn column's loss, are still to be found, so the bank keeps its pull-ups until then (review finding R39, listed under bank-off-state-load in signoff/pending).
+## Settling after a bit turns off
+
+In the second try the diode charges the switch node fast up to about a threshold under vdd and then slowly in weak inversion, where its current meets the switch's leakage. Near that level its conductance is the leakage over n·kT/q, which is what keeps its load under a few uS, and also why it settles slowly. This is not yet settled within the ring bench's waits. The band-switching bench at slow (`make bench BENCH=band_switch CORNER=slow`, commit 6ae46af) read the ring 0.125 to 0.385 % fast 50 ns after a bit turned off, against at most 0.033 % with the pull-ups, and the drawn vco's ring bench at slow timed four levels after bit 0 or bit 1 turned off again 40 ns later (none at tt). A settling time constant of a few ns needs a few uS of conductance at the hold level. Through the diode that takes 0.1 to 0.2 uA, which puts the node a threshold under vdd, and a linear element of a few hundred kOhm brings a gate or body of its own onto the switch node. A hold that settles within the waits without adding to the switch node is still to be found, and until then the ring bench's reruns and the search's 80 ns wait cover it.
+
+## Why the bank keeps its pull-ups
+
+The second try was not taken, for three reasons. The switch nodes do not settle within the ring bench's waits, which the off state must meet. The narrower switches move the schematic ring as well: band 0 at fast rose from 802.6 to 886.8 MHz (`signoff sim signoff/filar_twin.toml ring --corner fast`, commit fd759a2), so the ring's centring, the band choices of every bench and the drift would all change, and the loop, model, drift and duty benches were not run on it. And `signoff run signoff/vco.toml` ended SIGNOFF FAIL on commit 6ae46af because the layout fault's patch no longer applied to the redrawn cell; after its fix (fd759a2) only DRC, LVS, extraction and the fault were run, which passed, not the whole configuration. The bank therefore keeps its pull-ups and main's drawing, whose f_high at fast is 585.2 MHz. A hold that settles within the waits without adding to the switch node, and the narrower switches with the ring re-centred for them, are the next steps (signoff/pending, bank-off-state-load).
+
