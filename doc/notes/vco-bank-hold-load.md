@@ -31,7 +31,7 @@ A second try (commits 6ae46af and fd759a2 on 2026-12-25) keeps the gated diode (
 - switches 1 and 0 drawn in two fingers with the drain between them, where one finger had put both junctions and a side of the ring beside the node;
 - every switch narrowed from 2.4 to 1.8 um a unit; its Ron C, estimated from the on resistance and not simulated, stays a few ps.
 
-Probes of the same kind gave band 0 at 597.41 and 594.36 MHz at tt and fast with the first change alone, 601.96 and 598.51 MHz with the second, 599.76 MHz at fast with the third, and 616.35 MHz at fast and 631.50 MHz at slow with the narrower switches. On the extracted netlist of the last, the switch nodes carry 5.8, 6.0 and 9.3 fF of wiring for bits 0, 1 and 2 (main's drawing 6.0, 6.9 and 11.4 fF), and bit 2's drain junction is 0.68 um² and 3.98 um against 1.63 um² and 10.28 um. The ring bench of signoff/vco.toml on commit 6ae46af then read band 0 at 620.6, 631.5 and 616.4 MHz at tt, slow and fast (datasheet, Layout of the vco).
+Probes of the same kind gave band 0 at 597.41 and 594.36 MHz at tt and fast with the first change alone, 601.96 and 598.51 MHz with the second, 599.76 MHz at fast with the third, and 616.35 MHz at fast and 631.50 MHz at slow with the narrower switches. On the extracted netlist of the last, the switch nodes carry 5.8, 6.0 and 9.3 fF of wiring for bits 0, 1 and 2 (main's drawing 6.0, 6.9 and 11.4 fF), and bit 2's drain junction is 0.68 um² and 3.98 um against 1.63 um² and 10.28 um. The ring bench of signoff/vco.toml on commit 6ae46af then read band 0 at 620.6, 631.5 and 616.4 MHz at tt, slow and fast, with least overlaps of 85.7, 61.3 and 93.5 MHz (`signoff run -j 2 signoff/vco.toml`).
 
 ## Settling after a bit turns off
 
