@@ -492,10 +492,11 @@ and the records.
      - serious
      - Judge lock where the model's own tail is under 5 ps, print the tail beside the row, and
        take the agreement's final values from the same window.
-     - Not met yet. Two tries are recorded in loop-settled-window.md: a 0.2 ns step at 40 ns
-       with a 1.6 us run left 7.69 ps of tail and 22.84 % of agreement at slow, failed at fast,
-       and took over an hour of CPU a corner. The description of the run before the step is
-       corrected in doc/loop.md. Listed under lock-settled-window in signoff/pending.
+     - The loop bench's two runs (doc/loop.md): a 3.5 us settling run with the ring and
+       divider stand-in fitted at the corner judges lock 2.9 us after the step and prints
+       lock_tail_ps beside lock_error_ps (0.15, 0.53 and 0.03 ps at tt, slow and fast on commit
+       d7864d9), and ten reference cycles on transistors check the count and the correction's
+       sign. tests/test_loop.py. The two earlier tries are in loop-settled-window.md.
    * - R38
      - The step fit cannot tell the ring's dead time from its pole, so the split moves from
        run to run while the sum is stable, and the fit starts before the ring has settled.
@@ -514,9 +515,11 @@ and the records.
      - Hold each off node through about 1 MOhm or more with under about 1 fF at the ring
        frequency that still settles within the band search's wait; a bench of the off bank's
        load at every corner and both temperature ends.
-     - Not met yet. A gated minimum pmos diode cut the load to under 1 fF and 2.3 uS, but
-       lowered the drawn vco's f_high and settled more slowly, so it was not taken
-       (vco-bank-hold-load.md). Listed under bank-off-state-load in signoff/pending.
+     - Not met yet. A gated minimum pmos diode cut the load to about 1 fF and 2.3 uS. The
+       first try lowered the drawn vco's f_high, and the second, with narrower switches, lifted
+       it to 616.4 MHz at fast but did not settle within the ring bench's waits and re-centred
+       the schematic ring, so neither was taken (vco-bank-hold-load.md). Listed under
+       bank-off-state-load in signoff/pending.
    * - R40
      - A crash or time-out of the drift or duty bench passes CI, because every row they feed
        is pending or a stretch row, and make check prints the parts' logs only when every
