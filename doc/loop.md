@@ -8,7 +8,7 @@ The loop bench (filar/loop.py, bench loop of signoff/filar_twin.toml, `make sim`
 The bench runs these steps:
 
 1. One operating point gives the pump's hold voltage and the voltages of its bias nodes.
-2. One paused ring run replays the band search at the hold voltage and then finds the lock voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, divider and driver, is timed only in the bands that the search visits. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side, and secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
+2. One paused ring run replays the band search at the hold voltage and then finds the lock voltage. The binary search keeps a bit while the ring is too fast, and then the last band still too fast and the next slower one are compared over 64 reference cycles. The ring, with its buffers, doubler, the divider's input stage and driver, is timed only in the bands that the search visits. In the chosen band the target is bracketed between the band's frequency at the hold voltage and the control window's end on the target's side, and secant steps inside that bracket find the lock voltage, where the ring runs within 0.05 % of the target.
 3. The block fits of filar/fit.py run at the lock voltage: the pump's up and down currents and the PFD's reset pulse, the filter with its vctrl load (R, C1, C2, fitted from 10 kHz to 100 MHz), the same filter without the ring's bias (the difference in C2 is the bias's load on vctrl), the edge delays of the reference and feedback paths, and the ring's lag behind vctrl from a 40 mV step of vctrl in the ring deck.
 4. The settling run.
 5. A 49 ns run of the whole deck without the reference gives the first divider edge and the filter's state there.
