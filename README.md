@@ -16,36 +16,62 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (transistor loop) | 13.86 ps | 77.02 ps | 27.69 ps | 100 ps | loop CORNER |
-| Power, 1.1 GHz into the load, vdd and vddo (transistor loop) | 4.298 mW | | | 16 mW (stretch 10) | loop tt |
-| Phase-step agreement of model and transistors | 4.34 % | 4.66 % | 4.05 % | 20 % | loop CORNER a06bb7a |
-| Loop bench CPU time, ngspice on one thread (open on the slower machine) | 3460 s | 3221 s | 3365 s | 30 min a corner | loop CORNER a06bb7a |
-| Ring range, lowest to highest | 287.6 to 829.6 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER |
-| Least band overlap | 93.6 MHz | 63.8 MHz | 107.5 MHz | 20 MHz | ring CORNER |
-| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.052 V | -0.726 V | 0 V | drift CORNER |
-| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.19 MHz | 2.44 to 2.46 MHz | 3.09 to 3.14 MHz | 2 to 4.5 MHz | model CORNER |
-| Phase margin, worst ratio (model) | 56.87° | 58.22° | 58.45° | at least 50° | model CORNER a06bb7a |
-| Reference spur at the ring, worst ratio (model) | −54.1 dBc | −59.2 dBc | −48.5 dBc | −35 dBc | model CORNER a06bb7a |
-| Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER |
-| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 124.3 ps | | 15 ps | model slow |
-| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.991 to 53.923 % | 46.713 to 54.050 % | 47.481 to 53.068 % | 48 to 52 % | duty CORNER |
-| Period step after trim, 8 mismatch samples (stretch, open) | 32.6 to 126.0 ps | 32.5 to 133.5 ps | 33.8 to 123.0 ps | 20 ps | duty CORNER |
-| Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic |
-| Routed logic: routing and DRC violations; worst setup and hold slack of slow and fast | 0; 4.542 ns; 0.085 ns | | | 0; at least 0 ns; at least 0 ns | flow 53835e8 |
-| Ring's total lag behind a vctrl step (model fit) | 3.29 ns | 4.64 ns | 2.14 ns | | model CORNER lag |
-| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.7 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER |
-| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.1 MHz | 95.2 MHz | 20 MHz | vco ring CORNER |
-| Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco |
+| Lock error, last 20 reference cycles, 2.9 us after the step (settling run) | 0.22 ps | 21.73 ps | 16.65 ps | 100 ps | loop CORNER 67d64a3 |
+| Step's tail left in those cycles (model) | 0.15 ps | 0.54 ps | 0.03 ps | under 5 ps | loop CORNER 67d64a3 |
+| Ring cycles per divider cycle, on average; ring's speed-up after a 1 ns lead (ten cycles on transistors) | 11.0003; +1.801 % | 11.0007; +1.086 % | 9.0000; +2.113 % | the divide ratio; a speed-up | loop CORNER 67d64a3 |
+| Power, 1.1 GHz into the load, vdd and vddo (ten cycles on transistors) | 4.330 mW | | | 16 mW (stretch 10) | loop tt 67d64a3 |
+| Phase-step agreement of model and settling run | 1.33 % | 3.96 % | 1.83 % | 20 % | loop CORNER 67d64a3 |
+| Loop bench CPU time, both runs and the fits, ngspice on one thread | 1194 s | 1148 s | 1252 s | 30 min a corner | loop CORNER 67d64a3 |
+| Ring range, lowest to highest | 287.6 to 829.5 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER 67d64a3 |
+| Least band overlap | 93.6 MHz | 63.8 MHz | 107.5 MHz | 20 MHz | ring CORNER 67d64a3 |
+| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.052 V | -0.725 V | 0 V | drift CORNER 67d64a3 |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.19 MHz | 2.44 to 2.46 MHz | 3.10 to 3.14 MHz | 2 to 4.5 MHz | model CORNER 67d64a3 |
+| Phase margin, worst ratio (model) | 56.88° | 58.22° | 58.44° | at least 50° | model CORNER 67d64a3 |
+| Reference spur at the ring, worst ratio (model) | −54.1 dBc | −59.2 dBc | −48.6 dBc | −35 dBc | model CORNER 67d64a3 |
+| Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER 67d64a3 |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 123.0 ps | | 15 ps | model slow 67d64a3 |
+| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.883 to 53.805 % | 46.536 to 53.857 % | 47.352 to 52.995 % | 48 to 52 % | duty CORNER 67d64a3 |
+| Period step after trim, 8 mismatch samples (stretch, open) | 33.0 to 126.1 ps | 32.5 to 133.3 ps | 34.7 to 124.1 ps | 20 ps | duty CORNER 67d64a3 |
+| Largest duty trim step between adjacent codes, 8 mismatch samples (project's row) | 0.681 % | 0.663 % | 0.640 % | 0.8 % | duty CORNER 67d64a3 |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic 67d64a3 |
+| Routed logic: routing and DRC violations; worst setup and hold slack of slow and fast | 0; 4.542 ns; 0.085 ns | | | 0; at least 0 ns; at least 0 ns | flow 67d64a3 |
+| Ring's total lag behind a vctrl step (model fit) | 3.29 ns | 4.65 ns | 2.14 ns | | model CORNER 67d64a3 |
+| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.8 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER 67d64a3 |
+| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.1 MHz | 95.2 MHz | 20 MHz | vco ring CORNER 67d64a3 |
+| Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco 67d64a3 |
 
-Runs "loop CORNER", "ring CORNER", "drift CORNER", "model CORNER", "duty CORNER" and "logic" are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit b61e8fd with an empty HOME, on 2026-12-24. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
+Runs marked 67d64a3 are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`, `filar.flow`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 67d64a3 with an empty HOME, on 2026-12-25. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-Runs marked a06bb7a are the same benches in `bash .ci/run` on a fresh clone of commit a06bb7a (2026-12-24), where the ring's total lag had entered the model; in that run every other figure of the table read the same to its printed digits, and the loop bench's CPU was that of a machine about twice as slow (CI time and CPU, below). Run "flow 53835e8" is the flow bench (`signoff sim signoff/filar_twin.toml flow`, the script of `make flow`) on commit 53835e8, 2026-12-24, and the datasheet's section Routed logic gives its cells, area and paths. Runs "model CORNER lag" are the model bench (`signoff sim signoff/filar_twin.toml model --corner CORNER`) on commits 9a9d640 (tt), e5294a6 (slow) and 0558cae (fast), 2026-12-24, which fit one total lag from a settled step (doc/notes/ring-lag-trace.md). The lock figures are judged 0.6 to 1.0 us after the loop bench's phase step, where its tail remains, most of all at slow; a window where the tail has settled is not built yet (doc/notes/loop-settled-window.md, signoff/pending).
+The loop bench closes the loop in the specification's two runs (doc/loop.md). Lock, the tail left and the agreement come from the settling run, whose pump, filter and PFD are transistors and whose ring and divider are a stand-in fitted at the corner. The count, the correction's sign and the power come from ten reference cycles with every block on transistors. The settling run's lock error has a resolution of about 20 ps: at tt it read 11.52 ps on commit d7864d9 and 0.22 ps here, where the ring's fitted curve differs by under 0.02 % (the note Settling run: integration of the stand-in's divider edge).
 
-Runs "vco ring CORNER" and "vco" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
+Runs "vco ring CORNER 67d64a3" and "vco 67d64a3" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
 ### CI time and CPU
 
-On the machine of 2026-12-24 evening, `bash .ci/run` on a fresh clone of commit a06bb7a (the flow added, the ring's total lag in the model) took 120 min 58 s of wall time (7258 s) on 8 cores and failed. That machine ran the same decks about twice as slowly as the one behind every other time in this section: the ring bench at tt on unchanged code took 880 s of CPU against 434 s, a duty sample about 707 s against 342 s, the model bench 1461 to 1731 s against 690 to 861 s, and the loop bench 3167 to 3488 s a corner against 1374 to 1493 s, over the specification's 30 minutes a corner. At that speed the check's CPU, an estimated 55,000 s, does not fit in an hour on 8 cores, and the cuts that can bring it back (the closed loop's two-run fallback and the duty bench's single preset transient) are listed in signoff/pending. In that run pytest passed (349 cases, ending 96 minutes in), the drawn vco's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its ring rows at every corner and its layout fault), and the whole design's configuration ended SIGNOFF FAIL only because the flow bench, at nice 5 among every other run, was stopped by its 30-minute time-out while routing, so its three rows gave no value. Its other failures (duty, jitter, ring_drift_fast) are on the pending list, and its three faults were caught. The flow bench now runs at the normal priority with a 120-minute time-out, and alone on a fresh clone of commit 99bda12 it met its three rows in 6 min 34 s (515 s of CPU); the whole check has not been run again on that commit. Each bench's CPU in that run: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s and a duty sample 596 to 675 s.
+`bash .ci/run` on a fresh clone of commit 67d64a3 with an empty HOME took 72 min 45 s of wall time (4365 s) on 8 cores on 2026-12-25 and passed, on the machine that took 120 min 58 s on commit a06bb7a the evening before. That is under CI's hard limit of 120 minutes and over the 60 minutes aimed at, so it stays open in signoff/pending. pytest passed (369 cases, ending 59 minutes in at nice 8). The whole design's configuration ended SIGNOFF OPEN, every failure (duty, jitter, ring_drift_fast) on the pending list, its spec check in 2912 s and its faults, three of three caught, in 1398 s after it. The drawn vco's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its ring rows at every corner and its layout fault), its spec check 4213 s at nice 10 beside the other two, and it ended 71 minutes in, about as the faults did.
+
+Three cuts brought the check's CPU down from about 55,000 s:
+
+- The loop bench runs the specification's two-run fallback (doc/loop.md): 1148 to 1252 s a corner against 3221 to 3460 s.
+- The decks that time the ring alone, and the duty chain, carry the divider's input inverter with its clock net as their load instead of the whole divider (the note Ring runs with the divider's input stage as their load). The ring runs take about 40 % less CPU with the same frequencies to 0.1 MHz.
+- The duty bench presets its detector runs from settled levels and times one control level (the note The duty bench's cost a sample), so a sample takes 345 to 393 s against 596 to 675 s.
+
+CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| ring (schematic, one paused run) | 610 s | 509 s | 634 s |
+| drift (two paused runs) | 747 s | 746 s | 966 s |
+| duty, a mismatch sample | 366 to 378 s | 345 to 350 s | 353 to 393 s |
+| model | 1088 s | 1324 s | 1119 s |
+| loop (both runs and the fits) | 1194 s | 1148 s | 1252 s |
+| vco ring (extracted, one paused run) | 1214 s | 1163 s | 1365 s |
+| ring under the band fault | 606 s | 540 s | 613 s |
+| model under the filter fault | 1053 s | 1255 s | 1077 s |
+
+The flow bench took 687 s of CPU. The faults' 23 minutes are bounded by the model bench at slow under the filter fault, and the next cuts are there and in the drawn vco's ring bench, whose extracted ring runs take twice the schematic's CPU.
+
+On the same machine on 2026-12-24 evening, `bash .ci/run` on a fresh clone of commit a06bb7a (the flow added, the ring's total lag in the model) took 120 min 58 s of wall time (7258 s) on 8 cores and failed. That machine ran the same decks about twice as slowly as the one behind every other time in this section: the ring bench at tt on unchanged code took 880 s of CPU against 434 s, a duty sample about 707 s against 342 s, the model bench 1461 to 1731 s against 690 to 861 s, and the loop bench 3167 to 3488 s a corner against 1374 to 1493 s, over the specification's 30 minutes a corner. At that speed the check's CPU, an estimated 55,000 s, does not fit in an hour on 8 cores, and the cuts above were made for it. In that run pytest passed (349 cases, ending 96 minutes in), the drawn vco's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its ring rows at every corner and its layout fault), and the whole design's configuration ended SIGNOFF FAIL only because the flow bench, at nice 5 among every other run, was stopped by its 30-minute time-out while routing, so its three rows gave no value. Its other failures (duty, jitter, ring_drift_fast) are on the pending list, and its three faults were caught. The flow bench now runs at the normal priority with a 120-minute time-out, and alone on a fresh clone of commit 99bda12 it met its three rows in 6 min 34 s (515 s of CPU); the whole check has not been run again on that commit. Each bench's CPU in that run: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s and a duty sample 596 to 675 s.
 
 The rest of this section is the run before it, on the faster machine.
 
@@ -68,7 +94,7 @@ Block figures at each corner, and the drawn vco, are in the datasheet (doc/datas
 
 You need the kit ihp-sg13g2 under PDK_ROOT (default /opt/pdk), xschem, ngspice 45, Magic 8.3, a Python with the klayout module (PYTHON_EXE, default /opt/eda/bin/python3), Icarus Verilog 13 and `signoff`, the project's sign-off command, Yosys with read_slang for `make synth`, and the OpenROAD flow scripts (FLOW_HOME, default /opt/orfs/flow), OpenSTA and KLayout for `make flow`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the closed loop at the typical corner. It builds the netlists and a Python environment, prints lock_error_ps, power_mw and agreement_pct, and writes its plot to build/run/lock_transient.png:
+Run the closed loop at the typical corner in its two runs. It builds the netlists and a Python environment, prints lock_error_ps, lock_tail_ps and agreement_pct from the settling run, and divide_ratio_seen, ring_correction_pct, vctrl_correction_mv and power_mw from the ten transistor cycles, and writes its plot to build/run/lock_transient.png:
 
     make sim
 

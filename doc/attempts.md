@@ -18,6 +18,7 @@ In CI on commit 7bf5c66 (2026-12-22) the lock figures read 18.1, 33.8 and 34.6 p
 | 0 | the bench as it was: all eight bands and both window ends measured, one kit buffer a code | 2059 s alone; 1970 s in CI | 1837 s in CI | 2021 s in CI | `python -m filar.loop --corner tt` and CI on commit e4f1554, 2026-12-22 |
 | 1 | only the searched bands measured; lock voltage bracketed from the hold point, its secant runs ended early; static codes on two shared buffers | 1566 s alone (lock error 22.25 ps) | | | `python -m filar.loop --corner tt`, 2026-12-22 |
 | 2 | lock voltage to 0.05 % instead of 0.2 % | 1619 s in CI | 1389 s in CI | 1557 s in CI | CI on commit 7bf5c66, 2026-12-22 |
+| 3 | the specification's two-run fallback: a 3.5 us settling run with the ring and divider fitted at the corner, and ten reference cycles on transistors; the band search and lock voltage in one paused ring run; the ring runs with the divider's input stage | 1194 s in CI | 1148 s in CI | 1252 s in CI | CI on commit 67d64a3, 2026-12-25, on a machine about twice as slow as that of attempts 0 to 2 |
 
 The CPU times are ngspice's on one thread as the bench prints them; "in CI" means with six bench runs sharing the machine. Each attempt changes the bench, never the IP. The main 1.5 us run, an estimated 1250 s of the 1619 s at tt, is most of what remains, so the margin at tt is 10 %; doc/notes/loop-bench-cost.md has the analysis.
 
@@ -179,6 +180,7 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | 5 | every run of the whole design's check started at once (37 jobs) under bench priorities, loop and model highest and duty samples lowest, the drawn vco's check and pytest below them; the ring bench as one paused run, and every paused run's later windows from its own fastest ring | 56 min 31 s | `bash .ci/run` on a fresh clone of commit b61e8fd, 2026-12-24 |
 | 6 | attempt 5 with the duty chain's counter flip-flop replaced by an inverter; not kept, since the tt and fast duty figures moved (duty-counter-load.md) | 56 min 34 s | `bash .ci/run` on a fresh clone of commit 93f6197, 2026-12-24 |
 | 7 | the flow bench added and the ring's total lag in the model, on a machine that runs the same decks about twice as slowly; the flow bench at nice 5 with a 30-minute time-out | 120 min 58 s, and the whole design's configuration failed, since the time-out stopped the flow bench's routing | `bash .ci/run` on a fresh clone of commit a06bb7a, 2026-12-24 |
+| 8 | on the machine of attempt 7: the flow bench at the normal priority; the loop bench's two-run fallback; the ring-only decks and the duty chain with the divider's input stage in place of the whole divider; the duty bench's settled detector presets and one control level | 72 min 45 s, passed | `bash .ci/run` on a fresh clone of commit 67d64a3, 2026-12-25 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
 
@@ -193,3 +195,6 @@ Attempt 4 took four minutes longer than attempt 3. Its loop runs started 21.5 mi
 Attempt 5 came in under the hour. The whole design's configuration gets a job for each of its 37 runs, so that all start at once, and its bench commands set their priorities: the loop and model benches normal, the ring, drift and logic benches nice 5, the duty samples nice 10; the drawn vco's configuration runs at nice 10 and pytest at nice 15. A model of the check's queue, each run's CPU from attempt 4 shared among the running jobs by their priority weights, had given 61.3 minutes for attempt 4's set-up and 55.8 for this one. In the run the model bench ended 17 to 21 minutes in, the loop runs 29 to 31 and the duty samples 40 to 41.5, and the faults took 15 minutes, still set by the model bench at slow under the filter fault (845 s). The paused ring runs' later windows now come from the fastest ring timed so far in the run, and the ring bench is one such run (ring-session-windows.md): the ring bench took 394 to 477 s against 479 to 610 s, the band fault's 398 to 448 s against 560 to 634 s, and the model bench 690 to 861 s against 765 to 990 s. The figures that moved: the ring's least overlap 93.57 to 93.55 MHz at tt and 107.44 to 107.47 MHz at fast, f_low 287.61 to 287.59 MHz at tt, the drawn ring's f_high at slow 604.19 to 604.21 MHz, the model's bandwidths by at most 0.004 MHz and phase margins by at most 0.02°, the spur at fast −48.53 to −48.54 dBc, the jitter estimate 124.36 to 124.33 ps and the drift margin at slow 0.0521 to 0.0520 V. The loop, duty and logic figures did not move. The margin is 3.5 minutes. Two further cuts were tried and not taken. The duty chain's counter flip-flop gave way to the loop bench's inverter on commit 93f6197: CI took 56 min 34 s, the duty samples 2 to 3 % less CPU, and the tt and fast samples' figures moved by up to 0.08 % of duty and 1.0 ps of period step with the same codes, so the chain keeps the flip-flop (duty-counter-load.md). A coarser step cap on the loop deck was probed on 300 ns copies of the tt loop deck, run side by side (2026-12-24, outside the project's benches): a cap of 18.2 ps gave 17331 time points in 245 s, 36.4 ps 11351 points in 214 s and 60.6 ps 10468 points in 216 s. Halving the cap saves a third of the points but only 13 % of the CPU, since each point then takes more Newton iterations, and it would coarsen the edge times (drv-edge-step.md), so the cap stays.
 
 Attempt 7 ran on the machine of 2026-12-24 evening, which took 880 s for the ring bench at tt that took 434 s in attempt 5 on unchanged code. Its benches' CPU in one-thread ngspice: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s, and a duty sample 596 to 675 s, about 38,000 s for the whole design's rows, with the faults and the drawn vco's ring bench on top. pytest (349 cases) passed after 96 minutes at nice 8. The flow bench, at nice 5 among every other run, was still routing when its 30-minute time-out stopped it, so its three rows were not measured and the check failed. It now runs at the normal priority with a 120-minute time-out (commit 99bda12). At this machine's speed the check does not fit in an hour, nor within the 120 minutes of CI's hard limit, until the closed loop's two-run fallback and the duty bench's single preset transient cut its CPU (signoff/pending).
+
+Attempt 8 ran on the machine of attempt 7. Its whole design's spec check took 2912 s and its faults 1398 s after it, and the drawn vco's configuration ended beside them, 71 minutes in. Against attempt 7 the loop bench took 1148 to 1252 s a corner against 3221 to 3460 s, the ring bench 509 to 634 s against 868 to 1062 s, the drift bench 746 to 966 s against 1228 to 1558 s, the model bench 1088 to 1324 s against 1674 to 2087 s, and a duty sample 345 to 393 s against 596 to 675 s. The faults are now a third of the wall time: the model bench at slow under the filter fault took 1255 s, and they wait for the spec check to end. The drawn vco's extracted ring runs took 1163 to 1365 s, twice the schematic's, at nice 10. Those are the next cuts toward 60 minutes.
+

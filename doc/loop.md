@@ -105,6 +105,8 @@ The bench ran as `signoff sim signoff/filar_twin.toml loop --corner CORNER` on c
 
 In the ten-cycle runs the phase error before the step stays within −206 to 224 ps of zero, and the 1 ns step is pulled in to under 70 ps within six reference cycles at every corner. The settling runs judge lock 2.9 us after the step, where the model leaves under 1 ps of tail.
 
+In CI on commit 67d64a3 (`bash .ci/run` on a fresh clone, 2026-12-25), where the ring runs carry the divider's input stage in place of the whole divider, the bench printed lock_error_ps 0.22, 21.73 and 16.65, lock_tail_ps 0.15, 0.54 and 0.03, agreement_pct 1.33, 3.96 and 1.83 at tt, slow and fast, the same ten-cycle figures to their digits but ring_correction_pct 2.113 and vctrl_correction_mv −31.53 at fast, and 1194, 1148 and 1252 s of CPU. The ring's fitted curve moved by under 0.02 %, yet the lock error moved by up to 16 ps, which is the settling run's resolution at its 100 ps step (the note Settling run: integration of the stand-in's divider edge). The lock row's 100 ps leaves room for it, but the figure should be read to about 20 ps.
+
 The bench stays within 30 minutes a corner but above the 20 minutes (1200 s) that an extracted vco would need room under. Earlier the same day, on the parent of commit d338553, the band search and the lock voltage at tt took 562 s as six ring runs of their own, against 471 s in the paused run here. The ring runs and block fits before the loop are now half of the bench's CPU time.
 
 
