@@ -357,9 +357,7 @@ def compare(run_dir, vdd, fit, band, ndiv, start, window=None, data="loop.dat", 
     wave = edges.read_wrdata(Path(run_dir) / data)
     time = wave["time"]
     vctrl_wave, vc1_wave = wave[f"v({prefix}vctrl)"], wave[f"v({prefix}xlpf.c1_top)"]
-    ref = edges.crossings(time, wave["v(ref_in)"], vdd / 2, "rising")
-    feedback = edges.crossings(time, wave["v(fb_clk)"], vdd / 2, "rising")
-    ref = answered_edges(ref, feedback, fit.ref_period)
+    ref, feedback = settled_edges(wave, vdd, fit.ref_period)
     all_ref, all_errors = ref, edges.phase_errors(ref, feedback)
     if window is None:
         if ref.size < JUDGED_CYCLES:
