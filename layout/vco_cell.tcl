@@ -184,43 +184,67 @@ namespace eval ringcell {
         filar::via 2 $xb $yvbp
 
         # band switches, largest outside
-        set sw2 [fet sg13_lv_nmos sw2_$side [X 2.05] $yn 4.8 0.13 2]
-        set sw1 [fet sg13_lv_nmos sw1_$side [X 4.755] $yn 4.8 0.13 1]
-        set sw0 [fet sg13_lv_nmos sw0_$side [X 7.205] $yn 2.4 0.13 1]
+        set sw2 [fet sg13_lv_nmos sw2_$side [X 2.05] $yn 3.6 0.13 2]
+        set sw1 [fet sg13_lv_nmos sw1_$side [X 4.655] $yn 1.8 0.13 2 0 +60]
+        set sw0 [fet sg13_lv_nmos sw0_$side [X 7.255] $yn 0.9 0.13 2 0 100]
 
-        # switch 2: drains to its capacitor above, source to vss
+        # switch 2: the middle stripe is the drain, up to its capacitor, since two outer
+        # drains carried twice the junction and stripe coupling on the switch node
         lassign [dict get $sw2 sd] a b c
         set xdrain2 [X 1.54]
-        strap $yhigh $a $c [list $a $c]
+        strap $yhigh $b $xdrain2 [list $b]
         set outer [expr {$side eq "n" ? [dict get $sw2 ringleft] : [dict get $sw2 ringright]}]
-        strap $ylow $outer $b [list $b $outer]
+        if {$side eq "n"} {
+            set near $a
+            set far $c
+        } else {
+            set near $c
+            set far $a
+        }
+        strap $ylow $outer $far [list $far $outer]
+        filar::rect metal1 [expr {min($outer, $near)}] [expr {$yn - 0.18}] [expr {max($outer, $near)}] [expr {$yn + 0.18}]
         tie $outer $yn $yvss
         gate [X 2.05] $yband2 [dict get $sw2 gbot] 0.36
         filar::via 2 [X 2.05] $yband2
 
-        # switch 1: the stripe nearer the edge is the drain; the source is tied to the ring on Metal1
+        # switch 1: two fingers with the drain in the middle, up to its capacitor; each
+        # outer source is tied to the ring on Metal1. One finger of 4.8 um had put both
+        # of its stripes' junctions and a side of the ring beside the switch node.
+        lassign [dict get $sw1 sd] a b c
         set xdrain1 [X 4.5]
-        set xsource1 [X 5.01]
-        filar::via 2 $xdrain1 $yhigh
+        filar::via 2 $b $yn
         set ycap1 [expr {13.0 + $lift}]
-        filar::track metal3 0.36 $xdrain1 $yhigh $xdrain1 $ycap1
-        set inner [expr {$side eq "n" ? [dict get $sw1 ringright] : [dict get $sw1 ringleft]}]
-        filar::rect metal1 $xsource1 [expr {$yn - 0.18}] $inner [expr {$yn + 0.18}]
+        filar::track metal3 0.36 $b $yn $xdrain1 $yn
+        filar::track metal3 0.36 $xdrain1 $yn $xdrain1 $ycap1
+        set left [dict get $sw1 ringleft]
+        set right [dict get $sw1 ringright]
+        filar::rect metal1 $left [expr {$yn - 0.18}] $a [expr {$yn + 0.18}]
+        filar::rect metal1 $c [expr {$yn - 0.18}] $right [expr {$yn + 0.18}]
+        set inner [expr {$side eq "n" ? $right : $left}]
         tie $inner $yn $yvss
-        gate [X 4.755] $yband1 [dict get $sw1 gbot] 0.15
-        filar::via 2 [X 4.755] $yband1
-        cap_bar [X 4.755] [dict get $sw1 gtop]
+        gate [X 4.4] $yband1 [dict get $sw1 gbot] 0.15
+        filar::via 2 [X 4.4] $yband1
 
-        # switch 0: the stripe nearer the centre is the drain
-        set xdrain0 [X 7.46]
-        set xsource0 [X 6.95]
-        strap $ylow $xdrain0 [X 7.9] [list $xdrain0]
-        set outer [expr {$side eq "n" ? [dict get $sw0 ringleft] : [dict get $sw0 ringright]}]
-        filar::rect metal1 $outer [expr {$yn - 0.18}] $xsource0 [expr {$yn + 0.18}]
-        tie $outer $yn $yvss
-        gate [X 7.205] $yband0 [dict get $sw0 gbot] 0.15
-        filar::via 2 [X 7.205] $yband0
-        cap_bar [X 7.205] [dict get $sw0 gtop]
+        # switch 0: two fingers with the drain in the middle, across on Metal3 at mid
+        # height and down to c0's stack, since its stripe ends at ylow. Both sources and
+        # its ring join switch 1's ring and tie on Metal1, because a tie of its own would
+        # sit 0.2 um from switch 1's on Metal2.
+        lassign [dict get $sw0 sd] a b c
+        set xdrain0 $b
+        filar::via 2 $xdrain0 $yn
+        filar::track metal3 0.36 $xdrain0 $yn [X 7.9] $yn
+        filar::track metal3 0.36 [X 7.9] $yn [X 7.9] $ylow
+        if {$side eq "n"} {
+            set outer [dict get $sw1 ringright]
+            lassign [list $a [dict get $sw0 ringright] $c] near inner far
+        } else {
+            set outer [dict get $sw1 ringleft]
+            lassign [list $c [dict get $sw0 ringleft] $a] near inner far
+        }
+        filar::rect metal1 [expr {min($outer, $near)}] [expr {$yn - 0.18}] [expr {max($outer, $near)}] [expr {$yn + 0.18}]
+        filar::rect metal1 [expr {min($far, $inner)}] [expr {$yn - 0.18}] [expr {max($far, $inner)}] [expr {$yn + 0.18}]
+        gate [X 7.0] $yband0 [dict get $sw0 gbot] 0.15
+        filar::via 2 [X 7.0] $yband0
 
         # pull-ups stacked in one column under c1, sharing their ring sides and n-well; the
         # column's well meets the next cell's at the edge, since a gap under 0.62 um fails
