@@ -125,10 +125,13 @@ Each row is the frequency's half-spread over -40, 27 and 125 C at a fixed band a
 | 5 | attempt 3 with the swing reference at 0.37 vdd instead of 0.42 vdd | ±5.0 to ±7.0 % | | ±2.2 to ±10.0 %, but 1.2 to 1.3 GHz in band 0 |
 | 6 | attempt 3 with the bank re-centred (unit 11.8 fF, fixed 8 fF) and the constant-gm share raised from 7 to 8.5 um; ring bench, move at the hold voltage | +1.3 to +2.9 %, drift margin 0.123 V | -4.9 to -5.0 %, drift margin 0.051 V (-0.013 V with 7 um) | +32 %, drift margin -0.645 V |
 | 7 | attempt 6 with the band bank's off switch nodes held by gated diodes instead of 0.3/2 um pull-ups (with the pull-ups the fast margin had read -0.726 V); drift bench | | | band 4 +32.7 % at 0.56 V, drift margin -0.640 V |
+| 8 | attempt 6 with the band bank's switches at 1.8 um a unit in two fingers, the pull-ups kept; drift bench | drift margin 0.159 V | drift margin 0.034 V | drift margin -0.858 V |
 
 Row 6 is from `python -m filar.ring --corner CORNER` on commit 512e7a7, 2026-12-22 (slow: the same circuit applied to the run's netlist before that commit). Attempt 6 was kept (vco-bias-temperature.md). At ff and 125 C the tail current at the top of the window is too small for the replica to hold the swing, so the ring runs fast there; more current there moves every other corner, and a smaller swing makes the ring too fast. The target stays unmet after six attempts. In the last CI run, on commit 4c601c9 (2026-12-23), the ring bench's drift margin reads 0.123 V at tt, 0.051 V at slow and -0.645 V at fast (README).
 
 Row 7 is from `signoff sim signoff/filar_twin.toml drift --corner fast -j 1` on commit 4840395 (2026-12-24), schematic, 1470 s of ngspice CPU. The hold pairs take back the 0.08 V that the pull-ups' load had cost at fast (vco-bank-hold-load.md), but the band chosen cold still locks hot at 1.500 V, 0.640 V beyond the window, so the row stays open. The hold pairs were not taken (vco-bank-hold-load.md), so the project keeps the pull-ups and their margin of -0.726 V at fast.
+
+Row 8 is from `signoff sim signoff/filar_twin.toml drift --corner CORNER` on commit 542964b (2026-12-25), schematic, 663, 620 and 741 s of ngspice CPU. The change was aimed at the drawn vco's f_high (vco-bank-hold-load.md), not at the drift, and it costs 0.13 V at fast: band 2 chosen cold at divide by 11 locks hot at 1.718 V, and the bands chosen hot lock cold 0.116 to 0.196 V under the window.
 
 ## period_step (stretch row), duty bench
 

@@ -317,7 +317,18 @@ Under the planted fault tests/faults/band_bit_swapped.patch, which drives the ba
 
 ### Band switching
 
-Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch pulls the switch node to vss while the bit is high. While the bit is low a pmos pull-up (0.3 um by 2 um), gated by the same bit, holds the switch node at vdd, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md).
+Each band bit switches a cap_cmim between a ring node and a switch node, and an nmos switch (1.8 um a unit, in two fingers with the drain between them) pulls the switch node to vss while the bit is high. While the bit is low a pmos pull-up (0.3 um by 2 um), gated by the same bit, holds the switch node at vdd, so the node's level no longer depends on the bits switched before (review finding R21, doc/notes/vco-bank-off-state.md).
+
+The pull-up's on channel puts its gate on the switch node, and so on the ring (review finding R39, vco-bank-hold-load.md). The off bank's load bench (`make bench BENCH=bank_load CORNER=CORNER`, bench/bank_load.spice) drives both ring nodes of one bank in antiphase at 500 MHz, 0.2 V under vdd, with every bit low through kit buffers. It reads the bank's admittance into one ring node and that of a reference with the same capacitors, switches and wire load, whose switch nodes are held at the bank's own levels through 1 H, so the difference is the pull-ups' load. Each run covers -40 and 125 C.
+
+| Figure, schematic, -40 C / 125 C | tt | slow | fast |
+|---|---|---|---|
+| Capacitance the three pull-ups add to a ring node (fF) | 8.46 / 7.23 | 8.08 / 7.02 | 8.73 / 7.40 |
+| Loss the pull-ups add to a ring node (uS) | 33.3 / 21.8 | 31.8 / 20.1 | 33.7 / 22.9 |
+| Off bank on a ring node, fixed load included (fF) | 26.64 / 25.46 | 27.53 / 26.52 | 25.64 / 24.36 |
+| Off bank's loss on a ring node (uS) | 33.4 / 22.0 | 31.9 / 20.3 | 33.8 / 23.0 |
+
+Run: `make bench BENCH=bank_load CORNER=CORNER` on the schematic of commit 542964b (2026-12-25). The switch nodes sit within 6 mV of vdd in every run. On the bank with 2.4 um switches a copy of the deck, with its reference switches at those widths, read 6.19 to 7.59 fF and 18.1 to 30.0 uS added by the pull-ups and 28.14 to 31.76 fF of off bank (run by hand, not kept). The load is over the 1 fF aimed at, and gated minimum pmos diodes that added about 1 fF in the same bench did not settle the switch node within the ring bench's waits (vco-bank-hold-load.md).
 
 The band-switching bench (`python -m filar.bench bench/band_switch.spice --corner CORNER`) runs the vco with its buffers, doubler, divider on clk1x and the driver with its bump-and-line load on clk2x, vctrl at the hold voltage that the pump's own divider gives, and the band code through kit buffers. In one transient it steps the code through 0, 4, 2, 3, 4, 6, 5, 7, 1 every 85 ns and times eight ring periods 50 ns after each step. It then times every band from power-up in a run of its own, at the same 50 ns, and prints both frequencies of every step and the largest difference. The search steps every 32 reference periods (640 ns), so the bench's 50 ns is the harder case.
 
@@ -328,8 +339,12 @@ The band-switching bench (`python -m filar.bench bench/band_switch.spice --corne
 | Band 4 after band 3, floating off nodes (MHz, against power-up) | 442.03 (444.97) | 453.89 (457.05) | 453.49 (456.49) |
 | Largest difference, gated pull-ups (%) | 0.015 | 0.033 | 0.013 |
 | Band 4 after band 3, gated pull-ups (MHz, against power-up) | 447.32 (447.37) | 459.24 (459.19) | 448.68 (448.74) |
+| Largest difference, gated pull-ups, 1.8 um switches (%) | | 0.033 | |
+| Band 4 after band 3, gated pull-ups, 1.8 um switches (MHz, against power-up) | | 469.58 (469.52) | |
 
 With floating off nodes, every step after a bit turned off ran slow, most of all band 1 after band 7, where two bits turned off at once. The runs on floating nodes were made on commit 9ff6d22 (the bench on the bank before the pull-ups) and those with the pull-ups on the schematic of commit d58313f, on 2026-12-23. At slow the staircase runs 0.009 % fast even at band 7, where no bit is off, so about a third of the slow figure is the power-up run's own settling at 50 ns, not the bank.
+
+The rows with 1.8 um switches come from `make bench BENCH=band_switch CORNER=slow` on the schematic of commit 542964b (2026-12-25). The largest difference is again band 1 after band 7, and band 7 reads 0.009 % fast.
 
 ### Buffers and doubler
 
@@ -380,7 +395,7 @@ The comparator's offset sigma is 0.77 mV over 24 mismatch samples at tt (a probe
 
 The vco is the one block drawn so far, in Magic from the kit's device generators (`make layout`, layout/*.tcl), 19400 um² in all. The ring row runs along the top with its stages in the folded order 1, 4, 2, 3, the bias sits beside it, the four buffers sit under the stages that they load and the doubler under the middle, so that the X and Y paths are mirror images (doc/notes/vco-layout.md, vco-slice.md). vco_layout.png shows the cell.
 
-The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. Their first drawing, with the gate bar below only, failed DRC with 24 pSD.i errors, one at each pull-up, and each pull-up now has a gate bar at both ends (layout-pullup-implant.md). The figures below include the pull-ups.
+The band pull-ups sit in one column under c1 in each half of the stage cell, so the area did not change. Their first drawing, with the gate bar below only, failed DRC with 24 pSD.i errors, one at each pull-up, and each pull-up now has a gate bar at both ends (layout-pullup-implant.md). Every off switch node sits in series with its cap_cmim, and on the drawn ring 0.5 fF more on each of them costs 0.8 % of band 0 (vco-bank-hold-load.md). The band switches are therefore drawn at 1.8 um a unit, switches 1 and 0 in two fingers with the drain between them and switch 2 with its drain on the middle stripe, so that less junction and stripe coupling sits on the switch nodes. The figures below include the pull-ups and these switches.
 
 | Cell | Size (um) | Devices |
 |---|---|---|
@@ -395,13 +410,13 @@ signoff/vco.toml judges the drawn vco alone on its extracted netlist (capacitanc
 
 | Figure, drawn vco (extracted) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency (MHz) | 257.5 | 275.3 | 262.6 | at most 430 |
-| Highest frequency (MHz) | 599.7 | 604.2 | 585.2 | at least 570 |
-| Least band overlap (MHz) | 85.4 | 61.1 | 95.2 | at least 20 |
-| Highest frequency over the schematic's | 0.723 | 0.734 | 0.729 | |
-| ngspice CPU time of the ring bench (s) | 849 | 903 | 912 | |
+| Lowest frequency (MHz) | 257.7 | 276.0 | 262.7 | at most 430 |
+| Highest frequency (MHz) | 634.0 | 639.3 | 615.2 | at least 570 |
+| Least band overlap (MHz) | 84.9 | 59.8 | 94.1 | at least 20 |
+| Highest frequency over the schematic's | 0.714 | 0.726 | 0.721 | |
+| ngspice CPU time of the ring bench (s) | 1096 | 1042 | 1234 | |
 
-Run: signoff/vco.toml (`vco ring CORNER`, with DRC, LVS and the extraction) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), extracted. It ended with SIGNOFF PASS, its layout fault caught. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run (ring-session-windows.md), the extracted ring read the same figures but f_high at slow, 604.21 MHz against 604.19. The ratio row divides by the highest frequencies of the schematic's ring bench in the same run. The extracted ring bench took 1.7 to 2.2 times the CPU of the schematic's one in that run (472, 417 and 531 s). On commit 123d067 (2026-12-23), before the pull-ups, the extracted ring read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic, because the whole design's benches do not run the drawn vco yet.
+Run: `signoff sim signoff/vco.toml ring --corner CORNER` on commit 542964b (2026-12-25), extracted, each corner alone with one ngspice thread, and `signoff run -j 2 signoff/vco.toml` on the same commit, which ended SIGNOFF PASS with DRC, LVS and the extraction clean and its layout fault (tests/faults/layout_band_via.patch) caught by LVS. The whole run read the same figures and took 1181, 1108 and 1340 s of ngspice CPU for the ring at tt, slow and fast, two benches at a time. The ratio row divides by the highest frequencies of the schematic's ring bench (`signoff sim signoff/filar_twin.toml ring --corner CORNER`) on the same commit, 888.27, 880.92 and 853.60 MHz at tt, slow and fast, which the narrower switches raised from 829.6, 823.7 and 802.6 MHz. With 2.4 um switches, bits 0 and 1 in one finger (CI on commit 8baab94, 2026-12-24) the extracted ring read 257.5 to 599.7 MHz at tt, 275.3 to 604.2 MHz at slow and 262.6 to 585.2 MHz at fast, with least overlaps of 85.4, 61.1 and 95.2 MHz. On commit 123d067 (2026-12-23), before the pull-ups, it read 258.5 to 609.6 MHz at tt, 273.4 to 601.8 MHz at slow and 263.7 to 606.5 MHz at fast. The rest of this datasheet still comes from the schematic with the 2.4 um switches, because the whole design's benches do not run the drawn vco yet and were not rerun with the narrower switches.
 
 ## Start-up sequence
 
@@ -501,7 +516,7 @@ These figures come from flow/run.sh, the script of `make flow`, as run by the fl
 
 ## Plots
 
-The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. It shows the loop bench's settling run at tt (ring and divider behavioural, the PFD, pump and filter on transistors) with the model started from its state at the 1 ns step. The committed copy was drawn by `make plots` on commit 439dd95 (2026-12-25), which was stopped once the plot was written, during its ten-cycle run. The same settling run, by `make plots` on commit bfef43a, whose loop bench is that of 439dd95 apart from the plot's title and legend, printed 11.52 ps of lock error, 0.15 ps of tail and 1.53 % of agreement, as in the section Closed loop. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) on commit aba08cf.
+The plots are generated and committed with their generators. lock_transient.png is redrawn by `make plots` (filar/loop.py at tt); `make sim` writes its plot under build/run/ instead. It shows the loop bench's settling run at tt (ring and divider behavioural, the PFD, pump and filter on transistors) with the model started from its state at the 1 ns step. The committed copy was drawn by `make plots` on commit 439dd95 (2026-12-25), which was stopped once the plot was written, during its ten-cycle run. The same settling run, by `make plots` on commit bfef43a, whose loop bench is that of 439dd95 apart from the plot's title and legend, printed 11.52 ps of lock error, 0.15 ps of tail and 1.53 % of agreement, as in the section Closed loop. tuning_curves.png is written by `python -m filar.tuning --replot` from the tables of the three tuning runs. phase_noise.png is written by the jitter estimate's command above at slow, and the committed copy comes from its run on commit eb5800b, on the first ring bias. vco_layout.png is drawn from build/layout/vco.gds by `make layout-plot` (layout/plot.py, the klayout module under PYTHON_EXE) after `make layout` on commit 542964b.
 
 ## Open items
 

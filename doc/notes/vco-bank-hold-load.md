@@ -41,3 +41,32 @@ In the second try the diode charges the switch node fast up to about a threshold
 
 The second try was not taken, for three reasons. The switch nodes do not settle within the ring bench's waits, which the off state must meet. The narrower switches move the schematic ring as well: band 0 at fast rose from 802.6 to 886.8 MHz (`signoff sim signoff/filar_twin.toml ring --corner fast`, commit fd759a2), so the ring's centring, the band choices of every bench and the drift would all change, and the loop, model, drift and duty benches were not run on it. And `signoff run signoff/vco.toml` ended SIGNOFF FAIL on commit 6ae46af because the layout fault's patch no longer applied to the redrawn cell; after its fix (fd759a2) only DRC, LVS, extraction and the fault were run, which passed, not the whole configuration. The bank therefore keeps its pull-ups and main's drawing, whose f_high at fast is 585.2 MHz. A hold that settles within the waits without adding to the switch node, and the narrower switches with the ring re-centred for them, are the next steps (signoff/pending, bank-off-state-load).
 
+## Third try: the narrower switches with the pull-ups
+
+The third try keeps the gated 0.3/2 um pull-ups of vco-bank-off-state.md as the hold and takes only the second try's switches: 1.8 um a unit, switches 1 and 0 in two fingers with the drain between them, and switch 2's drain on its middle stripe. The pull-up column under c1 is drawn as before, and the switch rows are those of the second try.
+
+The off bank's load bench (bench/bank_load.spice, `make bench BENCH=bank_load CORNER=CORNER`, schematic) reads what the three pull-ups add to a ring node at 500 MHz against a reference whose switch nodes are held through 1 H at the same level:
+
+| Figure, -40 C / 125 C | tt | slow | fast |
+|---|---|---|---|
+| Capacitance added by the pull-ups (fF) | 8.46 / 7.23 | 8.08 / 7.02 | 8.73 / 7.40 |
+| Loss added by the pull-ups (uS) | 33.3 / 21.8 | 31.8 / 20.1 | 33.7 / 22.9 |
+| Off bank on a ring node, fixed load included (fF) | 26.64 / 25.46 | 27.53 / 26.52 | 25.64 / 24.36 |
+
+On the bank with 2.4 um switches the same bench, with its reference switches set to those widths (a copy of the deck run by hand with `python -m filar.bench` on 2026-12-25, not kept), read 6.19 to 7.59 fF and 18.1 to 30.0 uS added by the pull-ups and 28.14 to 31.76 fF of off bank on a ring node. The narrower switches therefore take about 4 fF of off bank off each ring node, while the pull-ups' share grows by about 1 fF, which fits each pull-up's gate sitting beside less switch capacitance behind its cap_cmim. Review finding R39's 3.7 to 7 fF came from an earlier deck with the ring node at 0.9 V. The second try's gated diodes added 0.97 to 1.04 fF in this bench. The pull-ups still miss the 1 fF aimed at.
+
+The band-switching bench at slow (`make bench BENCH=band_switch CORNER=slow`) read the staircase within 0.033 % of the power-up runs, as the pull-ups did with 2.4 um switches. The steps after a bit turned off read 0.012 to 0.033 %, the worst band 1 after band 7 (683.14 against 682.92 MHz), and band 4 after band 3 read 469.58 against 469.52 MHz. Band 7, with no bit off, read 0.009 % fast. The run took 31 minutes of wall time.
+
+The drawn vco gains its f_high back. The ring bench of signoff/vco.toml (`signoff sim signoff/vco.toml ring --corner CORNER`) read band 0 at the window's low end at 634.0, 639.3 and 615.2 MHz at tt, slow and fast, against 599.7, 604.2 and 585.2 MHz on the drawing with 2.4 um switches and 620.6, 631.5 and 616.4 MHz on the second try's. On the drawing the narrower switches and the drain placement outweigh the pull-ups' gates, and the first try's probes had already put the diodes 1.4 % of band 0 below the pull-ups there.
+
+On the schematic the ring moves up, though less than in the second try. The ring bench of signoff/filar_twin.toml (`signoff sim signoff/filar_twin.toml ring --corner CORNER`) read:
+
+| Figure, schematic ring bench | tt | slow | fast | 2.4 um switches (CI on 8baab94) |
+|---|---|---|---|---|
+| Band 0 at 0.3 V (MHz) | 888.27 | 880.92 | 853.60 | 829.6, 823.7, 802.6 |
+| Band 7 at vdd - 0.4 V (MHz) | 287.91 | 306.47 | 295.87 | 287.6, 305.6, 295.7 |
+| Least overlap of adjacent bands (MHz) | 92.74 | 62.65 | 105.83 | 93.6, 63.8, 107.4 |
+
+The rows ring_low, ring_high and band_overlap are met at every corner, and each divide ratio (450, 500 and 550 MHz) still finds at least two bands that hold it inside the window. The band drift is worse at fast. The drift bench (`signoff sim signoff/filar_twin.toml drift --corner fast`) read a margin of -0.858 V against -0.725 V before (CI on commit 67d64a3): band 2 chosen cold at divide by 11 locks hot at 1.718 V, and the bands chosen hot lock cold under the window by 0.116 to 0.196 V. The same bench read 0.159 V at tt and 0.034 V at slow, against 0.122 and 0.052 V in CI on commit 1fce412, so the row ring_drift still holds there, with 18 mV less margin at slow.
+
+All runs were made on commit 542964b on 2026-12-25, one ngspice thread each. `signoff run -j 2 signoff/vco.toml` on the same commit ended SIGNOFF PASS, with the same ring figures and the layout fault caught by LVS.
