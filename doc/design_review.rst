@@ -515,11 +515,17 @@ and the records.
      - Hold each off node through about 1 MOhm or more with under about 1 fF at the ring
        frequency that still settles within the band search's wait; a bench of the off bank's
        load at every corner and both temperature ends.
-     - Not met yet. A gated minimum pmos diode cut the load to about 1 fF and 2.3 uS. The
-       first try lowered the drawn vco's f_high, and the second, with narrower switches, lifted
-       it to 616.4 MHz at fast but did not settle within the ring bench's waits and re-centred
-       the schematic ring, so neither was taken (vco-bank-hold-load.md). Listed under
-       bank-off-state-load in signoff/pending.
+     - Partly met. The switches are now 1.8 um a unit in two fingers, which takes about 4 fF
+       of off-state load off each ring node, and the gated pull-ups stay, since the gated
+       minimum pmos diodes of two earlier tries cut their own load to about 1 fF but did not
+       settle the switch node within the ring bench's waits (vco-bank-hold-load.md). The
+       drawn vco's f_high reads 634.0, 639.3 and 615.2 MHz at tt, slow and fast in
+       `signoff run -j 2 signoff/vco.toml` on commit 542964b (SIGNOFF PASS, layout fault
+       caught), and the band-switching run at slow agrees with power-up within 0.033 %. The
+       off bank's load bench (bench/bank_load.spice) reads 7.0 to 8.7 fF and 20 to 34 uS
+       added by the pull-ups at every corner and both temperature ends, against the 1 fF
+       aimed at, which stays listed under bank-off-state-load in signoff/pending. The drift
+       margin at fast moved from -0.725 to -0.858 V.
    * - R40
      - A crash or time-out of the drift or duty bench passes CI, because every row they feed
        is pending or a stretch row, and make check prints the parts' logs only when every
