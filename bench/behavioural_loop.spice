@@ -66,7 +66,8 @@ xdcd clk_out comp_clk comp_out vdd vddo vss dcd
 
 * Run 1.5 us in steps of at most 2 ps
 * The XSPICE bridges see an edge at the first time point after it, so the step bounds the
-* timing error of every sensed edge.
+* timing error of every sensed edge. A larger step is kept out: 3 and 4 ps moved the lock
+* error by more than 1 ps, and 2.5 and 5 ps stopped with a time step too small at vbench.
 .tran 2p 1.5u 0 2p
 .save v(ref_in) v(fb)
 .control

@@ -78,6 +78,100 @@ def kit_cells(text):
     return "\n".join(out) + ("\n" if out else "")
 
 
+# Kit devices whose subcircuit passes m to its device, with their count of nets
+# cap_cmim takes no m, so its units always stay apart.
+MULTIPLIED_DEVICES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+                      "rppd": 3, "rsil": 3, "rhigh": 3}
+
+
+def joined_lines(text):
+    """Return the lines of a netlist with each continuation line joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def multiplier(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"m is no number: {line.strip()}") from None
+    if value <= 0:
+        raise ValueError(f"m is not positive: {line.strip()}")
+    return value
+
+
+def merge_alike(text):
+    """Return the netlist with alike kit devices merged, and the count of instances removed.
+
+    Within each subcircuit, instances of a device in MULTIPLIED_DEVICES with the same nets and
+    every other parameter written alike become the first of them, with m the sum of theirs.
+    Parameters are compared as written, so 0.19p and 190f keep two instances apart. This is the
+    same circuit only without per-device mismatch, where every alike instance draws its own.
+    """
+    lines = joined_lines(text)
+    first, totals, members = {}, {}, {}
+    scope = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            scope = fields[1].lower() if len(fields) > 1 else ""
+            continue
+        if word.startswith(".ends"):
+            scope = None
+            continue
+        if word[0] != "x":
+            continue
+
+        # Split the nets from the parameters
+        nets = [field.lower() for field in fields[1:] if "=" not in field]
+        device = nets[-1] if nets else ""
+        if device not in MULTIPLIED_DEVICES:
+            continue
+        parameters = fields[1 + len(nets):]
+        if len(nets) != MULTIPLIED_DEVICES[device] + 1 or any("=" not in field for field in parameters):
+            raise ValueError(f"garbled {device} instance: {line.strip()}")
+        values = {}
+        for field in parameters:
+            name, _, value = field.partition("=")
+            name = name.lower()
+            if not name or not value or "=" in value or name in values:
+                raise ValueError(f"garbled {device} instance: {line.strip()}")
+            values[name] = value.lower()
+        count = multiplier(values.pop("m", "1"), line)
+
+        # Keep the first alike instance and add each later one's m to it
+        key = (scope, tuple(nets), tuple(sorted(values.items())))
+        if key in first:
+            totals[first[key]] += count
+            members[index] = first[key]
+        else:
+            first[key] = index
+            totals[index] = count
+            members[index] = index
+
+    # Write the summed m on each instance that took others in
+    grown = {kept for index, kept in members.items() if index != kept}
+    out = []
+    for index, line in enumerate(lines):
+        if members.get(index, index) != index:
+            continue
+        if index in grown:
+            count = totals[index]
+            fields = [field for field in line.split() if field.partition("=")[0].lower() != "m"]
+            line = " ".join(fields + [f"m={count:.12g}"])
+        out.append(line)
+    removed = len(members) - len(first)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else ""), removed
+
+
 def signoff_environment(names):
     """Return the settings of a signoff run; raise when one is unset or names a missing file."""
     for name in names:

@@ -1,6 +1,7 @@
 """Ring range bench: each band at both ends of the control window"""
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -115,12 +116,43 @@ def bench_folder(argv, description, name, plain):
         print(f"error: {error}", file=sys.stderr)
         return 2
     run_dir = Path(settings["SIGNOFF_DIR"]) / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    # Merge alike fingers of the extracted vco
+    # Magic writes every finger of a drawn device as an instance of its own, and PSP is
+    # evaluated for each. Alike instances are merged into one with m, which is the same circuit
+    # only while no sample draws per-device mismatch, so a header with mismatch keeps them.
+    try:
+        netlist = merged_netlist(settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], run_dir)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     # Take the loads and sources from their schematics when the configuration gives the
     # vco alone; in the whole design's configuration they are there already.
-    ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
+    ngspice.prepare(run_dir, header=settings["SIGNOFF_HEADER"], netlist=netlist,
                     extra=[ngspice.NETLIST_DIR / f"{cell}.spice" for cell in LOADS])
     return run_dir, float(settings["SIGNOFF_VDD"])
+
+
+def has_mismatch(header_text):
+    """Return whether a header loads any of the kit's mismatch model sections."""
+    return re.search(r"^\s*\.lib\s+\S+\s+\S*mismatch\b", header_text, re.I | re.M) is not None
+
+
+def merged_netlist(header, netlist, run_dir):
+    """Write the netlist with alike devices merged to the run folder and return its path.
+
+    Under a header with mismatch the netlist is returned as it is.
+    """
+    if has_mismatch(Path(header).read_text()):
+        print("ring: the header draws mismatch, so every device instance is kept", flush=True)
+        return Path(netlist)
+    text, removed = ngspice.merge_alike(Path(netlist).read_text())
+    print(f"ring: {removed} alike device instances merged into others with m", flush=True)
+    merged = Path(run_dir) / "merged_netlist.spice"
+    merged.write_text(text)
+    return merged
 
 
 def main(argv=None):
