@@ -16,37 +16,58 @@ Each figure says whether it comes from the schematic (transistors of the kit wit
 
 | Figure | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles, 2.9 us after the step (settling run) | 0.22 ps | 21.73 ps | 16.65 ps | 100 ps | loop CORNER 67d64a3 |
-| Step's tail left in those cycles (model) | 0.15 ps | 0.54 ps | 0.03 ps | under 5 ps | loop CORNER 67d64a3 |
-| Ring cycles per divider cycle, on average; ring's speed-up after a 1 ns lead (ten cycles on transistors) | 11.0003; +1.801 % | 11.0007; +1.086 % | 9.0000; +2.113 % | the divide ratio; a speed-up | loop CORNER 67d64a3 |
-| Power, 1.1 GHz into the load, vdd and vddo (ten cycles on transistors) | 4.330 mW | | | 16 mW (stretch 10) | loop tt 67d64a3 |
-| Phase-step agreement of model and settling run | 1.33 % | 3.96 % | 1.83 % | 20 % | loop CORNER 67d64a3 |
-| Loop bench CPU time, both runs and the fits, ngspice on one thread | 1194 s | 1148 s | 1252 s | 30 min a corner | loop CORNER 67d64a3 |
-| Ring range, lowest to highest | 287.6 to 829.5 MHz | 305.6 to 823.7 MHz | 295.7 to 802.6 MHz | 430 to 570 MHz | ring CORNER 67d64a3 |
-| Least band overlap | 93.6 MHz | 63.8 MHz | 107.5 MHz | 20 MHz | ring CORNER 67d64a3 |
-| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.122 V | 0.052 V | -0.725 V | 0 V | drift CORNER 67d64a3 |
-| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.13 to 3.19 MHz | 2.44 to 2.46 MHz | 3.10 to 3.14 MHz | 2 to 4.5 MHz | model CORNER 67d64a3 |
-| Phase margin, worst ratio (model) | 56.88° | 58.22° | 58.44° | at least 50° | model CORNER 67d64a3 |
-| Reference spur at the ring, worst ratio (model) | −54.1 dBc | −59.2 dBc | −48.6 dBc | −35 dBc | model CORNER 67d64a3 |
-| Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER 67d64a3 |
-| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 123.0 ps | | 15 ps | model slow 67d64a3 |
-| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.883 to 53.805 % | 46.536 to 53.857 % | 47.352 to 52.995 % | 48 to 52 % | duty CORNER 67d64a3 |
-| Period step after trim, 8 mismatch samples (stretch, open) | 33.0 to 126.1 ps | 32.5 to 133.3 ps | 34.7 to 124.1 ps | 20 ps | duty CORNER 67d64a3 |
-| Largest duty trim step between adjacent codes, 8 mismatch samples (project's row) | 0.681 % | 0.663 % | 0.640 % | 0.8 % | duty CORNER 67d64a3 |
-| Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic 67d64a3 |
-| Routed logic: routing and DRC violations; worst setup and hold slack of slow and fast | 0; 4.542 ns; 0.085 ns | | | 0; at least 0 ns; at least 0 ns | flow 67d64a3 |
-| Ring's total lag behind a vctrl step (model fit) | 3.29 ns | 4.65 ns | 2.14 ns | | model CORNER 67d64a3 |
-| Drawn vco: ring range, lowest to highest (extracted) | 257.5 to 599.8 MHz | 275.3 to 604.2 MHz | 262.6 to 585.2 MHz | 430 to 570 MHz | vco ring CORNER 67d64a3 |
-| Drawn vco: least band overlap (extracted) | 85.4 MHz | 61.1 MHz | 95.2 MHz | 20 MHz | vco ring CORNER 67d64a3 |
-| Drawn vco: area, DRC, LVS | 19400 um², no violation, 330 devices and 12 ports match | | | zero errors, match | vco 67d64a3 |
+| Lock error, last 20 reference cycles, 2.9 us after the step (settling run) | 0.67 ps | 5.81 ps | 16.43 ps | 100 ps | loop CORNER 1541d08 |
+| Step's tail left in those cycles (model) | 0.16 ps | 0.54 ps | 0.03 ps | under 5 ps | loop CORNER 1541d08 |
+| Ring cycles per divider cycle, on average; ring's speed-up after a 1 ns lead (ten cycles on transistors) | 11.0002; +1.790 % | 11.0006; +1.103 % | 9.0000; +2.099 % | the divide ratio; a speed-up | loop CORNER 1541d08 |
+| Power, 1.1 GHz into the load, vdd and vddo (ten cycles on transistors) | 4.267 mW | | | 16 mW (stretch 10) | loop tt 1541d08 |
+| Phase-step agreement of model and settling run | 1.79 % | 3.12 % | 2.05 % | 20 % | loop CORNER 1541d08 |
+| Loop bench CPU time, both runs and the fits, ngspice on one thread | 1364 s | 1209 s | 1408 s | 30 min a corner | loop CORNER 1541d08 |
+| Ring range, lowest to highest | 287.9 to 888.3 MHz | 306.5 to 880.9 MHz | 295.9 to 853.6 MHz | 430 to 570 MHz | ring CORNER 1541d08 |
+| Least band overlap | 92.7 MHz | 62.7 MHz | 105.8 MHz | 20 MHz | ring CORNER 1541d08 |
+| Band drift margin, -40 to 125 C both ways (project's row; open at fast) | 0.159 V | 0.034 V | -0.858 V | 0 V | drift CORNER 1541d08 |
+| Loop bandwidth, lowest and highest of ÷9 to ÷11 (model) | 3.17 to 3.22 MHz | 2.37 to 2.49 MHz | 3.09 to 3.17 MHz | 2 to 4.5 MHz | model CORNER 1541d08 |
+| Phase margin, worst ratio (model) | 56.49° | 58.39° | 58.26° | at least 50° | model CORNER 1541d08 |
+| Reference spur at the ring, worst ratio (model) | −54.5 dBc | −59.4 dBc | −48.7 dBc | −35 dBc | model CORNER 1541d08 |
+| Lock from reset, RTL around the model | 12.26 us | 12.26 us | 12.26 us | 30 us | model CORNER 1541d08 |
+| Random jitter, 10 kHz to 25 MHz, estimate (open) | | 119.9 ps | | 15 ps | model slow 1541d08 |
+| Duty after trim, even and odd cycles over 8 mismatch samples (open) | 46.870 to 53.775 % | 46.890 to 54.220 % | 47.358 to 52.967 % | 48 to 52 % | duty CORNER 1541d08 |
+| Period step after trim, 8 mismatch samples (stretch, open) | 33.0 to 125.7 ps | 32.6 to 132.6 ps | 35.1 to 124.0 ps | 20 ps | duty CORNER 1541d08 |
+| Largest duty trim step between adjacent codes, 8 mismatch samples (project's row) | 0.738 % | 0.633 % | 0.570 % | 0.8 % | duty CORNER 1541d08 |
+| Logic bench: failed cases, unknown outputs after reset | 0, 0 | | | 0, 0 | logic 1541d08 |
+| Routed logic: routing and DRC violations; worst setup and hold slack of slow and fast | 0; 4.542 ns; 0.085 ns | | | 0; at least 0 ns; at least 0 ns | flow 1541d08 |
+| Ring's total lag behind a vctrl step (model fit) | 3.46 ns | 4.20 ns | 2.18 ns | | model CORNER 1541d08 |
+| Drawn vco: ring range, lowest to highest (extracted) | 257.7 to 634.0 MHz | 276.0 to 639.3 MHz | 262.7 to 615.1 MHz | 430 to 570 MHz | vco ring CORNER 1541d08 |
+| Drawn vco: least band overlap (extracted) | 84.9 MHz | 59.8 MHz | 94.0 MHz | 20 MHz | vco ring CORNER 1541d08 |
+| Drawn vco: area, DRC, LVS | 19400 um², no violation, 326 devices and 12 ports match | | | zero errors, match | vco 1541d08 |
 
-Runs marked 67d64a3 are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`, `filar.flow`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 67d64a3 with an empty HOME, on 2026-12-25. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
+Runs marked 1541d08 are the benches of signoff/filar_twin.toml (`python -m filar.loop`, `filar.ring`, `filar.drift`, `filar.modelbench`, `filar.duty`, `filar.logic`, `filar.flow`) as `signoff run signoff/filar_twin.toml` ran them in `bash .ci/run` on a fresh clone of commit 1541d08 with an empty HOME, on 2026-12-25. The jitter is an estimate from the ring's impulse sensitivity and .noise, never a noisy transient (datasheet, Jitter estimate). The duty bench runs each corner's eight mismatch samples, and the datasheet's section Duty cycle after trim describes them.
 
-The loop bench closes the loop in the specification's two runs (doc/loop.md). Lock, the tail left and the agreement come from the settling run, whose pump, filter and PFD are transistors and whose ring and divider are a stand-in fitted at the corner. The count, the correction's sign and the power come from ten reference cycles with every block on transistors. The settling run's lock error has a resolution of about 20 ps: at tt it read 11.52 ps on commit d7864d9 and 0.22 ps here, where the ring's fitted curve differs by under 0.02 % (the note Settling run: integration of the stand-in's divider edge).
+The loop bench closes the loop in the specification's two runs (doc/loop.md). Lock, the tail left and the agreement come from the settling run, whose pump, filter and PFD are transistors and whose ring and divider are a stand-in fitted at the corner. The count, the correction's sign and the power come from ten reference cycles with every block on transistors. The settling run's lock error has a resolution of about 20 ps: at tt it read 11.52 ps on commit d7864d9, 0.22 ps on 67d64a3 and 0.67 ps here, where the ring's fitted curve differs by under 0.02 % (the note Settling run: integration of the stand-in's divider edge).
 
-Runs "vco ring CORNER 67d64a3" and "vco 67d64a3" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
+Runs "vco ring CORNER 1541d08" and "vco 1541d08" are the ring bench and the DRC, LVS and extraction checks of signoff/vco.toml, which judges the drawn vco alone on its extracted netlist (capacitance only), in the same CI run. DRC found no violation, LVS matched, the layout fault was caught, and the ring rows held at every corner.
 
 ### CI time and CPU
+
+`bash .ci/run` on a fresh clone of commit 1541d08 with an empty HOME took 81 min 38 s of wall time (4898 s) on 8 cores on 2026-12-25 and passed. That is under CI's hard limit of 120 minutes and over the 60 minutes aimed at, so it stays open in signoff/pending. pytest passed (375 cases, ending 65 minutes in at nice 8). The whole design's configuration ended SIGNOFF OPEN, every failure (duty, jitter, ring_drift_fast) on the pending list, its spec check in 3354 s and its faults, three of three caught, in 1487 s after it. The drawn vco's configuration ended SIGNOFF PASS 74 minutes in (DRC, LVS, extraction, its ring rows at every corner and its layout fault), its spec check 4369 s at nice 10.
+
+Two changes since the run on 67d64a3 below move the check's CPU. The band bank's switches are 1.8 um a unit (the note Band bank hold and its load on the ring), so band 0 runs faster on the schematic (853.6 to 888.3 MHz against 802.6 to 829.5 MHz), and a ring run, whose step is a fixed share of the period, takes more points. The drawn vco's ring bench merges the extracted netlist's alike fingers (the note Alike fingers of the extracted vco), which cut its CPU by 18 % at tt in a run beside two to four others, and here it took 1095 to 1235 s against 1163 to 1365 s. Every schematic bench took 5 to 20 % more CPU than in the run on 67d64a3, the duty samples among them (380 to 538 s against 345 to 393 s), which the faster band 0 explains only in part; how fast the machine itself ran against the day before was not measured. The duty samples and the model bench's ring search stay the largest parts, and most of a ring level's time is the 40 ns that the ring takes to settle after a step of vctrl, which the bias's control follower sets (the note Ring lag trace), so the bias rebuild is where the next large cut lies.
+
+CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| ring (schematic, one paused run) | 628 s | 558 s | 746 s |
+| drift (two paused runs) | 884 s | 811 s | 1003 s |
+| duty, a mismatch sample | 411 to 538 s | 380 to 511 s | 404 to 442 s |
+| model | 1075 s | 1428 s | 1162 s |
+| loop (both runs and the fits) | 1364 s | 1209 s | 1408 s |
+| vco ring (extracted, one paused run, alike fingers merged) | 1134 s | 1095 s | 1235 s |
+| ring under the band fault | 686 s | 578 s | 648 s |
+| model under the filter fault | 1030 s | 1352 s | 1116 s |
+
+The flow bench took 718 s of CPU.
+
+The run before, on 67d64a3:
 
 `bash .ci/run` on a fresh clone of commit 67d64a3 with an empty HOME took 72 min 45 s of wall time (4365 s) on 8 cores on 2026-12-25 and passed, on the machine that took 120 min 58 s on commit a06bb7a the evening before. That is under CI's hard limit of 120 minutes and over the 60 minutes aimed at, so it stays open in signoff/pending. pytest passed (369 cases, ending 59 minutes in at nice 8). The whole design's configuration ended SIGNOFF OPEN, every failure (duty, jitter, ring_drift_fast) on the pending list, its spec check in 2912 s and its faults, three of three caught, in 1398 s after it. The drawn vco's configuration ended SIGNOFF PASS (DRC, LVS, extraction, its ring rows at every corner and its layout fault), its spec check 4213 s at nice 10 beside the other two, and it ended 71 minutes in, about as the faults did.
 

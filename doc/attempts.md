@@ -184,6 +184,7 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | 6 | attempt 5 with the duty chain's counter flip-flop replaced by an inverter; not kept, since the tt and fast duty figures moved (duty-counter-load.md) | 56 min 34 s | `bash .ci/run` on a fresh clone of commit 93f6197, 2026-12-24 |
 | 7 | the flow bench added and the ring's total lag in the model, on a machine that runs the same decks about twice as slowly; the flow bench at nice 5 with a 30-minute time-out | 120 min 58 s, and the whole design's configuration failed, since the time-out stopped the flow bench's routing | `bash .ci/run` on a fresh clone of commit a06bb7a, 2026-12-24 |
 | 8 | on the machine of attempt 7: the flow bench at the normal priority; the loop bench's two-run fallback; the ring-only decks and the duty chain with the divider's input stage in place of the whole divider; the duty bench's settled detector presets and one control level | 72 min 45 s, passed | `bash .ci/run` on a fresh clone of commit 67d64a3, 2026-12-25 |
+| 9 | attempt 8 with the drawn vco's alike fingers merged in its ring bench, and the band bank's switches at 1.8 um a unit, which raise band 0 on the schematic by 6 to 7 % | 81 min 38 s, passed | `bash .ci/run` on a fresh clone of commit 1541d08, 2026-12-25 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
 
@@ -198,6 +199,8 @@ Attempt 4 took four minutes longer than attempt 3. Its loop runs started 21.5 mi
 Attempt 5 came in under the hour. The whole design's configuration gets a job for each of its 37 runs, so that all start at once, and its bench commands set their priorities: the loop and model benches normal, the ring, drift and logic benches nice 5, the duty samples nice 10; the drawn vco's configuration runs at nice 10 and pytest at nice 15. A model of the check's queue, each run's CPU from attempt 4 shared among the running jobs by their priority weights, had given 61.3 minutes for attempt 4's set-up and 55.8 for this one. In the run the model bench ended 17 to 21 minutes in, the loop runs 29 to 31 and the duty samples 40 to 41.5, and the faults took 15 minutes, still set by the model bench at slow under the filter fault (845 s). The paused ring runs' later windows now come from the fastest ring timed so far in the run, and the ring bench is one such run (ring-session-windows.md): the ring bench took 394 to 477 s against 479 to 610 s, the band fault's 398 to 448 s against 560 to 634 s, and the model bench 690 to 861 s against 765 to 990 s. The figures that moved: the ring's least overlap 93.57 to 93.55 MHz at tt and 107.44 to 107.47 MHz at fast, f_low 287.61 to 287.59 MHz at tt, the drawn ring's f_high at slow 604.19 to 604.21 MHz, the model's bandwidths by at most 0.004 MHz and phase margins by at most 0.02°, the spur at fast −48.53 to −48.54 dBc, the jitter estimate 124.36 to 124.33 ps and the drift margin at slow 0.0521 to 0.0520 V. The loop, duty and logic figures did not move. The margin is 3.5 minutes. Two further cuts were tried and not taken. The duty chain's counter flip-flop gave way to the loop bench's inverter on commit 93f6197: CI took 56 min 34 s, the duty samples 2 to 3 % less CPU, and the tt and fast samples' figures moved by up to 0.08 % of duty and 1.0 ps of period step with the same codes, so the chain keeps the flip-flop (duty-counter-load.md). A coarser step cap on the loop deck was probed on 300 ns copies of the tt loop deck, run side by side (2026-12-24, outside the project's benches): a cap of 18.2 ps gave 17331 time points in 245 s, 36.4 ps 11351 points in 214 s and 60.6 ps 10468 points in 216 s. Halving the cap saves a third of the points but only 13 % of the CPU, since each point then takes more Newton iterations, and it would coarsen the edge times (drv-edge-step.md), so the cap stays.
 
 Attempt 7 ran on the machine of 2026-12-24 evening, which took 880 s for the ring bench at tt that took 434 s in attempt 5 on unchanged code. Its benches' CPU in one-thread ngspice: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s, and a duty sample 596 to 675 s, about 38,000 s for the whole design's rows, with the faults and the drawn vco's ring bench on top. pytest (349 cases) passed after 96 minutes at nice 8. The flow bench, at nice 5 among every other run, was still routing when its 30-minute time-out stopped it, so its three rows were not measured and the check failed. It now runs at the normal priority with a 120-minute time-out (commit 99bda12). At this machine's speed the check does not fit in an hour, nor within the 120 minutes of CI's hard limit, until the closed loop's two-run fallback and the duty bench's single preset transient cut its CPU (signoff/pending).
+
+Attempt 9 took nine minutes longer than attempt 8. The merge of the extracted vco's alike fingers cut the drawn ring bench's CPU by 18 % at tt beside two to four other runs (1076 to 880 s, ring-extracted-merge.md), and in CI it took 1095 to 1235 s against 1163 to 1365 s. Every schematic bench took 5 to 20 % more CPU than in attempt 8: the ring bench 558 to 746 s against 509 to 634 s, the drift bench 811 to 1003 s against 746 to 966 s, a duty sample 380 to 538 s against 345 to 393 s, the model bench 1075 to 1428 s against 1088 to 1324 s and the loop bench 1209 to 1408 s against 1148 to 1252 s. The faster band 0 of the narrower band switches makes every ring run at the top of the window take more points, which accounts for part of it; the machine's own speed against attempt 8 was not measured. A larger step in pytest's behavioural loop was tried and not taken (behavioural-timestep.md). The spec check took 3354 s and the faults 1487 s, so the check is still bound by its total CPU, about 33,000 s of one-thread ngspice. Most of a ring level is the 40 ns settle after a vctrl step, which the bias's control follower sets (ring-lag-trace.md), so the ring bias rebuild is the next large cut.
 
 Attempt 8 ran on the machine of attempt 7. Its whole design's spec check took 2912 s and its faults 1398 s after it, and the drawn vco's configuration ended beside them, 71 minutes in. Against attempt 7 the loop bench took 1148 to 1252 s a corner against 3221 to 3460 s, the ring bench 509 to 634 s against 868 to 1062 s, the drift bench 746 to 966 s against 1228 to 1558 s, the model bench 1088 to 1324 s against 1674 to 2087 s, and a duty sample 345 to 393 s against 596 to 675 s. The faults are now a third of the wall time: the model bench at slow under the filter fault took 1255 s, and they wait for the spec check to end. The drawn vco's extracted ring runs took 1163 to 1365 s, twice the schematic's, at nice 10. Those are the next cuts toward 60 minutes.
 

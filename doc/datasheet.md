@@ -300,18 +300,18 @@ The ring's range, Kvco and the vco's power come from the tuning bench (`python -
 
 The range exceeds the 400 to 610 MHz that the plan asks of the schematic at every corner. The vco draws more than the plan's 1.5 mW because four full buffers load the ring, two of them dummies that keep the nodes evenly loaded, and because the reworked tail reference and the re-centred bank run the ring at more current (the same bench gave 1.80 mW at tt before the rework). The replica bias followed vctrl with a bandwidth of 240 MHz or more on the earlier bias (bench/ring_bias_ac.spice), and that bench has not been rerun on the present one.
 
-Run: the ring and drift benches of signoff/filar_twin.toml (`ring CORNER`, `drift CORNER`) in `bash .ci/run` on a fresh clone of commit 8baab94 with an empty HOME (2026-12-24), schematic, with the band bank's pull-ups. In the CI run on commit 1fce412 (2026-12-24), with the drift points timed in paused runs, the drift margins read 0.1224, 0.0521 and −0.7261 V. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run and every paused run's later windows taken from the run itself (ring-session-windows.md), the ring's least overlap read 93.55 MHz at tt and 107.47 MHz at fast, f_low 287.59 MHz at tt, every other range figure as here, and the drift margin at slow 0.0520 V.
+Run: the ring and drift benches of signoff/filar_twin.toml (`ring CORNER`, `drift CORNER`) in `bash .ci/run` on a fresh clone of commit 1541d08 with an empty HOME (2026-12-25), schematic, with the band bank's switches at 1.8 um a unit and its pull-ups. With the 2.4 um switches (CI on commit 8baab94, 2026-12-24) the same benches read 287.6 to 829.6 MHz at tt, 305.6 to 823.7 MHz at slow and 295.7 to 802.6 MHz at fast, least overlaps of 93.6, 63.8 and 107.4 MHz, and drift margins of 0.122, 0.053 and −0.726 V. In the CI run on commit 1fce412 (2026-12-24), with the drift points timed in paused runs, the drift margins read 0.1224, 0.0521 and −0.7261 V. In the CI run on commit b61e8fd (2026-12-24), with the ring bench in one paused run and every paused run's later windows taken from the run itself (ring-session-windows.md), the ring's least overlap read 93.55 MHz at tt and 107.47 MHz at fast, f_low 287.59 MHz at tt, every other range figure as on 8baab94, and the drift margin at slow 0.0520 V.
 
 | Figure, ring and drift benches | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 287.6 | 305.6 | 295.7 | at most 430 |
-| Highest frequency, band 0 at 0.3 V (MHz) | 829.6 | 823.7 | 802.6 | at least 570 |
-| Least overlap of adjacent bands (MHz) | 93.6 | 63.8 | 107.4 | at least 20 |
-| Band drift margin, band chosen at -40 C or 125 C, locked at the other (V) | 0.122 | 0.053 | -0.726 | at least 0 |
-| Ring at 125 C against -40 C, each band the drift bench timed at both, at the hold voltage (%) | -2.9 to +1.4 | -6.1 to -5.3 | +31.6 to +33.6 | |
-| ngspice CPU time, ring / drift (s) | 472 / 705 | 417 / 653 | 531 / 869 | |
+| Lowest frequency, band 7 at vdd - 0.4 V (MHz) | 287.9 | 306.5 | 295.9 | at most 430 |
+| Highest frequency, band 0 at 0.3 V (MHz) | 888.3 | 880.9 | 853.6 | at least 570 |
+| Least overlap of adjacent bands (MHz) | 92.7 | 62.7 | 105.8 | at least 20 |
+| Band drift margin, band chosen at -40 C or 125 C, locked at the other (V) | 0.159 | 0.034 | -0.858 | at least 0 |
+| Ring at 125 C against -40 C, each band the drift bench timed at both, at the hold voltage (%) | -3.5 to +1.2 | -6.0 to -5.2 | +31.6 to +33.9 | |
+| ngspice CPU time, ring / drift (s) | 628 / 884 | 558 / 811 | 746 / 1003 | |
 
-The ring bench gives the tuning bench's lowest frequencies to 0.1 MHz, and highest frequencies 0.8 % above the tuning bench's at tt, 0.2 % below at slow and 1.4 % below at fast. The band drift row holds at tt and slow and stays open at fast. There the ring runs 32 to 34 % faster at 125 C than at -40 C, and the band chosen cold at divide by 9 locks hot at 1.586 V, 0.726 V beyond the window (vco-bias-temperature.md gives the cause). At tt and slow that note's own runs gave +1.3 to +2.9 % and -4.9 to -5.0 % from -40 to 125 C, where the drift bench's bands now read -2.9 to +1.4 % and -6.1 to -5.3 %.
+With the 2.4 um switches the ring bench gave the tuning bench's lowest frequencies to 0.1 MHz, and highest frequencies 0.8 % above the tuning bench's at tt, 0.2 % below at slow and 1.4 % below at fast; the tuning bench was not run on the 1.8 um switches, which raise band 0 by 6 to 7 %. The band drift row holds at tt and slow and stays open at fast. There the ring runs 32 to 34 % faster at 125 C than at -40 C, and the band chosen cold at divide by 11 locks hot at 1.718 V, 0.858 V beyond the window (vco-bias-temperature.md gives the cause; the narrower switches cost 0.13 V of it, vco-bank-hold-load.md). At tt and slow that note's own runs gave +1.3 to +2.9 % and -4.9 to -5.0 % from -40 to 125 C, where the drift bench's bands now read -3.5 to +1.2 % and -6.0 to -5.2 %.
 
 Under the planted fault tests/faults/band_bit_swapped.patch, which drives the bank's bit 2 switches from the band0 code line, the same ring bench read the least overlap as -117.2, -181.4 and -80.5 MHz at tt, slow and fast, so band_overlap fails as the fault's [[fault]] entry expects. The bench took 540, 505 and 481 s of ngspice CPU under the fault.
 
