@@ -268,7 +268,7 @@ C {lab_pin.sym} 920 2260 0 0 {name=l254 lab=vctrl}
 C {lab_pin.sym} 960 2230 0 0 {name=l255 lab=follow}
 C {lab_pin.sym} 960 2260 0 0 {name=l256 lab=follow}
 T {control follower: wide, so its Vsg is small at 0.5 uA and the window's top stays usable} 1000 2240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=M33 l=5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 2260 0 0 {name=M33 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2230 0 0 {name=l257 lab=follow_gate}
 C {lab_pin.sym} 1340 2260 0 0 {name=l258 lab=gate_n}
 C {lab_pin.sym} 1380 2290 0 0 {name=l259 lab=vss}
@@ -308,7 +308,7 @@ C {lab_pin.sym} 500 2620 0 0 {name=l280 lab=half}
 C {lab_pin.sym} 540 2590 0 0 {name=l281 lab=twin}
 C {lab_pin.sym} 540 2620 0 0 {name=l282 lab=twin}
 T {twin follower at vdd/2, same as M32} 580 2600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2620 0 0 {name=M39 l=5u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2620 0 0 {name=M39 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 2590 0 0 {name=l283 lab=twin_gate}
 C {lab_pin.sym} 920 2620 0 0 {name=l284 lab=gate_n}
 C {lab_pin.sym} 960 2650 0 0 {name=l285 lab=vss}
