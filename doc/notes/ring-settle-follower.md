@@ -42,7 +42,7 @@ The lock-point step (band 2, 0.586 to 0.546 V):
 | m=4 | 566.23 | +11.90 | 4.05 | 4.19 | −1.8 % | 0.78 | 2.11 | 3.00 |
 | m=8 | 561.32 | +9.27 | 4.99 | refused | 0.0 % | 0.37 | 3.13 | 5.36 |
 
-The design's own runs repeat the figures of the note Ring lag trace within 0.03 ns and 1 % of the wrong-way share. At 8 times the model's step fit refuses the run because the ring still drifts by 1.11 MHz in the 10 ns before the step, 65 ns after power-up. The follower's own lag falls with its current as expected, but the control node, which the starved mirror drives, gains it back. The ring's gain at the lock point falls by 30 % at 8 times.
+The design's own runs repeat the ring lags of the note Ring lag trace within 0.03 ns, but the lock-point step's ring reads −8.8 % at its most wrong way against that note's −7.5 %. At 8 times the model's step fit refuses the run because the ring still drifts by 1.11 MHz in the 10 ns before the step, 65 ns after power-up. The follower's own lag falls with its current as expected, but the control node, which the starved mirror drives, gains it back. The ring's gain at the lock point falls by 30 % at 8 times.
 
 The large step up (band 0, 0.3 to 0.8 V):
 
