@@ -2,7 +2,7 @@
 
 Every ring run waits RING_START (55 ns) after power-up before it times its first level, and LEVEL_SETTLE (40 ns) after each step of vctrl. The note Ring lag trace puts the long settling of a large step on the control follower M32, whose gate node follow_gate is discharged by the 0.5 uA of M33 alone. This note measures what a stronger M33 buys. M33 and its twin M39 were given 2, 4 and 8 times their current, and each time the steps, the ring's window ends, the bias's AC response and supply current, and the ring's noise were run again.
 
-The answer is that raising M33 alone shortens neither wait. The follower itself gets faster, as expected, but the control current that reaches the tail reference is what the control resistor R13 passes less the follower's current. A larger M33 starves the shunt M34, its copy M35 and the control mirror M36 near the top of the window, where the resistor's current is smallest. The mirror then settles slowly, the ring's gain falls and the window's top clips. At 2 times neither wait gets shorter, and at 4 and 8 times both grow.
+The answer is that raising M33 alone buys little and soon costs more. The follower itself gets faster, as expected, but the control current that reaches the tail reference is what the control resistor R13 passes less the follower's current. A larger M33 starves the shunt M34, its copy M35 and the control mirror M36 near the top of the window, where the resistor's current is smallest. The mirror then settles slowly, the ring's gain falls and the window's top clips. At 2 times a step inside the window settles about 4 ns sooner at slow while the start from power-up takes 5 ns longer, and at 4 and 8 times both waits grow. The design as it stands already settles well inside both waits.
 
 ## How the runs were made
 
@@ -24,6 +24,8 @@ python -m filar.steptrace --corner slow --band 0 --before 0.3 --after 0.8 --stop
 python -m filar.steptrace --corner slow --band 0 --before 0.8 --after 0.3 --stop 135
 python -m filar.steptrace --corner slow --band 2 --before 0.586 --after 0.546
 ```
+
+The step across the window to its real top was run as well, for the design and 2 times only, at slow (0.3 to 0.74 V) and fast (0.3 to 0.86 V) with `python -m filar.steptrace --corner C --band 0 --before 0.3 --after TOP --stop 135`.
 
 Note that the large step ends 60 mV above the slow corner's window, whose top is vdd − 0.4 V (0.74 V). It is kept so that the figures compare with that note's.
 
@@ -64,6 +66,8 @@ Earliest wait with 8-period windows, after the step or after power-up, from the 
 | Level | m=1 | m=2 | m=4 | m=8 |
 |---|---|---|---|---|
 | step up, band 0, 0.3 to 0.8 V, slow | 32.0 ns | 34.0 ns | 44.5 ns | not within the 58 ns recorded |
+| step up, band 0, 0.3 to 0.74 V, slow | 26.3 ns | 22.3 ns | not run | not run |
+| step up, band 0, 0.3 to 0.86 V, fast | 23.5 ns | 12.3 ns | not run | not run |
 | step down, band 0, 0.8 to 0.3 V, slow | 7.3 ns | 19.3 ns | 35.0 ns | 46.3 ns |
 | power-up, band 0, 0.3 V, slow | 36.5 ns | 36.8 ns | 41.5 ns | 78.8 ns |
 | power-up, band 7, 0.74 V, slow | 36.0 ns | 41.3 ns | 55.3 ns | 99.3 ns |
@@ -74,16 +78,16 @@ The step figures for 4 and 8 times are lower bounds, because the settled frequen
 
 From these, the shortest waits at no margin are:
 
-| M33 | LEVEL_SETTLE (now 40 ns) | RING_START (now 55 ns) |
-|---|---|---|
-| m=1 | 32 ns | 37.8 ns |
-| m=2 | 34 ns | 43.0 ns |
-| m=4 | 45 ns | 55.3 ns |
-| m=8 | over 58 ns | 99.3 ns |
+| M33 | LEVEL_SETTLE, steps inside the window (now 40 ns) | LEVEL_SETTLE, step to 0.8 V at slow | RING_START (now 55 ns) |
+|---|---|---|---|
+| m=1 | 26.3 ns | 32.0 ns | 37.8 ns |
+| m=2 | 22.3 ns | 34.0 ns | 43.0 ns |
+| m=4 | not run | 44.5 ns | 55.3 ns |
+| m=8 | not run | over 58 ns | 99.3 ns |
 
-Neither wait can be shortened by M33's current alone. The design as it stands already has 8 ns of margin on LEVEL_SETTLE for a step that overshoots the slow window, and about 17 ns on RING_START.
+The design as it stands settles a step across the window in 26.3 ns at slow and 23.5 ns at fast, so LEVEL_SETTLE has about 14 ns of margin, and RING_START about 17 ns. Those margins are worth more than any current of M33. At 2 times a step inside the window gains 4 ns at slow, but the ring's range and gain shrink (below) and the start from power-up loses 5 ns. Only band 0 was stepped, and the tt corner was not run, so a shorter LEVEL_SETTLE needs those checked first (the ring bench steps vctrl in band 2 and band 6).
 
-On the fast corner with 8 periods, the halves of a settled ring scatter by up to ±0.075 % from window to window (band 0 at 0.3 V, 853.6 MHz, windows started every 2.5 ns from 40 to 130 ns), against the rule's 0.05 %. The halves rule passes at 55 ns on this run, but a window moved by a nanosecond or two can fail it with the ring settled. A shorter RING_START or LEVEL_SETTLE moves every window, so any change of either should be checked at fast for this before it is taken.
+On the fast corner with 8 periods, the halves of a settled ring scatter by up to ±0.075 % from window to window (band 0 at 0.3 V, 853.6 MHz, windows started every 2.5 ns from 40 to 130 ns), against the rule's 0.05 %. The halves rule passes at 55 ns on this run, but a window moved by a nanosecond or two can fail it with the ring settled. The ring's own differential output at the same level, in the step deck's first 65 ns, keeps its halves within 0.011 % for every window started from 40 to 55 ns, so the scatter lies in the timing of clk1x. A shorter RING_START or LEVEL_SETTLE moves every window, so any change of either should be checked at fast for this before it is taken.
 
 ## Ring frequency at the window's ends
 
@@ -137,4 +141,4 @@ The ring's own noise at 1 MHz does not change up to 4 times. The 8 times figure 
 
 The follower's current cannot rise on its own, because it is subtracted from the control current. A stronger follower needs the control current kept at the window's top, for example by taking the follower's current from a source that the shunt does not have to supply, or by a lower R13 and R14 with the slope brought back elsewhere. The other changes that the note Ring lag trace lists (a smaller shunt, a cascoded or smaller M32, a fast control mirror) stand.
 
-Each nanosecond cut from a wait saves the ring deck's CPU for that nanosecond. The probe runs above took 71 to 90 s of CPU for 140 ns at slow and 81 to 150 s at fast (three runs sharing the machine), which is 0.5 to 1.1 s a nanosecond, so each 10 ns cut from LEVEL_SETTLE saves about 5 to 11 s of CPU on every level after a vctrl step, and each 10 ns cut from RING_START the same on every run. With M33 alone at 2 times there is nothing to cut, and at 4 times every level after a vctrl step would cost about 3 to 6 s more.
+Each nanosecond cut from a wait saves the ring deck's CPU for that nanosecond. The probe runs above took 71 to 90 s of CPU for 140 ns at slow and 81 to 150 s at fast (three runs sharing the machine), which is 0.5 to 1.1 s a nanosecond, so each 10 ns cut from LEVEL_SETTLE saves about 5 to 11 s of CPU on every level after a vctrl step, and each 10 ns cut from RING_START the same on every run. A LEVEL_SETTLE of 30 ns on the design as it stands would save about 5 to 11 s a level, where 2 times M33 would add about 2 to 4 s more to that, and 4 times would cost about 2 to 5 s a level against the design's 40 ns.
