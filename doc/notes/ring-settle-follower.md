@@ -135,7 +135,9 @@ The ring's noise was estimated at slow with `python -m filar.noise --corner slow
 | m=4 | 0.641 V | −68.3 dBc/Hz | −75.8 dBc/Hz | −69.1 dBc/Hz | 0.460 | 298 MHz/V | 123.4 ps | 338 s |
 | m=8 | 0.635 V | −69.4 dBc/Hz | −77.4 dBc/Hz | −70.1 dBc/Hz | 0.851 | 232 MHz/V | 129.5 ps | 341 s |
 
-The ring's own noise at 1 MHz does not change up to 4 times. The 8 times figure comes from a ring that is still settling while it is kicked (its Gamma_rms of 0.851 is far from the others), so it is not a gain. The jitter estimate grows only because the ring's gain falls while the fit's pump and filter stay as they are.
+The ring's own noise at 1 MHz does not change up to 4 times. The 8 times figure is not taken as a gain: that ring is not settled at 55 ns at slow, and its Gamma_rms of 0.851 lies far from the others, so it was probably still settling while it was kicked. The jitter estimate grows with M33 although the ring's own figures do not, because the ring's gain falls while the fit's pump and filter stay as they are.
+
+Note that the ring deck reaches 550 MHz in band 2 at about 0.638 V, where the note Ring lag trace gives 0.566 V as the lock point at slow. That difference was not traced here.
 
 ## What the rebuild can take from this
 
