@@ -200,7 +200,7 @@ Attempt 5 came in under the hour. The whole design's configuration gets a job fo
 
 Attempt 7 ran on the machine of 2026-12-24 evening, which took 880 s for the ring bench at tt that took 434 s in attempt 5 on unchanged code. Its benches' CPU in one-thread ngspice: the ring bench 868 to 1062 s, the drift bench 1228 to 1558 s, the model bench 1674 to 2087 s, the loop bench 3221 to 3460 s, and a duty sample 596 to 675 s, about 38,000 s for the whole design's rows, with the faults and the drawn vco's ring bench on top. pytest (349 cases) passed after 96 minutes at nice 8. The flow bench, at nice 5 among every other run, was still routing when its 30-minute time-out stopped it, so its three rows were not measured and the check failed. It now runs at the normal priority with a 120-minute time-out (commit 99bda12). At this machine's speed the check does not fit in an hour, nor within the 120 minutes of CI's hard limit, until the closed loop's two-run fallback and the duty bench's single preset transient cut its CPU (signoff/pending).
 
-Attempt 9 took nine minutes longer than attempt 8. The merge of the extracted vco's alike fingers cut the drawn ring bench's CPU by 18 % at tt beside two to four other runs (1076 to 880 s, ring-extracted-merge.md), and in CI it took 1095 to 1235 s against 1163 to 1365 s. Every schematic bench took 5 to 20 % more CPU than in attempt 8: the ring bench 558 to 746 s against 509 to 634 s, the drift bench 811 to 1003 s against 746 to 966 s, a duty sample 380 to 538 s against 345 to 393 s, the model bench 1075 to 1428 s against 1088 to 1324 s and the loop bench 1209 to 1408 s against 1148 to 1252 s. The faster band 0 of the narrower band switches makes every ring run at the top of the window take more points, which accounts for part of it; the machine's own speed against attempt 8 was not measured. A larger step in pytest's behavioural loop was tried and not taken (behavioural-timestep.md). The spec check took 3354 s and the faults 1487 s, so the check is still bound by its total CPU, about 33,000 s of one-thread ngspice. Most of a ring level is the 40 ns settle after a vctrl step, which the bias's control follower sets (ring-lag-trace.md), so the ring bias rebuild is the next large cut.
+Attempt 9 took nine minutes longer than attempt 8. The merge of the extracted vco's alike fingers cut the drawn ring bench's CPU by 18 % at tt beside two to four other runs (1076 to 880 s, ring-extracted-merge.md), and in CI it took 1095 to 1235 s against 1163 to 1365 s. Every schematic bench took 5 to 20 % more CPU than in attempt 8: the ring bench 558 to 746 s against 509 to 634 s, the drift bench 811 to 1003 s against 746 to 966 s, a duty sample 380 to 538 s against 345 to 393 s, the model bench 1075 to 1428 s against 1088 to 1324 s and the loop bench 1209 to 1408 s against 1148 to 1252 s. The faster band 0 of the narrower band switches makes every ring run at the top of the window take more points, which accounts for part of it; the machine's own speed against attempt 8 was not measured. A larger step in pytest's behavioural loop was tried and not taken (behavioural-timestep.md). The spec check took 3354 s and the faults 1487 s, so the check is still bound by its total CPU, about 33,000 s of one-thread ngspice. Most of a ring level is the 40 ns settle after a vctrl step, which the bias's control follower sets (ring-lag-trace.md). Two, four and eight times the follower's current did not shorten it, since the control mirror then starves at the top of the window (ring-settle-follower.md), so the ring bias rebuild is the next large cut.
 
 Attempt 8 ran on the machine of attempt 7. Its whole design's spec check took 2912 s and its faults 1398 s after it, and the drawn vco's configuration ended beside them, 71 minutes in. Against attempt 7 the loop bench took 1148 to 1252 s a corner against 3221 to 3460 s, the ring bench 509 to 634 s against 868 to 1062 s, the drift bench 746 to 966 s against 1228 to 1558 s, the model bench 1088 to 1324 s against 1674 to 2087 s, and a duty sample 345 to 393 s against 596 to 675 s. The faults are now a third of the wall time: the model bench at slow under the filter fault took 1255 s, and they wait for the spec check to end. The drawn vco's extracted ring runs took 1163 to 1365 s, twice the schematic's, at nice 10. Those are the next cuts toward 60 minutes.
 

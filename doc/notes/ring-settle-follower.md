@@ -137,7 +137,7 @@ The ring's noise was estimated at slow with `python -m filar.noise --corner slow
 
 The ring's own noise at 1 MHz does not change up to 4 times. The 8 times figure is not taken as a gain: that ring is not settled at 55 ns at slow, and its Gamma_rms of 0.851 lies far from the others, so it was probably still settling while it was kicked. The jitter estimate grows with M33 although the ring's own figures do not, because the ring's gain falls while the fit's pump and filter stay as they are.
 
-Note that the ring deck reaches 550 MHz in band 2 at about 0.638 V, where the note Ring lag trace gives 0.566 V as the lock point at slow. That difference was not traced here.
+Note that the ring deck reaches 550 MHz in band 2 at about 0.638 V, where the note Ring lag trace gives 0.566 V as the lock point at slow. That note's runs came before the band bank's switches were narrowed to 1.8 um a unit, which made every band faster and so moves its lock voltage up, but the difference was not traced here.
 
 ## What the rebuild can take from this
 
