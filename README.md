@@ -48,6 +48,25 @@ Runs "vco ring CORNER 1541d08" and "vco 1541d08" are the ring bench and the DRC,
 
 ### CI time and CPU
 
+`bash .ci/run` on a fresh clone of commit 83065ea with an empty HOME took 38 min 14 s of wall time (2294 s) on 8 cores on 2026-12-25 and passed, with 266 min 51 s of user CPU in all. That is under the 60 minutes aimed at and over the specification's 30, so CI time stays open in signoff/pending. Commit 83065ea changes only text against 1541d08, and every spec row of both configurations, at every corner and sample, came out as in the run on 1541d08, so the results table above keeps naming that run. The drop in time is the machine's, not the check's: the same decks took about half the CPU of the run on 1541d08 (the ring bench at tt 299 s against 628 s). pytest passed (375 cases, ending 30 minutes in). The drawn vco's configuration ended SIGNOFF PASS 35 minutes in, its spec check 2058 s. The whole design's configuration ended SIGNOFF OPEN 38 minutes in, every failure (duty, jitter, ring_drift_fast) on the pending list, its spec check in 1592 s and its faults, three of three caught, in 664 s after it.
+
+CPU time of each bench in that run, ngspice on one thread, with the machine fully loaded:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| ring (schematic, one paused run) | 299 s | 269 s | 350 s |
+| drift (two paused runs) | 406 s | 380 s | 462 s |
+| duty, a mismatch sample | 199 to 255 s | 182 to 237 s | 194 to 213 s |
+| model | 530 s | 680 s | 581 s |
+| loop (both runs and the fits) | 674 s | 616 s | 699 s |
+| vco ring (extracted, one paused run, alike fingers merged) | 524 s | 513 s | 579 s |
+| ring under the band fault | 306 s | 250 s | 280 s |
+| model under the filter fault | 449 s | 614 s | 494 s |
+
+The flow bench took 334 s of CPU.
+
+The run before, on 1541d08, on a machine that ran the same decks about twice as slowly:
+
 `bash .ci/run` on a fresh clone of commit 1541d08 with an empty HOME took 81 min 38 s of wall time (4898 s) on 8 cores on 2026-12-25 and passed. That is under CI's hard limit of 120 minutes and over the 60 minutes aimed at, so it stays open in signoff/pending. pytest passed (375 cases, ending 65 minutes in at nice 8). The whole design's configuration ended SIGNOFF OPEN, every failure (duty, jitter, ring_drift_fast) on the pending list, its spec check in 3354 s and its faults, three of three caught, in 1487 s after it. The drawn vco's configuration ended SIGNOFF PASS 74 minutes in (DRC, LVS, extraction, its ring rows at every corner and its layout fault), its spec check 4369 s at nice 10.
 
 Two changes since the run on 67d64a3 below move the check's CPU. The band bank's switches are 1.8 um a unit (the note Band bank hold and its load on the ring), so band 0 runs faster on the schematic (853.6 to 888.3 MHz against 802.6 to 829.5 MHz), and a ring run, whose step is a fixed share of the period, takes more points. The drawn vco's ring bench merges the extracted netlist's alike fingers (the note Alike fingers of the extracted vco), which cut its CPU by 18 % at tt in a run beside two to four others, and here it took 1095 to 1235 s against 1163 to 1365 s. Every schematic bench took 5 to 20 % more CPU than in the run on 67d64a3, the duty samples among them (380 to 538 s against 345 to 393 s), which the faster band 0 explains only in part; how fast the machine itself ran against the day before was not measured. The duty samples and the model bench's ring search stay the largest parts, and most of a ring level's time is the 40 ns that the ring takes to settle after a step of vctrl, which the bias's control follower sets (the note Ring lag trace). A stronger follower current alone does not shorten it, because it starves the control mirror at the top of the window (the note Ring settling and the control follower's current), so the cut lies in the bias rebuild, or in a shorter settle on the present bias once tt, every band and the halves rule at fast are checked (that note).

@@ -185,6 +185,7 @@ The aim is `bash .ci/run` on a fresh clone with an empty HOME in under 60 minute
 | 7 | the flow bench added and the ring's total lag in the model, on a machine that runs the same decks about twice as slowly; the flow bench at nice 5 with a 30-minute time-out | 120 min 58 s, and the whole design's configuration failed, since the time-out stopped the flow bench's routing | `bash .ci/run` on a fresh clone of commit a06bb7a, 2026-12-24 |
 | 8 | on the machine of attempt 7: the flow bench at the normal priority; the loop bench's two-run fallback; the ring-only decks and the duty chain with the divider's input stage in place of the whole divider; the duty bench's settled detector presets and one control level | 72 min 45 s, passed | `bash .ci/run` on a fresh clone of commit 67d64a3, 2026-12-25 |
 | 9 | attempt 8 with the drawn vco's alike fingers merged in its ring bench, and the band bank's switches at 1.8 um a unit, which raise band 0 on the schematic by 6 to 7 % | 81 min 38 s, passed | `bash .ci/run` on a fresh clone of commit 1541d08, 2026-12-25 |
+| — | no change to the check (commit 83065ea changes only text against attempt 9), on a machine that ran the same decks in about half the CPU; not counted as an attempt | 38 min 14 s, passed | `bash .ci/run` on a fresh clone of commit 83065ea, 2026-12-25 |
 
 In attempt 1 the whole design's spec check queued its three loop runs (1224 to 1338 s each) behind the 24 duty samples (390 to 485 s each), so they started about 28 minutes into make check and ended near 52 minutes, and its faults (the ring bench on the band fault and the model bench on the filter fault, at three corners each) ran after that on mostly idle cores. The range runs cost about as much as before: the ring needs a 55 ns start to pass its two-halves check, and about 30 ns to settle after a vctrl step, and presets of the present bias did not shorten the start (ring-one-run-curves.md). The CPU times of that run are 15 to 35 % above the same benches on a lightly loaded machine (the duty bench at slow took 337 s alone and 390 to 441 s in CI). In its last 20 minutes the machine also ran the model bench at three corners and the drawn vco's ring bench at slow, outside CI. The next steps are the duty bench's one preset transient of the plan (review finding R35), which removes three of its four starts, and a shorter loop run.
 

@@ -257,7 +257,7 @@ The corners pair slow devices with hot, low supply and slow passives, and fast d
 | doubler: trim steps, least to greatest (% of duty) | 0.61 to 0.89 | 0.37 to 0.40 | 0.42 to 0.43 | 0.59 to 0.60 |
 | doubler: trim range to code 0, to code 15 (% of duty) | 5.47, 5.90 | 3.02, 2.73 | 3.39, 3.01 | 4.70, 4.16 |
 
-The div, pfd_cp, drv and dcd benches work at every crossing. The ring misses its range row with ss devices and bcs passives. There band 7 at the top of the window runs at 460.0 MHz, above the 430 MHz limit, so divide by 9 finds no band and the drift margin reads -0.039 V. The ring's frequency follows 1/(R·C) of the passives, which move it 1.33 to 1.51 times from wcs to bcs at ss, and the corners pair the passives with devices that move it the other way (ring-passive-crossing.md). At the opposite crossing the range holds, but band 0 reaches only 630.9 MHz, under the 713 MHz that leaves room for the layout's 20 %. On the drawn vco this crossing fails. Band 0 at 0.3 V runs under 500 MHz, so divide by 10 and 11 find no band (review finding R22).
+The div, pfd_cp, drv and dcd benches work at every crossing. The ring misses its range row with ss devices and bcs passives. There band 7 at the top of the window runs at 460.0 MHz, above the 430 MHz limit, so divide by 9 finds no band and the drift margin reads -0.039 V. The ring's frequency follows 1/(R·C) of the passives, which move it 1.33 to 1.51 times from wcs to bcs at ss, and the corners pair the passives with devices that move it the other way (ring-passive-crossing.md). At the opposite crossing the range holds, but band 0 reaches only 630.9 MHz, under the 713 MHz that leaves room for the layout's 20 %. On the drawn vco this crossing fails. Band 0 at 0.3 V runs under 500 MHz, so divide by 10 and 11 find no band (review finding R22). Band 0 read 493.0 MHz in a run of the extracted vco outside CI, timed from a supply ramp with vctrl held at 0.3 V and loaded by the top level's divider, driver and detector; the project's commands do not run the extracted vco at the passive crossings.
 
 With ff devices the band drift row misses at both crossings, by 0.159 V at 1.14 V and 125 C and by 0.519 V with wcs passives. The cause is the one that the fast corner shows under ring_drift in signoff/pending: at ff and 125 C the replica loses its swing at low tail current and the ring runs fast. At ff, 1.14 V and 125 C band 7 also reaches 419.5 MHz, under 430 MHz but without the 20 % that the layout will take, and the pump's up and down currents differ by up to 8.8 %, over the plan's 5 %.
 
@@ -358,7 +358,7 @@ Each buffer is two mirror-image differential-to-single-ended halves on a fixed t
 | Trim step, code 8 to 9 (% of duty) | 0.54 | 0.50 | 0.51 |
 | Trim range to code 0, to code 15 (% of duty) | 4.27, 3.75 | 3.99, 3.54 | 4.03, 3.59 |
 
-The figures come from runs of 2026-12-22 with the deck of commit 493f3e1 on the schematic of commit 6853909, whose ring bias feeds the buffers more current than the earlier one did. The trim steps lie between 0.49 and 0.54 % at every measured code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding. On the drawn vco the trim's steps and range are smaller, and its step falls under 0.3 %, so the search no longer rounds there. A run at fast and 450 MHz on the earlier bias gave code 14 at about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 4.2 ps, 1.2 ps over the plan's 3 ps, with the X edges ahead as at the hot crossings (doubler-hot-offset.md). The buffers draw about 235 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
+The figures come from runs of 2026-12-22 with the deck of commit 493f3e1 on the schematic of commit 6853909, whose ring bias feeds the buffers more current than the earlier one did. The trim steps lie between 0.49 and 0.54 % at every measured code and corner, inside the 0.3 to 0.8 % that the detector's threshold turns into rounding. On the drawn vco the trim's steps and range are smaller, and its step falls under 0.3 %, so the search no longer rounds there. In a run of the extracted vco outside CI at tt, band 1 at the pump's hold voltage, the step from code 8 to 9 read 0.30 % and the range 2.18 % to code 0 and 1.96 % to code 15, against 0.72 % and 5.42 % on the schematic in the same run. A run at fast and 450 MHz on the earlier bias gave code 14 at about 3.45 % (doubler-trim-capacitor.md). At slow the four transitions spread by 4.2 ps, 1.2 ps over the plan's 3 ps, with the X edges ahead as at the hot crossings (doubler-hot-offset.md). The buffers draw about 235 uA each at tt, and four of them load the ring (two on the taps, two dummies), which is most of the vco's power.
 
 Each output's duty over mismatch comes from the probe deck bench/buffer_mismatch.spice, run as `python -m filar.mismatch bench/buffer_mismatch.spice --corner CORNER --seeds 12 --param swing=S --param cin_added=0`, with the ring node's swing S of 0.5 V at tt and 0.39 V at slow. It drives one X buffer at code 8 and one Y buffer from ring-like taps, with the doubler behind them, under the kit's mismatch sections with seeds 1 to 12. On this schematic (commit 2f1a882, 2026-12-22) the duty sigma of the four outputs is 0.88 to 1.28 % at tt and 1.04 to 1.65 % at slow, against the 0.2 % a tap that the duty budget allows. A buffer resized for offset (every offset-bearing device at L = 0.26 um, three times the tail current) gave 0.31 to 0.44 % at tt and 0.42 to 0.58 % at slow, still over the budget, and adds about 40 fF to each ring node, which halves the ring's frequency until the ring is re-centred. It is recorded in doc/attempts.md and buffer-offset.md and is not taken yet.
 
